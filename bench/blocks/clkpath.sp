@@ -1,0 +1,231 @@
+clkpath: the receive clock path (clk_rx, dly, clk_buf) on its block bench
+* The forwarded 8 GHz clock reaches this end's pad through a stand-in of the
+* clock wire, then clk_rx -> dly -> clk_buf drive the slicer clock loads.
+* Printed: the path delay at every delay code, the line's range and steps,
+* the complementary clocks' skew and duty cycle, the path's power at mid code,
+* the still-wire check of clk_rx (DR-6) and the delay's supply sensitivity.
+.include @HEADER@
+.include @NETLIST@
+
+* ---- the far end and the clock wire (bench fixture, not scaled by corner) ----
+* An ideal 0..VDD trapezoid at 8 GHz (125 ps period, 20 ps edges) starting
+* on the middle of a rising edge, so that the operating point has the pad and
+* clk_rx's mid-level both at VDD/2 (the wire's average) and each code's
+* transient needs no settling of clk_rx's RC. The wire stand-in: the 50 ohm
+* source termination, a two-pole RC (50 ohm, 250 fF, 50 ohm into the 150 fF
+* pad) with 4.0 dB loss at 8 GHz, and an open end (no DC path), so the wave
+* doubles back to the full 0..VDD at low frequency as on the source-terminated
+* wire. The 65 ps of flight time is left out: delays are taken from the pad.
+Vclk clkw 0 PWL(0 {vdd/2} 10p {vdd} 52.5p {vdd} 72.5p 0 115p 0 125p {vdd/2}) r=0
+* still wire: VDD/2 plus +-5 mV of slow noise, a fixed-seed sequence held
+* 100 ps a value (seed 7, uniform in +-5 mV)
+Vnz nz 0 PWL(0p 0 100p -0.0035 200p 0.0015 300p -0.0043 400p 0.0004 500p -0.0013
++ 600p -0.0044 700p 0.0001 800p -0.0046 900p -0.0007 1000p -0.0043 1100p -0.0041
++ 1200p -0.0008 1300p 0.0033 1400p -0.0038 1500p -0.0028 1600p 0.0013 1700p 0.0045
++ 1800p 0.0008 1900p -0.0010 2000p 0.0048 2100p -0.0045 2200p 0.0036 2300p -0.0021
++ 2400p -0.0036 2500p -0.0038 2600p -0.0019 2700p 0.0032 2800p -0.0032 2900p 0.0008
++ 3000p 0.0014)
+* krun = 1: the running clock; krun = 0: the still wire
+Vkrun krun 0 1
+Bsrc src 0 V = v(krun)*v(clkw) + (1-v(krun))*(vdd/2 + v(nz))
+Rsrc src w1 50
+Cw1 w1 0 250f
+Rw2 w1 pad 50
+Cpad pad 0 {150f*cscale}
+
+* ---- the receive clock path; each block on its own supply for its power ----
+Vdrx vdrx 0 {vdd}
+Vddl vddl 0 {vdd}
+Vdbf vdbf 0 {vdd}
+Xrx pad ckr vdrx 0 clk_rx
+Cwr ckr 0 {1f*cscale}
+Xdly ckr ckd c0 c1 c2 c3 c4 c5 vddl 0 dly
+Cwd ckd 0 {1f*cscale}
+Xbuf ckd ck ckb vdbf 0 clk_buf
+* each clock: 3 fF of wire and two slicer clock inputs (3 fF), one div2 input (1 fF)
+Cck ck 0 {7f*cscale}
+Cckb ckb 0 {7f*cscale}
+* the delay code, static levels (set in the loop below)
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 0
+Vc5 c5 0 0
+
+.control
+* Vectors live in the plot of the analysis that made them, so the figures
+* that cross analyses are kept in shell variables (set) and every plot is
+* destroyed after use.
+set noaskquit
+op
+let vn0 = v(vdrx)
+let vh0 = vn0/2
+set vn = $&vn0
+set vh = $&vh0
+set ok = 1
+set dlist = ( )
+set code = 0
+while $code < 64
+  let cc = $code
+  let v0 = $vn*(floor(cc/1) - 2*floor(cc/2))
+  let v1 = $vn*(floor(cc/2) - 2*floor(cc/4))
+  let v2 = $vn*(floor(cc/4) - 2*floor(cc/8))
+  let v3 = $vn*(floor(cc/8) - 2*floor(cc/16))
+  let v4 = $vn*(floor(cc/16) - 2*floor(cc/32))
+  let v5 = $vn*(floor(cc/32) - 2*floor(cc/64))
+  alter Vc0 dc = $&v0
+  alter Vc1 dc = $&v1
+  alter Vc2 dc = $&v2
+  alter Vc3 dc = $&v3
+  alter Vc4 dc = $&v4
+  alter Vc5 dc = $&v5
+  destroy all
+  tran 0.5p 660p
+  * two periods after two of settling: the pad's rising VDD/2 crossings after
+  * 250 and 375 ps, each to the next rising crossing of ck
+  let tpa = -1
+  let tpb = -1
+  let tca = -1
+  let tcb = -1
+  meas tran tpa when v(pad)=$vh rise=1 td=250p
+  meas tran tpb when v(pad)=$vh rise=1 td=375p
+  meas tran tca when v(ck)=$vh rise=1 td=$&tpa
+  meas tran tcb when v(ck)=$vh rise=1 td=$&tpb
+  if tpa < 0 or tpb < 0 or tca <= tpa or tcb <= tpb
+    set ok = 0
+    echo "clkpath: code $code has no clock at ck"
+  end
+  let dcode = 1e12*(tca - tpa + tcb - tpb)/2
+  set dlist = ( $dlist $&dcode )
+  echo "clkpath_d$code = $&dcode"
+  if $code = 32
+    * mid code: duty cycle and skew of ck/ckb, and the path's power
+    let tra = -1
+    let tfa = -1
+    let trb = -1
+    let tbf = -1
+    let tbr = -1
+    let idrx = 0
+    let iddl = 0
+    let idbf = 0
+    meas tran tra when v(ck)=$vh rise=1 td=250p
+    meas tran tfa when v(ck)=$vh fall=1 td=$&tra
+    meas tran trb when v(ck)=$vh rise=1 td=$&tfa
+    meas tran tbf when v(ckb)=$vh fall=1 td=$&tra
+    meas tran tbr when v(ckb)=$vh rise=1 td=$&tfa
+    meas tran idrx avg i(Vdrx) from=250p to=500p
+    meas tran iddl avg i(Vddl) from=250p to=500p
+    meas tran idbf avg i(Vdbf) from=250p to=500p
+    if tra < 0 or tfa < 0 or trb < 0 or tbf < 0 or tbr < 0
+      set ok = 0
+      echo "clkpath: no duty or skew measurement at mid code"
+    end
+    let duty = 100*(tfa - tra)/(trb - tra)
+    let sk1 = abs(tra - tbf)*1e12
+    let sk2 = abs(tfa - tbr)*1e12
+    let skew = sk1
+    if sk2 > sk1
+      let skew = sk2
+    end
+    let pw = -$vn*(idrx + iddl + idbf)*1e6
+    let pwrx = -$vn*idrx*1e6
+    let pwdl = -$vn*iddl*1e6
+    let pwbf = -$vn*idbf*1e6
+    set duty = $&duty
+    set skew = $&skew
+    set pw = $&pw
+    set pwrx = $&pwrx
+    set pwdl = $&pwdl
+    set pwbf = $&pwbf
+    set d32 = $&dcode
+  end
+  let nc = cc + 1
+  set code = $&nc
+end
+destroy all
+let dl = vector(64)*0
+let i = 0
+foreach v $dlist
+  let dl[i] = $v
+  let i = i + 1
+end
+let st = dl[1,63] - dl[0,62]
+let rng = dl[63] - dl[0]
+let stmax = vecmax(st)
+let stmin = vecmin(st)
+let mono = 1
+if stmin <= 0
+  let mono = 0
+end
+echo "dly_range_ps = $&rng"
+echo "dly_step_max_ps = $&stmax"
+echo "dly_step_min_ps = $&stmin"
+echo "dly_monotonic = $&mono"
+echo "clkbuf_skew_ps = $skew"
+echo "clkbuf_duty_pct = $duty"
+echo "clkpath_power_uw = $pw"
+echo "clkrx_power_uw = $pwrx"
+echo "dly_power_uw = $pwdl"
+echo "clkbuf_power_uw = $pwbf"
+
+* ---- supply sensitivity: mid code with the path's supplies 10 mV up ----
+alter Vc0 dc = 0
+alter Vc1 dc = 0
+alter Vc2 dc = 0
+alter Vc3 dc = 0
+alter Vc4 dc = 0
+alter Vc5 dc = $vn
+let vup0 = $vn + 0.01
+let vhu0 = vup0/2
+set vup = $&vup0
+set vhu = $&vhu0
+alter Vdrx dc = $vup
+alter Vddl dc = $vup
+alter Vdbf dc = $vup
+destroy all
+tran 0.5p 660p
+let tpa = -1
+let tpb = -1
+let tca = -1
+let tcb = -1
+meas tran tpa when v(pad)=$vh rise=1 td=250p
+meas tran tpb when v(pad)=$vh rise=1 td=375p
+meas tran tca when v(ck)=$vhu rise=1 td=$&tpa
+meas tran tcb when v(ck)=$vhu rise=1 td=$&tpb
+if tpa < 0 or tpb < 0 or tca <= tpa or tcb <= tpb
+  set ok = 0
+  echo "clkpath: no clock at ck with the supply raised"
+end
+let dup = 1e12*(tca - tpa + tcb - tpb)/2
+let dvdd = (dup - $d32)/10
+echo "clkpath_dvdd_ps_per_mv = $&dvdd"
+alter Vdrx dc = $vn
+alter Vddl dc = $vn
+alter Vdbf dc = $vn
+
+* ---- still wire (DR-6): the pad at VDD/2 with +-5 mV of slow noise ----
+alter Vkrun dc = 0
+destroy all
+tran 1p 2.5n
+let rxmax = -1
+let rxmin = -1
+let ckmax = -1
+let ckmin = -1
+meas tran rxmax max v(ckr) from=0.5n to=2.5n
+meas tran rxmin min v(ckr) from=0.5n to=2.5n
+meas tran ckmax max v(ck) from=0.5n to=2.5n
+meas tran ckmin min v(ck) from=0.5n to=2.5n
+let still = 0
+if rxmax >= 0 and rxmin >= 0 and ckmax >= 0 and ckmin >= 0
+  if (rxmax - rxmin) < $vh and (ckmax - ckmin) < $vh
+    let still = 1
+  end
+end
+let rxpp = 1000*(rxmax - rxmin)
+echo "clkrx_still_ok = $&still"
+echo "clkrx_still_ckout_pp_mv = $&rxpp"
+echo "clkpath_meas_ok = $ok"
+echo KD_DONE
+.endc
+.end

@@ -1,0 +1,140 @@
+kapok-duplex blocks: predrv copy + replica (echo reference) against the line node
+.include @HEADER@
+.include @NETLIST@
+
+* supplies: replica side (predrv copy + replica) and line side (predrv + drv) apart
+Vddr vddr 0 {vdd}
+Vdd vdd 0 {vdd}
+* data, 0101 at 16 Gb/s with 12 ps serialiser-like edges, and the static controls
+Vidle idle 0 0
+Vdin din 0 pulse(0 {vdd} 100p 12p 12p 50.5p 125p)
+Vdinb dinb 0 pulse({vdd} 0 100p 12p 12p 50.5p 125p)
+Vec0 ec0 0 0
+Vec1 ec1 0 0
+Vec2 ec2 0 0
+Vec3 ec3 0 0
+Vec4 ec4 0 0
+Vec5 ec5 0 {vdd}
+Vee0 ee0 0 0
+Vee1 ee1 0 0
+Vee2 ee2 0 {vdd}
+
+* ---- replica side: predrv copy, replica, the reference node's assembly loads ----
+Xpr din dinb idle rpu rpd vddr 0 predrv
+Cw_rpu rpu 0 {1f*cscale}
+Cw_rpd rpd 0 {1f*cscale}
+Xr rpu rpd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 vref vddr 0 replica
+* 5 fF summing node + 2 x 5 fF slicer inputs (wire) and two slicer gates (~2 fF each)
+Cw_vref vref 0 {15f*cscale}
+Cg_vref vref 0 {4f*cscale}
+
+* ---- line side: predrv, drv, pad and the line node, far end idle (50 ohm to VDD/2) ----
+Xpl din dinb idle lpu lpd vdd 0 predrv
+Cw_lpu lpu 0 {1f*cscale}
+Cw_lpd lpd 0 {1f*cscale}
+Xd lpu lpd pad vdd 0 drv
+Cpad pad 0 {150f*cscale}
+* 1 fF between blocks + 2 x 5 fF slicer inputs (wire) and two slicer gates (~2 fF each)
+Cw_pad pad 0 {11f*cscale}
+Cg_pad pad 0 {4f*cscale}
+Vmid vmid 0 {vdd/2}
+Rfar pad vmid 50
+
+* small-signal test currents (node impedance and time constant)
+Itr 0 vref dc 0 ac 1
+Itl 0 pad dc 0 ac 1
+
+.control
+op
+let vdq = v(vdd)
+set vdv = "$&vdq"
+* ---- static levels at mid codes: own bit 1, own bit 0, idle ----
+alter vdin dc = $vdv
+alter vdinb dc = 0
+op
+let replica_vref_hi_mv = 1000*v(vref)
+echo "replica_vref_hi_mv = $&replica_vref_hi_mv"
+set vh32 = "$&replica_vref_hi_mv"
+let replica_line_hi_mv = 1000*v(pad)
+echo "replica_line_hi_mv = $&replica_line_hi_mv"
+* node time constants, own bit 1: tau = 1/(2 pi f-3dB) of the node impedance
+ac dec 40 100meg 1t
+let zr = abs(v(vref))
+let zl = abs(v(pad))
+let zr3 = zr[0]/sqrt(2)
+let zl3 = zl[0]/sqrt(2)
+meas ac fr3 when zr=zr3 fall=1
+meas ac fl3 when zl=zl3 fall=1
+let replica_tau_ps = 1e12/(2*pi*fr3)
+let replica_line_tau_ps = 1e12/(2*pi*fl3)
+let replica_node_ohm = zr[0]
+let replica_line_node_ohm = zl[0]
+echo "replica_tau_ps = $&replica_tau_ps"
+echo "replica_line_tau_ps = $&replica_line_tau_ps"
+echo "replica_node_ohm = $&replica_node_ohm"
+echo "replica_line_node_ohm = $&replica_line_node_ohm"
+alter vdin dc = 0
+alter vdinb dc = $vdv
+op
+let replica_vref_lo_mv = 1000*v(vref)
+echo "replica_vref_lo_mv = $&replica_vref_lo_mv"
+set vl32 = "$&replica_vref_lo_mv"
+let replica_line_lo_mv = 1000*v(pad)
+echo "replica_line_lo_mv = $&replica_line_lo_mv"
+alter vidle dc = $vdv
+op
+let replica_vref_mid_mv = 1000*v(vref)
+echo "replica_vref_mid_mv = $&replica_vref_mid_mv"
+alter vidle dc = 0
+* ---- amplitude code range: swing at code 0 and code 63 against mid code 32 ----
+alter vec5 dc = 0
+alter vdin dc = $vdv
+alter vdinb dc = 0
+op
+set vh0 = "$&v(vref)"
+alter vdin dc = 0
+alter vdinb dc = $vdv
+op
+let replica_ec_gain_min_pct = 100*((1000*v(vref) - $vh0*1000)/($vl32 - $vh32) - 1)
+echo "replica_ec_gain_min_pct = $&replica_ec_gain_min_pct"
+alter vec0 dc = $vdv
+alter vec1 dc = $vdv
+alter vec2 dc = $vdv
+alter vec3 dc = $vdv
+alter vec4 dc = $vdv
+alter vec5 dc = $vdv
+op
+set vl63 = "$&v(vref)"
+alter vdin dc = $vdv
+alter vdinb dc = 0
+op
+let replica_ec_gain_max_pct = 100*((1000*v(vref) - $vl63*1000)/($vh32 - $vl32) - 1)
+echo "replica_ec_gain_max_pct = $&replica_ec_gain_max_pct"
+alter vec0 dc = 0
+alter vec1 dc = 0
+alter vec2 dc = 0
+alter vec3 dc = 0
+alter vec4 dc = 0
+* ---- transient at mid codes: power and the uncancelled own edge, far end idle ----
+tran 0.2p 600p
+meas tran irep avg i(vddr) from=225p to=475p
+let replica_power_uw = -irep*$vdv*1e6
+echo "replica_power_uw = $&replica_power_uw"
+let vdec = v(pad) - v(vref)
+meas tran dmax max vdec from=225p to=475p
+meas tran dmin min vdec from=225p to=475p
+let replica_echo_pp_mv = 1000*(dmax - dmin)
+echo "replica_echo_pp_mv = $&replica_echo_pp_mv"
+* mid-swing crossings of the line and of the reference (reference minus line, rise and fall)
+let vmd = $vdv/2
+meas tran tlr when v(pad)=vmd rise=2
+meas tran trr when v(vref)=vmd rise=2
+meas tran tlf when v(pad)=vmd fall=2
+meas tran trf when v(vref)=vmd fall=2
+let replica_skew_rise_ps = (trr - tlr)*1e12
+let replica_skew_fall_ps = (trf - tlf)*1e12
+echo "replica_skew_rise_ps = $&replica_skew_rise_ps"
+echo "replica_skew_fall_ps = $&replica_skew_fall_ps"
+echo KD_DONE
+.endc
+.end

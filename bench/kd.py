@@ -1,0 +1,121 @@
+"""Shared plumbing of the kapok-duplex benches: corners, decks and ngspice runs.
+
+Under `signoff` the header (models, temperature, seed, corner parameters) and
+the netlist of the listed cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Run by hand (make lane, or a helper's own check) the same two files are written
+here from signoff/lane.limits.toml and the [[cell]] list of signoff/lane.toml,
+so that a bench never holds its own copy of a model or a cell.
+
+Every run has its own folder with a .spiceinit (one thread, the BSIM-CMG OSDI
+model), must reach the line KD_DONE that each deck echoes last, and is read
+for 'name = number' lines. A run that does not end so raises SimError.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK / "asap7/models/osdi/bsimcmg.osdi"
+UI = 62.5e-12           # one bit at 16 Gb/s
+TCK = 2 * UI            # the forwarded clock's period (8 GHz, half rate)
+
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIG = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUM})\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner this run is at: signoff's environment, or tt by hand."""
+    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("KD_CORNER", "tt"))
+    lim = tomllib.loads((ROOT / "signoff/lane.limits.toml").read_text())
+    c = next(c for c in lim["corner"] if c["name"] == name)
+    return {"name": name, "process": c["process"], "vdd": float(c["vdd"]),
+            "temp": float(c["temp"]), "rscale": float(c["params"]["rscale"]),
+            "cscale": float(c["params"]["cscale"])}
+
+
+def listed_cells():
+    cfg = tomllib.loads((ROOT / "signoff/lane.toml").read_text())
+    return [(c["name"], ROOT / c["schematic"]) for c in cfg.get("cell", [])]
+
+
+def header_and_netlist(work):
+    """Paths of the header and the cells' netlist for this run."""
+    h, n = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if h and n:
+        return Path(h), Path(n)
+    c = corner()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    hp, npath = work / "header.spice", work / "cells.spice"
+    models = PDK / f"asap7/models/ngspice/7nm_{c['process'].upper()}.pm"
+    hp.write_text(f"* {c['name']} (written by bench/kd.py, by hand)\n"
+                  f".include {models}\n.option seed=1\n.temp {c['temp']:g}\n"
+                  f".param vdd={c['vdd']:g}\n.param rscale={c['rscale']:g}\n"
+                  f".param cscale={c['cscale']:g}\n")
+    cells = listed_cells()
+    gone = [n for n, p in cells if not p.exists()]
+    if gone:   # by hand only: under signoff a missing schematic fails the run
+        import sys
+        print(f"kd: not yet written, left out of this hand run: {gone}", file=sys.stderr)
+    npath.write_text("* the listed cells (written by bench/kd.py, by hand)\n" +
+                     "".join(p.read_text() + "\n" for _, p in cells if p.exists()))
+    return hp, npath
+
+
+def render(template, work, **subs):
+    """A deck from a template: @HEADER@, @NETLIST@, @ROOT@ and any @KEY@ given."""
+    text = Path(template).read_text() if isinstance(template, Path) else template
+    h, n = header_and_netlist(work)
+    subs = {"HEADER": h, "NETLIST": n, "ROOT": ROOT, **subs}
+    for k, v in subs.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise SimError(f"deck has unfilled fields {sorted(set(left))}")
+    return text
+
+
+def run(deck_text, work, name="deck", timeout=3600):
+    """Run one deck in its own folder; return its figures and the folder."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    deck = work / f"{name}.sp"
+    log = work / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{name}: ngspice ran past {timeout} s") from e
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    out = p.stdout
+    bad = [l for l in (out + p.stderr).splitlines()
+           if re.search(r"\berror\b|singular|timestep too small|aborted|could not find"
+                         r"|not a valid|, ignored",
+                        l, re.I) and "no error" not in l.lower()]
+    if p.returncode != 0 or bad or "KD_DONE" not in out:
+        raise SimError(f"{name}: ngspice did not finish cleanly (rc {p.returncode}); "
+                       f"see {log}: " + "; ".join(bad[:3]))
+    figs = {}
+    for line in out.splitlines():
+        m = FIG.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return figs, work
+
+
+def read_wrdata(path):
+    """Columns of an ngspice 'wrdata' file (wr_singlescale, wr_vecnames)."""
+    import numpy as np
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    return {n: data[:, i] for i, n in enumerate(names)}
