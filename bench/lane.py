@@ -136,19 +136,23 @@ def block_deck(work, name):
     return name, f, (t2.children_user + t2.children_system) - (t1.children_user + t1.children_system)
 
 
-def choose_code(clk):
-    """Delay code from the measured clock-path delays: the first form of the
-    model's rule. The far end's clock reaches this end's clock pad with its data
-    transitions, so the sampling edge sits at the eye centre when the path's
-    delay is UI/2 modulo UI. Returns (code, delays in s)."""
+def choose_code(clk, arr):
+    """Delay code from the measured clock path: the first form of the model's
+    rule. The far end launches its clock edges with its data transitions. Its
+    data's transitions reach the slicer input arr[0] ps after launch, its
+    clock's edges this end's clock pad arr[1] ps after launch (arrival, below),
+    and ck clkpath_d<code> after that (the clkpath deck, from the pad). The
+    sampling edge sits at the eye centre when ck's edge and the data's
+    transition differ by UI/2 modulo UI. Returns (code, delays from launch to
+    ck in s)."""
     d = []
     for code in range(64):
         key = f"clkpath_d{code}"
         if key not in clk:
             raise kd.SimError(f"blocks: clock-path delay of code {code} not printed")
         d.append(clk[key] * 1e-12)
-    d = np.array(d)
-    err = np.abs(((d - UI / 2 + UI / 2) % UI) - UI / 2)
+    d = np.array(d) + arr[1] * 1e-12
+    err = np.abs(wrap(d - arr[0] * 1e-12 - UI / 2, UI))
     return int(np.argmin(err)), d
 
 
@@ -349,10 +353,15 @@ class Lane:
 
 
 
-def channel_delay(c, work):
-    """Far source's 50 % crossing to this end's pad's, through the far end's
-    50 ohm and pad, the trace, and this end's pad with a 50 ohm driver to VDD/4."""
-    deck = f"""* channel delay for the far end's launch phase
+def arrival(c, work):
+    """The far end's launch to this end's inputs, both wires on the lane's own
+    fixtures: its data from the source's VDD/2 crossing to the line's mid
+    crossing (its 50 ohm and pad, the trace, this end's pad, terminated as this
+    end's idle driver terminates it: 50 ohm), and its clock from the source's
+    VDD/2 crossing to this end's clock pad's (the same, ending open). Returns
+    (data_ps, clock_wire_ps)."""
+    v = c["vdd"]
+    deck = f"""* the far end's data and clock from launch to this end's pad
 .include @HEADER@
 .include {ROOT}/bench/channel.sp
 .include {ROOT}/cells/common/pad.sp
@@ -361,21 +370,27 @@ Rs s fp 50
 Cf fp 0 150f
 xch fp np channel
 xpad np core 0 pad
-Rt core mid {{50*rscale}}
-Vm mid 0 0
+Rt core 0 {{50*rscale}}
+Rc s fc 50
+Cc fc 0 150f
+xcc fc cp channel
+xpc cp cc 0 pad
 .tran 0.25p 600p
 .control
 run
-meas tran tsrc when v(s)={c['vdd']/2:.5f} rise=1
-meas tran tpad when v(np)={c['vdd']/4:.5f} rise=1
+meas tran tsrc when v(s)={v / 2:.5f} rise=1
+meas tran tpad when v(core)={v / 4:.5f} rise=1
+meas tran tck when v(cc)={v / 2:.5f} rise=1
 let dly = (tpad - tsrc)*1e12
-echo "chan_delay_ps = $&dly"
+let dck = (tck - tsrc)*1e12
+echo "arrival_data_ps = $&dly"
+echo "arrival_clock_ps = $&dck"
 echo KD_DONE
 .endc
 .end
 """
-    f, _ = kd.run(kd.render(deck, work / "chan_delay"), work / "chan_delay", "chan")
-    return f["chan_delay_ps"] * 1e-12
+    f, _ = kd.run(kd.render(deck, work / "arrival"), work / "arrival", "arrival")
+    return f["arrival_data_ps"], f["arrival_clock_ps"]
 
 
 def circ_phase(times, period):
@@ -397,12 +412,15 @@ def run_lane(c, work, behav, blocks):
     if behav:
         code, amp_up, ee_up_slower = 32, False, True
     else:
-        code, _ = choose_code(blocks["clkpath"])
+        code, _ = choose_code(blocks["clkpath"], blocks["arrival"])
         amp_up = blocks["replica"]["replica_ec_gain_max_pct"] > blocks["replica"]["replica_ec_gain_min_pct"]
         ee_up_slower = True
     codes = {"ec": 32, "ee": 4, "ta": 32, "tb": 32, "dly": code}
-    own = prbs7(8 * 40, seed=0x7F)
-    # ---- 1. where own transitions reach the pad (far end idle)
+    base = prbs7(127, seed=0x7F)
+    own = np.tile(base, 4)
+    # ---- 1. where own transitions reach the pad (far end idle), and which of
+    # the launched bits is on the line when: the line is sampled at own bit
+    # centres and matched against the launched sequence
     t1 = ln.settle + 16 * UI
     w = ln.sim("p0_own_phase", tstop=t1, own_bits=own[:8 * (int(t1 / TCK / 4) + 2)], far=None,
                far_t0=400e-12, codes=codes, neighbours=False)
@@ -411,7 +429,17 @@ def run_lane(c, work, behav, blocks):
     if len(tc) < 4:
         raise kd.SimError("no own transitions at the pad: the transmit path is dead")
     ph_own = circ_phase(tc, UI)
-    d_ch = channel_delay(c, work)
+    t_c0 = ph_own + UI / 2 + UI * np.ceil((ln.settle - ph_own) / UI)
+    cen = np.arange(t_c0, t1 - UI, UI)
+    seen = (at(w, "line", cen) > vdd / 2).astype(int)
+    e_own, lag_own = best_lag(seen, own, len(seen), range(0, len(own) - len(seen)))
+    if e_own:
+        raise kd.SimError(f"own bits at the pad differ from the launched ones ({e_own} of {len(seen)})")
+
+    def own_index(t):
+        """Index into the launched sequence of the own bit on the line at time t."""
+        return lag_own + np.floor((np.asarray(t) - (t_c0 - UI / 2)) / UI).astype(int)
+    d_ch = (blocks["arrival"] if "arrival" in blocks else arrival(c, work))[0] * 1e-12
     far_t0 = ph_own + UI / 2 - d_ch
     while far_t0 < 300e-12:
         far_t0 += UI
@@ -424,26 +452,52 @@ def run_lane(c, work, behav, blocks):
         dpath = np.median([t - tpad[tpad < t].max() for t in tck if np.any(tpad < t)])
         dd = dpath + (np.arange(64) - 32) * 1.15e-12
         codes["dly"] = int(np.argmin(np.abs(((dd - UI / 2 + UI / 2) % UI) - UI / 2)))
-    figs["chan_delay_ps"] = d_ch * 1e12
+
     # clock path at this code, measured in the lane (far clock running): the
     # sampling instants against own transitions
     ts, _ = ln.decisions(w, ln.settle, t1)
 
     # ---- 2. echo search, far end idle: SAR on ec, then ee
     n_tr = 32                      # decisions a trial (both slicers)
-    t_tr = 0.6e-9 + (n_tr + 2) * UI
+    t_d0 = 0.9e-9                  # the serialiser's first words are out by then
+    t_tr = t_d0 + (n_tr + 2) * UI
+    # the trial's own pattern: PRBS7 from the phase that balances, within the
+    # trial's 32 decisions, the steady ones against the steady zeros and the
+    # rising against the falling transitions, so that a sign-sign statistic of
+    # so few decisions carries no bias from an offset between line and vref
+    tb = ph_own + UI * np.arange(np.ceil((t_d0 - ph_own) / UI), np.floor((t_tr - TCK - ph_own) / UI) + 1)
+    ib, ia = own_index(tb - UI / 2), own_index(tb + UI / 2)
+    best = None
+    for o in range(127):
+        seq = np.roll(base, -o)
+        b0, b1 = seq[ib % 127], seq[ia % 127]
+        n1, n0 = np.sum((b0 == b1) & (b1 == 1)), np.sum((b0 == b1) & (b1 == 0))
+        nr, nf = np.sum(b1 > b0), np.sum(b1 < b0)
+        cost = abs(n1 - n0) + abs(nr - nf) + 100 * (min(n1, n0, nr, nf) < 5)
+        if best is None or cost < best[0]:
+            best = (cost, o)
+    own_tr = np.tile(np.roll(base, -best[1]), 4)
+    figs["echo_pattern_phase"] = best[1]
 
     def trial(tag, ec, ee):
         cd = dict(codes, ec=ec, ee=ee)
-        wv = ln.sim(tag, tstop=t_tr, own_bits=own[:8 * (int(t_tr / TCK / 4) + 2)], far=None,
+        wv = ln.sim(tag, tstop=t_tr, own_bits=own_tr[:8 * (int(t_tr / TCK / 4) + 2)], far=None,
                     far_t0=far_t0, codes=cd, neighbours=False)
-        ts, q = ln.decisions(wv, 0.6e-9, t_tr - TCK)
-        bb = at(wv, "line", ts - UI / 2) > vdd / 2
-        ba = at(wv, "line", ts + UI / 2) > vdd / 2
-        s = 2 * q - 1
+        ts, q = ln.decisions(wv, t_d0, t_tr - TCK)
+        # own bits at the found lag, on each side of each sampling instant
+        bb = own_tr[own_index(ts - UI / 2)].astype(bool)
+        ba = own_tr[own_index(ts + UI / 2)].astype(bool)
+        chk = at(wv, "line", ts - UI / 2) > vdd / 2
+        if np.sum(chk != bb) > 0:
+            raise kd.SimError(f"{tag}: own bits at the pad are not at the found lag")
+        s = 2.0 * q - 1
         same = bb == ba
-        ca = int(np.sum(s[same] * (2 * bb[same].astype(int) - 1)))
-        ce = int(np.sum(s[~same] * (2 * ba[~same].astype(int) - 1)))
+        groups = [s[same & bb], s[same & ~bb], s[~same & ba], s[~same & bb]]
+        if min(len(g) for g in groups) == 0:
+            raise kd.SimError(f"{tag}: a trial without steady ones, zeros or both edges")
+        # balanced sign-sign correlations: amplitude (steady bits), edge (transitions)
+        ca = float(np.mean(groups[0]) - np.mean(groups[1]))
+        ce = float(np.mean(groups[2]) - np.mean(groups[3]))
         return ca, ce, wv, ts
 
     ec = 0
@@ -481,7 +535,7 @@ def run_lane(c, work, behav, blocks):
     figs["echo_ee_flat"] = ee_flat
     figs["echo_trials"] = len(trace)
     train_bits = ln.sim_bits
-    (work / "echo_trace.txt").write_text("\n".join(f"{k} {t} {a} {e}" for k, t, a, e in trace) + "\n")
+    (work / "echo_trace.txt").write_text("\n".join(f"{k} {t} {a:+.3f} {e:+.3f}" for k, t, a, e in trace) + "\n")
 
     # ---- 3 and 4 in parallel: residual echo (far idle) and PRBS both ways
     n_cmp = 127
@@ -621,17 +675,23 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         # every block's deck; the lane waits only for the two it needs first
         futs = {} if a.behav else {n: ex.submit(block_deck, work, n) for n in BLOCK_DECKS}
+        f_arr = None if a.behav else ex.submit(arrival, c, work)
         if a.bench == "lane":
             need = {n: futs[n].result()[1] for n in ("clkpath", "replica")} if futs else {}
+            if f_arr:
+                need["arrival"] = f_arr.result()
             lane_figs = run_lane(c, work, a.behav, need)
         blocks = {n: futs[n].result()[1] for n in futs}
+        if f_arr:
+            out["arrival_data_ps"], out["arrival_clock_ps"] = f_arr.result()
     for name in BLOCK_DECKS:
         out.update(blocks.get(name, {}))
     if blocks:
-        code, d = choose_code(blocks["clkpath"])
+        arr = (out["arrival_data_ps"], out["arrival_clock_ps"])
+        code, d = choose_code(blocks["clkpath"], arr)
         out["dly_code"] = code
         out["clkpath_coded_ps"] = d[code] * 1e12
-        out["clkpath_code_err_ps"] = abs(wrap(d[code] - UI / 2, UI)) * 1e12
+        out["clkpath_code_err_ps"] = abs(wrap(d[code] - arr[0] * 1e-12 - UI / 2, UI)) * 1e12
     if a.bench == "lane":
         out.update(lane_figs)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -67,6 +67,7 @@ set ok = 1
 set dlist = ( )
 set code = 0
 while $code < 64
+  destroy all
   let cc = $code
   let v0 = $vn*(floor(cc/1) - 2*floor(cc/2))
   let v1 = $vn*(floor(cc/2) - 2*floor(cc/4))
@@ -80,23 +81,51 @@ while $code < 64
   alter Vc3 dc = $&v3
   alter Vc4 dc = $&v4
   alter Vc5 dc = $&v5
-  destroy all
-  tran 0.5p 660p
+  tran 0.5p 760p
   * two periods after two of settling: the pad's rising VDD/2 crossings after
-  * 250 and 375 ps, each to the next rising crossing of ck
+  * 250 and 375 ps, each followed to ck's rising crossing through ckr, the
+  * delay line's nodes n4 and n8 (both inverted) and ckd, one next crossing
+  * at a time: every link is shorter than a period, so the sum is the true
+  * delay and not the delay modulo the 125 ps period
+  let dsum = 0
+  let fok = 1
   let tpa = -1
-  let tpb = -1
-  let tca = -1
-  let tcb = -1
+  let t1a = -1
+  let t2a = -1
+  let t3a = -1
+  let t4a = -1
+  let t5a = -1
   meas tran tpa when v(pad)=$vh rise=1 td=250p
+  meas tran t1a when v(ckr)=$vh rise=1 td=$&tpa
+  meas tran t2a when v(xdly.n4)=$vh fall=1 td=$&t1a
+  meas tran t3a when v(xdly.n8)=$vh fall=1 td=$&t2a
+  meas tran t4a when v(ckd)=$vh rise=1 td=$&t3a
+  meas tran t5a when v(ck)=$vh rise=1 td=$&t4a
+  if tpa < 0 or t1a <= tpa or t2a <= t1a or t3a <= t2a or t4a <= t3a or t5a <= t4a
+    let fok = 0
+  end
+  let dsum = dsum + 1e12*(t5a - tpa)/2
+  let tpb = -1
+  let t1b = -1
+  let t2b = -1
+  let t3b = -1
+  let t4b = -1
+  let t5b = -1
   meas tran tpb when v(pad)=$vh rise=1 td=375p
-  meas tran tca when v(ck)=$vh rise=1 td=$&tpa
-  meas tran tcb when v(ck)=$vh rise=1 td=$&tpb
-  if tpa < 0 or tpb < 0 or tca <= tpa or tcb <= tpb
+  meas tran t1b when v(ckr)=$vh rise=1 td=$&tpb
+  meas tran t2b when v(xdly.n4)=$vh fall=1 td=$&t1b
+  meas tran t3b when v(xdly.n8)=$vh fall=1 td=$&t2b
+  meas tran t4b when v(ckd)=$vh rise=1 td=$&t3b
+  meas tran t5b when v(ck)=$vh rise=1 td=$&t4b
+  if tpb < 0 or t1b <= tpb or t2b <= t1b or t3b <= t2b or t4b <= t3b or t5b <= t4b
+    let fok = 0
+  end
+  let dsum = dsum + 1e12*(t5b - tpb)/2
+  if fok = 0
     set ok = 0
     echo "clkpath: code $code has no clock at ck"
   end
-  let dcode = 1e12*(tca - tpa + tcb - tpb)/2
+  let dcode = dsum
   set dlist = ( $dlist $&dcode )
   echo "clkpath_d$code = $&dcode"
   if $code = 32
@@ -112,8 +141,10 @@ while $code < 64
     meas tran tra when v(ck)=$vh rise=1 td=250p
     meas tran tfa when v(ck)=$vh fall=1 td=$&tra
     meas tran trb when v(ck)=$vh rise=1 td=$&tfa
-    meas tran tbf when v(ckb)=$vh fall=1 td=$&tra
-    meas tran tbr when v(ckb)=$vh rise=1 td=$&tfa
+    let tra0 = tra - 30p
+    let tfa0 = tfa - 30p
+    meas tran tbf when v(ckb)=$vh fall=1 td=$&tra0
+    meas tran tbr when v(ckb)=$vh rise=1 td=$&tfa0
     meas tran idrx avg i(Vdrx) from=250p to=500p
     meas tran iddl avg i(Vddl) from=250p to=500p
     meas tran idbf avg i(Vdbf) from=250p to=500p
@@ -184,20 +215,46 @@ alter Vdrx dc = $vup
 alter Vddl dc = $vup
 alter Vdbf dc = $vup
 destroy all
-tran 0.5p 660p
+tran 0.5p 760p
+let dsum = 0
+let fok = 1
 let tpa = -1
-let tpb = -1
-let tca = -1
-let tcb = -1
+let t1a = -1
+let t2a = -1
+let t3a = -1
+let t4a = -1
+let t5a = -1
 meas tran tpa when v(pad)=$vh rise=1 td=250p
+meas tran t1a when v(ckr)=$vh rise=1 td=$&tpa
+meas tran t2a when v(xdly.n4)=$vhu fall=1 td=$&t1a
+meas tran t3a when v(xdly.n8)=$vhu fall=1 td=$&t2a
+meas tran t4a when v(ckd)=$vhu rise=1 td=$&t3a
+meas tran t5a when v(ck)=$vhu rise=1 td=$&t4a
+if tpa < 0 or t1a <= tpa or t2a <= t1a or t3a <= t2a or t4a <= t3a or t5a <= t4a
+  let fok = 0
+end
+let dsum = dsum + 1e12*(t5a - tpa)/2
+let tpb = -1
+let t1b = -1
+let t2b = -1
+let t3b = -1
+let t4b = -1
+let t5b = -1
 meas tran tpb when v(pad)=$vh rise=1 td=375p
-meas tran tca when v(ck)=$vhu rise=1 td=$&tpa
-meas tran tcb when v(ck)=$vhu rise=1 td=$&tpb
-if tpa < 0 or tpb < 0 or tca <= tpa or tcb <= tpb
+meas tran t1b when v(ckr)=$vh rise=1 td=$&tpb
+meas tran t2b when v(xdly.n4)=$vhu fall=1 td=$&t1b
+meas tran t3b when v(xdly.n8)=$vhu fall=1 td=$&t2b
+meas tran t4b when v(ckd)=$vhu rise=1 td=$&t3b
+meas tran t5b when v(ck)=$vhu rise=1 td=$&t4b
+if tpb < 0 or t1b <= tpb or t2b <= t1b or t3b <= t2b or t4b <= t3b or t5b <= t4b
+  let fok = 0
+end
+let dsum = dsum + 1e12*(t5b - tpb)/2
+if fok = 0
   set ok = 0
   echo "clkpath: no clock at ck with the supply raised"
 end
-let dup = 1e12*(tca - tpa + tcb - tpb)/2
+let dup = dsum
 let dvdd = (dup - $d32)/10
 echo "clkpath_dvdd_ps_per_mv = $&dvdd"
 alter Vdrx dc = $vn

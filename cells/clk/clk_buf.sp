@@ -12,7 +12,7 @@
 * inputs (3 fF) and one div2 input (1 fF).
 .subckt clk_buf in ck ckb vdd vss
 * split: the 2-fin gate and the 2-fin inverter have the same delay into the
-* 3-fin inverters that follow (tried 3 and 3: the same skew, more input load)
+* 3-fin inverters that follow (3 and 3 fins gave no better skew, more input load)
 Ntgn in vdd a vss nmos_lvt nfin=2 l=20n     $ pass gate, NMOS half: 2 fins, delay matched to the 2-fin inverter
 Ntgp in vss a vdd pmos_lvt nfin=2 l=20n     $ pass gate, PMOS half: 2 fins, passes the high level at full swing
 N0n b in vss vss nmos_lvt nfin=2 l=20n      $ inverting branch: 2 fins, delay matched to the pass gate

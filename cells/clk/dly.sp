@@ -22,8 +22,9 @@
 * Equal loads on odd and even nodes cancel the PMOS/NMOS difference between
 * the line's rising and falling delays at every code. Each node's worst edge
 * (all units on) is about 25 ps 10-90 % at tt, well inside the 62.5 ps half
-* period, which keeps the delay nearly linear in the load: measured at tt,
-* code 0 about 89 ps, range about 85 ps, steps 1.22 to 1.45 ps, monotonic.
+* period, which keeps the delay nearly linear in the load. Measured at tt on
+* the clock path's block bench: range 85 ps, steps 1.09 to 1.44 ps, monotonic
+* over all 64 codes; the line alone is about 89 ps at code 0.
 * c1's two units are 2 % larger (0.408 fF): on the first two nodes a unit
 * adds slightly less than on the later ones, and this evens the steps where
 * c1 carries (measured at tt).
