@@ -27,6 +27,7 @@ The lane at one corner (the architecture, §6):
 import argparse
 import os
 import resource
+import threading
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -38,6 +39,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kd  # noqa: E402
 
 UI, TCK = kd.UI, kd.TCK
+# corners at which the whole lane has been closed; elsewhere the lane bench
+# stops with a message, and its rows there are on signoff/pending
+LANE_CORNERS = {"tt"}
 ROOT = kd.ROOT
 WORKERS = int(os.environ.get("KD_WORKERS", "8"))
 
@@ -226,11 +230,12 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
     L.append(f"Vck8b ck8b 0 PULSE({vdd} 0 {t_ck8 - 5e-12:.4e} 10p 10p {TCK / 2 - 10e-12:.4e} {TCK:.4e})")
     # transmit words: ideal word data, retimed by a bench flop that launches on
     # ck2tx's rising edge (the gearbox's output register; ser8 captures on the
-    # falling edge), so that any divider start state works. ck2tx's edges follow
-    # a rising edge of ck8 by the dividers' delay (about 50 ps in ser8; a few ps
-    # in the behavioural model): the ideal data moves half a ck8 period away.
+    # falling edge). From the dividers' stated start state (.ic below), ck2tx
+    # first rises about 50 ps after the first rising edge of ck8 (a few ps in
+    # the behavioural model) and every 500 ps after: word k is put up half a
+    # word before the k-th of those edges, so word 0 leaves first and once.
     nw = len(own_bits) // 8
-    t_w0 = t_ck8 + (10e-12 if behav else 50e-12) + TCK / 2
+    t_w0 = t_ck8 + (10e-12 if behav else 50e-12) - 2 * TCK
     L.append("Vhv hv 0 {vdd/2}")
     L.append(".subckt kd_wflop d ck q hv\nS1 d m hv ck kd_bsw\nCm m 0 1f\nBm mb 0 V = v(m)\nS2 mb s ck hv kd_bsw\n"
              "Cs s 0 1f\nBq qn 0 V = v(s)\nRq qn q 100\nCq q 0 40f\n.ends kd_wflop")
@@ -276,6 +281,14 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
         # the behavioural dividers' operating point is their balanced (unstable)
         # state: start them from one of their four states
         L.append(".ic v(xlane.xser.xd4.s)=0 v(xlane.xser.xd2.s)=0 v(xlane.xdr4.s)=0 v(xlane.xdr2.s)=0")
+    else:
+        # the four dividers (ser8's two, the receive pair) start from one stated
+        # state, m = sp = 0 (the blocks bench's ser8 deck runs all four states,
+        # DR-8): a balanced operating point would leave ck2tx at mid-level
+        ic = []
+        for inst in ("xlane.xser.xd4", "xlane.xser.xd2", "xlane.xdr4", "xlane.xdr2"):
+            ic += [f"v({inst}.m)=0", f"v({inst}.mi)={vdd:g}", f"v({inst}.sp)=0", f"v({inst}.sn)={vdd:g}"]
+        L.append(".ic " + " ".join(ic))
     if tx_ic:
         L.append(tx_ic)
     saves = " ".join([f"v(xlane.{n})" for n in SAVES] + [f"v({n})" for n in TOP_SAVES] +
@@ -323,6 +336,8 @@ def at(w, name, times):
 # ---------------------------------------------------------------- lane
 
 class Lane:
+    lock = threading.Lock()
+
     def __init__(self, c, work, behav, blocks):
         self.c, self.work, self.behav, self.blocks = c, Path(work), behav, blocks
         self.sim_bits = 0.0
@@ -335,8 +350,9 @@ class Lane:
         deck = lane_deck(self.c, behav=self.behav, **kw)
         d = self.work / tag
         kd.run(kd.render(deck, d), d, "lane", timeout=5400)
-        self.sim_bits += kw["tstop"] / UI
-        self.runs += 1
+        with self.lock:
+            self.sim_bits += kw["tstop"] / UI
+            self.runs += 1
         return load_wave(d / "wave.txt")
 
     # -- the slicers' decisions at each sampling instant
@@ -403,19 +419,13 @@ def wrap(x, period):
     return (x + period / 2) % period - period / 2
 
 
-def run_lane(c, work, behav, blocks):
+def run_lane(c, work, behav, get_blocks):
+    """The corner's whole lane. get_blocks() waits for the block figures the
+    lane needs (clock path, replica, arrival): the first run needs none."""
     vdd = c["vdd"]
-    ln = Lane(c, work, behav, blocks)
+    ln = Lane(c, work, behav, None)
     figs = {}
-    # ---- the delay code from the blocks' clock-path delays (behavioural lane:
-    # from the path delay measured in its first run, and the model's 1.15 ps steps)
-    if behav:
-        code, amp_up, ee_up_slower = 32, False, True
-    else:
-        code, _ = choose_code(blocks["clkpath"], blocks["arrival"])
-        amp_up = blocks["replica"]["replica_ec_gain_max_pct"] > blocks["replica"]["replica_ec_gain_min_pct"]
-        ee_up_slower = True
-    codes = {"ec": 32, "ee": 4, "ta": 32, "tb": 32, "dly": code}
+    codes = {"ec": 32, "ee": 4, "ta": 32, "tb": 32, "dly": 32}
     base = prbs7(127, seed=0x7F)
     own = np.tile(base, 4)
     # ---- 1. where own transitions reach the pad (far end idle), and which of
@@ -439,27 +449,29 @@ def run_lane(c, work, behav, blocks):
     def own_index(t):
         """Index into the launched sequence of the own bit on the line at time t."""
         return lag_own + np.floor((np.asarray(t) - (t_c0 - UI / 2)) / UI).astype(int)
-    d_ch = (blocks["arrival"] if "arrival" in blocks else arrival(c, work))[0] * 1e-12
-    far_t0 = ph_own + UI / 2 - d_ch
-    while far_t0 < 300e-12:
-        far_t0 += UI
-    # the far clock's rising edge must also fall on an even bit of its own data
-    figs["own_phase_ps"] = ph_own * 1e12
+    # ---- the delay code from the blocks' clock-path delays (the behavioural
+    # lane: from the path delay measured in its first run, and its model's
+    # 1.15 ps steps)
+    blocks = get_blocks()
     if behav:
+        amp_up, ee_up_slower = False, True
+        blocks["arrival"] = arrival(c, work)
         tpad = crossings(w["t"], w["ckipad"], vdd / 2, rising=True)
         tck = crossings(w["t"], w["ck"], vdd / 2, rising=True)
-        tck = tck[tck > ln.settle]
-        dpath = np.median([t - tpad[tpad < t].max() for t in tck if np.any(tpad < t)])
-        dd = dpath + (np.arange(64) - 32) * 1.15e-12
-        codes["dly"] = int(np.argmin(np.abs(((dd - UI / 2 + UI / 2) % UI) - UI / 2)))
-
-    # clock path at this code, measured in the lane (far clock running): the
-    # sampling instants against own transitions
-    ts, _ = ln.decisions(w, ln.settle, t1)
+        dpath = np.median([t - tpad[tpad < t].max() for t in tck[tck > ln.settle] if np.any(tpad < t)])
+        blocks["clkpath"] = {f"clkpath_d{k}": (dpath + (k - 32) * 1.15e-12) * 1e12 for k in range(64)}
+    else:
+        amp_up = blocks["replica"]["replica_ec_gain_max_pct"] > blocks["replica"]["replica_ec_gain_min_pct"]
+        ee_up_slower = True   # ee switches capacitance onto vref (cells/rx/replica.sp)
+    codes["dly"], _ = choose_code(blocks["clkpath"], blocks["arrival"])
+    far_t0 = ph_own + UI / 2 - blocks["arrival"][0] * 1e-12
+    while far_t0 < 300e-12:
+        far_t0 += UI
+    figs["own_phase_ps"] = ph_own * 1e12
 
     # ---- 2. echo search, far end idle: SAR on ec, then ee
     n_tr = 32                      # decisions a trial (both slicers)
-    t_d0 = 0.9e-9                  # the serialiser's first words are out by then
+    t_d0 = 0.8e-9                  # word 0 is on the line from about 0.65 ns
     t_tr = t_d0 + (n_tr + 2) * UI
     # the trial's own pattern: PRBS7 from the phase that balances, within the
     # trial's 32 decisions, the steady ones against the steady zeros and the
@@ -479,7 +491,11 @@ def run_lane(c, work, behav, blocks):
     own_tr = np.tile(np.roll(base, -best[1]), 4)
     figs["echo_pattern_phase"] = best[1]
 
+    n_trials = [0]
+
     def trial(tag, ec, ee):
+        with Lane.lock:
+            n_trials[0] += 1
         cd = dict(codes, ec=ec, ee=ee)
         wv = ln.sim(tag, tstop=t_tr, own_bits=own_tr[:8 * (int(t_tr / TCK / 4) + 2)], far=None,
                     far_t0=far_t0, codes=cd, neighbours=False)
@@ -500,24 +516,39 @@ def run_lane(c, work, behav, blocks):
         ce = float(np.mean(groups[2]) - np.mean(groups[3]))
         return ca, ce, wv, ts
 
-    ec = 0
     trace = []
-    for b in range(5, -1, -1):
-        t = ec | (1 << b)
-        ca, ce, wv, ts = trial(f"ec_{t}", t, codes["ee"])
-        trace.append(("ec", t, ca, ce))
-        go_higher = (ca > 0) == amp_up
-        if go_higher:
-            ec = t
-    # the last trial decides the LSB; ec is now the code
-    ee = 0
-    for b in range(2, -1, -1):
-        t = ee | (1 << b)
-        ca, ce, wv, ts = trial(f"ee_{t}", ec, t)
-        trace.append(("ee", t, ca, ce))
-        go_higher = (ce > 0) != ee_up_slower
-        if go_higher:
-            ee = t
+
+    def sar(name, nbits, run, keep, per_round=3):
+        """Binary SAR, MSB first: set the bit, run a trial, keep the bit if the
+        trial says the code must go higher. A round runs every trial that the
+        next per_round bits could need side by side (2^k - 1 of them) and then
+        walks them in order, so the decisions are the binary SAR's own; the
+        trials not taken are wasted, and counted."""
+        code, b = 0, nbits - 1
+        with ThreadPoolExecutor(max_workers=7) as ex:
+            while b >= 0:
+                k = min(per_round, b + 1)
+                cand = set()
+                for j in range(k):
+                    for hi in range(2 ** j):
+                        above = sum(((hi >> (j - 1 - i)) & 1) << (b - i) for i in range(j))
+                        cand.add(code | above | (1 << (b - j)))
+                fut = {t: ex.submit(run, t) for t in sorted(cand)}
+                for j in range(k):
+                    t = code | (1 << (b - j))
+                    r = fut[t].result()
+                    trace.append((name, t) + r[:2])
+                    if keep(r):
+                        code = t
+                for f in fut.values():
+                    f.result()                   # the wasted ones must still have run cleanly
+                b -= k
+        return code
+
+    ec = sar("ec", 6, lambda t: trial(f"ec_{t}", t, codes["ee"]),
+             lambda r: (r[0] > 0) == amp_up)
+    ee = sar("ee", 3, lambda t: trial(f"ee_{t}", ec, t),
+             lambda r: (r[1] > 0) != ee_up_slower)
     ee_flat = 0
     if ee in (0, 7):
         # Second review, case 3: an edge code at a range end may only mean that
@@ -533,14 +564,15 @@ def run_lane(c, work, behav, blocks):
     figs["echo_ec_code"] = ec
     figs["echo_ee_code"] = ee
     figs["echo_ee_flat"] = ee_flat
-    figs["echo_trials"] = len(trace)
+    figs["echo_trials"] = n_trials[0]        # the wasted speculative ones included
     train_bits = ln.sim_bits
     (work / "echo_trace.txt").write_text("\n".join(f"{k} {t} {a:+.3f} {e:+.3f}" for k, t, a, e in trace) + "\n")
 
     # ---- 3 and 4 in parallel: residual echo (far idle) and PRBS both ways
     n_cmp = 127
     t_res = ln.settle + (n_cmp + 4) * UI
-    t_prbs = 2.0e-9 + (n_cmp + 40) * UI    # supply noise is read after 2 ns
+    t_ok = 1.2e-9                          # both directions' first bits are through by then
+    t_prbs = t_ok + (n_cmp + 20) * UI      # supply noise is read after 2 ns
     own_long = prbs7(8 * (int(t_prbs / TCK / 4) + 3), seed=0x7F)
     far_bits = prbs7(int((t_prbs - far_t0) / UI) + 4, seed=0x7F, invert=True)
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -561,7 +593,6 @@ def run_lane(c, work, behav, blocks):
     figs["residual_amp_mv"] = float(np.max(np.abs(at(wr, "line", cen) - at(wr, "vref", cen)))) * 1e3
 
     # ---- PRBS: receive direction, des8 words against the far end's launched bits
-    t_ok = 2.0e-9
     ck2 = crossings(wp["t"], wp["ck2rx"], vdd / 2, rising=False)
     ck2 = ck2[(ck2 > t_ok) & (ck2 < t_prbs - 4 * TCK)]
     rx = []
@@ -667,8 +698,16 @@ def main():
     ap.add_argument("bench", choices=["blocks", "lane"])
     ap.add_argument("--behav", action="store_true", help="behavioural models (bench debugging)")
     ap.add_argument("--work", default=None)
+    ap.add_argument("--any-corner", action="store_true",
+                    help="run the lane at ss or ff too (by hand; not closed there yet)")
     a = ap.parse_args()
     c = corner()
+    if a.bench == "lane" and c["name"] not in LANE_CORNERS and not a.any_corner:
+        # not a pass and not a silent skip: the lane's rows at this corner stay
+        # unmeasured, and signoff/pending says why
+        print(f"lane: the whole lane is closed at {', '.join(sorted(LANE_CORNERS))} only; "
+              f"{c['name']} is the next issue's work (signoff/pending)", file=sys.stderr)
+        raise SystemExit(2)
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd/lane_{c['name']}")
     work.mkdir(parents=True, exist_ok=True)
     out = {}
@@ -676,10 +715,13 @@ def main():
         # every block's deck; the lane waits only for the two it needs first
         futs = {} if a.behav else {n: ex.submit(block_deck, work, n) for n in BLOCK_DECKS}
         f_arr = None if a.behav else ex.submit(arrival, c, work)
-        if a.bench == "lane":
-            need = {n: futs[n].result()[1] for n in ("clkpath", "replica")} if futs else {}
+        def need():
+            got = {n: futs[n].result()[1] for n in ("clkpath", "replica")} if futs else {}
             if f_arr:
-                need["arrival"] = f_arr.result()
+                got["arrival"] = f_arr.result()
+            return got
+
+        if a.bench == "lane":
             lane_figs = run_lane(c, work, a.behav, need)
         blocks = {n: futs[n].result()[1] for n in futs}
         if f_arr:

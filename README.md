@@ -1,0 +1,82 @@
+# kapok-duplex
+
+kapok-duplex is a simultaneous bidirectional die-to-die data lane: 16 Gb/s each way on one
+package wire, with one forwarded clock wire per direction, for the link between a network
+switch's core die and its port I/O chiplet on an organic package. It is transistor-level
+SerDes IP on the ASAP7 predictive FinFET kit at 0.7 V ±5 %, 0 to 105 °C: one data bit and its
+received clock path built in full in SPICE for ngspice 45. Both ends drive the wire through
+50 Ω source-series-terminated drivers; each end cancels its own transmitted echo with a
+quarter-scale replica driver that forms the slicers' reference, and two StrongARM slicers
+sample on both edges of the forwarded 8 GHz clock.
+
+## Block diagram (this end; the far end and the supply are bench fixtures)
+
+```
+ words d0..d7 ─▶ ser8 (8:4 @2G, 4:2 @4G, 2:1 @8G, its own ÷2 ÷2) ─▶ predrv ─▶ drv (2 legs, 50 Ω) ─▶ pad ═╗ data wire
+                  ▲ ck8, ck8b (the switch PLL; a bench source)                                          ║ (4.1 dB
+                  └─▶ clk_tx (copies of mux2, predrv, drv) ─▶ pad ═══════════════════▶ clock out         ║  at 8 GHz)
+      ser8 dout ─▶ predrv copy ─▶ replica (1/4 scale, ec[5:0], ee[2:0]) ─▶ vref ─┐                        ║
+                                                     line (the pad's core side) ─┼─▶ slicer sa0 (ck) ─┐     ║
+                                                                                 └─▶ slicer sa1 (ckb) ─┴▶ des8 ─▶ rd0..rd7, ck2rx
+ clock in ═▶ pad ─▶ clk_rx (RC mid-level, hysteresis) ─▶ dly (6 b switched load) ─▶ clk_buf (ck, ckb) ─▶ slicers, ÷2 ÷2 ─▶ des8
+```
+
+One block a file under `cells/` (the architecture's §3 Blocks): `cells/common/` latch, div2,
+pad, decap; `cells/tx/` mux2, ser8, predrv, drv, clk_tx; `cells/rx/` replica, slicer, des8;
+`cells/clk/` clk_rx, dly, clk_buf; `cells/lane.sp` assembles them with the stated wire loads.
+Every size has its reason in a comment beside the device. The logic (RTL), the model and the
+OpenROAD flow are not built yet (signoff/pending).
+
+## Results
+
+At the typical corner (tt: TT models, 0.70 V, 25 °C). Every figure below comes from one run,
+**@RUN@**; the limits are the specification's (signoff/lane.limits.toml).
+
+| figure | value | limit | bench |
+|---|---|---|---|
+@TABLE@
+
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
+prints after every run: the lane at ss and ff, residual echo (the far pad's reflection needs
+replica taps), slicer offset over seeds, the doubled wire loads, the model, the logic and its
+flow. The project's review table is `docs/review.md`; design failures met on the way, each with
+its cause and fix, are in `docs/failures/`.
+
+Plots (small PNGs, written only by `make plots`): `docs/img/channel.png` (the trace's |S21|,
+its pulse against the FFT of S21, and the near end's step), `docs/img/eye_tt.png` (the slicer
+input at tt, PRBS7 both ways).
+
+## The two commands
+
+    make lane     # the whole lane at the typical corner (bench/lane.py lane), by hand
+    make test     # the tests: signoff run signoff/lane.toml, then signoff/pending (what .ci/run calls)
+
+`make lane` prints every block's figures and the lane's (errors, bits_checked, eye_height_mv,
+eye_width_ui, residual_echo_mv, supply_noise_mv, energy_pj_bit, sampling_offset_ps,
+tx_skew_ps, sim_bits, cpu_s and more); it takes about half an hour of one machine's 8 cores.
+`python3 bench/lane.py lane --behav` runs the same lane bench on the behavioural models of
+bench/behav/ in under a minute.
+
+## Tools the project needs
+
+- **signoff**, the machine's sign-off command (`signoff help`). It is this project's sign-off:
+  `make test` runs `signoff run signoff/lane.toml`, which checks the locked limits against
+  ../shared/lock and judges every row. Its last line is the verdict, and only
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failure is on signoff/pending (the
+  state of this work); the test command fails on anything else.
+- ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under $PDK_ROOT, Python 3 with
+  numpy (matplotlib only for `make plots`), GNU make and patch. `.ci/run` installs the
+  packages it uses.
+
+## Layout
+
+    cells/            the transistor blocks (SPICE subcircuits) and cells/lane.sp
+    bench/lane.py     the one lane script: benches `blocks` and `lane`
+    bench/kd.py       its plumbing: corners, decks, ngspice runs
+    bench/blocks/     one measuring deck a block (templates filled by kd.py)
+    bench/channel.*   the package trace and its bench `channel`
+    bench/reflection.py   the far pad's reflection (bench `reflection`)
+    bench/far_end.sp, bench/supply.sp   fixtures; bench/behav/ behavioural models of the blocks
+    signoff/          lane.toml (the configuration), lane.limits.toml (locked), pending
+    tests/            the test command and the planted faults (tests/faults/)
+    docs/             review.md, failures/, img/
