@@ -9,7 +9,9 @@ of its own under the system's temporary directory. Two ngspice runs:
    loss16_db (16 GHz), rdc_ohm (from the .op), delay_ps (phase delay of S21
    at 8 GHz) and dc_gain (|S21| at 1 MHz: the share of this end's own drive
    that the far 50 ohm termination keeps, which the architecture's
-   signalling takes as 1).
+   signalling takes as 1). Beside it, the trace with this end's pad cell
+   (a listed cell, from $SIGNOFF_NETLIST) at each end between the same
+   ports: loss_pads_db at 8 GHz (the rows judge the trace alone).
 2. .tran, at 0.5 ps steps (the lane's step), of two copies of the trace
    between the same ports:
    - one bit: a 0.7 V trapezoid, 62.5 ps wide at half height with 1.5 ps
@@ -63,7 +65,17 @@ Rl b 0 50
 """
 
 AC_DECK = f"""channel: S21 of the trace between 50 ohm ports
+.include @HEADER@
+.include @NETLIST@
 {PORTS}Vs src 0 dc 1 ac 1
+* the trace with this end's pad cell at each end (the listed cell: 150 fF x
+* cscale, its strap), between the same 50 ohm ports
+Vsp srcp 0 dc 0 ac 1
+Rsp srcp cpa 50
+Xpa pa cpa 0 pad
+Xchp pa pb channel
+Xpb pb cpb 0 pad
+Rlp cpb 0 50
 .control
 set wr_singlescale
 set wr_vecnames
@@ -77,6 +89,9 @@ wrdata s21.txt vr vi
 ac lin 1 {F_DC:g} {F_DC:g}
 let g1 = 2*mag(v(b))
 echo "dcgain = $&g1"
+ac lin 1 8e9 8e9
+let lp = -20*log10(2*mag(v(cpb)))
+echo "losspads = $&lp"
 echo KD_DONE
 .endc
 .end
@@ -124,7 +139,7 @@ def main():
     f = d["frequency"]
     s21 = 2 * (d["vr"] + 1j * d["vi"])
     if (len(f) != NF or not np.all(np.isfinite(s21)) or "rdc" not in figs
-            or "dcgain" not in figs):
+            or "dcgain" not in figs or "losspads" not in figs):
         raise kd.SimError("channel_ac: incomplete .ac or .op data")
     if not np.allclose(f, np.arange(NF) * DF, rtol=0, atol=1.0):
         raise kd.SimError("channel_ac: unexpected frequency grid")
@@ -163,6 +178,7 @@ def main():
 
     print(f"loss_db = {loss8:.4f}")
     print(f"loss16_db = {loss16:.4f}")
+    print(f"loss_pads_db = {figs['losspads']:.4f}")
     print(f"rdc_ohm = {figs['rdc']:.4f}")
     print(f"delay_ps = {delay8 * 1e12:.3f}")
     print(f"pulse_err_pct = {err:.4f}")

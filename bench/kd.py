@@ -97,8 +97,11 @@ def run(deck_text, work, name="deck", timeout=3600):
         raise SimError(f"{name}: ngspice ran past {timeout} s") from e
     log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     out = p.stdout
+    # ngspice warns of a singular matrix during an operating point's gmin or
+    # source stepping and goes on; an analysis that does not recover prints an
+    # error ("... op failed", "timestep too small"), which fails the run here.
     bad = [l for l in (out + p.stderr).splitlines()
-           if re.search(r"\berror\b|singular|timestep too small|aborted|could not find"
+           if re.search(r"\berror\b|timestep too small|aborted|could not find"
                          r"|not a valid|, ignored",
                         l, re.I) and "no error" not in l.lower()]
     if p.returncode != 0 or bad or "KD_DONE" not in out:

@@ -296,6 +296,10 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
     L.append(f".save {saves}")
     if behav:
         L.append(".option method=gear")   # the models' stepped sources ring under trap
+    # 1 GOhm from every node to ground: the delay line's switched-off capacitor
+    # plates float, and without it the operating point failed once (the planted
+    # far-end fault, tt); it draws under a nanoampere a node
+    L.append(".option rshunt=1e9")
     # 1 ps steps: 2 ps moved the line's edges by up to 40 mV (tt, the first lane runs)
     L.append(f".tran 1p {tstop:.4e} 0 1p")
     L.append(".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
@@ -434,14 +438,18 @@ def run_lane(c, work, behav, get_blocks):
     t1 = ln.settle + 16 * UI
     w = ln.sim("p0_own_phase", tstop=t1, own_bits=own[:8 * (int(t1 / TCK / 4) + 2)], far=None,
                far_t0=400e-12, codes=codes, neighbours=False)
-    tc = crossings(w["t"], w["line"], vdd / 2)
+    # own levels are read against the line's own mid-level (VDD/2 with the far
+    # end idle at mid-level; wherever a broken far end puts it otherwise)
+    settled = w["t"] > ln.settle
+    lmid = (np.max(w["line"][settled]) + np.min(w["line"][settled])) / 2
+    tc = crossings(w["t"], w["line"], lmid)
     tc = tc[tc > ln.settle]
     if len(tc) < 4:
         raise kd.SimError("no own transitions at the pad: the transmit path is dead")
     ph_own = circ_phase(tc, UI)
     t_c0 = ph_own + UI / 2 + UI * np.ceil((ln.settle - ph_own) / UI)
     cen = np.arange(t_c0, t1 - UI, UI)
-    seen = (at(w, "line", cen) > vdd / 2).astype(int)
+    seen = (at(w, "line", cen) > lmid).astype(int)
     e_own, lag_own = best_lag(seen, own, len(seen), range(0, len(own) - len(seen)))
     if e_own:
         raise kd.SimError(f"own bits at the pad differ from the launched ones ({e_own} of {len(seen)})")
@@ -503,7 +511,8 @@ def run_lane(c, work, behav, get_blocks):
         # own bits at the found lag, on each side of each sampling instant
         bb = own_tr[own_index(ts - UI / 2)].astype(bool)
         ba = own_tr[own_index(ts + UI / 2)].astype(bool)
-        chk = at(wv, "line", ts - UI / 2) > vdd / 2
+        on = wv["t"] > t_d0
+        chk = at(wv, "line", ts - UI / 2) > (np.max(wv["line"][on]) + np.min(wv["line"][on])) / 2
         if np.sum(chk != bb) > 0:
             raise kd.SimError(f"{tag}: own bits at the pad are not at the found lag")
         s = 2.0 * q - 1
@@ -654,7 +663,9 @@ def run_lane(c, work, behav, get_blocks):
     else:
         width, centre = 0.0, float("nan")
     figs["eye_width_ui"] = width / UI
-    figs["sampling_offset_ps"] = abs(centre) * 1e12 if width > 0 else 1e3 * UI * 1e12
+    figs["eye_open"] = int(width > 0)
+    if width > 0:           # a closed eye has no centre: the row stays unmeasured
+        figs["sampling_offset_ps"] = abs(centre) * 1e12
     # supply noise after 2 ns, energy over the PRBS window
     m2 = wp["t"] > 2e-9
     vloc = wp["vddl"][m2] - wp["vssl"][m2]
