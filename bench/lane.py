@@ -39,6 +39,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kd  # noqa: E402
 
 UI, TCK = kd.UI, kd.TCK
+# ways to the lane deck's operating point, tried in this order: (shunt from
+# every node to ground in ohm, how the dividers' start state is given)
+# (a test of 21 decks at tt: each way failed on 1 to 6 of them, and every deck
+# converged on at least three ways)
+OP_WAYS = [(1e9, "ic"), (1e15, "nodeset"), (1e12, "ic"), (1e9, "nodeset"), (1e10, "ic"), (1e11, "nodeset")]
 # corners at which the whole lane has been closed; elsewhere the lane bench
 # stops with a message, and its rows there are on signoff/pending
 LANE_CORNERS = {"tt"}
@@ -172,7 +177,7 @@ def bits_of(code, n):
 
 
 def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
-              t_ck8, wlx=1.0, tx_ic=""):
+              t_ck8, wlx=1.0, op_way=0):
     """The whole lane deck at one corner.
 
     own_bits: this end's serial bits, sent d0 first in words of 8.
@@ -180,6 +185,7 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
     codes: dict with ec, ee, ta, tb, dly.
     """
     vdd = c["vdd"]
+    rshunt, hold = OP_WAYS[op_way]
     inc_cells = (f".include {ROOT}/bench/behav/blocks.sp\n"
                  f".include {ROOT}/cells/common/pad.sp\n"
                  f".include {ROOT}/cells/common/decap.sp" if behav
@@ -288,18 +294,19 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
         ic = []
         for inst in ("xlane.xser.xd4", "xlane.xser.xd2", "xlane.xdr4", "xlane.xdr2"):
             ic += [f"v({inst}.m)=0", f"v({inst}.mi)={vdd:g}", f"v({inst}.sp)=0", f"v({inst}.sn)={vdd:g}"]
-        L.append(".ic " + " ".join(ic))
-    if tx_ic:
-        L.append(tx_ic)
+        L.append(f".{hold} " + " ".join(ic))
     saves = " ".join([f"v(xlane.{n})" for n in SAVES] + [f"v({n})" for n in TOP_SAVES] +
                      ["i(vmeas)"])
     L.append(f".save {saves}")
     if behav:
         L.append(".option method=gear")   # the models' stepped sources ring under trap
-    # 1 GOhm from every node to ground: the delay line's switched-off capacitor
-    # plates float, and without it the operating point failed once (the planted
-    # far-end fault, tt); it draws under a nanoampere a node
-    L.append(".option rshunt=1e9")
+    # the operating point: a shunt from every node to ground (the delay line's
+    # switched-off capacitor plates float) and the dividers' state held by .ic,
+    # or proposed by .nodeset; which of these converges moved with small changes
+    # elsewhere in the deck (docs/failures/lane-operating-point.md), so Lane.sim
+    # tries them in order
+    if not behav:
+        L.append(f".option rshunt={rshunt:g}")
     # 1 ps steps: 2 ps moved the line's edges by up to 40 mV (tt, the first lane runs)
     L.append(f".tran 1p {tstop:.4e} 0 1p")
     L.append(".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
@@ -346,14 +353,27 @@ class Lane:
         self.c, self.work, self.behav, self.blocks = c, Path(work), behav, blocks
         self.sim_bits = 0.0
         self.runs = 0
+        self.op_retries = 0
         self.t_ck8 = 100e-12
         self.settle = 1.0e-9   # from the operating point: dividers, clk_rx's mid-level, rails
 
     def sim(self, tag, **kw):
         kw.setdefault("t_ck8", self.t_ck8)
-        deck = lane_deck(self.c, behav=self.behav, **kw)
         d = self.work / tag
-        kd.run(kd.render(deck, d), d, "lane", timeout=5400)
+        for way in range(len(OP_WAYS)):
+            deck = lane_deck(self.c, behav=self.behav, op_way=way, **kw)
+            try:
+                kd.run(kd.render(deck, d), d, "lane", timeout=5400)
+                break
+            except kd.SimError as e:
+                # only a failed operating point is tried again, another way
+                if "operating point" not in str(e) and "op failed" not in str(e):
+                    raise
+                if way == len(OP_WAYS) - 1:
+                    raise
+                with self.lock:
+                    self.op_retries += 1
+                (d / f"lane.op{way}.log").write_text((d / "lane.log").read_text())
         with self.lock:
             self.sim_bits += kw["tstop"] / UI
             self.runs += 1
@@ -676,6 +696,7 @@ def run_lane(c, work, behav, get_blocks):
     figs["train_bits"] = train_bits
     figs["sim_bits"] = ln.sim_bits
     figs["lane_runs"] = ln.runs
+    figs["op_retries"] = ln.op_retries
     np.savez(work / "eye.npz", phis=phis, hi=hi, lo=lo, t=wp["t"], vd=vd, tsk=tsk, bits=bits)
     if os.environ.get("KD_PLOTS") == "1":
         plot_eye(work, c, wp, tsk, bits)
