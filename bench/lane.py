@@ -40,10 +40,13 @@ import kd  # noqa: E402
 
 UI, TCK = kd.UI, kd.TCK
 # ways to the lane deck's operating point, tried in this order: (shunt from
-# every node to ground in ohm, how the dividers' start state is given)
-# (a test of 21 decks at tt: each way failed on 1 to 6 of them, and every deck
-# converged on at least three ways)
-OP_WAYS = [(1e9, "ic"), (1e15, "nodeset"), (1e12, "ic"), (1e9, "nodeset"), (1e10, "ic"), (1e11, "nodeset")]
+# every node to ground in ohm, how the dividers' start state is given). The
+# state is always held by .ic, so every run starts the dividers alike and the
+# transmit timing found in the first run holds in the others (.nodeset ways
+# converged too, but a run on one left the serialiser a word apart).
+# (A test of 21 decks at tt: the 1e9 and 1e12 ways each failed on 1 to 3 of
+# them, never on the same one.)
+OP_WAYS = [(1e9, "ic"), (1e12, "ic"), (1e10, "ic"), (1e11, "ic"), (1e13, "ic"), (1e15, "ic")]
 # corners at which the whole lane has been closed; elsewhere the lane bench
 # stops with a message, and its rows there are on signoff/pending
 LANE_CORNERS = {"tt"}

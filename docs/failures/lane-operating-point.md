@@ -10,7 +10,11 @@
 - Cause: hundreds of regenerative nodes (latches, dividers, the slicers' SR latches, keepers)
   with no defined state and the delay line's floating capacitor plates; Newton's path to a
   solution is chaotic in small changes of the deck.
-- Fix: bench/lane.py tries the ways in a fixed order (OP_WAYS) and takes the first whose run
-  ends cleanly; only a failed operating point is tried again, anything else fails the bench.
-  The number of second tries is printed (op_retries). A deck with every state defined (and the
-  supply ramped) would remove the need; that is left for the next issue.
+- Fix: bench/lane.py tries the ways in a fixed order (OP_WAYS: shunts of 1e9 to 1e15 ohm, the
+  dividers' state always held by .ic) and takes the first whose run ends cleanly; only a failed
+  operating point is tried again, anything else fails the bench, and the number of second
+  tries is printed (op_retries). A .nodeset way converged too, but the clean-clone run of
+  22:34 showed that it can leave the serialiser a word apart from the runs held by .ic (the
+  echo search's check of own bits at the found lag stopped it), so every way holds the state.
+  With six .ic ways, each of the 21 test decks converged on four or more. A deck with every
+  state defined (and the supply ramped) would remove the need; that is left for the next issue.
