@@ -30,11 +30,30 @@ OpenROAD flow are not built yet (signoff/pending).
 ## Results
 
 At the typical corner (tt: TT models, 0.70 V, 25 °C). Every figure below comes from one run,
-**@RUN@**; the limits are the specification's (signoff/lane.limits.toml).
+**the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 1292020, 2026-12-19 23:01 UTC**; the limits are the specification's (signoff/lane.limits.toml).
 
 | figure | value | limit | bench |
 |---|---|---|---|
-@TABLE@
+| PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 | 0 | lane |
+| bits compared (the direction with fewer) | 127 | ≥ 127 | lane |
+| eye height at the slicer input (line − vref) | 181.5 mV | ≥ 60 mV | lane |
+| eye width at the calibrated threshold | 0.76 UI | ≥ 0.45 UI | lane |
+| coded sampling instant from the eye centre | 2.00 ps | ≤ 3 ps | lane |
+| forwarded clock to data skew at the far pad | 1.42 ps | ≤ 3 ps | lane |
+| local supply noise, peak to peak | 7.9 mV | ≤ 60 mV | lane |
+| energy: this end's TX, RX and clock path / 16 Gb/s | 0.286 pJ/bit | ≤ 0.8 pJ/bit | lane |
+| residual echo, far end idle, every phase (**unmet**) | 43.6 mV | ≤ 25 mV | lane |
+| echo codes found by the SAR (ec, ee) | 57, 5 |  | lane |
+| simulated bits (of them training) / CPU seconds | 1328 (1015) / 2990 s | training ≤ 1,500 bits | lane |
+| far pad's reflection at the sampling instants (**unmet**, the project's row) | 17.6 mV (ss 15.1, ff 19.2) | ≤ 4 mV | reflection |
+| channel insertion loss at 8 GHz (the trace alone) | 4.106 dB | 4.0–4.2 dB | channel |
+| channel pulse against the FFT of S21 | 0.90 % | ≤ 5 % | channel |
+| driver output impedance, high / low | 50.0 / 50.0 Ω | 50 Ω ± 10 % (architecture) | blocks |
+| own edge at the pad, 10–90 % | 22.7 ps | 20–30 ps (DR-2) | blocks |
+| slicer decision, 5 mV at VDD/4 and 3·VDD/4 | 39.2 / 32.2 ps | < 62.5 ps (DR-1) | blocks |
+| delay line range, largest step, monotonic | 85.2 ps, 1.44 ps, 1 | ≥ 1 UI + 2 steps, ≤ 2 ps, 1 (DR-3) | blocks |
+| ser8 start states that serialise right (tt, ss, ff) | 4, 4, 4 of 4 | 4 (DR-8) | blocks |
+| a still wire gives a still clock (clk_rx) | 1 | 1 (DR-6) | blocks |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
 prints after every run: the lane at ss and ff, residual echo (the far pad's reflection needs
@@ -42,7 +61,7 @@ replica taps), slicer offset over seeds, the doubled wire loads, the model, the 
 flow. The project's review table is `docs/review.md`; design failures met on the way, each with
 its cause and fix, are in `docs/failures/`.
 
-Plots (small PNGs, written only by `make plots`): `docs/img/channel.png` (the trace's |S21|,
+Plots (small PNGs, written by bench/channel.py and bench/lane.py under `make plots`): `docs/img/channel.png` (the trace's |S21|,
 its pulse against the FFT of S21, and the near end's step), `docs/img/eye_tt.png` (the slicer
 input at tt, PRBS7 both ways).
 
@@ -53,7 +72,7 @@ input at tt, PRBS7 both ways).
 
 `make lane` prints every block's figures and the lane's (errors, bits_checked, eye_height_mv,
 eye_width_ui, residual_echo_mv, supply_noise_mv, energy_pj_bit, sampling_offset_ps,
-tx_skew_ps, sim_bits, cpu_s and more); it takes about half an hour of one machine's 8 cores.
+tx_skew_ps, sim_bits, cpu_s and more); it took 16 minutes of wall time and about 50 CPU minutes on 8 cores (bench/lane.py at tt, 2026-12-19).
 `python3 bench/lane.py lane --behav` runs the same lane bench on the behavioural models of
 bench/behav/ in under a minute.
 
