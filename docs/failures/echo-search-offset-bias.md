@@ -1,6 +1,6 @@
 # Echo search: an offset between line and reference biased the amplitude search
 
-- Seen: the first transistor lane at tt (`bench/lane.py` lane, run lt2): the ec search rose to
+- Seen: the first transistor lane at tt (`python3 bench/lane.py lane` by hand, 2026-12-19, before the balanced statistic): the ec search rose to
   code 60 of 63 while the steady samples showed the amplitude matched near code 53; in the
   trial at ec 60 all 6 steady ones and 15 steady zeros were decided 0.
 - Cause: the sign-sign statistic summed over the trial's 32 decisions, with 15 steady zeros
