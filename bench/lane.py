@@ -29,7 +29,6 @@ import os
 import resource
 import threading
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -234,7 +233,6 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
         L.append("xsup vdds vssl supply")
     L.append("Vmeas vdds vddl 0")
     # transmit clock (the switch PLL)
-    ncyc = int(tstop / TCK) + 2
     L.append(f"Vck8 ck8 0 PULSE(0 {vdd} {t_ck8 - 5e-12:.4e} 10p 10p {TCK / 2 - 10e-12:.4e} {TCK:.4e})")
     L.append(f"Vck8b ck8b 0 PULSE({vdd} 0 {t_ck8 - 5e-12:.4e} 10p 10p {TCK / 2 - 10e-12:.4e} {TCK:.4e})")
     # transmit words: ideal word data, retimed by a bench flop that launches on
@@ -352,8 +350,8 @@ def at(w, name, times):
 class Lane:
     lock = threading.Lock()
 
-    def __init__(self, c, work, behav, blocks):
-        self.c, self.work, self.behav, self.blocks = c, Path(work), behav, blocks
+    def __init__(self, c, work, behav):
+        self.c, self.work, self.behav = c, Path(work), behav
         self.sim_bits = 0.0
         self.runs = 0
         self.op_retries = 0
@@ -450,7 +448,7 @@ def run_lane(c, work, behav, get_blocks):
     """The corner's whole lane. get_blocks() waits for the block figures the
     lane needs (clock path, replica, arrival): the first run needs none."""
     vdd = c["vdd"]
-    ln = Lane(c, work, behav, None)
+    ln = Lane(c, work, behav)
     figs = {}
     codes = {"ec": 32, "ee": 4, "ta": 32, "tb": 32, "dly": 32}
     base = prbs7(127, seed=0x7F)
@@ -702,11 +700,11 @@ def run_lane(c, work, behav, get_blocks):
     figs["op_retries"] = ln.op_retries
     np.savez(work / "eye.npz", phis=phis, hi=hi, lo=lo, t=wp["t"], vd=vd, tsk=tsk, bits=bits)
     if os.environ.get("KD_PLOTS") == "1":
-        plot_eye(work, c, wp, tsk, bits)
+        plot_eye(c, wp, tsk, bits)
     return figs
 
 
-def plot_eye(work, c, wp, tsk, bits):
+def plot_eye(c, wp, tsk, bits):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
