@@ -16,7 +16,7 @@ blocks:
 channel:
 	$(PYTHON) bench/channel.py
 
-# the committed plots (docs/img) are written only here, never in CI
+# the committed plots (doc/img) are written only here, never in CI
 plots:
 	KD_PLOTS=1 $(PYTHON) bench/channel.py
 	KD_PLOTS=1 KD_CORNER=tt $(PYTHON) bench/lane.py lane --work build/hand/lane_tt

@@ -29,7 +29,7 @@ of its own under the system's temporary directory. Two ngspice runs:
      after the first Z0 divider. The one-tap replica of the echo cancels
      the divider, not this creep.
 
-With KD_PLOTS=1 it also writes docs/img/channel.png, after every figure is
+With KD_PLOTS=1 it also writes doc/img/channel.png, after every figure is
 printed; the plot reads the same arrays and changes none of them.
 Any failed simulation raises kd.SimError and the bench exits non-zero.
 """
@@ -197,7 +197,7 @@ def plot(f, s21, t, h_tran, h_fft, va):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    out = kd.ROOT / "docs/img/channel.png"
+    out = kd.ROOT / "doc/img/channel.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     m = f <= 30e9
     fig, (a1, a2, a3) = plt.subplots(1, 3, figsize=(9.5, 3), dpi=90)

@@ -304,7 +304,7 @@ def lane_deck(c, *, behav, tstop, own_bits, far, far_t0, codes, neighbours,
     # the operating point: a shunt from every node to ground (the delay line's
     # switched-off capacitor plates float) and the dividers' state held by .ic,
     # or proposed by .nodeset; which of these converges moved with small changes
-    # elsewhere in the deck (docs/failures/lane-operating-point.md), so Lane.sim
+    # elsewhere in the deck (doc/failures/lane-operating-point.md), so Lane.sim
     # tries them in order
     if not behav:
         L.append(f".option rshunt={rshunt:g}")
@@ -718,7 +718,7 @@ def plot_eye(c, wp, tsk, bits):
     ax.set_ylabel("line - vref (mV)")
     ax.set_title(f"slicer input, PRBS7 both ways, {c['name']} (bench/lane.py lane)", fontsize=8)
     fig.tight_layout()
-    out = ROOT / "docs/img" / f"eye_{c['name']}.png"
+    out = ROOT / "doc/img" / f"eye_{c['name']}.png"
     fig.savefig(out)
     print(f"# wrote {out.relative_to(ROOT)}", file=sys.stderr)
 
