@@ -1,6 +1,3 @@
-* decap: this lane's on-die decoupling between its local rails (the
-* architecture, §6 Benches: at most 40 pF with 0.2 ohm ESR).
-* Ideal C and R, both scaled with the corner.
 .subckt decap vdd vss
 Cdec vdd nesr {40p*cscale}     $ the stated ceiling: 40 pF of MOS and MIM decap under the lane
 Resr nesr vss {0.2*rscale}     $ its stated series resistance (0.2 ohm)

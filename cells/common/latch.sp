@@ -1,11 +1,3 @@
-* latch: CMOS D-latch, transparent while ck=1 (ckb=0), holds while ck=0; q = d.
-* Leaf of ser8 and des8 (the architecture, §3 Blocks).
-* Static C2MOS: a clocked inverter writes x = not d while ck=1, an inverter
-* gives q = not x, and a clocked inverter from q keeps x while ck=0. The
-* clock transistors sit next to x, so a change of d while the latch holds does
-* not reach x. No node is left floating in either phase.
-* Timing at tt (0.4 fF load, the next latch or mux input): d to q 14 ps
-* while transparent.
 .subckt latch d ck ckb q vdd vss
 * write stage (on while ck=1)
 Nwp1 wp d vdd vdd pmos_lvt nfin=2 l=20n      ; 2 fins: writes x in about 6 ps at 8 GHz use (ser8 final stage)
