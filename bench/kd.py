@@ -13,6 +13,7 @@ for 'name = number' lines. A run that does not end so raises SimError.
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -28,6 +29,11 @@ FIG = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUM})\s*$")
 
 class SimError(RuntimeError):
     pass
+
+
+# CPU seconds of every ngspice run of this process, by run folder and deck name
+CPU_BY_RUN = {}
+CPU_LOCK = threading.Lock()
 
 
 def corner():
@@ -90,12 +96,29 @@ def run(deck_text, work, name="deck", timeout=3600):
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{name}: ngspice ran past {timeout} s") from e
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    # ngspice is waited for with wait4, so that its own CPU seconds are known
+    # exactly even while other runs go on in other threads
+    with open(work / f"{name}.out", "w+") as fo, open(work / f"{name}.err", "w+") as fe:
+        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=fo, stderr=fe)
+        killed = []
+        timer = threading.Timer(timeout, lambda: (killed.append(1), p.kill()))
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+        fo.seek(0)
+        fe.seek(0)
+        p.stdout, p.stderr = fo.read(), fe.read()
+    (work / f"{name}.out").unlink()
+    (work / f"{name}.err").unlink()
+    cpu = ru.ru_utime + ru.ru_stime
+    with CPU_LOCK:
+        CPU_BY_RUN[str(work / name)] = cpu
+    if killed:
+        raise SimError(f"{name}: ngspice ran past {timeout} s")
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr + f"\n--- cpu_s = {cpu:.2f}\n")
     out = p.stdout
     # ngspice warns of a singular matrix during an operating point's gmin or
     # source stepping and goes on; an analysis that does not recover prints an

@@ -45,13 +45,10 @@ Xbuf ckd ck ckb vdbf 0 clk_buf
 * each clock: 3 fF of wire and two slicer clock inputs (3 fF), one div2 input (1 fF)
 Cck ck 0 {7f*cscale}
 Cckb ckb 0 {7f*cscale}
-* the delay code, static levels (set in the loop below)
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vc4 c4 0 0
-Vc5 c5 0 0
+* the delay code: every code in turn, @WIN@ ps each from @T0@ ps (PWL levels
+* written by bench/lane.py), so one transient walks all 64 codes; with ksel = 0
+* the bits are the static mid code 32 instead (supply sensitivity, still wire)
+@CODES@
 
 .control
 * Vectors live in the plot of the analysis that made them, so the figures
@@ -65,29 +62,17 @@ set vn = $&vn0
 set vh = $&vh0
 set ok = 1
 set dlist = ( )
+tran 1p @TSTOP@p 0 2p
+* each code's window: the switches settle for 100 ps, then the pad's next rising
+* VDD/2 crossing is followed to ck's rising crossing through ckr, the delay
+* line's nodes n4 and n8 (both inverted) and ckd, one next crossing at a
+* time: every link is shorter than a period, so the sum is the true delay and
+* not the delay modulo the 125 ps period; the window (@WIN@ ps) is longer than
+* 100 ps plus the slowest path
 set code = 0
 while $code < 64
-  destroy all
   let cc = $code
-  let v0 = $vn*(floor(cc/1) - 2*floor(cc/2))
-  let v1 = $vn*(floor(cc/2) - 2*floor(cc/4))
-  let v2 = $vn*(floor(cc/4) - 2*floor(cc/8))
-  let v3 = $vn*(floor(cc/8) - 2*floor(cc/16))
-  let v4 = $vn*(floor(cc/16) - 2*floor(cc/32))
-  let v5 = $vn*(floor(cc/32) - 2*floor(cc/64))
-  alter Vc0 dc = $&v0
-  alter Vc1 dc = $&v1
-  alter Vc2 dc = $&v2
-  alter Vc3 dc = $&v3
-  alter Vc4 dc = $&v4
-  alter Vc5 dc = $&v5
-  tran 0.5p 760p
-  * two periods after two of settling: the pad's rising VDD/2 crossings after
-  * 250 and 375 ps, each followed to ck's rising crossing through ckr, the
-  * delay line's nodes n4 and n8 (both inverted) and ckd, one next crossing
-  * at a time: every link is shorter than a period, so the sum is the true
-  * delay and not the delay modulo the 125 ps period
-  let dsum = 0
+  let tw = (@T0@ + cc*@WIN@ + 100)*1e-12
   let fok = 1
   let tpa = -1
   let t1a = -1
@@ -95,41 +80,26 @@ while $code < 64
   let t3a = -1
   let t4a = -1
   let t5a = -1
-  meas tran tpa when v(pad)=$vh rise=1 td=250p
+  meas tran tpa when v(pad)=$vh rise=1 td=$&tw
   meas tran t1a when v(ckr)=$vh rise=1 td=$&tpa
   meas tran t2a when v(xdly.n4)=$vh fall=1 td=$&t1a
   meas tran t3a when v(xdly.n8)=$vh fall=1 td=$&t2a
   meas tran t4a when v(ckd)=$vh rise=1 td=$&t3a
   meas tran t5a when v(ck)=$vh rise=1 td=$&t4a
-  if tpa < 0 or t1a <= tpa or t2a <= t1a or t3a <= t2a or t4a <= t3a or t5a <= t4a
+  let tend = (@T0@ + (cc + 1)*@WIN@)*1e-12
+  if tpa < 0 or t1a <= tpa or t2a <= t1a or t3a <= t2a or t4a <= t3a or t5a <= t4a or t5a > tend
     let fok = 0
   end
-  let dsum = dsum + 1e12*(t5a - tpa)/2
-  let tpb = -1
-  let t1b = -1
-  let t2b = -1
-  let t3b = -1
-  let t4b = -1
-  let t5b = -1
-  meas tran tpb when v(pad)=$vh rise=1 td=375p
-  meas tran t1b when v(ckr)=$vh rise=1 td=$&tpb
-  meas tran t2b when v(xdly.n4)=$vh fall=1 td=$&t1b
-  meas tran t3b when v(xdly.n8)=$vh fall=1 td=$&t2b
-  meas tran t4b when v(ckd)=$vh rise=1 td=$&t3b
-  meas tran t5b when v(ck)=$vh rise=1 td=$&t4b
-  if tpb < 0 or t1b <= tpb or t2b <= t1b or t3b <= t2b or t4b <= t3b or t5b <= t4b
-    let fok = 0
-  end
-  let dsum = dsum + 1e12*(t5b - tpb)/2
   if fok = 0
     set ok = 0
-    echo "clkpath: code $code has no clock at ck"
+    echo "clkpath: code $code has no clock at ck within its window"
   end
-  let dcode = dsum
+  let dcode = 1e12*(t5a - tpa)
   set dlist = ( $dlist $&dcode )
   echo "clkpath_d$code = $&dcode"
   if $code = 32
-    * mid code: duty cycle and skew of ck/ckb, and the path's power
+    * mid code: duty cycle and skew of ck/ckb, and the path's power over
+    * the last two periods of the window
     let tra = -1
     let tfa = -1
     let trb = -1
@@ -138,16 +108,17 @@ while $code < 64
     let idrx = 0
     let iddl = 0
     let idbf = 0
-    meas tran tra when v(ck)=$vh rise=1 td=250p
+    let tq = tend - 250e-12
+    meas tran tra when v(ck)=$vh rise=1 td=$&tq
     meas tran tfa when v(ck)=$vh fall=1 td=$&tra
     meas tran trb when v(ck)=$vh rise=1 td=$&tfa
     let tra0 = tra - 30p
     let tfa0 = tfa - 30p
     meas tran tbf when v(ckb)=$vh fall=1 td=$&tra0
     meas tran tbr when v(ckb)=$vh rise=1 td=$&tfa0
-    meas tran idrx avg i(Vdrx) from=250p to=500p
-    meas tran iddl avg i(Vddl) from=250p to=500p
-    meas tran idbf avg i(Vdbf) from=250p to=500p
+    meas tran idrx avg i(Vdrx) from=$&tq to=$&tend
+    meas tran iddl avg i(Vddl) from=$&tq to=$&tend
+    meas tran idbf avg i(Vdbf) from=$&tq to=$&tend
     if tra < 0 or tfa < 0 or trb < 0 or tbf < 0 or tbr < 0
       set ok = 0
       echo "clkpath: no duty or skew measurement at mid code"
@@ -201,12 +172,7 @@ echo "dly_power_uw = $pwdl"
 echo "clkbuf_power_uw = $pwbf"
 
 * ---- supply sensitivity: mid code with the path's supplies 10 mV up ----
-alter Vc0 dc = 0
-alter Vc1 dc = 0
-alter Vc2 dc = 0
-alter Vc3 dc = 0
-alter Vc4 dc = 0
-alter Vc5 dc = $vn
+alter Vksel dc = 0
 let vup0 = $vn + 0.01
 let vhu0 = vup0/2
 set vup = $&vup0

@@ -1,0 +1,51 @@
+supply: this lane's local rails under its own transmit switching and fifteen neighbours
+* The stated supply network (bench/supply.sp, the architecture, section 6) with
+* its fifteen seeded neighbours, and this lane's largest switching loads on
+* transistors: predrv and drv sending PRBS7 into the line's stand-in (50 ohm to
+* VDD/2 and the 150 fF pad), and clk_tx sending the forwarded clock into the
+* same, both on the lane's decap cell. The receive side draws a stated 1.6 mA
+* (its share of the first lane's 4.57 mW at tt). Printed: the local rails'
+* noise peak to peak after 2 ns (the model's supply noise) and their mean.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/tx/clk_tx.sp
+@SUPPLY@
+xsup vdds vssl supply
+Vmeas vdds vddl 0
+xdec vddl vssl decap
+* ---- STIMULUS: own data at 16 Gb/s (ideal serialiser edges, 12 ps) and the 8 GHz clock ----
+@DATA@
+Vidle idle vssl 0
+Vck8 ck8 vssl PULSE(0 {vdd} 95p 10p 10p 52.5p 125p)
+Vck8b ck8b vssl PULSE({vdd} 0 95p 10p 10p 52.5p 125p)
+* ---- transmit data path: predrv, drv, pad, the line's 50 ohm to VDD/2 ----
+xpdrv din dinb idle pu pd vddl vssl predrv
+xdrv pu pd line vddl vssl drv
+Cwpu pu vssl {1f*cscale}
+Cwpd pd vssl {1f*cscale}
+Cpad line vssl {151f*cscale}
+Vmidd mid 0 {vdd/2}
+Rline line mid 50
+* ---- forwarded clock: clk_tx into the same stand-in ----
+xclktx ck8 ck8b ckline vddl vssl clk_tx
+Cpadc ckline vssl {151f*cscale}
+Rclk ckline mid 50
+* ---- receive side: a stated load ----
+Irx vddl vssl 1.6m
+.tran 1p 4n 0 1p
+.control
+run
+let vl = v(vddl) - v(vssl)
+meas tran vhi max vl from=2n to=4n
+meas tran vlo min vl from=2n to=4n
+meas tran vav avg vl from=2n to=4n
+meas tran iav avg i(vmeas) from=2n to=4n
+let npp = (vhi - vlo)*1000
+let vavm = vav*1000
+let iavm = iav*1000
+echo "supply_noise_mv = $&npp"
+echo "supply_local_mv = $&vavm"
+echo "supply_lane_ma = $&iavm"
+echo KD_DONE
+.endc
+.end
