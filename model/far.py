@@ -1,0 +1,71 @@
+"""The far end's data at this end's slicer input (the architecture, section 2:
+v_dec = VDD/2 (h * d_f - 1/2)).
+
+The blocks bench measures the pulse p(t): the slicer input's response to one
+far bit of 0 -> VDD against one of 0, launched at t = 0 (the "pulse" section).
+With a_n = d_f[n] - 1/2 (+-1/2; 0 while the far end idles at mid-level) the
+far part of the slicer input when bit n is sampled, t_s after its launch, is
+
+    v_far[n] = sum_j p(t_s + j UI) a[n - j]                       (mV)
+
+so a far end at idle gives 0 and the threshold sits at VDD/4 (section 2).
+"""
+import numpy as np
+
+from .figures import UI_PS, FiguresError, array, number, wave, Wave
+
+ONSET_FRACTION = 0.01    # a response has begun once it passes 1 % of its peak or swing
+
+
+def pulse(figs):
+    """The far pulse p(t) (mV against ps from launch), zero outside its window."""
+    return wave(figs, "pulse", "v_mv", outside="zero")
+
+
+def onset_ps(w: Wave, swing=None):
+    """First time (ps) a response passes ONSET_FRACTION of its swing (default:
+    its largest magnitude) away from its first value."""
+    d = np.abs(w.v - w.v[0])
+    ref = np.max(d) if swing is None else abs(swing)
+    if ref <= 0:
+        raise FiguresError("a response that never moves has no onset")
+    i = np.nonzero(d > ONSET_FRACTION * ref)[0]
+    return w.t0 + w.dt * max(int(i[0]) - 1, 0)
+
+
+def clock_instant_ps(figs, dly):
+    """The sampling edge (ps) after the far launch of a clock edge and of the
+    data transition launched with it: the clock wire's arrival at this end's
+    clock pad plus the clock path's delay at code dly (the "clock" section)."""
+    d = array(figs, "clock.dly_ps", length=64)
+    if not 0 <= int(dly) < 64:
+        raise FiguresError(f"dly code {dly} is outside 0..63")
+    return number(figs, "clock.arrival_clock_ps") + float(d[int(dly)])
+
+
+def sampling_instant_ps(figs, dly):
+    """t_s (ps): where, after its launch, a far bit is sampled at delay code dly.
+    The clock instant is moved by whole UI into [onset, onset + UI), onset the
+    start of the far pulse at this end: so each decision belongs to the far bit
+    whose edge began last, and no later bit has reached the slicer yet."""
+    t_on = onset_ps(pulse(figs))
+    t = clock_instant_ps(figs, dly)
+    return t - UI_PS * np.floor((t - t_on) / UI_PS)
+
+
+def cursors(p: Wave, t_s, j_from=0):
+    """p(t_s + j UI) for j = j_from .. the last j inside the pulse's window (mV)."""
+    j_to = int(np.floor((p.t_end - t_s) / UI_PS))
+    j = np.arange(j_from, j_to + 1)
+    return j, p.at(t_s + j * UI_PS)
+
+
+def far_levels(p: Wave, t_s, a):
+    """v_far (mV) at every bit of a periodic far sequence a (+-1/2 or 0),
+    sampled t_s after each bit's launch: every cursor of the pulse's window,
+    before and after the main one, wrapped around the period."""
+    a = np.asarray(a, dtype=float)
+    j_min = int(np.ceil((p.t0 - t_s) / UI_PS))
+    j, c = cursors(p, t_s, j_min)
+    n = np.arange(len(a))
+    return np.array([np.dot(c, a[(k - j) % len(a)]) for k in n])

@@ -1,0 +1,144 @@
+"""EndModel: one end's receive side on the model, its slicers' decisions word
+by word (the project's interface contract; the logic bench and the lane run the
+RTL against it).
+
+At each UI the decision is the sign of
+
+    v_far + echo_scale * r_own + offset(level) - shifts(trims) + noise     (mV)
+
+v_far    the far pulse superposed over the far bits at the sampling instant
+         that the delay code dly gives (model.far); 0 while the far end idles
+r_own    the own residual echo, line - vref, at the decision instant of phase
+         (model.echo), from the codes ec, ee, h1..h4, g2, g3
+offset   the slicer's untrimmed offset at the line's level (lo with own bit 0,
+         hi with own bit 1, mid while own driver idles), less the two trims'
+         threshold shifts at that level (model.slicer)
+noise    Gaussian, sigma_A of model.noise (slicer and supply), seeded
+
+With cal = 1 the slicer's inputs are shorted: v_far and r_own drop out and
+the decision is the offset after trims plus noise at the own bit's level.
+Even positions of a word are sa0's, odd ones sa1's.
+
+Timing within a word: decision k of a word is taken while own[k] is on the
+line (phase/16 UI after the onset of its edge) and far[k] is at the slicer
+(t_s after its launch, t_s in [onset, onset + UI) of the far pulse). Both
+pieces keep their histories between words. The own and far bits one UI after
+the word are not known yet: a response that has begun before its own
+decision instant by less than 1 % of its swing (the onset) is left out there.
+"""
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+from .echo import Echo, check_codes, ECHO_KEYS
+from .far import pulse, sampling_instant_ps, cursors
+from .figures import load_figures as _load_figures, check_figures
+from .noise import sigma_a_mv
+from .slicer import Slicers
+
+WORD = 8
+
+
+def load_figures(path) -> dict:
+    """figures.json, checked (model.figures.load_figures)."""
+    return _load_figures(path)
+
+
+class EndModel:
+    """One end's receive side on the model: its slicers' decisions."""
+
+    def __init__(self, figures: dict, phase: int = 0, seed: int = 1,
+                 offset_mv: dict | None = None, echo_scale: float = 1.0):
+        check_figures(figures)
+        if not 0 <= phase < 16:
+            raise ValueError(f"phase {phase} is outside 0..15")
+        self.figs = figures
+        self.phase = phase
+        self.echo_scale = float(echo_scale)
+        self.rng = np.random.default_rng(seed)
+        self.echo = Echo(figures)
+        self.slicers = Slicers(figures, offset_mv)
+        self.sigma = sigma_a_mv(figures)
+        self.pulse = pulse(figures)
+        # own: decision instant and the lags whose responses are still moving
+        self.tau0 = self.echo.tau(phase)
+        self.lags = np.arange(-1, self.echo.lags(self.tau0, future=False)[-1] + 1)
+        self.h = int(self.lags[-1]) + 1
+        self.own_hist = np.zeros(self.h + 1)          # own levels before this word (0: own 0)
+        self._echo_key, self._echo_coef = None, None
+        # far: cursors at the coded sampling instant
+        self._dly, self._cur = None, None
+        self.far_hist = None
+
+    # -- cached pieces (codes change seldom between words)
+    def _echo(self, codes):
+        key = tuple(float(codes[k]) for k in ECHO_KEYS)
+        if key != self._echo_key:
+            check_codes(codes)
+            self._echo_coef = self.echo.coefficients(codes, self.tau0, self.lags)
+            self._echo_key = key
+        return self._echo_coef
+
+    def _far(self, dly):
+        if dly != self._dly:
+            t_s = sampling_instant_ps(self.figs, dly)
+            j, c = cursors(self.pulse, t_s, -1)
+            self._cur, self._dly = c, dly          # c[0] is the precursor (j = -1)
+            n = len(c) - 1
+            if self.far_hist is None or len(self.far_hist) != n:
+                self.far_hist = np.zeros(n)        # far symbols before this word (idle: 0)
+        return self._cur
+
+    def _offset(self, odd, level, codes):
+        sa = "sa1" if odd else "sa0"
+        return self.slicers.net_offset_mv(sa, level, codes[f"{sa}_tl"], codes[f"{sa}_th"])
+
+    # -- one word
+    def word(self, own: list[int], far: list[int] | None, codes: dict,
+             own_idle: bool = False) -> list[int]:
+        """8 decisions, oldest first, for own bits on the line and far bits at
+        the slicer in the same 8 UI (far None: far end idle)."""
+        if len(own) != WORD:
+            raise ValueError(f"own must be {WORD} bits, not {len(own)}")
+        if far is not None and len(far) != WORD:
+            raise ValueError(f"far must be {WORD} bits or None, not {len(far)}")
+        for key in ("cal", "dly", "sa0_tl", "sa0_th", "sa1_tl", "sa1_th"):
+            if key not in codes:
+                raise ValueError(f"codes lack '{key}'")
+        x = np.full(WORD, 0.5) if own_idle else np.asarray(own, dtype=float)
+        if not own_idle and not np.all((x == 0) | (x == 1)):
+            raise ValueError(f"own bits must be 0 or 1: {own}")
+        a = np.zeros(WORD) if far is None else np.asarray(far, dtype=float) - 0.5
+        if far is not None and not np.all(np.abs(a) == 0.5):
+            raise ValueError(f"far bits must be 0 or 1: {far}")
+        c = self._far(int(codes["dly"]))
+        b0, b1, rr, ff = self._echo(codes)
+
+        # far part: v[k] = sum_j c_j a[k - j], j = -1 .. J; a[k + 1] unknown at k = 7
+        seq_a = np.concatenate([self.far_hist, a, [0.0]])
+        n_hist = len(self.far_hist)
+        win = sliding_window_view(seq_a[1:], len(c))[:WORD]   # win[k]: seq_a[k + 1 .. k + J + 2]
+        v_far = win[:, ::-1] @ c
+        # own part: transitions of the level sequence, lags -1 .. H-1
+        seq_x = np.concatenate([self.own_hist, x])
+        tr = np.diff(seq_x)                          # tr[i] is the step into seq_x[i + 1]
+        tr = np.concatenate([tr, [0.0]])             # the step after the word is unknown
+        up, dn = np.maximum(tr, 0), np.maximum(-tr, 0)
+        n0 = len(self.own_hist) - 1                  # index in tr of the step into x[0]
+        i = n0 + np.arange(WORD)[:, None] - self.lags[None, :]   # steps at lag L from decision k
+        base = seq_x[n0 + np.arange(WORD) - self.h + 1]          # the level before the oldest lag
+        r_own = b0 + (b1 - b0) * base + up[i] @ rr + dn[i] @ ff
+        # offsets at the line's level at each decision: before the own edge's
+        # half-swing crossing the line still shows the previous bit
+        seen = seq_x[n0 + np.arange(WORD) + (0 if self.tau0 < self.echo.t_half else 1)]
+        lv = ["mid" if b == 0.5 else ("hi" if b == 1 else "lo") for b in seen]
+        off = np.array([self._offset(k % 2, lv[k], codes) for k in range(WORD)])
+        noise = self.sigma * self.rng.standard_normal(WORD)
+        if codes["cal"]:
+            v = off + noise
+        else:
+            v = v_far + self.echo_scale * r_own + off + noise
+        # keep the histories
+        self.far_hist = seq_a[-1 - n_hist:-1]
+        self.own_hist = seq_x[-len(self.own_hist):]
+        self.last = {"v_far": v_far, "r_own": r_own, "offset": off, "noise": noise}
+        return [int(b) for b in (v > 0)]
