@@ -105,9 +105,11 @@ class Echo:
 
     def lags(self, tau0, future=True):
         """Lags L (UI) whose response is not settled at tau0 + L UI, from the
-        earliest future edge that may have begun (future=True) up to H - 1."""
-        h = int(np.ceil((self.t_end - tau0) / UI_PS)) + 1
-        l0 = int(np.floor((self.t0 - tau0) / UI_PS)) if future else 0
+        earliest future edge that may have begun (future=True) up to H - 1;
+        tau0 may be an array of instants (the lags then cover them all)."""
+        tau0 = np.atleast_1d(np.asarray(tau0, dtype=float))
+        h = int(np.ceil((self.t_end - tau0.min()) / UI_PS)) + 1
+        l0 = int(np.floor((self.t0 - tau0.max()) / UI_PS)) if future else 0
         return np.arange(min(l0, 0), h)
 
     # -- the tables, interpolated between codes for a fractional code (R-12)
@@ -137,7 +139,7 @@ class Echo:
         """Per part of the residual (line, replica, h1..h4, g2, g3): (B0, B1,
         R, F), B the held level at own 0 and 1 and R, F the responses at
         tau0 + L UI (arrays over lags), all in mV of line - vref."""
-        t = tau0 + lags * UI_PS
+        t = np.add.outer(np.asarray(tau0, dtype=float), lags * UI_PS)
         out = {}
         out["line"] = (self.line_r.v[0], self.line_f.v[0],
                        self.line_r.at(t) - self.line_r.v[0], self.line_f.at(t) - self.line_f.v[0])
@@ -169,7 +171,8 @@ class Echo:
 
 def superpose(coef, x, lags):
     """Residual (mV) at every position of a periodic own level sequence x
-    (0, 1, or 1/2 for idle): B(x_(n-H)) + sum_L up_(n-L) R_L + dn_(n-L) F_L."""
+    (0, 1, or 1/2 for idle): B(x_(n-H)) + sum_L up_(n-L) R_L + dn_(n-L) F_L.
+    With R and F of shape (instants, lags) the result is (instants, positions)."""
     b0, b1, r, f = coef
     x = np.asarray(x, dtype=float)
     p = len(x)
@@ -179,7 +182,7 @@ def superpose(coef, x, lags):
     h = int(lags[-1]) + 1
     idx = (n[:, None] - lags[None, :]) % p
     base = b0 + (b1 - b0) * x[(n - h) % p]
-    return base + up[idx] @ r + dn[idx] @ f
+    return base + (up[idx] @ np.asarray(r).T).T + (dn[idx] @ np.asarray(f).T).T
 
 
 def residual_at(echo, codes, phase, own_bits, delta_ps=0.0, scale=1.0):

@@ -1,0 +1,96 @@
+"""The model at one corner, from its block figures alone:
+
+    python3 -m model.run --figures build/.../figures.json [--codes-out codes.json]
+
+prints 'name = number' lines: the delay code, the starting echo codes, the
+residual echo they leave at the worst of the 16 own phases, and at that phase
+(the worst for each figure) the worst eye's height and width at the coded
+sampling instant, the voltage and timing margins and the estimated BER; the
+row figure model_tmargin_ui is the timing margin at an estimated BER of 1e-12
+at the coded sampling instant (model.margin.bathtub_margin_ps). Lines starting
+with '#' say what an estimate assumes. --codes-out writes the codes as JSON
+(the contract's code names) for the logic's training.
+"""
+import argparse
+import json
+import os
+import resource
+import sys
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")     # one core: the machine is shared
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+from .clock import delay_code
+from .echo import Echo, residual_mv, PHASES
+from .figures import UI_PS, load_figures, FiguresError
+from .fit import starting_codes
+from .margin import summary
+from .noise import describe
+from .slicer import Slicers, calibrate, worst_trimmed_offset_mv
+
+
+def corner_figures(figs):
+    """Every figure of the model at one corner, as a dict of numbers."""
+    out = {}
+    dly, dly_err = delay_code(figs)
+    out["model_dly_code"] = dly
+    out["model_dly_err_ps"] = dly_err
+    echo = Echo(figs)
+    codes, rms = starting_codes(echo)
+    for k, v in codes.items():
+        out[f"model_{k}"] = v
+    out["model_fit_rms_mv"] = rms
+    sl = Slicers(figs)
+    trims = {}
+    for sa in ("sa0", "sa1"):
+        tl, th, fail = calibrate(sl, sa)
+        trims[f"{sa}_tl"], trims[f"{sa}_th"] = tl, th
+        out[f"model_{sa}_tl"], out[f"model_{sa}_th"], out[f"model_{sa}_cal_fail"] = tl, th, int(fail)
+    out["model_offset_trimmed_mv"] = worst_trimmed_offset_mv(sl, trims)
+    full = dict(codes, dly=dly, cal=0, **trims)
+    res = [residual_mv(echo, codes, p)["peak_mv"] for p in range(PHASES)]
+    worst_res = max(range(PHASES), key=lambda p: res[p])
+    out["model_residual_mv"] = res[worst_res]
+    out["model_residual_phase"] = worst_res
+    per = [summary(figs, full, p, echo=echo) for p in range(PHASES)]
+    pick = lambda key: min(range(PHASES), key=lambda p: per[p][key])
+    p_h, p_t = pick("eye_height_mv"), pick("tmargin_ber_ps")
+    out["model_eye_height_mv"] = per[p_h]["eye_height_mv"]
+    out["model_eye_height_phase"] = p_h
+    out["model_eye_height_best_mv"] = min(s["eye_height_best_mv"] for s in per)
+    out["model_eye_width_ui"] = min(s["eye_width_ps"] for s in per) / UI_PS
+    out["model_vmargin_mv"] = min(s["vmargin_mv"] for s in per)
+    out["model_tmargin_ui"] = per[p_t]["tmargin_ber_ps"] / UI_PS
+    out["model_tmargin_phase"] = p_t
+    out["model_tmargin_formula_ui"] = min(s["tmargin_ps"] for s in per) / UI_PS
+    out["model_ber_estimate"] = max(s["ber_estimate"] for s in per)
+    out["model_sigma_a_mv"] = per[0]["sigma_a_mv"]
+    out["model_sigma_t_ps"] = per[0]["sigma_t_ps"]
+    return out, full
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--figures", required=True)
+    ap.add_argument("--codes-out", default=None)
+    a = ap.parse_args(argv)
+    try:
+        figs = load_figures(a.figures)
+    except FiguresError as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 2
+    out, codes = corner_figures(figs)
+    print(f"# model at {figs['corner'].get('name', '?')}: every BER is an estimate; "
+          f"it assumes {describe(figs)}")
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    ru = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model_cpu_s = {ru.ru_utime + ru.ru_stime:.3g}")
+    if a.codes_out:
+        with open(a.codes_out, "w") as fh:
+            json.dump(codes, fh, indent=1)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
