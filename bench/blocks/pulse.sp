@@ -50,10 +50,7 @@ xdrN puN pdN lineN vdd 0 drv
 run
 let vp = 1000*(v(lineP) - v(lineN))
 meas tran pulse_peak_mv max vp from=400p to=900p
-meas tran tpk when vp=pulse_peak_mv
-let pulse_peak_ps = tpk*1e12 - 400
 echo "pulse_peak_mv = $&pulse_peak_mv"
-echo "pulse_peak_ps = $&pulse_peak_ps"
 meas tran pulse_idle_mv find v(lineP) at=300p
 let pulse_idle_mv = 1000*pulse_idle_mv
 echo "pulse_idle_mv = $&pulse_idle_mv"
