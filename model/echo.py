@@ -185,6 +185,37 @@ def superpose(coef, x, lags):
     return base + (up[idx] @ np.asarray(r).T).T + (dn[idx] @ np.asarray(f).T).T
 
 
+def chain_extremes(coef):
+    """Lowest and highest residual (mV) over every own bit sequence (peak
+    distortion), from (B0, B1, R, F) with R, F over lags from the oldest
+    (last) to the newest (first): dynamic programming over the bit chain,
+    the state being the latest bit. R and F may carry leading axes (instants)."""
+    b0, b1, r, f = coef
+    r, f = np.asarray(r, dtype=float), np.asarray(f, dtype=float)
+    shape = r.shape[:-1]
+    lo = [np.full(shape, b0, dtype=float), np.full(shape, b1, dtype=float)]
+    hi = [lo[0].copy(), lo[1].copy()]
+    for i in range(r.shape[-1] - 1, -1, -1):          # oldest lag first
+        rl, fl = r[..., i], f[..., i]
+        lo = [np.minimum(lo[0], lo[1] + fl), np.minimum(lo[1], lo[0] + rl)]
+        hi = [np.maximum(hi[0], hi[1] + fl), np.maximum(hi[1], hi[0] + rl)]
+    return np.minimum(lo[0], lo[1]), np.maximum(hi[0], hi[1])
+
+
+def phase_of(echo, after_half_ps):
+    """The model's phase (sixteenths of a UI, fractional) of a sampling instant
+    that comes after_half_ps after the half-swing crossing of an own edge at
+    the line (what a transistor bench measures)."""
+    return ((after_half_ps + echo.t_half - echo.onset) / UI_PS * PHASES) % PHASES
+
+
+def after_half_ps(echo, phase):
+    """The inverse of phase_of: where the decision instant of phase lies after
+    the half-swing crossing of the own edge at the line (ps, in [-UI/2, UI/2))."""
+    x = echo.tau(phase) - echo.t_half
+    return (x + UI_PS / 2) % UI_PS - UI_PS / 2
+
+
 def residual_at(echo, codes, phase, own_bits, delta_ps=0.0, scale=1.0):
     """Residual (mV) at the decision instants of a periodic own bit sequence,
     at phase (sixteenths of a UI) moved by delta_ps."""

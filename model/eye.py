@@ -164,6 +164,25 @@ class Eye:
             return 0.0
         return float(self.d[run[1]] - self.d[run[0]])
 
+    def template_table(self, i=None):
+        """The 32 far and 32 own templates at instant index i (default the
+        coded one): bits (oldest first), PRBS7 share, the far template's worst
+        level and edges (ps; NaN without a transition), the own template's
+        lowest and highest residual (mV)."""
+        i = self.i0 if i is None else i
+        (lv, bit), (o_lo, o_hi) = self._tables()
+        late, early = self.edges()
+        rows = []
+        for j in range(N_TEMPLATES):
+            m = (self.far_tpl == j) & ~np.isnan(late)
+            rows.append({"bits": [(j >> (4 - k)) & 1 for k in range(5)],
+                         "far_share": float(self.far_share[j]), "far_level_mv": float(lv[i, j]),
+                         "far_edge_late_ps": float(late[m].max()) if m.any() else float("nan"),
+                         "far_edge_early_ps": float(early[m].min()) if m.any() else float("nan"),
+                         "own_share": float(self.own_share[j]),
+                         "own_low_mv": float(o_lo[i, j]), "own_high_mv": float(o_hi[i, j])})
+        return rows
+
     # -- error-rate estimates, equations 1 to 14
     def _tables(self):
         if not hasattr(self, "_tab"):
@@ -227,3 +246,22 @@ class Eye:
         ber = self.ber_a_all(idx, sigma_a, offset_mv) + \
             np.array([self.ber_t(self.d[i], sigma_t, t_setup, t_hold, e) for i in idx])
         return self.d[idx], ber
+
+
+def pd_height_mv(figs, codes, phase, echo=None):
+    """Peak-distortion eye height (mV) at the coded instant over every bit
+    sequence, not only PRBS7: the far main cursor less the sum of every other
+    cursor's magnitude, less the own residual's span over every own sequence
+    (model.echo.chain_extremes)."""
+    from .echo import chain_extremes
+    from .far import cursors
+    echo = echo or Echo(figs)
+    t_s = sampling_instant_ps(figs, codes["dly"])
+    p = pulse(figs)
+    j, c = cursors(p, t_s, int(np.floor((p.t0 - t_s) / UI_PS)))
+    main = c[j == 0][0]
+    far = main - np.sum(np.abs(c[j != 0]))
+    tau = echo.tau(phase)
+    lags = echo.lags(tau)
+    lo, hi = chain_extremes(echo.coefficients(codes, tau, lags))
+    return float(far - (hi - lo))

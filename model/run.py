@@ -5,7 +5,9 @@
 prints 'name = number' lines: the delay code, the starting echo codes, the
 residual echo they leave at the worst of the 16 own phases, and at that phase
 (the worst for each figure) the worst eye's height and width at the coded
-sampling instant, the voltage and timing margins and the estimated BER; the
+sampling instant (worst far template plus worst own template over PRBS7, and
+model_eye_height_pd_mv over every sequence), the voltage and timing margins
+and the estimated BER; the
 row figure model_tmargin_ui is the timing margin at an estimated BER of 1e-12
 at the coded sampling instant (model.margin.bathtub_margin_ps). Lines starting
 with '#' say what an estimate assumes. --codes-out writes the codes as JSON
@@ -25,6 +27,7 @@ from .echo import Echo, residual_mv, PHASES
 from .figures import UI_PS, load_figures, FiguresError
 from .fit import starting_codes
 from .margin import summary
+from .eye import pd_height_mv
 from .noise import describe
 from .slicer import Slicers, calibrate, worst_trimmed_offset_mv
 
@@ -58,6 +61,7 @@ def corner_figures(figs):
     out["model_eye_height_mv"] = per[p_h]["eye_height_mv"]
     out["model_eye_height_phase"] = p_h
     out["model_eye_height_best_mv"] = min(s["eye_height_best_mv"] for s in per)
+    out["model_eye_height_pd_mv"] = min(pd_height_mv(figs, full, p, echo) for p in range(PHASES))
     out["model_eye_width_ui"] = min(s["eye_width_ps"] for s in per) / UI_PS
     out["model_vmargin_mv"] = min(s["vmargin_mv"] for s in per)
     out["model_tmargin_ui"] = per[p_t]["tmargin_ber_ps"] / UI_PS

@@ -3,7 +3,10 @@ import unittest
 
 import numpy as np
 
-from model.echo import Echo, residual_at, residual_mv, check_codes
+import itertools
+
+from model.echo import (Echo, residual_at, residual_mv, check_codes, chain_extremes,
+                        phase_of, after_half_ps)
 from tests.model import synth
 
 ONES, ZEROS = np.ones(20, int), np.zeros(20, int)
@@ -90,6 +93,37 @@ class ResidualMv(unittest.TestCase):
         del k["g3"]
         with self.assertRaises(ValueError):
             residual_mv(synth.figures(), k, 0)
+
+
+class PeakDistortion(unittest.TestCase):
+    def test_the_chain_extremes_match_every_sequence_tried(self):
+        rng = np.random.default_rng(0)
+        b0, b1, r, f = 1.0, -2.0, rng.normal(size=5), rng.normal(size=5)
+        vals = []
+        for x in itertools.product([0, 1], repeat=6):          # x[n-5] .. x[n]
+            v = b0 + (b1 - b0) * x[0]
+            for lag in range(5):
+                t = x[5 - lag] - x[4 - lag]
+                v += max(t, 0) * r[lag] + max(-t, 0) * f[lag]
+            vals.append(v)
+        lo, hi = chain_extremes((b0, b1, r, f))
+        self.assertAlmostEqual(float(lo), min(vals))           # brute force over 64 sequences
+        self.assertAlmostEqual(float(hi), max(vals))
+
+    def test_a_lone_rise_response_reaches_its_sum(self):
+        lo, hi = chain_extremes((0.0, 0.0, np.array([1.0, 2.0]), np.array([-1.0, -2.0])))
+        self.assertEqual((float(lo), float(hi)), (-2.0, 2.0))  # one edge at lag 1; two edges cancel
+
+
+class PhaseOfABenchInstant(unittest.TestCase):
+    def test_an_instant_6_25_ps_after_half_swing_is_phase_8(self):
+        e = Echo(synth.figures())
+        self.assertAlmostEqual(phase_of(e, 26.25), 8.0)        # onset 20, half swing 25 ps
+
+    def test_after_half_is_its_inverse(self):
+        e = Echo(synth.figures())
+        for p in (0, 3.5, 15):
+            self.assertAlmostEqual(phase_of(e, after_half_ps(e, p)), p)
 
 
 if __name__ == "__main__":

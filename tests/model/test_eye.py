@@ -6,7 +6,7 @@ import unittest
 import numpy as np
 
 from model.ber import q
-from model.eye import Eye, open_run
+from model.eye import Eye, open_run, pd_height_mv
 from model.margin import margins, terms, bathtub_margin_ps, lane_eye, agreement
 from model.prbs import prbs7
 from tests.model import synth
@@ -41,6 +41,16 @@ class WorstEye(unittest.TestCase):
         late, early = e.edges()
         self.assertAlmostEqual(np.nanmax(late), 50.0 - 81.0, delta=0.25)   # crossing at 50 ps
         self.assertAlmostEqual(np.nanmin(early), 50.0 - 81.0, delta=0.25)
+
+    def test_peak_distortion_takes_every_cursor_and_every_own_sequence(self):
+        h = pd_height_mv(synth.figures(), synth.codes(ec=42), 8)
+        self.assertAlmostEqual(h, 200.0 - 40.0 - 35.0)          # main - post-cursor - own span
+
+    def test_the_template_table_holds_32_rows_with_prbs7_shares(self):
+        rows = Eye(synth.figures(), synth.codes(), 8).template_table()
+        self.assertEqual(len(rows), 32)
+        self.assertAlmostEqual(sum(r["far_share"] for r in rows), 1.0)
+        self.assertAlmostEqual(rows[1]["far_level_mv"], 100.0 - 20.0)   # 00001: a one after a zero
 
     def test_the_open_run_is_the_one_holding_the_index(self):
         m = np.array([1, 1, 0, 1, 1, 1, 0], bool)
