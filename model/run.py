@@ -32,6 +32,13 @@ from .noise import describe
 from .slicer import Slicers, calibrate, worst_trimmed_offset_mv
 
 
+def start_codes(figs):
+    """The model's starting codes for the logic: the delay code and the echo
+    codes (a dict with the contract's names dly, ec, ee, h1..h4, g2, g3)."""
+    codes, _ = starting_codes(Echo(figs))
+    return {"dly": delay_code(figs)[0], **codes}
+
+
 def corner_figures(figs):
     """Every figure of the model at one corner, as a dict of numbers."""
     out = {}

@@ -21,6 +21,8 @@ file's "provisional" key):
            125 ps at code 0 and 85.2 ps of range (the first lane's blocks at
            tt), 0.245 ps/mV (design review R-8)
   supply   7.9 mV peak to peak (the first lane at tt)
+Derived: "model": {"codes": ...}, the model's starting codes (delay and echo
+codes) on the sections above, from model.run.start_codes.
 
     python3 tests/cases/model/provisional.py [--work DIR]
 """
@@ -137,6 +139,11 @@ def main():
                      "supply_ps_per_mv": 0.245,
                      "arrival_data_ps": round(arr_d, 3), "arrival_clock_ps": round(arr_c, 3)},
            "supply": {"noise_mv_pp": 7.9}}
+    # the model's starting codes on these figures, for the logic bench to start from
+    sys.path.insert(0, str(ROOT))
+    from model.run import start_codes  # noqa: E402
+    out["model"] = {"codes": start_codes(out),
+                    "generator": "model.run.start_codes on this file's own sections"}
     Path(a.out).write_text(json.dumps(out, separators=(",", ":")) + "\n")
     print(f"wrote {a.out}")
 
