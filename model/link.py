@@ -43,6 +43,14 @@ def load_figures(path) -> dict:
     return _load_figures(path)
 
 
+def phase_ps(phase, figures):
+    """Where the decision instants of a phase lie after the half-swing
+    crossing of own edges at the line (ps, in [-UI/2, UI/2)): what a
+    transistor bench sets when it runs at a model phase."""
+    from .echo import after_half_ps
+    return float(after_half_ps(Echo(figures), phase))
+
+
 class EndModel:
     """One end's receive side on the model: its slicers' decisions."""
 

@@ -121,5 +121,4 @@ def agreement(figs, own_bits, far_bits, codes, phase, offset_mv, lane_height_mv,
             "model_vmargin_mv": vm, "model_tmargin_ui": tm / UI_PS,
             "lane_vmargin_mv": lvm, "lane_tmargin_ui": ltm / UI_PS,
             "model_eye_err_pct": max(rel(h, lane_height_mv), rel(w_ui, lane_width_ui)),
-            "model_margin_err_pct": max(rel(vm, lvm), rel(tm, ltm)),
-            "assumes": describe(figs)}
+            "model_margin_err_pct": max(rel(vm, lvm), rel(tm, ltm))}

@@ -24,9 +24,12 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 from .clock import delay_code
 from .echo import Echo, residual_mv, PHASES
-from .figures import UI_PS, load_figures, FiguresError
+import numpy as np
+
+from .echo import residual_at
+from .figures import UI_PS, load_figures, FiguresError, check_figures
 from .fit import starting_codes
-from .margin import summary
+from .margin import summary, terms, agreement
 from .eye import pd_height_mv
 from .noise import describe
 from .slicer import Slicers, calibrate, worst_trimmed_offset_mv
@@ -37,6 +40,57 @@ def start_codes(figs):
     codes (a dict with the contract's names dly, ec, ee, h1..h4, g2, g3)."""
     codes, _ = starting_codes(Echo(figs))
     return {"dly": delay_code(figs)[0], **codes}
+
+
+class Model:
+    """The model of one corner for the lane bench: its residual echo and its
+    agreement with the transistor lane, from figures.json (a dict)."""
+
+    def __init__(self, figs):
+        check_figures(figs)
+        self.figs = figs
+        self.echo = Echo(figs)
+
+    def residual_mv(self, codes, phase):
+        """Peak residual echo (mV) over PRBS7 at phase (model.echo.residual_mv)."""
+        return residual_mv(self.echo, codes, phase)["peak_mv"]
+
+    def own_at_decisions(self, phase, own_now):
+        """The own bits in the model's convention (the bit whose edge began
+        last before the decision) from a bench's (the bit whose edge crossed
+        half swing last): one later where the decision falls between the onset
+        and the half-swing crossing of an edge."""
+        own_now = np.asarray(own_now)
+        return np.roll(own_now, -1) if self.echo.tau(phase) < self.echo.t_half else own_now
+
+    def residual_at(self, codes, phase, own_now):
+        """The model's residual (mV) at each decision of one period of a
+        periodic own sequence, own_now[n] the bit on the line at decision n
+        by half-swing crossings."""
+        bits = self.own_at_decisions(phase, own_now)
+        return residual_at(self.echo, codes, phase, bits)
+
+    def residual_split(self, codes, phase, own_now):
+        """Its split at the worst decision: line (less the replica), each tap,
+        the total (mV; model.echo.residual_mv)."""
+        bits = self.own_at_decisions(phase, own_now)
+        out = residual_mv(self.echo, codes, phase, bits)
+        return {k[:-3]: v for k, v in out.items() if k.endswith("_mv")}
+
+    def agreement(self, codes, phase, own_now, far_bits, lane_height_mv, lane_width_ui):
+        """The model's eye and margins over the lane's own sequences at the
+        coded phase, against the lane's eye, with the same terms on both sides
+        (model.margin.agreement; the offset after the trims in codes)."""
+        bits = self.own_at_decisions(phase, own_now)
+        t = terms(self.figs, codes=codes)
+        return agreement(self.figs, bits, far_bits, codes, phase, t["offset_mv"],
+                         lane_height_mv, lane_width_ui)
+
+
+def figures(path):
+    """The model's figures at the corner of a figures.json (name -> number)."""
+    out, _ = corner_figures(load_figures(path))
+    return out
 
 
 def corner_figures(figs):
