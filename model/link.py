@@ -27,7 +27,6 @@ the word are not known yet: a response that has begun before its own
 decision instant by less than 1 % of its swing (the onset) is left out there.
 """
 import numpy as np
-from numpy.lib.stride_tricks import sliding_window_view
 
 from .echo import Echo, check_codes, ECHO_KEYS
 from .far import pulse, sampling_instant_ps, cursors
@@ -101,6 +100,26 @@ class EndModel:
         return self.slicers.net_offset_mv(sa, level, codes[f"{sa}_tl"], codes[f"{sa}_th"])
 
     # -- one word
+    def _offsets(self, codes):
+        """Offsets after trims (mV) by [slicer parity, level lo/hi/mid], cached."""
+        key = (int(codes["sa0_tl"]), int(codes["sa0_th"]), int(codes["sa1_tl"]), int(codes["sa1_th"]))
+        if key != getattr(self, "_off_key", None):
+            self._off_tab = np.array([[self._offset(odd, lv, codes) for lv in ("lo", "hi", "mid")]
+                                      for odd in (0, 1)])
+            self._off_key = key
+        return self._off_tab
+
+    def _indices(self):
+        """Fixed index arrays of a word into the histories (their lengths never change)."""
+        if getattr(self, "_idx", None) is None:
+            n0 = len(self.own_hist) - 1                  # index in tr of the step into x[0]
+            k = np.arange(WORD)
+            self._idx = (n0 + k[:, None] - self.lags[None, :],      # steps at lag L from decision k
+                         n0 + k - self.h + 1,                       # the level before the oldest lag
+                         n0 + k + (0 if self.tau0 < self.echo.t_half else 1),   # level seen
+                         k % 2)
+        return self._idx
+
     def word(self, own: list[int], far: list[int] | None, codes: dict,
              own_idle: bool = False) -> list[int]:
         """8 decisions, oldest first, for own bits on the line and far bits at
@@ -112,34 +131,30 @@ class EndModel:
         for key in ("cal", "dly", "sa0_tl", "sa0_th", "sa1_tl", "sa1_th"):
             if key not in codes:
                 raise ValueError(f"codes lack '{key}'")
-        x = np.full(WORD, 0.5) if own_idle else np.asarray(own, dtype=float)
-        if not own_idle and not np.all((x == 0) | (x == 1)):
+        if not own_idle and any(b not in (0, 1) for b in own):
             raise ValueError(f"own bits must be 0 or 1: {own}")
-        a = np.zeros(WORD) if far is None else np.asarray(far, dtype=float) - 0.5
-        if far is not None and not np.all(np.abs(a) == 0.5):
+        if far is not None and any(b not in (0, 1) for b in far):
             raise ValueError(f"far bits must be 0 or 1: {far}")
+        x = np.full(WORD, 0.5) if own_idle else np.array(own, dtype=float)
+        a = np.zeros(WORD) if far is None else np.array(far, dtype=float) - 0.5
         c = self._far(int(codes["dly"]))
         b0, b1, rr, ff = self._echo(codes)
 
         # far part: v[k] = sum_j c_j a[k - j], j = -1 .. J; a[k + 1] unknown at k = 7
+        n_hist = len(self.far_hist)                  # = len(c) - 1
         seq_a = np.concatenate([self.far_hist, a, [0.0]])
-        n_hist = len(self.far_hist)
-        win = sliding_window_view(seq_a[1:], len(c))[:WORD]   # win[k]: seq_a[k + 1 .. k + J + 2]
-        v_far = win[:, ::-1] @ c
+        v_far = np.convolve(seq_a, c, "valid")[1:WORD + 1]
         # own part: transitions of the level sequence, lags -1 .. H-1
         seq_x = np.concatenate([self.own_hist, x])
-        tr = np.diff(seq_x)                          # tr[i] is the step into seq_x[i + 1]
-        tr = np.concatenate([tr, [0.0]])             # the step after the word is unknown
+        tr = np.append(np.diff(seq_x), 0.0)          # tr[i] is the step into seq_x[i + 1]; the step after the word is unknown
+        i, ib, iseen, odd = self._indices()
         up, dn = np.maximum(tr, 0), np.maximum(-tr, 0)
-        n0 = len(self.own_hist) - 1                  # index in tr of the step into x[0]
-        i = n0 + np.arange(WORD)[:, None] - self.lags[None, :]   # steps at lag L from decision k
-        base = seq_x[n0 + np.arange(WORD) - self.h + 1]          # the level before the oldest lag
-        r_own = b0 + (b1 - b0) * base + up[i] @ rr + dn[i] @ ff
+        r_own = b0 + (b1 - b0) * seq_x[ib] + up[i] @ rr + dn[i] @ ff
         # offsets at the line's level at each decision: before the own edge's
         # half-swing crossing the line still shows the previous bit
-        seen = seq_x[n0 + np.arange(WORD) + (0 if self.tau0 < self.echo.t_half else 1)]
-        lv = ["mid" if b == 0.5 else ("hi" if b == 1 else "lo") for b in seen]
-        off = np.array([self._offset(k % 2, lv[k], codes) for k in range(WORD)])
+        seen = seq_x[iseen]
+        lvl = np.where(seen == 0.5, 2, (seen == 1).astype(int))
+        off = self._offsets(codes)[odd, lvl]
         noise = self.sigma * self.rng.standard_normal(WORD)
         if codes["cal"]:
             v = off + noise
