@@ -1,6 +1,6 @@
 # Lane: the operating point failed with the far end's data held low
 
-- Seen: the planted fault tests/faults/far_end_low.patch in the first full `signoff run`
+- Seen: the planted fault tests/cases/faults/far_end_low.patch in the first full `signoff run`
   (clean clone, 2026-12-19 21:32): the lane's first run stopped at the operating point
   ("Transient op failed, timestep too small", after failed gmin and source stepping, singular
   matrix at the delay line's capacitor plates), so the fault gave a crash, not a caught error.
