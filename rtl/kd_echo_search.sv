@@ -1,0 +1,288 @@
+// Echo search: finds the own-bit-to-decision lag, then sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes.
+module kd_echo_search #(
+  parameter int unsigned HistWords = 18,  // own words kept
+  parameter int unsigned LagMax    = 255  // longest own-bit-to-decision lag searched, bits
+) (
+  input  logic              clk_i,          // core clock
+  input  logic              rst_ni,         // asynchronous reset, active low
+  input  logic              load_i,         // codes follow their start values
+  input  logic              start_i,        // pulse: search
+  input  logic              abort_i,        // stop where it is (slot over)
+  input  logic [7:0]        block_i,        // words (16 decisions each) a block
+  input  logic [7:0]        dz_i,           // dead zone of a block's sum
+  input  logic [7:0]        settle_i,       // core cycles after a code step before decisions count
+  input  logic [7:0]        blocks_i,       // most blocks
+  input  logic [7:0]        sat_i,          // blocks a code may push past its range end
+  input  logic [7:0]        align_i,        // words a lag while finding the lag
+  input  logic [7:0]        quiet_i,        // blocks in a row with no step that end the search
+  input  logic [8:0]        lag_max_i,      // longest lag searched, bits (at most LagMax)
+  input  logic              ec_up_i,        // a higher ec raises the replica's own-bit swing
+  input  logic              ee_up_i,        // a higher ee slows the replica's edge
+  input  logic [5:0]        ec0_i,          // start codes (the model's)
+  input  logic [2:0]        ee0_i,
+  input  logic signed [4:0] h1_0_i, h2_0_i, h3_0_i, h4_0_i,
+  input  logic signed [3:0] g2_0_i, g3_0_i,
+  input  logic [15:0]       own_i,          // word sent this cycle, bit 0 first
+  input  logic [15:0]       rx_i,           // decisions, bit 0 oldest
+  input  logic              rx_valid_i,     // rx_i holds decisions
+  output logic [5:0]        ec_o,           // codes to the replica and the echo FIR
+  output logic [2:0]        ee_o,
+  output logic signed [4:0] h1_o, h2_o, h3_o, h4_o,
+  output logic signed [3:0] g2_o, g3_o,
+  output logic              busy_o,         // searching
+  output logic              done_o,         // finished (until the next start)
+  output logic              fail_o,         // a code other than ee held at a range end while its sum kept its sign
+  output logic              ee_kept_o,      // ee went to a range end and was put back to its start code
+  output logic [7:0]        fail_mask_o,    // codes held at a range end: ec, ee, h1..h4, g2, g3 (bit 0 ec)
+  output logic [8:0]        lag_o,          // the lag found, bits
+  output logic [7:0]        nblocks_o       // blocks run
+);
+
+  // Sum index: 0 ec, 1 ee, 2..5 h1..h4, 6 g2, 7 g3. The regressors: ec the
+  // own bit at the decision (2d - 1), ee the own transition (d(n) - d(n-1)),
+  // hk 2d(n-k) - 1, gk d(n-k) - d(n-k-1), each multiplied by the decision's
+  // sign 2q - 1 and summed over a block.
+
+  localparam int unsigned HB   = HistWords * 16;
+  localparam int unsigned Base = (HistWords - 1) * 16;
+
+  typedef enum logic [2:0] {Idle, ASettle, ACount, BSettle, BCount, Update} state_e;
+
+  state_e             st_q;
+  logic [HB-1:0]      hist_q;
+  logic [19:0]        win;
+  logic [8:0]         lag_sel, lag_q, lag_best_q;
+  logic [15:0]        d [5];
+  logic signed [5:0]  s [8];
+  logic signed [15:0] acc_q [8];
+  logic signed [15:0] best_q;
+  logic [7:0]         cnt_q, nb_q, quiet_q;
+  logic [7:0]         sat_q [8];
+  logic               stepped;
+  logic               inrange [8];
+  logic               push_hi [8], push_lo [8];
+
+  // ---- own bits: newest word at the top; decision i, lag L, k UI later: hist[Base + i - L - k]
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) hist_q <= '0;
+    else         hist_q <= {own_i, hist_q[HB-1:16]};
+  end
+
+  assign lag_sel = (st_q == ACount) ? lag_q : lag_best_q;
+  assign win = 20'(hist_q >> (Base - 32'(lag_sel) - 4));
+
+  always_comb begin
+    for (int k = 0; k < 5; k++) d[k] = win[19-k -: 16];
+  end
+
+  function automatic logic [4:0] popc(input logic [15:0] x);
+    return 5'($countones(x));
+  endfunction
+
+  // +/-1 regressor: agreements minus disagreements
+  function automatic logic signed [5:0] s_lvl(input logic [15:0] q, input logic [15:0] dk);
+    return 6'sd16 - $signed({1'b0, popc(q ^ dk)}) - $signed({1'b0, popc(q ^ dk)});
+  endfunction
+
+  // transition regressor da - db: over the transitions, decisions agreeing with da minus disagreeing
+  function automatic logic signed [5:0] s_edge(input logic [15:0] q, input logic [15:0] da,
+                                               input logic [15:0] db);
+    logic [15:0] t;
+    t = da ^ db;
+    return $signed({1'b0, popc(t & ~(q ^ da))}) - $signed({1'b0, popc(t & (q ^ da))});
+  endfunction
+
+  always_comb begin
+    s[0] = s_lvl(rx_i, d[0]);
+    s[1] = s_edge(rx_i, d[0], d[1]);
+    s[2] = s_lvl(rx_i, d[1]);
+    s[3] = s_lvl(rx_i, d[2]);
+    s[4] = s_lvl(rx_i, d[3]);
+    s[5] = s_lvl(rx_i, d[4]);
+    s[6] = s_edge(rx_i, d[2], d[3]);
+    s[7] = s_edge(rx_i, d[3], d[4]);
+  end
+
+  // ---- the step each sum asks for, and whether the code can take it
+  logic signed [1:0] want [8];
+  always_comb begin
+    for (int c = 0; c < 8; c++) begin
+      if (acc_q[c] > $signed({8'b0, dz_i}))       want[c] = 2'sd1;
+      else if (acc_q[c] < -$signed({8'b0, dz_i})) want[c] = -2'sd1;
+      else                                         want[c] = 2'sd0;
+    end
+    if (!ec_up_i) want[0] = -want[0];
+    if (ee_up_i)  want[1] = -want[1];
+    push_hi[0] = (ec_o == 6'd63);  push_lo[0] = (ec_o == 6'd0);
+    push_hi[1] = (ee_o == 3'd7);   push_lo[1] = (ee_o == 3'd0);
+    push_hi[2] = (h1_o == 5'sd15); push_lo[2] = (h1_o == -5'sd15);
+    push_hi[3] = (h2_o == 5'sd15); push_lo[3] = (h2_o == -5'sd15);
+    push_hi[4] = (h3_o == 5'sd15); push_lo[4] = (h3_o == -5'sd15);
+    push_hi[5] = (h4_o == 5'sd15); push_lo[5] = (h4_o == -5'sd15);
+    push_hi[6] = (g2_o == 4'sd7);  push_lo[6] = (g2_o == -4'sd7);
+    push_hi[7] = (g3_o == 4'sd7);  push_lo[7] = (g3_o == -4'sd7);
+    stepped = 1'b0;
+    for (int c = 0; c < 8; c++) begin
+      inrange[c] = !((want[c] == 2'sd1 && push_hi[c]) || (want[c] == -2'sd1 && push_lo[c]));
+      if (want[c] != 2'sd0 && inrange[c] && !(c == 1 && ee_kept_o)) stepped = 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      st_q       <= Idle;
+      ec_o       <= 6'd32;
+      ee_o       <= 3'd4;
+      h1_o       <= '0;
+      h2_o       <= '0;
+      h3_o       <= '0;
+      h4_o       <= '0;
+      g2_o       <= '0;
+      g3_o       <= '0;
+      done_o     <= 1'b0;
+      fail_o     <= 1'b0;
+      ee_kept_o  <= 1'b0;
+      fail_mask_o <= '0;
+      lag_q      <= '0;
+      lag_best_q <= '0;
+      best_q     <= '0;
+      cnt_q      <= '0;
+      nb_q       <= '0;
+      quiet_q    <= '0;
+      for (int c = 0; c < 8; c++) begin
+        acc_q[c] <= '0;
+        sat_q[c] <= '0;
+      end
+    end else if (abort_i) begin
+      st_q <= Idle;
+    end else begin
+      case (st_q)
+        Idle: begin
+          if (load_i) begin
+            ec_o <= ec0_i;
+            ee_o <= ee0_i;
+            h1_o <= h1_0_i;
+            h2_o <= h2_0_i;
+            h3_o <= h3_0_i;
+            h4_o <= h4_0_i;
+            g2_o <= g2_0_i;
+            g3_o <= g3_0_i;
+          end
+          if (start_i) begin
+            // the lag is found with ec at the range end away from its start:
+            // then the own bit decides nearly every decision
+            ec_o       <= ec0_i[5] ? 6'd0 : 6'd63;
+            ee_o       <= ee0_i;
+            h1_o       <= h1_0_i;
+            h2_o       <= h2_0_i;
+            h3_o       <= h3_0_i;
+            h4_o       <= h4_0_i;
+            g2_o       <= g2_0_i;
+            g3_o       <= g3_0_i;
+            done_o     <= 1'b0;
+            fail_o     <= 1'b0;
+            ee_kept_o  <= 1'b0;
+            fail_mask_o <= '0;
+            lag_q      <= '0;
+            lag_best_q <= '0;
+            best_q     <= '0;
+            nb_q       <= '0;
+            quiet_q    <= '0;
+            cnt_q      <= '0;
+            for (int c = 0; c < 8; c++) sat_q[c] <= '0;
+            st_q <= ASettle;
+          end
+        end
+        ASettle: begin
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q >= settle_i) begin
+            cnt_q    <= '0;
+            acc_q[0] <= '0;
+            st_q     <= ACount;
+          end
+        end
+        ACount: begin
+          if (rx_valid_i) begin
+            acc_q[0] <= acc_q[0] + 16'(s[0]);
+            cnt_q    <= cnt_q + 1'b1;
+            if (cnt_q + 1'b1 >= align_i) begin
+              cnt_q    <= '0;
+              acc_q[0] <= '0;
+              if (((acc_q[0] + 16'(s[0])) < 0 ? -(acc_q[0] + 16'(s[0])) : (acc_q[0] + 16'(s[0]))) > best_q) begin
+                best_q     <= (acc_q[0] + 16'(s[0])) < 0 ? -(acc_q[0] + 16'(s[0])) : (acc_q[0] + 16'(s[0]));
+                lag_best_q <= lag_q;
+              end
+              if (lag_q >= lag_max_i || lag_q == 9'(LagMax)) begin
+                ec_o <= ec0_i;
+                st_q <= BSettle;
+              end else begin
+                lag_q <= lag_q + 1'b1;
+              end
+            end
+          end
+        end
+        BSettle: begin
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q >= settle_i) begin
+            cnt_q <= '0;
+            for (int c = 0; c < 8; c++) acc_q[c] <= '0;
+            st_q <= BCount;
+          end
+        end
+        BCount: begin
+          if (rx_valid_i) begin
+            for (int c = 0; c < 8; c++) acc_q[c] <= acc_q[c] + 16'(s[c]);
+            cnt_q <= cnt_q + 1'b1;
+            if (cnt_q + 1'b1 >= block_i) st_q <= Update;
+          end
+        end
+        Update: begin
+          cnt_q <= '0;
+          nb_q  <= nb_q + 1'b1;
+          for (int c = 0; c < 8; c++) begin
+            if (want[c] == 2'sd0 || inrange[c]) sat_q[c] <= '0;
+            else if (sat_q[c] != 8'hff)         sat_q[c] <= sat_q[c] + 1'b1;
+          end
+          if (want[0] != 0 && inrange[0]) ec_o <= ec_o + {{5{want[0][1]}}, 1'b1};
+          if (want[1] != 0 && inrange[1] && !ee_kept_o) ee_o <= ee_o + {{2{want[1][1]}}, 1'b1};
+          if (want[2] != 0 && inrange[2]) h1_o <= h1_o + 5'(want[2]);
+          if (want[3] != 0 && inrange[3]) h2_o <= h2_o + 5'(want[3]);
+          if (want[4] != 0 && inrange[4]) h3_o <= h3_o + 5'(want[4]);
+          if (want[5] != 0 && inrange[5]) h4_o <= h4_o + 5'(want[5]);
+          if (want[6] != 0 && inrange[6]) g2_o <= g2_o + 4'(want[6]);
+          if (want[7] != 0 && inrange[7]) g3_o <= g3_o + 4'(want[7]);
+          // a code held at its range end while its sum keeps its sign
+          if (!ee_kept_o && want[1] != 0 && !inrange[1] && sat_q[1] + 1'b1 >= sat_i) begin
+            ee_kept_o <= 1'b1;
+            ee_o      <= ee0_i;
+          end
+          for (int c = 0; c < 8; c++) begin
+            if (want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i) begin
+              fail_mask_o[c] <= 1'b1;
+              if (c != 1) fail_o <= 1'b1;
+            end
+          end
+          quiet_q <= stepped ? 8'd0 : quiet_q + 1'b1;
+          if (nb_q + 1'b1 >= blocks_i || (!stepped && quiet_q + 1'b1 >= quiet_i)) begin
+            st_q   <= Idle;
+            done_o <= 1'b1;
+          end else begin
+            st_q <= BSettle;
+          end
+        end
+        default: st_q <= Idle;
+      endcase
+    end
+  end
+
+  assign busy_o    = (st_q != Idle);
+  assign lag_o     = lag_best_q;
+  assign nblocks_o = nb_q;
+
+  // pragma translate_off
+  initial begin
+    assert (Base >= LagMax + 4) else $fatal(1, "kd_echo_search: HistWords too small for LagMax");
+  end
+  // pragma translate_on
+
+endmodule

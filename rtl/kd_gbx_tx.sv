@@ -1,0 +1,59 @@
+// Transmit gearbox: 16-bit core words at 1 GHz to 8-bit serialiser words at 2 GHz, any divider phase (DR-8).
+module kd_gbx_tx (
+  input  logic        clk_i,      // core clock, 1 GHz
+  input  logic        rst_ni,     // core reset, asynchronous, active low
+  input  logic [15:0] data_i,     // core word, bit 0 sent first
+  input  logic        idle_i,     // send mid-level for this word
+  input  logic        ck2tx_i,    // serialiser word clock, 2 GHz, any phase to clk_i
+  output logic [7:0]  tx_word_o,  // serialiser word, d0 first, launched on ck2tx_i's rising edge
+  output logic        tx_idle_o   // driver at mid-level
+);
+
+  logic        rst2_n;
+  logic        run, pop, ph_q;
+  logic [16:0] rdata;
+
+  kd_rst_sync i_rst2 (
+    .clk_i  (ck2tx_i),
+    .rst_ni (rst_ni),
+    .rst_no (rst2_n)
+  );
+
+  kd_fifo_async #(
+    .Width (17),
+    .Depth (8),
+    .Lead  (2)
+  ) i_fifo (
+    .wclk_i  (clk_i),
+    .wrst_ni (rst_ni),
+    .push_i  (1'b1),
+    .wdata_i ({idle_i, data_i}),
+    .rclk_i  (ck2tx_i),
+    .rrst_ni (rst2_n),
+    .en_i    (1'b1),
+    .pop_i   (pop),
+    .rdata_o (rdata),
+    .run_o   (run),
+    .slip_o  ()
+  );
+
+  // Low byte on the first word clock of an entry, high byte on the second.
+  assign pop = run & ph_q;
+
+  always_ff @(posedge ck2tx_i or negedge rst2_n) begin
+    if (!rst2_n) begin
+      ph_q      <= 1'b0;
+      tx_word_o <= '0;
+      tx_idle_o <= 1'b1;
+    end else if (!run) begin
+      ph_q      <= 1'b0;
+      tx_word_o <= '0;
+      tx_idle_o <= 1'b1;
+    end else begin
+      ph_q      <= ~ph_q;
+      tx_word_o <= ph_q ? rdata[15:8] : rdata[7:0];
+      tx_idle_o <= rdata[16];
+    end
+  end
+
+endmodule

@@ -1,0 +1,424 @@
+// Bring-up sequencer: the two-end protocol of fixed slots from A's start pattern, status words, clock-pause acknowledgement and the mode rule (DR-6, R-13, R-14).
+module kd_seq (
+  input  logic        clk_i,         // core clock
+  input  logic        rst_ni,        // asynchronous reset, active low
+  input  logic        role_a_i,      // 1: end A
+  input  logic        start_i,       // start bit: codes written, go
+  input  logic [23:0] t_listen_i,    // time-out for the far clock and for the start pattern, core cycles
+  input  logic [23:0] t_cal_i,       // slot lengths (each the time-out of its step), core cycles
+  input  logic [23:0] t_echo_i,
+  input  logic [23:0] t_prbs_i,
+  input  logic [23:0] t_mark_i,
+  input  logic [23:0] t_stat_i,
+  input  logic [23:0] t_ack_i,
+  input  logic [15:0] guard_i,       // guard between slots, core cycles (at least 13: 200 UI)
+  input  logic [15:0] pause_i,       // forwarded-clock pause that acknowledges a status word
+  input  logic        present_i,     // far clock accepted (kd_clkdet)
+  input  logic [15:0] rx_i,          // received word at the current rotation
+  input  logic        rx_valid_i,    // rx_i holds received bits
+  input  logic [15:0] prbs_i,        // own PRBS word
+  input  logic        cal_busy_i,    // offset calibration
+  input  logic        cal_done_i,
+  input  logic        cal_fail_i,
+  input  logic        cal_drive_i,   // own driver held by the calibration
+  input  logic        cal_level_i,
+  input  logic        echo_done_i,   // echo search
+  input  logic        echo_fail_i,
+  input  logic        chk_lock_i,    // PRBS checker
+  input  logic        chk_lol_i,
+  input  logic [31:0] chk_err_i,
+  input  logic [31:0] chk_words_i,
+  output logic        load_o,        // codes follow their registers (before the start bit)
+  output logic        fwd_clk_en_o,  // forwarded clock on
+  output logic [15:0] tx_data_o,     // word to send, bit 0 first
+  output logic        tx_idle_o,     // send mid-level
+  output logic        cal_start_o,   // pulse: offset calibration
+  output logic        cal_abort_o,
+  output logic        echo_start_o,  // pulse: echo search
+  output logic        echo_abort_o,
+  output logic        chk_en_o,      // PRBS checker on
+  output logic        chk_clr_o,     // clear its counters
+  output logic        slip_o,        // pulse: gbx_rx one bit later
+  output logic        slip_clr_o,    // pulse: gbx_rx back to rotation 0
+  output logic [1:0]  mode_o,        // 0 idle, 1 bidirectional, 2 one-way transmit, 3 one-way receive
+  output logic        done_o,        // bring-up finished (mode_o holds its result)
+  output logic        timeout_o,     // a step timed out
+  output logic [2:0]  timeout_step_o,// 1 far clock (A), 2 far clock (B), 3 start pattern, 4 offset cal, 5 echo search
+  output logic        rx_ok_o,       // own receive direction good (calibrated, PRBS clean, marker found)
+  output logic        prbs_ok_o,     // PRBS slot clean
+  output logic        aligned_o,     // marker found, rotation held
+  output logic        far_valid_o,   // a valid status word was read
+  output logic [15:0] far_status_o,  // its information half
+  output logic        ack_seen_o,    // the far end paused its clock: it read our status word
+  output logic [15:0] slot_err_o,    // PRBS errors counted in the PRBS slot's window (saturating)
+  output logic [4:0]  state_o        // step, for the status register
+);
+
+  // Slots, from each end's own origin (A: the start pattern sent, B: it
+  // detected): guard, A offset cal, guard, B offset cal, guard, A echo
+  // search, guard, B echo search, guard, PRBS both ways, guard, marker both
+  // ways, guard, status word both ways, guard, acknowledgement, guard. B's
+  // origin trails A's by its receive latency, under a guard.
+
+  localparam logic [15:0] Marker = 16'h3a65;  // unlike any of its rotations and of its complement's
+  localparam logic [7:0]  Sign   = 8'hb4;     // status word signature
+
+  typedef enum logic [4:0] {
+    Off, ClkA, ClkB, Guard0, Pat, WaitPat,
+    G1, CalA, G2, CalB, G3, EchoA, G4, EchoB, G5, Prbs, G6, Mark, G7, Stat, G8, Ack, G9,
+    Run, Fail
+  } state_e;
+
+  state_e      st_q;
+  logic [23:0] t_q;       // cycles in this step
+  logic [23:0] len;       // this slot's length
+  logic        last;      // last cycle of this slot
+  logic        mine;      // a slot of this end's own
+  logic        cal_ok_q, echo_ok_q, prbs_ok_q;
+
+  // ---- slot lengths
+  always_comb begin
+    case (st_q)
+      CalA, CalB:   len = t_cal_i;
+      EchoA, EchoB: len = t_echo_i;
+      Prbs:         len = t_prbs_i;
+      Mark:         len = t_mark_i;
+      Stat:         len = t_stat_i;
+      Ack:          len = t_ack_i;
+      Pat:          len = 24'd8;
+      default:      len = {8'b0, guard_i};
+    endcase
+    last = (t_q + 1'b1 >= len);
+    mine = ((st_q == CalA || st_q == EchoA) && role_a_i) || ((st_q == CalB || st_q == EchoB) && !role_a_i);
+  end
+
+  // ---- start pattern (64 ones, 64 zeros) detector, any word boundary
+  logic [2:0] ones_q, zeros_q;
+  logic       mix_q, pat_seen;
+  logic       all1, all0;
+  assign all1 = (rx_i == 16'hffff);
+  assign all0 = (rx_i == 16'h0000);
+  assign pat_seen = rx_valid_i && all0 && (zeros_q == 3'd2);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ones_q  <= '0;
+      zeros_q <= '0;
+      mix_q   <= 1'b0;
+    end else if (!rx_valid_i || pat_seen) begin
+      ones_q  <= '0;
+      zeros_q <= '0;
+      mix_q   <= 1'b0;
+    end else if (all1) begin
+      ones_q  <= (ones_q == 3'd7) ? ones_q : ones_q + 1'b1;
+      zeros_q <= '0;
+      mix_q   <= 1'b0;
+    end else if (all0) begin
+      if (ones_q >= 3'd3) zeros_q <= zeros_q + 1'b1;
+    end else if (ones_q >= 3'd3 && zeros_q == '0 && !mix_q) begin
+      mix_q <= 1'b1;  // the word where the ones end
+    end else begin
+      ones_q  <= '0;
+      zeros_q <= '0;
+      mix_q   <= 1'b0;
+    end
+  end
+
+  // ---- status word: 16 information bits and their complement, each bit Manchester-coded
+  logic [15:0] info;
+  logic [31:0] w_tx;
+  logic [63:0] man_tx;
+  assign info = {Sign, 3'b000, timeout_o, !echo_ok_q, !cal_ok_q, rx_ok_o, role_a_i};
+  assign w_tx = {~info, info};
+
+  logic [1:0]  fr_q;      // 0 looking for the frame, 1 past it, 2 reading
+  logic [1:0]  fw_q;      // words read
+  logic [47:0] man_q;
+  logic [63:0] man_rx;
+  logic        man_ok;
+  logic [31:0] w_rx;
+  logic        listen;
+  logic [31:0] pair_eq;
+  assign man_rx = {rx_i, man_q};
+  for (genvar j = 0; j < 32; j++) begin : gen_man
+    assign man_tx[2*j]   = w_tx[j];
+    assign man_tx[2*j+1] = ~w_tx[j];
+    assign w_rx[j]       = man_rx[2*j];
+    assign pair_eq[j]    = man_rx[2*j] ~^ man_rx[2*j+1];
+  end
+  assign man_ok = ~|pair_eq;
+  assign listen = (st_q == G7 || st_q == Stat || st_q == G8);
+
+  // ---- transmit word
+  always_comb begin
+    tx_data_o = '0;
+    tx_idle_o = 1'b1;
+    case (st_q)
+      Pat: begin
+        tx_data_o = (t_q < 24'd4) ? 16'hffff : 16'h0000;
+        tx_idle_o = 1'b0;
+      end
+      CalA, CalB: if (mine && cal_drive_i) begin
+        tx_data_o = {16{cal_level_i}};
+        tx_idle_o = 1'b0;
+      end
+      EchoA, EchoB: if (mine) begin
+        tx_data_o = prbs_i;
+        tx_idle_o = 1'b0;
+      end
+      Prbs: begin
+        tx_data_o = prbs_i;
+        tx_idle_o = 1'b0;
+      end
+      Mark: begin
+        tx_data_o = Marker;
+        tx_idle_o = 1'b0;
+      end
+      // start pattern, the four status words, and one word of ones after them, so that the
+      // driver's turn to mid-level never falls within the status word at any rotation
+      Stat: if (t_q < 24'd13) begin
+        tx_data_o = (t_q < 24'd4) ? 16'hffff : (t_q < 24'd8) ? 16'h0000 :
+                    (t_q < 24'd12) ? man_tx[16*(t_q[1:0]) +: 16] : 16'hffff;
+        tx_idle_o = 1'b0;
+      end
+      Run: if (mode_o == 2'd1 || mode_o == 2'd2) begin
+        tx_data_o = prbs_i;
+        tx_idle_o = 1'b0;
+      end
+      default: ;
+    endcase
+  end
+
+  // ---- the marker: slip one bit at a time until it matches twice, then hold
+  kd_align #(
+    .Marker (Marker)
+  ) i_align (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .clr_i      (slip_clr_o),
+    .en_i       (st_q == Mark || st_q == G7),
+    .rx_i       (rx_i),
+    .rx_valid_i (rx_valid_i),
+    .slip_o     (slip_o),
+    .aligned_o  (aligned_o)
+  );
+
+  // ---- the steps
+  logic       ack_arm_q, ack_lost_q, pause_q;
+  logic [15:0] pc_q;      // pause cycles left
+  logic       rx_final;
+
+  assign rx_final = far_valid_o && rx_ok_o;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      st_q           <= Off;
+      t_q            <= '0;
+      fwd_clk_en_o   <= 1'b0;
+      cal_start_o    <= 1'b0;
+      cal_abort_o    <= 1'b0;
+      echo_start_o   <= 1'b0;
+      echo_abort_o   <= 1'b0;
+      chk_en_o       <= 1'b0;
+      chk_clr_o      <= 1'b0;
+      slip_clr_o     <= 1'b0;
+      mode_o         <= 2'd0;
+      done_o         <= 1'b0;
+      timeout_o      <= 1'b0;
+      timeout_step_o <= '0;
+      cal_ok_q       <= 1'b0;
+      echo_ok_q      <= 1'b0;
+      prbs_ok_q      <= 1'b0;
+      rx_ok_o        <= 1'b0;
+      far_valid_o    <= 1'b0;
+      far_status_o   <= '0;
+      ack_seen_o     <= 1'b0;
+      slot_err_o     <= '0;
+      fr_q           <= '0;
+      fw_q           <= '0;
+      man_q          <= '0;
+      ack_arm_q      <= 1'b0;
+      ack_lost_q     <= 1'b0;
+      pause_q        <= 1'b0;
+      pc_q           <= '0;
+    end else begin
+      cal_start_o  <= 1'b0;
+      cal_abort_o  <= 1'b0;
+      echo_start_o <= 1'b0;
+      echo_abort_o <= 1'b0;
+      chk_clr_o    <= 1'b0;
+      slip_clr_o   <= 1'b0;
+      t_q          <= t_q + 1'b1;
+
+      case (st_q)
+        Off: begin
+          t_q <= '0;
+          if (start_i) begin
+            slip_clr_o <= 1'b1;
+            if (role_a_i) begin
+              fwd_clk_en_o <= 1'b1;
+              st_q         <= ClkA;
+            end else begin
+              st_q <= ClkB;
+            end
+          end
+        end
+        // A: own clock on, wait until B's clock proves that B listens
+        ClkA: begin
+          if (present_i) begin
+            t_q  <= '0;
+            st_q <= Guard0;
+          end else if (t_q + 1'b1 >= t_listen_i) begin
+            timeout_o      <= 1'b1;
+            timeout_step_o <= 3'd1;
+            st_q           <= Fail;
+          end
+        end
+        // B: start own clock only once A's clock is accepted (second review, case 5)
+        ClkB: begin
+          if (present_i) begin
+            fwd_clk_en_o <= 1'b1;
+            t_q          <= '0;
+            st_q         <= WaitPat;
+          end else if (t_q + 1'b1 >= t_listen_i) begin
+            timeout_o      <= 1'b1;
+            timeout_step_o <= 3'd2;
+            st_q           <= Fail;
+          end
+        end
+        Guard0: if (last) begin
+          t_q  <= '0;
+          st_q <= Pat;
+        end
+        Pat: if (last) begin
+          t_q  <= '0;
+          st_q <= G1;
+        end
+        WaitPat: begin
+          if (pat_seen) begin
+            t_q  <= '0;
+            st_q <= G1;
+          end else if (t_q + 1'b1 >= t_listen_i) begin
+            timeout_o      <= 1'b1;
+            timeout_step_o <= 3'd3;
+            st_q           <= Fail;
+          end
+        end
+        Run, Fail: begin
+          t_q    <= t_q;
+          done_o <= 1'b1;
+        end
+        default: begin
+          // ---- fixed slots
+          if (t_q == '0) begin
+            if (mine && (st_q == CalA || st_q == CalB))   cal_start_o  <= 1'b1;
+            if (mine && (st_q == EchoA || st_q == EchoB)) echo_start_o <= 1'b1;
+            if (st_q == Prbs) chk_en_o <= 1'b1;
+            if (st_q == Ack && rx_final) begin
+              pause_q      <= 1'b1;
+              pc_q         <= pause_i;
+              fwd_clk_en_o <= 1'b0;
+            end
+          end
+          if (st_q == Prbs && t_q == (t_prbs_i >> 2)) chk_clr_o <= 1'b1;
+          if (st_q == Prbs && t_q == t_prbs_i - (t_prbs_i >> 2)) begin
+            prbs_ok_q  <= chk_lock_i && !chk_lol_i && chk_err_i == '0 && chk_words_i != '0;
+            slot_err_o <= (chk_err_i > 32'h0000_ffff) ? 16'hffff : chk_err_i[15:0];
+          end
+          // the far end's status word: frame, then four words of Manchester pairs
+          if (listen && !far_valid_o) begin
+            if (!rx_valid_i) begin
+              fr_q <= 2'd0;
+            end else begin
+              case (fr_q)
+                2'd0: if (pat_seen) fr_q <= 2'd1;
+                2'd1: if (!all0) begin
+                  man_q <= {rx_i, man_q[47:16]};
+                  fw_q  <= 2'd1;
+                  fr_q  <= 2'd2;
+                end
+                default: begin
+                  man_q <= {rx_i, man_q[47:16]};
+                  fw_q  <= fw_q + 1'b1;
+                  if (fw_q == 2'd3) begin
+                    fr_q <= 2'd0;
+                    if (man_ok && w_rx[31:16] == ~w_rx[15:0] && w_rx[15:8] == Sign && w_rx[0] != role_a_i) begin
+                      far_valid_o  <= 1'b1;
+                      far_status_o <= w_rx[15:0];
+                    end
+                  end
+                end
+              endcase
+            end
+          end
+          // the acknowledgement: the far clock going and coming back
+          if (st_q == Ack || st_q == G9) begin
+            if (present_i && !ack_lost_q)  ack_arm_q  <= 1'b1;
+            if (!present_i && ack_arm_q)   ack_lost_q <= 1'b1;
+            if (present_i && ack_lost_q)   ack_seen_o <= 1'b1;
+          end
+          if (last) begin
+            t_q <= '0;
+            case (st_q)
+              CalA, CalB: if (mine) begin
+                if (!cal_done_i) begin
+                  cal_abort_o    <= 1'b1;
+                  timeout_o      <= 1'b1;
+                  timeout_step_o <= 3'd4;
+                  cal_ok_q       <= 1'b0;
+                end else begin
+                  cal_ok_q <= !cal_fail_i;
+                end
+              end
+              EchoA, EchoB: if (mine) begin
+                if (!echo_done_i) begin
+                  echo_abort_o   <= 1'b1;
+                  timeout_o      <= 1'b1;
+                  timeout_step_o <= 3'd5;
+                  echo_ok_q      <= 1'b0;
+                end else begin
+                  echo_ok_q <= !echo_fail_i;
+                end
+              end
+              Prbs: chk_en_o <= 1'b0;
+              G7:   rx_ok_o  <= prbs_ok_q && aligned_o && cal_ok_q && echo_ok_q;
+              default: ;
+            endcase
+            if (st_q == G9) begin
+              st_q <= Run;
+              if (ack_seen_o && rx_final) mode_o <= 2'd1;
+              else if (ack_seen_o)        mode_o <= 2'd2;
+              else if (rx_final)          mode_o <= 2'd3;
+              else                        mode_o <= 2'd0;
+              chk_en_o  <= rx_final;
+              chk_clr_o <= 1'b1;
+            end else begin
+              st_q <= state_e'(st_q + 1'b1);
+            end
+          end
+        end
+      endcase
+
+      // our own pause, which may outlast the last slot
+      if (pause_q) begin
+        if (pc_q == '0) begin
+          pause_q      <= 1'b0;
+          fwd_clk_en_o <= 1'b1;
+        end else begin
+          pc_q <= pc_q - 1'b1;
+        end
+      end
+    end
+  end
+
+  assign load_o    = (st_q == Off);
+  assign prbs_ok_o = prbs_ok_q;
+  assign state_o   = st_q;
+
+  // pragma translate_off
+  initial begin
+    assert ($bits(state_e) == 5) else $fatal(1, "kd_seq: state encoding");
+  end
+  // pragma translate_on
+
+endmodule

@@ -1,0 +1,33 @@
+# B's forwarded clock never arrives at A: A times out waiting for it, B times out waiting for A's start pattern; both end idle.
+name = "dead_clock"
+kind = "lane"
+
+[setup]
+seed = 1
+phase = 4
+reset_a_ns = 200
+reset_b_ns = 200
+dead_clock_b = true
+
+[setup.clocks]
+ph_clk_a = 0
+ph_clk_b = 310
+ph_tx_a = 60
+ph_tx_b = 185
+wire_ab = 137
+wire_ba = 151
+
+[run]
+data_us = 0.4
+
+[regs]
+t_listen = 2000
+
+[expect]
+mode_a = 0
+mode_b = 0
+timeout_a = 1
+timeout_b = 1
+
+[figures]
+roles = ["timeout", "idle"]
