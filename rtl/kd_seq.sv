@@ -11,14 +11,13 @@ module kd_seq (
   input  logic [23:0] t_mark_i,
   input  logic [23:0] t_stat_i,
   input  logic [23:0] t_ack_i,
-  input  logic [15:0] guard_i,       // guard between slots, core cycles (at least 13: 200 UI)
+  input  logic [15:0] guard_i,       // guard between slots, core cycles (never under 13: 200 UI)
   input  logic [15:0] pause_i,       // forwarded-clock pause that acknowledges a status word
   input  logic        present_i,     // far clock accepted (kd_clkdet)
   input  logic [15:0] rx_i,          // received word at the current rotation
   input  logic        rx_valid_i,    // rx_i holds received bits
   input  logic [15:0] prbs_i,        // own PRBS word
-  input  logic        cal_busy_i,    // offset calibration
-  input  logic        cal_done_i,
+  input  logic        cal_done_i,    // offset calibration
   input  logic        cal_fail_i,
   input  logic        cal_drive_i,   // own driver held by the calibration
   input  logic        cal_level_i,
@@ -62,6 +61,7 @@ module kd_seq (
 
   localparam logic [15:0] Marker = 16'h3a65;  // unlike any of its rotations and of its complement's
   localparam logic [7:0]  Sign   = 8'hb4;     // status word signature
+  localparam logic [15:0] GuardMin = 16'd13;  // 200 UI of 62.5 ps in 1 ns core cycles (R-13)
 
   typedef enum logic [4:0] {
     Off, ClkA, ClkB, Guard0, Pat, WaitPat,
@@ -86,7 +86,7 @@ module kd_seq (
       Stat:         len = t_stat_i;
       Ack:          len = t_ack_i;
       Pat:          len = 24'd8;
-      default:      len = {8'b0, guard_i};
+      default:      len = {8'b0, (guard_i < GuardMin) ? GuardMin : guard_i};
     endcase
     last = (t_q + 1'b1 >= len);
     mine = ((st_q == CalA || st_q == EchoA) && role_a_i) || ((st_q == CalB || st_q == EchoB) && !role_a_i);

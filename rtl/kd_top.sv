@@ -170,7 +170,6 @@ module kd_top (
     .rx_i           (rx_data),
     .rx_valid_i     (rx_valid),
     .prbs_i         (prbs),
-    .cal_busy_i     (cal_busy),
     .cal_done_i     (cal_done),
     .cal_fail_i     (|cal_fail),
     .cal_drive_i    (cal_drive),
