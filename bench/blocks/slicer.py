@@ -58,8 +58,20 @@ def instance_seeds(lane_seed: int = LANE_SEED) -> dict:
 
 
 def lane_mismatch(lane_seed: int = LANE_SEED) -> dict:
-    """{"sa0": {dv: V}, "sa1": {dv: V}} for the lane."""
-    return {k: mismatch(s) for k, s in instance_seeds(lane_seed).items()}
+    """The lane's two instances: {"sa0": {dv: V}, "sa1": {dv: V}}, and for the lane deck
+    "params": the .param lines giving sa0_dv_*/sa1_dv_* their values, "instance": the
+    parameters to put on the xlane instance line ('sa0_dv_cbn={sa0_dv_cbn} ...'), which
+    cells/lane.sp declares on its .subckt line (lane_subckt_params()) and passes to xsa0/xsa1
+    (lane_instance_params('sa0'), lane_instance_params('sa1'))."""
+    out = {k: mismatch(s) for k, s in instance_seeds(lane_seed).items()}
+    out["params"] = "\n".join(lane_param_lines(lane_seed, out))
+    out["instance"] = " ".join(f"{i}_{p}={{{i}_{p}}}" for i in ("sa0", "sa1") for p, _ in transistors())
+    return out
+
+
+def lane_subckt_params():
+    """'sa0_dv_cbn=0 ... sa1_dv_...=0' for the .subckt lane line (0: nominal devices)."""
+    return " ".join(f"{i}_{p}=0" for i in ("sa0", "sa1") for p, _ in transistors())
 
 
 def instance_params(values: dict) -> str:
@@ -73,11 +85,13 @@ def lane_instance_params(inst):
     return " ".join(f"{p}={{{inst}_{p}}}" for p, _ in transistors())
 
 
-def lane_param_lines(lane_seed: int = LANE_SEED):
+def lane_param_lines(lane_seed: int = LANE_SEED, mm=None):
     """'.param sa0_dv_cbn=... ' lines giving both lane instances their seed's values
     (for the lane deck, bench/lane.py)."""
+    mm = mm or {k: mismatch(s) for k, s in instance_seeds(lane_seed).items()}
     out = []
-    for inst, vals in lane_mismatch(lane_seed).items():
+    for inst in ("sa0", "sa1"):
+        vals = mm[inst]
         items = [f"{inst}_{k}={v:.6e}" for k, v in vals.items()]
         out += [".param " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     return out
@@ -469,5 +483,6 @@ if __name__ == "__main__":
         DECK.write_text(deck_text())
         print(f"wrote {DECK}")
     if "--lane" in sys.argv:
-        for k, v in lane_mismatch().items():
-            print(f"{k} (seed {instance_seeds()[k]}): {instance_params(v)}")
+        mm = lane_mismatch()
+        for k in ("sa0", "sa1"):
+            print(f"{k} (seed {instance_seeds()[k]}): {instance_params(mm[k])}")
