@@ -20,7 +20,11 @@ vw7 iw7 0 pwl(0 {1*vdd} 1115p {1*vdd} 1125p {0*vdd})
 * four copies of ser8, one for each start state of its dividers (xd4, xd2)
 * copy 0: xd4 state 0, xd2 state 0
 vdds0 vs0 0 {vdd}     ; ser8 supply, measured
-xs0 w0_0 w0_1 w0_2 w0_3 w0_4 w0_5 w0_6 w0_7 ck8 ck8b dout0 doutb0 ck2_0 vs0 0 ser8
+xs0 w0_0 w0_1 w0_2 w0_3 w0_4 w0_5 w0_6 w0_7 ck8 ck8b dout0 doutb0 ck2_0 fa0 fb0 vs0 0 ser8
+cfa0 fa0 0 {1f*cscale}       ; wire to efir
+cfb0 fb0 0 {1f*cscale}       ; as above
+xla0 fb0 ck8b ck8 la0 vddb 0 latch   ; efir's first latches, the load on fa and fb
+xlb0 fa0 ck8 ck8b lb0 vddb 0 latch   ; (on the bench supply)
 cdo0 dout0 0 {2.5f*cscale}    ; pre-driver input and wire
 cdob0 doutb0 0 {2.5f*cscale}  ; as above
 cck0 ck2_0 0 {1f*cscale}       ; wire to the gearbox
@@ -38,7 +42,11 @@ xr0_6 iw6 ck2b_0 ck2_0 w0_6 vddb 0 latch
 xr0_7 iw7 ck2b_0 ck2_0 w0_7 vddb 0 latch
 * copy 1: xd4 state 1, xd2 state 0
 vdds1 vs1 0 {vdd}     ; ser8 supply, measured
-xs1 w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 ck8 ck8b dout1 doutb1 ck2_1 vs1 0 ser8
+xs1 w1_0 w1_1 w1_2 w1_3 w1_4 w1_5 w1_6 w1_7 ck8 ck8b dout1 doutb1 ck2_1 fa1 fb1 vs1 0 ser8
+cfa1 fa1 0 {1f*cscale}       ; wire to efir
+cfb1 fb1 0 {1f*cscale}       ; as above
+xla1 fb1 ck8b ck8 la1 vddb 0 latch   ; efir's first latches, the load on fa and fb
+xlb1 fa1 ck8 ck8b lb1 vddb 0 latch   ; (on the bench supply)
 cdo1 dout1 0 {2.5f*cscale}    ; pre-driver input and wire
 cdob1 doutb1 0 {2.5f*cscale}  ; as above
 cck1 ck2_1 0 {1f*cscale}       ; wire to the gearbox
@@ -56,7 +64,11 @@ xr1_6 iw6 ck2b_1 ck2_1 w1_6 vddb 0 latch
 xr1_7 iw7 ck2b_1 ck2_1 w1_7 vddb 0 latch
 * copy 2: xd4 state 0, xd2 state 1
 vdds2 vs2 0 {vdd}     ; ser8 supply, measured
-xs2 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 ck8 ck8b dout2 doutb2 ck2_2 vs2 0 ser8
+xs2 w2_0 w2_1 w2_2 w2_3 w2_4 w2_5 w2_6 w2_7 ck8 ck8b dout2 doutb2 ck2_2 fa2 fb2 vs2 0 ser8
+cfa2 fa2 0 {1f*cscale}       ; wire to efir
+cfb2 fb2 0 {1f*cscale}       ; as above
+xla2 fb2 ck8b ck8 la2 vddb 0 latch   ; efir's first latches, the load on fa and fb
+xlb2 fa2 ck8 ck8b lb2 vddb 0 latch   ; (on the bench supply)
 cdo2 dout2 0 {2.5f*cscale}    ; pre-driver input and wire
 cdob2 doutb2 0 {2.5f*cscale}  ; as above
 cck2 ck2_2 0 {1f*cscale}       ; wire to the gearbox
@@ -74,7 +86,11 @@ xr2_6 iw6 ck2b_2 ck2_2 w2_6 vddb 0 latch
 xr2_7 iw7 ck2b_2 ck2_2 w2_7 vddb 0 latch
 * copy 3: xd4 state 1, xd2 state 1
 vdds3 vs3 0 {vdd}     ; ser8 supply, measured
-xs3 w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 ck8 ck8b dout3 doutb3 ck2_3 vs3 0 ser8
+xs3 w3_0 w3_1 w3_2 w3_3 w3_4 w3_5 w3_6 w3_7 ck8 ck8b dout3 doutb3 ck2_3 fa3 fb3 vs3 0 ser8
+cfa3 fa3 0 {1f*cscale}       ; wire to efir
+cfb3 fb3 0 {1f*cscale}       ; as above
+xla3 fb3 ck8b ck8 la3 vddb 0 latch   ; efir's first latches, the load on fa and fb
+xlb3 fa3 ck8 ck8b lb3 vddb 0 latch   ; (on the bench supply)
 cdo3 dout3 0 {2.5f*cscale}    ; pre-driver input and wire
 cdob3 doutb3 0 {2.5f*cscale}  ; as above
 cck3 ck2_3 0 {1f*cscale}       ; wire to the gearbox

@@ -1,30 +1,3 @@
-* replica: the 1/4-scale replica driver of the echo reference (the architecture, §2 Signalling;
-* the design review DR-2). Two legs of 400 ohm (R_S = 200 ohm), each a quarter of a drv leg:
-* a quarter of its fins, four times its resistors and its gate resistor, slice by slice, so the
-* switch share (a quarter of every path), the slice stagger and the spread over corners are
-* drv's. Their gates are pu/pd of a second predrv instance fed with the same din, dinb and
-* idle as the transmit path.
-* Load R_L = 200 ohm to VMID = VDD/2, built as 2 R_L to vdd in parallel with 2 R_L to vss,
-* each side the same switched conductance, so the trim moves the amplitude and not the mid-level:
-*   v_ref = (VDD d_n R_L + VMID R_S)/(R_S + R_L) = VDD/2 d_n + VDD/4 at R_L = R_S.
-* Amplitude code ec[5:0] (mid code 32 nominal): each side is G0 + g (63 - code), g = G_nom/112,
-* so a higher code gives a larger v_ref swing: R_L from 0.78 to 1.38 of nominal, swing -12 % to
-* +16 % (covers the line's own drv spread against a 50 ohm far end). Every R_L path has the same
-* quarter switch share as the legs, so R_L tracks R_S over corners and mid code stays centred.
-* Binary segments: ideal resistor on the vref side, switch on the rail side, so the switch
-* drains sit behind kilohms and add almost nothing to the node.
-* Edge code ee[2:0] (mid code 4 nominal): 3, 6, 12 fF switched to vss, so that
-* 100 ohm x C_ref = 25 ohm x C_line (C_line: 150 fF pad, ~6 fF drv, 1 + 10 fF wire, 4 fF slicer
-* gates; C_ref: these devices, 5 + 10 fF wire and 4 fF gates added in the assembly, and the
-* capacitors here); +-12 fF of range covers the doubled wire loads (the wireload bench).
-* The predrv copy sees the load of a whole drv: the quarter legs load it with a quarter of the
-* gate charge, and dummy legs (the rest of a drv leg's gates, split into a direct half and a half
-* behind a gate resistor as drv's two slices are, on a node of their own, no DC path even in
-* idle) add the rest, so pu/pd ramp as in the transmit path and the reference edge keeps the
-* line's shape. A dummy drain swings rail to rail (a drv drain is held by the line), so the
-* dummies are sized by the line and reference crossings (within 0.15 ps at tt), not by fin count.
-* The price is the transmit predrv's gate power again plus the dummies' overlap current. A
-* scaled-down copy was not taken: predrv is one cell, and its slew is what the replica matches.
 .subckt replica pu pd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 vref vdd vss
 * ---- replica legs: a quarter of drv, slice by slice (fins / 4, resistors x 4) ----
 Nlpua xlpua pu vdd vdd pmos_lvt nfin=36 l=20n    ; 36 fins: a quarter of the 144-fin drv slice switch (~200 ohm)
@@ -77,42 +50,68 @@ Neip4 ecb4 ec4 vdd vdd pmos_lvt nfin=1 l=20n      ; as Neip0
 Nein4 ecb4 ec4 vss vss nmos_lvt nfin=1 l=20n      ; as Nein0
 Neip5 ecb5 ec5 vdd vdd pmos_lvt nfin=1 l=20n      ; as Neip0
 Nein5 ecb5 ec5 vss vss nmos_lvt nfin=1 l=20n      ; as Nein0
-* ---- load R_L, vdd side: fixed G0 and six binary segments, on while ec_i = 0 ----
-* fixed: 553.1 ohm (G0 = 81/112 of 1/400 ohm) as resistor + 52-fin always-on P (~138 ohm, a quarter).
-* Every load resistor is its segment less the switch, times 0.913: the load switches work at a
-* larger Vds than the leg switches (up to 130 mV), and 0.913 brings the mid-code swing of v_ref
-* to the line's at tt (352.6 against 351.8 mV).
-Nl0p yl0p vss vdd vdd pmos_lvt nfin=52 l=20n     ; 52 fins: ~138 ohm, the quarter switch share of 553 ohm
-Rl0p yl0p vref {378.8*rscale}                  ; 378.8 ohm: 553.1 less the switch, x 0.913 (see above)
-Nsp0 ysp0 ec0 vdd vdd pmos_lvt nfin=1 l=20n     ; 1 fin: ~7185 ohm of the 44800 ohm segment (weight 2^0 g)
-Rsp0 ysp0 vref {34342.5*rscale}                ; 34342.5 ohm: the 44800 ohm segment less its switch, x 0.913 (see above)
-Nsp1 ysp1 ec1 vdd vdd pmos_lvt nfin=1 l=20n     ; 1 fin: ~7185 ohm of the 22400 ohm segment (weight 2^1 g)
-Rsp1 ysp1 vref {13891.3*rscale}                ; 13891.3 ohm: the 22400 ohm segment less its switch, x 0.913 (see above)
-Nsp2 ysp2 ec2 vdd vdd pmos_lvt nfin=3 l=20n     ; 3 fins: ~2395 ohm of the 11200 ohm segment (weight 2^2 g)
-Rsp2 ysp2 vref {8039.0*rscale}                 ; 8039.0 ohm: the 11200 ohm segment less its switch, x 0.913 (see above)
-Nsp3 ysp3 ec3 vdd vdd pmos_lvt nfin=5 l=20n     ; 5 fins: ~1437 ohm of the 5600 ohm segment (weight 2^3 g)
-Rsp3 ysp3 vref {3800.8*rscale}                 ; 3800.8 ohm: the 5600 ohm segment less its switch, x 0.913 (see above)
-Nsp4 ysp4 ec4 vdd vdd pmos_lvt nfin=10 l=20n    ; 10 fins: ~718 ohm of the 2800 ohm segment (weight 2^4 g)
-Rsp4 ysp4 vref {1900.4*rscale}                 ; 1900.4 ohm: the 2800 ohm segment less its switch, x 0.913 (see above)
-Nsp5 ysp5 ec5 vdd vdd pmos_lvt nfin=21 l=20n    ; 21 fins: ~342 ohm of the 1400 ohm segment (weight 2^5 g)
-Rsp5 ysp5 vref {965.9*rscale}                  ; 965.9 ohm: the 1400 ohm segment less its switch, x 0.913 (see above)
-* ---- load R_L, vss side: the same conductances with N switches, on while ec_i = 0 ----
-Nl0n yl0n vdd vss vss nmos_lvt nfin=38 l=20n     ; 38 fins: ~139 ohm, the quarter switch share of 553 ohm
-Rl0n yl0n vref {377.6*rscale}                  ; 377.6 ohm: 553.1 less the switch, x 0.913 (see above)
-Nsn0 ysn0 ecb0 vss vss nmos_lvt nfin=1 l=20n    ; 1 fin: ~5300 ohm of the 44800 ohm segment
-Rsn0 ysn0 vref {36063.5*rscale}                ; 36063.5 ohm: the 44800 ohm segment less its switch, x 0.913 (see above)
-Nsn1 ysn1 ecb1 vss vss nmos_lvt nfin=1 l=20n    ; 1 fin: ~5300 ohm of the 22400 ohm segment
-Rsn1 ysn1 vref {15612.3*rscale}                ; 15612.3 ohm: the 22400 ohm segment less its switch, x 0.913 (see above)
-Nsn2 ysn2 ecb2 vss vss nmos_lvt nfin=2 l=20n    ; 2 fins: ~2650 ohm of the 11200 ohm segment
-Rsn2 ysn2 vref {7806.2*rscale}                 ; 7806.2 ohm: the 11200 ohm segment less its switch, x 0.913 (see above)
-Nsn3 ysn3 ecb3 vss vss nmos_lvt nfin=4 l=20n    ; 4 fins: ~1325 ohm of the 5600 ohm segment
-Rsn3 ysn3 vref {3903.1*rscale}                 ; 3903.1 ohm: the 5600 ohm segment less its switch, x 0.913 (see above)
-Nsn4 ysn4 ecb4 vss vss nmos_lvt nfin=8 l=20n    ; 8 fins: ~662 ohm of the 2800 ohm segment
-Rsn4 ysn4 vref {1951.5*rscale}                 ; 1951.5 ohm: the 2800 ohm segment less its switch, x 0.913 (see above)
-Nsn5 ysn5 ecb5 vss vss nmos_lvt nfin=15 l=20n   ; 15 fins: ~353 ohm of the 1400 ohm segment
-Rsn5 ysn5 vref {955.6*rscale}                  ; 955.6 ohm: the 1400 ohm segment less its switch, x 0.913 (see above)
+* ---- load: R1 (the ec segments) in series with R2 || C2, in seven parallel sections ----
+* The trace's input resistance (this end, far end 50 ohm) falls from 67 ohm at 1 GHz to 46 at
+* 10 GHz; its best fit there is 47.4 + 23 || 2 pF, at quarter scale 190 + 92 ohm || 500 fF
+* (R2 C2 = 46 ps, between the 1-10 GHz fit's 41.5 ps and the 1-8 GHz fit's 45.9). With efir's
+* slices (941 ohm to the mid-level at every code) on vref, this network is their complement:
+* 238 + 165 ohm || 318 fF at the nominal code. Each section is a scaled copy of it (R / f, C x f),
+* so the code scales the whole load and keeps its shape: the corner spread that ec takes up
+* (rscale on every ideal R) scales it the same way. Conductance k = 0.4267 + 0.02278 (63 - ec)
+* of nominal: ec 63 gives +20 % of the settled swing, ec 0 -20 %, nominal near ec 38. In each
+* section, R2 || C2 from vref to its own node, then 2 R1 to vdd and 2 R1 to vss (the mid-level),
+* switch on the rail side with a quarter of the path as in the legs, on while ec_i = 0.
+* fixed: f = 0.4267 of nominal, 2 R1 = 1116 ohm a side
+R2f vref nf {386.7*rscale}                       ; 386.7 ohm: 165 / f
+C2f vref nf {135.69f*cscale}                     ; 135.69 fF: 318 fF x f
+Nqfp yqfp vss vdd vdd pmos_lvt nfin=26 l=20n     ; 26 fins: ~276 ohm, a quarter of the side
+Rqfp yqfp nf {839.2*rscale}                      ; 839.2 ohm: the side less its switch
+Nqfn yqfn vdd vss vss nmos_lvt nfin=19 l=20n     ; 19 fins: ~279 ohm
+Rqfn yqfn nf {836.6*rscale}                      ; 836.6 ohm: as above
+* bit 0: f = 0.0228 of nominal, 2 R1 = 20896 ohm a side
+R20 vref n0 {7243.2*rscale}                      ; 7243.2 ohm: 165 / f
+C20 vref n0 {7.24f*cscale}                       ; 7.24 fF: 318 fF x f
+Nq0p yq0p ec0 vdd vdd pmos_lvt nfin=1 l=20n      ; 1 fins: ~7185 ohm, a quarter of the side (1 fin: a third)
+Rq0p yq0p n0 {13710.5*rscale}                    ; 13710.5 ohm: the side less its switch
+Nq0n yq0n ecb0 vss vss nmos_lvt nfin=1 l=20n     ; 1 fins: ~5300 ohm
+Rq0n yq0n n0 {15595.5*rscale}                    ; 15595.5 ohm: as above
+* bit 1: f = 0.0456 of nominal, 2 R1 = 10448 ohm a side
+R21 vref n1 {3621.6*rscale}                      ; 3621.6 ohm: 165 / f
+C21 vref n1 {14.49f*cscale}                      ; 14.49 fF: 318 fF x f
+Nq1p yq1p ec1 vdd vdd pmos_lvt nfin=3 l=20n      ; 3 fins: ~2395 ohm, a quarter of the side
+Rq1p yq1p n1 {8052.8*rscale}                     ; 8052.8 ohm: the side less its switch
+Nq1n yq1n ecb1 vss vss nmos_lvt nfin=2 l=20n     ; 2 fins: ~2650 ohm
+Rq1n yq1n n1 {7797.8*rscale}                     ; 7797.8 ohm: as above
+* bit 2: f = 0.0911 of nominal, 2 R1 = 5224 ohm a side
+R22 vref n2 {1810.8*rscale}                      ; 1810.8 ohm: 165 / f
+C22 vref n2 {28.98f*cscale}                      ; 28.98 fF: 318 fF x f
+Nq2p yq2p ec2 vdd vdd pmos_lvt nfin=6 l=20n      ; 6 fins: ~1198 ohm, a quarter of the side
+Rq2p yq2p n2 {4026.4*rscale}                     ; 4026.4 ohm: the side less its switch
+Nq2n yq2n ecb2 vss vss nmos_lvt nfin=4 l=20n     ; 4 fins: ~1325 ohm
+Rq2n yq2n n2 {3898.9*rscale}                     ; 3898.9 ohm: as above
+* bit 3: f = 0.1822 of nominal, 2 R1 = 2612 ohm a side
+R23 vref n3 {905.4*rscale}                       ; 905.4 ohm: 165 / f
+C23 vref n3 {57.95f*cscale}                      ; 57.95 fF: 318 fF x f
+Nq3p yq3p ec3 vdd vdd pmos_lvt nfin=11 l=20n     ; 11 fins: ~653 ohm, a quarter of the side
+Rq3p yq3p n3 {1958.8*rscale}                     ; 1958.8 ohm: the side less its switch
+Nq3n yq3n ecb3 vss vss nmos_lvt nfin=8 l=20n     ; 8 fins: ~662 ohm
+Rq3n yq3n n3 {1949.4*rscale}                     ; 1949.4 ohm: as above
+* bit 4: f = 0.3645 of nominal, 2 R1 = 1306 ohm a side
+R24 vref n4 {452.7*rscale}                       ; 452.7 ohm: 165 / f
+C24 vref n4 {115.90f*cscale}                     ; 115.90 fF: 318 fF x f
+Nq4p yq4p ec4 vdd vdd pmos_lvt nfin=22 l=20n     ; 22 fins: ~327 ohm, a quarter of the side
+Rq4p yq4p n4 {979.4*rscale}                      ; 979.4 ohm: the side less its switch
+Nq4n yq4n ecb4 vss vss nmos_lvt nfin=16 l=20n    ; 16 fins: ~331 ohm
+Rq4n yq4n n4 {974.7*rscale}                      ; 974.7 ohm: as above
+* bit 5: f = 0.7290 of nominal, 2 R1 = 653 ohm a side
+R25 vref n5 {226.3*rscale}                       ; 226.3 ohm: 165 / f
+C25 vref n5 {231.81f*cscale}                     ; 231.81 fF: 318 fF x f
+Nq5p yq5p ec5 vdd vdd pmos_lvt nfin=44 l=20n     ; 44 fins: ~163 ohm, a quarter of the side
+Rq5p yq5p n5 {489.7*rscale}                      ; 489.7 ohm: the side less its switch
+Nq5n yq5n ecb5 vss vss nmos_lvt nfin=32 l=20n    ; 32 fins: ~166 ohm
+Rq5n yq5n n5 {487.4*rscale}                      ; 487.4 ohm: as above
 * ---- node capacitance: fixed part and the edge code ----
-Cref vref vss {4.7f*cscale}                      ; 4.7 fF: with ee = 4 (12 fF) and the assembly loads, tau 4.30 ps against the line's 4.29 ps (tt)
+Cref vref vss {0.8f*cscale}                      ; 0.8 fF: with ee = 4 (12 fF), efir's slices and edge capacitors and the assembly loads (19 fF), 100 ohm x C_ref = 25 ohm x C_line at tt
 Ce0 vref ze0 {3f*cscale}                              ; 3 fF: one ee step (~0.3 ps of node time constant)
 Nce0 ze0 ee0 vss vss nmos_lvt nfin=10 l=20n      ; 10 fins: ~530 ohm, 1.6 ps with 3 fF, fast against the 25 ps edge
 Ce1 vref ze1 {6f*cscale}                              ; 6 fF: two steps
@@ -148,20 +147,27 @@ Cw_ecb2 ecb2 vss {0.15f*cscale}
 Cw_ecb3 ecb3 vss {0.15f*cscale}
 Cw_ecb4 ecb4 vss {0.15f*cscale}
 Cw_ecb5 ecb5 vss {0.15f*cscale}
-Cw_yl0p yl0p vss {0.15f*cscale}
-Cw_yl0n yl0n vss {0.15f*cscale}
-Cw_ysp0 ysp0 vss {0.15f*cscale}
-Cw_ysp1 ysp1 vss {0.15f*cscale}
-Cw_ysp2 ysp2 vss {0.15f*cscale}
-Cw_ysp3 ysp3 vss {0.15f*cscale}
-Cw_ysp4 ysp4 vss {0.15f*cscale}
-Cw_ysp5 ysp5 vss {0.15f*cscale}
-Cw_ysn0 ysn0 vss {0.15f*cscale}
-Cw_ysn1 ysn1 vss {0.15f*cscale}
-Cw_ysn2 ysn2 vss {0.15f*cscale}
-Cw_ysn3 ysn3 vss {0.15f*cscale}
-Cw_ysn4 ysn4 vss {0.15f*cscale}
-Cw_ysn5 ysn5 vss {0.15f*cscale}
+Cw_nf nf vss {0.15f*cscale}
+Cw_yqfp yqfp vss {0.15f*cscale}
+Cw_yqfn yqfn vss {0.15f*cscale}
+Cw_n0 n0 vss {0.15f*cscale}
+Cw_yq0p yq0p vss {0.15f*cscale}
+Cw_yq0n yq0n vss {0.15f*cscale}
+Cw_n1 n1 vss {0.15f*cscale}
+Cw_yq1p yq1p vss {0.15f*cscale}
+Cw_yq1n yq1n vss {0.15f*cscale}
+Cw_n2 n2 vss {0.15f*cscale}
+Cw_yq2p yq2p vss {0.15f*cscale}
+Cw_yq2n yq2n vss {0.15f*cscale}
+Cw_n3 n3 vss {0.15f*cscale}
+Cw_yq3p yq3p vss {0.15f*cscale}
+Cw_yq3n yq3n vss {0.15f*cscale}
+Cw_n4 n4 vss {0.15f*cscale}
+Cw_yq4p yq4p vss {0.15f*cscale}
+Cw_yq4n yq4n vss {0.15f*cscale}
+Cw_n5 n5 vss {0.15f*cscale}
+Cw_yq5p yq5p vss {0.15f*cscale}
+Cw_yq5n yq5n vss {0.15f*cscale}
 Cw_ze0 ze0 vss {0.15f*cscale}
 Cw_ze1 ze1 vss {0.15f*cscale}
 Cw_ze2 ze2 vss {0.15f*cscale}
