@@ -4,8 +4,8 @@
 Runs `signoff run signoff/lane.toml`, the project's sign-off, and passes only
 when its verdict is SIGNOFF PASS or SIGNOFF OPEN (everything that failed is on
 signoff/pending). Then prints signoff/pending, the one list of what is unmet or
-not built, and the lane's simulated bits and CPU seconds from the benches'
-logs of this run. A missing log, figure or verdict line fails: nothing here reads as a pass
+not built, and each bench's simulated bits and CPU seconds from its log of
+this run. A missing log, figure or verdict line fails: nothing here reads as a pass
 that did not run.
 """
 import subprocess
@@ -23,29 +23,35 @@ def main():
     verdict = lines[-1].strip() if lines else ""
     print("\n==== signoff/pending (unmet or not built yet) ====")
     print((ROOT / "signoff/pending").read_text())
-    # the lane's cost, from the bench logs of this run (report.json keeps the
-    # rows' figures only)
-    print("==== lane and blocks: simulated bits and CPU seconds, by corner ====")
+    # each bench's cost, from its logs of this run (report.json keeps the
+    # rows' figures only): simulated bits and CPU seconds, by corner
+    print("==== each bench's simulated bits and CPU seconds, by corner (from its log) ====")
     ok_fig = True
     spec = ROOT / "build/signoff/lane/spec"
-    for bench, keys in (("lane", ("sim_bits", "train_bits", "cpu_s")), ("blocks", ("cpu_s",))):
-        logs = sorted(spec.glob(f"{bench}/*/command.log"))
-        if not logs:
-            print(f"{bench}: no command log in {spec}")
-            ok_fig = False
-        for log in logs:
-            found = {}
-            for line in log.read_text(errors="replace").splitlines():
-                k, _, v = line.partition(" = ")
-                if k.strip() in keys:
-                    found[k.strip()] = v.strip()
-            corner = log.parent.name
-            if found:
-                print(f"{bench} {corner}: " + ", ".join(f"{k} = {v}" for k, v in found.items()))
-            else:
-                print(f"{bench} {corner}: no {'/'.join(keys)} printed (the bench stopped; see {log.relative_to(ROOT)})")
-        if bench == "lane" and not any("cpu_s = " in l.read_text(errors="replace") for l in logs):
-            ok_fig = False
+    keys = ("sim_bits", "cpu_s_per_bit", "lane_cpu_s", "blocks_cpu_s", "cpu_s")
+    logs = sorted(spec.glob("*/*/command.log"))
+    if not logs:
+        print(f"no command log in {spec}")
+        ok_fig = False
+    total = 0.0
+    for log in logs:
+        found = {}
+        for line in log.read_text(errors="replace").splitlines():
+            k, _, v = line.partition(" = ")
+            if k.strip() in keys:
+                found[k.strip()] = v.strip()
+        bench, corner = log.parent.parent.name, log.parent.name
+        if "cpu_s" in found:
+            total += float(found["cpu_s"])
+            print(f"{bench} {corner}: " + ", ".join(f"{k} = {found[k]}" for k in keys if k in found))
+        else:
+            print(f"{bench} {corner}: no cpu_s printed (the bench stopped; see {log.relative_to(ROOT)})")
+    lane_logs = [l for l in logs if l.parent.parent.name == "lane"]
+    if not any("cpu_s = " in l.read_text(errors="replace") for l in lane_logs):
+        print("no lane log printed its cost")
+        ok_fig = False
+    print(f"benches' own CPU seconds, summed over the logs above: {total:.0f} "
+          "(the planted faults' reruns are not in these logs)")
     good = verdict.startswith("SIGNOFF PASS") or verdict.startswith("SIGNOFF OPEN")
     print(f"verdict: {verdict or '(none)'}")
     if not good or not ok_fig:
