@@ -69,7 +69,7 @@ Nsn2q q qb vss vss nmos_slvt nfin=4 l=20n delvtrand={dv_sn2q}
 Nsp1q mq ib vdd vdd pmos_slvt nfin=6 l=20n delvtrand={dv_sp1q}
 Nsp2q q qb mq vdd pmos_slvt nfin=6 l=20n delvtrand={dv_sp2q}
 * TRIM th, mostly the NMOS half: about 2.0 mV a code at 3VDD/4, 1.6 at VDD/4 (ss).
-* A plate whose bit is set falls with kb; bits 0..4 (15 aF x 2^k) kick xp, bit 5 CLEAR kicks
+* A plate whose bit is set falls with kb; bits 0..4 (18 aF x 2^k) kick xp, bit 5 CLEAR kicks
 * 32 units onto xn: code 32 kicks nothing, and the kick on xp minus xn is (code - 32) units.
 * Plates whose bit is off are held at VDD, so xp and xn each carry 32 units at every code.
 Nhi5n th5b th5 vss vss nmos_lvt nfin=1 l=20n delvtrand={dv_hi5n}   $ 1 fin: static complement of th5
@@ -77,28 +77,28 @@ Nhi5p th5b th5 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dv_hi5p}
 Nhc0 gh0 ck vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hc0}   $ 1 fin: precharges the plate in the reset phase
 Nhh0 gh0 th0 vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hh0}   $ 1 fin: holds the plate while its bit is off, R x C alike for every weight
 Nhd0 gh0 th0 kb vss nmos_slvt nfin=1 l=20n delvtrand={dv_hd0}   $ 1 fin: the same ~2 ps fall for every weight
-Ch0 xp gh0 {15e-18*cscale}
+Ch0 xp gh0 {18e-18*cscale}
 Nhc1 gh1 ck vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hc1}
 Nhh1 gh1 th1 vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hh1}   $ 1 fin: holds the plate while its bit is off
 Nhd1 gh1 th1 kb vss nmos_slvt nfin=1 l=20n delvtrand={dv_hd1}
-Ch1 xp gh1 {30e-18*cscale}
+Ch1 xp gh1 {36e-18*cscale}
 Nhc2 gh2 ck vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hc2}
 Nhh2 gh2 th2 vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hh2}   $ 1 fin: holds the plate while its bit is off
 Nhd2 gh2 th2 kb vss nmos_slvt nfin=1 l=20n delvtrand={dv_hd2}
-Ch2 xp gh2 {60e-18*cscale}
+Ch2 xp gh2 {72e-18*cscale}
 Nhc3 gh3 ck vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hc3}
 Nhh3 gh3 th3 vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hh3}   $ 1 fin: holds the plate while its bit is off
 Nhd3 gh3 th3 kb vss nmos_slvt nfin=1 l=20n delvtrand={dv_hd3}
-Ch3 xp gh3 {120e-18*cscale}
+Ch3 xp gh3 {144e-18*cscale}
 Nhc4 gh4 ck vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hc4}
 Nhh4 gh4 th4 vdd vdd pmos_slvt nfin=2 l=20n delvtrand={dv_hh4}   $ 2 fins: holds the plate while its bit is off, R x C alike for every weight
 Nhd4 gh4 th4 kb vss nmos_slvt nfin=2 l=20n delvtrand={dv_hd4}   $ 2 fins: the same ~2 ps fall for every weight
-Ch4 xp gh4 {240e-18*cscale}
+Ch4 xp gh4 {288e-18*cscale}
 Nhc5 gh5 ck vdd vdd pmos_slvt nfin=1 l=20n delvtrand={dv_hc5}
 Nhh5 gh5 th5b vdd vdd pmos_slvt nfin=3 l=20n delvtrand={dv_hh5}   $ 3 fins: holds the plate while its bit is off, R x C alike for every weight
 Nhd5 gh5 th5b kb vss nmos_slvt nfin=3 l=20n delvtrand={dv_hd5}   $ 3 fins: the same ~2 ps fall for every weight
-Ch5 xn gh5 {480e-18*cscale}
-Chs xp vdd {15e-18*cscale}   $ the 32nd unit on xp, static
+Ch5 xn gh5 {576e-18*cscale}
+Chs xp vdd {18e-18*cscale}   $ the 32nd unit on xp, static
 * TRIM tl, the PMOS half only: about 1.4 mV a code at VDD/4, 0.35 at VDD/2, under 0.1 at 3VDD/4 (ss).
 * A plate whose bit is set falls with kb; bits 0..4 (16 aF x 2^k) kick dpp, bit 5 CLEAR kicks
 * 32 units onto dpn: code 32 kicks nothing, and the kick on dpp minus dpn is (code - 32) units.
