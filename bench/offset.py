@@ -11,7 +11,7 @@ On that slicer, at this corner, with an ideal 8 GHz clock and ideal inputs:
   2. with cal = 0 and the codes found, the offset at VDD/4, VDD/2 and 3VDD/4 by bisection of
      the input difference (0.5 mV bins, 0.25 mV at the reported bin centre; a bin at the edge
      of its window is searched again, wider);
-  3. the untrimmed offset (codes 32/32) at the three levels the same way (1.5 mV bins).
+  3. the untrimmed offset (codes 32/32) at the three levels the same way (2 mV bins).
 The seeds run in groups, one ngspice process a group, each seed one continuous transient
 stopped at every decision (codes and inputs altered while it is stopped).
 Prints offset_trimmed_mv (worst |offset| over seeds and levels), samples, untrimmed_worst_mv,
@@ -64,7 +64,7 @@ def seed_block(seed):
     # 3. untrimmed
     L += sl.ctl_code("tl", "c32") + sl.ctl_code("th", "c32")
     for lvl, f in LV.items():
-        L += widened(f"s{seed}_raw_{lvl}", f, 96, 7)
+        L += widened(f"s{seed}_raw_{lvl}", f, 64, 6)
     L += ["destroy all"]
     return L
 
