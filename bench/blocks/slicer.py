@@ -452,10 +452,10 @@ def read(folder: Path, figs: dict) -> dict:
         "noise_mv_rms": round(noise, 3),
         "noise_mv_rms_switches": round(nsw, 3),
         "noise_note": f"estimate, not a transient noise run: the input switches' thermal noise on the gates (.noise, gp - gn) through a {T_INT*1e12:g} ps integrating window, root-sum-square with a stated {CORE_NOISE_MV:g} mV for the StrongARM core",
-        "setup_ps": round(setup, 2), "hold_ps": round(hold, 2),
-        "setup_hold_by_level": {k: {"setup_ps": round(v[0], 2), "hold_ps": round(v[1], 2), "state": v[2]} for k, v in sh.items()},
+        "setup_ps": round(float(setup), 2), "hold_ps": round(float(hold), 2),
+        "setup_hold_by_level": {k: {"setup_ps": round(float(v[0]), 2), "hold_ps": round(float(v[1]), 2), "state": v[2]} for k, v in sh.items()},
         "setup_hold_note": "window of instants at which a +-50 mV step (15 ps ramp) leaves the decision wrong or later than a static 5 mV input's (DR-1), capped by the 62.5 ps evaluation phase; worse of VDD/4 and 3VDD/4; setup before the rising 50 % of ck, hold after",
-        "clk_to_q_ps": figs["slicer_clk_to_q_ps"],
+        "clk_to_q_ps": float(figs["slicer_clk_to_q_ps"]),
         "tdec_5mv_ps": {"lo": figs["slicer_tdec_lo_ps"], "hi": figs["slicer_tdec_hi_ps"]},
     }
 
