@@ -54,7 +54,8 @@ WORKERS = int(os.environ.get("KD_WORKERS", str(os.cpu_count() or 2)))
 LANE_CORNERS = {"tt"}
 N_CMP = 127                 # bits compared, and own bits under the residual echo
 N_PHASES = 16               # phases of own edges across a UI (the architecture, section 2)
-T_SETTLE = 1.0e-9           # operating point to settled rails, dividers and clk_rx
+T_SETTLE = 1.3e-9           # start to settled rails and wires: line - vref within 3.1 mV of a run
+                            # with 2 ns more history (tt, doc/failures/lane-operating-point.md)
 T_CK8 = 100e-12             # first rising edge of ck8 in the lane deck
 T_FAR_MIN = 300e-12         # the far end launches no earlier (its clock's first edge)
 # ways to the lane deck's start, tried in this order: "uic" starts the
@@ -415,6 +416,13 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
         sup += [f"nv{k}a" for k in range(15)] + [f"nv{k}" for k in range(15)]
         ic += [f"v(xsup.{n})={vdd:g}" for n in sup] + [f"v({n})={vdd:g}" for n in ("vdds", "vddl")]
         ic += [f"v(xlane.xclkrx.{n})={vdd / 2:g}" for n in ("m1", "ref")]
+        # the three traces and their pads at the wires' average, VDD/2: the
+        # skin branches' slowest time constant is about 9 ns, so a trace
+        # charged from 0 V would still wander after the settling time
+        wires = ["dpad", "fdpad", "ckopad", "fckin", "fckpad", "ckipad",
+                 "xlane.line", "xlane.ckoline", "xlane.ckiline"]
+        wires += [f"{x}.{n}" for x in ("xchd", "xchco", "xchci") for n in channel_nodes()]
+        ic += [f"v({n})={vdd / 2:g}" for n in wires]
     L.append(".ic " + " ".join(ic))
     saves = " ".join([f"v(xlane.{n})" for n in SAVES] + [f"v({n})" for n in TOP_SAVES] + ["i(vmeas)"])
     L.append(f".save {saves}")
@@ -428,6 +436,18 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     L.append(".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
              f"linearize\nwrdata wave.txt {saves}\necho KD_DONE\n.endc\n.end\n")
     return "\n".join(L)
+
+
+def channel_nodes():
+    """The internal nodes of bench/channel.sp's trace (ground and ports left out)."""
+    nodes = []
+    for line in (ROOT / "bench/channel.sp").read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "RLCT" and not tok[0].startswith("*"):
+            for n in (tok[1:5] if tok[0][0] == "T" else tok[1:3]):
+                if n not in ("0", "a", "b") and n not in nodes:
+                    nodes.append(n)
+    return nodes
 
 
 def slicer_mismatch():
@@ -480,8 +500,9 @@ class Lane:
     """Transistor lane runs at one corner, each in its own folder."""
     lock = threading.Lock()
 
-    def __init__(self, c, work):
+    def __init__(self, c, work, aperture_s):
         self.c, self.work = c, Path(work)
+        self.aperture = aperture_s      # the slicer samples this long after its clock's edge
         self.sim_bits = 0.0
         self.runs = 0
         self.op_retries = 0
@@ -514,14 +535,16 @@ class Lane:
         return load_wave(d / "wave.txt")
 
     def decisions(self, w, t_from, t_to):
-        """Each slicer's sampling instants and decisions: {'sa0': (t, q), 'sa1': (t, q)}."""
+        """Each slicer's sampling instants (its clock's rising crossing plus the
+        aperture's centre measured on the slicer) and decisions:
+        {'sa0': (t, q), 'sa1': (t, q)}."""
         vdd = self.c["vdd"]
         out = {}
         for sa, ckn, qn in (("sa0", "ck", "q0"), ("sa1", "ckb", "q1")):
-            ts = crossings(w["t"], w[ckn], vdd / 2, rising=True)
-            ts = ts[(ts > t_from) & (ts < t_to)]
-            q = (at(w, qn, ts + 0.9 * TCK) > vdd / 2).astype(int)
-            out[sa] = (ts, q)
+            tc = crossings(w["t"], w[ckn], vdd / 2, rising=True)
+            tc = tc[(tc > t_from) & (tc < t_to)]
+            q = (at(w, qn, tc + 0.9 * TCK) > vdd / 2).astype(int)
+            out[sa] = (tc + self.aperture, q)
         return out
 
 
@@ -535,11 +558,12 @@ def merged(dec):
 
 # ---------------------------------------------------------------- lane steps
 
-def far_launch(c, fj, phase_ps, dly, own_t0):
+def far_launch(c, fj, phase_ps, dly, own_t0, aperture_s):
     """The far end's launch instant that puts this end's sampling instants
     phase_ps after its own transitions at the line: the far clock's edge
-    reaches ck after the clock wire (arrival) and the clock path at code dly."""
-    t_path = (fj["clock"]["arrival_clock_ps"] + fj["clock"]["dly_ps"][dly]) * 1e-12
+    reaches ck after the clock wire (arrival) and the clock path at code dly,
+    and the slicers sample aperture_s after it."""
+    t_path = (fj["clock"]["arrival_clock_ps"] + fj["clock"]["dly_ps"][dly]) * 1e-12 + aperture_s
     t = own_t0 + phase_ps * 1e-12 - t_path
     t = T_FAR_MIN + (t - T_FAR_MIN) % UI
     return t
@@ -702,6 +726,11 @@ class LaneModel:
         """Decision instant after the own edge's half-swing crossing at the line (ps)."""
         return self._link.phase_ps(phase, self.fj)
 
+    def aperture_ps(self):
+        """Where the slicers sample after their clock's rising crossing (ps)."""
+        from model.far import aperture_centre_ps
+        return float(aperture_centre_ps(self.fj))
+
     def own_half_ps(self):
         """The own edge's half-swing crossing at the line after its launching ck8 edge (ps)."""
         return float(self.m.echo.t_half)
@@ -754,11 +783,11 @@ def run_lane(c, work, fj, mfigs):
     print("# the lane runs on the RTL's codes at phase %d: %s" % (worst, json.dumps(codes)),
           file=sys.stderr)
     # ---- 4. the transistor lane at that phase on exactly those codes
-    ln = Lane(c, work)
+    ln = Lane(c, work, mdl.aperture_ps() * 1e-12)
     own_half = T_CK8 + mdl.own_half_ps() * 1e-12
-    far_t0 = far_launch(c, fj, mdl.phase_ps(worst), codes["dly"], own_half)
+    far_t0 = far_launch(c, fj, mdl.phase_ps(worst), codes["dly"], own_half, ln.aperture)
     t_res = T_SETTLE + (N_CMP + 4) * UI
-    t_ok = 1.2e-9                          # both directions' first bits are through by then
+    t_ok = T_SETTLE                        # both directions' first bits are through by then
     t_prbs = t_ok + (N_CMP + 20) * UI      # supply noise is read after 2 ns
     own_long = prbs7(8 * (int(t_prbs / TCK / 4) + 3), seed=0x7F)
     far_bits = prbs7(int((t_prbs - far_t0) / UI) + 4, seed=0x7F, invert=True)

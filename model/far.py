@@ -33,14 +33,22 @@ def onset_ps(w: Wave, swing=None):
     return w.t0 + w.dt * max(int(i[0]) - 1, 0)
 
 
+def aperture_centre_ps(figs):
+    """Where the slicer samples after its clock's rising 50 % crossing (ps):
+    the middle of its measured setup-and-hold window, which runs from
+    -setup to +hold about the clock edge (setup before it, hold after)."""
+    return (number(figs, "slicer.hold_ps") - number(figs, "slicer.setup_ps")) / 2
+
+
 def clock_instant_ps(figs, dly):
-    """The sampling edge (ps) after the far launch of a clock edge and of the
-    data transition launched with it: the clock wire's arrival at this end's
-    clock pad plus the clock path's delay at code dly (the "clock" section)."""
+    """The sampling instant (ps) after the far launch of a clock edge and of
+    the data transition launched with it: the clock wire's arrival at this
+    end's clock pad, the clock path's delay at code dly (the "clock" section)
+    to the slicer's clock, and the slicer's aperture centre after it."""
     d = array(figs, "clock.dly_ps", length=64)
     if not 0 <= int(dly) < 64:
         raise FiguresError(f"dly code {dly} is outside 0..63")
-    return number(figs, "clock.arrival_clock_ps") + float(d[int(dly)])
+    return number(figs, "clock.arrival_clock_ps") + float(d[int(dly)]) + aperture_centre_ps(figs)
 
 
 def sampling_instant_ps(figs, dly):

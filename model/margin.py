@@ -22,15 +22,17 @@ from .slicer import Slicers, worst_trimmed_offset_mv
 def terms(figs, offset_mv=None, codes=None):
     """The margin terms: offset after trim (mV; from the trims in codes, from
     the model's own calibration, or as given), sigma_A (mV), sigma_T (ps),
-    setup and hold (ps)."""
+    setup and hold (ps) about the sampling instant."""
     if offset_mv is None:
         trims = None
         if codes is not None and all(k in codes for k in ("sa0_tl", "sa0_th", "sa1_tl", "sa1_th")):
             trims = codes
         offset_mv = worst_trimmed_offset_mv(Slicers(figs), trims)
+    # setup and hold about the sampling instant, the aperture's centre
+    # (model.far.aperture_centre_ps): each half of the measured window
+    half = (number(figs, "slicer.setup_ps") + number(figs, "slicer.hold_ps")) / 2
     return {"offset_mv": float(offset_mv), "sigma_a_mv": sigma_a_mv(figs),
-            "sigma_t_ps": sigma_t_ps(figs), "setup_ps": number(figs, "slicer.setup_ps"),
-            "hold_ps": number(figs, "slicer.hold_ps")}
+            "sigma_t_ps": sigma_t_ps(figs), "setup_ps": half, "hold_ps": half}
 
 
 def margins(eye_height_mv, eye_width_ps, t):

@@ -1,4 +1,4 @@
-"""bench/model.py: the ideal trigger's closed form and its counted Monte Carlo."""
+"""bench/trigger.py: the ideal trigger's closed form and its counted Monte Carlo."""
 import importlib.util
 import unittest
 from pathlib import Path
@@ -9,7 +9,7 @@ from model.ber import q
 from model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[2]
-spec = importlib.util.spec_from_file_location("bench_model", ROOT / "bench/model.py")
+spec = importlib.util.spec_from_file_location("bench_model", ROOT / "bench/trigger.py")
 bm = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bm)
 

@@ -37,10 +37,10 @@ class WorstEye(unittest.TestCase):
         self.assertLessEqual(w, 62.5)                            # on a 0.25 ps grid
 
     def test_edges_sit_where_the_ramps_cross(self):
-        e = Eye(synth.figures(rect=True), synth.codes(dly=35), 8)   # t_s = 81 ps
+        e = Eye(synth.figures(rect=True), synth.codes(dly=35), 8)   # t_s = 81.5 ps
         late, early = e.edges()
-        self.assertAlmostEqual(np.nanmax(late), 50.0 - 81.0, delta=0.25)   # crossing at 50 ps
-        self.assertAlmostEqual(np.nanmin(early), 50.0 - 81.0, delta=0.25)
+        self.assertAlmostEqual(np.nanmax(late), 50.0 - 81.5, delta=0.25)   # crossing at 50 ps
+        self.assertAlmostEqual(np.nanmin(early), 50.0 - 81.5, delta=0.25)
 
     def test_peak_distortion_takes_every_cursor_and_every_own_sequence(self):
         h = pd_height_mv(synth.figures(), synth.codes(ec=42), 8)
@@ -68,7 +68,7 @@ class Margins(unittest.TestCase):
     def test_terms_take_the_trimmed_offset_of_given_trims(self):
         t = terms(synth.figures(), codes=synth.codes())           # trims at 32: sa0 |6| at lo
         self.assertEqual(t["offset_mv"], 6.0)
-        self.assertEqual((t["setup_ps"], t["hold_ps"]), (2.0, 3.0))
+        self.assertEqual((t["setup_ps"], t["hold_ps"]), (2.5, 2.5))   # the 5 ps window, halved about its centre
 
     def test_the_bathtub_margin_at_1e_12(self):
         f = synth.figures(rect=True)

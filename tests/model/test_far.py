@@ -3,7 +3,7 @@ import unittest
 
 import numpy as np
 
-from model.far import pulse, sampling_instant_ps, cursors, far_levels, onset_ps, clock_instant_ps
+from model.far import aperture_centre_ps, pulse, sampling_instant_ps, cursors, far_levels, onset_ps, clock_instant_ps
 from model.clock import delay_code, code_errors_ps
 from model.figures import FiguresError
 from tests.model import synth
@@ -14,14 +14,17 @@ class SamplingInstant(unittest.TestCase):
         self.f = synth.figures()
 
     def test_the_clock_instant_is_the_arrival_plus_the_code_delay(self):
-        self.assertAlmostEqual(clock_instant_ps(self.f, 10), 66.0)   # 0 + 60 + 0.6 x 10
+        self.assertAlmostEqual(clock_instant_ps(self.f, 10), 66.5)   # 0 + 60 + 0.6 x 10, + 0.5 aperture
+
+    def test_the_slicer_samples_in_the_middle_of_its_window(self):
+        self.assertAlmostEqual(aperture_centre_ps(self.f), 0.5)      # window -2 .. +3 ps about the edge
 
     def test_the_pulse_begins_where_it_passes_one_percent(self):
         self.assertEqual(onset_ps(pulse(self.f)), 40.0)          # ramp from 40 ps, one sample back
 
     def test_a_late_instant_moves_back_by_whole_ui(self):
         f = synth.variant(self.f, "clock.arrival_clock_ps", 100.0)
-        self.assertAlmostEqual(sampling_instant_ps(f, 10), 166.0 - 125.0)  # 166 ps is just past 40 + 2 UI
+        self.assertAlmostEqual(sampling_instant_ps(f, 10), 166.5 - 125.0)  # 166.5 ps is just past 40 + 2 UI
 
     def test_a_code_outside_0_to_63_is_refused(self):
         with self.assertRaises(FiguresError):
@@ -46,9 +49,11 @@ class Cursors(unittest.TestCase):
 class DelayCode(unittest.TestCase):
     def test_the_code_puts_the_edge_half_a_ui_after_the_data_transition(self):
         code, err = delay_code(synth.figures())
-        # data at 50 ps: centre 81.25 ps; code 35 gives 81.0 ps (0.25 off), code 36 81.6 (0.35)
-        self.assertEqual(code, 35)
-        self.assertAlmostEqual(err, 0.25)
+        # data at 50 ps: centre 81.25 ps; with the 0.5 ps aperture code 34 samples at
+        # 80.9 ps (0.35 off), code 35 at 81.5 ps (0.25 off), both within half a 0.6 ps
+        # step of the best: the one nearer mid code is taken
+        self.assertEqual(code, 34)
+        self.assertAlmostEqual(err, 0.35)
 
     def test_the_error_wraps_around_one_ui(self):
         f = synth.figures()

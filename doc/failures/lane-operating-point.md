@@ -18,3 +18,17 @@
   echo search's check of own bits at the found lag stopped it), so every way holds the state.
   With six .ic ways, each of the 21 test decks converged on four or more. A deck with every
   state defined (and the supply ramped) would remove the need; that is left for the next issue.
+
+## The operating point replaced by stated initial conditions (issue: the lane trains itself)
+
+- Seen: with the echo FIR and the two-trim slicers in the lane (tt, 2026-12-20, a 1.6 ns deck
+  far end idle), the first way (1 Gohm shunt) failed its operating point after gmin and
+  source stepping in 152 CPU s, the second converged: 261 CPU s for 26 UI.
+- Cause: as before; the lane has more latches and switches now.
+- Fix: the first way is `uic`: no operating point; the supply network's VDD side (its decaps
+  charged), clk_rx's mid-level and the three traces with their pads start at their DC levels
+  (VDD or VDD/2), the dividers in their stated state, every other node at 0 V. The same deck
+  took 79 CPU s. Against a run with 2 ns more history (the same bits, started 32 bits earlier),
+  line − vref differs by at most 6.0 mV from 1.0 ns, 3.1 mV from 1.2 ns, 2.6 mV from 1.5 ns and
+  under 1 mV from 2 ns (tt): the settling time is 1.3 ns. The operating-point ways stay behind
+  it, tried in order when a start from initial conditions fails.
