@@ -5,13 +5,25 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: lane blocks channel test plots
+.PHONY: lane blocks offset logic model units channel test plots
 
 lane:
 	KD_CORNER=$(CORNER) $(PYTHON) bench/lane.py lane --work build/hand/lane_$(CORNER)
 
 blocks:
 	KD_CORNER=$(CORNER) $(PYTHON) bench/lane.py blocks --work build/hand/blocks_$(CORNER)
+
+offset:
+	KD_CORNER=$(CORNER) $(PYTHON) bench/offset.py --work build/hand/offset_$(CORNER)
+
+logic:
+	$(PYTHON) bench/logic.py --work build/hand/logic
+
+model:
+	$(PYTHON) bench/trigger.py
+
+units:
+	$(PYTHON) -m unittest discover -s tests/model -t .
 
 channel:
 	$(PYTHON) bench/channel.py

@@ -764,17 +764,17 @@ def run_lane(c, work, fj, mfigs):
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         trained = list(ex.map(lambda p: train(work, p, seed), range(N_PHASES)))
     mdl = LaneModel(fj)
-    res = [mdl.residual_mv(t["A"]["codes"], p) for p, t in enumerate(trained)]
+    res = [mdl.residual_mv(t["a"]["codes"], p) for p, t in enumerate(trained)]
     worst = int(np.argmax(res))
-    codes = dict(trained[worst]["A"]["codes"])
+    codes = dict(trained[worst]["a"]["codes"])
     figs["train_worst_phase"] = worst
     figs["model_residual_worst_mv"] = res[worst]
     figs["model_residual_best_mv"] = min(res)
     for k in ("ec", "ee", "h1", "h2", "h3", "h4", "g2", "g3", "sa0_tl", "sa0_th",
               "sa1_tl", "sa1_th", "dly"):
         figs[f"rtl_{k}"] = codes[k]
-    figs["rtl_mode_a"] = trained[worst]["A"]["mode"]
-    figs["rtl_mode_b"] = trained[worst]["B"]["mode"]
+    figs["rtl_mode_a"] = trained[worst]["a"]["mode"]
+    figs["rtl_mode_b"] = trained[worst]["b"]["mode"]
     if codes["dly"] != int(mfigs["model_dly_code"]):
         raise kd.SimError(f"the RTL's delay code {codes['dly']} is not the model's "
                           f"{int(mfigs['model_dly_code'])}")

@@ -161,10 +161,13 @@ def check_figures(figs):
     for sa in ("sa0", "sa1"):
         for lv in ("lo", "mid", "hi"):
             number(figs, f"slicer.offset_mv.{sa}.{lv}")
-    for tr in ("tl", "th"):
+    # each trim must fall with its code at the level it is calibrated at (tl
+    # with own bit 0, th with own bit 1) and must not rise at any level; at the
+    # other levels a trim may do nothing (tl at 3 VDD/4 by design)
+    for tr, own_lv in (("tl", "lo"), ("th", "hi")):
         for lv in ("lo", "mid", "hi"):
             t = array(figs, f"slicer.trim_mv.{tr}.{lv}", length=64)
-            if t[63] >= t[0]:
+            if t[63] > t[0] or (lv == own_lv and t[63] >= t[0]):
                 raise FiguresError(f"figures.json 'slicer.trim_mv.{tr}.{lv}' does not fall with "
                                    "the code (a higher code must move the threshold to more "
                                    "negative inp - inn)")

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """The project's test command (make test, called by .ci/run).
 
-Runs `signoff run signoff/lane.toml`, the project's sign-off, and passes only
-when its verdict is SIGNOFF PASS or SIGNOFF OPEN (everything that failed is on
+Runs the model's unit tests (tests/model/), then `signoff run signoff/lane.toml`,
+the project's sign-off, and passes only if the tests pass and its verdict is SIGNOFF PASS or SIGNOFF OPEN (everything that failed is on
 signoff/pending). Then prints signoff/pending, the one list of what is unmet or
 not built, and each bench's simulated bits and CPU seconds from its log of
 this run. A missing log, figure or verdict line fails: nothing here reads as a pass
 that did not run.
 """
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main():
+    # the model's unit tests first (tests/model/, stdlib unittest)
+    print("==== the model's unit tests (python3 -m unittest discover -s tests/model) ====", flush=True)
+    u = subprocess.run([sys.executable, "-m", "unittest", "discover", "-s", "tests/model", "-t", "."],
+                       cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                       env={**os.environ, "OPENBLAS_NUM_THREADS": "1"})
+    print("\n".join(u.stdout.strip().splitlines()[-3:]))
+    if u.returncode != 0:
+        sys.stdout.write(u.stdout)
     p = subprocess.run(["signoff", "run", "signoff/lane.toml"], cwd=ROOT,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     sys.stdout.write(p.stdout)
@@ -53,9 +62,11 @@ def main():
     print(f"benches' own CPU seconds, summed over the logs above: {total:.0f} "
           "(the planted faults' reruns are not in these logs)")
     good = verdict.startswith("SIGNOFF PASS") or verdict.startswith("SIGNOFF OPEN")
+    print(f"the model's unit tests: {'pass' if u.returncode == 0 else 'FAIL'}")
     print(f"verdict: {verdict or '(none)'}")
-    if not good or not ok_fig:
-        print("FAIL: the sign-off verdict is not PASS or OPEN, or no lane log printed its cost")
+    if not good or not ok_fig or u.returncode != 0:
+        print("FAIL: the model's unit tests failed, the sign-off verdict is not PASS or OPEN, "
+              "or no lane log printed its cost")
         return 1
     return 0
 

@@ -73,6 +73,17 @@ class CheckFigures(unittest.TestCase):
         with self.assertRaisesRegex(FiguresError, "does not fall"):
             check_figures(f)
 
+    def test_a_trim_that_does_nothing_away_from_its_own_level_is_accepted(self):
+        f = synth.figures()
+        f["slicer"]["trim_mv"]["tl"]["hi"] = [0.0] * 64               # tl at 3 VDD/4, by design
+        check_figures(f)
+
+    def test_a_trim_flat_at_its_own_level_is_refused(self):
+        f = synth.figures()
+        f["slicer"]["trim_mv"]["th"]["hi"] = [0.0] * 64               # th calibrates at 3 VDD/4
+        with self.assertRaisesRegex(FiguresError, "does not fall"):
+            check_figures(f)
+
     def test_a_text_where_a_number_belongs_is_refused(self):
         f = synth.variant(synth.figures(), "supply.noise_mv_pp", "60")
         with self.assertRaisesRegex(FiguresError, "not a finite number"):
