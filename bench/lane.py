@@ -175,6 +175,9 @@ BLOCK_PREFIX = {"drv": ("drv_",), "replica": ("replica_",), "clk_tx": ("clk_tx_"
                 "pulse": ("pulse_",), "supply": ("supply_",)}
 # decks whose figures.json section a reader next to the deck writes
 READERS = {"echo": "echo", "pulse": "pulse", "slicer": "slicer"}
+# the decks the model is made from: the lane bench runs these alone (the
+# blocks bench runs every deck)
+MODEL_DECKS = ["clkpath", "slicer", "echo", "pulse", "supply"]
 
 
 def deck_fields(name, c):
@@ -268,15 +271,15 @@ echo KD_DONE
     return f["arrival_data_ps"], f["arrival_clock_ps"]
 
 
-def run_blocks(c, work):
-    """Every block deck and the arrival run side by side; returns (figs, figures.json dict)."""
+def run_blocks(c, work, decks=BLOCK_DECKS):
+    """The block decks and the arrival run side by side; returns (figs, figures.json dict)."""
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        futs = {n: ex.submit(block_deck, work, n, c) for n in BLOCK_DECKS}
+        futs = {n: ex.submit(block_deck, work, n, c) for n in decks}
         f_arr = ex.submit(arrival, c, work)
-        res = {n: futs[n].result() for n in BLOCK_DECKS}
+        res = {n: futs[n].result() for n in decks}
         arr = f_arr.result()
     figs = {}
-    for n in BLOCK_DECKS:
+    for n in decks:
         figs.update(res[n][1])
     figs["arrival_data_ps"], figs["arrival_clock_ps"] = arr
     clk = res["clkpath"][1]
@@ -569,25 +572,35 @@ def far_launch(c, fj, phase_ps, dly, own_t0, aperture_s):
     return t
 
 
-def own_bits_seen(w, own, t_from, t_to):
-    """Which launched own bit is on the line when: vref carries own data alone
-    (the far end's part is only on the line), read at own bit centres."""
-    tc = crossings(w["t"], w["vref"], (np.max(w["vref"]) + np.min(w["vref"])) / 2)
-    tc = tc[(tc > t_from) & (tc < t_to)]
-    if len(tc) < 8:
-        raise kd.SimError("no own transitions at the reference: the transmit path is dead")
-    ph = circ_phase(tc, UI)
-    t_c0 = ph + UI / 2 + UI * np.ceil((t_from - ph) / UI)
+def own_bits_seen(w, own, t_from, t_to, delay=None):
+    """Which launched own bit is on the line when. ser8's output dout is read
+    at its own bit centres and matched against the launched sequence; the
+    line follows dout after the pre-driver and driver's delay, measured on a
+    far-idle run as the phase of the line's crossings less dout's (in [0, UI)),
+    or given. Returns (the line's own-transition phase, index(t), delay)."""
+    vdd = w["vddl"][-1] - w["vssl"][-1]
+    td = crossings(w["t"], w["dout"], vdd / 2)
+    td = td[(td > t_from) & (td < t_to)]
+    if len(td) < 8:
+        raise kd.SimError("no own transitions out of ser8: the transmit path is dead")
+    ph_d = circ_phase(td, UI)
+    if delay is None:
+        lmid = (np.max(w["line"][w["t"] > t_from]) + np.min(w["line"][w["t"] > t_from])) / 2
+        tl = crossings(w["t"], w["line"], lmid)
+        tl = tl[(tl > t_from) & (tl < t_to)]
+        if len(tl) < 8:
+            raise kd.SimError("no own transitions at the line: the driver is dead")
+        delay = (circ_phase(tl, UI) - ph_d) % UI
+    t_c0 = ph_d + UI / 2 + UI * np.ceil((t_from - ph_d) / UI)
     cen = np.arange(t_c0, t_to - UI, UI)
-    mid = (np.max(w["vref"]) + np.min(w["vref"])) / 2
-    seen = (at(w, "vref", cen) > mid).astype(int)
+    seen = (at(w, "dout", cen) > vdd / 2).astype(int)
     e, lag = best_lag(seen, own, len(seen), range(0, len(own) - len(seen)))
     if e:
-        raise kd.SimError(f"own bits at the reference differ from the launched ones ({e} of {len(seen)})")
+        raise kd.SimError(f"own bits out of ser8 differ from the launched ones ({e} of {len(seen)})")
 
     def index(t):
-        return lag + np.floor((np.asarray(t) - (t_c0 - UI / 2)) / UI).astype(int)
-    return ph, index
+        return lag + np.floor((np.asarray(t) - delay - (t_c0 - UI / 2)) / UI).astype(int)
+    return (ph_d + delay) % UI, index, delay
 
 
 def residual_figs(ln, w, own, t_end, mdl, codes, phase):
@@ -605,7 +618,8 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
     vdec = (at(w, "line", ts) - at(w, "vref", ts)) * 1e3
     figs["residual_echo_mv"] = float(np.max(np.abs(vdec)))
     figs["residual_decisions"] = len(ts)
-    ph_own, index = own_bits_seen(w, own, T_SETTLE, t_end)
+    ph_own, index, delay = own_bits_seen(w, own, T_SETTLE, t_end)
+    figs["own_delay_ps"] = delay * 1e12
     own_now = own[index(ts)]
     after = wrap(ts - ph_own, UI)                 # decision after the own half-swing crossing
     figs["phase_realised_ps"] = float(np.mean(after)) * 1e12
@@ -655,8 +669,11 @@ def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
     vdd = c["vdd"]
     figs = {}
     # receive direction: des8 words against the far end's launched bits
+    # a des8 word read at a falling edge of ck2 holds decisions made up to five
+    # clock periods before it (cells/rx/des8.sp): words are read from one word
+    # after t_ok, so that every compared decision falls after the start's settling
     ck2 = crossings(w["t"], w["ck2rx"], vdd / 2, rising=False)
-    ck2 = ck2[(ck2 > t_ok) & (ck2 < t_end - 4 * TCK)]
+    ck2 = ck2[(ck2 > t_ok + 4 * TCK) & (ck2 < t_end - 4 * TCK)]
     rx = np.array([int(at(w, f"rd{i}", tw) > vdd / 2) for tw in ck2 for i in range(8)])
     if len(rx) < N_CMP:
         raise kd.SimError(f"receive: only {len(rx)} bits came out of des8")
@@ -802,7 +819,7 @@ def run_lane(c, work, fj, mfigs):
     figs.update(pf)
     # ---- the model over the same sequences at the coded phase (DR-4)
     tsk, bits = eyedata[0], eyedata[1]
-    _, own_index = own_bits_seen(wp, own_long, t_ok, t_prbs)
+    _, own_index, _ = own_bits_seen(wp, own_long, t_ok, t_prbs, delay=figs["own_delay_ps"] * 1e-12)
     cmp = mdl.agreement(codes, worst, own_long[own_index(tsk)], bits,
                         figs["eye_height_mv"], figs["eye_width_ui"])
     figs.update(cmp)
@@ -852,7 +869,7 @@ def main():
         raise SystemExit(2)
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd/{a.bench}_{c['name']}").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    out, fj = run_blocks(c, work)
+    out, fj = run_blocks(c, work, MODEL_DECKS if a.bench == "lane" else BLOCK_DECKS)
     mfigs = run_model(work)
     out.update(mfigs)
     out["blocks_cpu_s"] = sum(v for k, v in kd.CPU_BY_RUN.items())
