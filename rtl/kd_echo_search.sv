@@ -1,4 +1,4 @@
-// Echo search: finds the own-bit-to-decision lag, then sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes.
+// Echo search: finds the own-bit lag, brings ec to rest, finds each tap group's own-bit frame, then sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes.
 module kd_echo_search #(
   parameter int unsigned HistWords = 18,  // own words kept
   parameter int unsigned LagMax    = 255  // longest own-bit-to-decision lag searched, bits
@@ -8,7 +8,7 @@ module kd_echo_search #(
   input  logic              load_i,         // codes follow their start values
   input  logic              start_i,        // pulse: search
   input  logic              abort_i,        // stop where it is (slot over)
-  input  logic [7:0]        block_i,        // words (16 decisions each) a block
+  input  logic [7:0]        block_i,        // words (16 decisions each) a block; half of it at each range end of a frame
   input  logic [7:0]        dz_i,           // dead zone of a block's sum
   input  logic [7:0]        settle_i,       // core cycles after a code step before decisions count
   input  logic [7:0]        blocks_i,       // most blocks
@@ -31,36 +31,62 @@ module kd_echo_search #(
   output logic signed [3:0] g2_o, g3_o,
   output logic              busy_o,         // searching
   output logic              done_o,         // finished (until the next start)
-  output logic              fail_o,         // a code other than ee held at a range end while its sum kept its sign
+  output logic              fail_o,         // a code other than ee held at a range end while its sum kept its sign (the search ends there)
   output logic              ee_kept_o,      // ee went to a range end and was put back to its start code
   output logic [7:0]        fail_mask_o,    // codes held at a range end: ec, ee, h1..h4, g2, g3 (bit 0 ec)
   output logic [8:0]        lag_o,          // the lag found, bits
   output logic [7:0]        nblocks_o       // blocks run
 );
 
-  // Sum index: 0 ec, 1 ee, 2..5 h1..h4, 6 g2, 7 g3. The regressors: ec the
-  // own bit at the decision (2d - 1), ee the own transition (d(n) - d(n-1)),
-  // hk 2d(n-k) - 1, gk d(n-k) - d(n-k-1), each multiplied by the decision's
-  // sign 2q - 1 and summed over a block.
+  // Sum index: 0 ec, 1 ee, 2..5 h1..h4, 6 g2, 7 g3. Each code's regressor,
+  // multiplied by the decision's sign 2q - 1 and summed over a block:
+  //   ec  the own bit at the decision, 2d(n) - 1 (d(n) the bit the lag search
+  //       aligns to: the one the line shows while ec is at a range end);
+  //   ee  the own edge at the decision: d(n) - d(n-1), or d(n+1) - d(n) in
+  //       frame 1 (the next bit's edge already under way at the decision);
+  //   hk  2d(n-k) - 1, or 2d(n-k+1) - 1 in frame 1 (the taps' own data
+  //       already switched to the next bit at the decision);
+  //   gk  d(n-k) - d(n-k-1), or d(n-k+1) - d(n-k) in frame 1.
+  // The search runs in four stages: the lag (ec at the range end away from its
+  // start, the lag whose own bit decides the most decisions); ec alone from
+  // its start until its sum falls in the dead zone or turns; each group's frame
+  // (ee, the data taps through h1, the edge taps through g2): its code at one
+  // range end and then the other, half a block each, and the frame whose
+  // regressor follows the code's change more; then every code together. In
+  // frame 1 of the data taps h1's regressor is ec's own: h1 keeps its code
+  // there and ec alone answers for the own bit.
 
   localparam int unsigned HB   = HistWords * 16;
   localparam int unsigned Base = (HistWords - 1) * 16;
 
-  typedef enum logic [2:0] {Idle, ASettle, ACount, BSettle, BCount, Update} state_e;
+  typedef enum logic [2:0] {Idle, ASettle, ACount, BSettle, BCount, Update, FSettle, FCount} state_e;
 
   state_e             st_q;
   logic [HB-1:0]      hist_q;
-  logic [19:0]        win;
+  logic [20:0]        win;
   logic [8:0]         lag_sel, lag_q, lag_best_q;
   logic [15:0]        d [5];
+  logic [15:0]        dn;                // the own bit one UI after d[0]
+  logic signed [5:0]  lv [5];            // level regressors 2d(n-k) - 1, k = 0..4
+  logic signed [5:0]  tr [5];            // edge regressors: tr[0] d(n+1) - d(n), tr[k] d(n-k+1) - d(n-k)
   logic signed [5:0]  s [8];
+  logic signed [5:0]  fc [2];            // the frame stage's two candidates (frame 0, frame 1)
   logic signed [15:0] acc_q [8];
+  logic signed [15:0] fs_q [2];          // the frame stage's sums
   logic signed [15:0] best_q;
   logic [7:0]         cnt_q, nb_q, quiet_q;
   logic [7:0]         sat_q [8];
   logic               stepped;
   logic               inrange [8];
   logic               push_hi [8], push_lo [8];
+  logic               ec_only_q;         // the ec stage
+  logic signed [1:0]  ec_last_q;         // ec's last step in the ec stage
+  logic [2:0]         fstep_q;           // frame stage: group (ee, h, g) = fstep / 2, range end = fstep % 2 (0 high)
+  logic [2:0]         frame_q;           // frames found: bit 0 ee, bit 1 data taps, bit 2 edge taps
+  logic [2:0]         ee_sv_q;           // codes put back after their group's frame
+  logic signed [4:0]  h1_sv_q;
+  logic signed [3:0]  g2_sv_q;
+  logic               h1_hold;
 
   // ---- own bits: newest word at the top; decision i, lag L, k UI later: hist[Base + i - L - k]
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -69,10 +95,11 @@ module kd_echo_search #(
   end
 
   assign lag_sel = (st_q == ACount) ? lag_q : lag_best_q;
-  assign win = 20'(hist_q >> (Base - 32'(lag_sel) - 4));
+  assign win = 21'(hist_q >> (Base - 32'(lag_sel) - 4));
 
   always_comb begin
     for (int k = 0; k < 5; k++) d[k] = win[19-k -: 16];
+    dn = win[20 -: 16];
   end
 
   function automatic logic [4:0] popc(input logic [15:0] x);
@@ -92,16 +119,30 @@ module kd_echo_search #(
     return $signed({1'b0, popc(t & ~(q ^ da))}) - $signed({1'b0, popc(t & (q ^ da))});
   endfunction
 
+  assign h1_hold = frame_q[1];
+
   always_comb begin
-    s[0] = s_lvl(rx_i, d[0]);
-    s[1] = s_edge(rx_i, d[0], d[1]);
-    s[2] = s_lvl(rx_i, d[1]);
-    s[3] = s_lvl(rx_i, d[2]);
-    s[4] = s_lvl(rx_i, d[3]);
-    s[5] = s_lvl(rx_i, d[4]);
-    s[6] = s_edge(rx_i, d[2], d[3]);
-    s[7] = s_edge(rx_i, d[3], d[4]);
+    for (int k = 0; k < 5; k++) lv[k] = s_lvl(rx_i, d[k]);
+    tr[0] = s_edge(rx_i, dn, d[0]);
+    for (int k = 1; k < 5; k++) tr[k] = s_edge(rx_i, d[k-1], d[k]);
+    s[0] = lv[0];
+    s[1] = frame_q[0] ? tr[0] : tr[1];
+    s[2] = frame_q[1] ? lv[0] : lv[1];
+    s[3] = frame_q[1] ? lv[1] : lv[2];
+    s[4] = frame_q[1] ? lv[2] : lv[3];
+    s[5] = frame_q[1] ? lv[3] : lv[4];
+    s[6] = frame_q[2] ? tr[2] : tr[3];
+    s[7] = frame_q[2] ? tr[3] : tr[4];
+    case (fstep_q[2:1])
+      2'd0:    begin fc[0] = tr[1]; fc[1] = tr[0]; end   // ee
+      2'd1:    begin fc[0] = lv[1]; fc[1] = lv[0]; end   // data taps (h1)
+      default: begin fc[0] = tr[3]; fc[1] = tr[2]; end   // edge taps (g2)
+    endcase
   end
+
+  function automatic logic signed [15:0] abs16(input logic signed [15:0] x);
+    return (x < 0) ? -x : x;
+  endfunction
 
   // ---- the step each sum asks for, and whether the code can take it
   logic signed [1:0] want [8];
@@ -113,6 +154,9 @@ module kd_echo_search #(
     end
     if (!ec_up_i) want[0] = -want[0];
     if (ee_up_i)  want[1] = -want[1];
+    // the ec stage moves ec alone; a held h1 never moves
+    if (ec_only_q) for (int c = 1; c < 8; c++) want[c] = 2'sd0;
+    if (h1_hold)   want[2] = 2'sd0;
     push_hi[0] = (ec_o == 6'd63);  push_lo[0] = (ec_o == 6'd0);
     push_hi[1] = (ee_o == 3'd7);   push_lo[1] = (ee_o == 3'd0);
     push_hi[2] = (h1_o == 5'sd15); push_lo[2] = (h1_o == -5'sd15);
@@ -126,6 +170,16 @@ module kd_echo_search #(
       inrange[c] = !((want[c] == 2'sd1 && push_hi[c]) || (want[c] == -2'sd1 && push_lo[c]));
       if (want[c] != 2'sd0 && inrange[c] && !(c == 1 && ee_kept_o)) stepped = 1'b1;
     end
+  end
+
+  // ---- after a block: steps, the range-end rule, and what comes next
+  logic fail_now, blocks_out, ec_settled;
+  always_comb begin
+    fail_now = 1'b0;
+    for (int c = 0; c < 8; c++)
+      if (c != 1 && want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i) fail_now = 1'b1;
+    blocks_out = (nb_q + 1'b1 >= blocks_i);
+    ec_settled = (want[0] == 2'sd0) || (ec_last_q != 2'sd0 && want[0] == -ec_last_q);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -149,6 +203,15 @@ module kd_echo_search #(
       cnt_q      <= '0;
       nb_q       <= '0;
       quiet_q    <= '0;
+      ec_only_q  <= 1'b0;
+      ec_last_q  <= '0;
+      fstep_q    <= '0;
+      frame_q    <= '0;
+      ee_sv_q    <= '0;
+      h1_sv_q    <= '0;
+      g2_sv_q    <= '0;
+      fs_q[0]    <= '0;
+      fs_q[1]    <= '0;
       for (int c = 0; c < 8; c++) begin
         acc_q[c] <= '0;
         sat_q[c] <= '0;
@@ -189,6 +252,10 @@ module kd_echo_search #(
             nb_q       <= '0;
             quiet_q    <= '0;
             cnt_q      <= '0;
+            ec_only_q  <= 1'b1;
+            ec_last_q  <= '0;
+            fstep_q    <= '0;
+            frame_q    <= '0;
             for (int c = 0; c < 8; c++) sat_q[c] <= '0;
             st_q <= ASettle;
           end
@@ -208,8 +275,8 @@ module kd_echo_search #(
             if (cnt_q + 1'b1 >= align_i) begin
               cnt_q    <= '0;
               acc_q[0] <= '0;
-              if (((acc_q[0] + 16'(s[0])) < 0 ? -(acc_q[0] + 16'(s[0])) : (acc_q[0] + 16'(s[0]))) > best_q) begin
-                best_q     <= (acc_q[0] + 16'(s[0])) < 0 ? -(acc_q[0] + 16'(s[0])) : (acc_q[0] + 16'(s[0]));
+              if (abs16(acc_q[0] + 16'(s[0])) > best_q) begin
+                best_q     <= abs16(acc_q[0] + 16'(s[0]));
                 lag_best_q <= lag_q;
               end
               if (lag_q >= lag_max_i || lag_q == 9'(LagMax)) begin
@@ -263,11 +330,72 @@ module kd_echo_search #(
             end
           end
           quiet_q <= stepped ? 8'd0 : quiet_q + 1'b1;
-          if (nb_q + 1'b1 >= blocks_i || (!stepped && quiet_q + 1'b1 >= quiet_i)) begin
+          if (fail_now || blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i)) begin
+            // a failure is final; otherwise the blocks ran out or the codes rest
             st_q   <= Idle;
             done_o <= 1'b1;
+          end else if (ec_only_q && ec_settled) begin
+            // ec has come to rest: the frames next, ee's first at its high end
+            ec_only_q <= 1'b0;
+            ee_sv_q   <= ee_o;
+            h1_sv_q   <= h1_o;
+            g2_sv_q   <= g2_o;
+            ee_o      <= 3'd7;
+            fstep_q   <= '0;
+            quiet_q   <= '0;
+            st_q      <= FSettle;
           end else begin
+            if (ec_only_q) ec_last_q <= want[0];
             st_q <= BSettle;
+          end
+        end
+        FSettle: begin
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q >= settle_i) begin
+            cnt_q <= '0;
+            if (!fstep_q[0]) begin
+              fs_q[0] <= '0;
+              fs_q[1] <= '0;
+            end
+            st_q <= FCount;
+          end
+        end
+        FCount: begin
+          if (rx_valid_i) begin
+            // the high end's sums less the low end's
+            fs_q[0] <= fstep_q[0] ? fs_q[0] - 16'(fc[0]) : fs_q[0] + 16'(fc[0]);
+            fs_q[1] <= fstep_q[0] ? fs_q[1] - 16'(fc[1]) : fs_q[1] + 16'(fc[1]);
+            cnt_q   <= cnt_q + 1'b1;
+            if (cnt_q + 1'b1 >= {1'b0, block_i[7:1]}) begin
+              cnt_q   <= '0;
+              fstep_q <= fstep_q + 1'b1;
+              st_q    <= FSettle;
+              if (!fstep_q[0]) begin
+                // the same group at its low end
+                case (fstep_q[2:1])
+                  2'd0:    ee_o <= 3'd0;
+                  2'd1:    h1_o <= -5'sd15;
+                  default: g2_o <= -4'sd7;
+                endcase
+              end else begin
+                // frame 1 when its regressor follows the code more
+                frame_q[fstep_q[2:1]] <= abs16(fs_q[1] - 16'(fc[1])) > abs16(fs_q[0] - 16'(fc[0]));
+                case (fstep_q[2:1])
+                  2'd0: begin
+                    ee_o <= ee_sv_q;
+                    h1_o <= 5'sd15;
+                  end
+                  2'd1: begin
+                    h1_o <= h1_sv_q;
+                    g2_o <= 4'sd7;
+                  end
+                  default: begin
+                    g2_o <= g2_sv_q;
+                    st_q <= BSettle;
+                  end
+                endcase
+              end
+            end
           end
         end
         default: st_q <= Idle;

@@ -179,7 +179,7 @@ async def lane_case(dut):
     # ---- wait for both ends to finish bring-up
     limit = float(case.get("run", {}).get("max_us", 80.0))
     while sim_us() < limit:
-        await Timer(500, unit="ns")
+        await Timer(100, unit="ns")      # a fine poll: the model's words after both ends are done cost CPU
         if int(dut.done_a.value) and int(dut.done_b.value):
             break
     st = {}
@@ -192,6 +192,8 @@ async def lane_case(dut):
         st[e]["echo_blocks"] = (info >> 16) & 0xFF
         st[e]["echo_fail_codes"] = [k for i, k in enumerate(kc.ECHO_RANGE) if (info >> (24 + i)) & 1]
         st[e]["codes"] = kc.live_codes([await buses[e].read(a) for a in kc.LIVE])
+        fr = int(getattr(dut, f"i_{e}").i_echo.frame_q.value)   # the echo search's group frames (no register)
+        st[e]["echo_frames"] = f"{fr & 1}{fr >> 1 & 1}{fr >> 2 & 1}"
         st[e]["start_codes"] = start_codes[e]
     res["status"] = st
     res["done_us"] = sim_us()

@@ -19,7 +19,7 @@ BENCH_REGS = {
     "cal_n": 32, "cal_passes": 2, "cal_settle": 14,
     "echo_block": 16, "echo_dz": 12, "echo_settle": 16, "echo_blocks": 20,
     "echo_sat": 4, "echo_align": 2, "echo_quiet": 5, "echo_ec_up": 1, "echo_ee_up": 1, "echo_lags": 111,
-    "t_listen": 4000, "t_cal": 640, "t_echo": 960, "t_prbs": 256, "t_mark": 128,
+    "t_listen": 4000, "t_cal": 640, "t_echo": 1120, "t_prbs": 256, "t_mark": 128,
     "t_stat": 96, "t_ack": 320, "guard": 20, "pause": 100, "seed": 1,
 }
 
@@ -249,31 +249,61 @@ def echo_frame(model, codes, n_words=48, seed=0x35):
     return max(range(3), key=lambda f: s[f])
 
 
-def echo_sums(model, codes, frame=0, n_words=96, seed=0x35):
+def _regressors(bits, n, frame, frames):
+    """Every echo code's regressor at decision n (kd_echo_search's rule): own bits taken frame UI
+    behind own[k], each group (ee, data taps, edge taps) one UI newer in its frame 1."""
+    d = lambda k: bits[n - frame - k]          # d(k): own bit k UI before the decision's
+    fe, fh, fg = frames
+    r = {"ec": 2 * d(0) - 1, "ee": d(-fe) - d(1 - fe)}
+    for k in range(1, 5):
+        r[f"h{k}"] = 2 * d(k - fh) - 1
+    r["g2"] = d(2 - fg) - d(3 - fg)
+    r["g3"] = d(3 - fg) - d(4 - fg)
+    return r
+
+
+def echo_sums(model, codes, frame=0, n_words=96, seed=0x35, frames=(0, 0, 0)):
     """Sign-sign sums of every echo code's regressor over 8 * n_words decisions, far end idle,
-    own PRBS7, with own bits taken frame UI behind own[k]."""
-    bits, q = _decisions(model, dict(codes, cal=0), n_words, seed)
+    own PRBS7, with own bits taken frame UI behind own[k] and each group in its frame."""
+    bits, q = _decisions(model, dict(codes, cal=0), n_words + 1, seed)
     s = dict.fromkeys(ECHO_RANGE, 0)
-    for n in range(8, len(q)):
-        d = [bits[n - frame - k] for k in range(5)]     # d[k]: own bit k UI before the decision's
+    for n in range(8, len(q) - 8):             # the next own bit is known at every decision counted
         sg = 2 * q[n] - 1
-        s["ec"] += sg * (2 * d[0] - 1)
-        s["ee"] += sg * (d[0] - d[1])
-        for k in range(1, 5):
-            s[f"h{k}"] += sg * (2 * d[k] - 1)
-        s["g2"] += sg * (d[2] - d[3])
-        s["g3"] += sg * (d[3] - d[4])
+        for k, r in _regressors(bits, n, frame, frames).items():
+            s[k] += sg * r
     return s
+
+
+FRAME_GROUPS = (("ee", 0, 7), ("h1", -15, 15), ("g2", -7, 7))
+
+
+def echo_frames(model, codes, frame, n_words=48, seed=0x35):
+    """Each group's frame as kd_echo_search finds it: its code (ee, h1, g2) at the high range end
+    and then at the low one, and frame 1 where the frame-1 regressor follows the change more
+    than the frame-0 one."""
+    out = []
+    for i, (key, lo, hi) in enumerate(FRAME_GROUPS):
+        diff = [0, 0]
+        for v, sgn in ((hi, 1), (lo, -1)):
+            for f in (0, 1):
+                fr = [0, 0, 0]
+                fr[i] = f
+                diff[f] += sgn * echo_sums(model, dict(codes, **{key: v}), frame, n_words, seed, tuple(fr))[key]
+        out.append(int(abs(diff[1]) > abs(diff[0])))
+    return tuple(out)
 
 
 def echo_loop(model, codes, start, ec_up=1, ee_up=1, ee_kept=False, span=3, n_words=96):
     """Each echo code the search found brackets its optimum on the model: span codes below it the
     sum asks for more, span codes above it for less (a dead zone of 5 % of the decisions), in the
-    own-bit frame the logic aligns to (found, as the logic does, from the start codes)."""
+    own-bit frame the logic aligns to (found, as the logic does, from the start codes) and each
+    group's frame (found as the logic finds it, at the codes found; in frame 1 of the data taps
+    h1's regressor is ec's, which the logic moves in its place)."""
     dz = 0.05 * 8 * n_words
     frame = echo_frame(model, start)
+    frames = echo_frames(model, codes, frame)
     sign = {"ec": 1 if ec_up else -1, "ee": -1 if ee_up else 1}
-    notes, ok = [f"frame {frame}"], True
+    notes, ok = [f"frame {frame}, group frames {''.join(map(str, frames))}"], True
     for k, (lo, hi) in ECHO_RANGE.items():
         if k == "ee" and ee_kept:
             notes.append("ee kept")
@@ -282,9 +312,9 @@ def echo_loop(model, codes, start, ec_up=1, ee_up=1, ee_kept=False, span=3, n_wo
         d = sign.get(k, 1)
         good = True
         if c0 - span >= lo:
-            good &= d * echo_sums(model, dict(codes, **{k: c0 - span}), frame, n_words)[k] > -dz
+            good &= d * echo_sums(model, dict(codes, **{k: c0 - span}), frame, n_words, frames=frames)[k] > -dz
         if c0 + span <= hi:
-            good &= d * echo_sums(model, dict(codes, **{k: c0 + span}), frame, n_words)[k] < dz
+            good &= d * echo_sums(model, dict(codes, **{k: c0 + span}), frame, n_words, frames=frames)[k] < dz
         ok &= good
         notes.append(f"{k}={c0}{'' if good else ' (not bracketed)'}")
     return ok, ", ".join(notes)

@@ -21,6 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kd_common as kc  # noqa: E402
 
 MARKER = 0x3A65
+# the echo search may end at most this far above the model's starting codes' peak residual (mV)
+RESIDUAL_ROOM_MV = 1.5
 
 
 def bits16(w):
@@ -123,6 +125,7 @@ async def prbs(dut, case):
 
 async def echo_phases(dut, case):
     """kd_echo_search alone on the model, far end idle, at several phases of own edges."""
+    from model.echo import Echo, residual_mv
     from model.link import EndModel, load_figures
     figures = load_figures(os.environ.get("KD_FIGURES", str(ROOT / "tests/cases/model/figures_tt.json")))
     base = kc.load_codes(figures)
@@ -135,7 +138,8 @@ async def echo_phases(dut, case):
     for k in ("h1", "h2", "h3", "h4", "g2", "g3"):
         getattr(dut, f"e_{k}").value = base[k]
     delay = int(case["setup"].get("delay_words", 5))
-    notes, ok, kept = [], True, 0
+    echo = Echo(figures)
+    notes, ok, kept, worst = [], True, 0, float("-inf")
     for p in case["setup"]["phases"]:
         model = EndModel(figures, phase=int(p), seed=1)
         fifo = [0] * delay
@@ -170,18 +174,27 @@ async def echo_phases(dut, case):
         mask = int(dut.e_mask.value)
         await RisingEdge(dut.clk)
         found = dict(codes)
+        frames = int(dut.i_echo.frame_q.value)
         frame = kc.echo_frame(model, base)
         lo_s = kc.echo_sums(model, dict(found, ec=max(0, found["ec"] - 3)), frame, 64)["ec"]
         hi_s = kc.echo_sums(model, dict(found, ec=min(63, found["ec"] + 3)), frame, 64)["ec"]
         dz = 0.05 * 8 * 64
-        good = done and not fail and lo_s > -dz and hi_s < dz
+        # the model's peak residual at the codes found against the model's starting codes'
+        r0 = residual_mv(echo, base, int(p))["peak_mv"]
+        r1 = residual_mv(echo, found, int(p))["peak_mv"]
+        res_ok = r1 <= r0 + RESIDUAL_ROOM_MV
+        good = done and not fail and lo_s > -dz and hi_s < dz and res_ok
         ok &= bool(good)
         kept += k
+        worst = max(worst, r1 - r0)
         notes.append(f"phase {p}: {'ok' if good else 'MISS'} ec={found['ec']} ee={found['ee']}"
-                     f"{' (kept)' if k else ''} lag {int(dut.e_lag.value)} frame {frame}"
+                     f"{' (kept)' if k else ''} h={found['h1']},{found['h2']},{found['h3']},{found['h4']}"
+                     f" g={found['g2']},{found['g3']} lag {int(dut.e_lag.value)} frame {frame}"
+                     f" groups {frames & 1}{frames >> 1 & 1}{frames >> 2 & 1}"
+                     f" residual {r0:.1f} -> {r1:.1f} mV{'' if res_ok else ' (worse than the start)'}"
                      f"{'' if done else ' not done'}"
                      f"{' echo_fail (' + ' '.join(c for i, c in enumerate(kc.ECHO_RANGE) if mask >> i & 1) + ')' if fail else ''}")
-    return ok, "; ".join(notes), {"ee_kept": kept}
+    return ok, "; ".join(notes), {"ee_kept": kept, "residual_worst_rise_mv": round(worst, 2)}
 
 
 TESTS = {"gbx_phases": gbx_phases, "rotations": rotations, "prbs": prbs, "echo_phases": echo_phases}

@@ -78,7 +78,7 @@ def main():
         out[e] = {"codes": s["codes"], "mode": kc.MODES[s["mode"]], "mode_code": s["mode"],
                   "status": {k: s[k] for k in ("done", "cal_fail", "echo_fail", "timeout", "timeout_step",
                                                "ee_kept", "rx_ok", "prbs_ok", "aligned", "far_valid",
-                                               "ack_seen", "lag", "echo_blocks", "echo_fail_codes",
+                                               "ack_seen", "lag", "echo_blocks", "echo_fail_codes", "echo_frames",
                                                "slot_errors")}}
     Path(a.out).write_text(json.dumps(out, indent=1))
     for e in "ab":

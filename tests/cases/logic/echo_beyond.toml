@@ -29,9 +29,10 @@ wire_ba = 151
 data_us = 0.4
 
 [regs]
-# room for ec to walk from the model's code to its range end and stay there four blocks
+# room for ec to walk from the model's code to its range end and stay there four blocks, and for
+# the other end's whole search (the lag, ec, the three frames and 40 blocks) within its slot
 echo_blocks = 40
-t_echo = 1600
+t_echo = 1792
 
 [expect]
 mode_a = 2
