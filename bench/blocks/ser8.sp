@@ -116,7 +116,7 @@ xr3_7 iw7 ck2b_3 ck2_3 w3_7 vddb 0 latch
 .ic v(xs3.xd2.sp)={vdd} v(xs3.xd2.sn)=0 v(xs3.xd2.m)=0 v(xs3.xd2.mi)={vdd}
 
 .control
-tran 2p 2700p 0 4p
+tran 2p 2700p 0 2p
 let vhalf = v(vddb)[0]/2
 let v2 = v(vddb)[0]*0.2
 let v8 = v(vddb)[0]*0.8

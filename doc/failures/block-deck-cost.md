@@ -6,4 +6,5 @@
   ser8's four copies ran at 2 ps steps.
 - Fix: the clock path walks all 64 codes in one transient, 500 ps a code, at most 2 ps steps
   (range 84.8 against 85.2 ps, largest step 1.54 against 1.44 ps, CPU 82 s, then 55 s);
-  ser8's deck at most 4 ps steps (the same words, 70 s).
+  ser8's deck tried at most 4 ps steps (the same words at tt, 70 s), but at ff that run
+  stopped with "timestep too small" at 403 ps (node xs0.xd4.kan), so it stays at 2 ps.
