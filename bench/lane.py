@@ -790,8 +790,8 @@ def run_lane(c, work, fj, mfigs):
     for k in ("ec", "ee", "h1", "h2", "h3", "h4", "g2", "g3", "sa0_tl", "sa0_th",
               "sa1_tl", "sa1_th", "dly"):
         figs[f"rtl_{k}"] = codes[k]
-    figs["rtl_mode_a"] = trained[worst]["a"]["mode"]
-    figs["rtl_mode_b"] = trained[worst]["b"]["mode"]
+    figs["rtl_mode_a"] = trained[worst]["a"]["mode_code"]   # 0 idle, 1 bidirectional, 2 one-way transmit, 3 one-way receive
+    figs["rtl_mode_b"] = trained[worst]["b"]["mode_code"]
     if codes["dly"] != int(mfigs["model_dly_code"]):
         raise kd.SimError(f"the RTL's delay code {codes['dly']} is not the model's "
                           f"{int(mfigs['model_dly_code'])}")
