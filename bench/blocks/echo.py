@@ -195,7 +195,7 @@ def clocks():
 def slices_circuit(sl):
     """Main circuit: efir's data slices at code 0 on vt (their conductance and level)."""
     L = ["* echo: efir's data slices at code 0 (conductance, level), then the other circuits",
-         ".include @HEADER@", ".include @NETLIST@",
+         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
          "Vdd vdd 0 {vdd}", "Vvt vt 0 {vdd/2}"]
     for k in (1, 2, 3, 4):
         for i, kind, par in sl[f"h{k}"]:
@@ -217,7 +217,7 @@ def stair_pwl(name, node, levels, t_level):
 def tec_circuit():
     """ec table: 64 codes, one every T_STAIR, at own 1 (node eh) and own 0 (node el)."""
     L = ["* echo: ec table (replica at every ec code, own 1 and own 0; ee = 4, taps 0)",
-         ".include @HEADER@", ".include @NETLIST@", "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
+         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
     for i in range(6):
         L.append(stair_pwl(f"Vec{i}", f"ec{i}", [(c >> i) & 1 for c in range(64)], T_STAIR))
     ee = " ".join(lvl(b) for b in bits_of(EE_REF, 3))
@@ -233,7 +233,7 @@ def th_circuit(sl):
     """h tables: each data tap on its own reference node (replica idle, ec_ref), codes 0..15,
     each with the lagged bit at 1 then 0, one level every T_STAIR."""
     L = ["* echo: data-tap tables (each tap's slices at codes 0..15, lagged bit 1 then 0)",
-         ".include @HEADER@", ".include @NETLIST@", "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
+         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
     codes = [c for c in range(16) for _ in (1, 0)]
     lag = [d for _ in range(16) for d in (1, 0)]
     for i in range(4):
@@ -258,7 +258,7 @@ def line_circuit():
     n = LINE_RISE_SLOT + LINE_WIN + 2
     up = streams(step_bits(LINE_RISE_SLOT, n, n))
     dn = streams([1 - b for b in step_bits(LINE_RISE_SLOT, n, n)])
-    L = ["* echo: the line's own steps", ".include @HEADER@", ".include @NETLIST@",
+    L = ["* echo: the line's own steps", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
          ".include @ROOT@/bench/channel.sp",
          "Vdd vdd 0 {vdd}", "Vvm vm 0 {vdd/2}", "Vidle idle 0 0"] + clocks()
     L += [pwl("Vpa", "pa", up["a"]), pwl("Vpb", "pb", up["b"]),
@@ -289,7 +289,7 @@ def cp_circuit(sl):
     n = CP_FALL_SLOT + 8
     own = step_bits(CP_RISE_SLOT, CP_FALL_SLOT, n)
     st = streams(own)
-    L = ["* echo: vref per ee code and the taps' responses", ".include @HEADER@", ".include @NETLIST@",
+    L = ["* echo: vref per ee code and the taps' responses", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
          ".option gminsteps=0", "Vdd vdd 0 {vdd}", "Vidle idle 0 0"] + clocks() + EQ_SUBCKT
     L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])]
     # each pair of reference nodes on its own copy of ser8's final stage (dout feeds two predrvs)
@@ -341,7 +341,7 @@ def lag_expect(k, s, sign):
 
 def lags_circuit():
     st = streams(LAG_BITS)
-    L = ["* echo: the whole efir, lags and power", ".include @HEADER@", ".include @NETLIST@",
+    L = ["* echo: the whole efir, lags and power", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
          ".option gminsteps=0", "Vdd vdd 0 {vdd}", "Vdde vdde 0 {vdd}"] + clocks()
     L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])]
     ports = []

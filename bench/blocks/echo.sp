@@ -1,6 +1,7 @@
 * echo: efir's data slices at code 0 (conductance, level), then the other circuits
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/rx/efir.sp
 Vdd vdd 0 {vdd}
 Vvt vt 0 {vdd/2}
 xt10 0 0 vdd vt vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
@@ -41,6 +42,7 @@ set rtv = "$&rt"
 circbyline * echo: ec table (replica at every ec code, own 1 and own 0; ee = 4, taps 0)
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
+circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline Vdd vdd 0 {vdd}
 circbyline .subckt eqefir v vdd vss rt=1k ce=14f
 circbyline Rd1 v vdd {2*rt}
@@ -78,6 +80,7 @@ echo "echo_ec_swing_ref_mv = $&echo_ec_swing_ref_mv"
 circbyline * echo: data-tap tables (each tap's slices at codes 0..15, lagged bit 1 then 0)
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
+circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline Vdd vdd 0 {vdd}
 circbyline .subckt eqefir v vdd vss rt=1k ce=14f
 circbyline Rd1 v vdd {2*rt}
@@ -388,6 +391,7 @@ echo "echo_h_mid_shift_mv = $&echo_h_mid_shift_mv"
 circbyline * echo: the line's own steps
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
+circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .include @ROOT@/bench/channel.sp
 circbyline Vdd vdd 0 {vdd}
 circbyline Vvm vm 0 {vdd/2}
@@ -441,6 +445,7 @@ wrdata line_f.txt v(line)
 circbyline * echo: vref per ee code and the taps' responses
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
+circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option gminsteps=0
 circbyline Vdd vdd 0 {vdd}
 circbyline Vidle idle 0 0
@@ -638,6 +643,7 @@ wrdata cp.txt v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7) v(vh13) v(
 circbyline * echo: the whole efir, lags and power
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
+circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option gminsteps=0
 circbyline Vdd vdd 0 {vdd}
 circbyline Vdde vdde 0 {vdd}

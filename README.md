@@ -6,19 +6,25 @@ switch's core die and its port I/O chiplet on an organic package. It is transist
 SerDes IP on the ASAP7 predictive FinFET kit at 0.7 V ±5 %, 0 to 105 °C: one data bit and its
 received clock path built in full in SPICE for ngspice 45. Both ends drive the wire through
 50 Ω source-series-terminated drivers; each end cancels its own transmitted echo with a
-quarter-scale replica driver that forms the slicers' reference, and two StrongARM slicers
-sample on both edges of the forwarded 8 GHz clock.
+quarter-scale replica driver and an echo FIR (its own data 1 to 4 UI late) that form the
+slicers' reference, and two StrongARM slicers, each with two offset trims, sample on both
+edges of the forwarded 8 GHz clock. The lane trains itself: the logic (synthesisable
+SystemVerilog) calibrates the slicers and searches the echo codes on a peak-distortion model
+made from the blocks' transistor figures, and the transistor lane then runs on exactly the
+codes that logic found.
 
 ## Block diagram (this end; the far end and the supply are bench fixtures)
 
 ```
- words d0..d7 ─▶ ser8 (8:4 @2G, 4:2 @4G, 2:1 @8G, its own ÷2 ÷2) ─▶ predrv ─▶ drv (2 legs, 50 Ω) ─▶ pad ═╗ data wire
-                  ▲ ck8, ck8b (the switch PLL; a bench source)                                          ║ (4.1 dB
-                  └─▶ clk_tx (copies of mux2, predrv, drv) ─▶ pad ═══════════════════▶ clock out         ║  at 8 GHz)
-      ser8 dout ─▶ predrv copy ─▶ replica (1/4 scale, ec[5:0], ee[2:0]) ─▶ vref ─┐                        ║
-                                                     line (the pad's core side) ─┼─▶ slicer sa0 (ck) ─┐     ║
-                                                                                 └─▶ slicer sa1 (ckb) ─┴▶ des8 ─▶ rd0..rd7, ck2rx
- clock in ═▶ pad ─▶ clk_rx (RC mid-level, hysteresis) ─▶ dly (6 b switched load) ─▶ clk_buf (ck, ckb) ─▶ slicers, ÷2 ÷2 ─▶ des8
+ core 16b @1G ─▶ kd_gbx_tx (async FIFO) ─▶ d0..d7 @2G ─▶ ser8 (8:4, 4:2, 2:1 @8G) ─▶ predrv ─▶ drv (50 Ω) ─▶ pad ═╗ data wire
+                  ▲ ck8 (the switch PLL; a bench source)   │ fa, fb (half-rate streams)                          ║ (4.1 dB
+                  └─▶ clk_tx (mux2, predrv, drv copies) ─▶ pad ═══════════════════════════════▶ clock out         ║  at 8 GHz)
+   ser8 dout ─▶ predrv copy ─▶ replica (1/4, line-impedance load, ec, ee) ─┐                                      ║
+   fa, fb ─▶ efir (own data 1..4 UI late: data taps h1..h4, edge taps g2, g3) ┴▶ vref ─┐                           ║
+                                                              line (pad core side) ─┼─▶ slicer sa0 (ck) ─┐       ║
+                                   (two trims tl, th and the cal short each) ──────┴─▶ slicer sa1 (ckb) ─┴▶ des8 ─▶ kd_gbx_rx ─▶ core
+ clock in ═▶ pad ─▶ clk_rx (RC mid-level, hysteresis) ─▶ dly (6 b) ─▶ clk_buf (ck, ckb) ─▶ slicers, ÷2 ÷2 ─▶ des8
+ logic (rtl/, 1 GHz): kd_seq (two-end bring-up), kd_offset_cal, kd_echo_search, kd_prbs7_gen/chk, kd_clkdet, kd_regs ─▶ every code above
 ```
 
 One block a file under `cells/` (the architecture's §3 Blocks): `cells/common/` latch, div2,
