@@ -2,8 +2,10 @@
 """kapok-duplex lane bench: the one script of the architecture, section 6 Benches.
 
     python3 bench/lane.py blocks     every block measured on transistors, then the model
-    python3 bench/lane.py lane       the same, the logic's training on the model, and
-                                     the corner's whole transistor lane on its codes
+    python3 bench/lane.py lane       the decks the model is made from, the model, the
+                                     logic's training on it, and the corner's whole
+                                     transistor lane on its codes
+    python3 bench/lane.py plot --work DIR    the eye of a finished lane run (doc/img)
 
 Under signoff the corner, header and netlist come from its environment; by hand
 the corner is tt (or KD_CORNER) and bench/kd.py writes the header. Every figure
@@ -12,8 +14,9 @@ run: benches share no results and write no cache.
 
 The chain at one corner (the architecture, sections 5 and 6; the design review
 R-3, R-5, R-7, R-12):
-  1. blocks: every block deck, a short supply deck among them; their figures
-     go into figures.json in this run's folder;
+  1. blocks: every block deck (lane: the decks the model is made from), a short
+     supply deck among them; their figures go into figures.json in this run's
+     folder;
   2. the model made from figures.json: the delay code, the starting codes,
      model_tmargin_ui and model_eye_height_mv;
   3. (lane) the real RTL trains on that model (tests/logic/train.py: two
@@ -291,12 +294,12 @@ def run_blocks(c, work, decks=BLOCK_DECKS):
     for key in ("clkpath_dvdd_ps_per_mv",):
         if key not in clk:
             raise kd.SimError(f"blocks: {key} not printed")
-    if "supply_noise_mv" not in figs:
-        raise kd.SimError("blocks: the supply deck printed no supply_noise_mv")
+    if "supply_deck_noise_mv" not in figs:
+        raise kd.SimError("blocks: the supply deck printed no supply_deck_noise_mv")
     fj = {"corner": {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"]},
           "clock": {"dly_ps": dly, "supply_ps_per_mv": clk["clkpath_dvdd_ps_per_mv"],
                     "arrival_data_ps": arr[0], "arrival_clock_ps": arr[1]},
-          "supply": {"noise_mv_pp": figs["supply_noise_mv"]}}
+          "supply": {"noise_mv_pp": figs["supply_deck_noise_mv"]}}
     for sec, deck in READERS.items():
         fj[sec] = reader(deck).read(res[deck][2], res[deck][1])
     (Path(work) / "figures.json").write_text(json.dumps(fj, indent=1))
@@ -823,7 +826,11 @@ def run_lane(c, work, fj, mfigs):
     _, own_index, _ = own_bits_seen(wp, own_long, t_ok, t_prbs, delay=figs["own_delay_ps"] * 1e-12)
     cmp = mdl.agreement(codes, worst, own_long[own_index(tsk)], bits,
                         figs["eye_height_mv"], figs["eye_width_ui"])
-    figs.update(cmp)
+    # the rows' two figures keep their names; the model's eye and margins over
+    # these sequences are seq_*, apart from the blocks' worst-case model_*
+    for k, v in cmp.items():
+        keep = k in ("model_eye_err_pct", "model_margin_err_pct") or k.startswith("lane_")
+        figs[k if keep else f"seq_{k}"] = v
     figs["sim_bits"] = ln.sim_bits
     figs["lane_runs"] = ln.runs
     figs["op_retries"] = ln.op_retries
@@ -831,37 +838,43 @@ def run_lane(c, work, fj, mfigs):
     figs["cpu_s_per_bit"] = ln.cpu_s / ln.sim_bits
     np.savez(Path(work) / "eye.npz", t=wp["t"], vd=wp["line"] - wp["vref"], tsk=tsk, bits=bits)
     if os.environ.get("KD_PLOTS") == "1":
-        plot_eye(c, wp, tsk, bits)
+        plot_eye(c, wp["t"], wp["line"] - wp["vref"], tsk, bits)
     return figs
 
 
-def plot_eye(c, wp, tsk, bits):
+def plot_eye(c, t, vd, tsk, bits, out=None):
+    """The eye at the slicer input (line - vref, V) about the coded sampling
+    instants tsk, one trace a compared bit, as a small PNG in doc/img."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    vd = (wp["line"] - wp["vref"]) * 1e3
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
     ph = np.arange(-UI, UI, 0.5e-12)
-    for t, b in zip(tsk, bits):
-        ax.plot(ph * 1e12, np.interp(t + ph, wp["t"], vd), lw=0.5, color="C0" if b else "C3", alpha=0.5)
+    for tk, b in zip(tsk, bits):
+        ax.plot(ph * 1e12, np.interp(tk + ph, t, vd) * 1e3, lw=0.5, color="C0" if b else "C3", alpha=0.5)
     ax.axvline(0, color="k", lw=0.6, ls="--")
     ax.set_xlabel("time from the coded sampling instant (ps)")
     ax.set_ylabel("line - vref (mV)")
     ax.set_title(f"slicer input, PRBS7 both ways, {c['name']} (bench/lane.py lane)", fontsize=8)
     fig.tight_layout()
-    out = ROOT / "doc/img" / f"eye_{c['name']}.png"
+    out = out or ROOT / "doc/img" / f"eye_{c['name']}.png"
     fig.savefig(out)
-    print(f"# wrote {out.relative_to(ROOT)}", file=sys.stderr)
+    print(f"# wrote {out}", file=sys.stderr)
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["blocks", "lane"])
+    ap.add_argument("bench", choices=["blocks", "lane", "plot"],
+                    help="plot: the eye of a finished lane run (its --work folder's eye.npz)")
     ap.add_argument("--work", default=None)
     ap.add_argument("--any-corner", action="store_true",
                     help="run the lane at ss or ff too (by hand; not closed there yet)")
     a = ap.parse_args()
     c = kd.corner()
+    if a.bench == "plot":
+        e = np.load(Path(a.work) / "eye.npz")
+        plot_eye(c, e["t"], e["vd"], e["tsk"], e["bits"])
+        return
     if a.bench == "lane" and c["name"] not in LANE_CORNERS and not a.any_corner:
         # not a pass and not a silent skip: the lane's rows at this corner stay
         # unmeasured, and signoff/pending says why

@@ -54,7 +54,7 @@ def main():
             total += float(found["cpu_s"])
             print(f"{bench} {corner}: " + ", ".join(f"{k} = {found[k]}" for k in keys if k in found))
         else:
-            print(f"{bench} {corner}: no cpu_s printed (the bench stopped; see {log.relative_to(ROOT)})")
+            print(f"{bench} {corner}: prints no cpu_s (see {log.relative_to(ROOT)})")
     lane_logs = [l for l in logs if l.parent.parent.name == "lane"]
     if not any("cpu_s = " in l.read_text(errors="replace") for l in lane_logs):
         print("no lane log printed its cost")

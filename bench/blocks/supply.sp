@@ -5,7 +5,8 @@ supply: this lane's local rails under its own transmit switching and fifteen nei
 * VDD/2 and the 150 fF pad), and clk_tx sending the forwarded clock into the
 * same, both on the lane's decap cell. The receive side draws a stated 1.6 mA
 * (its share of the first lane's 4.57 mW at tt). Printed: the local rails'
-* noise peak to peak after 2 ns (the model's supply noise) and their mean.
+* noise peak to peak after 2 ns (the model's supply noise; the lane bench's own
+* supply_noise_mv is the whole lane's) and their mean.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/tx/clk_tx.sp
@@ -43,7 +44,7 @@ meas tran iav avg i(vmeas) from=2n to=4n
 let npp = (vhi - vlo)*1000
 let vavm = vav*1000
 let iavm = iav*1000
-echo "supply_noise_mv = $&npp"
+echo "supply_deck_noise_mv = $&npp"
 echo "supply_local_mv = $&vavm"
 echo "supply_lane_ma = $&iavm"
 echo KD_DONE
