@@ -2,7 +2,7 @@
 
 Under `signoff` the header (models, temperature, seed, corner parameters) and
 the netlist of the listed cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-Run by hand (make lane, or a helper's own check) the same two files are written
+Run by hand (make lane, make blocks, or a block's own check) the same two files are written
 here from signoff/lane.limits.toml and the [[cell]] list of signoff/lane.toml,
 so that a bench never holds its own copy of a model or a cell.
 

@@ -28,59 +28,78 @@ codes that logic found.
 ```
 
 One block a file under `cells/` (the architecture's §3 Blocks): `cells/common/` latch, div2,
-pad, decap; `cells/tx/` mux2, ser8, predrv, drv, clk_tx; `cells/rx/` replica, slicer, des8;
-`cells/clk/` clk_rx, dly, clk_buf; `cells/lane.sp` assembles them with the stated wire loads.
-Every size has its reason in a comment beside the device. The logic (RTL), the model and the
-OpenROAD flow are not built yet (signoff/pending).
+pad, decap; `cells/tx/` mux2, ser8, predrv, drv, clk_tx; `cells/rx/` replica, efir, slicer,
+des8; `cells/clk/` clk_rx, dly, clk_buf; `cells/lane.sp` assembles them with the stated wire
+loads. Every size has its reason in a comment beside the device; each block's longer
+description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules), the model in
+`model/`.
 
 ## Results
 
-At the typical corner (tt: TT models, 0.70 V, 25 °C). Every figure below comes from one run,
-**the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 1292020, 2026-12-19 23:01 UTC**; the limits are the specification's (signoff/lane.limits.toml).
+At the typical corner (tt: TT models, 0.70 V, 25 °C) unless a row says otherwise. Every
+figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 664b094, 2026-12-20 07:00 to 07:31 UTC (30 minutes on 8 cores, 7081 CPU seconds in all, SIGNOFF OPEN; the commits after it change documents and comments only)**, unless its row names another run; the limits are the
+specification's (signoff/lane.limits.toml). "schematic" figures are transistor simulations,
+"model" figures the peak-distortion model's, "logic" the RTL's on the model.
 
-| figure | value | limit | bench |
+| figure | value | limit | source, bench |
 |---|---|---|---|
-| PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 | 0 | lane |
-| bits compared (the direction with fewer) | 127 | ≥ 127 | lane |
-| eye height at the slicer input (line − vref) | 181.5 mV | ≥ 60 mV | lane |
-| eye width at the calibrated threshold | 0.76 UI | ≥ 0.45 UI | lane |
-| coded sampling instant from the eye centre | 2.00 ps | ≤ 3 ps | lane |
-| forwarded clock to data skew at the far pad | 1.42 ps | ≤ 3 ps | lane |
-| local supply noise, peak to peak | 7.9 mV | ≤ 60 mV | lane |
-| energy: this end's TX, RX and clock path / 16 Gb/s | 0.286 pJ/bit | ≤ 0.8 pJ/bit | lane |
-| residual echo, far end idle, every phase (**unmet**) | 43.6 mV | ≤ 25 mV | lane |
-| echo codes found by the SAR (ec, ee) | 57, 5 |  | lane |
-| simulated bits (of them training) / CPU seconds | 1328 (1015) / 2990 s | training ≤ 1,500 bits | lane |
-| far pad's reflection at the sampling instants (**unmet**, the project's row) | 17.6 mV (ss 15.1, ff 19.2) | ≤ 4 mV | reflection |
-| channel insertion loss at 8 GHz (the trace alone) | 4.106 dB | 4.0–4.2 dB | channel |
-| channel pulse against the FFT of S21 | 0.90 % | ≤ 5 % | channel |
-| driver output impedance, high / low | 50.0 / 50.0 Ω | 50 Ω ± 10 % (architecture) | blocks |
-| own edge at the pad, 10–90 % | 22.7 ps | 20–30 ps (DR-2) | blocks |
-| slicer decision, 5 mV at VDD/4 and 3·VDD/4 | 39.2 / 32.2 ps | < 62.5 ps (DR-1) | blocks |
-| delay line range, largest step, monotonic | 85.2 ps, 1.44 ps, 1 | ≥ 1 UI + 2 steps, ≤ 2 ps, 1 (DR-3) | blocks |
-| ser8 start states that serialise right (tt, ss, ff) | 4, 4, 4 of 4 | 4 (DR-8) | blocks |
-| a still wire gives a still clock (clk_rx) | 1 | 1 (DR-6) | blocks |
+| PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 | 0 | schematic, lane |
+| bits compared (the direction with fewer) | 127 | ≥ 127 | schematic, lane |
+| eye height at the slicer input (line − vref) | 192.4 mV | ≥ 60 mV | schematic, lane |
+| eye width at the zero threshold | 0.76 UI | ≥ 0.45 UI | schematic, lane |
+| coded sampling instant from the eye centre, sa0 / sa1 (**unmet**: the worse) | 0.25 / 4.75 ps | ≤ 3 ps | schematic, lane |
+| forwarded clock to data skew at the far pad | 1.42 ps | ≤ 3 ps | schematic, lane |
+| local supply noise, peak to peak | 12.1 mV | ≤ 60 mV | schematic, lane |
+| energy: this end's TX, RX and clock path / 16 Gb/s (4.73 mW) | 0.296 pJ/bit | ≤ 0.8 (stretch ≤ 0.5) pJ/bit | schematic, lane |
+| residual echo, far end idle, both slicers' decisions, the model's worst phase (3) | 18.0 mV | ≤ 25 mV | schematic, lane |
+|   its split (model at the worst decision): line less replica, h1, h2, h3, h4, g3; the rest | −2.4, 5.8, 13.4, −3.5, 1.2, −0.2 mV; 15.3 mV |  | model and schematic, lane |
+| amplitude residual, measured / model (one ec step) | 1.96 / 1.48 mV (1.45 mV) | within one step (R-12) | schematic and model, lane |
+| the RTL's codes at the worst phase: ec, ee, h1..h4, g2, g3, trims sa0 tl/th, sa1 tl/th, dly | 41, 1, −8 −13 5 −3, 0, 7, 26/33, 26/34, 18 |  | logic on the model, lane |
+| model's eye height and width over the lane's own sequences, error against the lane | 187.7 mV, 0.832 UI; 9.5 % | ≤ 20 % | model, lane |
+| model's voltage and timing margins over the same, error against the lane | 161.0 mV, 0.475 UI; 17.8 % | ≤ 20 % | model, lane |
+| model's timing margin at an estimated BER of 1e-12, tt / ss / ff | 0.353 / 0.489 / 0.392 UI | ≥ 0.2 UI | model, blocks |
+| model's worst-case eye height (PRBS7 templates), tt / ss / ff | 173.6 / 175.9 / 150.9 mV | (printed) | model, blocks |
+| model's noise and jitter at tt: sigma_A (slicer, supply), sigma_T (0.8 ps a edge, supply jitter) | 1.75 mV, 1.15 ps |  | model, blocks |
+| closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps) | 0.50 %; ≥ 50,038 errors each | ≤ 5 %; ≥ 10,000 | model, model |
+| slicer offset after calibration, worst of 30 seeds and three levels, tt / ss / ff | 7.75 / 9.75 / 7.25 mV | ≤ 12 mV | schematic, offset |
+| logic: failures / loops closed / beyond trim / modes / time-outs / two-end cases | 0 / 2 / 1 / 3 / 2 / 8 | 0 / 2 / 1 / 3 / 1 / 6 | logic on the model, logic |
+| logic: PRBS errors in the good cases / injected errors counted | 0 / 3 | 0 / ≥ 1 | logic on the model, logic |
+| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 14,298 cells |  | logic |
+| channel insertion loss at 8 GHz (the trace alone); pulse against the FFT of S21 | 4.106 dB; 0.90 % | 4.0–4.2 dB; ≤ 5 % | schematic, channel |
+| driver output impedance, high / low; own edge 10–90 % | 50.0 / 50.0 Ω; 22.7 ps | 50 Ω ± 10 %; 20–30 ps | schematic, blocks |
+| slicer decision, 5 mV at VDD/4 and 3·VDD/4 (tt; ss) | 41.2 / 39.0 ps; 56.3 / 59.3 ps | < 62.5 ps (DR-1) | schematic, blocks |
+| delay line range, largest step, monotonic (tt) | 84.8 ps, 1.54 ps, 1 | ≥ 1 UI + 2 steps, ≤ 2 ps | schematic, blocks |
+| echo FIR: lags 1–4 exactly k UI late (tt, ss, ff); power at tt | all right; 237 µW | (R-10); 0.3 mW | schematic, blocks |
+| far pad's raw reflection at the sampling instants, tt / ss / ff (before cancellation) | 17.6 / 15.1 / 19.2 mV | stretch, 4 mV | schematic, reflection |
+| simulated bits / CPU s a bit of the transistor lane (**unmet** plan: 2) | 320 / 3.42 | ≤ 350 / 2 | lane |
+| the whole CI: wall time on 8 cores / CPU seconds (**unmet**: 80 CPU minutes) | 30 min / 7081 s | 30 min / 4800 s | .ci/run |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints after every run: the lane at ss and ff, residual echo (the far pad's reflection needs
-replica taps), slicer offset over seeds, the doubled wire loads, the model, the logic and its
-flow. The project's review table is `docs/review.md`; design failures met on the way, each with
-its cause and fix, are in `docs/failures/`.
+prints after every run: above all the lane at ss and ff (the next issue), the worse slicer's
+sampling offset at tt, the doubled wire loads, the logic's flow, the datasheet and the cost of
+a simulated bit. The project's review table is `doc/design_review.rst`; design failures met on
+the way, each with its cause and fix, are in `doc/failures/`.
 
-Plots (small PNGs, written by bench/channel.py and bench/lane.py under `make plots`): `docs/img/channel.png` (the trace's |S21|,
-its pulse against the FFT of S21, and the near end's step), `docs/img/eye_tt.png` (the slicer
-input at tt, PRBS7 both ways).
+Plots (small PNGs, written under `make plots` by bench/channel.py and bench/lane.py):
+`doc/img/channel.png` (the trace's |S21|, its pulse against the FFT of S21, and the near
+end's step) and `doc/img/eye_tt.png` (the slicer input at tt, PRBS7 both ways, on the RTL's
+codes; drawn by `bench/lane.py plot` from the lane run of the clean clone of 94aa0ba, whose
+figures equal the final run's).
 
 ## The two commands
 
     make lane     # the whole lane at the typical corner (bench/lane.py lane), by hand
-    make test     # the tests: signoff run signoff/lane.toml, then signoff/pending (what .ci/run calls)
+    make test     # the tests: the model's unit tests, signoff run signoff/lane.toml,
+                  # then signoff/pending (what .ci/run calls)
 
-`make lane` prints every block's figures and the lane's (errors, bits_checked, eye_height_mv,
-eye_width_ui, residual_echo_mv, supply_noise_mv, energy_pj_bit, sampling_offset_ps,
-tx_skew_ps, sim_bits, cpu_s and more); it took 16 minutes of wall time and about 50 CPU minutes on 8 cores (bench/lane.py at tt, 2026-12-19).
-`python3 bench/lane.py lane --behav` runs the same lane bench on the behavioural models of
-bench/behav/ in under a minute.
+`make lane` runs the model's block decks, the model, the logic's training on it at 16
+phases, and the transistor lane on the logic's codes at the worst phase; it prints every
+figure (errors, bits_checked, eye_height_mv, eye_width_ui, residual_echo_mv and its split,
+sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, the model's
+eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
+the clean-clone run above the lane bench took 1535 CPU seconds: 240 for the model's decks, 1092
+for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
+`make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies.
 
 ## Tools the project needs
 
@@ -89,19 +108,26 @@ bench/behav/ in under a minute.
   ../shared/lock and judges every row. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failure is on signoff/pending (the
   state of this work); the test command fails on anything else.
-- ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under $PDK_ROOT, Python 3 with
-  numpy (matplotlib only for `make plots`), GNU make and patch. `.ci/run` installs the
-  packages it uses.
+- ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under $PDK_ROOT; Icarus Verilog 13
+  (iverilog, vvp) and cocotb 2.1.0 for the logic bench; Yosys with read_slang built in (the
+  logic bench's synthesis check); Python 3 with numpy (matplotlib only for `make plots`); GNU
+  make and patch. `.ci/run` installs the packages it uses.
 
 ## Layout
 
     cells/            the transistor blocks (SPICE subcircuits) and cells/lane.sp
+    rtl/              the logic: kd_top and its modules (SystemVerilog)
+    model/            the peak-distortion model and EndModel, the logic's view of the lane
     bench/lane.py     the one lane script: benches `blocks` and `lane`
     bench/kd.py       its plumbing: corners, decks, ngspice runs
-    bench/blocks/     one measuring deck a block (templates filled by kd.py)
+    bench/blocks/     one measuring deck a block, and readers into figures.json
+    bench/offset.py   bench `offset`: slicer offset after calibration over 30 seeds
+    bench/logic.py    bench `logic`: synthesis, the reset test and the cocotb cases
+    bench/trigger.py  bench `model`: the closed form against a counted Monte Carlo
     bench/channel.*   the package trace and its bench `channel`
-    bench/reflection.py   the far pad's reflection (bench `reflection`)
-    bench/far_end.sp, bench/supply.sp   fixtures; bench/behav/ behavioural models of the blocks
+    bench/reflection.py   the far pad's raw reflection (bench `reflection`)
+    bench/far_end.sp, bench/supply.sp   fixtures
     signoff/          lane.toml (the configuration), lane.limits.toml (locked), pending
-    tests/            the test command and the planted faults (tests/faults/)
-    docs/             review.md, failures/, img/
+    tests/            the test command; tests/logic/ (cocotb), tests/model/ (unit tests),
+                      tests/cases/ (logic cases, the model's tt figures, planted faults)
+    doc/              design_review.rst, cells/, failures/, img/
