@@ -5,7 +5,7 @@
 1. synthesis: yosys -p "read_slang rtl/*.sv; synth -top kd_top" with no error and no latch;
 2. the reset test (tests/logic/tb_reset.sv): no X or Z on any kd_top output after reset;
 3. every case listed in tests/cases/logic/ (tests/logic/run_case.py), in parallel up to
-   --jobs (default: the machine's cores), on tests/cases/model/figures_tt.json with the
+   --jobs (default: the machine's cores), on tests/cases/model/figures_tt.json.gz with the
    model's starting codes.
 
 Prints the locked figures as 'name = number' and a line per case (pass, or MISS with the
@@ -27,7 +27,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
-FIGURES = ROOT / "tests" / "cases" / "model" / "figures_tt.json"
+FIGURES = ROOT / "tests" / "cases" / "model" / "figures_tt.json.gz"
 CASE_TIMEOUT_S = 900
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 sys.path.insert(0, str(ROOT))

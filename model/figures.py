@@ -6,6 +6,7 @@ dt_ps from t0_ps. A missing section or key, a non-finite number or a list of
 the wrong length raises FiguresError naming it: the model never runs on a
 partial or garbled file.
 """
+import gzip
 import json
 import math
 from pathlib import Path
@@ -23,13 +24,14 @@ class FiguresError(ValueError):
 
 
 def load_figures(path):
-    """figures.json as a dict, checked (check_figures)."""
+    """figures.json (or a gzip-compressed .json.gz) as a dict, checked (check_figures)."""
     p = Path(path)
     if not p.exists():
         raise FiguresError(f"{p}: no such figures file")
     try:
-        figs = json.loads(p.read_text())
-    except json.JSONDecodeError as e:
+        text = gzip.decompress(p.read_bytes()).decode() if p.suffix == ".gz" else p.read_text()
+        figs = json.loads(text)
+    except (json.JSONDecodeError, OSError, UnicodeDecodeError) as e:
         raise FiguresError(f"{p}: not JSON ({e})") from e
     check_figures(figs)
     return figs

@@ -56,7 +56,7 @@ module kd_regs (
 
   // Starting codes at reset: the model's codes at tt (model.fit.starting_codes,
   // model.clock.delay_code and model.slicer.calibrate on the blocks bench's tt
-  // figures, tests/cases/model/figures_tt.json); software writes the corner's.
+  // figures, tests/cases/model/figures_tt.json.gz); software writes the corner's.
   localparam logic [5:0] EcReset  = 6'd40;
   localparam logic [2:0] EeReset  = 3'd1;
   localparam logic [5:0] DlyReset = 6'd18;

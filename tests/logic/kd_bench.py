@@ -145,7 +145,7 @@ async def lane_case(dut):
     case = tomllib.loads(Path(os.environ["KD_CASE"]).read_text())
     s = case.get("setup", {})
     exp = case.get("expect", {})
-    figures = load_figures(os.environ.get("KD_FIGURES", str(ROOT / "tests/cases/model/figures_tt.json")))
+    figures = load_figures(os.environ.get("KD_FIGURES", str(ROOT / "tests/cases/model/figures_tt.json.gz")))
     base = kc.load_codes(figures)
     start_codes = {e: kc.start_codes(base, s.get(f"start_{e}", {})) for e in "ab"}
     res = {"case": case["name"], "kind": "lane", "checks": [], "misses": []}

@@ -127,7 +127,7 @@ async def echo_phases(dut, case):
     """kd_echo_search alone on the model, far end idle, at several phases of own edges."""
     from model.echo import Echo, residual_mv
     from model.link import EndModel, load_figures
-    figures = load_figures(os.environ.get("KD_FIGURES", str(ROOT / "tests/cases/model/figures_tt.json")))
+    figures = load_figures(os.environ.get("KD_FIGURES", str(ROOT / "tests/cases/model/figures_tt.json.gz")))
     base = kc.load_codes(figures)
     regs = kc.BENCH_REGS
     dut.e_block.value, dut.e_dz.value = regs["echo_block"], regs["echo_dz"]

@@ -84,6 +84,15 @@ class CheckFigures(unittest.TestCase):
         with self.assertRaisesRegex(FiguresError, "does not fall"):
             check_figures(f)
 
+    def test_a_gzip_compressed_file_reads_as_the_plain_one(self):
+        import gzip, json, tempfile
+        from pathlib import Path
+        f = synth.figures()
+        d = Path(tempfile.mkdtemp(prefix="kd_model_test_"))
+        (d / "f.json").write_text(json.dumps(f))
+        (d / "f.json.gz").write_bytes(gzip.compress(json.dumps(f).encode()))
+        self.assertEqual(load_figures(d / "f.json.gz"), load_figures(d / "f.json"))   # same dict
+
     def test_a_text_where_a_number_belongs_is_refused(self):
         f = synth.variant(synth.figures(), "supply.noise_mv_pp", "60")
         with self.assertRaisesRegex(FiguresError, "not a finite number"):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/model/figures_tt.json, the block figures at tt on which
+"""Writes tests/cases/model/figures_tt.json.gz, the block figures at tt on which
 the logic bench runs (the logic gets no corner: its bench runs on this file).
 
 It runs the blocks bench's decks at tt (bench/lane.py, run_blocks: every block
@@ -13,6 +13,7 @@ seed, model.slicer.calibrate), which the RTL's reset values follow
 """
 import argparse
 import datetime
+import gzip
 import json
 import os
 import subprocess
@@ -46,8 +47,9 @@ def main():
     out = {"generator": f"tests/cases/model/write_figures.py (the blocks bench's decks at tt, "
                         f"commit {commit}, {datetime.date.today().isoformat()}); do not edit",
            **fj, "model": {"codes": codes}}
-    dst = ROOT / "tests/cases/model/figures_tt.json"
-    dst.write_text(json.dumps(out, indent=1) + "\n")
+    # compact and gzip-compressed (about 150 kB against 1.9 MB of indented JSON)
+    dst = ROOT / "tests/cases/model/figures_tt.json.gz"
+    dst.write_bytes(gzip.compress(json.dumps(out, separators=(",", ":")).encode(), 9, mtime=0))
     print(f"wrote {dst.relative_to(ROOT)} from {work}")
     print("model codes: " + json.dumps(codes))
 

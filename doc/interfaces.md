@@ -155,7 +155,7 @@ class EndModel:
 def load_figures(path) -> dict
 ```
 
-The logic bench runs on tests/cases/model/figures_tt.json (written by the
+The logic bench runs on tests/cases/model/figures_tt.json.gz (written by the
 blocks bench at tt, committed with its generator named in it). The lane bench
 runs the same cocotb model interface on the figures.json of its own run.
 
