@@ -11,9 +11,14 @@ On that slicer, at this corner, with an ideal 8 GHz clock and ideal inputs:
   2. with cal = 0 and the codes found, the offset at VDD/4, VDD/2 and 3VDD/4 by bisection of
      the input difference (0.5 mV bins, 0.25 mV at the reported bin centre; a bin at the edge
      of its window is searched again, wider);
-  3. the untrimmed offset (codes 32/32) at the three levels the same way (2 mV bins).
+  3. the untrimmed offset (codes 32/32) at the three levels the same way, an informative
+     figure: 4 mV bins (+-2 mV at the reported bin centre) in +-16 mV, +-64 mV at an edge.
 The seeds run in groups, one ngspice process a group, each seed one continuous transient
-stopped at every decision (codes and inputs altered while it is stopped).
+stopped at every decision (codes and inputs altered while it is stopped); its first rising
+edge of ck is the first SAR decision, and it keeps q only. The 2 ps step and the decisions up
+to the trimmed offsets stay as they are: a threshold moves by 0.04 to 0.21 mV from 2 to 3 ps
+steps and by up to 0.05 mV with the decision before it (seed 1, tt), either of which moves
+0.5 mV bins (the failure note "Offset bench: 436 CPU s at tt against 5 minutes").
 Prints offset_trimmed_mv (worst |offset| over seeds and levels), samples, untrimmed_worst_mv,
 trimmed_worst_{lo,mid,hi}_mv, untrimmed_worst_{lo,mid,hi}_mv, cal_fail, cpu_s.
 Usage: python3 bench/offset.py [--groups N] [--seeds a,b,...]
@@ -33,12 +38,16 @@ import slicer as sl            # noqa: E402
 
 SIGMA = sl.SIGMA_MV_SQRT_FIN
 LV = sl.LEVELS
+RAW_HALF_MV, RAW_STEPS = 16, 3      # untrimmed search: +-16 mV in 4 mV bins (+-64 mV at an edge)
 
 
 def seed_block(seed):
     """Control lines for one seed: mismatch, one continuous run, calibration, offsets."""
     L = [f"* ---- seed {seed}", "setplot const"] + sl.ctl_mismatch(sl.mismatch(seed, SIGMA))
-    L += ["alter vcal dc = 0", "reset", "let kdec = 1", "stop when time > 140p",
+    # the run stops 15 ps in, 35 ps before the first edge (where every later stop falls in
+    # its period), so the first rising edge of ck (55 ps) is the first SAR decision
+    # save (after the reset, which clears it): the run keeps q only, all that a decision reads
+    L += ["alter vcal dc = 0", "reset", "save v(q)", "let kdec = 0", "stop when time > 15p",
           f"tran 2p {140 + 125 * 140}p 0 2p", "let zero = 0", "let c32 = 32"]
     L += sl.ctl_code("tl", "c32") + sl.ctl_code("th", "c32")
     # 1. calibration, two passes, cal = 1
@@ -64,7 +73,7 @@ def seed_block(seed):
     # 3. untrimmed
     L += sl.ctl_code("tl", "c32") + sl.ctl_code("th", "c32")
     for lvl, f in LV.items():
-        L += widened(f"s{seed}_raw_{lvl}", f, 64, 6)
+        L += widened(f"s{seed}_raw_{lvl}", f, RAW_HALF_MV, RAW_STEPS)
     L += ["destroy all"]
     return L
 
