@@ -9,11 +9,11 @@ and section 5 Model; design review R-4, R-10, R-12).
 
 echo.sp is one ngspice deck, rendered and run like every block deck
 (bench/kd.py). Its main circuit is efir's data slices at code 0; the .control
-section then builds five more circuits (circbyline), each with its own
+section then builds six more circuits (circbyline), each with its own
 operating point, each as small as its measurement allows:
 
-  slices  efir's 16 data-slice bits at code 0 on a node held near VDD/2: their
-          conductance (rt) and Thevenin level; rt is efir's code-0 load on vref
+  slices  efir's 16 data-slice bits at code 0 on a node held near VDD/2 (one
+          two-point sweep 20 mV wide): their conductance (rt) and Thevenin level; rt is efir's code-0 load on vref
           in the circuits below (resistors to the rails, with the edge
           capacitors' 14 fF through 12 ps, as in the cell).
   tec     the ec table: a staircase of the 64 codes, 320 ps a code (within
@@ -31,9 +31,12 @@ operating point, each as small as its measurement allows:
           ec_ref, efir's code-0 load, the lane's vref loads), each pair on its
           own copy of ser8's final stage, as the lane's dout drives two
           predrvs; rising step at slot 2, falling at slot 8. In the same run,
-          tap copies: the tap's mux2 on ideal lagged streams and its slices, on
-          a reference node held at own 1 (h1/h3, h2, h4 at +15; each edge-tap
-          bit alone, whose rising and falling lagged edges give +2^i and -2^i).
+          edge-tap copies: the tap's mux2 on ideal lagged streams and one bit's
+          slice alone, on a reference node held at own 1 (its rising and falling
+          lagged edges give +2^i and -2^i).
+  cph     data-tap copies as the edge-tap ones, all bits at +15 (h1/h3, h2, h4),
+          read on the rising step only, so run until the falling step reaches
+          them.
   lags    the whole efir on ideal half-rate streams (an 18-bit pattern, mixed
           signs): every tap mux's output against own data k UI late at each of
           18 bits (edge taps 2 and 3 with data taps 2 and 3), efir's power.
@@ -52,6 +55,17 @@ corner. A tap copy's mux2 sees ideal half-rate inputs, which settle a UI
 before it selects them, so its output edge is efir's own; the lags themselves
 are checked on the whole efir. The tables are staircases in a transient,
 which converges where the DC sweep does not.
+
+Steps (the failure note "Echo deck: CPU cost"): the staircases are read settled
+and take up to 100 ps steps (the ec staircase with Gear's rule, which does not
+ring as the trapezoidal rule does after a code step). The line and copies runs
+take about 1 ps only through their steps' edges, where a step pacer (pacer())
+holds it, and up to 4 ps elsewhere; the lags run takes 3 ps (at 4 ps ff's run
+stopped in latch a1's hold race). The staircase, copies and lags circuits go
+straight to gmin or source stepping for their operating points (the plain
+Newton run before it failed there) and solve with KLU; the line's keeps
+ngspice's defaults (with KLU its own-1 operating point took four times the
+iterations).
 
 Figures printed ('echo_... = number'): echo_lag1_ok .. echo_lag4_ok (1 when
 tap k shows own data exactly k UI late at every checked bit), echo_lag<k>_bad
@@ -89,6 +103,12 @@ LAG_BITS = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 0, 0]
 LAG_CODES = {"h1": 5, "h2": -9, "h3": 11, "h4": -3, "g2": 3, "g3": -5}
 LAG_FIRST, LAG_LAST = 2, 19        # slots checked (18 bits)
 T_STAIR = 320.0                    # ps a level of the DC tables (within 0.03 mV of settled)
+# largest steps (ps) of the runs; 8 ps in the copies runs stopped ff's run ("timestep
+# too small"), 4 ps in the lags run too
+TMAX_STAIR, TMAX_LINE, TMAX_CP, TMAX_LAGS = 100, 4, 4, 3
+PACE_STEP = 1.2                    # ps: the step the pacer holds through the steps' edges
+CP_WIN = (-10, UI + 50)            # ps: pacer window from each step's launching edge (both lag parities)
+LINE_WIN_PS = (-12, 230)           # ps: the same for the line, through the far pad's reflection
 
 
 def t_slot(s):
@@ -190,13 +210,32 @@ def clocks():
             "Vck8b ck8b 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)"]
 
 
+def pacer(windows, step=PACE_STEP):
+    """Step pacer: holds ngspice's step near `step` ps inside the windows [(t0, t1) ps]
+    and leaves it to .tran's maximum step elsewhere. ngspice bounds its step by every
+    capacitor's truncation error; a capacitor on a sine of angular frequency w bounds it
+    to about 0.8/w. Four such capacitors, their sines an eighth of a period apart, keep
+    the bound even through each period (two in quadrature had about one step in six
+    rejected, four one in fifty); tanh envelopes (3 ps) switch them on only in the
+    windows. Each hangs from its own ideal source and touches no other node."""
+    env = "+".join(f"0.5*(tanh((time-{a:.1f}e-12)/3e-12)-tanh((time-{b:.1f}e-12)/3e-12))"
+                   for a, b in windows)
+    w = 0.8 / step
+    out = []
+    for k in range(4):
+        out += [f"Bpace{k} pace{k} 0 V = ({env})*sin({w:.4f}e12*time+{k * 0.25 * np.pi:.5f})",
+                f"Cpace{k} pace{k} 0 1p"]
+    return out
+
+
 # ---------------------------------------------------------------- circuits
 
 def slices_circuit(sl):
     """Main circuit: efir's data slices at code 0 on vt (their conductance and level)."""
     L = ["* echo: efir's data slices at code 0 (conductance, level), then the other circuits",
+         "* written by bench/blocks/echo.py --deck: change that file, not this one",
          ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
-         "Vdd vdd 0 {vdd}", "Vvt vt 0 {vdd/2}"]
+         "Vdd vdd 0 {vdd}", "Vvm vm 0 {vdd/2}", "Vvt vt vm 0"]
     for k in (1, 2, 3, 4):
         for i, kind, par in sl[f"h{k}"]:
             L.append(f"xt{k}{i} 0 0 vdd vt vdd 0 {kind} {par}")
@@ -217,7 +256,8 @@ def stair_pwl(name, node, levels, t_level):
 def tec_circuit():
     """ec table: 64 codes, one every T_STAIR, at own 1 (node eh) and own 0 (node el)."""
     L = ["* echo: ec table (replica at every ec code, own 1 and own 0; ee = 4, taps 0)",
-         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
+         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", ".option klu method=gear noopiter",
+         "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
     for i in range(6):
         L.append(stair_pwl(f"Vec{i}", f"ec{i}", [(c >> i) & 1 for c in range(64)], T_STAIR))
     ee = " ".join(lvl(b) for b in bits_of(EE_REF, 3))
@@ -233,7 +273,8 @@ def th_circuit(sl):
     """h tables: each data tap on its own reference node (replica idle, ec_ref), codes 0..15,
     each with the lagged bit at 1 then 0, one level every T_STAIR."""
     L = ["* echo: data-tap tables (each tap's slices at codes 0..15, lagged bit 1 then 0)",
-         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
+         ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", ".option klu noopiter",
+         "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
     codes = [c for c in range(16) for _ in (1, 0)]
     lag = [d for _ in range(16) for d in (1, 0)]
     for i in range(4):
@@ -261,6 +302,7 @@ def line_circuit():
     L = ["* echo: the line's own steps", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
          ".include @ROOT@/bench/channel.sp",
          "Vdd vdd 0 {vdd}", "Vvm vm 0 {vdd/2}", "Vidle idle 0 0"] + clocks()
+    L += pacer([(t_slot(LINE_RISE_SLOT) + LINE_WIN_PS[0], t_slot(LINE_RISE_SLOT) + LINE_WIN_PS[1])])
     L += [pwl("Vpa", "pa", up["a"]), pwl("Vpb", "pb", up["b"]),
           pwl("Vqa", "qa", [(0.0, 1)] + dn["a"][1:]), pwl("Vqb", "qb", [(0.0, 1)] + dn["b"][1:]),
           "Vsel sel 0 0",
@@ -276,24 +318,29 @@ def line_circuit():
     return L
 
 
-def cp_nodes(sl):
-    """(name, kind, tap, bit, lag) of the tap copies."""
+def cp_nodes(sl, kinds="hg"):
+    """(name, kind, tap, bit, lag) of the tap copies of the given kinds (h data, g edge)."""
     out = [("vh13", "h", "h1", None, 1), ("vh2", "h", "h2", None, 2), ("vh4", "h", "h4", None, 4)]
     for k in (2, 3):
         for i, _, _ in sl[f"g{k}"]:
             out.append((f"vg{k}b{i}", "g", f"g{k}", i, k))
-    return out
+    return [x for x in out if x[1] in kinds]
 
 
-def cp_circuit(sl):
+def cp_circuit(sl, kinds):
+    """The copies: vref per ee code and the edge-tap copies (kinds "vg"), or the data-tap
+    copies ("h"), read on the rising step only and so in a shorter run of their own."""
     n = CP_FALL_SLOT + 8
     own = step_bits(CP_RISE_SLOT, CP_FALL_SLOT, n)
     st = streams(own)
-    L = ["* echo: vref per ee code and the taps' responses", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
-         ".option gminsteps=0", "Vdd vdd 0 {vdd}", "Vidle idle 0 0"] + clocks() + EQ_SUBCKT
-    L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])]
+    title = "vref per ee code and the edge taps' responses" if "v" in kinds else "the data taps' responses"
+    L = [f"* echo: {title}", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
+         ".option gminsteps=0 klu noopiter", "Vdd vdd 0 {vdd}", "Vidle idle 0 0"] + clocks() + EQ_SUBCKT
+    slots = (CP_RISE_SLOT, CP_FALL_SLOT) if "v" in kinds else (CP_RISE_SLOT,)
+    L += pacer([(t_slot(s) + CP_WIN[0], t_slot(s) + CP_WIN[1]) for s in slots])
+    L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])] if "v" in kinds else []
     # each pair of reference nodes on its own copy of ser8's final stage (dout feeds two predrvs)
-    for p in range(4):
+    for p in range(4 if "v" in kinds else 0):
         L += final_stage(str(p), "fa", "fb", f"do{p}", f"dob{p}")
         for e in (2 * p, 2 * p + 1):
             L += [f"xpr{e} do{p} dob{p} idle rpu{e} rpd{e} vdd 0 predrv",
@@ -307,7 +354,7 @@ def cp_circuit(sl):
         s2 = streams(step_bits(CP_RISE_SLOT + par, CP_FALL_SLOT + par, n))
         L += [pwl(f"Vta{par}", f"ta{par}", s2["a"], invert=True),
               pwl(f"Vtb{par}", f"tb{par}", s2["b"], invert=True)]
-    for name, kind, tap, bit, lag in cp_nodes(sl):
+    for name, kind, tap, bit, lag in cp_nodes(sl, kinds):
         par = lag % 2
         z = f"z_{name}"
         L += [f"xm_{name} ta{par} tb{par} ck8 ck8b {z} vdd 0 mux2", f"Cwz_{name} {z} 0 {{0.15f*cscale}}"]
@@ -342,7 +389,7 @@ def lag_expect(k, s, sign):
 def lags_circuit():
     st = streams(LAG_BITS)
     L = ["* echo: the whole efir, lags and power", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
-         ".option gminsteps=0", "Vdd vdd 0 {vdd}", "Vdde vdde 0 {vdd}"] + clocks()
+         ".option gminsteps=0 klu noopiter", "Vdd vdd 0 {vdd}", "Vdde vdde 0 {vdd}"] + clocks()
     L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])]
     ports = []
     for tap, nb in (("h1", 5), ("h2", 5), ("h3", 5), ("h4", 5), ("g2", 4), ("g3", 4)):
@@ -376,10 +423,8 @@ def level_at(j):
 def control_dc(sl):
     C = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
          "* ==== DC: efir's data slices at code 0 (a 20 mV sweep of vt about VDD/2) ====",
-         "dc vvt 0.3 0.31 0.01",
+         "dc vvt -0.01 0.01 0.02",
          "let vdq = v(vdd)[0]", "set vdv = \"$&vdq\"",
-         "let vt1 = vdq/2 - 0.01", "let vt2 = vdq/2 + 0.01",
-         "dc vvt $&vt1 $&vt2 0.02",
          "let it = i(vvt)",
          "let rt = -0.02/(it[1] - it[0])",
          "let echo_efir_rt_ohm = rt",
@@ -389,7 +434,7 @@ def control_dc(sl):
          "set rtv = \"$&rt\""]
     C += ["* ==== DC: ec table, a staircase of the 64 codes at own 1 and own 0 ===="]
     C += cbl(tec_circuit())
-    C += [f"tran 1p {64 * T_STAIR:.0f}p 0 20p", "rusage time",
+    C += [f"tran 1p {64 * T_STAIR:.0f}p 0 {TMAX_STAIR}p", "rusage time",
           "linearize v(eh) v(el)", "wrdata tec.txt v(eh) v(el)",
           f"let a = v(eh) - v(el)",
           f"let echo_ec_gain_min_pct = 100*(a[{level_at(0)}]/a[{level_at(EC_REF)}] - 1)",
@@ -400,7 +445,7 @@ def control_dc(sl):
           "echo \"echo_ec_swing_ref_mv = $&echo_ec_swing_ref_mv\""]
     C += ["* ==== DC: data-tap tables, codes 0..15, lagged bit 1 then 0, own idle ===="]
     C += cbl(th_circuit(sl))
-    C += [f"tran 1p {32 * T_STAIR:.0f}p 0 20p", "rusage time",
+    C += [f"tran 1p {32 * T_STAIR:.0f}p 0 {TMAX_STAIR}p", "rusage time",
           "linearize v(t1) v(t2) v(t3) v(t4)", "wrdata th.txt v(t1) v(t2) v(t3) v(t4)",
           "let hmax = 0"]
     for k in (1, 2, 3, 4):
@@ -430,27 +475,34 @@ def write_deck():
     t_stop = t_slot(LINE_RISE_SLOT) + LINE_WIN * UI + 20
     C += ["* ==== line: own rising step from own 0 held, falling step from own 1 held ===="]
     C += cbl(line_circuit())
-    C += [f"tran 1p {t_stop:.1f}p 0 1p", "rusage time",
+    C += [f"tran 1p {t_stop:.1f}p 0 {TMAX_LINE}p", "rusage time",
           "let echo_line_dc_lo_mv = 1000*v(line)[0]",
           "echo \"echo_line_dc_lo_mv = $&echo_line_dc_lo_mv\"",
           "linearize v(line)", "wrdata line_r.txt v(line)",
           "alter vsel dc = 1",
-          f"tran 1p {t_stop:.1f}p 0 1p", "rusage time",
+          f"tran 1p {t_stop:.1f}p 0 {TMAX_LINE}p", "rusage time",
           "let echo_line_dc_hi_mv = 1000*v(line)[0]",
           "echo \"echo_line_dc_hi_mv = $&echo_line_dc_hi_mv\"",
           "linearize v(line)", "wrdata line_f.txt v(line)"]
-    # ---- copies run
+    # ---- copies runs: vref and the edge taps to 5.5 UI after the falling step; the data
+    # taps until the falling step reaches them (they are read on the rising step only)
     t_stop = t_slot(CP_FALL_SLOT) + 5.5 * UI
-    nodes = [f"v(vr{e})" for e in range(8)] + [f"v({n[0]})" for n in cp_nodes(sl)]
-    C += ["* ==== copies: vref per ee code, the taps' responses ===="]
-    C += cbl(cp_circuit(sl))
-    C += [f"tran 1p {t_stop:.1f}p 0 1p", "rusage time",
+    nodes = [f"v(vr{e})" for e in range(8)] + [f"v({n[0]})" for n in cp_nodes(sl, "g")]
+    C += ["* ==== copies: vref per ee code, the edge taps' responses ===="]
+    C += cbl(cp_circuit(sl, "vg"))
+    C += [f"tran 1p {t_stop:.1f}p 0 {TMAX_CP}p", "rusage time",
           "linearize " + " ".join(nodes), "wrdata cp.txt " + " ".join(nodes)]
+    t_stop = t_slot(CP_FALL_SLOT + 1) + 2
+    nodes = [f"v({n[0]})" for n in cp_nodes(sl, "h")]
+    C += ["* ==== copies: the data taps' responses ===="]
+    C += cbl(cp_circuit(sl, "h"))
+    C += [f"tran 1p {t_stop:.1f}p 0 {TMAX_CP}p", "rusage time",
+          "linearize " + " ".join(nodes), "wrdata cph.txt " + " ".join(nodes)]
     # ---- lags run
     t_stop = t_slot(len(LAG_BITS)) + 10
     C += ["* ==== lags: the whole efir ===="]
     C += cbl(lags_circuit())
-    C += [f"tran 1p {t_stop:.1f}p 0 2p", "rusage time",
+    C += [f"tran 1p {t_stop:.1f}p 0 {TMAX_LAGS}p", "rusage time",
           f"meas tran ie avg i(vdde) from={t_slot(LAG_FIRST):.1f}p to={t_slot(LAG_LAST):.1f}p",
           "let echo_efir_power_uw = -ie*$vdv*1e6",
           "echo \"echo_efir_power_uw = $&echo_efir_power_uw\"",
@@ -495,7 +547,7 @@ def read(folder, figs):
     printed figures; raises RuntimeError if anything it needs is missing."""
     folder = Path(folder)
     sl = efir_slices()
-    for f in ("tec.txt", "th.txt", "line_r.txt", "line_f.txt", "cp.txt"):
+    for f in ("tec.txt", "th.txt", "line_r.txt", "line_f.txt", "cp.txt", "cph.txt"):
         if not (folder / f).exists():
             raise RuntimeError(f"echo: {folder / f} is missing (the deck did not finish)")
     for key in [f"echo_lag{k}_ok" for k in (1, 2, 3, 4)] + ["echo_line_dc_hi_mv", "echo_line_dc_lo_mv"]:
@@ -539,10 +591,13 @@ def read(folder, figs):
         sec["vref_rise_mv"][str(e)] = list(_grid_from(t[m], w[m], tr))
         m = t >= tf - 60
         sec["vref_fall_mv"][str(e)] = list(_grid_from(t[m], w[m], tf))
+    names, d = _cols(folder / "cph.txt")
+    runs = {"g": (t, col), "h": (d[:, 0] * 1e12, {n: d[:, i] for i, n in enumerate(names)})}
     sec["h_rise_mv"] = {}
     waves = {}
     for name, kind, tap, bit, lag in cp_nodes(sl):
-        w = col[f"v({name})"]
+        t, cols = runs[kind]
+        w = cols[f"v({name})"]
         par = lag % 2
         t_sw_r, t_sw_f = t_slot(CP_RISE_SLOT + par), t_slot(CP_FALL_SLOT + par)
         m = t < t_sw_f

@@ -1,9 +1,11 @@
 * echo: efir's data slices at code 0 (conductance, level), then the other circuits
+* written by bench/blocks/echo.py --deck: change that file, not this one
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/rx/efir.sp
 Vdd vdd 0 {vdd}
-Vvt vt 0 {vdd/2}
+Vvm vm 0 {vdd/2}
+Vvt vt vm 0
 xt10 0 0 vdd vt vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
 xt11 0 0 vdd vt vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
 xt12 0 0 vdd vt vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
@@ -25,12 +27,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * ==== DC: efir's data slices at code 0 (a 20 mV sweep of vt about VDD/2) ====
-dc vvt 0.3 0.31 0.01
+dc vvt -0.01 0.01 0.02
 let vdq = v(vdd)[0]
 set vdv = "$&vdq"
-let vt1 = vdq/2 - 0.01
-let vt2 = vdq/2 + 0.01
-dc vvt $&vt1 $&vt2 0.02
 let it = i(vvt)
 let rt = -0.02/(it[1] - it[0])
 let echo_efir_rt_ohm = rt
@@ -43,6 +42,7 @@ circbyline * echo: ec table (replica at every ec code, own 1 and own 0; ee = 4, 
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
+circbyline .option klu method=gear noopiter
 circbyline Vdd vdd 0 {vdd}
 circbyline .subckt eqefir v vdd vss rt=1k ce=14f
 circbyline Rd1 v vdd {2*rt}
@@ -65,7 +65,7 @@ circbyline xr_el vdd vdd ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd el vdd 0 replica
 circbyline xq_el el vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw_el el 0 {19f*cscale}
 circbyline .end
-tran 1p 20480p 0 20p
+tran 1p 20480p 0 100p
 rusage time
 linearize v(eh) v(el)
 wrdata tec.txt v(eh) v(el)
@@ -81,6 +81,7 @@ circbyline * echo: data-tap tables (each tap's slices at codes 0..15, lagged bit
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
+circbyline .option klu noopiter
 circbyline Vdd vdd 0 {vdd}
 circbyline .subckt eqefir v vdd vss rt=1k ce=14f
 circbyline Rd1 v vdd {2*rt}
@@ -128,7 +129,7 @@ circbyline xr_t4 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t4 vdd 0 replica
 circbyline xq_t4 t4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
 circbyline Cw_t4 t4 0 {19f*cscale}
 circbyline .end
-tran 1p 10240p 0 20p
+tran 1p 10240p 0 100p
 rusage time
 linearize v(t1) v(t2) v(t3) v(t4)
 wrdata th.txt v(t1) v(t2) v(t3) v(t4)
@@ -398,6 +399,14 @@ circbyline Vvm vm 0 {vdd/2}
 circbyline Vidle idle 0 0
 circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
 circbyline Vck8b ck8b 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
+circbyline Bpace0 pace0 0 V = (0.5*(tanh((time-118.0e-12)/3e-12)-tanh((time-360.0e-12)/3e-12)))*sin(0.6667e12*time+0.00000)
+circbyline Cpace0 pace0 0 1p
+circbyline Bpace1 pace1 0 V = (0.5*(tanh((time-118.0e-12)/3e-12)-tanh((time-360.0e-12)/3e-12)))*sin(0.6667e12*time+0.78540)
+circbyline Cpace1 pace1 0 1p
+circbyline Bpace2 pace2 0 V = (0.5*(tanh((time-118.0e-12)/3e-12)-tanh((time-360.0e-12)/3e-12)))*sin(0.6667e12*time+1.57080)
+circbyline Cpace2 pace2 0 1p
+circbyline Bpace3 pace3 0 V = (0.5*(tanh((time-118.0e-12)/3e-12)-tanh((time-360.0e-12)/3e-12)))*sin(0.6667e12*time+2.35619)
+circbyline Cpace3 pace3 0 1p
 circbyline Vpa pa 0 PWL(0.00p {0*vdd} 72.50p {0*vdd} 82.50p {1*vdd})
 circbyline Vpb pb 0 PWL(0.00p {0*vdd} 135.00p {0*vdd} 145.00p {1*vdd})
 circbyline Vqa qa 0 PWL(0.00p {1*vdd} -52.50p {0*vdd} -42.50p {1*vdd} 72.50p {1*vdd} 82.50p {0*vdd})
@@ -428,25 +437,25 @@ circbyline xch dpad fpad channel
 circbyline Rfar fpad vm 50
 circbyline Cfar fpad 0 150f
 circbyline .end
-tran 1p 1650.0p 0 1p
+tran 1p 1650.0p 0 4p
 rusage time
 let echo_line_dc_lo_mv = 1000*v(line)[0]
 echo "echo_line_dc_lo_mv = $&echo_line_dc_lo_mv"
 linearize v(line)
 wrdata line_r.txt v(line)
 alter vsel dc = 1
-tran 1p 1650.0p 0 1p
+tran 1p 1650.0p 0 4p
 rusage time
 let echo_line_dc_hi_mv = 1000*v(line)[0]
 echo "echo_line_dc_hi_mv = $&echo_line_dc_hi_mv"
 linearize v(line)
 wrdata line_f.txt v(line)
-* ==== copies: vref per ee code, the taps' responses ====
-circbyline * echo: vref per ee code and the taps' responses
+* ==== copies: vref per ee code, the edge taps' responses ====
+circbyline * echo: vref per ee code and the edge taps' responses
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
-circbyline .option gminsteps=0
+circbyline .option gminsteps=0 klu noopiter
 circbyline Vdd vdd 0 {vdd}
 circbyline Vidle idle 0 0
 circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
@@ -459,6 +468,14 @@ circbyline Ce1 ka vdd {ce/2*cscale}
 circbyline Re2 v kb {12p/(ce/2)*rscale}
 circbyline Ce2 kb vss {ce/2*cscale}
 circbyline .ends eqefir
+circbyline Bpace0 pace0 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12))+0.5*(tanh((time-495.0e-12)/3e-12)-tanh((time-617.5e-12)/3e-12)))*sin(0.6667e12*time+0.00000)
+circbyline Cpace0 pace0 0 1p
+circbyline Bpace1 pace1 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12))+0.5*(tanh((time-495.0e-12)/3e-12)-tanh((time-617.5e-12)/3e-12)))*sin(0.6667e12*time+0.78540)
+circbyline Cpace1 pace1 0 1p
+circbyline Bpace2 pace2 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12))+0.5*(tanh((time-495.0e-12)/3e-12)-tanh((time-617.5e-12)/3e-12)))*sin(0.6667e12*time+1.57080)
+circbyline Cpace2 pace2 0 1p
+circbyline Bpace3 pace3 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12))+0.5*(tanh((time-495.0e-12)/3e-12)-tanh((time-617.5e-12)/3e-12)))*sin(0.6667e12*time+2.35619)
+circbyline Cpace3 pace3 0 1p
 circbyline Vfa fa 0 PWL(0.00p {0*vdd} 72.50p {0*vdd} 82.50p {1*vdd} 447.50p {1*vdd} 457.50p {0*vdd})
 circbyline Vfb fb 0 PWL(0.00p {0*vdd} 135.00p {0*vdd} 145.00p {1*vdd} 510.00p {1*vdd} 520.00p {0*vdd})
 circbyline xmo0 fa fb ck8 ck8b do0 vdd 0 mux2
@@ -553,33 +570,6 @@ circbyline Vta0 ta0 0 PWL(0.00p {1*vdd} 72.50p {1*vdd} 82.50p {0*vdd} 447.50p {0
 circbyline Vtb0 tb0 0 PWL(0.00p {1*vdd} 135.00p {1*vdd} 145.00p {0*vdd} 510.00p {0*vdd} 520.00p {1*vdd})
 circbyline Vta1 ta1 0 PWL(0.00p {1*vdd} 197.50p {1*vdd} 207.50p {0*vdd} 572.50p {0*vdd} 582.50p {1*vdd})
 circbyline Vtb1 tb1 0 PWL(0.00p {1*vdd} 135.00p {1*vdd} 145.00p {0*vdd} 510.00p {0*vdd} 520.00p {1*vdd})
-circbyline xm_vh13 ta1 tb1 ck8 ck8b z_vh13 vdd 0 mux2
-circbyline Cwz_vh13 z_vh13 0 {0.15f*cscale}
-circbyline xb_vh130 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
-circbyline xb_vh131 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
-circbyline xb_vh132 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
-circbyline xb_vh133 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
-circbyline xr_vh13 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh13 vdd 0 replica
-circbyline xq_vh13 vh13 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
-circbyline Cw_vh13 vh13 0 {19f*cscale}
-circbyline xm_vh2 ta0 tb0 ck8 ck8b z_vh2 vdd 0 mux2
-circbyline Cwz_vh2 z_vh2 0 {0.15f*cscale}
-circbyline xb_vh20 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
-circbyline xb_vh21 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
-circbyline xb_vh22 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
-circbyline xb_vh23 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k
-circbyline xr_vh2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh2 vdd 0 replica
-circbyline xq_vh2 vh2 vdd 0 eqefir rt={$rtv/(1-0.34484)} ce=1.4e-14
-circbyline Cw_vh2 vh2 0 {19f*cscale}
-circbyline xm_vh4 ta0 tb0 ck8 ck8b z_vh4 vdd 0 mux2
-circbyline Cwz_vh4 z_vh4 0 {0.15f*cscale}
-circbyline xb_vh40 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3k
-circbyline xb_vh41 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
-circbyline xb_vh42 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
-circbyline xb_vh43 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
-circbyline xr_vh4 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh4 vdd 0 replica
-circbyline xq_vh4 vh4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
-circbyline Cw_vh4 vh4 0 {19f*cscale}
 circbyline xm_vg2b0 ta0 tb0 ck8 ck8b z_vg2b0 vdd 0 mux2
 circbyline Cwz_vg2b0 z_vg2b0 0 {0.15f*cscale}
 circbyline xb_vg2b0 z_vg2b0 vdd 0 vg2b0 vdd 0 efir_ebit np=3 nn=2 nha=1 nhb=1 r=8.95k c=0.857f
@@ -635,16 +625,78 @@ circbyline xr_vg3b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b2 vdd 0 replica
 circbyline xq_vg3b2 vg3b2 vdd 0 eqefir rt=$rtv ce=1.286e-14
 circbyline Cw_vg3b2 vg3b2 0 {19f*cscale}
 circbyline .end
-tran 1p 848.8p 0 1p
+tran 1p 848.8p 0 4p
 rusage time
-linearize v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7) v(vh13) v(vh2) v(vh4) v(vg2b0) v(vg2b1) v(vg2b2) v(vg3b0) v(vg3b1) v(vg3b2)
-wrdata cp.txt v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7) v(vh13) v(vh2) v(vh4) v(vg2b0) v(vg2b1) v(vg2b2) v(vg3b0) v(vg3b1) v(vg3b2)
+linearize v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7) v(vg2b0) v(vg2b1) v(vg2b2) v(vg3b0) v(vg3b1) v(vg3b2)
+wrdata cp.txt v(vr0) v(vr1) v(vr2) v(vr3) v(vr4) v(vr5) v(vr6) v(vr7) v(vg2b0) v(vg2b1) v(vg2b2) v(vg3b0) v(vg3b1) v(vg3b2)
+* ==== copies: the data taps' responses ====
+circbyline * echo: the data taps' responses
+circbyline .include @HEADER@
+circbyline .include @NETLIST@
+circbyline .include @ROOT@/cells/rx/efir.sp
+circbyline .option gminsteps=0 klu noopiter
+circbyline Vdd vdd 0 {vdd}
+circbyline Vidle idle 0 0
+circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
+circbyline Vck8b ck8b 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)
+circbyline .subckt eqefir v vdd vss rt=1k ce=14f
+circbyline Rd1 v vdd {2*rt}
+circbyline Rd2 v vss {2*rt}
+circbyline Re1 v ka {12p/(ce/2)*rscale}
+circbyline Ce1 ka vdd {ce/2*cscale}
+circbyline Re2 v kb {12p/(ce/2)*rscale}
+circbyline Ce2 kb vss {ce/2*cscale}
+circbyline .ends eqefir
+circbyline Bpace0 pace0 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12)))*sin(0.6667e12*time+0.00000)
+circbyline Cpace0 pace0 0 1p
+circbyline Bpace1 pace1 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12)))*sin(0.6667e12*time+0.78540)
+circbyline Cpace1 pace1 0 1p
+circbyline Bpace2 pace2 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12)))*sin(0.6667e12*time+1.57080)
+circbyline Cpace2 pace2 0 1p
+circbyline Bpace3 pace3 0 V = (0.5*(tanh((time-120.0e-12)/3e-12)-tanh((time-242.5e-12)/3e-12)))*sin(0.6667e12*time+2.35619)
+circbyline Cpace3 pace3 0 1p
+circbyline Vta0 ta0 0 PWL(0.00p {1*vdd} 72.50p {1*vdd} 82.50p {0*vdd} 447.50p {0*vdd} 457.50p {1*vdd})
+circbyline Vtb0 tb0 0 PWL(0.00p {1*vdd} 135.00p {1*vdd} 145.00p {0*vdd} 510.00p {0*vdd} 520.00p {1*vdd})
+circbyline Vta1 ta1 0 PWL(0.00p {1*vdd} 197.50p {1*vdd} 207.50p {0*vdd} 572.50p {0*vdd} 582.50p {1*vdd})
+circbyline Vtb1 tb1 0 PWL(0.00p {1*vdd} 135.00p {1*vdd} 145.00p {0*vdd} 510.00p {0*vdd} 520.00p {1*vdd})
+circbyline xm_vh13 ta1 tb1 ck8 ck8b z_vh13 vdd 0 mux2
+circbyline Cwz_vh13 z_vh13 0 {0.15f*cscale}
+circbyline xb_vh130 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
+circbyline xb_vh131 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
+circbyline xb_vh132 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
+circbyline xb_vh133 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
+circbyline xr_vh13 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh13 vdd 0 replica
+circbyline xq_vh13 vh13 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
+circbyline Cw_vh13 vh13 0 {19f*cscale}
+circbyline xm_vh2 ta0 tb0 ck8 ck8b z_vh2 vdd 0 mux2
+circbyline Cwz_vh2 z_vh2 0 {0.15f*cscale}
+circbyline xb_vh20 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
+circbyline xb_vh21 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
+circbyline xb_vh22 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
+circbyline xb_vh23 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k
+circbyline xr_vh2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh2 vdd 0 replica
+circbyline xq_vh2 vh2 vdd 0 eqefir rt={$rtv/(1-0.34484)} ce=1.4e-14
+circbyline Cw_vh2 vh2 0 {19f*cscale}
+circbyline xm_vh4 ta0 tb0 ck8 ck8b z_vh4 vdd 0 mux2
+circbyline Cwz_vh4 z_vh4 0 {0.15f*cscale}
+circbyline xb_vh40 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3k
+circbyline xb_vh41 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
+circbyline xb_vh42 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
+circbyline xb_vh43 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
+circbyline xr_vh4 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh4 vdd 0 replica
+circbyline xq_vh4 vh4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
+circbyline Cw_vh4 vh4 0 {19f*cscale}
+circbyline .end
+tran 1p 569.5p 0 4p
+rusage time
+linearize v(vh13) v(vh2) v(vh4)
+wrdata cph.txt v(vh13) v(vh2) v(vh4)
 * ==== lags: the whole efir ====
 circbyline * echo: the whole efir, lags and power
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
-circbyline .option gminsteps=0
+circbyline .option gminsteps=0 klu noopiter
 circbyline Vdd vdd 0 {vdd}
 circbyline Vdde vdde 0 {vdd}
 circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
@@ -661,7 +713,7 @@ circbyline Vvm vm 0 {vdd/2}
 circbyline Cwv vref 0 {45f*cscale}
 circbyline .ic v(xe.xla1.x)={vdd} v(xe.xlb1.x)={vdd} v(xe.xla2.x)={vdd} v(xe.xlb2.x)={vdd} v(xe.xla3.x)={vdd} v(xe.xlb3.x)={vdd} v(xe.xla4.x)={vdd} v(xe.xlb4.x)={vdd}
 circbyline .end
-tran 1p 1265.0p 0 2p
+tran 1p 1265.0p 0 3p
 rusage time
 meas tran ie avg i(vdde) from=130.0p to=1192.5p
 let echo_efir_power_uw = -ie*$vdv*1e6
