@@ -68,7 +68,9 @@ T_FAR_MIN = 300e-12         # the far end launches no earlier (its clock's first
 # with that shunt from every node to ground in ohm and the dividers' state
 # held by .ic (doc/failures/lane-operating-point.md)
 OP_WAYS = ["uic", 1e9, 1e12, 1e10]
-# the clock-path deck's walk over the 64 delay codes
+# the clock-path deck's walk over the 64 delay codes: code 0 from CLK_T0_PS, each
+# code's window ends at the first clock period after its edge has reached ck,
+# CLK_WIN_PS at most
 CLK_T0_PS, CLK_WIN_PS = 250, 500
 
 
@@ -187,20 +189,21 @@ def deck_fields(name, c):
     """The fields a block deck's template needs beyond @HEADER@, @NETLIST@, @ROOT@."""
     vdd = c["vdd"]
     if name == "clkpath":
-        lines = []
+        # each bit ramps over 5 ps (the line's code bits) from its level before
+        # the switch (bo) to its level after (bn), centred on v(tsw) in ns; the
+        # deck sets bo, bn and tsw while the transient is stopped
+        lines = ["Vtsw tsw 0 1e6",
+                 "Bramp ramp 0 V = uramp((time - v(tsw)*1e-9)/5e-12 + 0.5)"
+                 " - uramp((time - v(tsw)*1e-9)/5e-12 - 0.5)"]
         for i in range(6):
-            pts = [(0.0, 0.0)]
-            for code in range(64):
-                t = (CLK_T0_PS + code * CLK_WIN_PS) * 1e-12
-                v = vdd * ((code >> i) & 1)
-                if v != pts[-1][1]:
-                    pts += [(t - 2.5e-12, pts[-1][1]), (t + 2.5e-12, v)]
-            lines.append(pwl(f"Vp{i}", f"p{i}", pts))
+            lines.append(f"Vbo{i} bo{i} 0 0")
+            lines.append(f"Vbn{i} bn{i} 0 0")
             lines.append(f"Vf{i} f{i} 0 {vdd * ((32 >> i) & 1):g}")
-            lines.append(f"Bc{i} c{i} 0 V = v(ksel)*v(p{i}) + (1 - v(ksel))*v(f{i})")
+            lines.append(f"Bc{i} c{i} 0 V = v(ksel)*(v(bo{i}) + (v(bn{i}) - v(bo{i}))*v(ramp))"
+                         f" + (1 - v(ksel))*v(f{i})")
         lines.append("Vksel ksel 0 1")
         return {"CODES": "\n".join(lines), "WIN": CLK_WIN_PS, "T0": CLK_T0_PS,
-                "TSTOP": CLK_T0_PS + 64 * CLK_WIN_PS}
+                "TSTOP": CLK_T0_PS + 64 * CLK_WIN_PS + 125}
     if name == "supply":
         bits = prbs7(70, seed=0x2B)
         pts = nrz_points(bits, 100e-12, UI, 12e-12, 0.0, vdd)

@@ -45,9 +45,10 @@ Xbuf ckd ck ckb vdbf 0 clk_buf
 * each clock: 3 fF of wire and two slicer clock inputs (3 fF), one div2 input (1 fF)
 Cck ck 0 {7f*cscale}
 Cckb ckb 0 {7f*cscale}
-* the delay code: every code in turn, @WIN@ ps each from @T0@ ps (PWL levels
-* written by bench/lane.py), so one transient walks all 64 codes; with ksel = 0
-* the bits are the static mid code 32 instead (supply sensitivity, still wire)
+* the delay code: every code in turn, each bit ramping over 5 ps when the
+* deck switches it (sources written by bench/lane.py), so one transient walks
+* all 64 codes; with ksel = 0 the bits are the static mid code 32 instead
+* (supply sensitivity, still wire)
 @CODES@
 
 .control
@@ -55,95 +56,199 @@ Cckb ckb 0 {7f*cscale}
 * that cross analyses are kept in shell variables (set) and every plot is
 * destroyed after use.
 set noaskquit
-op
-let vn0 = v(vdrx)
+* the supply's value is the source's own: no operating point is needed for it
+let vn0 = @vdrx[dc]
 let vh0 = vn0/2
 set vn = $&vn0
 set vh = $&vh0
 set ok = 1
 set dlist = ( )
-tran 1p @TSTOP@p 0 2p
-* each code's window: the switches settle for 100 ps, then the pad's next rising
-* VDD/2 crossing is followed to ck's rising crossing through ckr, the delay
-* line's nodes n4 and n8 (both inverted) and ckd, one next crossing at a
-* time: every link is shorter than a period, so the sum is the true delay and
-* not the delay modulo the 125 ps period; the window (@WIN@ ps) is longer than
-* 100 ps plus the slowest path
+* each code's window: its bits switch at sw, the switches settle for 100 ps
+* (tw), then the pad's next rising VDD/2 crossing (one period after sw) is
+* followed to ck's rising crossing through ckr, the delay line's nodes n4 and
+* n8 (both inverted) and ckd, one next crossing at a time: every link is
+* shorter than a period, so the sum is the true delay and not the delay modulo
+* the 125 ps period. The window ends at the first whole period after sw at
+* which the edge has reached ck (followed on the time points while the run is
+* stopped 5 ps before it, from the length of the code before on: the delay
+* grows with the code); a code whose edge reaches ck later than
+* sw + @WIN@ ps has no clock within its window. Mid code 32 keeps @WIN@ ps
+* and one period more for its duty, skew and power. Code 0's bits are held
+* from the start; its window starts at @T0@ ps.
 set code = 0
+let sw = @T0@*1e-12
+let tw = sw + 100e-12
+let m = 2
+let mnext = 2
+let ts = sw + m*125e-12 - 5e-12
+stop when time > $&ts
+tran 1p @TSTOP@p 0 2p
 while $code < 64
-  let cc = $code
-  let tw = (@T0@ + cc*@WIN@ + 100)*1e-12
-  let fok = 1
-  let tpa = -1
-  let t1a = -1
-  let t2a = -1
-  let t3a = -1
-  let t4a = -1
-  let t5a = -1
-  meas tran tpa when v(pad)=$vh rise=1 td=$&tw
-  meas tran t1a when v(ckr)=$vh rise=1 td=$&tpa
-  meas tran t2a when v(xdly.n4)=$vh fall=1 td=$&t1a
-  meas tran t3a when v(xdly.n8)=$vh fall=1 td=$&t2a
-  meas tran t4a when v(ckd)=$vh rise=1 td=$&t3a
-  meas tran t5a when v(ck)=$vh rise=1 td=$&t4a
-  let tend = (@T0@ + (cc + 1)*@WIN@)*1e-12
-  if tpa < 0 or t1a <= tpa or t2a <= t1a or t3a <= t2a or t4a <= t3a or t5a <= t4a or t5a > tend
-    let fok = 0
-  end
-  if fok = 0
-    set ok = 0
-    echo "clkpath: code $code has no clock at ck within its window"
-  end
-  let dcode = 1e12*(t5a - tpa)
-  set dlist = ( $dlist $&dcode )
-  echo "clkpath_d$code = $&dcode"
+  * has the edge reached ck? Followed on the time points from tw on, so that
+  * no measurement fails: the first point after tw with the pad below VDD/2,
+  * the first after it above, and so on along the chain (1 s if none yet)
+  let n1 = length(time) - 1
+  let n0 = floor(mean(time lt tw)*(n1 + 1))
+  let tv = time[n0,n1]
+  let tq1 = tw
+  let vx = v(pad)[n0,n1]
+  let q = (tv gt tq1)*(vx lt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let q = (tv gt tq1)*(vx gt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let vx = v(ckr)[n0,n1]
+  let q = (tv gt tq1)*(vx lt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let q = (tv gt tq1)*(vx gt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let vx = v(xdly.n4)[n0,n1]
+  let q = (tv gt tq1)*(vx gt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let q = (tv gt tq1)*(vx lt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let vx = v(xdly.n8)[n0,n1]
+  let q = (tv gt tq1)*(vx gt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let q = (tv gt tq1)*(vx lt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let vx = v(ckd)[n0,n1]
+  let q = (tv gt tq1)*(vx lt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let q = (tv gt tq1)*(vx gt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let vx = v(ck)[n0,n1]
+  let q = (tv gt tq1)*(vx lt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let q = (tv gt tq1)*(vx gt $vh)
+  let tq1 = vecmin(tv + (1 - q))
+  let fin = tq1 lt 1
+  let mmin = 2
+  let mmax = @WIN@/125 + 1
   if $code = 32
-    * mid code: duty cycle and skew of ck/ckb, and the path's power over
-    * the last two periods of the window
-    let tra = -1
-    let tfa = -1
-    let trb = -1
-    let tbf = -1
-    let tbr = -1
-    let idrx = 0
-    let iddl = 0
-    let idbf = 0
-    let tq = tend - 250e-12
-    meas tran tra when v(ck)=$vh rise=1 td=$&tq
-    meas tran tfa when v(ck)=$vh fall=1 td=$&tra
-    meas tran trb when v(ck)=$vh rise=1 td=$&tfa
-    let tra0 = tra - 30p
-    let tfa0 = tfa - 30p
-    meas tran tbf when v(ckb)=$vh fall=1 td=$&tra0
-    meas tran tbr when v(ckb)=$vh rise=1 td=$&tfa0
-    meas tran idrx avg i(Vdrx) from=$&tq to=$&tend
-    meas tran iddl avg i(Vddl) from=$&tq to=$&tend
-    meas tran idbf avg i(Vdbf) from=$&tq to=$&tend
-    if tra < 0 or tfa < 0 or trb < 0 or tbf < 0 or tbr < 0
-      set ok = 0
-      echo "clkpath: no duty or skew measurement at mid code"
-    end
-    let duty = 100*(tfa - tra)/(trb - tra)
-    let sk1 = abs(tra - tbf)*1e12
-    let sk2 = abs(tfa - tbr)*1e12
-    let skew = sk1
-    if sk2 > sk1
-      let skew = sk2
-    end
-    let pw = -$vn*(idrx + iddl + idbf)*1e6
-    let pwrx = -$vn*idrx*1e6
-    let pwdl = -$vn*iddl*1e6
-    let pwbf = -$vn*idbf*1e6
-    set duty = $&duty
-    set skew = $&skew
-    set pw = $&pw
-    set pwrx = $&pwrx
-    set pwdl = $&pwdl
-    set pwbf = $&pwbf
-    set d32 = $&dcode
+    let mmin = mmax
   end
-  let nc = cc + 1
-  set code = $&nc
+  if m lt mmin
+    let fin = 0
+  end
+  if m ge mmax
+    let fin = 1
+  end
+  if fin > 0
+    let cc = $code
+    let fok = 1
+    let tpa = -1
+    let t1a = -1
+    let t2a = -1
+    let t3a = -1
+    let t4a = -1
+    let t5a = -1
+    meas tran tpa when v(pad)=$vh rise=1 td=$&tw
+    meas tran t1a when v(ckr)=$vh rise=1 td=$&tpa
+    meas tran t2a when v(xdly.n4)=$vh fall=1 td=$&t1a
+    meas tran t3a when v(xdly.n8)=$vh fall=1 td=$&t2a
+    meas tran t4a when v(ckd)=$vh rise=1 td=$&t3a
+    meas tran t5a when v(ck)=$vh rise=1 td=$&t4a
+    let tend = sw + @WIN@*1e-12
+    if tpa < 0 or t1a <= tpa or t2a <= t1a or t3a <= t2a or t4a <= t3a or t5a <= t4a or t5a > tend
+      let fok = 0
+    end
+    if fok = 0
+      set ok = 0
+      echo "clkpath: code $code has no clock at ck within its window"
+    end
+    let dcode = 1e12*(t5a - tpa)
+    set dlist = ( $dlist $&dcode )
+    echo "clkpath_d$code = $&dcode"
+    if $code = 32
+      * mid code: duty cycle and skew of ck/ckb, and the path's power over
+      * the last two periods of its @WIN@ ps
+      let tra = -1
+      let tfa = -1
+      let trb = -1
+      let tbf = -1
+      let tbr = -1
+      let idrx = 0
+      let iddl = 0
+      let idbf = 0
+      let tq = tend - 250e-12
+      meas tran tra when v(ck)=$vh rise=1 td=$&tq
+      meas tran tfa when v(ck)=$vh fall=1 td=$&tra
+      meas tran trb when v(ck)=$vh rise=1 td=$&tfa
+      let tra0 = tra - 30p
+      let tfa0 = tfa - 30p
+      meas tran tbf when v(ckb)=$vh fall=1 td=$&tra0
+      meas tran tbr when v(ckb)=$vh rise=1 td=$&tfa0
+      meas tran idrx avg i(Vdrx) from=$&tq to=$&tend
+      meas tran iddl avg i(Vddl) from=$&tq to=$&tend
+      meas tran idbf avg i(Vdbf) from=$&tq to=$&tend
+      if tra < 0 or tfa < 0 or trb < 0 or tbf < 0 or tbr < 0
+        set ok = 0
+        echo "clkpath: no duty or skew measurement at mid code"
+      end
+      let duty = 100*(tfa - tra)/(trb - tra)
+      let sk1 = abs(tra - tbf)*1e12
+      let sk2 = abs(tfa - tbr)*1e12
+      let skew = sk1
+      if sk2 > sk1
+        let skew = sk2
+      end
+      let pw = -$vn*(idrx + iddl + idbf)*1e6
+      let pwrx = -$vn*idrx*1e6
+      let pwdl = -$vn*iddl*1e6
+      let pwbf = -$vn*idbf*1e6
+      set duty = $&duty
+      set skew = $&skew
+      set pw = $&pw
+      set pwrx = $&pwrx
+      set pwdl = $&pwdl
+      set pwbf = $&pwbf
+      set d32 = $&dcode
+    end
+    if $code = 63
+      break
+    end
+    * the next code: its bits ramp over 5 ps about sw while the run goes on
+    let sw = sw + m*125e-12
+    let nc = cc + 1
+    let bv = $vn*(floor(cc/1) - 2*floor(cc/2))
+    alter vbo0 dc = $&bv
+    let bv = $vn*(floor(nc/1) - 2*floor(nc/2))
+    alter vbn0 dc = $&bv
+    let bv = $vn*(floor(cc/2) - 2*floor(cc/4))
+    alter vbo1 dc = $&bv
+    let bv = $vn*(floor(nc/2) - 2*floor(nc/4))
+    alter vbn1 dc = $&bv
+    let bv = $vn*(floor(cc/4) - 2*floor(cc/8))
+    alter vbo2 dc = $&bv
+    let bv = $vn*(floor(nc/4) - 2*floor(nc/8))
+    alter vbn2 dc = $&bv
+    let bv = $vn*(floor(cc/8) - 2*floor(cc/16))
+    alter vbo3 dc = $&bv
+    let bv = $vn*(floor(nc/8) - 2*floor(nc/16))
+    alter vbn3 dc = $&bv
+    let bv = $vn*(floor(cc/16) - 2*floor(cc/32))
+    alter vbo4 dc = $&bv
+    let bv = $vn*(floor(nc/16) - 2*floor(nc/32))
+    alter vbn4 dc = $&bv
+    let bv = $vn*(floor(cc/32) - 2*floor(cc/64))
+    alter vbo5 dc = $&bv
+    let bv = $vn*(floor(nc/32) - 2*floor(nc/64))
+    alter vbn5 dc = $&bv
+    let swn = sw*1e9
+    alter vtsw dc = $&swn
+    let tw = sw + 100e-12
+    if $code <> 32
+      let mnext = m
+    end
+    let m = mnext
+    set code = $&nc
+  else
+    let m = m + 1
+  end
+  let ts = sw + m*125e-12 - 5e-12
+  delete all
+  stop when time > $&ts
+  resume
 end
 destroy all
 let dl = vector(64)*0
@@ -230,7 +335,8 @@ alter Vdbf dc = $vn
 * ---- still wire (DR-6): the pad at VDD/2 with +-5 mV of slow noise ----
 alter Vkrun dc = 0
 destroy all
-tran 1p 2.5n
+* the pad moves slowly (100 ps noise segments): 10 ps steps at most
+tran 1p 2.5n 0 10p
 let rxmax = -1
 let rxmin = -1
 let ckmax = -1

@@ -244,18 +244,21 @@ def deck_text():
          "* Offsets are input-referred, positive = the slicer says 1 at zero input.",
          ".include @HEADER@", ".include @NETLIST@",
          ".param ckv0=0 acp=0 acn=0 pa=0 pb=0",
+         "* da, db: parts A and B are delayed past every run (1 s) while not in use, so that",
+         "* their PWL corners do not cut the time steps of the runs that do not use them",
+         ".param da=1 db=1",
          ".param " + " ".join(f"p_{p}=0" for p, _ in tr[:40]),
          ".param " + " ".join(f"p_{p}=0" for p, _ in tr[40:])]
     L += sources()
     L += ["* PWL parts: A (decision times) and B (setup/hold), in series with the DC parts",
-          f"Vpa inp1 inp2 {_tdec_pwl('+')}", f"Vna inn1 inn2 {_tdec_pwl('-')}",
-          f"Vpb inp2 0 {shp}", f"Vnb inn2 0 {shn}", instance(), ".control",
-          "* vddv: this corner's supply, kept in the const plot", "op", "let vdd0 = v(vdd)",
-          'set vddstr = "$&vdd0"', "destroy all", "setplot const", "let vddv = $vddstr"]
+          f"Vpa inp1 inp2 {_tdec_pwl('+')} td={{da}}", f"Vna inn1 inn2 {_tdec_pwl('-')} td={{da}}",
+          f"Vpb inp2 0 {shp} td={{db}}", f"Vnb inn2 0 {shn} td={{db}}", instance(), ".control",
+          "* vddv: this corner's supply (the source's own value), kept in the const plot",
+          "setplot const", "let vddv = @vdd[dc]"]
     # ---- A: decision times, clk-to-q, power
     nA = 1 + len(TDEC_SEQ)
     L += ["* ---- A: decision times, clock to q, power", "setplot const", "alterparam pa=1",
-          "reset", f"tran 0.5p {(T_EDGE0 + TCK * nA) * 1e12:.0f}p 0 1p",
+          "alterparam da=0", "reset", f"tran 0.5p {(T_EDGE0 + TCK * nA) * 1e12:.0f}p 0 2p",
           "linearize v(q) v(vdd) vdd#branch v(ck) vck#branch", "let vh = v(vdd)[0]/2"]
     worst = {"lo": [], "mid": [], "hi": []}
     big, bigl = [], {}
@@ -284,13 +287,13 @@ def deck_text():
           'echo "slicer_power_uw = $&pm"', "destroy all"]
     # ---- B: setup/hold
     L += ["* ---- B: setup and hold (transitions swept across the edge; read() finds the window)",
-          "setplot const", "alterparam pa=0", "alterparam pb=1", "reset",
-          f"tran 0.5p {(T_EDGE0 + TCK * n_sh) * 1e12:.0f}p 0 1p",
+          "setplot const", "alterparam pa=0", "alterparam da=1", "alterparam pb=1",
+          "alterparam db=0", "reset", f"tran 0.5p {(T_EDGE0 + TCK * n_sh) * 1e12:.0f}p 0 2p",
           "set wr_singlescale", "set wr_vecnames", "linearize v(xs.oa) v(xs.ob) v(ck)",
           "wrdata sh.dat v(xs.oa) v(xs.ob) v(ck)", "destroy all"]
     # ---- C: offsets, trims, the lane seed: one continuous run per instance
     L += ["* ---- C: offsets by bisection (inputs and codes altered while the run is stopped)",
-          "setplot const", "alterparam pb=0", "reset"]
+          "setplot const", "alterparam pb=0", "alterparam db=1", "reset"]
     n_c = 3 * 10 + 12 * 8 + 2
     L += ["let kdec = 1", "stop when time > 140p", f"tran 2p {(140 + 125 * (n_c + 2))}p 0 2p", "let zero = 0"]
     for lvl, f in LEVELS.items():

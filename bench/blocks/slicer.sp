@@ -19,6 +19,9 @@ slicer block bench: decision times, offsets, trims, the lane seed, setup/hold, p
 .include @HEADER@
 .include @NETLIST@
 .param ckv0=0 acp=0 acn=0 pa=0 pb=0
+* da, db: parts A and B are delayed past every run (1 s) while not in use, so that
+* their PWL corners do not cut the time steps of the runs that do not use them
+.param da=1 db=1
 .param p_dv_cbn=0 p_dv_cbp=0 p_dv_spn=0 p_dv_spp=0 p_dv_snn=0 p_dv_snp=0 p_dv_scn=0 p_dv_scp=0 p_dv_sdn=0 p_dv_sdp=0 p_dv_ckbn=0 p_dv_ckbp=0 p_dv_kbn=0 p_dv_kbp=0 p_dv_ptl=0 p_dv_pip=0 p_dv_pin=0 p_dv_rdp=0 p_dv_rdn=0 p_dv_ntl=0 p_dv_nip=0 p_dv_nin=0 p_dv_tdl=0 p_dv_dp=0 p_dv_dn=0 p_dv_lna=0 p_dv_lnb=0 p_dv_lpa=0 p_dv_lpb=0 p_dv_rsoa=0 p_dv_rsob=0 p_dv_rsxp=0 p_dv_rsxn=0 p_dv_bfna=0 p_dv_bfpa=0 p_dv_bfnb=0 p_dv_bfpb=0 p_dv_sn1qb=0 p_dv_sn2qb=0 p_dv_sp1qb=0
 .param p_dv_sp2qb=0 p_dv_sn1q=0 p_dv_sn2q=0 p_dv_sp1q=0 p_dv_sp2q=0 p_dv_hi5n=0 p_dv_hi5p=0 p_dv_hc0=0 p_dv_hh0=0 p_dv_hd0=0 p_dv_hc1=0 p_dv_hh1=0 p_dv_hd1=0 p_dv_hc2=0 p_dv_hh2=0 p_dv_hd2=0 p_dv_hc3=0 p_dv_hh3=0 p_dv_hd3=0 p_dv_hc4=0 p_dv_hh4=0 p_dv_hd4=0 p_dv_hc5=0 p_dv_hh5=0 p_dv_hd5=0 p_dv_li5n=0 p_dv_li5p=0 p_dv_lc0=0 p_dv_lh0=0 p_dv_ld0=0 p_dv_lc1=0 p_dv_lh1=0 p_dv_ld1=0 p_dv_lc2=0 p_dv_lh2=0 p_dv_ld2=0 p_dv_lc3=0 p_dv_lh3=0 p_dv_ld3=0 p_dv_lc4=0 p_dv_lh4=0 p_dv_ld4=0 p_dv_lc5=0 p_dv_lh5=0 p_dv_ld5=0
 Vdd vdd 0 {vdd}
@@ -43,24 +46,21 @@ Vth5 th5 0 dc {1*vdd}
 Cq q 0 {2f*cscale}
 Cqb qb 0 {2f*cscale}
 * PWL parts: A (decision times) and B (setup/hold), in series with the DC parts
-Vpa inp1 inp2 pwl(0 {pa*(vdd*0 + -0.025)} 1.4e-10 {pa*(vdd*0 + -0.025)} 1.5e-10 {pa*(vdd*0 + 0.025)} 2.65e-10 {pa*(vdd*0 + 0.025)} 2.75e-10 {pa*(vdd*0 + -0.025)} 3.9e-10 {pa*(vdd*0 + -0.025)} 4e-10 {pa*(vdd*0 + 0.0025)} 5.15e-10 {pa*(vdd*0 + 0.0025)} 5.25e-10 {pa*(vdd*0 + -0.0025)} 6.4e-10 {pa*(vdd*0 + -0.0025)} 6.5e-10 {pa*(vdd*0.25 + 0.025)} 7.65e-10 {pa*(vdd*0.25 + 0.025)} 7.75e-10 {pa*(vdd*0.25 + -0.025)} 8.9e-10 {pa*(vdd*0.25 + -0.025)} 9e-10 {pa*(vdd*0.25 + 0.0025)} 1.015e-09 {pa*(vdd*0.25 + 0.0025)} 1.025e-09 {pa*(vdd*0.25 + -0.0025)} 1.14e-09 {pa*(vdd*0.25 + -0.0025)} 1.15e-09 {pa*(vdd*0.5 + 0.025)} 1.265e-09 {pa*(vdd*0.5 + 0.025)} 1.275e-09 {pa*(vdd*0.5 + -0.025)} 1.39e-09 {pa*(vdd*0.5 + -0.025)} 1.4e-09 {pa*(vdd*0.5 + 0.0025)} 1.515e-09 {pa*(vdd*0.5 + 0.0025)} 1.525e-09 {pa*(vdd*0.5 + -0.0025)})
-Vna inn1 inn2 pwl(0 {pa*(vdd*0 - -0.025)} 1.4e-10 {pa*(vdd*0 - -0.025)} 1.5e-10 {pa*(vdd*0 - 0.025)} 2.65e-10 {pa*(vdd*0 - 0.025)} 2.75e-10 {pa*(vdd*0 - -0.025)} 3.9e-10 {pa*(vdd*0 - -0.025)} 4e-10 {pa*(vdd*0 - 0.0025)} 5.15e-10 {pa*(vdd*0 - 0.0025)} 5.25e-10 {pa*(vdd*0 - -0.0025)} 6.4e-10 {pa*(vdd*0 - -0.0025)} 6.5e-10 {pa*(vdd*0.25 - 0.025)} 7.65e-10 {pa*(vdd*0.25 - 0.025)} 7.75e-10 {pa*(vdd*0.25 - -0.025)} 8.9e-10 {pa*(vdd*0.25 - -0.025)} 9e-10 {pa*(vdd*0.25 - 0.0025)} 1.015e-09 {pa*(vdd*0.25 - 0.0025)} 1.025e-09 {pa*(vdd*0.25 - -0.0025)} 1.14e-09 {pa*(vdd*0.25 - -0.0025)} 1.15e-09 {pa*(vdd*0.5 - 0.025)} 1.265e-09 {pa*(vdd*0.5 - 0.025)} 1.275e-09 {pa*(vdd*0.5 - -0.025)} 1.39e-09 {pa*(vdd*0.5 - -0.025)} 1.4e-09 {pa*(vdd*0.5 - 0.0025)} 1.515e-09 {pa*(vdd*0.5 - 0.0025)} 1.525e-09 {pa*(vdd*0.5 - -0.0025)})
-Vpb inp2 0 pwl(0 {pb*(+-0.025)} 1.3e-10 {pb*(vdd*0 + -0.025)} 1.325e-10 {pb*(vdd*0 + -0.025)} 1.475e-10 {pb*(vdd*0 + 0.025)} 2.425e-10 {pb*(vdd*0 + 0.025)} 2.525e-10 {pb*(vdd*0 + -0.025)} 2.55e-10 {pb*(vdd*0 + -0.025)} 2.575e-10 {pb*(vdd*0 + -0.025)} 2.725e-10 {pb*(vdd*0 + 0.025)} 3.675e-10 {pb*(vdd*0 + 0.025)} 3.775e-10 {pb*(vdd*0 + -0.025)} 3.8e-10 {pb*(vdd*0 + -0.025)} 4.18e-10 {pb*(vdd*0 + -0.025)} 4.33e-10 {pb*(vdd*0 + 0.025)} 4.925e-10 {pb*(vdd*0 + 0.025)} 5.025e-10 {pb*(vdd*0 + -0.025)} 5.05e-10 {pb*(vdd*0 + -0.025)} 5.445e-10 {pb*(vdd*0 + -0.025)} 5.595e-10 {pb*(vdd*0 + 0.025)} 6.175e-10 {pb*(vdd*0 + 0.025)} 6.275e-10 {pb*(vdd*0 + -0.025)} 6.3e-10 {pb*(vdd*0 + -0.025)} 6.71e-10 {pb*(vdd*0 + -0.025)} 6.86e-10 {pb*(vdd*0 + 0.025)} 7.425e-10 {pb*(vdd*0 + 0.025)} 7.525e-10 {pb*(vdd*0 + -0.025)} 7.55e-10 {pb*(vdd*0 + -0.025)} 7.975e-10 {pb*(vdd*0 + -0.025)} 8.125e-10 {pb*(vdd*0 + 0.025)} 8.675e-10 {pb*(vdd*0 + 0.025)} 8.775e-10 {pb*(vdd*0 + -0.025)} 8.8e-10 {pb*(vdd*0 + -0.025)} 9.24e-10 {pb*(vdd*0 + -0.025)} 9.39e-10 {pb*(vdd*0 + 0.025)} 9.925e-10 {pb*(vdd*0 + 0.025)} 1.003e-09 {pb*(vdd*0 + -0.025)} 1.005e-09 {pb*(vdd*0 + -0.025)} 1.051e-09 {pb*(vdd*0 + -0.025)} 1.066e-09 {pb*(vdd*0 + 0.025)} 1.117e-09 {pb*(vdd*0 + 0.025)} 1.127e-09 {pb*(vdd*0 + -0.025)} 1.13e-09 {pb*(vdd*0 + -0.025)} 1.177e-09 {pb*(vdd*0 + -0.025)} 1.192e-09 {pb*(vdd*0 + 0.025)} 1.243e-09 {pb*(vdd*0 + 0.025)} 1.252e-09 {pb*(vdd*0 + -0.025)} 1.255e-09 {pb*(vdd*0 + -0.025)} 1.303e-09 {pb*(vdd*0 + -0.025)} 1.318e-09 {pb*(vdd*0 + 0.025)} 1.367e-09 {pb*(vdd*0 + 0.025)} 1.377e-09 {pb*(vdd*0 + -0.025)} 1.38e-09 {pb*(vdd*0 + -0.025)} 1.43e-09 {pb*(vdd*0 + -0.025)} 1.445e-09 {pb*(vdd*0 + 0.025)} 1.492e-09 {pb*(vdd*0 + 0.025)} 1.502e-09 {pb*(vdd*0 + -0.025)} 1.505e-09 {pb*(vdd*0 + -0.025)} 1.557e-09 {pb*(vdd*0 + -0.025)} 1.572e-09 {pb*(vdd*0 + 0.025)} 1.618e-09 {pb*(vdd*0 + 0.025)} 1.628e-09 {pb*(vdd*0 + -0.025)} 1.63e-09 {pb*(vdd*0 + -0.025)} 1.683e-09 {pb*(vdd*0 + -0.025)} 1.698e-09 {pb*(vdd*0 + 0.025)} 1.742e-09 {pb*(vdd*0 + 0.025)} 1.752e-09 {pb*(vdd*0 + -0.025)} 1.755e-09 {pb*(vdd*0 + -0.025)} 1.81e-09 {pb*(vdd*0 + -0.025)} 1.825e-09 {pb*(vdd*0 + 0.025)} 1.868e-09 {pb*(vdd*0 + 0.025)} 1.878e-09 {pb*(vdd*0 + -0.025)} 1.88e-09 {pb*(vdd*0 + -0.025)} 1.936e-09 {pb*(vdd*0 + -0.025)} 1.951e-09 {pb*(vdd*0 + 0.025)} 1.993e-09 {pb*(vdd*0 + 0.025)} 2.003e-09 {pb*(vdd*0 + -0.025)} 2.005e-09 {pb*(vdd*0 + -0.025)} 2.063e-09 {pb*(vdd*0 + -0.025)} 2.077e-09 {pb*(vdd*0 + 0.025)} 2.118e-09 {pb*(vdd*0 + 0.025)} 2.127e-09 {pb*(vdd*0 + -0.025)} 2.13e-09 {pb*(vdd*0 + -0.025)} 2.212e-09 {pb*(vdd*0 + -0.025)} 2.227e-09 {pb*(vdd*0 + 0.025)} 2.243e-09 {pb*(vdd*0 + 0.025)} 2.252e-09 {pb*(vdd*0 + -0.025)} 2.255e-09 {pb*(vdd*0.5 + -0.025)} 2.258e-09 {pb*(vdd*0.5 + -0.025)} 2.273e-09 {pb*(vdd*0.5 + 0.025)} 2.368e-09 {pb*(vdd*0.5 + 0.025)} 2.378e-09 {pb*(vdd*0.5 + -0.025)} 2.38e-09 {pb*(vdd*0.5 + -0.025)} 2.383e-09 {pb*(vdd*0.5 + -0.025)} 2.398e-09 {pb*(vdd*0.5 + 0.025)} 2.493e-09 {pb*(vdd*0.5 + 0.025)} 2.502e-09 {pb*(vdd*0.5 + -0.025)} 2.505e-09 {pb*(vdd*0.5 + -0.025)} 2.543e-09 {pb*(vdd*0.5 + -0.025)} 2.558e-09 {pb*(vdd*0.5 + 0.025)} 2.618e-09 {pb*(vdd*0.5 + 0.025)} 2.627e-09 {pb*(vdd*0.5 + -0.025)} 2.63e-09 {pb*(vdd*0.5 + -0.025)} 2.67e-09 {pb*(vdd*0.5 + -0.025)} 2.684e-09 {pb*(vdd*0.5 + 0.025)} 2.743e-09 {pb*(vdd*0.5 + 0.025)} 2.753e-09 {pb*(vdd*0.5 + -0.025)} 2.755e-09 {pb*(vdd*0.5 + -0.025)} 2.796e-09 {pb*(vdd*0.5 + -0.025)} 2.811e-09 {pb*(vdd*0.5 + 0.025)} 2.868e-09 {pb*(vdd*0.5 + 0.025)} 2.878e-09 {pb*(vdd*0.5 + -0.025)} 2.88e-09 {pb*(vdd*0.5 + -0.025)} 2.923e-09 {pb*(vdd*0.5 + -0.025)} 2.937e-09 {pb*(vdd*0.5 + 0.025)} 2.993e-09 {pb*(vdd*0.5 + 0.025)} 3.002e-09 {pb*(vdd*0.5 + -0.025)} 3.005e-09 {pb*(vdd*0.5 + -0.025)} 3.049e-09 {pb*(vdd*0.5 + -0.025)} 3.064e-09 {pb*(vdd*0.5 + 0.025)} 3.118e-09 {pb*(vdd*0.5 + 0.025)} 3.128e-09 {pb*(vdd*0.5 + -0.025)} 3.13e-09 {pb*(vdd*0.5 + -0.025)} 3.176e-09 {pb*(vdd*0.5 + -0.025)} 3.191e-09 {pb*(vdd*0.5 + 0.025)} 3.243e-09 {pb*(vdd*0.5 + 0.025)} 3.253e-09 {pb*(vdd*0.5 + -0.025)} 3.255e-09 {pb*(vdd*0.5 + -0.025)} 3.302e-09 {pb*(vdd*0.5 + -0.025)} 3.317e-09 {pb*(vdd*0.5 + 0.025)} 3.368e-09 {pb*(vdd*0.5 + 0.025)} 3.377e-09 {pb*(vdd*0.5 + -0.025)} 3.38e-09 {pb*(vdd*0.5 + -0.025)} 3.429e-09 {pb*(vdd*0.5 + -0.025)} 3.443e-09 {pb*(vdd*0.5 + 0.025)} 3.493e-09 {pb*(vdd*0.5 + 0.025)} 3.502e-09 {pb*(vdd*0.5 + -0.025)} 3.505e-09 {pb*(vdd*0.5 + -0.025)} 3.555e-09 {pb*(vdd*0.5 + -0.025)} 3.57e-09 {pb*(vdd*0.5 + 0.025)} 3.618e-09 {pb*(vdd*0.5 + 0.025)} 3.628e-09 {pb*(vdd*0.5 + -0.025)} 3.63e-09 {pb*(vdd*0.5 + -0.025)} 3.682e-09 {pb*(vdd*0.5 + -0.025)} 3.696e-09 {pb*(vdd*0.5 + 0.025)} 3.743e-09 {pb*(vdd*0.5 + 0.025)} 3.753e-09 {pb*(vdd*0.5 + -0.025)} 3.755e-09 {pb*(vdd*0.5 + -0.025)} 3.808e-09 {pb*(vdd*0.5 + -0.025)} 3.823e-09 {pb*(vdd*0.5 + 0.025)} 3.868e-09 {pb*(vdd*0.5 + 0.025)} 3.878e-09 {pb*(vdd*0.5 + -0.025)} 3.88e-09 {pb*(vdd*0.5 + -0.025)} 3.935e-09 {pb*(vdd*0.5 + -0.025)} 3.95e-09 {pb*(vdd*0.5 + 0.025)} 3.993e-09 {pb*(vdd*0.5 + 0.025)} 4.003e-09 {pb*(vdd*0.5 + -0.025)} 4.005e-09 {pb*(vdd*0.5 + -0.025)} 4.061e-09 {pb*(vdd*0.5 + -0.025)} 4.076e-09 {pb*(vdd*0.5 + 0.025)} 4.118e-09 {pb*(vdd*0.5 + 0.025)} 4.128e-09 {pb*(vdd*0.5 + -0.025)} 4.13e-09 {pb*(vdd*0.5 + -0.025)} 4.188e-09 {pb*(vdd*0.5 + -0.025)} 4.203e-09 {pb*(vdd*0.5 + 0.025)} 4.243e-09 {pb*(vdd*0.5 + 0.025)} 4.253e-09 {pb*(vdd*0.5 + -0.025)} 4.255e-09 {pb*(vdd*0.5 + -0.025)} 4.337e-09 {pb*(vdd*0.5 + -0.025)} 4.353e-09 {pb*(vdd*0.5 + 0.025)} 4.368e-09 {pb*(vdd*0.5 + 0.025)} 4.378e-09 {pb*(vdd*0.5 + -0.025)})
-Vnb inn2 0 pwl(0 {pb*(--0.025)} 1.3e-10 {pb*(vdd*0 - -0.025)} 1.325e-10 {pb*(vdd*0 - -0.025)} 1.475e-10 {pb*(vdd*0 - 0.025)} 2.425e-10 {pb*(vdd*0 - 0.025)} 2.525e-10 {pb*(vdd*0 - -0.025)} 2.55e-10 {pb*(vdd*0 - -0.025)} 2.575e-10 {pb*(vdd*0 - -0.025)} 2.725e-10 {pb*(vdd*0 - 0.025)} 3.675e-10 {pb*(vdd*0 - 0.025)} 3.775e-10 {pb*(vdd*0 - -0.025)} 3.8e-10 {pb*(vdd*0 - -0.025)} 4.18e-10 {pb*(vdd*0 - -0.025)} 4.33e-10 {pb*(vdd*0 - 0.025)} 4.925e-10 {pb*(vdd*0 - 0.025)} 5.025e-10 {pb*(vdd*0 - -0.025)} 5.05e-10 {pb*(vdd*0 - -0.025)} 5.445e-10 {pb*(vdd*0 - -0.025)} 5.595e-10 {pb*(vdd*0 - 0.025)} 6.175e-10 {pb*(vdd*0 - 0.025)} 6.275e-10 {pb*(vdd*0 - -0.025)} 6.3e-10 {pb*(vdd*0 - -0.025)} 6.71e-10 {pb*(vdd*0 - -0.025)} 6.86e-10 {pb*(vdd*0 - 0.025)} 7.425e-10 {pb*(vdd*0 - 0.025)} 7.525e-10 {pb*(vdd*0 - -0.025)} 7.55e-10 {pb*(vdd*0 - -0.025)} 7.975e-10 {pb*(vdd*0 - -0.025)} 8.125e-10 {pb*(vdd*0 - 0.025)} 8.675e-10 {pb*(vdd*0 - 0.025)} 8.775e-10 {pb*(vdd*0 - -0.025)} 8.8e-10 {pb*(vdd*0 - -0.025)} 9.24e-10 {pb*(vdd*0 - -0.025)} 9.39e-10 {pb*(vdd*0 - 0.025)} 9.925e-10 {pb*(vdd*0 - 0.025)} 1.003e-09 {pb*(vdd*0 - -0.025)} 1.005e-09 {pb*(vdd*0 - -0.025)} 1.051e-09 {pb*(vdd*0 - -0.025)} 1.066e-09 {pb*(vdd*0 - 0.025)} 1.117e-09 {pb*(vdd*0 - 0.025)} 1.127e-09 {pb*(vdd*0 - -0.025)} 1.13e-09 {pb*(vdd*0 - -0.025)} 1.177e-09 {pb*(vdd*0 - -0.025)} 1.192e-09 {pb*(vdd*0 - 0.025)} 1.243e-09 {pb*(vdd*0 - 0.025)} 1.252e-09 {pb*(vdd*0 - -0.025)} 1.255e-09 {pb*(vdd*0 - -0.025)} 1.303e-09 {pb*(vdd*0 - -0.025)} 1.318e-09 {pb*(vdd*0 - 0.025)} 1.367e-09 {pb*(vdd*0 - 0.025)} 1.377e-09 {pb*(vdd*0 - -0.025)} 1.38e-09 {pb*(vdd*0 - -0.025)} 1.43e-09 {pb*(vdd*0 - -0.025)} 1.445e-09 {pb*(vdd*0 - 0.025)} 1.492e-09 {pb*(vdd*0 - 0.025)} 1.502e-09 {pb*(vdd*0 - -0.025)} 1.505e-09 {pb*(vdd*0 - -0.025)} 1.557e-09 {pb*(vdd*0 - -0.025)} 1.572e-09 {pb*(vdd*0 - 0.025)} 1.618e-09 {pb*(vdd*0 - 0.025)} 1.628e-09 {pb*(vdd*0 - -0.025)} 1.63e-09 {pb*(vdd*0 - -0.025)} 1.683e-09 {pb*(vdd*0 - -0.025)} 1.698e-09 {pb*(vdd*0 - 0.025)} 1.742e-09 {pb*(vdd*0 - 0.025)} 1.752e-09 {pb*(vdd*0 - -0.025)} 1.755e-09 {pb*(vdd*0 - -0.025)} 1.81e-09 {pb*(vdd*0 - -0.025)} 1.825e-09 {pb*(vdd*0 - 0.025)} 1.868e-09 {pb*(vdd*0 - 0.025)} 1.878e-09 {pb*(vdd*0 - -0.025)} 1.88e-09 {pb*(vdd*0 - -0.025)} 1.936e-09 {pb*(vdd*0 - -0.025)} 1.951e-09 {pb*(vdd*0 - 0.025)} 1.993e-09 {pb*(vdd*0 - 0.025)} 2.003e-09 {pb*(vdd*0 - -0.025)} 2.005e-09 {pb*(vdd*0 - -0.025)} 2.063e-09 {pb*(vdd*0 - -0.025)} 2.077e-09 {pb*(vdd*0 - 0.025)} 2.118e-09 {pb*(vdd*0 - 0.025)} 2.127e-09 {pb*(vdd*0 - -0.025)} 2.13e-09 {pb*(vdd*0 - -0.025)} 2.212e-09 {pb*(vdd*0 - -0.025)} 2.227e-09 {pb*(vdd*0 - 0.025)} 2.243e-09 {pb*(vdd*0 - 0.025)} 2.252e-09 {pb*(vdd*0 - -0.025)} 2.255e-09 {pb*(vdd*0.5 - -0.025)} 2.258e-09 {pb*(vdd*0.5 - -0.025)} 2.273e-09 {pb*(vdd*0.5 - 0.025)} 2.368e-09 {pb*(vdd*0.5 - 0.025)} 2.378e-09 {pb*(vdd*0.5 - -0.025)} 2.38e-09 {pb*(vdd*0.5 - -0.025)} 2.383e-09 {pb*(vdd*0.5 - -0.025)} 2.398e-09 {pb*(vdd*0.5 - 0.025)} 2.493e-09 {pb*(vdd*0.5 - 0.025)} 2.502e-09 {pb*(vdd*0.5 - -0.025)} 2.505e-09 {pb*(vdd*0.5 - -0.025)} 2.543e-09 {pb*(vdd*0.5 - -0.025)} 2.558e-09 {pb*(vdd*0.5 - 0.025)} 2.618e-09 {pb*(vdd*0.5 - 0.025)} 2.627e-09 {pb*(vdd*0.5 - -0.025)} 2.63e-09 {pb*(vdd*0.5 - -0.025)} 2.67e-09 {pb*(vdd*0.5 - -0.025)} 2.684e-09 {pb*(vdd*0.5 - 0.025)} 2.743e-09 {pb*(vdd*0.5 - 0.025)} 2.753e-09 {pb*(vdd*0.5 - -0.025)} 2.755e-09 {pb*(vdd*0.5 - -0.025)} 2.796e-09 {pb*(vdd*0.5 - -0.025)} 2.811e-09 {pb*(vdd*0.5 - 0.025)} 2.868e-09 {pb*(vdd*0.5 - 0.025)} 2.878e-09 {pb*(vdd*0.5 - -0.025)} 2.88e-09 {pb*(vdd*0.5 - -0.025)} 2.923e-09 {pb*(vdd*0.5 - -0.025)} 2.937e-09 {pb*(vdd*0.5 - 0.025)} 2.993e-09 {pb*(vdd*0.5 - 0.025)} 3.002e-09 {pb*(vdd*0.5 - -0.025)} 3.005e-09 {pb*(vdd*0.5 - -0.025)} 3.049e-09 {pb*(vdd*0.5 - -0.025)} 3.064e-09 {pb*(vdd*0.5 - 0.025)} 3.118e-09 {pb*(vdd*0.5 - 0.025)} 3.128e-09 {pb*(vdd*0.5 - -0.025)} 3.13e-09 {pb*(vdd*0.5 - -0.025)} 3.176e-09 {pb*(vdd*0.5 - -0.025)} 3.191e-09 {pb*(vdd*0.5 - 0.025)} 3.243e-09 {pb*(vdd*0.5 - 0.025)} 3.253e-09 {pb*(vdd*0.5 - -0.025)} 3.255e-09 {pb*(vdd*0.5 - -0.025)} 3.302e-09 {pb*(vdd*0.5 - -0.025)} 3.317e-09 {pb*(vdd*0.5 - 0.025)} 3.368e-09 {pb*(vdd*0.5 - 0.025)} 3.377e-09 {pb*(vdd*0.5 - -0.025)} 3.38e-09 {pb*(vdd*0.5 - -0.025)} 3.429e-09 {pb*(vdd*0.5 - -0.025)} 3.443e-09 {pb*(vdd*0.5 - 0.025)} 3.493e-09 {pb*(vdd*0.5 - 0.025)} 3.502e-09 {pb*(vdd*0.5 - -0.025)} 3.505e-09 {pb*(vdd*0.5 - -0.025)} 3.555e-09 {pb*(vdd*0.5 - -0.025)} 3.57e-09 {pb*(vdd*0.5 - 0.025)} 3.618e-09 {pb*(vdd*0.5 - 0.025)} 3.628e-09 {pb*(vdd*0.5 - -0.025)} 3.63e-09 {pb*(vdd*0.5 - -0.025)} 3.682e-09 {pb*(vdd*0.5 - -0.025)} 3.696e-09 {pb*(vdd*0.5 - 0.025)} 3.743e-09 {pb*(vdd*0.5 - 0.025)} 3.753e-09 {pb*(vdd*0.5 - -0.025)} 3.755e-09 {pb*(vdd*0.5 - -0.025)} 3.808e-09 {pb*(vdd*0.5 - -0.025)} 3.823e-09 {pb*(vdd*0.5 - 0.025)} 3.868e-09 {pb*(vdd*0.5 - 0.025)} 3.878e-09 {pb*(vdd*0.5 - -0.025)} 3.88e-09 {pb*(vdd*0.5 - -0.025)} 3.935e-09 {pb*(vdd*0.5 - -0.025)} 3.95e-09 {pb*(vdd*0.5 - 0.025)} 3.993e-09 {pb*(vdd*0.5 - 0.025)} 4.003e-09 {pb*(vdd*0.5 - -0.025)} 4.005e-09 {pb*(vdd*0.5 - -0.025)} 4.061e-09 {pb*(vdd*0.5 - -0.025)} 4.076e-09 {pb*(vdd*0.5 - 0.025)} 4.118e-09 {pb*(vdd*0.5 - 0.025)} 4.128e-09 {pb*(vdd*0.5 - -0.025)} 4.13e-09 {pb*(vdd*0.5 - -0.025)} 4.188e-09 {pb*(vdd*0.5 - -0.025)} 4.203e-09 {pb*(vdd*0.5 - 0.025)} 4.243e-09 {pb*(vdd*0.5 - 0.025)} 4.253e-09 {pb*(vdd*0.5 - -0.025)} 4.255e-09 {pb*(vdd*0.5 - -0.025)} 4.337e-09 {pb*(vdd*0.5 - -0.025)} 4.353e-09 {pb*(vdd*0.5 - 0.025)} 4.368e-09 {pb*(vdd*0.5 - 0.025)} 4.378e-09 {pb*(vdd*0.5 - -0.025)})
+Vpa inp1 inp2 pwl(0 {pa*(vdd*0 + -0.025)} 1.4e-10 {pa*(vdd*0 + -0.025)} 1.5e-10 {pa*(vdd*0 + 0.025)} 2.65e-10 {pa*(vdd*0 + 0.025)} 2.75e-10 {pa*(vdd*0 + -0.025)} 3.9e-10 {pa*(vdd*0 + -0.025)} 4e-10 {pa*(vdd*0 + 0.0025)} 5.15e-10 {pa*(vdd*0 + 0.0025)} 5.25e-10 {pa*(vdd*0 + -0.0025)} 6.4e-10 {pa*(vdd*0 + -0.0025)} 6.5e-10 {pa*(vdd*0.25 + 0.025)} 7.65e-10 {pa*(vdd*0.25 + 0.025)} 7.75e-10 {pa*(vdd*0.25 + -0.025)} 8.9e-10 {pa*(vdd*0.25 + -0.025)} 9e-10 {pa*(vdd*0.25 + 0.0025)} 1.015e-09 {pa*(vdd*0.25 + 0.0025)} 1.025e-09 {pa*(vdd*0.25 + -0.0025)} 1.14e-09 {pa*(vdd*0.25 + -0.0025)} 1.15e-09 {pa*(vdd*0.5 + 0.025)} 1.265e-09 {pa*(vdd*0.5 + 0.025)} 1.275e-09 {pa*(vdd*0.5 + -0.025)} 1.39e-09 {pa*(vdd*0.5 + -0.025)} 1.4e-09 {pa*(vdd*0.5 + 0.0025)} 1.515e-09 {pa*(vdd*0.5 + 0.0025)} 1.525e-09 {pa*(vdd*0.5 + -0.0025)}) td={da}
+Vna inn1 inn2 pwl(0 {pa*(vdd*0 - -0.025)} 1.4e-10 {pa*(vdd*0 - -0.025)} 1.5e-10 {pa*(vdd*0 - 0.025)} 2.65e-10 {pa*(vdd*0 - 0.025)} 2.75e-10 {pa*(vdd*0 - -0.025)} 3.9e-10 {pa*(vdd*0 - -0.025)} 4e-10 {pa*(vdd*0 - 0.0025)} 5.15e-10 {pa*(vdd*0 - 0.0025)} 5.25e-10 {pa*(vdd*0 - -0.0025)} 6.4e-10 {pa*(vdd*0 - -0.0025)} 6.5e-10 {pa*(vdd*0.25 - 0.025)} 7.65e-10 {pa*(vdd*0.25 - 0.025)} 7.75e-10 {pa*(vdd*0.25 - -0.025)} 8.9e-10 {pa*(vdd*0.25 - -0.025)} 9e-10 {pa*(vdd*0.25 - 0.0025)} 1.015e-09 {pa*(vdd*0.25 - 0.0025)} 1.025e-09 {pa*(vdd*0.25 - -0.0025)} 1.14e-09 {pa*(vdd*0.25 - -0.0025)} 1.15e-09 {pa*(vdd*0.5 - 0.025)} 1.265e-09 {pa*(vdd*0.5 - 0.025)} 1.275e-09 {pa*(vdd*0.5 - -0.025)} 1.39e-09 {pa*(vdd*0.5 - -0.025)} 1.4e-09 {pa*(vdd*0.5 - 0.0025)} 1.515e-09 {pa*(vdd*0.5 - 0.0025)} 1.525e-09 {pa*(vdd*0.5 - -0.0025)}) td={da}
+Vpb inp2 0 pwl(0 {pb*(+-0.025)} 1.3e-10 {pb*(vdd*0 + -0.025)} 1.325e-10 {pb*(vdd*0 + -0.025)} 1.475e-10 {pb*(vdd*0 + 0.025)} 2.425e-10 {pb*(vdd*0 + 0.025)} 2.525e-10 {pb*(vdd*0 + -0.025)} 2.55e-10 {pb*(vdd*0 + -0.025)} 2.575e-10 {pb*(vdd*0 + -0.025)} 2.725e-10 {pb*(vdd*0 + 0.025)} 3.675e-10 {pb*(vdd*0 + 0.025)} 3.775e-10 {pb*(vdd*0 + -0.025)} 3.8e-10 {pb*(vdd*0 + -0.025)} 4.18e-10 {pb*(vdd*0 + -0.025)} 4.33e-10 {pb*(vdd*0 + 0.025)} 4.925e-10 {pb*(vdd*0 + 0.025)} 5.025e-10 {pb*(vdd*0 + -0.025)} 5.05e-10 {pb*(vdd*0 + -0.025)} 5.445e-10 {pb*(vdd*0 + -0.025)} 5.595e-10 {pb*(vdd*0 + 0.025)} 6.175e-10 {pb*(vdd*0 + 0.025)} 6.275e-10 {pb*(vdd*0 + -0.025)} 6.3e-10 {pb*(vdd*0 + -0.025)} 6.71e-10 {pb*(vdd*0 + -0.025)} 6.86e-10 {pb*(vdd*0 + 0.025)} 7.425e-10 {pb*(vdd*0 + 0.025)} 7.525e-10 {pb*(vdd*0 + -0.025)} 7.55e-10 {pb*(vdd*0 + -0.025)} 7.975e-10 {pb*(vdd*0 + -0.025)} 8.125e-10 {pb*(vdd*0 + 0.025)} 8.675e-10 {pb*(vdd*0 + 0.025)} 8.775e-10 {pb*(vdd*0 + -0.025)} 8.8e-10 {pb*(vdd*0 + -0.025)} 9.24e-10 {pb*(vdd*0 + -0.025)} 9.39e-10 {pb*(vdd*0 + 0.025)} 9.925e-10 {pb*(vdd*0 + 0.025)} 1.003e-09 {pb*(vdd*0 + -0.025)} 1.005e-09 {pb*(vdd*0 + -0.025)} 1.051e-09 {pb*(vdd*0 + -0.025)} 1.066e-09 {pb*(vdd*0 + 0.025)} 1.117e-09 {pb*(vdd*0 + 0.025)} 1.127e-09 {pb*(vdd*0 + -0.025)} 1.13e-09 {pb*(vdd*0 + -0.025)} 1.177e-09 {pb*(vdd*0 + -0.025)} 1.192e-09 {pb*(vdd*0 + 0.025)} 1.243e-09 {pb*(vdd*0 + 0.025)} 1.252e-09 {pb*(vdd*0 + -0.025)} 1.255e-09 {pb*(vdd*0 + -0.025)} 1.303e-09 {pb*(vdd*0 + -0.025)} 1.318e-09 {pb*(vdd*0 + 0.025)} 1.367e-09 {pb*(vdd*0 + 0.025)} 1.377e-09 {pb*(vdd*0 + -0.025)} 1.38e-09 {pb*(vdd*0 + -0.025)} 1.43e-09 {pb*(vdd*0 + -0.025)} 1.445e-09 {pb*(vdd*0 + 0.025)} 1.492e-09 {pb*(vdd*0 + 0.025)} 1.502e-09 {pb*(vdd*0 + -0.025)} 1.505e-09 {pb*(vdd*0 + -0.025)} 1.557e-09 {pb*(vdd*0 + -0.025)} 1.572e-09 {pb*(vdd*0 + 0.025)} 1.618e-09 {pb*(vdd*0 + 0.025)} 1.628e-09 {pb*(vdd*0 + -0.025)} 1.63e-09 {pb*(vdd*0 + -0.025)} 1.683e-09 {pb*(vdd*0 + -0.025)} 1.698e-09 {pb*(vdd*0 + 0.025)} 1.742e-09 {pb*(vdd*0 + 0.025)} 1.752e-09 {pb*(vdd*0 + -0.025)} 1.755e-09 {pb*(vdd*0 + -0.025)} 1.81e-09 {pb*(vdd*0 + -0.025)} 1.825e-09 {pb*(vdd*0 + 0.025)} 1.868e-09 {pb*(vdd*0 + 0.025)} 1.878e-09 {pb*(vdd*0 + -0.025)} 1.88e-09 {pb*(vdd*0 + -0.025)} 1.936e-09 {pb*(vdd*0 + -0.025)} 1.951e-09 {pb*(vdd*0 + 0.025)} 1.993e-09 {pb*(vdd*0 + 0.025)} 2.003e-09 {pb*(vdd*0 + -0.025)} 2.005e-09 {pb*(vdd*0 + -0.025)} 2.063e-09 {pb*(vdd*0 + -0.025)} 2.077e-09 {pb*(vdd*0 + 0.025)} 2.118e-09 {pb*(vdd*0 + 0.025)} 2.127e-09 {pb*(vdd*0 + -0.025)} 2.13e-09 {pb*(vdd*0 + -0.025)} 2.212e-09 {pb*(vdd*0 + -0.025)} 2.227e-09 {pb*(vdd*0 + 0.025)} 2.243e-09 {pb*(vdd*0 + 0.025)} 2.252e-09 {pb*(vdd*0 + -0.025)} 2.255e-09 {pb*(vdd*0.5 + -0.025)} 2.258e-09 {pb*(vdd*0.5 + -0.025)} 2.273e-09 {pb*(vdd*0.5 + 0.025)} 2.368e-09 {pb*(vdd*0.5 + 0.025)} 2.378e-09 {pb*(vdd*0.5 + -0.025)} 2.38e-09 {pb*(vdd*0.5 + -0.025)} 2.383e-09 {pb*(vdd*0.5 + -0.025)} 2.398e-09 {pb*(vdd*0.5 + 0.025)} 2.493e-09 {pb*(vdd*0.5 + 0.025)} 2.502e-09 {pb*(vdd*0.5 + -0.025)} 2.505e-09 {pb*(vdd*0.5 + -0.025)} 2.543e-09 {pb*(vdd*0.5 + -0.025)} 2.558e-09 {pb*(vdd*0.5 + 0.025)} 2.618e-09 {pb*(vdd*0.5 + 0.025)} 2.627e-09 {pb*(vdd*0.5 + -0.025)} 2.63e-09 {pb*(vdd*0.5 + -0.025)} 2.67e-09 {pb*(vdd*0.5 + -0.025)} 2.684e-09 {pb*(vdd*0.5 + 0.025)} 2.743e-09 {pb*(vdd*0.5 + 0.025)} 2.753e-09 {pb*(vdd*0.5 + -0.025)} 2.755e-09 {pb*(vdd*0.5 + -0.025)} 2.796e-09 {pb*(vdd*0.5 + -0.025)} 2.811e-09 {pb*(vdd*0.5 + 0.025)} 2.868e-09 {pb*(vdd*0.5 + 0.025)} 2.878e-09 {pb*(vdd*0.5 + -0.025)} 2.88e-09 {pb*(vdd*0.5 + -0.025)} 2.923e-09 {pb*(vdd*0.5 + -0.025)} 2.937e-09 {pb*(vdd*0.5 + 0.025)} 2.993e-09 {pb*(vdd*0.5 + 0.025)} 3.002e-09 {pb*(vdd*0.5 + -0.025)} 3.005e-09 {pb*(vdd*0.5 + -0.025)} 3.049e-09 {pb*(vdd*0.5 + -0.025)} 3.064e-09 {pb*(vdd*0.5 + 0.025)} 3.118e-09 {pb*(vdd*0.5 + 0.025)} 3.128e-09 {pb*(vdd*0.5 + -0.025)} 3.13e-09 {pb*(vdd*0.5 + -0.025)} 3.176e-09 {pb*(vdd*0.5 + -0.025)} 3.191e-09 {pb*(vdd*0.5 + 0.025)} 3.243e-09 {pb*(vdd*0.5 + 0.025)} 3.253e-09 {pb*(vdd*0.5 + -0.025)} 3.255e-09 {pb*(vdd*0.5 + -0.025)} 3.302e-09 {pb*(vdd*0.5 + -0.025)} 3.317e-09 {pb*(vdd*0.5 + 0.025)} 3.368e-09 {pb*(vdd*0.5 + 0.025)} 3.377e-09 {pb*(vdd*0.5 + -0.025)} 3.38e-09 {pb*(vdd*0.5 + -0.025)} 3.429e-09 {pb*(vdd*0.5 + -0.025)} 3.443e-09 {pb*(vdd*0.5 + 0.025)} 3.493e-09 {pb*(vdd*0.5 + 0.025)} 3.502e-09 {pb*(vdd*0.5 + -0.025)} 3.505e-09 {pb*(vdd*0.5 + -0.025)} 3.555e-09 {pb*(vdd*0.5 + -0.025)} 3.57e-09 {pb*(vdd*0.5 + 0.025)} 3.618e-09 {pb*(vdd*0.5 + 0.025)} 3.628e-09 {pb*(vdd*0.5 + -0.025)} 3.63e-09 {pb*(vdd*0.5 + -0.025)} 3.682e-09 {pb*(vdd*0.5 + -0.025)} 3.696e-09 {pb*(vdd*0.5 + 0.025)} 3.743e-09 {pb*(vdd*0.5 + 0.025)} 3.753e-09 {pb*(vdd*0.5 + -0.025)} 3.755e-09 {pb*(vdd*0.5 + -0.025)} 3.808e-09 {pb*(vdd*0.5 + -0.025)} 3.823e-09 {pb*(vdd*0.5 + 0.025)} 3.868e-09 {pb*(vdd*0.5 + 0.025)} 3.878e-09 {pb*(vdd*0.5 + -0.025)} 3.88e-09 {pb*(vdd*0.5 + -0.025)} 3.935e-09 {pb*(vdd*0.5 + -0.025)} 3.95e-09 {pb*(vdd*0.5 + 0.025)} 3.993e-09 {pb*(vdd*0.5 + 0.025)} 4.003e-09 {pb*(vdd*0.5 + -0.025)} 4.005e-09 {pb*(vdd*0.5 + -0.025)} 4.061e-09 {pb*(vdd*0.5 + -0.025)} 4.076e-09 {pb*(vdd*0.5 + 0.025)} 4.118e-09 {pb*(vdd*0.5 + 0.025)} 4.128e-09 {pb*(vdd*0.5 + -0.025)} 4.13e-09 {pb*(vdd*0.5 + -0.025)} 4.188e-09 {pb*(vdd*0.5 + -0.025)} 4.203e-09 {pb*(vdd*0.5 + 0.025)} 4.243e-09 {pb*(vdd*0.5 + 0.025)} 4.253e-09 {pb*(vdd*0.5 + -0.025)} 4.255e-09 {pb*(vdd*0.5 + -0.025)} 4.337e-09 {pb*(vdd*0.5 + -0.025)} 4.353e-09 {pb*(vdd*0.5 + 0.025)} 4.368e-09 {pb*(vdd*0.5 + 0.025)} 4.378e-09 {pb*(vdd*0.5 + -0.025)}) td={db}
+Vnb inn2 0 pwl(0 {pb*(--0.025)} 1.3e-10 {pb*(vdd*0 - -0.025)} 1.325e-10 {pb*(vdd*0 - -0.025)} 1.475e-10 {pb*(vdd*0 - 0.025)} 2.425e-10 {pb*(vdd*0 - 0.025)} 2.525e-10 {pb*(vdd*0 - -0.025)} 2.55e-10 {pb*(vdd*0 - -0.025)} 2.575e-10 {pb*(vdd*0 - -0.025)} 2.725e-10 {pb*(vdd*0 - 0.025)} 3.675e-10 {pb*(vdd*0 - 0.025)} 3.775e-10 {pb*(vdd*0 - -0.025)} 3.8e-10 {pb*(vdd*0 - -0.025)} 4.18e-10 {pb*(vdd*0 - -0.025)} 4.33e-10 {pb*(vdd*0 - 0.025)} 4.925e-10 {pb*(vdd*0 - 0.025)} 5.025e-10 {pb*(vdd*0 - -0.025)} 5.05e-10 {pb*(vdd*0 - -0.025)} 5.445e-10 {pb*(vdd*0 - -0.025)} 5.595e-10 {pb*(vdd*0 - 0.025)} 6.175e-10 {pb*(vdd*0 - 0.025)} 6.275e-10 {pb*(vdd*0 - -0.025)} 6.3e-10 {pb*(vdd*0 - -0.025)} 6.71e-10 {pb*(vdd*0 - -0.025)} 6.86e-10 {pb*(vdd*0 - 0.025)} 7.425e-10 {pb*(vdd*0 - 0.025)} 7.525e-10 {pb*(vdd*0 - -0.025)} 7.55e-10 {pb*(vdd*0 - -0.025)} 7.975e-10 {pb*(vdd*0 - -0.025)} 8.125e-10 {pb*(vdd*0 - 0.025)} 8.675e-10 {pb*(vdd*0 - 0.025)} 8.775e-10 {pb*(vdd*0 - -0.025)} 8.8e-10 {pb*(vdd*0 - -0.025)} 9.24e-10 {pb*(vdd*0 - -0.025)} 9.39e-10 {pb*(vdd*0 - 0.025)} 9.925e-10 {pb*(vdd*0 - 0.025)} 1.003e-09 {pb*(vdd*0 - -0.025)} 1.005e-09 {pb*(vdd*0 - -0.025)} 1.051e-09 {pb*(vdd*0 - -0.025)} 1.066e-09 {pb*(vdd*0 - 0.025)} 1.117e-09 {pb*(vdd*0 - 0.025)} 1.127e-09 {pb*(vdd*0 - -0.025)} 1.13e-09 {pb*(vdd*0 - -0.025)} 1.177e-09 {pb*(vdd*0 - -0.025)} 1.192e-09 {pb*(vdd*0 - 0.025)} 1.243e-09 {pb*(vdd*0 - 0.025)} 1.252e-09 {pb*(vdd*0 - -0.025)} 1.255e-09 {pb*(vdd*0 - -0.025)} 1.303e-09 {pb*(vdd*0 - -0.025)} 1.318e-09 {pb*(vdd*0 - 0.025)} 1.367e-09 {pb*(vdd*0 - 0.025)} 1.377e-09 {pb*(vdd*0 - -0.025)} 1.38e-09 {pb*(vdd*0 - -0.025)} 1.43e-09 {pb*(vdd*0 - -0.025)} 1.445e-09 {pb*(vdd*0 - 0.025)} 1.492e-09 {pb*(vdd*0 - 0.025)} 1.502e-09 {pb*(vdd*0 - -0.025)} 1.505e-09 {pb*(vdd*0 - -0.025)} 1.557e-09 {pb*(vdd*0 - -0.025)} 1.572e-09 {pb*(vdd*0 - 0.025)} 1.618e-09 {pb*(vdd*0 - 0.025)} 1.628e-09 {pb*(vdd*0 - -0.025)} 1.63e-09 {pb*(vdd*0 - -0.025)} 1.683e-09 {pb*(vdd*0 - -0.025)} 1.698e-09 {pb*(vdd*0 - 0.025)} 1.742e-09 {pb*(vdd*0 - 0.025)} 1.752e-09 {pb*(vdd*0 - -0.025)} 1.755e-09 {pb*(vdd*0 - -0.025)} 1.81e-09 {pb*(vdd*0 - -0.025)} 1.825e-09 {pb*(vdd*0 - 0.025)} 1.868e-09 {pb*(vdd*0 - 0.025)} 1.878e-09 {pb*(vdd*0 - -0.025)} 1.88e-09 {pb*(vdd*0 - -0.025)} 1.936e-09 {pb*(vdd*0 - -0.025)} 1.951e-09 {pb*(vdd*0 - 0.025)} 1.993e-09 {pb*(vdd*0 - 0.025)} 2.003e-09 {pb*(vdd*0 - -0.025)} 2.005e-09 {pb*(vdd*0 - -0.025)} 2.063e-09 {pb*(vdd*0 - -0.025)} 2.077e-09 {pb*(vdd*0 - 0.025)} 2.118e-09 {pb*(vdd*0 - 0.025)} 2.127e-09 {pb*(vdd*0 - -0.025)} 2.13e-09 {pb*(vdd*0 - -0.025)} 2.212e-09 {pb*(vdd*0 - -0.025)} 2.227e-09 {pb*(vdd*0 - 0.025)} 2.243e-09 {pb*(vdd*0 - 0.025)} 2.252e-09 {pb*(vdd*0 - -0.025)} 2.255e-09 {pb*(vdd*0.5 - -0.025)} 2.258e-09 {pb*(vdd*0.5 - -0.025)} 2.273e-09 {pb*(vdd*0.5 - 0.025)} 2.368e-09 {pb*(vdd*0.5 - 0.025)} 2.378e-09 {pb*(vdd*0.5 - -0.025)} 2.38e-09 {pb*(vdd*0.5 - -0.025)} 2.383e-09 {pb*(vdd*0.5 - -0.025)} 2.398e-09 {pb*(vdd*0.5 - 0.025)} 2.493e-09 {pb*(vdd*0.5 - 0.025)} 2.502e-09 {pb*(vdd*0.5 - -0.025)} 2.505e-09 {pb*(vdd*0.5 - -0.025)} 2.543e-09 {pb*(vdd*0.5 - -0.025)} 2.558e-09 {pb*(vdd*0.5 - 0.025)} 2.618e-09 {pb*(vdd*0.5 - 0.025)} 2.627e-09 {pb*(vdd*0.5 - -0.025)} 2.63e-09 {pb*(vdd*0.5 - -0.025)} 2.67e-09 {pb*(vdd*0.5 - -0.025)} 2.684e-09 {pb*(vdd*0.5 - 0.025)} 2.743e-09 {pb*(vdd*0.5 - 0.025)} 2.753e-09 {pb*(vdd*0.5 - -0.025)} 2.755e-09 {pb*(vdd*0.5 - -0.025)} 2.796e-09 {pb*(vdd*0.5 - -0.025)} 2.811e-09 {pb*(vdd*0.5 - 0.025)} 2.868e-09 {pb*(vdd*0.5 - 0.025)} 2.878e-09 {pb*(vdd*0.5 - -0.025)} 2.88e-09 {pb*(vdd*0.5 - -0.025)} 2.923e-09 {pb*(vdd*0.5 - -0.025)} 2.937e-09 {pb*(vdd*0.5 - 0.025)} 2.993e-09 {pb*(vdd*0.5 - 0.025)} 3.002e-09 {pb*(vdd*0.5 - -0.025)} 3.005e-09 {pb*(vdd*0.5 - -0.025)} 3.049e-09 {pb*(vdd*0.5 - -0.025)} 3.064e-09 {pb*(vdd*0.5 - 0.025)} 3.118e-09 {pb*(vdd*0.5 - 0.025)} 3.128e-09 {pb*(vdd*0.5 - -0.025)} 3.13e-09 {pb*(vdd*0.5 - -0.025)} 3.176e-09 {pb*(vdd*0.5 - -0.025)} 3.191e-09 {pb*(vdd*0.5 - 0.025)} 3.243e-09 {pb*(vdd*0.5 - 0.025)} 3.253e-09 {pb*(vdd*0.5 - -0.025)} 3.255e-09 {pb*(vdd*0.5 - -0.025)} 3.302e-09 {pb*(vdd*0.5 - -0.025)} 3.317e-09 {pb*(vdd*0.5 - 0.025)} 3.368e-09 {pb*(vdd*0.5 - 0.025)} 3.377e-09 {pb*(vdd*0.5 - -0.025)} 3.38e-09 {pb*(vdd*0.5 - -0.025)} 3.429e-09 {pb*(vdd*0.5 - -0.025)} 3.443e-09 {pb*(vdd*0.5 - 0.025)} 3.493e-09 {pb*(vdd*0.5 - 0.025)} 3.502e-09 {pb*(vdd*0.5 - -0.025)} 3.505e-09 {pb*(vdd*0.5 - -0.025)} 3.555e-09 {pb*(vdd*0.5 - -0.025)} 3.57e-09 {pb*(vdd*0.5 - 0.025)} 3.618e-09 {pb*(vdd*0.5 - 0.025)} 3.628e-09 {pb*(vdd*0.5 - -0.025)} 3.63e-09 {pb*(vdd*0.5 - -0.025)} 3.682e-09 {pb*(vdd*0.5 - -0.025)} 3.696e-09 {pb*(vdd*0.5 - 0.025)} 3.743e-09 {pb*(vdd*0.5 - 0.025)} 3.753e-09 {pb*(vdd*0.5 - -0.025)} 3.755e-09 {pb*(vdd*0.5 - -0.025)} 3.808e-09 {pb*(vdd*0.5 - -0.025)} 3.823e-09 {pb*(vdd*0.5 - 0.025)} 3.868e-09 {pb*(vdd*0.5 - 0.025)} 3.878e-09 {pb*(vdd*0.5 - -0.025)} 3.88e-09 {pb*(vdd*0.5 - -0.025)} 3.935e-09 {pb*(vdd*0.5 - -0.025)} 3.95e-09 {pb*(vdd*0.5 - 0.025)} 3.993e-09 {pb*(vdd*0.5 - 0.025)} 4.003e-09 {pb*(vdd*0.5 - -0.025)} 4.005e-09 {pb*(vdd*0.5 - -0.025)} 4.061e-09 {pb*(vdd*0.5 - -0.025)} 4.076e-09 {pb*(vdd*0.5 - 0.025)} 4.118e-09 {pb*(vdd*0.5 - 0.025)} 4.128e-09 {pb*(vdd*0.5 - -0.025)} 4.13e-09 {pb*(vdd*0.5 - -0.025)} 4.188e-09 {pb*(vdd*0.5 - -0.025)} 4.203e-09 {pb*(vdd*0.5 - 0.025)} 4.243e-09 {pb*(vdd*0.5 - 0.025)} 4.253e-09 {pb*(vdd*0.5 - -0.025)} 4.255e-09 {pb*(vdd*0.5 - -0.025)} 4.337e-09 {pb*(vdd*0.5 - -0.025)} 4.353e-09 {pb*(vdd*0.5 - 0.025)} 4.368e-09 {pb*(vdd*0.5 - 0.025)} 4.378e-09 {pb*(vdd*0.5 - -0.025)}) td={db}
 Xs inp inn ck tl0 tl1 tl2 tl3 tl4 tl5 th0 th1 th2 th3 th4 th5 cal q qb vdd vss slicer dv_cbn={p_dv_cbn} dv_cbp={p_dv_cbp} dv_spn={p_dv_spn} dv_spp={p_dv_spp} dv_snn={p_dv_snn} dv_snp={p_dv_snp} dv_scn={p_dv_scn} dv_scp={p_dv_scp} dv_sdn={p_dv_sdn} dv_sdp={p_dv_sdp} dv_ckbn={p_dv_ckbn} dv_ckbp={p_dv_ckbp} dv_kbn={p_dv_kbn} dv_kbp={p_dv_kbp} dv_ptl={p_dv_ptl} dv_pip={p_dv_pip} dv_pin={p_dv_pin} dv_rdp={p_dv_rdp} dv_rdn={p_dv_rdn} dv_ntl={p_dv_ntl} dv_nip={p_dv_nip} dv_nin={p_dv_nin} dv_tdl={p_dv_tdl} dv_dp={p_dv_dp} dv_dn={p_dv_dn} dv_lna={p_dv_lna} dv_lnb={p_dv_lnb} dv_lpa={p_dv_lpa} dv_lpb={p_dv_lpb} dv_rsoa={p_dv_rsoa} dv_rsob={p_dv_rsob} dv_rsxp={p_dv_rsxp} dv_rsxn={p_dv_rsxn} dv_bfna={p_dv_bfna} dv_bfpa={p_dv_bfpa} dv_bfnb={p_dv_bfnb} dv_bfpb={p_dv_bfpb} dv_sn1qb={p_dv_sn1qb} dv_sn2qb={p_dv_sn2qb} dv_sp1qb={p_dv_sp1qb} dv_sp2qb={p_dv_sp2qb} dv_sn1q={p_dv_sn1q} dv_sn2q={p_dv_sn2q} dv_sp1q={p_dv_sp1q} dv_sp2q={p_dv_sp2q} dv_hi5n={p_dv_hi5n} dv_hi5p={p_dv_hi5p} dv_hc0={p_dv_hc0} dv_hh0={p_dv_hh0} dv_hd0={p_dv_hd0} dv_hc1={p_dv_hc1} dv_hh1={p_dv_hh1} dv_hd1={p_dv_hd1} dv_hc2={p_dv_hc2} dv_hh2={p_dv_hh2} dv_hd2={p_dv_hd2} dv_hc3={p_dv_hc3} dv_hh3={p_dv_hh3} dv_hd3={p_dv_hd3} dv_hc4={p_dv_hc4} dv_hh4={p_dv_hh4} dv_hd4={p_dv_hd4} dv_hc5={p_dv_hc5} dv_hh5={p_dv_hh5} dv_hd5={p_dv_hd5} dv_li5n={p_dv_li5n} dv_li5p={p_dv_li5p} dv_lc0={p_dv_lc0} dv_lh0={p_dv_lh0} dv_ld0={p_dv_ld0} dv_lc1={p_dv_lc1} dv_lh1={p_dv_lh1} dv_ld1={p_dv_ld1} dv_lc2={p_dv_lc2} dv_lh2={p_dv_lh2} dv_ld2={p_dv_ld2} dv_lc3={p_dv_lc3} dv_lh3={p_dv_lh3} dv_ld3={p_dv_ld3} dv_lc4={p_dv_lc4} dv_lh4={p_dv_lh4} dv_ld4={p_dv_ld4} dv_lc5={p_dv_lc5} dv_lh5={p_dv_lh5} dv_ld5={p_dv_ld5}
 .control
-* vddv: this corner's supply, kept in the const plot
-op
-let vdd0 = v(vdd)
-set vddstr = "$&vdd0"
-destroy all
+* vddv: this corner's supply (the source's own value), kept in the const plot
 setplot const
-let vddv = $vddstr
+let vddv = @vdd[dc]
 * ---- A: decision times, clock to q, power
 setplot const
 alterparam pa=1
+alterparam da=0
 reset
-tran 0.5p 1680p 0 1p
+tran 0.5p 1680p 0 2p
 linearize v(q) v(vdd) vdd#branch v(ck) vck#branch
 let vh = v(vdd)[0]/2
 let td1 = 999
@@ -255,9 +255,11 @@ destroy all
 * ---- B: setup and hold (transitions swept across the edge; read() finds the window)
 setplot const
 alterparam pa=0
+alterparam da=1
 alterparam pb=1
+alterparam db=0
 reset
-tran 0.5p 4430p 0 1p
+tran 0.5p 4430p 0 2p
 set wr_singlescale
 set wr_vecnames
 linearize v(xs.oa) v(xs.ob) v(ck)
@@ -266,6 +268,7 @@ destroy all
 * ---- C: offsets by bisection (inputs and codes altered while the run is stopped)
 setplot const
 alterparam pb=0
+alterparam db=1
 reset
 let kdec = 1
 stop when time > 140p
