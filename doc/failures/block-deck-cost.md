@@ -109,12 +109,10 @@
   within 0.2 %. A deck with two of ser8's inputs swapped in copies 0 and 2 printed
   ser8_start_states_ok = 2; des8 with q0 and q1 swapped in copy 0 and two outputs in copy 1
   printed des8_ok = 0 (tt).
-- CPU (same day, by hand, each deck before and then after at each corner, ser8 and des8
-  side by side; the machine shared with other runs): ser8 158.8 -> 74.5 s at tt, 169.4 ->
-  83.2 at ss, 151.7 -> 66.1 at ff; des8 60.2 -> 27.6, 73.3 -> 52.4, 99.4 -> 46.6. Over all
-  runs at tt the new ser8 took 55 to 112 s (6 runs), des8 28 to 57 s (9 runs, median 45);
-  the old des8 48 to 79 s (median 76). Counted as work, which the load does not move
-  (Newton iterations times FinFETs, tt): ser8 0.54 of before, des8 0.64 (0.50 and 0.57
-  counting an iteration of the old gmin stepping as two, as its times showed). ser8 meets
-  80 s at tt; des8 stays above 40 s in most runs: its remaining cost is 2 ps steps over
-  copy 0's 3 ns (power from 1 to 3 ns) and copy 1's 2.45 ns.
+- CPU (same day, by hand, on the shared machine, where one deck's ngspice CPU by wait4 varied
+  up to twice from run to run): at tt the old ser8 took 138 to 173 s (8 runs, median 157),
+  the new one 55 to 92 s (8 runs, median 75); the old des8 48 to 90 s (11 runs, median 73),
+  the new one 28 to 59 s (12 runs, median 46). As work, which the load does not move (Newton
+  iterations times FinFETs, new against old): ser8 0.54, 0.56 and 0.47 at tt, ss and ff,
+  des8 0.64, 0.65 and 0.58. ser8 meets 80 s at tt, narrowly; des8 does not meet 40 s: what
+  remains is 2 ps steps over copy 0's 3 ns (its power from 1 to 3 ns) and copy 1's 2.45 ns.
