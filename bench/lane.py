@@ -61,6 +61,13 @@ T_SETTLE = 1.3e-9           # start to settled rails and wires: line - vref with
                             # with 2 ns more history (tt, doc/failures/lane-operating-point.md)
 T_CK8 = 100e-12             # first rising edge of ck8 in the lane deck
 T_FAR_MIN = 300e-12         # the far end launches no earlier (its clock's first edge)
+# the lane deck's maximum internal step (1 ps output grid). Its sources set no
+# breakpoints (bpwl), so nearly every step is this long: at 1.7 ps line - vref,
+# the decision instants and the far pad's skew lie as close to a 0.5 ps run as
+# the breakpoint-led 2 ps steps did, with 15 % (PRBS) and 8 % (far end idle)
+# fewer Newton iterations (the failure note "Lane: three CPU seconds a
+# simulated bit, against the plan's one", Third look)
+T_MAX = 1.7e-12
 # ways to the lane deck's start, tried in this order: "uic" starts the
 # transient from stated initial conditions with no operating point (the
 # supply network charged, the dividers in their stated state, clk_rx's
@@ -113,6 +120,30 @@ def pwl(name, node, pts, ref="0"):
     return "\n".join(lines)
 
 
+def bpwl(name, node, pts, ref="0"):
+    """The same waveform as pwl() from a behavioural source, B<name> with
+    V = pwl(time, ...) (I = for a name that starts with I). A PWL source
+    makes each of its corners a breakpoint, and ngspice cuts the step after
+    every breakpoint to a tenth of the last one and to first order; the
+    lane's sources have 4 to 7 corners a UI between them, which cost a third
+    of its time points (the failure note "Lane: three CPU seconds a simulated
+    bit, against the plan's one", Third look). ngspice's pwl() carries its first and last segments
+    on as straight lines, where a PWL source holds its end values: the list
+    gets a last point 1 s on at the last value, so that it holds too."""
+    pts = list(pts) + [(pts[-1][0] + 1.0, pts[-1][1])]
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])) or pts[0][0] != 0.0:
+        raise kd.SimError(f"{name}: a pwl() list must start at 0 and rise strictly in time")
+    body = ", ".join(f"{t * 1e12:.4f}e-12, {v:.5g}" for t, v in pts)
+    lines, cur = [], f"B{name} {node} {ref} {name[0].upper()} = pwl(time,"
+    for tok in body.split(" "):
+        if len(cur) > 200:
+            lines.append(cur)
+            cur = "+"
+        cur += " " + tok
+    lines.append(cur + " )")
+    return "\n".join(lines)
+
+
 def nrz_points(bits, t0, ui, edge, lo, hi, v0=None):
     """NRZ waveform: bit k from t0 + k*ui, linear edges of `edge` (0-100 %)."""
     lvl = [hi if b else lo for b in bits]
@@ -123,6 +154,16 @@ def nrz_points(bits, t0, ui, edge, lo, hi, v0=None):
         if v != prev:
             pts += [(t - edge / 2, prev), (t + edge / 2, v)]
             prev = v
+    return pts
+
+
+def pulse_points(v1, v2, td, tr, tf, pw, per, tstop):
+    """The points of PULSE(v1 v2 td tr tf pw per) up to tstop."""
+    pts, k = [(0.0, v1)], 0
+    while td + k * per <= tstop:
+        t = td + k * per
+        pts += [(t, v1), (t + tr, v2), (t + tr + pw, v2), (t + tr + pw + tf, v1)]
+        k += 1
     return pts
 
 
@@ -138,11 +179,12 @@ def clock_points(t_first, period, n, edge, vdd):
 
 # ---------------------------------------------------------------- supply
 
-def neighbours(tstop, t_ck8, switching):
+def neighbours(tstop, t_ck8, switching, writer=pwl):
     """The fifteen neighbour lanes of the architecture, section 6: each its own
     0.2 ohm + 2 pH path, 40 pF decap with 0.2 ohm ESR, and 10 mA plus a 6 mA,
     30 ps pulse at each transition of its own seeded PRBS7 on this lane's
-    transmit clock edges (switching), or 10 mA alone."""
+    transmit clock edges (switching), or 10 mA alone. writer: pwl (a current
+    source) or bpwl (the same current from a behavioural source)."""
     out = []
     nbits = int(tstop / UI) + 2
     for k in range(15):
@@ -158,13 +200,13 @@ def neighbours(tstop, t_ck8, switching):
             if seq[i] != seq[i - 1]:
                 t = t_ck8 + i * UI
                 pts += [(t, 10e-3), (t + 5e-12, 16e-3), (t + 25e-12, 16e-3), (t + 30e-12, 10e-3)]
-        out.append(path + pwl(f"In{k}", f"nv{k}", pts, ref=f"ns{k}"))
+        out.append(path + writer(f"In{k}", f"nv{k}", pts, ref=f"ns{k}"))
     return "\n".join(out)
 
 
-def supply_net(tstop, t_ck8, switching):
+def supply_net(tstop, t_ck8, switching, writer=pwl):
     return (ROOT / "bench/supply.sp").read_text().replace(
-        "@NEIGHBOURS@", neighbours(tstop, t_ck8, switching))
+        "@NEIGHBOURS@", neighbours(tstop, t_ck8, switching, writer))
 
 
 # ---------------------------------------------------------------- blocks
@@ -371,11 +413,13 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
          f".include {ROOT}/bench/channel.sp", f".include {ROOT}/bench/far_end.sp",
          f".param wlx={wlx:g}", mm["params"],
          ".model kd_bsw sw vt=0 vh=0 ron=50 roff=1e10",
-         supply_net(tstop, t_ck8, neighbours_on), "xsup vdds vssl supply",
+         supply_net(tstop, t_ck8, neighbours_on, bpwl), "xsup vdds vssl supply",
          "Vmeas vdds vddl 0"]
-    # transmit clock (the switch PLL)
-    L.append(f"Vck8 ck8 0 PULSE(0 {vdd} {t_ck8 - 5e-12:.4e} 10p 10p {TCK / 2 - 10e-12:.4e} {TCK:.4e})")
-    L.append(f"Vck8b ck8b 0 PULSE({vdd} 0 {t_ck8 - 5e-12:.4e} 10p 10p {TCK / 2 - 10e-12:.4e} {TCK:.4e})")
+    # transmit clock (the switch PLL): PULSE(0 vdd t_ck8-5p 10p 10p TCK/2-10p TCK)
+    # and its complement, written out so that they set no breakpoints (bpwl)
+    ck = (t_ck8 - 5e-12, 10e-12, 10e-12, TCK / 2 - 10e-12, TCK, tstop)
+    L.append(bpwl("Vck8", "ck8", pulse_points(0.0, vdd, *ck)))
+    L.append(bpwl("Vck8b", "ck8b", pulse_points(vdd, 0.0, *ck)))
     # transmit words: ideal word data, retimed by a bench flop that launches on
     # ck2tx's rising edge (the gearbox's output register; ser8 captures on the
     # falling edge). From the dividers' stated start state (.ic below), ck2tx
@@ -390,7 +434,7 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
              ".ends kd_wflop")
     for i in range(8):
         wb = [own_bits[8 * w + i] for w in range(nw)]
-        L.append(pwl(f"Vw{i}", f"w{i}", nrz_points(wb, t_w0, 4 * TCK, 10e-12, 0.0, vdd)))
+        L.append(bpwl(f"Vw{i}", f"w{i}", nrz_points(wb, t_w0, 4 * TCK, 10e-12, 0.0, vdd)))
         L.append(f"xwf{i} w{i} ck2tx d{i} hv kd_wflop")
     # static controls from the codes: 1 = vddl, 0 = vssl
     ctl = []
@@ -406,8 +450,8 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     if far is None:
         L.append("Vfd fdsrc 0 {vdd/2}")
     else:
-        L.append(pwl("Vfd", "fdsrc", nrz_points(far, far_t0, UI, edge, 0.0, vdd, v0=vdd / 2)))
-    L.append(pwl("Vfc", "fcksrc", clock_points(far_t0, TCK, int((tstop - far_t0) / UI) + 2, edge, vdd)))
+        L.append(bpwl("Vfd", "fdsrc", nrz_points(far, far_t0, UI, edge, 0.0, vdd, v0=vdd / 2)))
+    L.append(bpwl("Vfc", "fcksrc", clock_points(far_t0, TCK, int((tstop - far_t0) / UI) + 2, edge, vdd)))
     L.append("xfar fdsrc fdpad fdref fcksrc fckpad fckin far_end")
     # the four dividers (ser8's two, the receive pair) start from one stated
     # state, m = sp = 0 (the blocks bench's ser8 deck runs all four, DR-8)
@@ -421,7 +465,9 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
         # where the operating point would put them
         sup = ["brd", "pk1", "pkv", "bu1", "dv", "ln1"]
         sup += [f"nv{k}a" for k in range(15)] + [f"nv{k}" for k in range(15)]
-        ic += [f"v(xsup.{n})={vdd:g}" for n in sup] + [f"v({n})={vdd:g}" for n in ("vdds", "vddl")]
+        # (not vdds: the 0 V probe ties it to vddl, and with no element of its
+        # own on the matrix's diagonal KLU could not hold it)
+        ic += [f"v(xsup.{n})={vdd:g}" for n in sup] + [f"v(vddl)={vdd:g}"]
         ic += [f"v(xlane.xclkrx.{n})={vdd / 2:g}" for n in ("m1", "ref")]
         # the three traces and their pads at the wires' average, VDD/2: the
         # skin branches' slowest time constant is about 9 ns, so a trace
@@ -433,13 +479,15 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     L.append(".ic " + " ".join(ic))
     saves = " ".join([f"v(xlane.{n})" for n in SAVES] + [f"v({n})" for n in TOP_SAVES] + ["i(vmeas)"])
     L.append(f".save {saves}")
-    if not uic:
+    if uic:
+        # KLU: the same waveforms as the default solver (within 2 uV), its
+        # factor and solve in half the time; the operating-point ways keep
+        # the default solver their record was made with
+        L.append(".option klu")
+    else:
         # a shunt from every node to ground: the delay line's switched-off plates float
         L.append(f".option rshunt={OP_WAYS[op_way]:g}")
-    # 1 ps output steps, at most 2 ps internal steps: against 1 ps, 2 ps moved
-    # line - vref by at most 1.5 mV over a 2 ns run with both ends sending and
-    # cost 30 % less (doc/failures/lane-simulation-cost.md)
-    L.append(f".tran 1p {tstop:.4e} 0 2p{' uic' if uic else ''}")
+    L.append(f".tran 1p {tstop:.4e} 0 {T_MAX * 1e12:g}p{' uic' if uic else ''}")
     L.append(".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
              f"linearize\nwrdata wave.txt {saves}\necho KD_DONE\n.endc\n.end\n")
     return "\n".join(L)

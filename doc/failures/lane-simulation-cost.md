@@ -23,3 +23,71 @@
   the internal step; the operating point's cost is in gmin stepping over the whole lane.
 - Fix: at most 2 ps internal steps on a 1 ps output grid; the transistor lane no longer
   trains (R-5), so two runs a corner remain, each with one operating point.
+
+## Third look (2026-12-20, issue: the lane's cost a bit)
+
+- Seen: the lane at tt by hand (worktree of ad77906, 2026-12-20, this machine under other
+  workers' load): 1075 CPU s for 319.6 simulated bits, 3.36 a bit (the residual run 472 s,
+  3.11 a bit; the PRBS run 603 s, 3.59 a bit). Both runs' decks cut at 2 ns, with ngspice's
+  `rusage all`: the PRBS deck took 131 s, of which loading the matrix (device evaluation)
+  112 s, factoring 11 s, solving 2.6 s, step control 3.2 s; 1532 time points, 5601 Newton
+  iterations (3.7 a point), 4888 equations. A profile of the same deck: the BSIM-CMG library
+  55 % of the CPU, its exp/log/pow 15 %, ngspice itself 27 %. The lane has 1160 BSIM-CMG
+  instances; one iteration costs about 18 ms.
+- Time points: 44 a UI (residual) and 48 (PRBS) at steps of at most 2 ps, against 31 if every
+  step were 2 ps. Every corner of a PWL or PULSE source is a breakpoint, and ngspice takes the
+  step after a breakpoint at a tenth of the last one (0.2 ps) and at first order, then doubles
+  it back: the deck has 3.9 breakpoints a UI far end idle (ck8's two corners, the far clock's
+  two; the far data's corners fall on the same instants) and 6.6 with the neighbours
+  switching (their pulses add three). The traces' T lines set none (rel=10): with every
+  source written as a behavioural source (`B ... V = pwl(time, ...)`, no breakpoints) 968 of
+  1026 steps were exactly 2 ps, 1042 time points and 4182 iterations against 1532 and 5601.
+  The truncation error never limits a step at 2 ps. The other candidates, on the same deck:
+  trtol=1 with 3 or 4 ps allowed, 1736 and 1784 points and errors 1.6 times larger;
+  reltol 2e-3, 4 % fewer iterations; reltol 1e-4, the truncation error binds (28 % more);
+  vntol 1e-5, 2 % fewer; abstol 1e-9, 0.4 % fewer; `.option klu`, the factor and solve in
+  half the time (2.3 to 1.1 s of 21 s on a 0.5 ns deck) with the same waveforms within
+  2 uV; the output grid (linearize, wrdata) under 0.2 s.
+- Accuracy: against a run at 0.5 ps steps (the 2 ns PRBS deck), the error is spread evenly
+  over the UI and grows as the step squared. The receive clock chain carries the timing
+  error: ckipad's crossings lie within 0.03 ps of the fine run, ck's 0.5 ps late. With the
+  2 ps steps and their breakpoints: line - vref 0.209 mV rms, 1.18 mV worst at the
+  decisions, decision instants 0.56 ps; without breakpoints at 2 ps: 0.303 mV, 1.59 mV,
+  0.68 ps; at 1.8 ps: 0.237 mV, 1.20 mV, 0.54 ps; at 1.7 ps: 0.209 mV, 1.11 mV, 0.485 ps
+  (far end idle: 1.7 ps, 0.26 mV and 0.49 ps at the decisions against 0.38 mV and 0.58 ps).
+- Cause: the CPU goes to device evaluation, and a third of the time points were spent
+  after the sources' breakpoints, where they bought little accuracy: the steps are set by
+  the maximum step, not by the truncation error.
+- Fix: the lane deck writes its sources (ck8 and ck8b, the words, the far end's data and
+  clock, the neighbours' currents) as behavioural pwl() sources with the same points, at
+  most 1.7 ps a step (as accurate as the 2 ps steps with breakpoints, by the figures above),
+  and starts from initial conditions with KLU (the operating-point ways keep the default
+  solver their record was made with; vdds leaves the .ic list, where KLU cannot hold a node
+  with nothing on its diagonal; it is tied to vddl by the 0 V probe). ngspice's pwl()
+  carries its first and last segments on as straight lines: a word bit whose last edge was
+  at 8.9 ns rose to 18 V by 9.15 ns and lifted the die 0.2 V at the next ck2tx edge (the
+  first full run of the fix stopped at the own-bits check); each list now ends with a point
+  1 s on at its last value, and every source of both decks equals the PWL or PULSE source it
+  replaces within 1e-13 V over the whole run.
+- Result (tt, this worktree, 2026-12-20; the lane's transistor runs on the codes of the run
+  above, its blocks and training being unchanged: the same figures.json and codes): Newton
+  iterations 25306 to 22796 far end idle and 30137 to 25286 with both ends sending (13 %
+  fewer in all), time points 14833 to 11903, factor and solve 136 to 60 CPU s. CPU seconds
+  of the two runs: 1075 before and 787 after (3.36 and 2.46 a bit), and again an hour
+  later, one pair after the other, 1214 and 1088 (3.80 and 3.40): one iteration took 18 to
+  21 ms as the other workers' load came and went, so the CPU seconds of one run carry about
+  15 %. The figures
+  before, after and at 0.5 ps steps with breakpoints (the same decks, 1349 and 1603 CPU s):
+  errors 0, 0, 0; eye 192.36, 192.22, 192.77 mV; residual echo 17.99, 18.11, 18.36 mV;
+  supply noise 12.142, 12.146, 12.158 mV; transmit skew 1.419, 1.410, 1.397 ps; energy
+  0.29567, 0.29565, 0.29555 pJ a bit; sampling offset sa0 0.25, 0, 0.25 and sa1 4.75, 4.75,
+  4.5 ps. Eye width 0.760, 0.752, 0.760 UI: the bench reads the width on a 0.5 ps grid
+  (0.008 UI); where its edges cross zero, interpolated, the widths are 0.7653, 0.7642 and
+  0.7648 UI, the same within 0.001 UI. One grid step moves model_margin_err_pct from 17.8 %
+  to 20.2 % (its limit is 20 %).
+- Why not 2 CPU s a bit: every step now sits at the maximum step, about 3.9 iterations a
+  point and 150 iterations a bit, each evaluating 1160 BSIM-CMG instances. Two CPU seconds a
+  bit at 18 ms an iteration needs about 28 % fewer iterations; the step would have to grow
+  to 2.3 ps or more, and the error grows as its square (1.8 times the present). Looser
+  Newton tolerances save at most 4 %. What is left is the device count (the delay line's
+  and the trims' devices, the next issue's) or a cheaper device evaluation.
