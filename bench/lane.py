@@ -714,7 +714,20 @@ def eye(w, ts, bits):
     z = ib
     while z < len(phis) - 1 and openp[z + 1]:
         z += 1
-    return float(np.max(hgt)), phis[z] - phis[a], (phis[z] + phis[a]) / 2, phis, hi, lo
+    # each edge of the open span where the smaller of hi and -lo crosses zero,
+    # linear between the last open and the first closed shift: the 0.5 ps grid
+    # alone would quantise the width by 0.008 UI (a span's end at the search
+    # window's end stays there)
+    m = np.minimum(hi, -lo)
+
+    def edge(i_open, i_closed):
+        if i_closed < 0 or i_closed >= len(phis):
+            return phis[i_open]
+        f = m[i_open] / (m[i_open] - m[i_closed])
+        return phis[i_open] + f * (phis[i_closed] - phis[i_open])
+
+    ea, ez = edge(a, a - 1), edge(z, z + 1)
+    return float(np.max(hgt)), ez - ea, (ez + ea) / 2, phis, hi, lo
 
 
 def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
@@ -780,10 +793,6 @@ def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
     figs["power_mw"] = pw * 1e3
     figs["energy_pj_bit"] = pw / 16e9 * 1e12
     return figs, (tsk, bits, phis, hi, lo)
-
-
-def pct(model, tran):
-    return abs(model - tran) / abs(tran) * 100 if tran else float("inf")
 
 
 class LaneModel:
