@@ -7,7 +7,7 @@ review of the first lane and of the revised plan (R-1 to R-14). A cell holds a
 phrase and the run that covers it. Runs are named by bench and corner
 (``lane tt`` is ``python3 bench/lane.py lane`` at the typical corner, the
 ``lane`` bench of ``signoff run signoff/lane.toml``); unless a cell says
-otherwise every figure comes from the clean-clone ``signoff run signoff/lane.toml`` of commit 664b094 (.ci/run, 2026-12-20 07:00 to 07:31 UTC). "Pending" means the row is in
+otherwise every figure comes from the clean-clone ``signoff run signoff/lane.toml`` of commit 1fec32e (.ci/run, 2026-12-20 15:19 to 15:44 UTC). "Pending" means the row is in
 signoff/pending with its reason.
 
 .. list-table::
@@ -33,17 +33,17 @@ signoff/pending with its reason.
      - delay line shorter than a UI: centring error eats the timing margin
      - serious
      - 6-bit line over a UI; row sampling_offset; margins at the coded phase
-     - ``blocks tt``: range 84.8 ps, largest step 1.54 ps, monotonic 1; ``lane tt``: sampling offset of the worse slicer 4.75 ps (unmet, pending); ff range and ss steps pending (dly_range_ff)
+     - ``blocks tt``: range 84.8 ps, largest step 1.54 ps, monotonic 1; ``lane tt``: sampling offset of the worse slicer 4.82 ps (unmet, pending); ff range and ss steps pending (dly_range_ff)
    * - DR-4
      - model and transistor eyes not comparable; ISI undercounted
      - serious
      - measured pulse, 32 far and 32 own templates; agreement over the lane's own sequences at the coded phase
-     - ``lane tt``: eye error 9.5 %, margin error 17.8 % (limit 20 %)
+     - ``lane tt``: eye error 10.5 %, margin error 19.97 % (limit 20 %; met by 0.03 %)
    * - DR-5
      - calibration on transistors blows the CI budget
      - serious
      - training on the model by the RTL (R-5); each bench prints its bits and CPU
-     - ``lane tt``: 320 simulated bits, 3.42 CPU s a bit; CI 7081 CPU s (the plan: 80 CPU minutes; pending), 30 min on 8 cores
+     - ``lane tt``: 320 simulated bits, 2.85 CPU s a bit (the plan: 2; pending); CI 5985 CPU s (the plan: 80 CPU minutes; pending), 25 min on 8 cores
    * - DR-6
      - two ends running one sequencer cannot coordinate
      - serious
@@ -63,7 +63,7 @@ signoff/pending with its reason.
      - forwarded clock bypasses the data path's last stages
      - serious
      - clock through mux2, predrv, drv copies; row tx_clock_skew
-     - ``lane tt``: skew 1.42 ps at the far pad (limit 3 ps)
+     - ``lane tt``: skew 1.41 ps at the far pad (limit 3 ps)
    * - case 1
      - a rotated PRBS7 checks clean at every bit slip
      - serious
@@ -113,7 +113,7 @@ signoff/pending with its reason.
      - a one-tap replica cannot meet the residual-echo limit
      - serious
      - echo FIR (cells/rx/efir.sp) and the replica's line-impedance load
-     - ``lane tt``: residual echo 18.0 mV (limit 25) at phase 3 at the model's worst phase; split printed
+     - ``lane tt``: residual echo 19.9 mV (limit 25) at phase 3 at the model's worst phase; split printed
    * - R-5
      - training on transistors
      - serious
@@ -128,7 +128,7 @@ signoff/pending with its reason.
      - sampling offset hides the second slicer
      - medium
      - sampling_offset is the worse of sa0 and sa1
-     - ``lane tt``: sa0 0.25 ps, sa1 4.75 ps
+     - ``lane tt``: sa0 0.11 ps, sa1 4.82 ps
    * - R-8
      - long, supply-sensitive clock path
      - medium
@@ -148,7 +148,7 @@ signoff/pending with its reason.
      - offset calibration absorbs the echo amplitude error
      - serious
      - the slicer's inputs shorted during calibration (cal)
-     - ``logic`` case echo_away; ``lane tt``: amplitude residual 1.96 mV against the model's 1.48 mV (one ec step 1.45 mV)
+     - ``logic`` case echo_away; ``lane tt``: amplitude residual 0.41 mV against the model's −0.19 mV (one ec step 1.37 mV)
    * - R-12
      - segment superposition misplaces ec
      - serious

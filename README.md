@@ -37,7 +37,7 @@ description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules),
 ## Results
 
 At the typical corner (tt: TT models, 0.70 V, 25 °C) unless a row says otherwise. Every
-figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 664b094, 2026-12-20 07:00 to 07:31 UTC (30 minutes on 8 cores, 7081 CPU seconds in all, SIGNOFF OPEN; the commits after it change documents and comments only)**, unless its row names another run; the limits are the
+figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 1fec32e, 2026-12-20 15:19 to 15:44 UTC (25 minutes on 8 cores, 5985 CPU seconds in all, SIGNOFF OPEN; the commit after it changes documents only)**, unless its row names another run; the limits are the
 specification's (signoff/lane.limits.toml). "schematic" figures are transistor simulations,
 "model" figures the peak-distortion model's, "logic" the RTL's on the model.
 
@@ -45,19 +45,19 @@ specification's (signoff/lane.limits.toml). "schematic" figures are transistor s
 |---|---|---|---|
 | PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 | 0 | schematic, lane |
 | bits compared (the direction with fewer) | 127 | ≥ 127 | schematic, lane |
-| eye height at the slicer input (line − vref) | 192.4 mV | ≥ 60 mV | schematic, lane |
-| eye width at the zero threshold | 0.76 UI | ≥ 0.45 UI | schematic, lane |
-| coded sampling instant from the eye centre, sa0 / sa1 (**unmet**: the worse) | 0.25 / 4.75 ps | ≤ 3 ps | schematic, lane |
-| forwarded clock to data skew at the far pad | 1.42 ps | ≤ 3 ps | schematic, lane |
+| eye height at the slicer input (line − vref) | 190.9 mV | ≥ 60 mV | schematic, lane |
+| eye width at the zero threshold (edges interpolated between 0.5 ps shifts) | 0.753 UI | ≥ 0.45 UI | schematic, lane |
+| coded sampling instant from the eye centre, sa0 / sa1 (**unmet**: the worse) | 0.11 / 4.82 ps | ≤ 3 ps | schematic, lane |
+| forwarded clock to data skew at the far pad | 1.41 ps | ≤ 3 ps | schematic, lane |
 | local supply noise, peak to peak | 12.1 mV | ≤ 60 mV | schematic, lane |
-| energy: this end's TX, RX and clock path / 16 Gb/s (4.73 mW) | 0.296 pJ/bit | ≤ 0.8 (stretch ≤ 0.5) pJ/bit | schematic, lane |
-| residual echo, far end idle, both slicers' decisions, the model's worst phase (3) | 18.0 mV | ≤ 25 mV | schematic, lane |
-|   its split (model at the worst decision): line less replica, h1, h2, h3, h4, g3; the rest | −2.4, 5.8, 13.4, −3.5, 1.2, −0.2 mV; 15.3 mV |  | model and schematic, lane |
-| amplitude residual, measured / model (one ec step) | 1.96 / 1.48 mV (1.45 mV) | within one step (R-12) | schematic and model, lane |
-| the RTL's codes at the worst phase: ec, ee, h1..h4, g2, g3, trims sa0 tl/th, sa1 tl/th, dly | 41, 1, −8 −13 5 −3, 0, 7, 26/33, 26/34, 18 |  | logic on the model, lane |
-| model's eye height and width over the lane's own sequences, error against the lane | 187.7 mV, 0.832 UI; 9.5 % | ≤ 20 % | model, lane |
-| model's voltage and timing margins over the same, error against the lane | 161.0 mV, 0.475 UI; 17.8 % | ≤ 20 % | model, lane |
-| model's timing margin at an estimated BER of 1e-12, tt / ss / ff | 0.353 / 0.489 / 0.392 UI | ≥ 0.2 UI | model, blocks |
+| energy: this end's TX, RX and clock path / 16 Gb/s (4.72 mW) | 0.295 pJ/bit | ≤ 0.8 (stretch ≤ 0.5) pJ/bit | schematic, lane |
+| residual echo, far end idle, both slicers' decisions, the model's worst phase (3) | 19.9 mV | ≤ 25 mV | schematic, lane |
+|   its split (model at the worst decision): line less replica, h1, h2, h3, h4, g2, g3; the rest (measured less the model's peak) | −7.3, 4.5, −13.4, 3.5, −1.6, −0.03, 0.08 mV; 16.9 mV |  | model and schematic, lane |
+| amplitude residual, measured / model (one ec step) | 0.41 / −0.19 mV (1.37 mV) | within one step (R-12) | schematic and model, lane |
+| the RTL's codes at the worst phase: ec, ee, h1..h4, g2, g3, trims sa0 tl/th, sa1 tl/th, dly | 42, 2, −8 −13 5 −4, −1, 4, 26/33, 26/34, 18 |  | logic on the model, lane |
+| model's eye height and width over the lane's own sequences, error against the lane | 186.7 mV, 0.832 UI; 10.5 % | ≤ 20 % | model, lane |
+| model's voltage and timing margins over the same, error against the lane | 159.9 mV, 0.477 UI; 19.97 % (met by 0.03 %) | ≤ 20 % | model, lane |
+| model's timing margin at an estimated BER of 1e-12, tt / ss / ff | 0.355 / 0.489 / 0.393 UI | ≥ 0.2 UI | model, blocks |
 | model's worst-case eye height (PRBS7 templates), tt / ss / ff | 173.6 / 175.9 / 150.9 mV | (printed) | model, blocks |
 | model's noise and jitter at tt: sigma_A (slicer, supply), sigma_T (0.8 ps a edge, supply jitter) | 1.75 mV, 1.15 ps |  | model, blocks |
 | closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps) | 0.50 %; ≥ 50,038 errors each | ≤ 5 %; ≥ 10,000 | model, model |
@@ -67,12 +67,12 @@ specification's (signoff/lane.limits.toml). "schematic" figures are transistor s
 | logic synthesised (yosys read_slang, synth -top kd_top), no latch | 14,298 cells |  | logic |
 | channel insertion loss at 8 GHz (the trace alone); pulse against the FFT of S21 | 4.106 dB; 0.90 % | 4.0–4.2 dB; ≤ 5 % | schematic, channel |
 | driver output impedance, high / low; own edge 10–90 % | 50.0 / 50.0 Ω; 22.7 ps | 50 Ω ± 10 %; 20–30 ps | schematic, blocks |
-| slicer decision, 5 mV at VDD/4 and 3·VDD/4 (tt; ss) | 41.2 / 39.0 ps; 56.3 / 59.3 ps | < 62.5 ps (DR-1) | schematic, blocks |
+| slicer decision, 5 mV at VDD/4 and 3·VDD/4 (tt; ss) | 41.2 / 38.9 ps; 56.2 / 59.1 ps | < 62.5 ps (DR-1) | schematic, blocks |
 | delay line range, largest step, monotonic (tt) | 84.8 ps, 1.54 ps, 1 | ≥ 1 UI + 2 steps, ≤ 2 ps | schematic, blocks |
 | echo FIR: lags 1–4 exactly k UI late (tt, ss, ff); power at tt | all right; 237 µW | (R-10); 0.3 mW | schematic, blocks |
 | far pad's raw reflection at the sampling instants, tt / ss / ff (before cancellation) | 17.6 / 15.1 / 19.2 mV | stretch, 4 mV | schematic, reflection |
-| simulated bits / CPU s a bit of the transistor lane (**unmet** plan: 2) | 320 / 3.42 | ≤ 350 / 2 | lane |
-| the whole CI: wall time on 8 cores / CPU seconds (**unmet**: 80 CPU minutes) | 30 min / 7081 s | 30 min / 4800 s | .ci/run |
+| simulated bits / CPU s a bit of the transistor lane (**unmet** plan: 2) | 320 / 2.85 | ≤ 350 / 2 | lane |
+| the whole CI: wall time on 8 cores / CPU seconds (**unmet**: 80 CPU minutes) | 25 min / 5985 s | 30 min / 4800 s | .ci/run |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
 prints after every run: above all the lane at ss and ff (the next issue), the worse slicer's
@@ -83,8 +83,8 @@ the way, each with its cause and fix, are in `doc/failures/`.
 Plots (small PNGs, written under `make plots` by bench/channel.py and bench/lane.py):
 `doc/img/channel.png` (the trace's |S21|, its pulse against the FFT of S21, and the near
 end's step) and `doc/img/eye_tt.png` (the slicer input at tt, PRBS7 both ways, on the RTL's
-codes; drawn by `bench/lane.py plot` from the lane run of the clean clone of 94aa0ba, whose
-figures equal the final run's).
+codes; drawn by `bench/lane.py plot` from the lane run of the clean-clone CI of 1fec32e named
+above).
 
 ## The two commands
 
@@ -97,7 +97,7 @@ phases, and the transistor lane on the logic's codes at the worst phase; it prin
 figure (errors, bits_checked, eye_height_mv, eye_width_ui, residual_echo_mv and its split,
 sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, the model's
 eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
-the clean-clone run above the lane bench took 1535 CPU seconds: 240 for the model's decks, 1092
+the clean-clone run above the lane bench took 1339 CPU seconds: 196 for the model's decks, 910
 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
 `make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies.
 
