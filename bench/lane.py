@@ -110,9 +110,10 @@ def best_lag(rx, tx, nbits, lags):
 
 # ---------------------------------------------------------------- PWL writers
 
-def pwl(name, node, pts, ref="0"):
-    body = " ".join(f"{t * 1e12:.4f}p {v:.5g}" for t, v in pts)
-    lines, cur = [], f"{name} {node} {ref} PWL("
+def wrapped(head, body):
+    """head, then body's space-separated tokens, on continuation lines of
+    about 200 characters, closed by ' )'."""
+    lines, cur = [], head
     for tok in body.split(" "):
         if len(cur) > 200:
             lines.append(cur)
@@ -120,6 +121,11 @@ def pwl(name, node, pts, ref="0"):
         cur += " " + tok
     lines.append(cur + " )")
     return "\n".join(lines)
+
+
+def pwl(name, node, pts, ref="0"):
+    body = " ".join(f"{t * 1e12:.4f}p {v:.5g}" for t, v in pts)
+    return wrapped(f"{name} {node} {ref} PWL(", body)
 
 
 def bpwl(name, node, pts, ref="0"):
@@ -136,14 +142,7 @@ def bpwl(name, node, pts, ref="0"):
     if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])) or pts[0][0] != 0.0:
         raise kd.SimError(f"{name}: a pwl() list must start at 0 and rise strictly in time")
     body = ", ".join(f"{t * 1e12:.4f}e-12, {v:.5g}" for t, v in pts)
-    lines, cur = [], f"B{name} {node} {ref} {name[0].upper()} = pwl(time,"
-    for tok in body.split(" "):
-        if len(cur) > 200:
-            lines.append(cur)
-            cur = "+"
-        cur += " " + tok
-    lines.append(cur + " )")
-    return "\n".join(lines)
+    return wrapped(f"B{name} {node} {ref} {name[0].upper()} = pwl(time,", body)
 
 
 def nrz_points(bits, t0, ui, edge, lo, hi, v0=None):
