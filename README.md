@@ -37,7 +37,7 @@ description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules),
 ## Results
 
 At the typical corner (tt: TT models, 0.70 V, 25 °C) unless a row says otherwise. Every
-figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 1fec32e, 2026-12-20 15:19 to 15:44 UTC (25 minutes on 8 cores, 5985 CPU seconds in all, SIGNOFF OPEN; the commit after it changes documents only)**, unless its row names another run; the limits are the
+figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 1fec32e, 2026-12-20 15:19 to 15:44 UTC (25 minutes on 8 cores, 5985 CPU seconds in all, SIGNOFF OPEN; the commits after it change documents and, byte for byte in the decks it writes, how bench/lane.py wraps a PWL line)**, unless its row names another run; the limits are the
 specification's (signoff/lane.limits.toml). "schematic" figures are transistor simulations,
 "model" figures the peak-distortion model's, "logic" the RTL's on the model.
 
