@@ -226,9 +226,21 @@ READERS = {"echo": "echo", "pulse": "pulse", "slicer": "slicer"}
 MODEL_DECKS = ["clkpath", "slicer", "echo", "pulse", "supply"]
 
 
-def deck_fields(name, c):
-    """The fields a block deck's template needs beyond @HEADER@, @NETLIST@, @ROOT@."""
+def deck_fields(name, c, slicer=None):
+    """The fields a block deck's template needs beyond @HEADER@, @NETLIST@, @ROOT@.
+    des8 takes the slicer deck's figures of the same run (slicer)."""
     vdd = c["vdd"]
+    if name == "des8":
+        need = ["slicer_cq_fast_ps", "slicer_clk_to_q_ps"] + [f"slicer_tdec_{l}_ps" for l in ("lo", "mid", "hi")]
+        gone = [k for k in need if k not in (slicer or {})]
+        if gone:
+            raise kd.SimError(f"des8 deck: the slicer deck's {gone} are missing")
+        tf = slicer["slicer_cq_fast_ps"]
+        ts = max(slicer[k] for k in need[1:])
+        try:
+            return reader("des8").fields(tf, ts)
+        except ValueError as e:
+            raise kd.SimError(str(e))
     if name == "clkpath":
         # each bit ramps over 5 ps (the line's code bits) from its level before
         # the switch (bo) to its level after (bn), centred on v(tsw) in ns; the
@@ -254,13 +266,20 @@ def deck_fields(name, c):
     return {}
 
 
-def block_deck(work, name, c):
-    """One block's deck at this corner: (name, its figures, its run folder)."""
+def block_deck(work, name, c, slicer=None):
+    """One block's deck at this corner: (name, its figures, its run folder). des8 is driven
+    at the slicer's clock-to-q: slicer is the slicer deck's figures of the same run, or a
+    future of them; without it (a run by hand) the slicer deck runs first."""
     tpl = ROOT / "bench/blocks" / f"{name}.sp"
     if not tpl.exists():
         raise kd.SimError(f"block deck {tpl} is missing")
+    if name == "des8":
+        if slicer is None:
+            slicer = block_deck(work, "slicer", c)[1]
+        elif hasattr(slicer, "result"):
+            slicer = slicer.result()[1]
     d = Path(work) / f"blk_{name}"
-    f, _ = kd.run(kd.render(tpl, d, **deck_fields(name, c)), d, name)
+    f, _ = kd.run(kd.render(tpl, d, **deck_fields(name, c, slicer)), d, name)
     f = {k: v for k, v in f.items() if k.startswith(BLOCK_PREFIX[name])}
     if not f:
         raise kd.SimError(f"block deck {name} printed none of its figures")
@@ -321,8 +340,11 @@ echo KD_DONE
 def run_blocks(c, work, decks=BLOCK_DECKS):
     """The block decks and the arrival run side by side; returns (figs, figures.json dict)."""
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        futs = {n: ex.submit(block_deck, work, n, c) for n in decks}
+        # des8 waits for the slicer's figures: submitted after it, it starts after it
+        futs = {n: ex.submit(block_deck, work, n, c) for n in decks if n != "des8"}
         f_arr = ex.submit(arrival, c, work)
+        if "des8" in decks:
+            futs["des8"] = ex.submit(block_deck, work, "des8", c, futs.get("slicer"))
         res = {n: futs[n].result() for n in decks}
         arr = f_arr.result()
     figs = {}

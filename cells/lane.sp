@@ -101,7 +101,7 @@ xsa1 line vref ckb btl0 btl1 btl2 btl3 btl4 btl5 bth0 bth1 bth2 bth3 bth4 bth5 c
 + dv_lc1={sa1_dv_lc1} dv_lh1={sa1_dv_lh1} dv_ld1={sa1_dv_ld1} dv_lc2={sa1_dv_lc2} dv_lh2={sa1_dv_lh2}
 + dv_ld2={sa1_dv_ld2} dv_lc3={sa1_dv_lc3} dv_lh3={sa1_dv_lh3} dv_ld3={sa1_dv_ld3} dv_lc4={sa1_dv_lc4}
 + dv_lh4={sa1_dv_lh4} dv_ld4={sa1_dv_ld4} dv_lc5={sa1_dv_lc5} dv_lh5={sa1_dv_lh5} dv_ld5={sa1_dv_ld5}
-xdes q0 q1 ck4 ck2rx rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 vdd vss des8
+xdes q0 q1 ck ckb ck4 ck2rx rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 vdd vss des8
 
 * ---- on-die decoupling ----
 xdec vdd vss decap

@@ -102,8 +102,8 @@ signoff/pending with its reason.
    * - R-2
      - des8 loses sa0's bits at ss (fixed q0 delay)
      - serious
-     - not made yet: retime q0 on a clock edge (the next issue)
-     - pending (des8_retime); ``lane tt``: 0 errors through des8
+     - q0 retimed by a latch on ck (shut by ck's rise); stage 1 on ck4 through two inverters (q1's setup); the des8 deck driven at the corner's measured slicer clock-to-q, early and late interleaved, with a bisection of each input's setup and hold margin; rows des8_words and des8_margin at tt, ss, ff
+     - ``blocks`` des8 deck (by hand, 2026-12-20, branch des8): des8_ok 1 / 1 / 1, des8_margin_ps 34.0 / 25.25 / 27.0 at tt / ss / ff; the lane not rerun with it
    * - R-3
      - the lane ran ideal slicers with no offset calibration
      - serious

@@ -230,7 +230,8 @@ def deck_text():
          "* 55 ps + n*125 ps), ideal inputs. Prints 'slicer_... = number' lines:",
          "*   slicer_tdec_{lo,mid,hi}_ps  worse sign of a 5 mV input after a 50 mV opposite",
          "*       decision, ck rising 50 % to q at VDD/2, at VDD/4, VDD/2, 3VDD/4 (DR-1); slicer_ok_*",
-         "*   slicer_clk_to_q_ps  the same at 50 mV, worse edge and level; slicer_cq_{lvl}_ps per level",
+         "*   slicer_clk_to_q_ps  the same at 50 mV, worse edge and level; slicer_cq_{lvl}_ps per level;",
+         "*       slicer_cq_fast_ps  the same at 50 mV, faster edge and level (the des8 deck's early q)",
          "*   slicer_offset_{lo,mid,hi}_mv  nominal devices, codes 32/32 (bisection, 0.5 mV bins)",
          "*   slicer_tl{0,63}_{lvl}_mv, slicer_th{0,63}_{lvl}_mv  offset at that code of one",
          "*       trim (the other at 32), nominal devices (bisection, 2.5 mV bins)",
@@ -281,7 +282,9 @@ def deck_text():
         L += [f"let w = {names[0]}", f"if {names[1]} > w", f"  let w = {names[1]}", "end",
               f'echo "slicer_cq_{lvl}_ps = $&w"']
     L += [f"let w = {big[0]}"] + sum(([f"if {b} > w", f"  let w = {b}", "end"] for b in big[1:]), [])
-    L += ['echo "slicer_clk_to_q_ps = $&w"',
+    L += ['echo "slicer_clk_to_q_ps = $&w"', f"let w = {big[0]}"]
+    L += sum(([f"if {b} < w", f"  let w = {b}", "end"] for b in big[1:]), [])
+    L += ['echo "slicer_cq_fast_ps = $&w"',
           "let pw = -v(vdd)*vdd#branch - v(ck)*vck#branch",
           f"let pm = mean(pw[{int(T_EDGE0 / 0.5e-12)},{int((T_EDGE0 + TCK * nA) / 0.5e-12) - 1}])*1e6",
           'echo "slicer_power_uw = $&pm"', "destroy all"]

@@ -4,7 +4,8 @@ slicer block bench: decision times, offsets, trims, the lane seed, setup/hold, p
 * 55 ps + n*125 ps), ideal inputs. Prints 'slicer_... = number' lines:
 *   slicer_tdec_{lo,mid,hi}_ps  worse sign of a 5 mV input after a 50 mV opposite
 *       decision, ck rising 50 % to q at VDD/2, at VDD/4, VDD/2, 3VDD/4 (DR-1); slicer_ok_*
-*   slicer_clk_to_q_ps  the same at 50 mV, worse edge and level; slicer_cq_{lvl}_ps per level
+*   slicer_clk_to_q_ps  the same at 50 mV, worse edge and level; slicer_cq_{lvl}_ps per level;
+*       slicer_cq_fast_ps  the same at 50 mV, faster edge and level (the des8 deck's early q)
 *   slicer_offset_{lo,mid,hi}_mv  nominal devices, codes 32/32 (bisection, 0.5 mV bins)
 *   slicer_tl{0,63}_{lvl}_mv, slicer_th{0,63}_{lvl}_mv  offset at that code of one
 *       trim (the other at 32), nominal devices (bisection, 2.5 mV bins)
@@ -248,6 +249,23 @@ if td10 > w
   let w = td10
 end
 echo "slicer_clk_to_q_ps = $&w"
+let w = td1
+if td2 < w
+  let w = td2
+end
+if td5 < w
+  let w = td5
+end
+if td6 < w
+  let w = td6
+end
+if td9 < w
+  let w = td9
+end
+if td10 < w
+  let w = td10
+end
+echo "slicer_cq_fast_ps = $&w"
 let pw = -v(vdd)*vdd#branch - v(ck)*vck#branch
 let pm = mean(pw[110,3359])*1e6
 echo "slicer_power_uw = $&pm"
