@@ -21,8 +21,6 @@ xd4_0 ck ckb ck4_0 ck4b_0 vdv0 0 div2
 xd2_0 ck4_0 ck4b_0 ck2_0 ck2b_0 vdv0 0 div2
 cw4_0 ck4_0 0 {1f*cscale}    ; wire between blocks
 cw2_0 ck2_0 0 {1f*cscale}    ; wire between blocks
-cq0_0 q0 0 {1f*cscale}    ; wire from the slicer
-cq1_0 q1 0 {1f*cscale}    ; wire from the slicer
 xr0 q0 q1 ck ckb ck4_0 ck2_0 d0_0 d1_0 d2_0 d3_0 d4_0 d5_0 d6_0 d7_0 vs0 0 des8
 cd0_0 d0_0 0 {1f*cscale}    ; wire to the gearbox
 cd1_0 d1_0 0 {1f*cscale}    ; wire to the gearbox
