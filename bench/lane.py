@@ -50,7 +50,8 @@ import kd  # noqa: E402
 ROOT = kd.ROOT
 sys.path.insert(0, str(ROOT))
 UI, TCK = kd.UI, kd.TCK
-WORKERS = int(os.environ.get("KD_WORKERS", str(os.cpu_count() or 2)))
+# the cores this process may run on (its affinity, which a CI runner may narrow)
+WORKERS = int(os.environ.get("KD_WORKERS", str(len(os.sched_getaffinity(0)))))
 
 # corners at which the whole lane is closed; elsewhere the lane bench stops
 # with a message, and its rows there stay on signoff/pending

@@ -148,7 +148,7 @@ def figures_of(cases, results):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=None)
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("KD_JOBS", os.cpu_count() or 2)))
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("KD_JOBS", len(os.sched_getaffinity(0)))))
     ap.add_argument("--cases", nargs="*", default=None)
     a = ap.parse_args()
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd_logic_bench_{os.getpid()}").resolve()
