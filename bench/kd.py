@@ -36,14 +36,77 @@ CPU_BY_RUN = {}
 CPU_LOCK = threading.Lock()
 
 
-def corner():
-    """The corner this run is at: signoff's environment, or tt by hand."""
-    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("KD_CORNER", "tt"))
+# what signoff sets in a bench's environment: where any of these is set, the
+# run is signoff's and a crossed corner (KD_CROSS) is never taken
+SIGNOFF_VARS = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+CROSS_KEYS = ("name", "process", "vdd", "temp", "rscale", "cscale")
+
+
+class CornerError(ValueError):
+    pass
+
+
+def locked_corners():
+    """The locked corners of signoff/lane.limits.toml, as corner dicts."""
     lim = tomllib.loads((ROOT / "signoff/lane.limits.toml").read_text())
-    c = next(c for c in lim["corner"] if c["name"] == name)
-    return {"name": name, "process": c["process"], "vdd": float(c["vdd"]),
-            "temp": float(c["temp"]), "rscale": float(c["params"]["rscale"]),
-            "cscale": float(c["params"]["cscale"])}
+    return [{"name": c["name"], "process": c["process"], "vdd": float(c["vdd"]),
+             "temp": float(c["temp"]), "rscale": float(c["params"]["rscale"]),
+             "cscale": float(c["params"]["cscale"])} for c in lim["corner"]]
+
+
+def crossed(text):
+    """A crossed corner from KD_CROSS, by hand only (bench/crossed.py):
+    'name=slow_cold,process=ss,vdd=0.665,temp=0,rscale=1.15,cscale=1.10'.
+    Every key once, a process with models in the kit, each number inside the
+    span of the locked corners (the specification's ranges), and a name that
+    is none of theirs; anything else raises CornerError."""
+    locked = locked_corners()
+    got = {}
+    for part in text.split(","):
+        k, eq, v = part.partition("=")
+        k, v = k.strip(), v.strip()
+        if not eq or k not in CROSS_KEYS or k in got or not v:
+            raise CornerError(f"KD_CROSS={text!r}: bad item {part!r} "
+                              f"(want each of {', '.join(CROSS_KEYS)} once, as key=value)")
+        got[k] = v
+    if set(got) != set(CROSS_KEYS):
+        raise CornerError(f"KD_CROSS={text!r}: missing {sorted(set(CROSS_KEYS) - set(got))}")
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", got["name"]) or \
+            got["name"] in {c["name"] for c in locked}:
+        raise CornerError(f"KD_CROSS: name {got['name']!r} must be lower-case letters, digits "
+                          f"and _ and no locked corner's name")
+    if got["process"] not in {c["process"] for c in locked}:
+        raise CornerError(f"KD_CROSS: process {got['process']!r} is none of the locked corners'")
+    c = {"name": got["name"], "process": got["process"]}
+    for k in ("vdd", "temp", "rscale", "cscale"):
+        try:
+            x = float(got[k])
+        except ValueError:
+            raise CornerError(f"KD_CROSS: {k}={got[k]!r} is not a number") from None
+        lo, hi = min(l[k] for l in locked), max(l[k] for l in locked)
+        if not lo <= x <= hi:
+            raise CornerError(f"KD_CROSS: {k}={x:g} lies outside the locked corners' {lo:g} to {hi:g}")
+        c[k] = x
+    return c
+
+
+def corner():
+    """The corner this run is at: signoff's environment; by hand KD_CORNER (tt
+    if unset) or a crossed corner from KD_CROSS, which signoff never sees."""
+    cross = os.environ.get("KD_CROSS")
+    under_signoff = any(os.environ.get(v) for v in SIGNOFF_VARS)
+    if cross is not None and under_signoff:
+        import sys
+        print("kd: KD_CROSS is ignored under signoff", file=sys.stderr)
+    elif cross is not None:
+        if os.environ.get("KD_CORNER"):
+            raise CornerError("KD_CROSS and KD_CORNER are both set: say one corner")
+        return crossed(cross)
+    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("KD_CORNER", "tt"))
+    c = next((c for c in locked_corners() if c["name"] == name), None)
+    if c is None:
+        raise CornerError(f"no locked corner named {name!r}")
+    return c
 
 
 def listed_cells():
@@ -61,7 +124,11 @@ def header_and_netlist(work):
     work.mkdir(parents=True, exist_ok=True)
     hp, npath = work / "header.spice", work / "cells.spice"
     models = PDK / f"asap7/models/ngspice/7nm_{c['process'].upper()}.pm"
-    hp.write_text(f"* {c['name']} (written by bench/kd.py, by hand)\n"
+    kind = "by hand" if c["name"] in {l["name"] for l in locked_corners()} \
+        else "by hand, a crossed corner from KD_CROSS"
+    hp.write_text(f"* {c['name']}: {c['process']} devices, {c['vdd']:g} V, {c['temp']:g} C, "
+                  f"rscale {c['rscale']:g}, cscale {c['cscale']:g} "
+                  f"(written by bench/kd.py, {kind})\n"
                   f".include {models}\n.option seed=1\n.temp {c['temp']:g}\n"
                   f".param vdd={c['vdd']:g}\n.param rscale={c['rscale']:g}\n"
                   f".param cscale={c['cscale']:g}\n")
@@ -123,10 +190,7 @@ def run(deck_text, work, name="deck", timeout=3600):
     # ngspice warns of a singular matrix during an operating point's gmin or
     # source stepping and goes on; an analysis that does not recover prints an
     # error ("... op failed", "timestep too small"), which fails the run here.
-    bad = [l for l in (out + p.stderr).splitlines()
-           if re.search(r"\berror\b|timestep too small|aborted|could not find"
-                         r"|not a valid|, ignored",
-                        l, re.I) and "no error" not in l.lower()]
+    bad = bad_lines(out + p.stderr)
     if p.returncode != 0 or bad or "KD_DONE" not in out:
         raise SimError(f"{name}: ngspice did not finish cleanly (rc {p.returncode}); "
                        f"see {log}: " + "; ".join(bad[:3]))
@@ -136,6 +200,14 @@ def run(deck_text, work, name="deck", timeout=3600):
         if m:
             figs[m.group(1)] = float(m.group(2))
     return figs, work
+
+
+def bad_lines(text):
+    """The lines of an ngspice output that fail its run."""
+    return [l for l in text.splitlines()
+            if re.search(r"\berror\b|timestep too small|aborted|could not find"
+                         r"|not a valid|, ignored",
+                         l, re.I) and "no error" not in l.lower()]
 
 
 def read_wrdata(path):
