@@ -2,10 +2,11 @@
 #   make lane    the whole lane at the typical corner (bench/lane.py lane, by hand)
 #   make test    the project's tests: signoff's run of signoff/lane.toml, then
 #                the pending list; what .ci/run calls
+#   make crossed the crossed corners (bench/crossed.py), by hand only: never in CI
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: lane blocks offset logic model units channel test plots
+.PHONY: lane blocks offset logic model units channel test plots crossed
 
 lane:
 	KD_CORNER=$(CORNER) $(PYTHON) bench/lane.py lane --work build/hand/lane_$(CORNER)
@@ -27,6 +28,13 @@ units:
 
 channel:
 	$(PYTHON) bench/channel.py
+
+# the crossed corners: the blocks and offset benches at four crossings of the
+# specification's ranges, one after another, two ngspice processes at a time;
+# run by hand, never by CI or signoff (about 45 CPU minutes and 26 minutes on
+# 8 shared cores: the first look, bench/crossed.py at be3173a, 2026-12-20)
+crossed:
+	$(PYTHON) bench/crossed.py --work build/hand/crossed
 
 # the committed plots (doc/img) are written only here, never in CI
 plots:

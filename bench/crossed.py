@@ -31,6 +31,7 @@ figures of those that finished), and the script exits 2. A missed row or
 target exits 1; all met exits 0.
 
 Usage: python3 bench/crossed.py --work DIR [--only NAME,...] [--benches blocks,offset]
+       python3 bench/crossed.py --work DIR --table-only   (crossed.md again from crossed.json)
 """
 import argparse
 import json
@@ -221,7 +222,7 @@ def value_of(res, figure):
     if bench == "blocks" and b.get("decks"):
         for deck, (state, figs) in b["decks"].items():
             if fig in figs:
-                return figs[fig], None if state == "ok" else f"deck {deck} {state}"
+                return figs[fig], None if state == "ok" else f"CRASH: deck {deck} failed"
         for deck, (state, figs) in b["decks"].items():
             if state != "ok" and fig.startswith(lane.BLOCK_PREFIX[deck]):
                 return None, f"CRASH (deck {deck}: {state[:70]})"
@@ -232,9 +233,9 @@ def cell(res, figure, judge):
     x, why = value_of(res, figure)
     if x is None:
         return why, "MISSED" if why != "not run" else "not run"
+    if why:                      # printed by a deck whose run failed elsewhere
+        return f"{x:.4g} ({why})", why
     verdict = judge(x)
-    if why:                      # a figure from a deck log of a crashed bench
-        verdict += f" ({why})"
     return f"{x:.4g} {verdict}", verdict
 
 
@@ -271,21 +272,75 @@ def table(results, names):
     return L, missed
 
 
+def report(work, data):
+    """crossed.md from a run's record (crossed.json); returns (text, crashes, missed)."""
+    chosen = [tuple(c[k] for k in ("name", "process", "vdd", "temp", "rscale", "cscale"))
+              for c in data["crossings"]]
+    results = data["results"]
+    names = {c[0]: c[1] for c in chosen}
+    benches = list(next(iter(results.values()))) if results else []
+    L = [f"# Crossed corners: {data['started']}, commit {data['commit']}"
+         + (" (with uncommitted changes)" if data["dirty"] else ""), ""]
+    L += ["| crossing | devices | VDD | T | rscale | cscale |", "|---|---|---|---|---|---|"]
+    L += [f"| {n} | {p} | {v:g} V | {t:g} C | {rs:g} | {cs:g} |" for n, p, v, t, rs, cs in chosen]
+    L += [""]
+    tl, missed = table(results, names)
+    L += tl
+    L += ["", "Benches: state and CPU seconds (ngspice and Python, children included)", "",
+          "| crossing | bench | state | CPU s | wall s |", "|---|---|---|---|---|"]
+    crashes = []
+    for n in names:
+        for b in benches:
+            e = results[n][b]
+            if e["error"]:
+                crashes.append(f"{n} {b}: {e['error']}")
+            L.append(f"| {n} | {b} | {'CRASH: ' + e['error'] if e['error'] else 'finished'} | "
+                     f"{e['cpu_s']:.0f} | {e['wall_s']:.0f} |")
+        L.append(f"| {n} | both | | {sum(results[n][b]['cpu_s'] for b in benches):.0f} | "
+                 f"{sum(results[n][b]['wall_s'] for b in benches):.0f} |")
+    decks = [(n, d, s) for n in names if "blocks" in results[n]
+             for d, (s, _) in results[n]["blocks"].get("decks", {}).items() if s != "ok"]
+    if decks:
+        L += ["", "Block decks that failed (from their logs):", ""]
+        L += [f"- {n}: {d}: {s}" for n, d, s in decks]
+    text = "\n".join(L) + "\n"
+    (work / "crossed.md").write_text(text)
+    return text, crashes, missed
+
+
 def main():
     ap = argparse.ArgumentParser(description="the crossed corners, by hand (not CI)")
     ap.add_argument("--work", required=True, help="folder of this run (one folder a crossing)")
     ap.add_argument("--only", default=None, help="comma-separated crossings (default: all four)")
     ap.add_argument("--benches", default="blocks,offset")
+    ap.add_argument("--table-only", action="store_true",
+                    help="run nothing: write crossed.md again from --work's crossed.json")
     a = ap.parse_args()
     if any(os.environ.get(v) for v in kd.SIGNOFF_VARS):
         raise SystemExit("crossed.py is run by hand, never under signoff")
-    chosen = [c for c in CROSSINGS if a.only is None or c[0] in a.only.split(",")]
-    if a.only and len(chosen) != len(a.only.split(",")):
-        raise SystemExit(f"unknown crossing in {a.only!r}; known: {[c[0] for c in CROSSINGS]}")
-    benches = a.benches.split(",")
+    work = Path(a.work).resolve()
+    if a.table_only:
+        data = json.loads((work / "crossed.json").read_text())
+    else:
+        data = run_all(work, a.only, a.benches)
+    text, crashes, missed = report(work, data)
+    print(text)
+    if crashes:
+        print("crossed: BENCHES FAILED: " + "; ".join(crashes), file=sys.stderr)
+        raise SystemExit(2)
+    if missed:
+        print("crossed: rows or targets missed (see the table)", file=sys.stderr)
+        raise SystemExit(1)
+
+
+def run_all(work, only, bench_list):
+    """Every chosen crossing's benches, one after another; writes and returns the record."""
+    chosen = [c for c in CROSSINGS if only is None or c[0] in only.split(",")]
+    if only and len(chosen) != len(only.split(",")):
+        raise SystemExit(f"unknown crossing in {only!r}; known: {[c[0] for c in CROSSINGS]}")
+    benches = bench_list.split(",")
     if not benches or set(benches) - set(BENCHES):
         raise SystemExit(f"--benches: choose from {sorted(BENCHES)}")
-    work = Path(a.work).resolve()
     if re.search(r"[A-Z]", str(work)):
         # the echo deck's .include paths are lowercased by ngspice (signoff/pending)
         raise SystemExit(f"--work {work}: the echo deck needs a path without capitals")
@@ -295,7 +350,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
-    results, crashes = {}, []
+    results = {}
     for cr in chosen:
         name = cr[0]
         env = cross_env(*cr)
@@ -308,46 +363,14 @@ def main():
             if b == "blocks":
                 entry["decks"] = deck_states(folder)
             results[name][b] = entry
-            if error:
-                crashes.append(f"{name} {b}: {error}")
             print(f"crossed: {name} {b}: {'CRASH ' + error if error else 'done'}, "
                   f"{cpu:.0f} CPU s, {wall:.0f} s", file=sys.stderr, flush=True)
-    names = {c[0]: c[1] for c in chosen}
-    (work / "crossed.json").write_text(json.dumps(
-        {"commit": commit, "dirty": bool(dirty), "started": started,
-         "crossings": [dict(zip(("name", "process", "vdd", "temp", "rscale", "cscale"), c))
-                       for c in chosen],
-         "results": results}, indent=1))
-    L = [f"# Crossed corners: {started}, commit {commit}"
-         + (" (with uncommitted changes)" if dirty else ""), ""]
-    L += ["| crossing | devices | VDD | T | rscale | cscale |", "|---|---|---|---|---|---|"]
-    L += [f"| {n} | {p} | {v:g} V | {t:g} C | {rs:g} | {cs:g} |" for n, p, v, t, rs, cs in chosen]
-    L += [""]
-    tl, missed = table(results, names)
-    L += tl
-    L += ["", "Benches: state and CPU seconds (ngspice and Python, children included)", "",
-          "| crossing | bench | state | CPU s | wall s |", "|---|---|---|---|---|"]
-    for n in names:
-        for b in benches:
-            e = results[n][b]
-            L.append(f"| {n} | {b} | {'CRASH: ' + e['error'] if e['error'] else 'finished'} | "
-                     f"{e['cpu_s']:.0f} | {e['wall_s']:.0f} |")
-        L.append(f"| {n} | both | | {sum(results[n][b]['cpu_s'] for b in benches):.0f} | "
-                 f"{sum(results[n][b]['wall_s'] for b in benches):.0f} |")
-    decks = [(n, d, s) for n in names if "blocks" in results[n]
-             for d, (s, _) in results[n]["blocks"].get("decks", {}).items() if s != "ok"]
-    if decks:
-        L += ["", "Block decks that failed (from their logs):", ""]
-        L += [f"- {n}: {d}: {s}" for n, d, s in decks]
-    text = "\n".join(L) + "\n"
-    (work / "crossed.md").write_text(text)
-    print(text)
-    if crashes:
-        print("crossed: BENCHES FAILED: " + "; ".join(crashes), file=sys.stderr)
-        raise SystemExit(2)
-    if missed:
-        print("crossed: rows or targets missed (see the table)", file=sys.stderr)
-        raise SystemExit(1)
+    data = {"commit": commit, "dirty": bool(dirty), "started": started,
+            "crossings": [dict(zip(("name", "process", "vdd", "temp", "rscale", "cscale"), c))
+                          for c in chosen],
+            "results": results}
+    (work / "crossed.json").write_text(json.dumps(data, indent=1))
+    return data
 
 
 if __name__ == "__main__":

@@ -124,11 +124,13 @@ def header_and_netlist(work):
     work.mkdir(parents=True, exist_ok=True)
     hp, npath = work / "header.spice", work / "cells.spice"
     models = PDK / f"asap7/models/ngspice/7nm_{c['process'].upper()}.pm"
-    kind = "by hand" if c["name"] in {l["name"] for l in locked_corners()} \
-        else "by hand, a crossed corner from KD_CROSS"
-    hp.write_text(f"* {c['name']}: {c['process']} devices, {c['vdd']:g} V, {c['temp']:g} C, "
-                  f"rscale {c['rscale']:g}, cscale {c['cscale']:g} "
-                  f"(written by bench/kd.py, {kind})\n"
+    if c["name"] in {l["name"] for l in locked_corners()}:
+        title = f"* {c['name']} (written by bench/kd.py, by hand)\n"
+    else:
+        title = (f"* {c['name']}: {c['process']} devices, {c['vdd']:g} V, {c['temp']:g} C, "
+                 f"rscale {c['rscale']:g}, cscale {c['cscale']:g} (written by bench/kd.py, "
+                 f"by hand, a crossed corner from KD_CROSS)\n")
+    hp.write_text(title +
                   f".include {models}\n.option seed=1\n.temp {c['temp']:g}\n"
                   f".param vdd={c['vdd']:g}\n.param rscale={c['rscale']:g}\n"
                   f".param cscale={c['cscale']:g}\n")

@@ -1,0 +1,154 @@
+# Crossed corners
+
+The open issue "Crossed corners" of the issue "Corners and doubled wire loads":
+before the corners count as closed, each block's shortest bench runs once, outside CI, at
+the crossings that the specification's ranges allow; where a block stops working or misses a
+row there, it is mended and the case kept as a row, or listed. The locked corners stay as
+they are.
+
+## The crossings
+
+The locked corners pair slow devices with the hot, low-supply end of the ranges and fast
+devices with the cold, high-supply end, and move the ideal resistors and capacitors with the
+devices (ss: 0.665 V, 105 C, rscale 1.15, cscale 1.10; ff: 0.735 V, 0 C, rscale 0.85, cscale
+0.90). The issue names three crossings: slow devices at 0 C; fast devices at 105 C and
+0.665 V; passives against transistors. What a crossing does not name is taken from the locked
+corner of its devices:
+
+| crossing | devices | VDD | T | rscale | cscale | crossed against its locked corner |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | 0.665 V | 0 C | 1.15 | 1.10 | temperature |
+| fast_hot_low | ff | 0.665 V | 105 C | 0.85 | 0.90 | temperature and supply |
+| ss_passives_fast | ss | 0.665 V | 105 C | 0.85 | 0.90 | resistors and capacitors |
+| ff_passives_slow | ff | 0.735 V | 0 C | 1.15 | 1.10 | resistors and capacitors |
+
+The package trace and the bench far end do not move with the die's corner, as at the
+locked corners.
+
+## How it is run
+
+`make crossed`, or `python3 bench/crossed.py --work DIR`, by hand only: CI and signoff never
+run it. For each crossing, one after another, it runs the blocks bench (`bench/lane.py
+blocks`: every block deck, then the model) and the offset bench (`bench/offset.py`), each in
+its own folder under DIR, with two ngspice processes at a time (KD_WORKERS=2, the offset
+bench's two groups). The crossing reaches the benches as KD_CROSS
+(`name=...,process=...,vdd=...,temp=...,rscale=...,cscale=...`), which bench/kd.py's
+corner() takes by hand only: under signoff (any of SIGNOFF_CORNER, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR set) it is ignored, so that it can never change a CI run; by
+hand a malformed value, a value outside the span of the locked corners, a locked corner's
+name, or KD_CROSS beside KD_CORNER fails the run. The header that kd.py writes names the
+crossing and its values.
+
+The script writes DIR/crossed.json (every figure, each bench's state and CPU seconds) and
+DIR/crossed.md: every figure that a locked or project row judges at ss or ff on these two
+benches, with the row's bar and met or not per crossing (a row bound to ss or ff alone is
+judged at the crossings of those devices); then the architecture's block targets that no row
+judges yet (its section 3, Blocks, and the reviews' findings); then each bench's state and
+cost. A bench that fails is a finding: its cells say CRASH, the block decks are read one by
+one from their logs as kd.run judges them, and the script exits 2 (1 if every bench ran and a
+row or target was missed). `--table-only` writes crossed.md again from crossed.json. The
+rows are read from signoff/lane.limits.toml and signoff/lane.toml when the table is made, so
+rows added later (drv, des8, the delay line) enter the table of the next run.
+
+## First look: the design of 89ab22c
+
+Run: `python3 bench/crossed.py --work /tmp/kd_cross/first` at commit be3173a (the design
+of 89ab22c; be3173a adds only KD_CROSS and the script), 2026-12-20 16:46 to 17:12 UTC, on 8
+cores shared with other runs. The tables are its crossed.md.
+
+| row | figure | bar | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|
+| model_eye_height (locked, stretch) | blocks.model_eye_height_mv | printed | CRASH | -318.8 printed | -352.1 printed | CRASH |
+| timing_margin (locked) | blocks.model_tmargin_ui | >= 0.2 UI | CRASH | 0 MISSED | 0 MISSED | CRASH |
+| slicer_offset (locked) | offset.offset_trimmed_mv | <= 12 mV | 8.75 met | 9.75 met | 9.75 met | 7.75 met |
+| slicer_offset_samples (locked) | offset.samples | >= 30 samples | 30 met | 30 met | 30 met | 30 met |
+| timing_margin_slow (project) | blocks.model_tmargin_ui | >= 0.2 UI | CRASH | (not at this corner's devices) | 0 MISSED | (not at this corner's devices) |
+
+Block targets that no row judges yet:
+
+| target | figure | bar | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|
+| drv 50 ohm +-10 % at every corner (R-6) | blocks.drv_zout_hi_ohm | 45 to 55 | 59.12 MISSED | 43.8 MISSED | 52.47 met | 51.9 met |
+| drv 50 ohm +-10 % at every corner (R-6) | blocks.drv_zout_lo_ohm | 45 to 55 | 58.52 MISSED | 43.91 MISSED | 50.49 met | 52.57 met |
+| own edges 20 to 30 ps (predrv) | blocks.drv_edge_rise_ps | 20 to 30 | 24.38 met | 22.93 met | 23.53 met | 26.2 met |
+| own edges 20 to 30 ps (predrv) | blocks.drv_edge_fall_ps | 20 to 30 | 24.39 met | 23.27 met | 24.14 met | 25.89 met |
+| clock and data within 3 ps at every corner (DR-9) | blocks.clk_tx_skew_ps | abs <= 3 | 3.387 MISSED | 2.489 met | 3.545 MISSED | 2.646 met |
+| delay line >= 66 ps at ff (DR-3) | blocks.dly_range_ps | >= 66 | 123.6 met | 66.62 met | 108.5 met | 66.73 met |
+| delay step <= 2 ps at ss (DR-3) | blocks.dly_step_max_ps | <= 2 | 2.21 MISSED | 1.17 met | 2.03 MISSED | 1.2 met |
+| delay line monotonic (DR-3) | blocks.dly_monotonic | = 1 | 1 met | 1 met | 1 met | 1 met |
+| clk_buf skew <= 1 ps | blocks.clkbuf_skew_ps | abs <= 1 | 0.86 met | 0.23 met | 0.72 met | 0.23 met |
+| clk_buf duty 50 +- 2 % | blocks.clkbuf_duty_pct | 48 to 52 | 50.38 met | 50.68 met | 49.67 met | 51.17 met |
+| a still wire gives a still clock (DR-6) | blocks.clkrx_still_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| every delay code measured | blocks.clkpath_meas_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at VDD/4 (DR-1) | blocks.slicer_ok_lo | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at VDD/2 (DR-1) | blocks.slicer_ok_mid | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at 3VDD/4 (DR-1) | blocks.slicer_ok_hi | = 1 | 1 met | 1 met | 1 met | 1 met |
+| ser8 from all four start states (DR-8) | blocks.ser8_start_states_ok | = 4 | 4 met | 4 met | 4 met | 4 met |
+| des8 keeps both slicers' bits (R-2) | blocks.des8_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 1 is own data 1 UI late (R-10) | blocks.echo_lag1_ok | = 1 | 1 met | 1 met | 1 met | 1 (CRASH: deck echo failed) |
+| efir tap 2 is own data 2 UI late (R-10) | blocks.echo_lag2_ok | = 1 | 1 met | 1 met | 1 met | 1 (CRASH: deck echo failed) |
+| efir tap 3 is own data 3 UI late (R-10) | blocks.echo_lag3_ok | = 1 | 1 met | 1 met | 1 met | 1 (CRASH: deck echo failed) |
+| efir tap 4 is own data 4 UI late (R-10) | blocks.echo_lag4_ok | = 1 | 1 met | 1 met | 1 met | 1 (CRASH: deck echo failed) |
+
+Cost (CPU seconds of ngspice and Python, children included; wall seconds):
+
+| crossing | blocks | offset | both | wall |
+|---|---|---|---|---|
+| slow_cold | 363 (stopped in the model) | 357 | 720 | 422 |
+| fast_hot_low | 346 | 286 | 631 | 417 |
+| ss_passives_fast | 383 | 307 | 690 | 372 |
+| ff_passives_slow | 355 (echo deck failed) | 325 | 680 | 347 |
+| all four | | | 2721 | 1558 |
+
+## What failed, and the mends
+
+Three failures stop the timing margin's row at every crossing; none is in a circuit. Each
+has a failure note; the mends are proposed and not made, because each changes code that
+every corner's figures pass through (the model, the echo deck). The diagnostics below were
+runs by hand on this run's folders, not benches of the project.
+
+1. **slow_cold: the blocks bench stops in the model's check** ('slicer.trim_mv.tl.hi does
+   not fall with the code'). tl does nothing at 3VDD/4 by design; the slicer deck's 2.5 mV
+   bins at codes 0 and 63 read its ~1 mV drift (0.25 mV bins, by hand: −2.1 to −3.1 mV over
+   codes 0 to 63, not monotonic) as a 2.5 mV rise. Proposed mend: at a trim's other level the
+   check allows a rise up to the deck's bin; with the check passed the model gives 0.381 UI
+   (eye 179.6 mV). The failure note "Model: a trim that does nothing, refused for a one-bin
+   rise".
+2. **fast_hot_low and ss_passives_fast: timing_margin 0** with the delay code 0.17 and
+   1.27 ps from the eye centre. The model books the centred sampling instant to the far bit
+   whose pulse began last (after its 1 % onset), and the pulse's peak lies 62 to 63 ps after
+   that onset at every corner: the centred instant sits on the window's edge (1.17 ps inside
+   at tt, 1.12 and 0.02 ps beyond it at these two crossings), and beyond it the main cursor
+   becomes a post-cursor. Proposed mend: book the instant about the pulse's peak; it moves no
+   instant at tt or at slow_cold and ff_passives_slow, and gives 0.269 and 0.238 UI here. The
+   failure note "Model: the centred sampling instant booked to the next far bit". This is the
+   most important finding: at tt the same instant is only 1.17 ps from the edge, so a change
+   of the clock path (the delay line's redesign) can move the typical corner across it too.
+3. **ff_passives_slow: the echo deck's two copy runs abort** on a collapsed trapezoidal step
+   at 453.5 ps (a replica switch node; without noopiter a mux2 node). Proposed mend:
+   method=gear in the copy runs (or a 2 ps maximum step), to be judged against tt, ss and ff
+   first; with gear the deck finishes and the model gives 0.408 UI. The failure note "Echo
+   deck: the copy runs stop on a collapsed time step at ff_passives_slow".
+
+Listed, in blocks under redesign by other work of this issue (retaken on the merged design
+with the same script):
+
+- drv: 59.1 / 58.5 ohm at slow_cold and 43.8 / 43.9 ohm at fast_hot_low against 50 ohm
+  +-10 % (R-6, the impedance code; signoff/pending drv_impedance_code). Both lie between the
+  locked corners' 63.1 / 61.1 (ss) and 40.9 / 41.6 ohm (ff; the clean-clone CI of 90c7172).
+- clk_tx: skew 3.39 ps at slow_cold and 3.54 ps at ss_passives_fast against 3 (DR-9;
+  tx_skew_corners); 4.47 ps at ss in the same CI.
+- dly: largest step 2.21 ps at slow_cold and 2.03 ps at ss_passives_fast against 2 (DR-3;
+  dly_range_ff); 2.75 at ss in the same CI. The range is 66.6 and 66.7 ps at fast_hot_low and
+  ff_passives_slow against 66: met with under 1 ps to spare, where ff gives 54.4.
+
+Met at all four crossings: the slicer's trimmed offset (7.75 to 9.75 mV against 12, no
+calibration failure), des8 (des8_ok 1, where the locked ss gives 0), ser8's four start states,
+the efir's lags (three crossings; the fourth printed them before its deck failed), the slicer's
+decisions within a UI, the clock receiver's still wire, clk_buf's skew and duty, the own
+edges.
+
+Not run here: the lane bench (closed at tt only), the reflection and wireload benches, and
+the locked corners themselves (their figures above are the CI's). The timing margins of the
+proposed mends are diagnostics by hand, not the rows' figures: the rows stay missed until
+the mends are made and the script is run again.

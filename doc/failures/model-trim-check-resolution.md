@@ -1,0 +1,14 @@
+# Model: a trim that does nothing, refused for a one-bin rise
+
+- Seen: crossed corners, first look (bench/crossed.py at be3173a, 2026-12-20): the blocks
+  bench stopped at slow_cold in the model's check of figures.json: 'slicer.trim_mv.tl.hi
+  does not fall with the code'.
+- Cause: at 3VDD/4 tl does nothing by design (the PMOS half is off), and the slicer deck
+  measures its end codes in 2.5 mV bins: −1.25 mV at code 0 and −3.75 mV at 63, adjacent bins,
+  which the table reads as a 2.5 mV rise. In 0.25 mV bins (a deck run by hand, nominal
+  devices, slow_cold) the offset is −2.1, −2.9, −2.4, −3.1, −3.1 mV at codes 0, 16, 32, 48, 63:
+  about 1 mV over the whole range, not monotonic. The check allows a trim to do nothing at its
+  other level but not to rise by one bin.
+- Fix (proposed, not made): at a trim's other level the check allows a rise up to the deck's
+  bin (2.5 mV); at its own level it stays strict. With the check passed the model gives
+  0.381 UI at slow_cold (timing_margin ≥ 0.2).
