@@ -5,6 +5,9 @@
     python3 bench/lane.py lane       the decks the model is made from, the model, the
                                      logic's training on it, and the corner's whole
                                      transistor lane on its codes
+    python3 bench/lane.py wireload   the lane's chain twice, with the summing node's and
+                                     the slicer inputs' wire loads as drawn (wlx = 1) and
+                                     doubled (wlx = 2), and the change in margins
     python3 bench/lane.py plot --work DIR    the eye of a finished lane run (doc/img)
 
 Under signoff the corner, header and netlist come from its environment; by hand
@@ -254,17 +257,26 @@ def deck_fields(name, c):
     return {}
 
 
-def block_deck(work, name, c):
-    """One block's deck at this corner: (name, its figures, its run folder)."""
+def block_deck(work, name, c, wlx=1.0):
+    """One block's deck at this corner: (name, its figures, its run folder).
+    wlx: the factor on the summing node's and the slicer inputs' wire loads,
+    for the decks that carry them (their .param wlx=@WLX@)."""
     tpl = ROOT / "bench/blocks" / f"{name}.sp"
     if not tpl.exists():
         raise kd.SimError(f"block deck {tpl} is missing")
     d = Path(work) / f"blk_{name}"
-    f, _ = kd.run(kd.render(tpl, d, **deck_fields(name, c)), d, name)
+    f, _ = kd.run(kd.render(tpl, d, WLX=f"{wlx:g}", **deck_fields(name, c)), d, name)
     f = {k: v for k, v in f.items() if k.startswith(BLOCK_PREFIX[name])}
     if not f:
         raise kd.SimError(f"block deck {name} printed none of its figures")
     return name, f, d
+
+
+def wlx_decks(decks):
+    """The decks of the list that carry the summing node or the slicer inputs
+    with their wire loads (a template with .param wlx=@WLX@); the others are
+    the same deck at every wlx."""
+    return [n for n in decks if "@WLX@" in (ROOT / "bench/blocks" / f"{n}.sp").read_text()]
 
 
 def reader(name):
@@ -325,6 +337,29 @@ def run_blocks(c, work, decks=BLOCK_DECKS):
         f_arr = ex.submit(arrival, c, work)
         res = {n: futs[n].result() for n in decks}
         arr = f_arr.result()
+    return figures_json(c, work, decks, res, arr)
+
+
+def run_blocks_wlx(c, work1, work2, decks, wlx2):
+    """(wireload) The decks at wlx = 1 into work1 and, side by side, those that
+    take wlx again at wlx2 into work2; a deck without wire loads of its own
+    on those nets is the same deck at both and runs once, as does the arrival
+    run. Returns ((figs, figures.json dict) at wlx = 1, the same at wlx2)."""
+    again = wlx_decks(decks)
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        f1 = {n: ex.submit(block_deck, work1, n, c) for n in decks}
+        f2 = {n: ex.submit(block_deck, work2, n, c, wlx2) for n in again}
+        f_arr = ex.submit(arrival, c, work1)
+        res1 = {n: f1[n].result() for n in decks}
+        res2 = dict(res1, **{n: f2[n].result() for n in again})
+        arr = f_arr.result()
+    return figures_json(c, work1, decks, res1, arr), figures_json(c, work2, decks, res2, arr)
+
+
+def figures_json(c, work, decks, res, arr):
+    """figures.json in work from the block decks' results res ({name: (name,
+    figures, folder)}) and the arrival run's (data_ps, clock_ps); returns
+    (figs, the figures.json dict)."""
     figs = {}
     for n in decks:
         figs.update(res[n][1])
@@ -557,9 +592,10 @@ class Lane:
     """Transistor lane runs at one corner, each in its own folder."""
     lock = threading.Lock()
 
-    def __init__(self, c, work, aperture_s):
+    def __init__(self, c, work, aperture_s, wlx=1.0):
         self.c, self.work = c, Path(work)
         self.aperture = aperture_s      # the slicer samples this long after its clock's edge
+        self.wlx = wlx                  # the factor on the summing node's and slicer inputs' wires
         self.sim_bits = 0.0
         self.runs = 0
         self.op_retries = 0
@@ -568,7 +604,7 @@ class Lane:
     def sim(self, tag, **kw):
         d = self.work / tag
         for way in range(len(OP_WAYS)):
-            deck = lane_deck(self.c, op_way=way, **kw)
+            deck = lane_deck(self.c, op_way=way, wlx=self.wlx, **kw)
             try:
                 kd.run(kd.render(deck, d), d, "lane", timeout=5400)
                 break
@@ -836,11 +872,12 @@ class LaneModel:
         return self.m.agreement(codes, phase, own_now, far_bits, height_mv, width_ui)
 
 
-def run_lane(c, work, fj, mfigs):
-    """The corner's lane on the logic's codes (steps 3 and 4 of the chain)."""
+def train_codes(work, fj, mfigs):
+    """Step 3 of the chain: the RTL trains on the model of work's figures.json
+    at every phase, and the model judges each phase's residual echo at its
+    codes. Returns (figures, the model, the worst phase, end A's codes there)."""
     figs = {}
     seed = reader("slicer").LANE_SEED
-    # ---- 3. the RTL trains on the model at every phase; the model judges each
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         trained = list(ex.map(lambda p: train(work, p, seed), range(N_PHASES)))
     mdl = LaneModel(fj)
@@ -862,43 +899,154 @@ def run_lane(c, work, fj, mfigs):
     (Path(work) / "codes.json").write_text(json.dumps({"phase": worst, "codes": codes}, indent=1))
     print("# the lane runs on the RTL's codes at phase %d: %s" % (worst, json.dumps(codes)),
           file=sys.stderr)
-    # ---- 4. the transistor lane at that phase on exactly those codes
-    ln = Lane(c, work, mdl.aperture_ps() * 1e-12)
-    own_half = T_CK8 + mdl.own_half_ps() * 1e-12
-    far_t0 = far_launch(c, fj, mdl.phase_ps(worst), codes["dly"], own_half, ln.aperture)
-    t_res = T_SETTLE + (N_CMP + 4) * UI
-    t_ok = T_SETTLE                        # both directions' first bits are through by then
-    t_prbs = t_ok + (N_CMP + 20) * UI      # supply noise is read after 2 ns
-    own_long = prbs7(8 * (int(t_prbs / TCK / 4) + 3), seed=0x7F)
-    far_bits = prbs7(int((t_prbs - far_t0) / UI) + 4, seed=0x7F, invert=True)
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fr = ex.submit(ln.sim, "residual", tstop=t_res, own_bits=own_long, far=None,
-                       far_t0=far_t0, codes=codes, neighbours_on=False)
-        fp = ex.submit(ln.sim, "prbs", tstop=t_prbs, own_bits=own_long, far=far_bits,
-                       far_t0=far_t0, codes=codes, neighbours_on=True)
-        wr, wp = fr.result(), fp.result()
-    figs.update(residual_figs(ln, wr, own_long, t_res, mdl, codes, worst))
-    pf, eyedata = prbs_figs(ln, c, wp, own_long, far_bits, t_ok, t_prbs)
-    figs.update(pf)
-    # ---- the model over the same sequences at the coded phase (DR-4)
-    tsk, bits = eyedata[0], eyedata[1]
-    _, own_index, _ = own_bits_seen(wp, own_long, t_ok, t_prbs, delay=figs["own_delay_ps"] * 1e-12)
-    cmp = mdl.agreement(codes, worst, own_long[own_index(tsk)], bits,
-                        figs["eye_height_mv"], figs["eye_width_ui"])
-    # the rows' two figures keep their names; the model's eye and margins over
-    # these sequences are seq_*, apart from the blocks' worst-case model_*
-    for k, v in cmp.items():
-        keep = k in ("model_eye_err_pct", "model_margin_err_pct") or k.startswith("lane_")
-        figs[k if keep else f"seq_{k}"] = v
-    figs["sim_bits"] = ln.sim_bits
-    figs["lane_runs"] = ln.runs
-    figs["op_retries"] = ln.op_retries
-    figs["lane_cpu_s"] = ln.cpu_s
-    figs["cpu_s_per_bit"] = ln.cpu_s / ln.sim_bits
-    np.savez(Path(work) / "eye.npz", t=wp["t"], vd=wp["line"] - wp["vref"], tsk=tsk, bits=bits)
+    return figs, mdl, worst, codes
+
+
+class LaneRuns:
+    """Step 4 of the chain: the transistor lane at one phase on exactly one
+    set of codes, in work: far end idle (residual echo), then PRBS7 both ways
+    with the neighbours. wlx: the factor on the summing node's and the slicer
+    inputs' wire loads (cells/lane.sp)."""
+
+    def __init__(self, c, work, fj, mdl, codes, phase, wlx=1.0):
+        self.c, self.work, self.mdl, self.codes, self.phase = c, Path(work), mdl, codes, phase
+        self.ln = Lane(c, work, mdl.aperture_ps() * 1e-12, wlx)
+        own_half = T_CK8 + mdl.own_half_ps() * 1e-12
+        self.far_t0 = far_launch(c, fj, mdl.phase_ps(phase), codes["dly"], own_half, self.ln.aperture)
+        self.t_res = T_SETTLE + (N_CMP + 4) * UI
+        self.t_ok = T_SETTLE                        # both directions' first bits are through by then
+        self.t_prbs = self.t_ok + (N_CMP + 20) * UI   # supply noise is read after 2 ns
+        self.own_long = prbs7(8 * (int(self.t_prbs / TCK / 4) + 3), seed=0x7F)
+        self.far_bits = prbs7(int((self.t_prbs - self.far_t0) / UI) + 4, seed=0x7F, invert=True)
+
+    def runs(self, residual=True):
+        """The runs as (self, tag, Lane.sim's keywords): the far-idle run (if
+        residual), then the PRBS run."""
+        out = []
+        if residual:
+            out.append((self, "residual", dict(tstop=self.t_res, own_bits=self.own_long, far=None,
+                                               far_t0=self.far_t0, codes=self.codes, neighbours_on=False)))
+        out.append((self, "prbs", dict(tstop=self.t_prbs, own_bits=self.own_long, far=self.far_bits,
+                                       far_t0=self.far_t0, codes=self.codes, neighbours_on=True)))
+        return out
+
+    def figures(self, waves):
+        """The figures of the runs' waveforms ({tag: wave}); without the
+        far-idle run, no residual echo and no model comparison (which takes
+        the own delay that run measures). Returns (figs, the PRBS wave, its
+        eye data (instants, bits, shifts, hi, lo))."""
+        figs = {}
+        if "residual" in waves:
+            figs.update(residual_figs(self.ln, waves["residual"], self.own_long, self.t_res,
+                                      self.mdl, self.codes, self.phase))
+        wp = waves["prbs"]
+        pf, eyedata = prbs_figs(self.ln, self.c, wp, self.own_long, self.far_bits, self.t_ok, self.t_prbs)
+        figs.update(pf)
+        # ---- the model over the same sequences at the coded phase (DR-4)
+        tsk, bits = eyedata[0], eyedata[1]
+        if "residual" in waves:
+            _, own_index, _ = own_bits_seen(wp, self.own_long, self.t_ok, self.t_prbs,
+                                            delay=figs["own_delay_ps"] * 1e-12)
+            cmp = self.mdl.agreement(self.codes, self.phase, self.own_long[own_index(tsk)], bits,
+                                     figs["eye_height_mv"], figs["eye_width_ui"])
+            # the rows' two figures keep their names; the model's eye and margins over
+            # these sequences are seq_*, apart from the blocks' worst-case model_*
+            for k, v in cmp.items():
+                keep = k in ("model_eye_err_pct", "model_margin_err_pct") or k.startswith("lane_")
+                figs[k if keep else f"seq_{k}"] = v
+        ln = self.ln
+        figs["sim_bits"] = ln.sim_bits
+        figs["lane_runs"] = ln.runs
+        figs["op_retries"] = ln.op_retries
+        figs["lane_cpu_s"] = ln.cpu_s
+        figs["cpu_s_per_bit"] = ln.cpu_s / ln.sim_bits
+        np.savez(self.work / "eye.npz", t=wp["t"], vd=wp["line"] - wp["vref"], tsk=tsk, bits=bits)
+        return figs, wp, eyedata
+
+
+def simulate(runs, workers):
+    """Lane runs side by side ([(LaneRuns, tag, keywords)]); returns each
+    LaneRuns' waveforms, {LaneRuns: {tag: wave}}."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = [(lr, tag, ex.submit(lr.ln.sim, tag, **kw)) for lr, tag, kw in runs]
+        out = {}
+        for lr, tag, f in futs:
+            out.setdefault(lr, {})[tag] = f.result()
+    return out
+
+
+def run_lane(c, work, fj, mfigs):
+    """The corner's lane on the logic's codes (steps 3 and 4 of the chain)."""
+    figs, mdl, worst, codes = train_codes(work, fj, mfigs)
+    lr = LaneRuns(c, work, fj, mdl, codes, worst)
+    waves = simulate(lr.runs(), 2)
+    f, wp, eyedata = lr.figures(waves[lr])
+    figs.update(f)
     if os.environ.get("KD_PLOTS") == "1":
-        plot_eye(c, wp["t"], wp["line"] - wp["vref"], tsk, bits)
+        plot_eye(c, wp["t"], wp["line"] - wp["vref"], eyedata[0], eyedata[1])
     return figs
+
+
+# ---------------------------------------------------------------- wire loads doubled
+
+WLX_X2 = 2.0    # the wireload bench's factor on the summing node's and slicer inputs' wires
+
+
+def coded_margins(w, ts, bits):
+    """The margins at the coded sampling instants ts for the far bits decided
+    there (the wireload bench's; line - vref against the slicers' trimmed
+    zero threshold):
+      vertical (mV): at the coded instants, the least distance of line - vref
+        from zero over the compared bits, the lowest one against the highest
+        zero (negative where a bit lies on the wrong side);
+      timing (ps): the coded instant's distance from the nearer edge of the
+        eye's open span at zero, half the eye width less the eye centre's
+        offset from the coded instant (0 for a closed eye)."""
+    vd = np.interp(ts, w["t"], w["line"] - w["vref"])
+    vm = min(float(np.min(vd[bits == 1])), -float(np.max(vd[bits == 0])))
+    _, wd, cen, *_ = eye(w, ts, bits)
+    tm = wd / 2 - abs(cen) if wd > 0 else 0.0
+    return vm * 1e3, tm * 1e12
+
+
+def run_wireload(c, work):
+    """The lane's chain at wlx = 1 and at WLX_X2, each from its own block
+    figures (the decks that carry the summing node or the slicer inputs run
+    at both), its own model and its own training; then the transistor lane
+    at WLX_X2 on its codes (far end idle and PRBS both ways) and at wlx = 1 on
+    its codes (PRBS both ways; the residual echo is the x2 lane's figure),
+    side by side. The figures of the x2 chain keep their names, the x1
+    chain's are x1_*; d_vmargin_mv and d_tmargin_ps are x2 less x1."""
+    w1, w2 = work / "x1", work / "x2"
+    (b1, fj1), (b2, fj2) = run_blocks_wlx(c, w1, w2, MODEL_DECKS, WLX_X2)
+    m1, m2 = run_model(w1), run_model(w2)
+    out, x1 = dict(b2, **m2), dict(m1)
+    for n in wlx_decks(MODEL_DECKS):        # x1's own block figures (the rest are x2's)
+        x1.update({k: v for k, v in b1.items() if k.startswith(BLOCK_PREFIX[n])})
+    out["blocks_cpu_s"] = sum(kd.CPU_BY_RUN.values())
+    t2, mdl2, ph2, codes2 = train_codes(w2, fj2, m2)
+    t1, mdl1, ph1, codes1 = train_codes(w1, fj1, m1)
+    out.update(t2)
+    x1.update(t1)
+    lr2 = LaneRuns(c, w2, fj2, mdl2, codes2, ph2, wlx=WLX_X2)
+    lr1 = LaneRuns(c, w1, fj1, mdl1, codes1, ph1)
+    waves = simulate(lr2.runs() + lr1.runs(residual=False), min(3, WORKERS))
+    margins = {}
+    for lr, fig in ((lr2, out), (lr1, x1)):
+        f, wp, eyedata = lr.figures(waves[lr])
+        fig.update(f)
+        margins[lr] = coded_margins(wp, eyedata[0], eyedata[1])
+        fig["vmargin_mv"], fig["tmargin_ps"] = margins[lr]
+    out["d_vmargin_mv"] = margins[lr2][0] - margins[lr1][0]
+    out["d_tmargin_ps"] = margins[lr2][1] - margins[lr1][1]
+    out.update({f"x1_{k}": v for k, v in x1.items()})
+    # the bench's lanes together
+    out["sim_bits"] = lr2.ln.sim_bits + lr1.ln.sim_bits
+    out["lane_runs"] = lr2.ln.runs + lr1.ln.runs
+    out["lane_cpu_s"] = lr2.ln.cpu_s + lr1.ln.cpu_s
+    out["cpu_s_per_bit"] = out["lane_cpu_s"] / out["sim_bits"]
+    out["op_retries"] = lr2.ln.op_retries + lr1.ln.op_retries
+    return out
 
 
 def plot_eye(c, t, vd, tsk, bits, out=None):
@@ -923,7 +1071,7 @@ def plot_eye(c, t, vd, tsk, bits, out=None):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["blocks", "lane", "plot"],
+    ap.add_argument("bench", choices=["blocks", "lane", "wireload", "plot"],
                     help="plot: the eye of a finished lane run (its --work folder's eye.npz)")
     ap.add_argument("--work", default=None)
     ap.add_argument("--any-corner", action="store_true",
@@ -942,12 +1090,15 @@ def main():
         raise SystemExit(2)
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd/{a.bench}_{c['name']}").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    out, fj = run_blocks(c, work, MODEL_DECKS if a.bench == "lane" else BLOCK_DECKS)
-    mfigs = run_model(work)
-    out.update(mfigs)
-    out["blocks_cpu_s"] = sum(v for k, v in kd.CPU_BY_RUN.items())
-    if a.bench == "lane":
-        out.update(run_lane(c, work, fj, mfigs))
+    if a.bench == "wireload":
+        out = run_wireload(c, work)
+    else:
+        out, fj = run_blocks(c, work, MODEL_DECKS if a.bench == "lane" else BLOCK_DECKS)
+        mfigs = run_model(work)
+        out.update(mfigs)
+        out["blocks_cpu_s"] = sum(v for k, v in kd.CPU_BY_RUN.items())
+        if a.bench == "lane":
+            out.update(run_lane(c, work, fj, mfigs))
     ru_c = resource.getrusage(resource.RUSAGE_CHILDREN)
     ru_s = resource.getrusage(resource.RUSAGE_SELF)
     out["cpu_s"] = ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime + ru_s.ru_stime

@@ -41,6 +41,11 @@ operating point, each as small as its measurement allows:
           signs): every tap mux's output against own data k UI late at each of
           18 bits (edge taps 2 and 3 with data taps 2 and 3), efir's power.
 
+The lane's loads on vref (on every reference node and tap copy here) and on
+the line are stated with the deck's .param wlx, the wireload bench's factor on
+the summing node's and the slicer inputs' wires (1: the lane's own; the wire
+loads the lane scales are named in the lane's cell note).
+
 The ideal half-rate streams change 10 ps after the ck8 edge that ends their
 bit's selection (ser8's fa changes after falling ck8, fb after rising ck8), so
 efir's first latches see ser8's hold race, and the final mux2 launches each bit
@@ -97,8 +102,12 @@ LINE_RISE_SLOT, CP_RISE_SLOT, CP_FALL_SLOT = 2, 2, 8
 G_DESIGN_T = 1 / 941.4             # S: efir's data slices at code 0 (design, tt)
 G_DESIGN_TAP = {1: 1 / 3900, 2: 1 / 2730, 3: 1 / 3900, 4: 1 / 5460}
 C_EDGE = 14e-15                    # F: efir's edge capacitors, every half
-VREF_WIRE = "{19f*cscale}"         # 5 fF summing node + 2 x 5 fF slicer wires + 4 fF of slicer gates
-LINE_WIRE = "{15f*cscale}"         # 1 fF between blocks + 2 x 5 fF slicer wires + 4 fF of gates
+# the lane's loads on vref and the line; wlx multiplies the summing node's and the slicer
+# inputs' wires (the deck's .param wlx: 1, the lane's; 2 in the wireload bench)
+WLX_PARAM = ".param wlx=@WLX@"
+VREF_WIRE = "{(19f + 3*5f*(wlx - 1))*cscale}"  # 5 fF summing node + 2 x 5 fF slicer wires (x wlx) + 4 fF of slicer gates
+LINE_WIRE = "{(15f + 2*5f*(wlx - 1))*cscale}"  # 1 fF between blocks + 2 x 5 fF slicer wires (x wlx) + 4 fF of gates
+VREF_LAGS = "{(45f + 3*5f*(wlx - 1))*cscale}"  # the lags run's vref: the replica's stand-in and the lane's loads, its 15 fF of wires x wlx
 LAG_BITS = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 0, 0]
 LAG_CODES = {"h1": 5, "h2": -9, "h3": 11, "h4": -3, "g2": 3, "g3": -5}
 LAG_FIRST, LAG_LAST = 2, 19        # slots checked (18 bits)
@@ -257,7 +266,7 @@ def tec_circuit():
     """ec table: 64 codes, one every T_STAIR, at own 1 (node eh) and own 0 (node el)."""
     L = ["* echo: ec table (replica at every ec code, own 1 and own 0; ee = 4, taps 0)",
          ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", ".option klu method=gear noopiter",
-         "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
+         WLX_PARAM, "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
     for i in range(6):
         L.append(stair_pwl(f"Vec{i}", f"ec{i}", [(c >> i) & 1 for c in range(64)], T_STAIR))
     ee = " ".join(lvl(b) for b in bits_of(EE_REF, 3))
@@ -274,7 +283,7 @@ def th_circuit(sl):
     each with the lagged bit at 1 then 0, one level every T_STAIR."""
     L = ["* echo: data-tap tables (each tap's slices at codes 0..15, lagged bit 1 then 0)",
          ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp", ".option klu noopiter",
-         "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
+         WLX_PARAM, "Vdd vdd 0 {vdd}"] + EQ_SUBCKT
     codes = [c for c in range(16) for _ in (1, 0)]
     lag = [d for _ in range(16) for d in (1, 0)]
     for i in range(4):
@@ -300,7 +309,7 @@ def line_circuit():
     up = streams(step_bits(LINE_RISE_SLOT, n, n))
     dn = streams([1 - b for b in step_bits(LINE_RISE_SLOT, n, n)])
     L = ["* echo: the line's own steps", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
-         ".include @ROOT@/bench/channel.sp",
+         ".include @ROOT@/bench/channel.sp", WLX_PARAM,
          "Vdd vdd 0 {vdd}", "Vvm vm 0 {vdd/2}", "Vidle idle 0 0"] + clocks()
     L += pacer([(t_slot(LINE_RISE_SLOT) + LINE_WIN_PS[0], t_slot(LINE_RISE_SLOT) + LINE_WIN_PS[1])])
     L += [pwl("Vpa", "pa", up["a"]), pwl("Vpb", "pb", up["b"]),
@@ -335,7 +344,7 @@ def cp_circuit(sl, kinds):
     st = streams(own)
     title = "vref per ee code and the edge taps' responses" if "v" in kinds else "the data taps' responses"
     L = [f"* echo: {title}", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
-         ".option gminsteps=0 klu noopiter", "Vdd vdd 0 {vdd}", "Vidle idle 0 0"] + clocks() + EQ_SUBCKT
+         ".option gminsteps=0 klu noopiter", WLX_PARAM, "Vdd vdd 0 {vdd}", "Vidle idle 0 0"] + clocks() + EQ_SUBCKT
     slots = (CP_RISE_SLOT, CP_FALL_SLOT) if "v" in kinds else (CP_RISE_SLOT,)
     L += pacer([(t_slot(s) + CP_WIN[0], t_slot(s) + CP_WIN[1]) for s in slots])
     L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])] if "v" in kinds else []
@@ -389,7 +398,7 @@ def lag_expect(k, s, sign):
 def lags_circuit():
     st = streams(LAG_BITS)
     L = ["* echo: the whole efir, lags and power", ".include @HEADER@", ".include @NETLIST@", ".include @ROOT@/cells/rx/efir.sp",
-         ".option gminsteps=0 klu noopiter", "Vdd vdd 0 {vdd}", "Vdde vdde 0 {vdd}"] + clocks()
+         ".option gminsteps=0 klu noopiter", WLX_PARAM, "Vdd vdd 0 {vdd}", "Vdde vdde 0 {vdd}"] + clocks()
     L += [pwl("Vfa", "fa", st["a"]), pwl("Vfb", "fb", st["b"])]
     ports = []
     for tap, nb in (("h1", 5), ("h2", 5), ("h3", 5), ("h4", 5), ("g2", 4), ("g3", 4)):
@@ -407,7 +416,7 @@ def lags_circuit():
             prev = b
     L += [pwl("Vown", "own", pts), "Rrs own vref {200*rscale}", "Rr1 vref rl {238*rscale}",
           "Rr2 rl vm {165*rscale}", "Cr2 rl vm {318f*cscale}", "Vvm vm 0 {vdd/2}",
-          f"Cwv vref 0 {{45f*cscale}}"]
+          f"Cwv vref 0 {VREF_LAGS}"]
     L.append(".ic " + " ".join(f"v(xe.xl{x}.x)={{vdd}}" for x in
                                 ("a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4")))
     return L

@@ -43,6 +43,7 @@ circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option klu method=gear noopiter
+circbyline .param wlx=@WLX@
 circbyline Vdd vdd 0 {vdd}
 circbyline .subckt eqefir v vdd vss rt=1k ce=14f
 circbyline Rd1 v vdd {2*rt}
@@ -60,10 +61,10 @@ circbyline Vec4 ec4 0 PWL(0.00p {0*vdd} 5117.50p {0*vdd} 5122.50p {1*vdd} 10237.
 circbyline Vec5 ec5 0 PWL(0.00p {0*vdd} 10237.50p {0*vdd} 10242.50p {1*vdd})
 circbyline xr_eh 0 0 ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd eh vdd 0 replica
 circbyline xq_eh eh vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw_eh eh 0 {19f*cscale}
+circbyline Cw_eh eh 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xr_el vdd vdd ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd el vdd 0 replica
 circbyline xq_el el vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw_el el 0 {19f*cscale}
+circbyline Cw_el el 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline .end
 tran 1p 20480p 0 100p
 rusage time
@@ -82,6 +83,7 @@ circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option klu noopiter
+circbyline .param wlx=@WLX@
 circbyline Vdd vdd 0 {vdd}
 circbyline .subckt eqefir v vdd vss rt=1k ce=14f
 circbyline Rd1 v vdd {2*rt}
@@ -106,28 +108,28 @@ circbyline xs12 z b2 n2 t1 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
 circbyline xs13 z b3 n3 t1 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
 circbyline xr_t1 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t1 vdd 0 replica
 circbyline xq_t1 t1 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
-circbyline Cw_t1 t1 0 {19f*cscale}
+circbyline Cw_t1 t1 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xs20 z b0 n0 t2 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
 circbyline xs21 z b1 n1 t2 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
 circbyline xs22 z b2 n2 t2 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
 circbyline xs23 z b3 n3 t2 vdd 0 efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k
 circbyline xr_t2 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t2 vdd 0 replica
 circbyline xq_t2 t2 vdd 0 eqefir rt={$rtv/(1-0.34484)} ce=1.4e-14
-circbyline Cw_t2 t2 0 {19f*cscale}
+circbyline Cw_t2 t2 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xs30 z b0 n0 t3 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
 circbyline xs31 z b1 n1 t3 vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
 circbyline xs32 z b2 n2 t3 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
 circbyline xs33 z b3 n3 t3 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
 circbyline xr_t3 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t3 vdd 0 replica
 circbyline xq_t3 t3 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
-circbyline Cw_t3 t3 0 {19f*cscale}
+circbyline Cw_t3 t3 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xs40 z b0 n0 t4 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3k
 circbyline xs41 z b1 n1 t4 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
 circbyline xs42 z b2 n2 t4 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
 circbyline xs43 z b3 n3 t4 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
 circbyline xr_t4 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t4 vdd 0 replica
 circbyline xq_t4 t4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
-circbyline Cw_t4 t4 0 {19f*cscale}
+circbyline Cw_t4 t4 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline .end
 tran 1p 10240p 0 100p
 rusage time
@@ -394,6 +396,7 @@ circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .include @ROOT@/bench/channel.sp
+circbyline .param wlx=@WLX@
 circbyline Vdd vdd 0 {vdd}
 circbyline Vvm vm 0 {vdd/2}
 circbyline Vidle idle 0 0
@@ -431,7 +434,7 @@ circbyline xpr dout doutb idle rpu rpd vdd 0 predrv
 circbyline Crpu rpu 0 {1f*cscale}
 circbyline Crpd rpd 0 {1f*cscale}
 circbyline xdrv pu pd line vdd 0 drv
-circbyline Cwl line 0 {15f*cscale}
+circbyline Cwl line 0 {(15f + 2*5f*(wlx - 1))*cscale}
 circbyline xpad dpad line 0 pad
 circbyline xch dpad fpad channel
 circbyline Rfar fpad vm 50
@@ -456,6 +459,7 @@ circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option gminsteps=0 klu noopiter
+circbyline .param wlx=@WLX@
 circbyline Vdd vdd 0 {vdd}
 circbyline Vidle idle 0 0
 circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
@@ -493,13 +497,13 @@ circbyline Crpu0 rpu0 0 {1f*cscale}
 circbyline Crpd0 rpd0 0 {1f*cscale}
 circbyline xr_vr0 rpu0 rpd0 0 vdd vdd 0 0 vdd 0 0 0 vr0 vdd 0 replica
 circbyline xq0 vr0 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw0 vr0 0 {19f*cscale}
+circbyline Cw0 vr0 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xpr1 do0 dob0 idle rpu1 rpd1 vdd 0 predrv
 circbyline Crpu1 rpu1 0 {1f*cscale}
 circbyline Crpd1 rpd1 0 {1f*cscale}
 circbyline xr_vr1 rpu1 rpd1 0 vdd vdd 0 0 vdd vdd 0 0 vr1 vdd 0 replica
 circbyline xq1 vr1 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw1 vr1 0 {19f*cscale}
+circbyline Cw1 vr1 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xmo1 fa fb ck8 ck8b do1 vdd 0 mux2
 circbyline Nfap1 fan1 fa vdd vdd pmos_lvt nfin=2 l=20n
 circbyline Nfan1 fan1 fa 0 0 nmos_lvt nfin=2 l=20n
@@ -515,13 +519,13 @@ circbyline Crpu2 rpu2 0 {1f*cscale}
 circbyline Crpd2 rpd2 0 {1f*cscale}
 circbyline xr_vr2 rpu2 rpd2 0 vdd vdd 0 0 vdd 0 vdd 0 vr2 vdd 0 replica
 circbyline xq2 vr2 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw2 vr2 0 {19f*cscale}
+circbyline Cw2 vr2 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xpr3 do1 dob1 idle rpu3 rpd3 vdd 0 predrv
 circbyline Crpu3 rpu3 0 {1f*cscale}
 circbyline Crpd3 rpd3 0 {1f*cscale}
 circbyline xr_vr3 rpu3 rpd3 0 vdd vdd 0 0 vdd vdd vdd 0 vr3 vdd 0 replica
 circbyline xq3 vr3 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw3 vr3 0 {19f*cscale}
+circbyline Cw3 vr3 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xmo2 fa fb ck8 ck8b do2 vdd 0 mux2
 circbyline Nfap2 fan2 fa vdd vdd pmos_lvt nfin=2 l=20n
 circbyline Nfan2 fan2 fa 0 0 nmos_lvt nfin=2 l=20n
@@ -537,13 +541,13 @@ circbyline Crpu4 rpu4 0 {1f*cscale}
 circbyline Crpd4 rpd4 0 {1f*cscale}
 circbyline xr_vr4 rpu4 rpd4 0 vdd vdd 0 0 vdd 0 0 vdd vr4 vdd 0 replica
 circbyline xq4 vr4 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw4 vr4 0 {19f*cscale}
+circbyline Cw4 vr4 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xpr5 do2 dob2 idle rpu5 rpd5 vdd 0 predrv
 circbyline Crpu5 rpu5 0 {1f*cscale}
 circbyline Crpd5 rpd5 0 {1f*cscale}
 circbyline xr_vr5 rpu5 rpd5 0 vdd vdd 0 0 vdd vdd 0 vdd vr5 vdd 0 replica
 circbyline xq5 vr5 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw5 vr5 0 {19f*cscale}
+circbyline Cw5 vr5 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xmo3 fa fb ck8 ck8b do3 vdd 0 mux2
 circbyline Nfap3 fan3 fa vdd vdd pmos_lvt nfin=2 l=20n
 circbyline Nfan3 fan3 fa 0 0 nmos_lvt nfin=2 l=20n
@@ -559,13 +563,13 @@ circbyline Crpu6 rpu6 0 {1f*cscale}
 circbyline Crpd6 rpd6 0 {1f*cscale}
 circbyline xr_vr6 rpu6 rpd6 0 vdd vdd 0 0 vdd 0 vdd vdd vr6 vdd 0 replica
 circbyline xq6 vr6 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw6 vr6 0 {19f*cscale}
+circbyline Cw6 vr6 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xpr7 do3 dob3 idle rpu7 rpd7 vdd 0 predrv
 circbyline Crpu7 rpu7 0 {1f*cscale}
 circbyline Crpd7 rpd7 0 {1f*cscale}
 circbyline xr_vr7 rpu7 rpd7 0 vdd vdd 0 0 vdd vdd vdd vdd vr7 vdd 0 replica
 circbyline xq7 vr7 vdd 0 eqefir rt=$rtv ce=1.4e-14
-circbyline Cw7 vr7 0 {19f*cscale}
+circbyline Cw7 vr7 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline Vta0 ta0 0 PWL(0.00p {1*vdd} 72.50p {1*vdd} 82.50p {0*vdd} 447.50p {0*vdd} 457.50p {1*vdd})
 circbyline Vtb0 tb0 0 PWL(0.00p {1*vdd} 135.00p {1*vdd} 145.00p {0*vdd} 510.00p {0*vdd} 520.00p {1*vdd})
 circbyline Vta1 ta1 0 PWL(0.00p {1*vdd} 197.50p {1*vdd} 207.50p {0*vdd} 572.50p {0*vdd} 582.50p {1*vdd})
@@ -578,7 +582,7 @@ circbyline Ndn_vg2b0 dl_vg2b0 z_vg2b0 0 0 nmos_lvt nfin=24 l=20n
 circbyline Cwd_vg2b0 dl_vg2b0 0 {0.15f*cscale}
 circbyline xr_vg2b0 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg2b0 vdd 0 replica
 circbyline xq_vg2b0 vg2b0 vdd 0 eqefir rt=$rtv ce=1.229e-14
-circbyline Cw_vg2b0 vg2b0 0 {19f*cscale}
+circbyline Cw_vg2b0 vg2b0 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vg2b1 ta0 tb0 ck8 ck8b z_vg2b1 vdd 0 mux2
 circbyline Cwz_vg2b1 z_vg2b1 0 {0.15f*cscale}
 circbyline xb_vg2b1 z_vg2b1 vdd 0 vg2b1 vdd 0 efir_ebit np=5 nn=4 nha=3 nhb=2 r=4.235k c=1.714f
@@ -587,7 +591,7 @@ circbyline Ndn_vg2b1 dl_vg2b1 z_vg2b1 0 0 nmos_lvt nfin=20 l=20n
 circbyline Cwd_vg2b1 dl_vg2b1 0 {0.15f*cscale}
 circbyline xr_vg2b1 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg2b1 vdd 0 replica
 circbyline xq_vg2b1 vg2b1 vdd 0 eqefir rt=$rtv ce=1.057e-14
-circbyline Cw_vg2b1 vg2b1 0 {19f*cscale}
+circbyline Cw_vg2b1 vg2b1 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vg2b2 ta0 tb0 ck8 ck8b z_vg2b2 vdd 0 mux2
 circbyline Cwz_vg2b2 z_vg2b2 0 {0.15f*cscale}
 circbyline xb_vg2b2 z_vg2b2 vdd 0 vg2b2 vdd 0 efir_ebit np=10 nn=8 nha=5 nhb=4 r=2.118k c=3.43f
@@ -596,7 +600,7 @@ circbyline Ndn_vg2b2 dl_vg2b2 z_vg2b2 0 0 nmos_lvt nfin=12 l=20n
 circbyline Cwd_vg2b2 dl_vg2b2 0 {0.15f*cscale}
 circbyline xr_vg2b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg2b2 vdd 0 replica
 circbyline xq_vg2b2 vg2b2 vdd 0 eqefir rt=$rtv ce=7.14e-15
-circbyline Cw_vg2b2 vg2b2 0 {19f*cscale}
+circbyline Cw_vg2b2 vg2b2 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vg3b0 ta1 tb1 ck8 ck8b z_vg3b0 vdd 0 mux2
 circbyline Cwz_vg3b0 z_vg3b0 0 {0.15f*cscale}
 circbyline xb_vg3b0 z_vg3b0 vdd 0 vg3b0 vdd 0 efir_ebit np=1 nn=1 nha=1 nhb=1 r=71.5k c=0.143f
@@ -605,7 +609,7 @@ circbyline Ndn_vg3b0 dl_vg3b0 z_vg3b0 0 0 nmos_lvt nfin=4 l=20n
 circbyline Cwd_vg3b0 dl_vg3b0 0 {0.15f*cscale}
 circbyline xr_vg3b0 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b0 vdd 0 replica
 circbyline xq_vg3b0 vg3b0 vdd 0 eqefir rt=$rtv ce=1.371e-14
-circbyline Cw_vg3b0 vg3b0 0 {19f*cscale}
+circbyline Cw_vg3b0 vg3b0 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vg3b1 ta1 tb1 ck8 ck8b z_vg3b1 vdd 0 mux2
 circbyline Cwz_vg3b1 z_vg3b1 0 {0.15f*cscale}
 circbyline xb_vg3b1 z_vg3b1 vdd 0 vg3b1 vdd 0 efir_ebit np=1 nn=1 nha=1 nhb=1 r=29.5k c=0.286f
@@ -614,7 +618,7 @@ circbyline Ndn_vg3b1 dl_vg3b1 z_vg3b1 0 0 nmos_lvt nfin=4 l=20n
 circbyline Cwd_vg3b1 dl_vg3b1 0 {0.15f*cscale}
 circbyline xr_vg3b1 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b1 vdd 0 replica
 circbyline xq_vg3b1 vg3b1 vdd 0 eqefir rt=$rtv ce=1.343e-14
-circbyline Cw_vg3b1 vg3b1 0 {19f*cscale}
+circbyline Cw_vg3b1 vg3b1 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vg3b2 ta1 tb1 ck8 ck8b z_vg3b2 vdd 0 mux2
 circbyline Cwz_vg3b2 z_vg3b2 0 {0.15f*cscale}
 circbyline xb_vg3b2 z_vg3b2 vdd 0 vg3b2 vdd 0 efir_ebit np=2 nn=1 nha=1 nhb=1 r=12.1k c=0.571f
@@ -623,7 +627,7 @@ circbyline Ndn_vg3b2 dl_vg3b2 z_vg3b2 0 0 nmos_lvt nfin=4 l=20n
 circbyline Cwd_vg3b2 dl_vg3b2 0 {0.15f*cscale}
 circbyline xr_vg3b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b2 vdd 0 replica
 circbyline xq_vg3b2 vg3b2 vdd 0 eqefir rt=$rtv ce=1.286e-14
-circbyline Cw_vg3b2 vg3b2 0 {19f*cscale}
+circbyline Cw_vg3b2 vg3b2 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline .end
 tran 1p 848.8p 0 4p
 rusage time
@@ -635,6 +639,7 @@ circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option gminsteps=0 klu noopiter
+circbyline .param wlx=@WLX@
 circbyline Vdd vdd 0 {vdd}
 circbyline Vidle idle 0 0
 circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
@@ -667,7 +672,7 @@ circbyline xb_vh132 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26
 circbyline xb_vh133 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
 circbyline xr_vh13 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh13 vdd 0 replica
 circbyline xq_vh13 vh13 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
-circbyline Cw_vh13 vh13 0 {19f*cscale}
+circbyline Cw_vh13 vh13 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vh2 ta0 tb0 ck8 ck8b z_vh2 vdd 0 mux2
 circbyline Cwz_vh2 z_vh2 0 {0.15f*cscale}
 circbyline xb_vh20 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
@@ -676,7 +681,7 @@ circbyline xb_vh22 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39
 circbyline xb_vh23 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k
 circbyline xr_vh2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh2 vdd 0 replica
 circbyline xq_vh2 vh2 vdd 0 eqefir rt={$rtv/(1-0.34484)} ce=1.4e-14
-circbyline Cw_vh2 vh2 0 {19f*cscale}
+circbyline Cw_vh2 vh2 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline xm_vh4 ta0 tb0 ck8 ck8b z_vh4 vdd 0 mux2
 circbyline Cwz_vh4 z_vh4 0 {0.15f*cscale}
 circbyline xb_vh40 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3k
@@ -685,7 +690,7 @@ circbyline xb_vh42 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38
 circbyline xb_vh43 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
 circbyline xr_vh4 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh4 vdd 0 replica
 circbyline xq_vh4 vh4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
-circbyline Cw_vh4 vh4 0 {19f*cscale}
+circbyline Cw_vh4 vh4 0 {(19f + 3*5f*(wlx - 1))*cscale}
 circbyline .end
 tran 1p 569.5p 0 4p
 rusage time
@@ -697,6 +702,7 @@ circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/rx/efir.sp
 circbyline .option gminsteps=0 klu noopiter
+circbyline .param wlx=@WLX@
 circbyline Vdd vdd 0 {vdd}
 circbyline Vdde vdde 0 {vdd}
 circbyline Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)
@@ -710,7 +716,7 @@ circbyline Rr1 vref rl {238*rscale}
 circbyline Rr2 rl vm {165*rscale}
 circbyline Cr2 rl vm {318f*cscale}
 circbyline Vvm vm 0 {vdd/2}
-circbyline Cwv vref 0 {45f*cscale}
+circbyline Cwv vref 0 {(45f + 3*5f*(wlx - 1))*cscale}
 circbyline .ic v(xe.xla1.x)={vdd} v(xe.xlb1.x)={vdd} v(xe.xla2.x)={vdd} v(xe.xlb2.x)={vdd} v(xe.xla3.x)={vdd} v(xe.xlb3.x)={vdd} v(xe.xla4.x)={vdd} v(xe.xlb4.x)={vdd}
 circbyline .end
 tran 1p 1265.0p 0 3p

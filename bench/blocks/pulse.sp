@@ -3,6 +3,8 @@ kapok-duplex blocks: the far end's pulse response at this end's slicer input (th
 .include @NETLIST@
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/far_end.sp
+* wlx: the factor on the slicer inputs' wire loads (1, the lane's; 2 in the wireload bench)
+.param wlx=@WLX@
 
 * Two copies of one circuit: the far end launches one bit from its mid-level,
 * a 1 in copy P (VDD/2 -> VDD -> VDD/2) and a 0 in copy N (VDD/2 -> 0 -> VDD/2),
@@ -27,8 +29,8 @@ VfN fsN 0 PWL(0 {vdd/2} 387.5p {vdd/2} 412.5p 0 450p 0 475p {vdd/2})
 xfarP fsP fpadP frefP cksrc fckP 0 far_end
 xchP fpadP dpadP channel
 xpadP dpadP lineP 0 pad
-* the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input
-Cw_lineP lineP 0 {11f*cscale}
+* the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input (x wlx)
+Cw_lineP lineP 0 {(11f + 2*5f*(wlx - 1))*cscale}
 xpdP din dinb idle puP pdP vdd 0 predrv
 Cw_puP puP 0 {1f*cscale}
 Cw_pdP pdP 0 {1f*cscale}
@@ -38,7 +40,7 @@ xdrP puP pdP lineP vdd 0 drv
 xfarN fsN fpadN frefN cksrc fckN 0 far_end
 xchN fpadN dpadN channel
 xpadN dpadN lineN 0 pad
-Cw_lineN lineN 0 {11f*cscale}
+Cw_lineN lineN 0 {(11f + 2*5f*(wlx - 1))*cscale}
 xpdN din dinb idle puN pdN vdd 0 predrv
 Cw_puN puN 0 {1f*cscale}
 Cw_pdN pdN 0 {1f*cscale}

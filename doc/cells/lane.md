@@ -26,3 +26,55 @@ Wire loads (the architecture, §6 Benches), all x cscale: 1 fF on every net
 between blocks, 5 fF on the summing node (vref) and on each slicer input
 (x wlx, which the wireload bench sets to 2), 3 fF on each clock to the
 slicers. Local nets inside the cells carry their own 0.15 fF.
+
+## The loads wlx scales (the wireload bench)
+
+No analog block is drawn on ASAP7, so the specification's re-simulation of
+the summing node and the slicer input pair with their wire loads doubled is
+made by a factor wlx on those wires (the architecture, §6 Benches). The cells
+carry none of them: replica, efir and slicer hold only their own 0.15 fF
+local-net loads, and none of those sits on vref or on a slicer input. wlx
+scales these, and nothing else:
+
+| where | load | at wlx = 1 | net |
+|---|---|---|---|
+| cells/lane.sp | Cw_sum | 5 fF | vref, the summing node |
+| cells/lane.sp | Cw_sa0n, Cw_sa1n | 5 fF each | vref, each slicer's inn wire |
+| cells/lane.sp | Cw_sa0p, Cw_sa1p | 5 fF each | line, each slicer's inp wire |
+| echo deck (bench/blocks/echo.py) | Cw_eh, Cw_el, Cw_t1..t4, Cw0..Cw7, Cw_vg*, Cw_vh* | 19 fF, of which 15 fF x wlx | every copy of vref: 5 fF summing node, 2 x 5 fF slicer wires, 4 fF of slicer gates |
+| echo deck | Cwl | 15 fF, of which 10 fF x wlx | the line: 1 fF between blocks, 2 x 5 fF slicer wires, 4 fF of slicer gates |
+| echo deck | Cwv (lags run) | 45 fF, of which 15 fF x wlx | vref's stand-in in the whole-efir run |
+| pulse deck (bench/blocks/pulse.sp) | Cw_lineP, Cw_lineN | 11 fF, of which 10 fF x wlx | the line: 1 fF between blocks, 2 x 5 fF slicer wires |
+
+Each deck states its loads as the wlx = 1 value plus (wlx - 1) times the
+scaled wires, with a deck parameter `.param wlx` (1 unless the bench sets
+it): at wlx = 1 the decks are the same circuit as before they took it (the
+echo and pulse decks at ss gave the same figures and the same waveform files
+to the last digit, by hand on 2026-12-20). The other decks the model is made
+from carry neither net with its wire: the slicer deck drives the slicer's
+inputs from ideal sources, the clock-path deck holds the slicers' clocks
+(3 fF, not scaled), and the supply deck has no receive side but a stated
+current. They are the same deck at both factors, and the wireload bench runs
+them once.
+
+The wireload bench (`python3 bench/lane.py wireload`, at ss under signoff)
+runs the lane's chain twice, each from its own figures: the model's decks at
+wlx = 1 and those that take wlx again at wlx = 2, the model and the RTL's
+training on each, then the transistor lane at wlx = 2 on the x2 codes (far
+end idle for the residual echo, and PRBS7 both ways with the neighbours) and
+at wlx = 1 on the x1 codes (PRBS7 both ways with the neighbours). It prints
+the x2 lane's figures under the lane bench's names, the x1 chain's as x1_*,
+and the change in margins, x2 less x1:
+
+- vertical margin (vmargin_mv, x1_vmargin_mv, d_vmargin_mv): at the coded
+  sampling instants, the least distance of line - vref from the slicers'
+  trimmed zero threshold over the compared bits (the lowest one against the
+  highest zero; negative where a bit lies on the wrong side);
+- timing margin (tmargin_ps, x1_tmargin_ps, d_tmargin_ps): the coded
+  instant's distance from the nearer edge of the eye's open span at zero,
+  half the eye width less the eye centre's offset from the coded instant
+  (0 for a closed eye).
+
+Both are taken on the eye of both slicers' decisions, as eye_height_mv and
+eye_width_ui are; the x1 lane has no far-idle run, so the residual echo and
+the model comparison are the x2 lane's alone.
