@@ -78,3 +78,19 @@ and the change in margins, x2 less x1:
 Both are taken on the eye of both slicers' decisions, as eye_height_mv and
 eye_width_ui are; the x1 lane has no far-idle run, so the residual echo and
 the model comparison are the x2 lane's alone.
+
+At ss (the wireload bench by hand, commit 2084ab0, 2026-12-20; each factor on
+its own trained codes at its own worst phase, 5 at x2 and 8 at x1):
+
+| | x1 | x2 | x2 - x1 |
+|---|---|---|---|
+| eye height (mV) | 194.4 | 176.6 | |
+| eye width (UI) | 0.795 | 0.795 | |
+| vertical margin (mV) | 79.3 | 68.8 | -10.5 |
+| timing margin (ps) | 19.4 | 21.6 | +2.2 |
+| residual echo (mV) | (model 15.7) | 33.4 (model 33.2) | |
+| errors both ways | 0 | 0 | |
+
+At x2 the logic's echo training runs out of range (h1 at -15 at every phase,
+idle at 6 of 16): the failure note 'Wireload: at ss the reference's edge lags
+the line's at every edge code'.
