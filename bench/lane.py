@@ -226,9 +226,64 @@ READERS = {"echo": "echo", "pulse": "pulse", "slicer": "slicer"}
 MODEL_DECKS = ["clkpath", "slicer", "echo", "pulse", "supply"]
 
 
-def deck_fields(name, c):
-    """The fields a block deck's template needs beyond @HEADER@, @NETLIST@, @ROOT@."""
+# ---- the impedance code z (the design review R-6): drv's four code bits, a static strap ----
+Z_BITS = 4
+# decks that hold drv (itself, in clk_tx, or its quarter copy, the replica's legs): they run
+# at the corner's code, which the drv deck picks first (block_deck, run_blocks)
+Z_DECKS = ("drv", "replica", "clk_tx", "echo", "pulse", "supply")
+
+
+def z_nets(z, hi="vdd", lo="0"):
+    """drv's code ports z0..z3 zb0..zb3 at code z, each tied to the net hi or lo (a strap:
+    both polarities are ties, so the cells hold no code inverters)."""
+    b = code_bits("z", z, Z_BITS, False)
+    return " ".join([hi if x else lo for x in b] + [lo if x else hi for x in b])
+
+
+def z_pick(figs):
+    """The corner's impedance code from the drv_z deck's sweep: the code whose worst
+    distance from 50 ohm over the high, low and idle impedances is least; on a tie
+    the lower code (the weaker driver). Returns (code, that worst distance in %)."""
+    best = None
+    for z in range(1 << Z_BITS):
+        try:
+            zs = [figs[f"drv_z{z}_{s}_ohm"] for s in ("hi", "lo", "idle")]
+        except KeyError as e:
+            raise kd.SimError(f"drv_z: the sweep printed no {e.args[0]}") from None
+        err = max(abs(x - 50.0) for x in zs) / 50.0 * 100.0
+        if best is None or err < best[1]:
+            best = (z, err)
+    return best
+
+
+def z_sweep():
+    """The drv_z deck's control lines: at each code, one small-signal analysis of the
+    three static copies (high, low, idle) and their impedances (Zout || 50 ohm read at
+    the pad, the 50 ohm taken out)."""
+    L = []
+    for z in range(1 << Z_BITS):
+        for k, b in enumerate(code_bits("z", z, Z_BITS, False)):
+            L += [f"alter vz{k} dc = {'$vdv' if b else '0'}",
+                  f"alter vzb{k} dc = {'0' if b else '$vdv'}"]
+        L.append("ac lin 1 1meg 1meg")
+        for s in ("hi", "lo", "idle"):
+            L += [f"let zo = 1/(1/abs(v(pad_{s})) - 1/50)",
+                  f'echo "drv_z{z}_{s}_ohm = $&zo"']
+    return "\n".join(L)
+
+
+def deck_fields(name, c, z=None):
+    """The fields a block deck's template needs beyond @HEADER@, @NETLIST@, @ROOT@;
+    z: the corner's impedance code, for the decks that hold drv (Z_DECKS)."""
     vdd = c["vdd"]
+    if name == "drv_z":
+        return {"SWEEP": z_sweep()}
+    if name in Z_DECKS and z is None:
+        raise kd.SimError(f"block deck {name} needs the impedance code z")
+    if name == "supply":
+        return dict(supply_fields(c), Z=z_nets(z, "vddl", "vssl"))
+    if name in Z_DECKS:
+        return {"Z": z_nets(z)}
     if name == "clkpath":
         # each bit ramps over 5 ps (the line's code bits) from its level before
         # the switch (bo) to its level after (bn), centred on v(tsw) in ns; the
@@ -245,26 +300,59 @@ def deck_fields(name, c):
         lines.append("Vksel ksel 0 1")
         return {"CODES": "\n".join(lines), "WIN": CLK_WIN_PS, "T0": CLK_T0_PS,
                 "TSTOP": CLK_T0_PS + 64 * CLK_WIN_PS + 125}
-    if name == "supply":
-        bits = prbs7(70, seed=0x2B)
-        pts = nrz_points(bits, 100e-12, UI, 12e-12, 0.0, vdd)
-        pts_b = nrz_points(1 - bits, 100e-12, UI, 12e-12, 0.0, vdd)
-        data = pwl("Vdin", "din", pts, ref="vssl") + "\n" + pwl("Vdinb", "dinb", pts_b, ref="vssl")
-        return {"SUPPLY": supply_net(4e-9, 100e-12, True), "DATA": data}
     return {}
 
 
-def block_deck(work, name, c):
-    """One block's deck at this corner: (name, its figures, its run folder)."""
+def supply_fields(c):
+    vdd = c["vdd"]
+    bits = prbs7(70, seed=0x2B)
+    pts = nrz_points(bits, 100e-12, UI, 12e-12, 0.0, vdd)
+    pts_b = nrz_points(1 - bits, 100e-12, UI, 12e-12, 0.0, vdd)
+    data = pwl("Vdin", "din", pts, ref="vssl") + "\n" + pwl("Vdinb", "dinb", pts_b, ref="vssl")
+    return {"SUPPLY": supply_net(4e-9, 100e-12, True), "DATA": data}
+
+
+def block_deck(work, name, c, z=None):
+    """One block's deck at this corner: (name, its figures, its run folder). A deck
+    that holds drv runs at impedance code z; with none given, the drv deck of this
+    folder picks it first (as run_blocks does)."""
+    if name == "drv":
+        return drv_deck(work, c)
+    if name in Z_DECKS and z is None:
+        z = int(block_deck(work, "drv", c)[1]["drv_z_code"])
+    return one_deck(work, name, c, z)
+
+
+def one_deck(work, name, c, z=None, prefix=None):
     tpl = ROOT / "bench/blocks" / f"{name}.sp"
     if not tpl.exists():
         raise kd.SimError(f"block deck {tpl} is missing")
     d = Path(work) / f"blk_{name}"
-    f, _ = kd.run(kd.render(tpl, d, **deck_fields(name, c)), d, name)
-    f = {k: v for k, v in f.items() if k.startswith(BLOCK_PREFIX[name])}
+    f, _ = kd.run(kd.render(tpl, d, **deck_fields(name, c, z)), d, name)
+    f = {k: v for k, v in f.items() if k.startswith(prefix or BLOCK_PREFIX[name])}
     if not f:
         raise kd.SimError(f"block deck {name} printed none of its figures")
     return name, f, d
+
+
+def drv_deck(work, c):
+    """drv at this corner: the drv_z deck sweeps the impedance code (drv_z<k>_hi_ohm,
+    _lo_ohm, _idle_ohm), z_pick takes the corner's code, and the drv deck measures drv
+    there (impedances, idle level, edges, power). drv_z_code is that code,
+    drv_z_err_pct the worst distance from 50 ohm of the drv deck's three impedances,
+    and drv_z_step_min_pct the least fall of an impedance from one code to the next
+    (in % of it; negative where the code is not monotonic)."""
+    _, fz, _ = one_deck(work, "drv_z", c, prefix=("drv_",))
+    z, _ = z_pick(fz)
+    fz["drv_z_step_min_pct"] = min(
+        100.0 * (fz[f"drv_z{k}_{s}_ohm"] - fz[f"drv_z{k + 1}_{s}_ohm"]) / fz[f"drv_z{k}_{s}_ohm"]
+        for s in ("hi", "lo", "idle") for k in range((1 << Z_BITS) - 1))
+    _, f, d = one_deck(work, "drv", c, z)
+    f.update(fz)
+    f["drv_z_code"] = z
+    zs = [f[f"drv_zout_{s}_ohm"] for s in ("hi", "lo", "idle")]
+    f["drv_z_err_pct"] = max(abs(x - 50.0) for x in zs) / 50.0 * 100.0
+    return "drv", f, d
 
 
 def reader(name):
@@ -320,13 +408,18 @@ echo KD_DONE
 
 def run_blocks(c, work, decks=BLOCK_DECKS):
     """The block decks and the arrival run side by side; returns (figs, figures.json dict)."""
+    # the drv deck first: it picks the corner's impedance code z, at which every deck
+    # that holds drv runs (and the lane deck: figures.json "drv")
+    res = {"drv": block_deck(work, "drv", c)}
+    z = int(res["drv"][1]["drv_z_code"])
+    rest = [n for n in decks if n != "drv"]
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        futs = {n: ex.submit(block_deck, work, n, c) for n in decks}
+        futs = {n: ex.submit(block_deck, work, n, c, z) for n in rest}
         f_arr = ex.submit(arrival, c, work)
-        res = {n: futs[n].result() for n in decks}
+        res.update({n: futs[n].result() for n in rest})
         arr = f_arr.result()
     figs = {}
-    for n in decks:
+    for n in ["drv"] + rest:
         figs.update(res[n][1])
     figs["arrival_data_ps"], figs["arrival_clock_ps"] = arr
     clk = res["clkpath"][1]
@@ -343,7 +436,8 @@ def run_blocks(c, work, decks=BLOCK_DECKS):
     fj = {"corner": {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"]},
           "clock": {"dly_ps": dly, "supply_ps_per_mv": clk["clkpath_dvdd_ps_per_mv"],
                     "arrival_data_ps": arr[0], "arrival_clock_ps": arr[1]},
-          "supply": {"noise_mv_pp": figs["supply_deck_noise_mv"]}}
+          "supply": {"noise_mv_pp": figs["supply_deck_noise_mv"]},
+          "drv": {"z_code": z}}
     for sec, deck in READERS.items():
         fj[sec] = reader(deck).read(res[deck][2], res[deck][1])
     (Path(work) / "figures.json").write_text(json.dumps(fj, indent=1))
@@ -380,7 +474,7 @@ TOP_SAVES = ["vddl", "vssl", "fdpad", "fdref", "fckin", "ckipad", "ckopad", "dpa
 CODE_BITS = [("ec", 6, False), ("ee", 3, False), ("h1", 5, True), ("h2", 5, True),
              ("h3", 5, True), ("h4", 5, True), ("g2", 4, True), ("g3", 4, True),
              ("sa0_tl", 6, False), ("sa0_th", 6, False), ("sa1_tl", 6, False),
-             ("sa1_th", 6, False), ("cal", 1, False), ("dly", 6, False)]
+             ("sa1_th", 6, False), ("cal", 1, False), ("dly", 6, False), ("z", Z_BITS, False)]
 
 
 def code_bits(name, value, width, signed):
@@ -403,7 +497,8 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
 
     own_bits: this end's serial bits, sent d0 first in words of 8.
     far: None (far end idle, mid-level) or its serial bits, launched from far_t0.
-    codes: the contract's code dict (ec, ee, h1..h4, g2, g3, trims, cal, dly).
+    codes: the contract's code dict (ec, ee, h1..h4, g2, g3, trims, cal, dly) and the
+    impedance code z (a strap: its bits and their complements, lane.sp's z and zb ports).
     """
     vdd = c["vdd"]
     mm = slicer_mismatch()
@@ -442,6 +537,7 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     ctl = []
     for name, width, signed in CODE_BITS:
         ctl += ["vddl" if b else "vssl" for b in code_bits(name, codes[name], width, signed)]
+    ctl += ["vssl" if b else "vddl" for b in code_bits("z", codes["z"], Z_BITS, False)]
     ports = (" ".join(f"d{i}" for i in range(8)) + " ck8 ck8b ck2tx vssl " + " ".join(ctl) +
              " " + " ".join(f"rd{i}" for i in range(8)) + " ck2rx dpad ckopad ckipad vddl vssl")
     L.append(f"xlane {ports} lane {mm['instance']}")
@@ -859,6 +955,7 @@ def run_lane(c, work, fj, mfigs):
         raise kd.SimError(f"the RTL's delay code {codes['dly']} is not the model's "
                           f"{int(mfigs['model_dly_code'])}")
     codes["cal"] = 0
+    codes["z"] = int(fj["drv"]["z_code"])     # the blocks' impedance code (a strap, not the RTL's)
     (Path(work) / "codes.json").write_text(json.dumps({"phase": worst, "codes": codes}, indent=1))
     print("# the lane runs on the RTL's codes at phase %d: %s" % (worst, json.dumps(codes)),
           file=sys.stderr)

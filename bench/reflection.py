@@ -133,7 +133,7 @@ COPY = """\
 xp{X} din dinb idle pu{X} pd{X} vdd 0 predrv
 Cw_pu{X} pu{X} 0 {{1f*cscale}}
 Cw_pd{X} pd{X} 0 {{1f*cscale}}
-xd{X} pu{X} pd{X} line{X} vdd 0 drv
+xd{X} pu{X} pd{X} {Z} line{X} vdd 0 drv
 * the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input
 Cw_line{X} line{X} 0 {{11f*cscale}}
 xpad{X} dpad{X} line{X} 0 pad
@@ -197,14 +197,17 @@ def main():
     work = workdir(c["name"])
     work.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
+    # drv at the corner's impedance code: the blocks bench's drv deck picks it (bench/lane.py)
+    import lane
+    z = lane.z_nets(int(lane.block_deck(work, "drv", c)[1]["drv_z_code"]))
     bits = sequence()
     nb = len(bits)
     tstop = math.ceil((nb + TAIL) * UI * 1e12) * 1e-12   # a whole picosecond, as the PWL
     deck = kd.render(DECK, work,
                      DIN=pwl_text("Vdin", "din", pwl(bits, vdd)),
                      DINB=pwl_text("Vdinb", "dinb", pwl(1 - bits, vdd)),
-                     COPYA=COPY.format(X="A", CF="150 fF"),
-                     COPYB=COPY.format(X="B", CF="0 fF"),
+                     COPYA=COPY.format(X="A", CF="150 fF", Z=z),
+                     COPYB=COPY.format(X="B", CF="0 fF", Z=z),
                      TSTOP=f"{round(tstop * 1e12):d}p")
     kd.run(deck, work, "reflection")
     d = kd.read_wrdata(work / "refl.txt")

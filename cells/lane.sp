@@ -4,7 +4,7 @@
 + h4_0 h4_1 h4_2 h4_3 h4_4 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3
 + atl0 atl1 atl2 atl3 atl4 atl5 ath0 ath1 ath2 ath3 ath4 ath5
 + btl0 btl1 btl2 btl3 btl4 btl5 bth0 bth1 bth2 bth3 bth4 bth5 cal
-+ c0 c1 c2 c3 c4 c5
++ c0 c1 c2 c3 c4 c5 z0 z1 z2 z3 zb0 zb1 zb2 zb3
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 ck2rx
 + dpad ckopad ckipad vdd vss
 * each slicer's threshold mismatch, one parameter a transistor (0: nominal devices; the
@@ -42,15 +42,15 @@
 * ---- transmit ----
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b dout doutb ck2tx fa fb vdd vss ser8
 xpdrv dout doutb idle pu pd vdd vss predrv
-xdrv pu pd line vdd vss drv
+xdrv pu pd z0 z1 z2 z3 zb0 zb1 zb2 zb3 line vdd vss drv
 xpadd dpad line vss pad
 * forwarded clock: copies of the data path's last stages (DR-9)
-xclktx ck8 ck8b ckoline vdd vss clk_tx
+xclktx ck8 ck8b z0 z1 z2 z3 zb0 zb1 zb2 zb3 ckoline vdd vss clk_tx
 xpadco ckopad ckoline vss pad
 
 * ---- echo reference: a predrv copy on the same serial bits, and the replica ----
 xpdrr dout doutb idle rpu rpd vdd vss predrv
-xrep rpu rpd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 vref vdd vss replica
+xrep rpu rpd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 z0 z1 z2 z3 zb0 zb1 zb2 zb3 vref vdd vss replica
 * echo FIR on ser8's two half-rate streams: own data 1 to 4 UI late into vref
 xefir fa fb ck8 ck8b h1_0 h1_1 h1_2 h1_3 h1_4 h2_0 h2_1 h2_2 h2_3 h2_4
 + h3_0 h3_1 h3_2 h3_3 h3_4 h4_0 h4_1 h4_2 h4_3 h4_4 g2_0 g2_1 g2_2 g2_3

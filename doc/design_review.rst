@@ -122,8 +122,8 @@ signoff/pending with its reason.
    * - R-6
      - driver impedance leaves +-10 % at ss and ff
      - serious
-     - not made yet: impedance code z (the next issue)
-     - pending (drv_impedance_code)
+     - impedance code z[3:0] on drv (a 0.78 base and four binary slices on shared static enables), the replica's quarter legs and clk_tx; the blocks bench picks it per corner (drv_z deck, the code nearest 50 ohm) and the lane deck ties it; rows drv_impedance, drv_z_monotonic
+     - ``blocks`` drv deck by hand (worktree zdrv, 2026-12-20): z = 6 / 13 / 1, worst 2.3 / 3.3 / 3.6 % from 50 ohm over high, low and idle at tt / ss / ff; clk_tx skew at ss 5.93 ps (4.47 before; the predrv's sizing, doc/cells/clk_tx.md)
    * - R-7
      - sampling offset hides the second slicer
      - medium
@@ -138,7 +138,7 @@ signoff/pending with its reason.
      - faults in a fixture, rerunning the whole lane; test inputs scattered
      - medium
      - faults aimed at short benches; tests/cases/ and tests/cases/faults/; this table
-     - ``signoff`` faults: far_end_low, slicer_latch_one_fin, logic_self_compare
+     - ``signoff`` faults: far_end_low, slicer_latch_one_fin, logic_self_compare, drv_z_bits_reversed (the second circuit fault: drv_z_monotonic at ss, -60.7 % with the patch and 2.81 % without, drv deck by hand, worktree zdrv, 2026-12-20)
    * - R-10
      - half-rate latches cannot delay full-rate data by a UI
      - serious

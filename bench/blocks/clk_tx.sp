@@ -18,7 +18,7 @@ Vb b 0 pulse(0 {vdd} 255p 10p 10p 115p 500p)
 Vbb bb 0 pulse({vdd} 0 255p 10p 10p 115p 500p)
 
 * ---- clock: the launcher into a matched load (50 ohm to VDD/2, 150 fF pad, 1 fF wire) ----
-Xc ck ckb cpad vddc 0 clk_tx
+Xc ck ckb @Z@ cpad vddc 0 clk_tx
 Ccpad cpad 0 {151f*cscale}
 Vmc vmc 0 {vdd/2}
 Rcl cpad vmc 50
@@ -32,7 +32,7 @@ Vidle idle 0 0
 Xp d db idle pu pd vdd 0 predrv
 Cw_pu pu 0 {1f*cscale}
 Cw_pd pd 0 {1f*cscale}
-Xd pu pd dpad vdd 0 drv
+Xd pu pd @Z@ dpad vdd 0 drv
 Cdpad dpad 0 {151f*cscale}
 Vmd vmd 0 {vdd/2}
 Rdl dpad vmd 50

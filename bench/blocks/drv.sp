@@ -1,4 +1,4 @@
-kapok-duplex blocks: predrv + drv, output impedance, idle level, pad edges and power
+kapok-duplex blocks: predrv + drv at the corner's impedance code, output impedance, idle level, pad edges and power
 .include @HEADER@
 .include @NETLIST@
 
@@ -12,7 +12,8 @@ Vdinb dinb 0 pulse({vdd} 0 100p 12p 12p 50.5p 125p)
 Xp din dinb idle pu pd vddp 0 predrv
 Cw_pu pu 0 {1f*cscale}
 Cw_pd pd 0 {1f*cscale}
-Xd pu pd pad vdd 0 drv
+* the corner's impedance code z (picked from the drv_z deck's sweep, bench/lane.py z_pick)
+Xd pu pd @Z@ pad vdd 0 drv
 * the ideal matched load: 150 fF pad (x cscale), 1 fF wire, 50 ohm to VDD/2 (the line and far
 * end are fixtures and do not move with the die's corner)
 Cpad pad 0 {151f*cscale}

@@ -41,6 +41,10 @@ operating point, each as small as its measurement allows:
           signs): every tap mux's output against own data k UI late at each of
           18 bits (edge taps 2 and 3 with data taps 2 and 3), efir's power.
 
+Every drv and replica here runs at the corner's impedance code z (the field @Z@,
+which bench/lane.py fills with the drv deck's pick, as it does for every deck
+that holds drv).
+
 The ideal half-rate streams change 10 ps after the ck8 edge that ends their
 bit's selection (ser8's fa changes after falling ck8, fb after rising ck8), so
 efir's first latches see ser8's hold race, and the final mux2 launches each bit
@@ -177,7 +181,7 @@ def lvl(b):
 def replica(pu, pd, ee, node, sup="vdd"):
     ec = " ".join(lvl(b) for b in bits_of(EC_REF, 6))
     e = " ".join(lvl(b) for b in bits_of(ee, 3))
-    return f"xr_{node} {pu} {pd} {ec} {e} {node} {sup} 0 replica"
+    return f"xr_{node} {pu} {pd} {ec} {e} @Z@ {node} {sup} 0 replica"
 
 
 def final_stage(tag, fa, fb, dout, doutb):
@@ -263,7 +267,7 @@ def tec_circuit():
     ee = " ".join(lvl(b) for b in bits_of(EE_REF, 3))
     ec = "ec0 ec1 ec2 ec3 ec4 ec5"
     for node, pu in (("eh", "0"), ("el", "vdd")):
-        L += [f"xr_{node} {pu} {pu} {ec} {ee} {node} vdd 0 replica",
+        L += [f"xr_{node} {pu} {pu} {ec} {ee} @Z@ {node} vdd 0 replica",
               f"xq_{node} {node} vdd 0 eqefir rt=$rtv ce={C_EDGE:.4g}",
               f"Cw_{node} {node} 0 {VREF_WIRE}"]
     return L
@@ -313,7 +317,7 @@ def line_circuit():
           "Cpu pu 0 {1f*cscale}", "Cpd pd 0 {1f*cscale}",
           "xpr dout doutb idle rpu rpd vdd 0 predrv",
           "Crpu rpu 0 {1f*cscale}", "Crpd rpd 0 {1f*cscale}",
-          "xdrv pu pd line vdd 0 drv", f"Cwl line 0 {LINE_WIRE}",
+          "xdrv pu pd @Z@ line vdd 0 drv", f"Cwl line 0 {LINE_WIRE}",
           "xpad dpad line 0 pad", "xch dpad fpad channel", "Rfar fpad vm 50", "Cfar fpad 0 150f"]
     return L
 

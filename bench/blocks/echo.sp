@@ -58,10 +58,10 @@ circbyline Vec2 ec2 0 PWL(0.00p {0*vdd} 1277.50p {0*vdd} 1282.50p {1*vdd} 2557.5
 circbyline Vec3 ec3 0 PWL(0.00p {0*vdd} 2557.50p {0*vdd} 2562.50p {1*vdd} 5117.50p {1*vdd} 5122.50p {0*vdd} 7677.50p {0*vdd} 7682.50p {1*vdd} 10237.50p {1*vdd} 10242.50p {0*vdd} 12797.50p {0*vdd} 12802.50p {1*vdd} 15357.50p {1*vdd} 15362.50p {0*vdd} 17917.50p {0*vdd} 17922.50p {1*vdd})
 circbyline Vec4 ec4 0 PWL(0.00p {0*vdd} 5117.50p {0*vdd} 5122.50p {1*vdd} 10237.50p {1*vdd} 10242.50p {0*vdd} 15357.50p {0*vdd} 15362.50p {1*vdd})
 circbyline Vec5 ec5 0 PWL(0.00p {0*vdd} 10237.50p {0*vdd} 10242.50p {1*vdd})
-circbyline xr_eh 0 0 ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd eh vdd 0 replica
+circbyline xr_eh 0 0 ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd @Z@ eh vdd 0 replica
 circbyline xq_eh eh vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw_eh eh 0 {19f*cscale}
-circbyline xr_el vdd vdd ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd el vdd 0 replica
+circbyline xr_el vdd vdd ec0 ec1 ec2 ec3 ec4 ec5 0 0 vdd @Z@ el vdd 0 replica
 circbyline xq_el el vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw_el el 0 {19f*cscale}
 circbyline .end
@@ -104,28 +104,28 @@ circbyline xs10 z b0 n0 t1 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
 circbyline xs11 z b1 n1 t1 vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
 circbyline xs12 z b2 n2 t1 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
 circbyline xs13 z b3 n3 t1 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
-circbyline xr_t1 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t1 vdd 0 replica
+circbyline xr_t1 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ t1 vdd 0 replica
 circbyline xq_t1 t1 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
 circbyline Cw_t1 t1 0 {19f*cscale}
 circbyline xs20 z b0 n0 t2 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
 circbyline xs21 z b1 n1 t2 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
 circbyline xs22 z b2 n2 t2 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
 circbyline xs23 z b3 n3 t2 vdd 0 efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k
-circbyline xr_t2 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t2 vdd 0 replica
+circbyline xr_t2 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ t2 vdd 0 replica
 circbyline xq_t2 t2 vdd 0 eqefir rt={$rtv/(1-0.34484)} ce=1.4e-14
 circbyline Cw_t2 t2 0 {19f*cscale}
 circbyline xs30 z b0 n0 t3 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k
 circbyline xs31 z b1 n1 t3 vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
 circbyline xs32 z b2 n2 t3 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
 circbyline xs33 z b3 n3 t3 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
-circbyline xr_t3 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t3 vdd 0 replica
+circbyline xr_t3 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ t3 vdd 0 replica
 circbyline xq_t3 t3 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
 circbyline Cw_t3 t3 0 {19f*cscale}
 circbyline xs40 z b0 n0 t4 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3k
 circbyline xs41 z b1 n1 t4 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
 circbyline xs42 z b2 n2 t4 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
 circbyline xs43 z b3 n3 t4 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
-circbyline xr_t4 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd t4 vdd 0 replica
+circbyline xr_t4 0 vdd 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ t4 vdd 0 replica
 circbyline xq_t4 t4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
 circbyline Cw_t4 t4 0 {19f*cscale}
 circbyline .end
@@ -430,7 +430,7 @@ circbyline Cpd pd 0 {1f*cscale}
 circbyline xpr dout doutb idle rpu rpd vdd 0 predrv
 circbyline Crpu rpu 0 {1f*cscale}
 circbyline Crpd rpd 0 {1f*cscale}
-circbyline xdrv pu pd line vdd 0 drv
+circbyline xdrv pu pd @Z@ line vdd 0 drv
 circbyline Cwl line 0 {15f*cscale}
 circbyline xpad dpad line 0 pad
 circbyline xch dpad fpad channel
@@ -491,13 +491,13 @@ circbyline Cwdob0 dob0 0 {1f*cscale}
 circbyline xpr0 do0 dob0 idle rpu0 rpd0 vdd 0 predrv
 circbyline Crpu0 rpu0 0 {1f*cscale}
 circbyline Crpd0 rpd0 0 {1f*cscale}
-circbyline xr_vr0 rpu0 rpd0 0 vdd vdd 0 0 vdd 0 0 0 vr0 vdd 0 replica
+circbyline xr_vr0 rpu0 rpd0 0 vdd vdd 0 0 vdd 0 0 0 @Z@ vr0 vdd 0 replica
 circbyline xq0 vr0 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw0 vr0 0 {19f*cscale}
 circbyline xpr1 do0 dob0 idle rpu1 rpd1 vdd 0 predrv
 circbyline Crpu1 rpu1 0 {1f*cscale}
 circbyline Crpd1 rpd1 0 {1f*cscale}
-circbyline xr_vr1 rpu1 rpd1 0 vdd vdd 0 0 vdd vdd 0 0 vr1 vdd 0 replica
+circbyline xr_vr1 rpu1 rpd1 0 vdd vdd 0 0 vdd vdd 0 0 @Z@ vr1 vdd 0 replica
 circbyline xq1 vr1 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw1 vr1 0 {19f*cscale}
 circbyline xmo1 fa fb ck8 ck8b do1 vdd 0 mux2
@@ -513,13 +513,13 @@ circbyline Cwdob1 dob1 0 {1f*cscale}
 circbyline xpr2 do1 dob1 idle rpu2 rpd2 vdd 0 predrv
 circbyline Crpu2 rpu2 0 {1f*cscale}
 circbyline Crpd2 rpd2 0 {1f*cscale}
-circbyline xr_vr2 rpu2 rpd2 0 vdd vdd 0 0 vdd 0 vdd 0 vr2 vdd 0 replica
+circbyline xr_vr2 rpu2 rpd2 0 vdd vdd 0 0 vdd 0 vdd 0 @Z@ vr2 vdd 0 replica
 circbyline xq2 vr2 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw2 vr2 0 {19f*cscale}
 circbyline xpr3 do1 dob1 idle rpu3 rpd3 vdd 0 predrv
 circbyline Crpu3 rpu3 0 {1f*cscale}
 circbyline Crpd3 rpd3 0 {1f*cscale}
-circbyline xr_vr3 rpu3 rpd3 0 vdd vdd 0 0 vdd vdd vdd 0 vr3 vdd 0 replica
+circbyline xr_vr3 rpu3 rpd3 0 vdd vdd 0 0 vdd vdd vdd 0 @Z@ vr3 vdd 0 replica
 circbyline xq3 vr3 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw3 vr3 0 {19f*cscale}
 circbyline xmo2 fa fb ck8 ck8b do2 vdd 0 mux2
@@ -535,13 +535,13 @@ circbyline Cwdob2 dob2 0 {1f*cscale}
 circbyline xpr4 do2 dob2 idle rpu4 rpd4 vdd 0 predrv
 circbyline Crpu4 rpu4 0 {1f*cscale}
 circbyline Crpd4 rpd4 0 {1f*cscale}
-circbyline xr_vr4 rpu4 rpd4 0 vdd vdd 0 0 vdd 0 0 vdd vr4 vdd 0 replica
+circbyline xr_vr4 rpu4 rpd4 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vr4 vdd 0 replica
 circbyline xq4 vr4 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw4 vr4 0 {19f*cscale}
 circbyline xpr5 do2 dob2 idle rpu5 rpd5 vdd 0 predrv
 circbyline Crpu5 rpu5 0 {1f*cscale}
 circbyline Crpd5 rpd5 0 {1f*cscale}
-circbyline xr_vr5 rpu5 rpd5 0 vdd vdd 0 0 vdd vdd 0 vdd vr5 vdd 0 replica
+circbyline xr_vr5 rpu5 rpd5 0 vdd vdd 0 0 vdd vdd 0 vdd @Z@ vr5 vdd 0 replica
 circbyline xq5 vr5 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw5 vr5 0 {19f*cscale}
 circbyline xmo3 fa fb ck8 ck8b do3 vdd 0 mux2
@@ -557,13 +557,13 @@ circbyline Cwdob3 dob3 0 {1f*cscale}
 circbyline xpr6 do3 dob3 idle rpu6 rpd6 vdd 0 predrv
 circbyline Crpu6 rpu6 0 {1f*cscale}
 circbyline Crpd6 rpd6 0 {1f*cscale}
-circbyline xr_vr6 rpu6 rpd6 0 vdd vdd 0 0 vdd 0 vdd vdd vr6 vdd 0 replica
+circbyline xr_vr6 rpu6 rpd6 0 vdd vdd 0 0 vdd 0 vdd vdd @Z@ vr6 vdd 0 replica
 circbyline xq6 vr6 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw6 vr6 0 {19f*cscale}
 circbyline xpr7 do3 dob3 idle rpu7 rpd7 vdd 0 predrv
 circbyline Crpu7 rpu7 0 {1f*cscale}
 circbyline Crpd7 rpd7 0 {1f*cscale}
-circbyline xr_vr7 rpu7 rpd7 0 vdd vdd 0 0 vdd vdd vdd vdd vr7 vdd 0 replica
+circbyline xr_vr7 rpu7 rpd7 0 vdd vdd 0 0 vdd vdd vdd vdd @Z@ vr7 vdd 0 replica
 circbyline xq7 vr7 vdd 0 eqefir rt=$rtv ce=1.4e-14
 circbyline Cw7 vr7 0 {19f*cscale}
 circbyline Vta0 ta0 0 PWL(0.00p {1*vdd} 72.50p {1*vdd} 82.50p {0*vdd} 447.50p {0*vdd} 457.50p {1*vdd})
@@ -576,7 +576,7 @@ circbyline xb_vg2b0 z_vg2b0 vdd 0 vg2b0 vdd 0 efir_ebit np=3 nn=2 nha=1 nhb=1 r=
 circbyline Ndp_vg2b0 dl_vg2b0 z_vg2b0 vdd vdd pmos_lvt nfin=30 l=20n
 circbyline Ndn_vg2b0 dl_vg2b0 z_vg2b0 0 0 nmos_lvt nfin=24 l=20n
 circbyline Cwd_vg2b0 dl_vg2b0 0 {0.15f*cscale}
-circbyline xr_vg2b0 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg2b0 vdd 0 replica
+circbyline xr_vg2b0 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vg2b0 vdd 0 replica
 circbyline xq_vg2b0 vg2b0 vdd 0 eqefir rt=$rtv ce=1.229e-14
 circbyline Cw_vg2b0 vg2b0 0 {19f*cscale}
 circbyline xm_vg2b1 ta0 tb0 ck8 ck8b z_vg2b1 vdd 0 mux2
@@ -585,7 +585,7 @@ circbyline xb_vg2b1 z_vg2b1 vdd 0 vg2b1 vdd 0 efir_ebit np=5 nn=4 nha=3 nhb=2 r=
 circbyline Ndp_vg2b1 dl_vg2b1 z_vg2b1 vdd vdd pmos_lvt nfin=26 l=20n
 circbyline Ndn_vg2b1 dl_vg2b1 z_vg2b1 0 0 nmos_lvt nfin=20 l=20n
 circbyline Cwd_vg2b1 dl_vg2b1 0 {0.15f*cscale}
-circbyline xr_vg2b1 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg2b1 vdd 0 replica
+circbyline xr_vg2b1 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vg2b1 vdd 0 replica
 circbyline xq_vg2b1 vg2b1 vdd 0 eqefir rt=$rtv ce=1.057e-14
 circbyline Cw_vg2b1 vg2b1 0 {19f*cscale}
 circbyline xm_vg2b2 ta0 tb0 ck8 ck8b z_vg2b2 vdd 0 mux2
@@ -594,7 +594,7 @@ circbyline xb_vg2b2 z_vg2b2 vdd 0 vg2b2 vdd 0 efir_ebit np=10 nn=8 nha=5 nhb=4 r
 circbyline Ndp_vg2b2 dl_vg2b2 z_vg2b2 vdd vdd pmos_lvt nfin=16 l=20n
 circbyline Ndn_vg2b2 dl_vg2b2 z_vg2b2 0 0 nmos_lvt nfin=12 l=20n
 circbyline Cwd_vg2b2 dl_vg2b2 0 {0.15f*cscale}
-circbyline xr_vg2b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg2b2 vdd 0 replica
+circbyline xr_vg2b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vg2b2 vdd 0 replica
 circbyline xq_vg2b2 vg2b2 vdd 0 eqefir rt=$rtv ce=7.14e-15
 circbyline Cw_vg2b2 vg2b2 0 {19f*cscale}
 circbyline xm_vg3b0 ta1 tb1 ck8 ck8b z_vg3b0 vdd 0 mux2
@@ -603,7 +603,7 @@ circbyline xb_vg3b0 z_vg3b0 vdd 0 vg3b0 vdd 0 efir_ebit np=1 nn=1 nha=1 nhb=1 r=
 circbyline Ndp_vg3b0 dl_vg3b0 z_vg3b0 vdd vdd pmos_lvt nfin=6 l=20n
 circbyline Ndn_vg3b0 dl_vg3b0 z_vg3b0 0 0 nmos_lvt nfin=4 l=20n
 circbyline Cwd_vg3b0 dl_vg3b0 0 {0.15f*cscale}
-circbyline xr_vg3b0 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b0 vdd 0 replica
+circbyline xr_vg3b0 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vg3b0 vdd 0 replica
 circbyline xq_vg3b0 vg3b0 vdd 0 eqefir rt=$rtv ce=1.371e-14
 circbyline Cw_vg3b0 vg3b0 0 {19f*cscale}
 circbyline xm_vg3b1 ta1 tb1 ck8 ck8b z_vg3b1 vdd 0 mux2
@@ -612,7 +612,7 @@ circbyline xb_vg3b1 z_vg3b1 vdd 0 vg3b1 vdd 0 efir_ebit np=1 nn=1 nha=1 nhb=1 r=
 circbyline Ndp_vg3b1 dl_vg3b1 z_vg3b1 vdd vdd pmos_lvt nfin=6 l=20n
 circbyline Ndn_vg3b1 dl_vg3b1 z_vg3b1 0 0 nmos_lvt nfin=4 l=20n
 circbyline Cwd_vg3b1 dl_vg3b1 0 {0.15f*cscale}
-circbyline xr_vg3b1 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b1 vdd 0 replica
+circbyline xr_vg3b1 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vg3b1 vdd 0 replica
 circbyline xq_vg3b1 vg3b1 vdd 0 eqefir rt=$rtv ce=1.343e-14
 circbyline Cw_vg3b1 vg3b1 0 {19f*cscale}
 circbyline xm_vg3b2 ta1 tb1 ck8 ck8b z_vg3b2 vdd 0 mux2
@@ -621,7 +621,7 @@ circbyline xb_vg3b2 z_vg3b2 vdd 0 vg3b2 vdd 0 efir_ebit np=2 nn=1 nha=1 nhb=1 r=
 circbyline Ndp_vg3b2 dl_vg3b2 z_vg3b2 vdd vdd pmos_lvt nfin=4 l=20n
 circbyline Ndn_vg3b2 dl_vg3b2 z_vg3b2 0 0 nmos_lvt nfin=4 l=20n
 circbyline Cwd_vg3b2 dl_vg3b2 0 {0.15f*cscale}
-circbyline xr_vg3b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vg3b2 vdd 0 replica
+circbyline xr_vg3b2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vg3b2 vdd 0 replica
 circbyline xq_vg3b2 vg3b2 vdd 0 eqefir rt=$rtv ce=1.286e-14
 circbyline Cw_vg3b2 vg3b2 0 {19f*cscale}
 circbyline .end
@@ -665,7 +665,7 @@ circbyline xb_vh130 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=10
 circbyline xb_vh131 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
 circbyline xb_vh132 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
 circbyline xb_vh133 z_vh13 vdd 0 vh13 vdd 0 efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
-circbyline xr_vh13 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh13 vdd 0 replica
+circbyline xr_vh13 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vh13 vdd 0 replica
 circbyline xq_vh13 vh13 vdd 0 eqefir rt={$rtv/(1-0.24138)} ce=1.4e-14
 circbyline Cw_vh13 vh13 0 {19f*cscale}
 circbyline xm_vh2 ta0 tb0 ck8 ck8b z_vh2 vdd 0 mux2
@@ -674,7 +674,7 @@ circbyline xb_vh20 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
 circbyline xb_vh21 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
 circbyline xb_vh22 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
 circbyline xb_vh23 z_vh2 vdd 0 vh2 vdd 0 efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k
-circbyline xr_vh2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh2 vdd 0 replica
+circbyline xr_vh2 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vh2 vdd 0 replica
 circbyline xq_vh2 vh2 vdd 0 eqefir rt={$rtv/(1-0.34484)} ce=1.4e-14
 circbyline Cw_vh2 vh2 0 {19f*cscale}
 circbyline xm_vh4 ta0 tb0 ck8 ck8b z_vh4 vdd 0 mux2
@@ -683,7 +683,7 @@ circbyline xb_vh40 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3
 circbyline xb_vh41 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k
 circbyline xb_vh42 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k
 circbyline xb_vh43 z_vh4 vdd 0 vh4 vdd 0 efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k
-circbyline xr_vh4 0 0 0 vdd vdd 0 0 vdd 0 0 vdd vh4 vdd 0 replica
+circbyline xr_vh4 0 0 0 vdd vdd 0 0 vdd 0 0 vdd @Z@ vh4 vdd 0 replica
 circbyline xq_vh4 vh4 vdd 0 eqefir rt={$rtv/(1-0.17242)} ce=1.4e-14
 circbyline Cw_vh4 vh4 0 {19f*cscale}
 circbyline .end

@@ -32,7 +32,7 @@ Cw_lineP lineP 0 {11f*cscale}
 xpdP din dinb idle puP pdP vdd 0 predrv
 Cw_puP puP 0 {1f*cscale}
 Cw_pdP pdP 0 {1f*cscale}
-xdrP puP pdP lineP vdd 0 drv
+xdrP puP pdP @Z@ lineP vdd 0 drv
 
 * ---- COPY N ----
 xfarN fsN fpadN frefN cksrc fckN 0 far_end
@@ -42,7 +42,7 @@ Cw_lineN lineN 0 {11f*cscale}
 xpdN din dinb idle puN pdN vdd 0 predrv
 Cw_puN puN 0 {1f*cscale}
 Cw_pdN pdN 0 {1f*cscale}
-xdrN puN pdN lineN vdd 0 drv
+xdrN puN pdN @Z@ lineN vdd 0 drv
 
 * ---- MEASUREMENT ----
 .tran 0.5p 2700p 0 0.5p

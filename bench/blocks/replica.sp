@@ -26,7 +26,8 @@ Vee2 ee2 0 {vdd}
 Xpr din dinb idle rpu rpd vddr 0 predrv
 Cw_rpu rpu 0 {1f*cscale}
 Cw_rpd rpd 0 {1f*cscale}
-Xr rpu rpd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 vref vddr 0 replica
+* the replica's legs and drv at the corner's impedance code z (the drv deck's pick)
+Xr rpu rpd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 @Z@ vref vddr 0 replica
 * efir at code 0 as its load on vref: the data slices' 941 ohm to the mid-level (half to each
 * rail) and the edge capacitors' 14 fF through 12 ps, as in the cell (the echo deck measures it)
 .subckt eqefir v vdd vss rt=1k ce=14f
@@ -46,7 +47,7 @@ Cg_vref vref 0 {4f*cscale}
 Xpl din dinb idle lpu lpd vdd 0 predrv
 Cw_lpu lpu 0 {1f*cscale}
 Cw_lpd lpd 0 {1f*cscale}
-Xd lpu lpd pad vdd 0 drv
+Xd lpu lpd @Z@ pad vdd 0 drv
 Cpad pad 0 {150f*cscale}
 * 1 fF between blocks + 2 x 5 fF slicer inputs (wire) and two slicer gates (~2 fF each)
 Cw_pad pad 0 {11f*cscale}
@@ -57,7 +58,7 @@ Rfar fpad vmid 50
 Cfar fpad 0 150f
 * the ideal line of the node time constant: drv and pad into an ideal 50 ohm far end
 Xpi din dinb idle ipu ipd vdd 0 predrv
-Xdi ipu ipd ipad vdd 0 drv
+Xdi ipu ipd @Z@ ipad vdd 0 drv
 Cipad ipad 0 {165f*cscale}
 Rifar ipad vmid 50
 
@@ -78,6 +79,7 @@ echo "replica_vref_hi_mv = $&replica_vref_hi_mv"
 set vh32 = "$&replica_vref_hi_mv"
 let replica_line_hi_mv = 1000*v(pad)
 echo "replica_line_hi_mv = $&replica_line_hi_mv"
+set lh32 = "$&replica_line_hi_mv"
 * node time constants, own bit 1, from the node admittance at 20 GHz (above the load's
 * R2 C2 corner): tau = C / G with C = Im(Y)/w and G = Re(Y); the ideal line (drv, 165 fF,
 * 50 ohm) for the design review's 100 ohm x C_ref = 25 ohm x C_line
@@ -105,6 +107,11 @@ echo "replica_vref_lo_mv = $&replica_vref_lo_mv"
 set vl32 = "$&replica_vref_lo_mv"
 let replica_line_lo_mv = 1000*v(pad)
 echo "replica_line_lo_mv = $&replica_line_lo_mv"
+* the replica's swing change from the nominal code that matches the line's settled swing with
+* efir's taps at 0 (the taps' settled share, and so the code the model picks, come on top); its
+* spread over corners is what ec takes up once z holds drv at 50 ohm
+let replica_ec_need_pct = 100*(($lh32 - replica_line_lo_mv)/($vh32 - $vl32) - 1)
+echo "replica_ec_need_pct = $&replica_ec_need_pct"
 alter vidle dc = $vdv
 op
 let replica_vref_mid_mv = 1000*v(vref)

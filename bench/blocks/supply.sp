@@ -21,14 +21,14 @@ Vck8 ck8 vssl PULSE(0 {vdd} 95p 10p 10p 52.5p 125p)
 Vck8b ck8b vssl PULSE({vdd} 0 95p 10p 10p 52.5p 125p)
 * ---- transmit data path: predrv, drv, pad, the line's 50 ohm to VDD/2 ----
 xpdrv din dinb idle pu pd vddl vssl predrv
-xdrv pu pd line vddl vssl drv
+xdrv pu pd @Z@ line vddl vssl drv
 Cwpu pu vssl {1f*cscale}
 Cwpd pd vssl {1f*cscale}
 Cpad line vssl {151f*cscale}
 Vmidd mid 0 {vdd/2}
 Rline line mid 50
 * ---- forwarded clock: clk_tx into the same stand-in ----
-xclktx ck8 ck8b ckline vddl vssl clk_tx
+xclktx ck8 ck8b @Z@ ckline vddl vssl clk_tx
 Cpadc ckline vssl {151f*cscale}
 Rclk ckline mid 50
 * ---- receive side: a stated load ----

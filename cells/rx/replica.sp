@@ -1,42 +1,83 @@
-.subckt replica pu pd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 vref vdd vss
-* ---- replica legs: a quarter of drv, slice by slice (fins / 4, resistors x 4) ----
-Nlpua xlpua pu vdd vdd pmos_lvt nfin=36 l=20n    ; 36 fins: a quarter of the 144-fin drv slice switch (~200 ohm)
-Rlpua xlpua vref {588*rscale}                    ; 588 ohm: 4 x 147, the slice path is 800 ohm with the switch
-Nlnua xlnua pu vss vss nmos_lvt nfin=27 l=20n    ; 27 fins (26 in slice b): 53 = 212/4 for the leg
-Rlnua xlnua vref {588*rscale}                    ; as Rlpua
-Nlpub xlpub glu vdd vdd pmos_lvt nfin=36 l=20n   ; as Nlpua
-Rlpub xlpub vref {588*rscale}                    ; as Rlpua
-Nlnub xlnub glu vss vss nmos_lvt nfin=26 l=20n   ; as Nlnua (26 fins)
-Rlnub xlnub vref {588*rscale}                    ; as Rlpua
+.subckt replica pu pd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 z0 z1 z2 z3 zb0 zb1 zb2 zb3 vref vdd vss
+* ---- replica legs: a quarter of drv, slice by slice (fins / 4, resistors x 4), at drv's code z ----
+Nlpua xlpua pu vdd vdd pmos_lvt nfin=28 l=20n    ; 28 fins: a quarter of the 112-fin drv base switch (~256 ohm)
+Rlpua xlpua vref {754*rscale}                    ; 754 ohm: 4 x 188.5, the slice path is 1025 ohm with the switch
+Nlnua xlnua pu vss vss nmos_lvt nfin=21 l=20n    ; 21 fins: a quarter of the 84-fin drv base switch
+Rlnua xlnua vref {754*rscale}                    ; as Rlpua
+Nlpub xlpub glu vdd vdd pmos_lvt nfin=28 l=20n   ; as Nlpua
+Rlpub xlpub vref {754*rscale}                    ; as Rlpua
+Nlnub xlnub glu vss vss nmos_lvt nfin=21 l=20n   ; as Nlnua
+Rlnub xlnub vref {754*rscale}                    ; as Rlpua
 Rglu pu glu {4000*rscale}                        ; 4 kohm: 4 x the drv gate resistor on a quarter of its gates, the same delay
-Nlpda xlpda pd vdd vdd pmos_lvt nfin=36 l=20n    ; as Nlpua
-Rlpda xlpda vref {588*rscale}                    ; as Rlpua
-Nlnda xlnda pd vss vss nmos_lvt nfin=27 l=20n    ; as Nlnua
-Rlnda xlnda vref {588*rscale}                    ; as Rlpua
-Nlpdb xlpdb gld vdd vdd pmos_lvt nfin=36 l=20n   ; as Nlpua
-Rlpdb xlpdb vref {588*rscale}                    ; as Rlpua
-Nlndb xlndb gld vss vss nmos_lvt nfin=26 l=20n   ; as Nlnua (26 fins)
-Rlndb xlndb vref {588*rscale}                    ; as Rlpua
+Nlpda xlpda pd vdd vdd pmos_lvt nfin=28 l=20n    ; as Nlpua
+Rlpda xlpda vref {754*rscale}                    ; as Rlpua
+Nlnda xlnda pd vss vss nmos_lvt nfin=21 l=20n    ; as Nlnua
+Rlnda xlnda vref {754*rscale}                    ; as Rlpua
+Nlpdb xlpdb gld vdd vdd pmos_lvt nfin=28 l=20n   ; as Nlpua
+Rlpdb xlpdb vref {754*rscale}                    ; as Rlpua
+Nlndb xlndb gld vss vss nmos_lvt nfin=21 l=20n   ; as Nlnua
+Rlndb xlndb vref {754*rscale}                    ; as Rlpua
 Rgld pd gld {4000*rscale}                        ; as Rglu
+* ---- the legs' impedance trim: a quarter of drv's, bit by bit (shared enables on the static code) ----
+Nlpe0 slp0 zb0 vdd vdd pmos_lvt nfin=12 l=20n    ; 12 fins: a quarter of drv's Npe0
+Nlne0 sln0 z0 vss vss nmos_lvt nfin=8 l=20n      ; 8 fins: a quarter of drv's Nne0
+Nlpu0 ylpu0 pu slp0 vdd pmos_lvt nfin=3 l=20n    ; 3 fins: a quarter of drv's Npu0
+Rlpu0 ylpu0 vref {6600*rscale}                   ; 6600 ohm: 4 x 1650
+Nlnu0 ylnu0 pu sln0 vss nmos_lvt nfin=2 l=20n    ; 2 fins: a quarter of drv's Nnu0
+Rlnu0 ylnu0 vref {6360*rscale}                   ; 6360 ohm: 4 x 1590
+Nlpd0 ylpd0 pd slp0 vdd pmos_lvt nfin=3 l=20n    ; as Nlpu0
+Rlpd0 ylpd0 vref {6600*rscale}                   ; as Rlpu0
+Nlnd0 ylnd0 pd sln0 vss nmos_lvt nfin=2 l=20n    ; as Nlnu0
+Rlnd0 ylnd0 vref {6360*rscale}                   ; as Rlnu0
+Nlpe1 slp1 zb1 vdd vdd pmos_lvt nfin=24 l=20n    ; bit 1: 2 x bit 0
+Nlne1 sln1 z1 vss vss nmos_lvt nfin=16 l=20n     ; 2 x Nlne0
+Nlpu1 ylpu1 pu slp1 vdd pmos_lvt nfin=6 l=20n    ; 2 x Nlpu0
+Rlpu1 ylpu1 vref {3300*rscale}                   ; Rlpu0 / 2
+Nlnu1 ylnu1 pu sln1 vss nmos_lvt nfin=4 l=20n    ; 2 x Nlnu0
+Rlnu1 ylnu1 vref {3180*rscale}                   ; Rlnu0 / 2
+Nlpd1 ylpd1 pd slp1 vdd pmos_lvt nfin=6 l=20n    ; 2 x Nlpd0
+Rlpd1 ylpd1 vref {3300*rscale}                   ; Rlpd0 / 2
+Nlnd1 ylnd1 pd sln1 vss nmos_lvt nfin=4 l=20n    ; 2 x Nlnd0
+Rlnd1 ylnd1 vref {3180*rscale}                   ; Rlnd0 / 2
+Nlpe2 slp2 zb2 vdd vdd pmos_lvt nfin=48 l=20n    ; bit 2: 4 x bit 0
+Nlne2 sln2 z2 vss vss nmos_lvt nfin=32 l=20n     ; 4 x Nlne0
+Nlpu2 ylpu2 pu slp2 vdd pmos_lvt nfin=12 l=20n   ; 4 x Nlpu0
+Rlpu2 ylpu2 vref {1650*rscale}                   ; Rlpu0 / 4
+Nlnu2 ylnu2 pu sln2 vss nmos_lvt nfin=8 l=20n    ; 4 x Nlnu0
+Rlnu2 ylnu2 vref {1590*rscale}                   ; Rlnu0 / 4
+Nlpd2 ylpd2 pd slp2 vdd pmos_lvt nfin=12 l=20n   ; 4 x Nlpd0
+Rlpd2 ylpd2 vref {1650*rscale}                   ; Rlpd0 / 4
+Nlnd2 ylnd2 pd sln2 vss nmos_lvt nfin=8 l=20n    ; 4 x Nlnd0
+Rlnd2 ylnd2 vref {1590*rscale}                   ; Rlnd0 / 4
+Nlpe3 slp3 zb3 vdd vdd pmos_lvt nfin=96 l=20n    ; bit 3: 8 x bit 0
+Nlne3 sln3 z3 vss vss nmos_lvt nfin=64 l=20n     ; 8 x Nlne0
+Nlpu3 ylpu3 pu slp3 vdd pmos_lvt nfin=24 l=20n   ; 8 x Nlpu0
+Rlpu3 ylpu3 vref {825*rscale}                    ; Rlpu0 / 8
+Nlnu3 ylnu3 pu sln3 vss nmos_lvt nfin=16 l=20n   ; 8 x Nlnu0
+Rlnu3 ylnu3 vref {795*rscale}                    ; Rlnu0 / 8
+Nlpd3 ylpd3 pd slp3 vdd pmos_lvt nfin=24 l=20n   ; 8 x Nlpd0
+Rlpd3 ylpd3 vref {825*rscale}                    ; Rlpd0 / 8
+Nlnd3 ylnd3 pd sln3 vss nmos_lvt nfin=16 l=20n   ; 8 x Nlnd0
+Rlnd3 ylnd3 vref {795*rscale}                    ; Rlnd0 / 8
 * ---- dummy legs: the rest of the drv gate load on pu and on pd, split like drv's slices ----
-Nmpua xmpua pu vdd vdd pmos_lvt nfin=105 l=20n   ; 105 fins: with the leg slice a, the drv slice-a P gate charge (a dummy drain swings rail to rail, more Miller than a drv drain held by the line, so fewer than 144 - 36; set by the crossings)
-Nmnua xmnua pu vss vss nmos_lvt nfin=78 l=20n    ; 78 fins: as Nmpua for the N gate
-Nmpub xmpub gmu vdd vdd pmos_lvt nfin=105 l=20n  ; 105 fins: as Nmpua, behind the dummy gate resistor like drv slice b
-Nmnub xmnub gmu vss vss nmos_lvt nfin=77 l=20n   ; 77 fins: as Nmnua
-Rgmu pu gmu {1370*rscale}                        ; 1370 ohm: 1 kohm x 250 / 182 fins, the drv slice-b gate delay
-Rmpua xmpua dmu {400*rscale}                     ; 400 ohm: slows the dummy drain like a drv drain held by the line, and bounds the overlap current
-Rmnua xmnua dmu {400*rscale}                     ; as Rmpua
-Rmpub xmpub dmu {400*rscale}                     ; as Rmpua
-Rmnub xmnub dmu {400*rscale}                     ; as Rmpua
-Nmpda xmpda pd vdd vdd pmos_lvt nfin=105 l=20n   ; as Nmpua
-Nmnda xmnda pd vss vss nmos_lvt nfin=78 l=20n    ; as Nmnua
-Nmpdb xmpdb gmd vdd vdd pmos_lvt nfin=105 l=20n  ; as Nmpub
-Nmndb xmndb gmd vss vss nmos_lvt nfin=77 l=20n   ; as Nmnub
-Rgmd pd gmd {1370*rscale}                        ; as Rgmu
-Rmpda xmpda dmd {400*rscale}                     ; as Rmpua
-Rmnda xmnda dmd {400*rscale}                     ; as Rmpua
-Rmpdb xmpdb dmd {400*rscale}                     ; as Rmpua
-Rmndb xmndb dmd {400*rscale}                     ; as Rmpua
+Nmpua xmpua pu vdd vdd pmos_lvt nfin=160 l=20n   ; 160 fins: with the leg's slice a and trim, drv's P gate charge on pu (a dummy drain swings rail to rail, more Miller than a drv drain held by the line, so fewer than 292 - 73; set by the crossings at tt, z = 6)
+Nmnua xmnua pu vss vss nmos_lvt nfin=112 l=20n    ; 112 fins: as Nmpua for the N gate (fewer than 204 - 51)
+Nmpub xmpub gmu vdd vdd pmos_lvt nfin=82 l=20n  ; 82 fins: as Nmpua, behind the dummy gate resistor like drv slice b (112 - 28 less the Miller share)
+Nmnub xmnub gmu vss vss nmos_lvt nfin=62 l=20n   ; 62 fins: as Nmnua (84 - 21)
+Rgmu pu gmu {1361*rscale}                        ; 1361 ohm: 1 kohm x 196 / 144 fins, the drv slice-b gate delay
+Rmpua xmpua dmu {200*rscale}                     ; 200 ohm: slows the dummy drain like a drv drain held by the line (400 ohm on the first lane's 105 fins), and bounds the overlap current
+Rmnua xmnua dmu {200*rscale}                     ; as Rmpua
+Rmpub xmpub dmu {400*rscale}                     ; 400 ohm: as Rmpua, for the smaller slice-b dummies
+Rmnub xmnub dmu {400*rscale}                     ; as Rmpub
+Nmpda xmpda pd vdd vdd pmos_lvt nfin=160 l=20n   ; as Nmpua
+Nmnda xmnda pd vss vss nmos_lvt nfin=112 l=20n    ; as Nmnua
+Nmpdb xmpdb gmd vdd vdd pmos_lvt nfin=82 l=20n  ; as Nmpub
+Nmndb xmndb gmd vss vss nmos_lvt nfin=62 l=20n   ; as Nmnub
+Rgmd pd gmd {1361*rscale}                        ; as Rgmu
+Rmpda xmpda dmd {200*rscale}                     ; as Rmpua
+Rmnda xmnda dmd {200*rscale}                     ; as Rmpua
+Rmpdb xmpdb dmd {400*rscale}                     ; as Rmpub
+Rmndb xmndb dmd {400*rscale}                     ; as Rmpub
 * ---- code inverses for the N side of the load (static) ----
 Neip0 ecb0 ec0 vdd vdd pmos_lvt nfin=1 l=20n      ; 1 fin: static code level
 Nein0 ecb0 ec0 vss vss nmos_lvt nfin=1 l=20n      ; 1 fin: static code level
@@ -168,6 +209,30 @@ Cw_yq4n yq4n vss {0.15f*cscale}
 Cw_n5 n5 vss {0.15f*cscale}
 Cw_yq5p yq5p vss {0.15f*cscale}
 Cw_yq5n yq5n vss {0.15f*cscale}
+Cw_slp0 slp0 vss {0.15f*cscale}
+Cw_sln0 sln0 vss {0.15f*cscale}
+Cw_ylpu0 ylpu0 vss {0.15f*cscale}
+Cw_ylnu0 ylnu0 vss {0.15f*cscale}
+Cw_ylpd0 ylpd0 vss {0.15f*cscale}
+Cw_ylnd0 ylnd0 vss {0.15f*cscale}
+Cw_slp1 slp1 vss {0.15f*cscale}
+Cw_sln1 sln1 vss {0.15f*cscale}
+Cw_ylpu1 ylpu1 vss {0.15f*cscale}
+Cw_ylnu1 ylnu1 vss {0.15f*cscale}
+Cw_ylpd1 ylpd1 vss {0.15f*cscale}
+Cw_ylnd1 ylnd1 vss {0.15f*cscale}
+Cw_slp2 slp2 vss {0.15f*cscale}
+Cw_sln2 sln2 vss {0.15f*cscale}
+Cw_ylpu2 ylpu2 vss {0.15f*cscale}
+Cw_ylnu2 ylnu2 vss {0.15f*cscale}
+Cw_ylpd2 ylpd2 vss {0.15f*cscale}
+Cw_ylnd2 ylnd2 vss {0.15f*cscale}
+Cw_slp3 slp3 vss {0.15f*cscale}
+Cw_sln3 sln3 vss {0.15f*cscale}
+Cw_ylpu3 ylpu3 vss {0.15f*cscale}
+Cw_ylnu3 ylnu3 vss {0.15f*cscale}
+Cw_ylpd3 ylpd3 vss {0.15f*cscale}
+Cw_ylnd3 ylnd3 vss {0.15f*cscale}
 Cw_ze0 ze0 vss {0.15f*cscale}
 Cw_ze1 ze1 vss {0.15f*cscale}
 Cw_ze2 ze2 vss {0.15f*cscale}

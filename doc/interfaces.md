@@ -31,9 +31,10 @@ architecture's sections 3 to 6 are the plan; this note is what was built to it.
   - edge tap k (k = 2, 3), code gk[3:0] sign-magnitude (gk3 the sign), t in
     -7..7: a weak inverter on own data k UI late drives a switched capacitor
     into vref; positive t kicks vref up on a rising lagged edge.
-- replica: `pu pd ec0..ec5 ee0..ee2 vref vdd vss` unchanged (the impedance
-  code z is the next issue's); its load becomes the line-impedance load of
-  the architecture, §2.
+- replica: `pu pd ec0..ec5 ee0..ee2 z0..z3 zb0..zb3 vref vdd vss` (the
+  impedance code z, the design review R-6, as on drv `pu pd z0..z3 zb0..zb3
+  pad vdd vss` and clk_tx `ck ckb z0..z3 zb0..zb3 pad vdd vss`); its load
+  becomes the line-impedance load of the architecture, §2.
 - Everything else keeps its ports.
 
 ## Codes (one name set everywhere: RTL registers, model, lane bench)
@@ -47,8 +48,10 @@ architecture's sections 3 to 6 are the plan; this note is what was built to it.
 | sa0_tl, sa0_th, sa1_tl, sa1_th | 6 b unsigned, 32 balanced | slicer trims (sa0 decides on the rising edge of ck, sa1 on the falling) |
 | cal | 1 b | slicers' inputs shorted |
 | dly | 6 b unsigned | clock-path delay code |
+| z | 4 b unsigned | drv's impedance code, a static strap (bits and complements on the lane's z and zb ports); the blocks bench picks it per corner, the RTL does not hold it |
 
-In Python, codes are one dict with exactly these keys (signed ints for taps).
+In Python, codes are one dict with exactly these keys (signed ints for taps); z is set
+from figures.json "drv" by the lane bench, not by the training.
 
 ## The offset-calibration algorithm (one algorithm: RTL, model and offset bench)
 
@@ -92,7 +95,8 @@ deck's own 'name = number' lines) and writes one file figures.json:
   "slicer": {...},   # bench/blocks/slicer.sp and slicer.py
   "clock":  {"dly_ps": [64 floats: clock pad to ck per code], "supply_ps_per_mv": float,
              "arrival_data_ps": float, "arrival_clock_ps": float},
-  "supply": {"noise_mv_pp": float} }          
+  "supply": {"noise_mv_pp": float},
+  "drv":    {"z_code": int} }                  # the corner's impedance code (the drv deck's pick)
 ```
 
 Units: mV and ps, times as arrays on a stated grid (dt_ps, t0_ps). The

@@ -1,8 +1,12 @@
 # replica
 
-The cell `cells/rx/replica.sp` (the architecture, §3 Blocks). Ports, in order: `pu pd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 vref vdd vss`.
+The cell `cells/rx/replica.sp` (the architecture, §3 Blocks). Ports, in order: `pu pd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 z0 z1 z2 z3 zb0 zb1 zb2 zb3 vref vdd vss`.
 
-The legs and their pre-driver copy are those of the first lane (below). Its load changed with
+The legs follow drv's impedance code z (the design review R-6): a quarter of drv's base and of
+its four trim bits, slice by slice (fins / 4, resistors x 4, the same shared enables on the
+static code), on the same z and zb straps, so R_S stays a quarter-scale copy of drv's at every
+code and corner. The dummy legs grew with drv's gate load (below). The legs and their pre-driver
+copy are otherwise those of the first lane (below). Its load changed with
 the echo FIR (the architecture, §2; the review of the first lane, R-4):
 
 - Line-impedance load. The trace's input resistance into 50 ohm, fitted on its real part over
@@ -49,3 +53,38 @@ line's shape. A dummy drain swings rail to rail (a drv drain is held by the line
 dummies are sized by the line and reference crossings (within 0.15 ps at tt), not by fin count.
 The price is the transmit predrv's gate power again plus the dummies' overlap current. A
 scaled-down copy was not taken: predrv is one cell, and its slew is what the replica matches.
+
+## With the impedance code z
+
+- Dummies: drv's pu now carries 292 P and 204 N fins directly and 112 / 84 behind its gate
+  resistor; the replica's quarter legs 73 / 51 and 28 / 21. The dummies are 160 / 112 fins on pu
+  (behind 200 ohm each to their node, 400 ohm on the first lane's 105 fins) and 82 / 62 behind
+  1361 ohm (1 kohm x 196 / 144 fins), set by the crossings at tt, z = 6: a first scaling by fin
+  count (213 / 151) made the reference 3 ps late (skew +4.3 / +0.2 ps).
+- The ec range after z: R_S now holds its value over corners while R_L (the load, a quarter switch
+  share like the old legs) still spreads with rscale, so the swing's share R_L / (R_S + R_L), and
+  with it ec's range, moves with the corner. The deck prints the range ends against ec 38
+  (`replica_ec_gain_min_pct`, `_max_pct`) and `replica_ec_need_pct`, the swing change from ec 38
+  that matches the line's settled swing with efir's taps at 0 (the taps' settled share comes on
+  top, so the model's ec at tt is 40, not the code this figure alone points to); its spread over
+  corners is what ec has to take up once z holds drv at 50 ohm.
+
+Measured (replica deck by hand at the drv deck's code, worktree zdrv, 2026-12-20; before: 89ab22c):
+
+| corner | z | ec range (%) | need (%) | tau / line (ps) | skew rise / fall (ps) | power (uW) | echo pp (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | -19.6 / +19.0 | -14.2 | 4.49 / 4.53 | +1.48 / -2.13 | 1499 | 44.1 |
+| ss | 13 | -17.6 / +16.1 | -19.8 | 4.63 / 4.76 | +1.55 / -3.39 | 1230 | 41.3 |
+| ff | 1 | -21.6 / +22.1 | -7.4 | 4.42 / 4.33 | +1.84 / -1.17 | 1930 | 60.3 |
+| tt before | - | -19.7 / +19.2 | -14.2 | 4.00 / 4.24 | +1.20 / -2.27 | 1443 | 33.8 |
+| ss before | - | -19.7 / +19.1 | -22.2 | 4.84 / 5.18 | +2.15 / -3.10 | 1121 | 32.7 |
+| ff before | - | -19.7 / +19.2 | -6.7 | 3.39 / 3.46 | +0.88 / -1.68 | 1928 | 57.2 |
+
+The corner spread ec takes up falls from -8.0 / +7.5 points (ss / ff against tt) to -5.6 / +6.8;
+at ss the range's low end narrows from -19.7 % to -17.6 % of the corner's own ec-38 swing (the
+load's share grows with R_L), still 12 points beyond the corner spread. The range is not
+widened: a wider ec span makes every step coarser (its share of the residual echo), and
++-20 % stays at tt. The line's node time constant grew from 4.24 to 4.53 ps at tt (the trim's
+drains on the pad); the replica's follows (4.49 ps at ee = 4). The uncancelled own edge at ee = 4
+and ec 38 (echo pp) is larger at every corner: this end's edge is 2 ps later and its shape differs
+a little; the model's ee and taps take it up (the echo deck and the model, blocks bench).
