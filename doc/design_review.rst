@@ -32,8 +32,8 @@ signoff/pending with its reason.
    * - DR-3
      - delay line shorter than a UI: centring error eats the timing margin
      - serious
-     - 6-bit line over a UI; row sampling_offset; margins at the coded phase
-     - ``blocks tt``: range 84.8 ps, largest step 1.54 ps, monotonic 1; ``lane tt``: sampling offset of the worse slicer 4.82 ps (unmet, pending); ff range and ss steps pending (dly_range_ff)
+     - 6-bit line over a UI and two steps at every corner, its units switched SLVT gate capacitance (ss/ff 1.1 where a capacitor gave 2.4); rows dly_range_margin, dly_step_max, dly_monotonic and sampling_offset; margins at the coded phase
+     - clock-path deck by hand (2026-12-20, branch clk): range 81.2 / 89.6 / 76.9 ps, largest step 1.56 / 1.73 / 1.50 ps, smallest 1.02 / 1.07 / 0.44 ps at tt / ss / ff (84.8 / 130.3 / 54.4 and 1.54 / 2.75 / 0.99 before); ``lane tt``: sampling offset of the worse slicer 4.82 ps before this change (unmet, pending)
    * - DR-4
      - model and transistor eyes not comparable; ISI undercounted
      - serious
@@ -127,13 +127,13 @@ signoff/pending with its reason.
    * - R-7
      - sampling offset hides the second slicer
      - medium
-     - sampling_offset is the worse of sa0 and sa1
-     - ``lane tt``: sa0 0.11 ps, sa1 4.82 ps
+     - sampling_offset is the worse of sa0 and sa1; clk_buf's ckb pull-up one fin larger, so that ckb rises half a period after ck under the lane's loads; row clkbuf_ckb_offset
+     - ``lane tt``: sa0 0.11 ps, sa1 4.82 ps (before this change; pending); clock-path deck by hand (2026-12-20, branch clk): ckb's rise +0.36 / -0.58 / +0.53 ps from half a period after ck's at tt / ss / ff; on the lane's loads and clock wire (a dev deck) +0.77 / -0.18 / +0.90 ps, against +1.30 / +0.60 / +1.31 before
    * - R-8
      - long, supply-sensitive clock path
      - medium
-     - the model carries ps/mV times the measured supply noise in sigma_T; shortening is the next issue's
-     - ``blocks tt``: -0.288 ps/mV, supply 4.6 mV p-p (short supply deck)
+     - the model carries ps/mV times the measured supply noise in sigma_T; the new delay line shortens the path at code 0 to 87.4 / 120.6 / 67.6 ps at tt / ss / ff (125.3 / 179.0 / 93.3 before)
+     - ``blocks tt``: -0.288 ps/mV, supply 4.6 mV p-p (short supply deck); clock-path deck by hand (2026-12-20, branch clk): -0.167 / -0.215 / -0.140 ps/mV at tt / ss / ff (-0.288 / -0.445 / -0.198 before)
    * - R-9
      - faults in a fixture, rerunning the whole lane; test inputs scattered
      - medium

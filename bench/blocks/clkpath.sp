@@ -2,7 +2,8 @@ clkpath: the receive clock path (clk_rx, dly, clk_buf) on its block bench
 * The forwarded 8 GHz clock reaches this end's pad through a stand-in of the
 * clock wire, then clk_rx -> dly -> clk_buf drive the slicer clock loads.
 * Printed: the path delay at every delay code, the line's range and steps,
-* the complementary clocks' skew and duty cycle, the path's power at mid code,
+* the complementary clocks' skew and duty cycle and ckb's rise against half a
+* period after ck's rise, the path's power at mid code,
 * the still-wire check of clk_rx (DR-6) and the delay's supply sensitivity.
 .include @HEADER@
 .include @NETLIST@
@@ -42,7 +43,11 @@ Cwr ckr 0 {1f*cscale}
 Xdly ckr ckd c0 c1 c2 c3 c4 c5 vddl 0 dly
 Cwd ckd 0 {1f*cscale}
 Xbuf ckd ck ckb vdbf 0 clk_buf
-* each clock: 3 fF of wire and two slicer clock inputs (3 fF), one div2 input (1 fF)
+* each clock: 3 fF of wire and two slicer clock inputs (3 fF), one div2 input (1 fF).
+* Against the lane's own loads (cells/lane.sp: a slicer and the first divider on
+* each clock, the second divider on ck4; on the real clock wire, 2026-12-20) ckb's
+* rise against half a period after ck's moved by at most 0.05 ps (tt), and ck's
+* delay is 0.9 ps longer here; the lane's loads would treble the deck's cost
 Cck ck 0 {7f*cscale}
 Cckb ckb 0 {7f*cscale}
 * the delay code: every code in turn, each bit ramping over 5 ps when the
@@ -186,6 +191,9 @@ while $code < 64
         echo "clkpath: no duty or skew measurement at mid code"
       end
       let duty = 100*(tfa - tra)/(trb - tra)
+      * sa1 samples on ckb's rise: how far it is from half a period after
+      * ck's rise (sa0's instant), signed, late > 0 (R-7)
+      let ckbo = (tbr - tra - (trb - tra)/2)*1e12
       let sk1 = abs(tra - tbf)*1e12
       let sk2 = abs(tfa - tbr)*1e12
       let skew = sk1
@@ -198,6 +206,7 @@ while $code < 64
       let pwbf = -$vn*idbf*1e6
       set duty = $&duty
       set skew = $&skew
+      set ckbo = $&ckbo
       set pw = $&pw
       set pwrx = $&pwrx
       set pwdl = $&pwdl
@@ -269,8 +278,12 @@ echo "dly_range_ps = $&rng"
 echo "dly_step_max_ps = $&stmax"
 echo "dly_step_min_ps = $&stmin"
 echo "dly_monotonic = $&mono"
+* DR-3: the range must cover one UI (62.5 ps) and two steps more
+let rmarg = rng - 62.5 - 2*stmax
+echo "dly_range_margin_ps = $&rmarg"
 echo "clkbuf_skew_ps = $skew"
 echo "clkbuf_duty_pct = $duty"
+echo "clkbuf_ckb_offset_ps = $ckbo"
 echo "clkpath_power_uw = $pw"
 echo "clkrx_power_uw = $pwrx"
 echo "dly_power_uw = $pwdl"

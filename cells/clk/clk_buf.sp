@@ -20,7 +20,7 @@ Nxbp a1 b1 vdd vdd pmos_lvt nfin=2 l=20n    $ b1 -> a1: 2 fins, aligns the cross
 N2an ck a1 vss vss nmos_lvt nfin=10 l=20n   $ ck pull-down: 10 fins, 17 ps edge into 7 fF
 N2ap ck a1 vdd vdd pmos_lvt nfin=10 l=20n   $ ck pull-up: 10 fins (11 skewed the two edge pairs by 0.9 ps)
 N2bn ckb b1 vss vss nmos_lvt nfin=10 l=20n  $ ckb pull-down: the ck driver's twin
-N2bp ckb b1 vdd vdd pmos_lvt nfin=10 l=20n  $ ckb pull-up: the ck driver's twin
+N2bp ckb b1 vdd vdd pmos_lvt nfin=11 l=20n  $ ckb pull-up: 11 fins, ckb's rise meets ck's fall under the lane's loads (10: 0.3 to 0.8 ps late)
 Cw_a a vss {0.15f*cscale}
 Cw_b b vss {0.15f*cscale}
 Cw_a1 a1 vss {0.15f*cscale}

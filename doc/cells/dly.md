@@ -2,33 +2,45 @@
 
 The cell `cells/clk/dly.sp` (the architecture, §3 Blocks). Ports, in order: `in out c0 c1 c2 c3 c4 c5 vdd vss`.
 
-dly: the receive clock's delay line (the architecture, §3 Blocks; DR-3).
+dly: the receive clock's delay line (the architecture, §3 Blocks; design review DR-3, R-8).
 in, out : full-swing clock, out in phase with in
 c0..c5  : the delay code, static logic levels, c5 the most significant bit
 
-Switched load: an input inverter, twelve inverters whose outputs n1..n12
-each carry MOS-switched capacitors, and an output inverter. A unit is a
-0.4 fF capacitor from the node to a bottom plate x, and a 2-fin NMOS from x
-to vss gated by one code bit. On, the capacitor loads the node; off, x
-floats and only the series of the capacitor and x's own 0.15 fF is left.
-Switching the bottom plate to vss keeps the switch's gate drive at full VDD
-on both edges, so rising and falling edges see the same load and the line
-keeps the duty cycle. One unit adds about 1.35 ps at tt.
+Switched gate capacitance: an input inverter, eight SLVT inverters of 3 fins
+whose outputs n1..n8 carry the units, and an output inverter of 5 fins. A unit
+is the gate of an SLVT NMOS on the node; its source and drain form a plate x
+that a switch (an NMOS gated by one code bit, about a quarter of the unit's
+fins) holds at vss or leaves floating. Held, the channel's charge loads the
+node; floating, only the gate-to-plate capacitance in series with the plate's
+own 0.15 fF is left.
 
-Binary, not thermometer: the code arrives as six static bits and a binary
-line needs no decoder. Every unit is the same device pair on its own bottom
-plate (a shared plate would add one 0.15 fF wire load per group instead of
-per unit and break the binary weights). Bits are spread so that every node
-ends with the same load and edge rate (5 units on each, plus c1 and c0):
-  n1..n8  : c5 3 units, c4 1, c3 1      (c5: 24 + 8 = 32 units)
-  n9..n12 : c5 2 units, c4 2, c2 1      (c4: 8 + 8 = 16; c3: 8; c2: 4)
-  c1 on n1 and n2 (one rising, one falling node), c0 on n3.
-Equal loads on odd and even nodes cancel the PMOS/NMOS difference between
-the line's rising and falling delays at every code. Each node's worst edge
-(all units on) is about 25 ps 10-90 % at tt, well inside the 62.5 ps half
-period, which keeps the delay nearly linear in the load. Measured at tt on
-the clock path's block bench: range 85 ps, steps 1.09 to 1.44 ps, monotonic
-over all 64 codes; the line alone is about 89 ps at code 0.
-c1's two units are 2 % larger (0.408 fF): on the first two nodes a unit
-adds slightly less than on the later ones, and this evens the steps where
-c1 carries (measured at tt).
+Why gate capacitance: DR-3 asks for at least 66 ps at ff and steps of at most
+2 ps at ss, so the range may grow at most 126/66 = 1.9 times from ff to ss,
+less the steps' spread. A capacitor unit grows 2.4 times (the stage's drive and
+the capacitor's cscale multiply); a gate's inversion charge up to mid-swing
+falls as the threshold rises, which offsets the slower stage, and it does not
+follow cscale: 1.1 to 1.2 times (the failure note "Delay line: 54 ps at ff and
+2.75 ps steps at ss").
+
+Units and their places (a 16-fin unit is about two steps):
+  n1..n8 : c5 two units, c4 one (c5's second unit on n1 and n8 is 15 fins)
+  n2, n3, n6, n7 : c3 one unit each (two odd, two even nodes)
+  n4, n5 : c2 one 17-fin unit each, c1 10 and 9 fins, c0 5 and 6 fins
+Every bit sits on as many odd as even nodes, so the rising and the falling
+edge see the same load at every code (the NMOS gate loads a rising and a
+falling node differently). A unit on the middle nodes weighed about 6 % less
+than one spread over the line at ss, hence c2's 17 fins; c5 on all eight nodes
+weighed 32.5 steps at ss, hence the two 15-fin units; c0 and c1 are sized
+between ss (where the plate's fixed 0.15 fF takes more of a small unit) and ff.
+88 devices (91 in the line it replaces).
+
+Measured on the clock path's block deck, by hand, 2026-12-20, at the commit
+that brought this cell (branch clk):
+  | corner | range ps | largest step ps | smallest step ps | range - UI - 2 steps ps | pad to ck, code 0, ps | ps/mV |
+  |--------|----------|-----------------|------------------|-------------------------|-----------------------|-------|
+  | tt     | 81.2     | 1.56            | 1.02             | 15.6                    | 87.4              | -0.167 |
+  | ss     | 89.6     | 1.73            | 1.07             | 23.6                    | 120.6             | -0.215 |
+  | ff     | 76.9     | 1.50            | 0.44             | 11.4                    | 67.6              | -0.140 |
+Monotonic at all three. The line it replaces: range 84.8 / 130.3 / 54.4 ps,
+largest step 1.54 / 2.75 / 0.99 ps, path at code 0 125.3 / 179.0 / 93.3 ps,
+supply sensitivity -0.288 / -0.445 / -0.198 ps/mV (tt / ss / ff).
