@@ -51,14 +51,27 @@ def clock_instant_ps(figs, dly):
     return number(figs, "clock.arrival_clock_ps") + float(d[int(dly)]) + aperture_centre_ps(figs)
 
 
+def peak_ps(w: Wave):
+    """Time (ps) of a response's largest sample (the first, if several)."""
+    return w.t0 + w.dt * int(np.argmax(w.v))
+
+
 def sampling_instant_ps(figs, dly):
     """t_s (ps): where, after its launch, a far bit is sampled at delay code dly.
-    The clock instant is moved by whole UI into [onset, onset + UI), onset the
-    start of the far pulse at this end: so each decision belongs to the far bit
-    whose edge began last, and no later bit has reached the slicer yet."""
-    t_on = onset_ps(pulse(figs))
+    The clock instant is moved by whole UI into the UI about the far pulse's
+    peak t_pk at this end,
+
+        t_s = t - UI floor((t - t_pk + UI/2) / UI),   t_pk - UI/2 <= t_s < t_pk + UI/2
+
+    so each decision belongs to the far bit whose pulse is nearest its peak
+    there: the main cursor is the one nearest the peak, the bits before it
+    give post-cursors and the next one a precursor. A centred instant lies
+    near the peak, in the middle of this window, for any delay of the clock
+    path (booked after the pulse's 1 % onset instead, it sat on the window's
+    edge: the peak comes about one UI after the onset)."""
+    t_pk = peak_ps(pulse(figs))
     t = clock_instant_ps(figs, dly)
-    return t - UI_PS * np.floor((t - t_on) / UI_PS)
+    return t - UI_PS * np.floor((t - t_pk + UI_PS / 2) / UI_PS)
 
 
 def cursors(p: Wave, t_s, j_from=0):

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 UI_PS = 62.5           # one bit at 16 Gb/s (the architecture, section 2)
+TRIM_BIN_MV = 2.5      # the slicer deck's bisection bin at trim codes 0 and 63 (bench/blocks/slicer.py)
 N_EC, N_EE = 64, 8     # ec codes (6 b), ee codes (3 b)
 H_CODES = list(range(-15, 16))   # data-tap codes
 G_CODES = list(range(-7, 8))     # edge-tap codes
@@ -164,15 +165,21 @@ def check_figures(figs):
         for lv in ("lo", "mid", "hi"):
             number(figs, f"slicer.offset_mv.{sa}.{lv}")
     # each trim must fall with its code at the level it is calibrated at (tl
-    # with own bit 0, th with own bit 1) and must not rise at any level; at the
-    # other levels a trim may do nothing (tl at 3 VDD/4 by design)
+    # with own bit 0, th with own bit 1); at the other levels a trim may do
+    # nothing (tl at 3 VDD/4 by design), and a trim that does nothing reads as
+    # up to one bin of the deck's end codes either way, so there it may rise
+    # by TRIM_BIN_MV at most
     for tr, own_lv in (("tl", "lo"), ("th", "hi")):
         for lv in ("lo", "mid", "hi"):
             t = array(figs, f"slicer.trim_mv.{tr}.{lv}", length=64)
-            if t[63] > t[0] or (lv == own_lv and t[63] >= t[0]):
+            rise = t[63] - t[0]
+            if lv == own_lv and rise >= 0:
                 raise FiguresError(f"figures.json 'slicer.trim_mv.{tr}.{lv}' does not fall with "
                                    "the code (a higher code must move the threshold to more "
                                    "negative inp - inn)")
+            if lv != own_lv and rise > TRIM_BIN_MV + 1e-9:
+                raise FiguresError(f"figures.json 'slicer.trim_mv.{tr}.{lv}' rises by {rise:.3g} mV "
+                                   f"over the codes, more than the deck's {TRIM_BIN_MV} mV bin")
     for key in ("noise_mv_rms", "setup_ps", "hold_ps"):
         number(figs, f"slicer.{key}")
     # clock and supply (the lead's sections)

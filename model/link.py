@@ -21,10 +21,13 @@ Even positions of a word are sa0's, odd ones sa1's.
 
 Timing within a word: decision k of a word is taken while own[k] is on the
 line (phase/16 UI after the onset of its edge) and far[k] is at the slicer
-(t_s after its launch, t_s in [onset, onset + UI) of the far pulse). Both
-pieces keep their histories between words. The own and far bits one UI after
-the word are not known yet: a response that has begun before its own
-decision instant by less than 1 % of its swing (the onset) is left out there.
+(t_s after its launch, t_s within UI/2 of the far pulse's peak; model.far).
+Both pieces keep their histories between words. The own and far bits one UI
+after the word are not known yet, and their responses are left out at the
+word's last decision: the own one has begun by less than 1 % of its swing
+(the onset); the far one is the precursor p(t_s - UI), which is nil before
+the peak and grows to about 1.5 % of it where the coded instant lies a little
+after the peak.
 """
 import numpy as np
 

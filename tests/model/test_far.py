@@ -3,7 +3,8 @@ import unittest
 
 import numpy as np
 
-from model.far import aperture_centre_ps, pulse, sampling_instant_ps, cursors, far_levels, onset_ps, clock_instant_ps
+from model.far import (aperture_centre_ps, pulse, sampling_instant_ps, cursors, far_levels, onset_ps,
+                       peak_ps, clock_instant_ps)
 from model.clock import delay_code, code_errors_ps
 from model.figures import FiguresError
 from tests.model import synth
@@ -26,9 +27,56 @@ class SamplingInstant(unittest.TestCase):
         f = synth.variant(self.f, "clock.arrival_clock_ps", 100.0)
         self.assertAlmostEqual(sampling_instant_ps(f, 10), 166.5 - 125.0)  # 166.5 ps is just past 40 + 2 UI
 
+    def test_the_peak_is_the_largest_sample(self):
+        self.assertEqual(peak_ps(pulse(self.f)), 60.0)           # the plateau's first sample
+
     def test_a_code_outside_0_to_63_is_refused(self):
         with self.assertRaises(FiguresError):
             clock_instant_ps(self.f, 64)
+
+
+def late_peak_figures(clock_instant):
+    """A pulse like the lane's: 1 % onset at 48 ps, peak 250 mV at 110 ps (62 ps
+    after the onset), back to 0 at 172 ps; the clock instant at code 10 set."""
+    f = synth.figures()
+    t = -400.0 + np.arange(0, 2701)
+    v = 250 * (synth.ramp(t, 48, 110) - synth.ramp(t, 110, 172))
+    f = synth.variant(f, "pulse.v_mv", [float(x) for x in v])
+    return synth.variant(f, "clock.arrival_clock_ps", clock_instant - 66.5)   # 60 + 6 + 0.5 at code 10
+
+
+class FarBitBooking(unittest.TestCase):
+    """The centred instant lies near the pulse's peak, about a UI after its
+    onset: it must be booked to the bit whose peak it is at, on either side of
+    onset + UI (the failure note 'Model: the centred sampling instant booked
+    to the next far bit')."""
+
+    def test_an_instant_just_past_onset_plus_a_ui_stays_at_the_peak(self):
+        f = late_peak_figures(111.0)                   # 48 + 62.5 = 110.5 < 111: the old edge
+        self.assertAlmostEqual(sampling_instant_ps(f, 10), 111.0)
+        j, c = cursors(pulse(f), sampling_instant_ps(f, 10), -1)
+        self.assertEqual(int(j[np.argmax(c)]), 0)      # the main cursor is the largest
+        self.assertGreater(c[j == 0][0], 240.0)         # 250 (1 - 1/62), not the next bit's 2 mV
+
+    def test_an_instant_just_before_onset_plus_a_ui_is_not_moved(self):
+        f = late_peak_figures(109.0)
+        self.assertAlmostEqual(sampling_instant_ps(f, 10), 109.0)
+
+    def test_the_window_is_half_a_ui_either_side_of_the_peak(self):
+        for t, want in ((78.75, 78.75), (141.0, 141.0), (141.25, 78.75), (78.5, 141.0),
+                        (111.0 + 3 * 62.5, 111.0), (111.0 - 2 * 62.5, 111.0)):
+            with self.subTest(clock=t):
+                self.assertAlmostEqual(sampling_instant_ps(late_peak_figures(t), 10), want)
+
+
+    def test_the_tt_figures_instant_is_where_the_onset_booked_it(self):
+        from pathlib import Path
+        from model.figures import load_figures, UI_PS
+        f = load_figures(Path(__file__).resolve().parents[2] / "tests/cases/model/figures_tt.json.gz")
+        dly = delay_code(f)[0]
+        t_s, p = sampling_instant_ps(f, dly), pulse(f)
+        self.assertTrue(onset_ps(p) <= t_s < onset_ps(p) + UI_PS)    # the onset's window too
+        self.assertAlmostEqual(t_s, 109.33, places=2)
 
 
 class Cursors(unittest.TestCase):

@@ -72,11 +72,33 @@ class CheckFigures(unittest.TestCase):
         f["slicer"]["trim_mv"]["tl"]["lo"] = [float(c - 32) for c in range(64)]
         with self.assertRaisesRegex(FiguresError, "does not fall"):
             check_figures(f)
+        g = synth.figures()
+        g["slicer"]["trim_mv"]["th"]["mid"] = [float(c - 32) for c in range(64)]   # 63 mV at mid
+        with self.assertRaisesRegex(FiguresError, "th.mid' rises"):
+            check_figures(g)
 
     def test_a_trim_that_does_nothing_away_from_its_own_level_is_accepted(self):
         f = synth.figures()
         f["slicer"]["trim_mv"]["tl"]["hi"] = [0.0] * 64               # tl at 3 VDD/4, by design
         check_figures(f)
+
+    def test_a_one_bin_rise_away_from_its_own_level_is_accepted(self):
+        f = synth.figures()
+        # slow_cold's tl at 3 VDD/4: -1.0 mV at code 0, +1.5 mV at 63, adjacent 2.5 mV bins
+        f["slicer"]["trim_mv"]["tl"]["hi"] = list(np.interp(range(64), [0, 32, 63], [-1.0, 0.0, 1.5]))
+        check_figures(f)
+
+    def test_a_rise_of_more_than_a_bin_away_from_its_own_level_is_refused(self):
+        f = synth.figures()
+        f["slicer"]["trim_mv"]["tl"]["hi"] = list(np.interp(range(64), [0, 32, 63], [-1.25, 0.0, 1.5]))
+        with self.assertRaisesRegex(FiguresError, "tl.hi' rises by 2.75 mV"):
+            check_figures(f)
+
+    def test_a_one_bin_rise_at_its_own_level_is_refused(self):
+        f = synth.figures()
+        f["slicer"]["trim_mv"]["tl"]["lo"] = list(np.interp(range(64), [0, 32, 63], [-1.0, 0.0, 1.5]))
+        with self.assertRaisesRegex(FiguresError, "tl.lo' does not fall"):
+            check_figures(f)
 
     def test_a_trim_flat_at_its_own_level_is_refused(self):
         f = synth.figures()
