@@ -25,11 +25,23 @@ def code_errors_ps(figs):
 
 def delay_code(figs):
     """(code, its distance from the centre in ps). The line spans more than a
-    UI (DR-3), so two codes about a UI apart can both centre the clock; of the
-    codes within half a step of the best, the one nearest mid code is taken,
-    which leaves the most room for drift either way."""
+    UI (DR-3), so two codes about a UI apart can both centre the clock. With
+    e(c) the distance of code c (code_errors_ps) and s the line's largest step,
+    the candidates are the codes nearest the centre in their own neighbourhood
+    and within half a step of the best,
+
+        C = {c : e(c) <= e(c - 1), e(c) <= e(c + 1), e(c) <= min e + s/2}
+
+    (a code's missing neighbour at 0 or 63 counts as farther), and the one
+    nearest mid code is taken, code = argmin over C of |c - 32|, which leaves
+    the most room for drift either way. A code whose neighbour is nearer the
+    centre is never taken for being nearer mid code: that costs up to half a
+    step of centring (1.1 ps at ss on the lane run by hand of 89ab22c, the
+    failure note 'Lane: the sampling instant early at ss')."""
     e = code_errors_ps(figs)
     step = float(np.max(np.abs(np.diff(array(figs, "clock.dly_ps", length=64)))))
-    near = np.flatnonzero(e <= e.min() + step / 2)
+    pad = np.concatenate([[np.inf], e, [np.inf]])
+    local = (e <= pad[:-2]) & (e <= pad[2:])
+    near = np.flatnonzero(local & (e <= e.min() + step / 2))
     c = int(near[np.argmin(np.abs(near - 32))])
     return c, float(e[c])

@@ -69,14 +69,14 @@ class FarBitBooking(unittest.TestCase):
                 self.assertAlmostEqual(sampling_instant_ps(late_peak_figures(t), 10), want)
 
 
-    def test_the_tt_figures_instant_is_where_the_onset_booked_it(self):
+    def test_at_tt_the_coded_instant_is_where_the_onset_booked_it(self):
         from pathlib import Path
         from model.figures import load_figures, UI_PS
         f = load_figures(Path(__file__).resolve().parents[2] / "tests/cases/model/figures_tt.json.gz")
         dly = delay_code(f)[0]
-        t_s, p = sampling_instant_ps(f, dly), pulse(f)
-        self.assertTrue(onset_ps(p) <= t_s < onset_ps(p) + UI_PS)    # the onset's window too
-        self.assertAlmostEqual(t_s, 109.33, places=2)
+        t_s, t_on = sampling_instant_ps(f, dly), onset_ps(pulse(f))
+        t = clock_instant_ps(f, dly)
+        self.assertAlmostEqual(t_s, t - UI_PS * np.floor((t - t_on) / UI_PS))   # the onset's booking
 
 
 class Cursors(unittest.TestCase):
@@ -98,10 +98,30 @@ class DelayCode(unittest.TestCase):
     def test_the_code_puts_the_edge_half_a_ui_after_the_data_transition(self):
         code, err = delay_code(synth.figures())
         # data at 50 ps: centre 81.25 ps; with the 0.5 ps aperture code 34 samples at
-        # 80.9 ps (0.35 off), code 35 at 81.5 ps (0.25 off), both within half a 0.6 ps
-        # step of the best: the one nearer mid code is taken
-        self.assertEqual(code, 34)
-        self.assertAlmostEqual(err, 0.35)
+        # 80.9 ps (0.35 off), code 35 at 81.5 ps (0.25 off): 35 is nearer the centre,
+        # and 34, its neighbour, is not taken for being nearer mid code
+        self.assertEqual(code, 35)
+        self.assertAlmostEqual(err, 0.25)
+
+    def test_of_two_codes_a_ui_apart_the_one_nearer_mid_code_is_taken(self):
+        # a 75.6 ps line (1.2 ps steps) from 74.75 ps: code 5 samples at the centre
+        # 81.25 ps, code 57 0.1 ps before the next one (143.75 ps); both within half
+        # a step of the best, and 57 is nearer mid code
+        f = synth.variant(synth.figures(), "clock.dly_ps", [60.0 + 1.2 * k for k in range(64)])
+        f = synth.variant(f, "clock.arrival_clock_ps", 14.75)
+        code, err = delay_code(f)
+        self.assertEqual(code, 57)
+        self.assertAlmostEqual(err, 0.1)
+
+    def test_a_code_within_half_the_largest_step_is_not_taken_for_being_mid_code(self):
+        # the synthetic line with one 2.75 ps step at its top (as at ss): half of it
+        # admits codes 32 (1.55 ps early) to 36 (0.85 late) against the best, 35
+        # (0.25 late); only 35 is nearest the centre in its neighbourhood
+        d = [60.0 + 0.6 * k for k in range(63)]
+        f = synth.variant(synth.figures(), "clock.dly_ps", d + [d[-1] + 2.75])
+        code, err = delay_code(f)
+        self.assertEqual(code, 35)
+        self.assertAlmostEqual(err, 0.25)
 
     def test_the_error_wraps_around_one_ui(self):
         f = synth.figures()

@@ -23,7 +23,7 @@ class Command(unittest.TestCase):
             rc = run.main(["--figures", str(p)])
         self.assertEqual(rc, 0)
         lines = dict(l.split(" = ") for l in buf.getvalue().splitlines() if " = " in l and l[0] != "#")
-        self.assertEqual(int(lines["model_dly_code"]), 34)          # 80.9 ps, 0.35 from the centre, nearer mid code
+        self.assertEqual(int(lines["model_dly_code"]), 35)          # 81.5 ps, 0.25 from the centre (34: 0.35)
         self.assertEqual(int(lines["model_ec"]), 32)                # vref copies the line
         self.assertIn("model_tmargin_ui", lines)
         self.assertIn("estimate", buf.getvalue())                   # every BER says it is one
