@@ -25,9 +25,8 @@ line (phase/16 UI after the onset of its edge) and far[k] is at the slicer
 Both pieces keep their histories between words. The own and far bits one UI
 after the word are not known yet, and their responses are left out at the
 word's last decision: the own one has begun by less than 1 % of its swing
-(the onset); the far one is the precursor p(t_s - UI), which is nil before
-the peak and grows to about 1.5 % of it where the coded instant lies a little
-after the peak.
+(the onset); the far one is the precursor p(t_s - UI), about 1 % of the
+peak or less while the coded instant lies no later than a ps after the peak.
 """
 import numpy as np
 

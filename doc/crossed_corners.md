@@ -103,27 +103,34 @@ Cost (CPU seconds of ngspice and Python, children included; wall seconds):
 ## What failed, and the mends
 
 Three failures stop the timing margin's row at every crossing; none is in a circuit. Each
-has a failure note; the mends are proposed and not made, because each changes code that
-every corner's figures pass through (the model, the echo deck). The diagnostics below were
-runs by hand on this run's folders, not benches of the project.
+has a failure note. The first two are mended in the model (below, each to be confirmed by the
+script's rerun on the merged design); the third is proposed and not made, because it changes
+the echo deck that every corner's figures pass through. The diagnostics below were runs by
+hand on this run's folders, not benches of the project.
 
 1. **slow_cold: the blocks bench stops in the model's check** ('slicer.trim_mv.tl.hi does
    not fall with the code'). tl does nothing at 3VDD/4 by design; the slicer deck's 2.5 mV
    bins at codes 0 and 63 read its ~1 mV drift (0.25 mV bins, by hand: −2.1 to −3.1 mV over
-   codes 0 to 63, not monotonic) as a 2.5 mV rise. Proposed mend: at a trim's other level the
-   check allows a rise up to the deck's bin; with the check passed the model gives 0.381 UI
-   (eye 179.6 mV). The failure note "Model: a trim that does nothing, refused for a one-bin
-   rise".
+   codes 0 to 63, not monotonic) as a 2.5 mV rise. Mended in the model, to be confirmed by
+   the rerun: at a trim's other levels the check allows a rise up to the deck's bin (at its
+   own level it stays strict); on this run's figures.json the model gives 0.381 UI (eye
+   179.6 mV), and 0.441 UI with the delay code's mend of the failure note "Lane: the sampling
+   instant early at ss" (code 21 for 22). The failure note "Model: a trim that does nothing,
+   refused for a one-bin rise".
 2. **fast_hot_low and ss_passives_fast: timing_margin 0** with the delay code 0.17 and
    1.27 ps from the eye centre. The model books the centred sampling instant to the far bit
    whose pulse began last (after its 1 % onset), and the pulse's peak lies 62 to 63 ps after
    that onset at every corner: the centred instant sits on the window's edge (1.17 ps inside
    at tt, 1.12 and 0.02 ps beyond it at these two crossings), and beyond it the main cursor
-   becomes a post-cursor. Proposed mend: book the instant about the pulse's peak; it moves no
-   instant at tt or at slow_cold and ff_passives_slow, and gives 0.269 and 0.238 UI here. The
-   failure note "Model: the centred sampling instant booked to the next far bit". This is the
-   most important finding: at tt the same instant is only 1.17 ps from the edge, so a change
-   of the clock path (the delay line's redesign) can move the typical corner across it too.
+   becomes a post-cursor. This was the most important finding: at tt the same instant is
+   only 1.17 ps from the edge, so a change of the clock path (the delay line's redesign)
+   could move the typical corner across it too. Mended in the model, to be confirmed by the
+   rerun: the instant is booked within half a UI of the pulse's peak. Run by hand on the
+   figures.json of tt (the logic's figures), of ss and ff (the lane runs by hand of 89ab22c)
+   and of slow_cold and ff_passives_slow it moves no instant; here it gives 0.269 and
+   0.238 UI, and 0.269 and 0.294 UI with the delay code's mend (ss_passives_fast: code 30
+   for 31). The failure note "Model: the centred sampling instant booked to the next far
+   bit".
 3. **ff_passives_slow: the echo deck's two copy runs abort** on a collapsed trapezoidal step
    at 453.5 ps (a replica switch node; without noopiter a mux2 node). Proposed mend:
    method=gear in the copy runs (or a 2 ps maximum step), to be judged against tt, ss and ff
