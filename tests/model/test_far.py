@@ -3,7 +3,8 @@ import unittest
 
 import numpy as np
 
-from model.far import aperture_centre_ps, pulse, sampling_instant_ps, cursors, far_levels, onset_ps, clock_instant_ps
+from model.far import (aperture_centre_ps, pulse, sampling_instant_ps, cursors, far_levels, onset_ps,
+                       peak_ps, clock_instant_ps)
 from model.clock import delay_code, code_errors_ps
 from model.figures import FiguresError
 from tests.model import synth
@@ -26,9 +27,56 @@ class SamplingInstant(unittest.TestCase):
         f = synth.variant(self.f, "clock.arrival_clock_ps", 100.0)
         self.assertAlmostEqual(sampling_instant_ps(f, 10), 166.5 - 125.0)  # 166.5 ps is just past 40 + 2 UI
 
+    def test_the_peak_is_the_largest_sample(self):
+        self.assertEqual(peak_ps(pulse(self.f)), 60.0)           # the plateau's first sample
+
     def test_a_code_outside_0_to_63_is_refused(self):
         with self.assertRaises(FiguresError):
             clock_instant_ps(self.f, 64)
+
+
+def late_peak_figures(clock_instant):
+    """A pulse like the lane's: 1 % onset at 48 ps, peak 250 mV at 110 ps (62 ps
+    after the onset), back to 0 at 172 ps; the clock instant at code 10 set."""
+    f = synth.figures()
+    t = -400.0 + np.arange(0, 2701)
+    v = 250 * (synth.ramp(t, 48, 110) - synth.ramp(t, 110, 172))
+    f = synth.variant(f, "pulse.v_mv", [float(x) for x in v])
+    return synth.variant(f, "clock.arrival_clock_ps", clock_instant - 66.5)   # 60 + 6 + 0.5 at code 10
+
+
+class FarBitBooking(unittest.TestCase):
+    """The centred instant lies near the pulse's peak, about a UI after its
+    onset: it must be booked to the bit whose peak it is at, on either side of
+    onset + UI (the failure note 'Model: the centred sampling instant booked
+    to the next far bit')."""
+
+    def test_an_instant_just_past_onset_plus_a_ui_stays_at_the_peak(self):
+        f = late_peak_figures(111.0)                   # 48 + 62.5 = 110.5 < 111: the old edge
+        self.assertAlmostEqual(sampling_instant_ps(f, 10), 111.0)
+        j, c = cursors(pulse(f), sampling_instant_ps(f, 10), -1)
+        self.assertEqual(int(j[np.argmax(c)]), 0)      # the main cursor is the largest
+        self.assertGreater(c[j == 0][0], 240.0)         # 250 (1 - 1/62), not the next bit's 2 mV
+
+    def test_an_instant_just_before_onset_plus_a_ui_is_not_moved(self):
+        f = late_peak_figures(109.0)
+        self.assertAlmostEqual(sampling_instant_ps(f, 10), 109.0)
+
+    def test_the_window_is_half_a_ui_either_side_of_the_peak(self):
+        for t, want in ((78.75, 78.75), (141.0, 141.0), (141.25, 78.75), (78.5, 141.0),
+                        (111.0 + 3 * 62.5, 111.0), (111.0 - 2 * 62.5, 111.0)):
+            with self.subTest(clock=t):
+                self.assertAlmostEqual(sampling_instant_ps(late_peak_figures(t), 10), want)
+
+
+    def test_at_tt_the_coded_instant_is_where_the_onset_booked_it(self):
+        from pathlib import Path
+        from model.figures import load_figures, UI_PS
+        f = load_figures(Path(__file__).resolve().parents[2] / "tests/cases/model/figures_tt.json.gz")
+        dly = delay_code(f)[0]
+        t_s, t_on = sampling_instant_ps(f, dly), onset_ps(pulse(f))
+        t = clock_instant_ps(f, dly)
+        self.assertAlmostEqual(t_s, t - UI_PS * np.floor((t - t_on) / UI_PS))   # the onset's booking
 
 
 class Cursors(unittest.TestCase):
@@ -50,10 +98,30 @@ class DelayCode(unittest.TestCase):
     def test_the_code_puts_the_edge_half_a_ui_after_the_data_transition(self):
         code, err = delay_code(synth.figures())
         # data at 50 ps: centre 81.25 ps; with the 0.5 ps aperture code 34 samples at
-        # 80.9 ps (0.35 off), code 35 at 81.5 ps (0.25 off), both within half a 0.6 ps
-        # step of the best: the one nearer mid code is taken
-        self.assertEqual(code, 34)
-        self.assertAlmostEqual(err, 0.35)
+        # 80.9 ps (0.35 off), code 35 at 81.5 ps (0.25 off): 35 is nearer the centre,
+        # and 34, its neighbour, is not taken for being nearer mid code
+        self.assertEqual(code, 35)
+        self.assertAlmostEqual(err, 0.25)
+
+    def test_of_two_codes_a_ui_apart_the_one_nearer_mid_code_is_taken(self):
+        # a 75.6 ps line (1.2 ps steps) from 74.75 ps: code 5 samples at the centre
+        # 81.25 ps, code 57 0.1 ps before the next one (143.75 ps); both within half
+        # a step of the best, and 57 is nearer mid code
+        f = synth.variant(synth.figures(), "clock.dly_ps", [60.0 + 1.2 * k for k in range(64)])
+        f = synth.variant(f, "clock.arrival_clock_ps", 14.75)
+        code, err = delay_code(f)
+        self.assertEqual(code, 57)
+        self.assertAlmostEqual(err, 0.1)
+
+    def test_a_code_within_half_the_largest_step_is_not_taken_for_being_mid_code(self):
+        # the synthetic line with one 2.75 ps step at its top (as at ss): half of it
+        # admits codes 32 (1.55 ps early) to 36 (0.85 late) against the best, 35
+        # (0.25 late); only 35 is nearest the centre in its neighbourhood
+        d = [60.0 + 0.6 * k for k in range(63)]
+        f = synth.variant(synth.figures(), "clock.dly_ps", d + [d[-1] + 2.75])
+        code, err = delay_code(f)
+        self.assertEqual(code, 35)
+        self.assertAlmostEqual(err, 0.25)
 
     def test_the_error_wraps_around_one_ui(self):
         f = synth.figures()
