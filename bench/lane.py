@@ -56,9 +56,6 @@ UI, TCK = kd.UI, kd.TCK
 # the cores this process may run on (its affinity, which a CI runner may narrow)
 WORKERS = int(os.environ.get("KD_WORKERS", str(len(os.sched_getaffinity(0)))))
 
-# corners at which the whole lane is closed; elsewhere the lane bench stops
-# with a message, and its rows there stay on signoff/pending
-LANE_CORNERS = {"tt"}
 N_CMP = 127                 # bits compared, and own bits under the residual echo
 N_PHASES = 16               # phases of own edges across a UI (the architecture, section 2)
 T_SETTLE = 1.3e-9           # start to settled rails and wires: line - vref within 3.1 mV of a run
@@ -1200,20 +1197,12 @@ def main():
     ap.add_argument("bench", choices=["blocks", "lane", "wireload", "plot"],
                     help="plot: the eye of a finished lane run (its --work folder's eye.npz)")
     ap.add_argument("--work", default=None)
-    ap.add_argument("--any-corner", action="store_true",
-                    help="run the lane at ss or ff too (by hand; not closed there yet)")
     a = ap.parse_args()
     c = kd.corner()
     if a.bench == "plot":
         e = np.load(Path(a.work) / "eye.npz")
         plot_eye(c, e["t"], e["vd"], e["tsk"], e["bits"])
         return
-    if a.bench == "lane" and c["name"] not in LANE_CORNERS and not a.any_corner:
-        # not a pass and not a silent skip: the lane's rows at this corner stay
-        # unmeasured, and signoff/pending says why
-        print(f"lane: the whole lane is closed at {', '.join(sorted(LANE_CORNERS))} only; "
-              f"{c['name']} is the next issue's work (signoff/pending)", file=sys.stderr)
-        raise SystemExit(2)
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd/{a.bench}_{c['name']}").resolve()
     work.mkdir(parents=True, exist_ok=True)
     if a.bench == "wireload":
