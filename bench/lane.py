@@ -1107,6 +1107,7 @@ def run_lane(c, work, fj, mfigs):
     figs.update(f)
     if os.environ.get("KD_PLOTS") == "1":
         plot_eye(c, wp["t"], wp["line"] - wp["vref"], eyedata[0], eyedata[1])
+        plot_margin(c, wp["t"], wp["line"] - wp["vref"], eyedata[0], eyedata[1])
     return figs
 
 
@@ -1192,6 +1193,31 @@ def plot_eye(c, t, vd, tsk, bits, out=None):
     print(f"# wrote {out}", file=sys.stderr)
 
 
+def plot_margin(c, t, vd, tsk, bits, out=None):
+    """The margin scan at the slicer input, from the same waves as the eye: at
+    each shift of the sampling instants from the coded ones, the least
+    distance of line - vref from the trimmed zero threshold over the compared
+    bits (ones against zeros; negative where a bit lies on the wrong side), as
+    a small PNG in doc/img. Where it is above zero the eye is open."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    ph = np.arange(-UI / 2, UI / 2 + 1e-15, 0.25e-12)
+    v = np.array([np.interp(tsk + x, t, vd) for x in ph])
+    vm = np.minimum(v[:, bits == 1].min(axis=1), -v[:, bits == 0].max(axis=1))
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    ax.plot(ph * 1e12, vm * 1e3, color="C0")
+    ax.axhline(0, color="k", lw=0.6)
+    ax.axvline(0, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("shift from the coded sampling instant (ps)")
+    ax.set_ylabel("vertical margin (mV)")
+    ax.set_title(f"margin scan, PRBS7 both ways, {c['name']} (bench/lane.py lane)", fontsize=8)
+    fig.tight_layout()
+    out = out or ROOT / "doc/img" / f"margin_{c['name']}.png"
+    fig.savefig(out)
+    print(f"# wrote {out}", file=sys.stderr)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("bench", choices=["blocks", "lane", "wireload", "plot"],
@@ -1202,6 +1228,7 @@ def main():
     if a.bench == "plot":
         e = np.load(Path(a.work) / "eye.npz")
         plot_eye(c, e["t"], e["vd"], e["tsk"], e["bits"])
+        plot_margin(c, e["t"], e["vd"], e["tsk"], e["bits"])
         return
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd/{a.bench}_{c['name']}").resolve()
     work.mkdir(parents=True, exist_ok=True)
