@@ -276,6 +276,15 @@ def z_sweep():
     return "\n".join(L)
 
 
+def supply_fields(c):
+    vdd = c["vdd"]
+    bits = prbs7(70, seed=0x2B)
+    pts = nrz_points(bits, 100e-12, UI, 12e-12, 0.0, vdd)
+    pts_b = nrz_points(1 - bits, 100e-12, UI, 12e-12, 0.0, vdd)
+    data = pwl("Vdin", "din", pts, ref="vssl") + "\n" + pwl("Vdinb", "dinb", pts_b, ref="vssl")
+    return {"SUPPLY": supply_net(4e-9, 100e-12, True), "DATA": data}
+
+
 def deck_fields(name, c, z=None, slicer=None):
     """The fields a block deck's template needs beyond @HEADER@, @NETLIST@, @ROOT@;
     z: the corner's impedance code, for the decks that hold drv (Z_DECKS); des8 takes

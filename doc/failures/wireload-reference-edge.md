@@ -24,3 +24,30 @@
   capacitance on vref, or a faster predrv copy), so that ee can take out the doubled
   loads' 12.5 fF (15 fF on vref less a quarter of the line's 10 fF); then rerun the
   wireload bench. The row stays on signoff/pending as wireload_echo_range.
+
+## Second look, after the impedance code z (not mended)
+
+- Seen: the model decks and the model by hand at wlx 1 and 2 (bench/lane.py's run_blocks_wlx on
+  the model decks, then the model; 1a63f30 with the blocks bench's supply fields restored,
+  2026-12-20). Codes (ee, h1, h2) and residual echo: tt 2, -7, -13, 22.8 mV (x2: 0, -15, -13,
+  23.5 mV); ss 5, -15, -15, 19.5 mV (x2: 0, -15, -15, 18.5 mV); ff 0, -6, -9, 21.9 mV (x2: 0, -14,
+  -9, 30.1 mV). With z the edge at ee 0 lags the line's half-swing crossing by only +1.0 ps at ss
+  (+3.0 ps at x2), +1.4 ps at tt (+2.9), yet ee ends at 0 at four of the six and h1 at -15 or
+  -14 at four; ff x2's residual, 30.1 mV, is over the 25 mV of residual_echo.
+- Cause, from least squares on the model's own basis over the six sets of figures (every code
+  continuous, vref's measured family extended past its codes and shifted in time): ee, h1 and the
+  ec scale nearly trade off against each other. Along that valley one ee step moves h1's best
+  value by 3.7 mV at ss and 2.2 mV at tt, and the rms changes by 0.05 to 0.3 mV, so the fit's
+  coordinate search slides to whichever range end comes first. The valley's lowest point needs h1 at
+  -11.5 mV at ss x2 (ee 0 to 1; h1's full scale there is 9.35 mV), lies past ee 7 at ss x1 and
+  below ee 0 at ff and at tt x2. A pure time shift of vref (at ee 0) has one clear minimum at x1 (+0.75 ps at tt,
+  +1.5 ps at ss, h1 near -5 mV) but leaves h1 at -12 mV at ss x2; capacitance together with a
+  time shift reaches rms 6.0 to 7.1 mV with h1 within 5.2 mV in all six (ff's at the edge of the
+  extrapolated family); neither knob alone does. h2 wants 16 to 17 mV at
+  ss against its 13.4 mV of full scale: the far pad's reflection, not the edge.
+- Fix (open): a second reference knob or a wider h1. Either the edge code becomes two trims
+  (a delay of the reference's drive and the node capacitance, each with its own range: a change
+  of the code widths in the RTL, tests/logic and bench/lane.py together), or h1's full scale grows
+  to about 16 mV and h2's to about 19 mV at tt, with efir's slices and the replica's load network
+  (their complement) resized together. The kick tried here is in the failure note 'Replica: a
+  capacitive kick from the dummy drains'. The row stays on signoff/pending.
