@@ -325,15 +325,6 @@ def deck_fields(name, c, z=None, slicer=None):
     return {}
 
 
-def supply_fields(c):
-    vdd = c["vdd"]
-    bits = prbs7(70, seed=0x2B)
-    pts = nrz_points(bits, 100e-12, UI, 12e-12, 0.0, vdd)
-    pts_b = nrz_points(1 - bits, 100e-12, UI, 12e-12, 0.0, vdd)
-    data = pwl("Vdin", "din", pts, ref="vssl") + "\n" + pwl("Vdinb", "dinb", pts_b, ref="vssl")
-    return {"SUPPLY": supply_net(4e-9, 100e-12, True), "DATA": data}
-
-
 def block_deck(work, name, c, z=None, slicer=None, wlx=1.0):
     """One block's deck at this corner: (name, its figures, its run folder). A deck
     that holds drv runs at impedance code z; with none given, the drv deck of this
