@@ -1,11 +1,17 @@
 .subckt clk_tx ck ckb pad vdd vss
-Xmc vdd vss ck ckb cd vdd vss mux2        ; y = 1 while ck = 1: cd follows ck like dout follows the data
-Xmcb vss vdd ck ckb cdb vdd vss mux2      ; the complement, like doutb
+Ncp cd ckb vdd vdd pmos_lvt nfin=5 l=20n    ; 5 fins: cd = not ckb, about 5 ps ahead of ser8's last mux2 into the same load: the lead the unterminated clock wire takes back
+Ncn cd ckb vss vss nmos_lvt nfin=4 l=20n    ; 4 fins: P/N 5/4, rise delay = fall delay
+Ncbp cdb ck vdd vdd pmos_lvt nfin=5 l=20n   ; 5 fins: the complement, like doutb
+Ncbn cdb ck vss vss nmos_lvt nfin=4 l=20n   ; 4 fins: as Ncn
 Xpc cd cdb vss cpu cpd vdd vss predrv     ; idle tied low: always in data mode
 Xdc cpu cpd pad vdd vss drv               ; the same 50 ohm driver as the data
+Xpe cd cdb vss epu epd vdd vss predrv     ; the echo reference's predrv copy, as a load: dout and doutb drive two predrvs, so cd and cdb do too
 * the wires between the blocks, as the lane assembly gives the data path (1 fF each)
 Cw_cd cd vss {1f*cscale}
 Cw_cdb cdb vss {1f*cscale}
 Cw_cpu cpu vss {1f*cscale}
 Cw_cpd cpd vss {1f*cscale}
+Cw_epu epu vss {1f*cscale}
+Cw_epd epd vss {1f*cscale}
+Cw_rx pad vss {10f*cscale}     ; the line's slicer input wires (2 x 5 fF): the data pad carries them, so the clock pad does too
 .ends clk_tx

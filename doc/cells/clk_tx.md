@@ -3,10 +3,39 @@
 The cell `cells/tx/clk_tx.sp` (the architecture, §3 Blocks). Ports, in order: `ck ckb pad vdd vss`.
 
 clk_tx: the forwarded-clock launcher (the architecture, §2 Signalling and §3 Blocks; the design
-review DR-9). The 8 GHz clock leaves through copies of the data path's last stages, so that
-clock and data edges leave edge-aligned: a mux2 with a = 1 and b = 0 switched by ck/ckb (its
-output is ck, through the same select devices and output stage as the serialiser's last 2:1),
-a second mux2 with a = 0 and b = 1 for the complement (as ser8 makes doutb), then a predrv
-with idle held at 0 and a drv to the pad. A parent: .included by the benches, not a listed cell.
-The clock wire is source-terminated here (the drv's 50 ohm) and ends unterminated in the far
-pad, so in the lane this launcher draws no DC current through the line.
+review DR-9). The 8 GHz clock leaves through copies of the data path's last stages: an inverter
+pair in place of ser8's last mux2 (cd = not ckb, cdb = not ck, as ser8 makes dout and doutb),
+then a predrv with idle held at 0 and a drv to the pad. A parent: .included by the benches, not
+a listed cell. The clock wire is source-terminated here (the drv's 50 ohm) and ends
+unterminated in the far pad, so in the lane this launcher draws no DC current through the line.
+
+Alignment is set where the row reads it, at the far pads. The unterminated clock wire carries
+its own reflections: the open far pad sends each edge back, the 150 fF near pad returns part of
+it, and with a round trip (130 ps) close to the clock period the sum puts the clock's mid-
+crossings later than a terminated wire would, at both pads: with the data path's own stages as
+the first stage (ser8's mux2), the far clock came 4.7 / 5.0 / 4.1 ps after the data on average
+at tt / ss / ff, against +0.4 / +0.8 / +0.3 ps (data later) into matched 50 ohm loads. The
+first stage is therefore an inverter (5 / 4 fins) instead of a mux2: about 5 ps ahead of the
+data's mux2 at tt, and, being a gate delay, more at ss and less at ff, as the wire's lag is
+(5.1 / 5.8 / 4.4 ps).
+
+Matched loads. In the lane ser8's dout and doutb each drive two pre-drivers, the line's and the
+echo reference's (the lane cell); a second predrv (Xpe, idle low, its outputs on their wires
+only) gives cd and cdb the same load (without it the clock left about 1.7 ps earlier at tt, on
+the earlier cells). Its outputs drive the replica in the lane and nothing here: 30 fF on them
+moved the clock by under 0.01 ps. The line also carries the two slicers' input wires (5 fF
+each), and the clock pad carries the same 10 fF (Cw_rx).
+
+What a copy cannot follow, and the data path was made to hold instead: the clock toggles every
+bit and its rising pad edges come from rising clock edges only, while a data edge may follow a
+run of equal bits and a data rise may leave at a falling clock edge. So mux2 keeps no charge
+from earlier bits (its transmission gates), and predrv settles drv's gates within a bit and has
+its pad rise delay within 1 ps of its fall delay (28 / 22 fins); see those cells' notes.
+
+Figures (the clk_tx block deck: ser8 sending three words, twelve transitions, and this
+launcher, each through the lane's pad and wire to the far end's pads, read as the lane bench
+reads tx_skew_ps; by hand, worktree txskew, 2026-12-20): mean skew +0.27 / +1.50 / +0.06 ps at
+tt / ss / ff (data later), single edges -4.5 to +4.6, -3.3 to +6.1, -4.6 to +4.3 ps; launcher
+power 1838 / 1462 / 2308 uW. The earlier mux2, predrv and clk_tx on the same deck: -1.69 /
+-0.93 / -1.62 ps, single edges -8.3 to +3.5, -8.3 to +5.6, -7.8 to +3.1 ps, 1757 / 1389 / 2219
+uW.
