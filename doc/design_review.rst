@@ -63,7 +63,7 @@ signoff/pending with its reason.
      - forwarded clock bypasses the data path's last stages
      - serious
      - clock through predrv and drv copies with the data path's loads (the echo reference's predrv, the slicer wires), its first stage an inverter about 5 ps ahead of ser8's mux2 to take back the unterminated clock wire's lag; mux2 keeps no charge from earlier bits; predrv's rise and fall delays within 1 ps; row tx_clock_skew, project row tx_clock_skew_corners
-     - ``lane tt``: skew 1.41 ps at the far pad (limit 3 ps; before these fixes); ``blocks`` clk_tx deck (the transmit path and wires to the far end's pads, twelve edges, the lane's reading): 0.27 / 1.50 / 0.06 ps at tt / ss / ff (by hand on branch txskew, 2026-12-20; 1.69 / 0.93 / 1.62 ps for the earlier cells); the lane at ss and ff pending
+     - ``lane tt``: skew 1.41 ps at the far pad (limit 3 ps; before these fixes), 0.27 ps after them (by hand on branch txskew, 2026-12-20); ``blocks`` clk_tx deck (the transmit path and wires to the far end's pads, twelve edges, the lane's reading): 0.27 / 1.50 / 0.06 ps at tt / ss / ff (by hand on branch txskew, 2026-12-20; 1.69 / 0.93 / 1.62 ps for the earlier cells); the lane at ss and ff pending
    * - case 1
      - a rotated PRBS7 checks clean at every bit slip
      - serious

@@ -5,7 +5,7 @@ Nian ai a vss vss nmos_lvt nfin=3 l=20n     ; 3 fins: P/N 4/3, ai rises as fast 
 Nib bi b vdd vdd pmos_lvt nfin=4 l=20n      ; 4 fins: as Nia, both bits see the same edge
 Nibn bi b vss vss nmos_lvt nfin=3 l=20n     ; 3 fins: as Nian
 * select: transmission gates next to m, so the switching instant is set by s/sb
-Nsan m s ai vss nmos_lvt nfin=3 l=20n       ; 3 fins: passes ai while s=1; with the inverter, m edge ~6 ps into the output stage
+Nsan m s ai vss nmos_lvt nfin=3 l=20n       ; 3 fins: passes ai while s=1; the size of the earlier select device, so s carries the same fins
 Nsap m sb ai vdd pmos_lvt nfin=4 l=20n      ; 4 fins: its P partner; s and sb each carry 3 N + 4 P fins, as before, and their kicks on m cancel
 Nsbn m sb bi vss nmos_lvt nfin=3 l=20n      ; 3 fins: as Nsan, passes bi while s=0
 Nsbp m s bi vdd pmos_lvt nfin=4 l=20n       ; 4 fins: as Nsap

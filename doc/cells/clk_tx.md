@@ -36,6 +36,7 @@ Figures (the clk_tx block deck: ser8 sending three words, twelve transitions, an
 launcher, each through the lane's pad and wire to the far end's pads, read as the lane bench
 reads tx_skew_ps; by hand, worktree txskew, 2026-12-20): mean skew +0.27 / +1.50 / +0.06 ps at
 tt / ss / ff (data later), single edges -4.5 to +4.6, -3.3 to +6.1, -4.6 to +4.3 ps; launcher
-power 1838 / 1462 / 2308 uW. The earlier mux2, predrv and clk_tx on the same deck: -1.69 /
--0.93 / -1.62 ps, single edges -8.3 to +3.5, -8.3 to +5.6, -7.8 to +3.1 ps, 1757 / 1389 / 2219
-uW.
+power 1838 / 1462 / 2308 uW. The lane at tt (by hand, branch txskew, 2026-12-20) read
+tx_skew_ps 0.27 ps (1.41 in the clean-clone CI of 1fec32e). The earlier mux2, predrv and clk_tx
+on the same deck: -1.69 / -0.93 / -1.62 ps, single edges -8.3 to +3.5, -8.3 to +5.6, -7.8 to
++3.1 ps, 1757 / 1389 / 2219 uW.
