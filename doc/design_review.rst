@@ -28,7 +28,7 @@ signoff/pending with its reason.
      - replica node time constant unlike the line's: spikes at own edges
      - serious
      - 1/4 replica, node C sized to the line's tau, ee trim, slew-limited edges
-     - ``blocks``: replica tau 4.00 ps against the line's 4.24 ps; ``lane tt`` splits the residual (line, taps, rest); ``wireload ss`` (by hand, commit 2084ab0, 2026-12-20): at ss vref's edge lags the line's at ee 0 by 2.9 ps, 5.0 ps with the wire loads doubled, h1 runs out of range and the residual is 33.4 mV at x2 (pending: wireload_echo_range); after the impedance code z (model decks and model by hand at wlx 1 and 2, 1a63f30, 2026-12-20): ee at 0 at four of tt / ss / ff x1 and x2, h1 at -15 or -14 at four, residual 22.8 / 19.5 / 21.9 mV at x1 and 23.5 / 18.5 / 30.1 mV at x2: ee, h1 and the ec scale trade off in the fit, and a second reference knob or a wider h1 is open
+     - ``blocks``: replica tau 4.00 ps against the line's 4.24 ps; ``lane tt`` splits the residual (line, taps, rest); ``wireload ss`` (by hand, commit 2084ab0, 2026-12-20): at ss vref's edge lags the line's at ee 0 by 2.9 ps, 5.0 ps with the wire loads doubled, h1 runs out of range and the residual is 33.4 mV at x2 (pending: wireload_echo_range); after the impedance code z (model decks and model by hand at wlx 1 and 2, 1a63f30, 2026-12-20): ee at 0 at four of tt / ss / ff x1 and x2, h1 at -15 or -14 at four, residual 22.8 / 19.5 / 21.9 mV at x1 and 23.5 / 18.5 / 30.1 mV at x2: ee, h1 and the ec scale trade off in the fit, and a second reference knob or a wider h1 is open; h1 and h2 widened to 26 and 23 mV at tt (blocks bench and model decks at wlx 1 and 2 by hand, worktree efir, 2026-12-20): model h1 / h2 -3 / -8, -9 / -12, -2 / -6 at tt / ss / ff, -6 / -13 and -6 / -6 at ss and ff x2, residual 22.3 / 19.4 / 21.7 and 18.0 / 29.6 mV; the logic's training bidirectional at all 16 phases at ss x1 and x2; ee still at 0 at three of five and ff x2's residual over 25 mV (pending: wireload_echo_range)
    * - DR-3
      - delay line shorter than a UI: centring error eats the timing margin
      - serious

@@ -34,7 +34,7 @@ operating point, each as small as its measurement allows:
           edge-tap copies: the tap's mux2 on ideal lagged streams and one bit's
           slice alone, on a reference node held at own 1 (its rising and falling
           lagged edges give +2^i and -2^i).
-  cph     data-tap copies as the edge-tap ones, all bits at +15 (h1/h3, h2, h4),
+  cph     data-tap copies as the edge-tap ones, all bits at +15 (h1, h2, h3, h4),
           read on the rising step only, so run until the falling step reaches
           them.
   lags    the whole efir on ideal half-rate streams (an 18-bit pattern, mixed
@@ -103,8 +103,8 @@ GRID_T0, GRID_DT = -60.0, 1.0      # ps: the section's time grid from the launch
 LINE_WIN = 24                      # UI between the line run's rising and falling steps
 GRID_N = int(LINE_WIN * UI / GRID_DT) - int(GRID_T0 / GRID_DT)   # 1560 points
 LINE_RISE_SLOT, CP_RISE_SLOT, CP_FALL_SLOT = 2, 2, 8
-G_DESIGN_T = 1 / 941.4             # S: efir's data slices at code 0 (design, tt)
-G_DESIGN_TAP = {1: 1 / 3900, 2: 1 / 2730, 3: 1 / 3900, 4: 1 / 5460}
+G_DESIGN_T = 1 / 623.3             # S: efir's data slices at code 0 (design, tt)
+G_DESIGN_TAP = {1: 1 / 1625, 2: 1 / 1820, 3: 1 / 3900, 4: 1 / 5460}
 C_EDGE = 14e-15                    # F: efir's edge capacitors, every half
 # the lane's loads on vref and the line; wlx multiplies the summing node's and the slicer
 # inputs' wires (the deck's .param wlx: 1, the lane's; 2 in the wireload bench)
@@ -170,6 +170,19 @@ def efir_slices():
         out[k].sort()
     if sorted(out) != ["g2", "g3", "h1", "h2", "h3", "h4"]:
         raise SystemExit(f"efir.sp: slices not found ({sorted(out)})")
+    return out
+
+
+def efir_muxes():
+    """How many mux2 copies drive each tap's output in cells/rx/efir.sp: {tap: n}."""
+    out = {}
+    for line in (ROOT / "cells/rx/efir.sp").read_text().splitlines():
+        m = re.match(r"x\S+\s+\S+\s+\S+\s+ck8 ck8b z(g?\d) vdd vss mux2\b", line)
+        if m:
+            tap = ("g" + m.group(1)[1]) if m.group(1).startswith("g") else ("h" + m.group(1))
+            out[tap] = out.get(tap, 0) + 1
+    if sorted(out) != ["g2", "g3", "h1", "h2", "h3", "h4"]:
+        raise SystemExit(f"efir.sp: tap muxes not found ({sorted(out)})")
     return out
 
 
@@ -333,7 +346,8 @@ def line_circuit():
 
 def cp_nodes(sl, kinds="hg"):
     """(name, kind, tap, bit, lag) of the tap copies of the given kinds (h data, g edge)."""
-    out = [("vh13", "h", "h1", None, 1), ("vh2", "h", "h2", None, 2), ("vh4", "h", "h4", None, 4)]
+    out = [("vh1", "h", "h1", None, 1), ("vh2", "h", "h2", None, 2), ("vh3", "h", "h3", None, 3),
+           ("vh4", "h", "h4", None, 4)]
     for k in (2, 3):
         for i, _, _ in sl[f"g{k}"]:
             out.append((f"vg{k}b{i}", "g", f"g{k}", i, k))
@@ -367,10 +381,12 @@ def cp_circuit(sl, kinds):
         s2 = streams(step_bits(CP_RISE_SLOT + par, CP_FALL_SLOT + par, n))
         L += [pwl(f"Vta{par}", f"ta{par}", s2["a"], invert=True),
               pwl(f"Vtb{par}", f"tb{par}", s2["b"], invert=True)]
+    nmux = efir_muxes()
     for name, kind, tap, bit, lag in cp_nodes(sl, kinds):
         par = lag % 2
         z = f"z_{name}"
-        L += [f"xm_{name} ta{par} tb{par} ck8 ck8b {z} vdd 0 mux2", f"Cwz_{name} {z} 0 {{0.15f*cscale}}"]
+        L += [f"xm{j}_{name} ta{par} tb{par} ck8 ck8b {z} vdd 0 mux2" for j in range(nmux[tap])]
+        L += [f"Cwz_{name} {z} 0 {{0.15f*cscale}}"]
         rt_cut, ce = 0.0, C_EDGE
         if kind == "h":
             for i, k2, p in sl[tap]:
@@ -418,8 +434,8 @@ def lags_circuit():
             tc = t_slot(s) + 30.0
             pts += [(tc - 12.5, prev), (tc + 12.5, b)]
             prev = b
-    L += [pwl("Vown", "own", pts), "Rrs own vref {200*rscale}", "Rr1 vref rl {238*rscale}",
-          "Rr2 rl vm {165*rscale}", "Cr2 rl vm {318f*cscale}", "Vvm vm 0 {vdd/2}",
+    L += [pwl("Vown", "own", pts), "Rrs own vref {200*rscale}", "Rr1 vref rl {252*rscale}",
+          "Rr2 rl vm {192*rscale}", "Cr2 rl vm {284f*cscale}", "Vvm vm 0 {vdd/2}",
           f"Cwv vref 0 {VREF_LAGS}"]
     L.append(".ic " + " ".join(f"v(xe.xl{x}.x)={{vdd}}" for x in
                                 ("a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4")))
@@ -617,8 +633,7 @@ def read(folder, figs):
         if kind == "h":
             # a copy with the tap at +15 minus the tap at 0 (the same node with no data term)
             base = 0.5 * (w[0] + w[m][-1])
-            for k in ((1, 3) if tap == "h1" else (int(tap[1]),)):
-                sec["h_rise_mv"][str(k)] = list(_grid_from(t[m], w[m] - base, t_sw_r - k * UI))
+            sec["h_rise_mv"][tap[1]] = list(_grid_from(t[m], w[m] - base, t_sw_r - lag * UI))
         else:
             rise = _grid_from(t[m], w[m] - w[0], t_sw_r - lag * UI)
             m = t >= t_sw_f - 60

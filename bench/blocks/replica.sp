@@ -28,7 +28,7 @@ Cw_rpu rpu 0 {1f*cscale}
 Cw_rpd rpd 0 {1f*cscale}
 * the replica's legs and drv at the corner's impedance code z (the drv deck's pick)
 Xr rpu rpd ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2 @Z@ vref vddr 0 replica
-* efir at code 0 as its load on vref: the data slices' 941 ohm to the mid-level (half to each
+* efir at code 0 as its load on vref: the data slices' 623 ohm to the mid-level (half to each
 * rail) and the edge capacitors' 14 fF through 12 ps, as in the cell (the echo deck measures it)
 .subckt eqefir v vdd vss rt=1k ce=14f
 Rd1 v vdd {2*rt}
@@ -38,7 +38,7 @@ Ce1 ka vdd {ce/2*cscale}
 Re2 v kb {12p/(ce/2)*rscale}
 Ce2 kb vss {ce/2*cscale}
 .ends eqefir
-Xe vref vdde 0 eqefir rt={941*rscale} ce=14f
+Xe vref vdde 0 eqefir rt={623*rscale} ce=14f
 * 5 fF summing node + 2 x 5 fF slicer inputs (wire) and two slicer gates (~2 fF each)
 Cw_vref vref 0 {15f*cscale}
 Cg_vref vref 0 {4f*cscale}

@@ -113,9 +113,11 @@ xsg3 g3_3 g3s vdd vss efir_inv
 xh1a a1 a1n h1_4 h1s h1a vdd vss efir_xs
 xh1b b1 b1n h1_4 h1s h1b vdd vss efir_xs
 xh1m h1a h1b ck8 ck8b z1 vdd vss mux2
+xh1m2 h1a h1b ck8 ck8b z1 vdd vss mux2        ; a second copy on z1: h1's slices carry 154 gate fins, 77 a mux as h2's 92 before
 xh2a a2 a2n h2_4 h2s h2a vdd vss efir_xs
 xh2b b2 b2n h2_4 h2s h2b vdd vss efir_xs
 xh2m h2a h2b ck8 ck8b z2 vdd vss mux2
+xh2m2 h2a h2b ck8 ck8b z2 vdd vss mux2        ; as xh1m2: 138 gate fins on z2, 69 a mux
 xh3a a3 a3n h3_4 h3s h3a vdd vss efir_xs
 xh3b b3 b3n h3_4 h3s h3b vdd vss efir_xs
 xh3m h3a h3b ck8 ck8b z3 vdd vss mux2
@@ -152,24 +154,29 @@ xig30 g3_0 g3n0 vdd vss efir_inv
 xig31 g3_1 g3n1 vdd vss efir_inv
 xig32 g3_2 g3n2 vdd vss efir_inv
 * DATA TAPS: a binary slice into vref each. Full scale (code 15, half the change of vref,
-* 117 ohm at vref at DC with the taps): h1 10.5 mV, h2 15, h3 10.5, h4 7.5 (10.9, 15.5, 10.9,
-* 7.8 measured at tt), so steps of 0.7, 1.0, 0.7 and 0.5 mV: lag 2 takes the far-pad reflection's -16.9 mV (-8.5 as a half) with
-* the skin-effect share and a third to spare, lag 3 its +11.8 (+5.9), lag 4 its +3.4; lag 1
-* what the replica's edge leaves. Worst quantisation of the four, (0.7 + 1 + 0.7 + 0.5)/2 =
-* 1.45 mV, half the 3 mV of code steps in the residual design. A half is 2 / (2^i unit
-* conductance); the unit is full scale / 15: h1, h3 58.5 kohm, h2 40.95, h4 81.9 kohm.
-xh1b0 z1 h1_0 h1n0 vref vdd vss efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k  ; half 117 kohm
-xh1b1 z1 h1_1 h1n1 vref vdd vss efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k  ; half 58.5 kohm
-xh1b2 z1 h1_2 h1n2 vref vdd vss efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k  ; half 29.25 kohm
-xh1b3 z1 h1_3 h1n3 vref vdd vss efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k ; half 14.6 kohm
-xh2b0 z2 h2_0 h2n0 vref vdd vss efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k     ; half 81.9 kohm
-xh2b1 z2 h2_1 h2n1 vref vdd vss efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k  ; half 40.95 kohm
-xh2b2 z2 h2_2 h2n2 vref vdd vss efir_dbit np=7 nn=5 nha=4 nhb=3 r=18.39k  ; half 20.5 kohm
-xh2b3 z2 h2_3 h2n3 vref vdd vss efir_dbit np=14 nn=10 nha=7 nhb=5 r=9.194k ; half 10.24 kohm
-xh3b0 z3 h3_0 h3n0 vref vdd vss efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k  ; as h1
-xh3b1 z3 h3_1 h3n1 vref vdd vss efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k
-xh3b2 z3 h3_2 h3n2 vref vdd vss efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k
-xh3b3 z3 h3_3 h3n3 vref vdd vss efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k
+* 117 ohm at vref at DC with the taps): h1 26 mV, h2 23, h3 10.5, h4 7.5 (the last two 10.9 and
+* 7.8 measured at tt), so steps of 1.7, 1.5, 0.7 and 0.5 mV. Lag 2 takes the far-pad reflection
+* (-16.9 mV at tt; 16 to 17 mV at ss, where the taps are 0.86 of tt) with two codes to spare at
+* ss; lag 3 its +11.8 (+5.9 as a half), lag 4 its +3.4. Lag 1 takes what the replica's edge
+* leaves: ee, h1 and ec trade off along a shallow valley of the residual, and at ss the model's
+* search ends near ee 6 to 7 with h1 at about -19 mV (x1) and -11 mV with the wires doubled, so
+* its full scale is 2.4 times the first lane's (22.4 mV at ss, -19 mV near code -12). Worst
+* quantisation of the four, (1.7 + 1.5 + 0.7 + 0.5)/2 = 2.2 mV. A half is 2 / (2^i unit
+* conductance); the unit is full scale / 15: h1 24.4 kohm, h2 27.3, h3 58.5, h4 81.9 kohm.
+* The driver is about a tenth of each half's path (fins as the half's conductance), so the
+* corner spread of every weight is the same.
+xh1b0 z1 h1_0 h1n0 vref vdd vss efir_dbit np=3 nn=2 nha=2 nhb=1 r=44.15k    ; half 48.75 kohm (driver ~4.6 kohm)
+xh1b1 z1 h1_1 h1n1 vref vdd vss efir_dbit np=6 nn=4 nha=3 nhb=2 r=21.98k    ; half 24.38 kohm (~2.4 kohm)
+xh1b2 z1 h1_2 h1n2 vref vdd vss efir_dbit np=12 nn=9 nha=6 nhb=4 r=10.98k   ; half 12.19 kohm (~1.2 kohm)
+xh1b3 z1 h1_3 h1n3 vref vdd vss efir_dbit np=24 nn=17 nha=12 nhb=9 r=5.49k  ; half 6.09 kohm (~0.6 kohm)
+xh2b0 z2 h2_0 h2n0 vref vdd vss efir_dbit np=3 nn=2 nha=2 nhb=1 r=50k       ; half 54.6 kohm (~4.6 kohm)
+xh2b1 z2 h2_1 h2n1 vref vdd vss efir_dbit np=5 nn=4 nha=3 nhb=2 r=24.53k    ; half 27.3 kohm (~2.8 kohm)
+xh2b2 z2 h2_2 h2n2 vref vdd vss efir_dbit np=11 nn=8 nha=6 nhb=4 r=12.33k   ; half 13.65 kohm (~1.3 kohm)
+xh2b3 z2 h2_3 h2n3 vref vdd vss efir_dbit np=21 nn=15 nha=11 nhb=8 r=6.135k ; half 6.83 kohm (~0.7 kohm)
+xh3b0 z3 h3_0 h3n0 vref vdd vss efir_dbit np=1 nn=1 nha=1 nhb=1 r=104.5k  ; half 117 kohm (~12.5 kohm)
+xh3b1 z3 h3_1 h3n1 vref vdd vss efir_dbit np=2 nn=2 nha=1 nhb=1 r=52.25k  ; half 58.5 kohm
+xh3b2 z3 h3_2 h3n2 vref vdd vss efir_dbit np=5 nn=4 nha=2 nhb=2 r=26.48k  ; half 29.25 kohm
+xh3b3 z3 h3_3 h3n3 vref vdd vss efir_dbit np=10 nn=7 nha=5 nhb=4 r=13.15k ; half 14.6 kohm
 xh4b0 z4 h4_0 h4n0 vref vdd vss efir_dbit np=1 nn=1 nha=1 nhb=1 r=151.3k  ; half 163.8 kohm
 xh4b1 z4 h4_1 h4n1 vref vdd vss efir_dbit np=2 nn=1 nha=1 nhb=1 r=73k     ; half 81.9 kohm
 xh4b2 z4 h4_2 h4n2 vref vdd vss efir_dbit np=4 nn=3 nha=2 nhb=1 r=37.38k  ; half 40.95 kohm

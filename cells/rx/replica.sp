@@ -95,20 +95,23 @@ Nein5 ecb5 ec5 vss vss nmos_lvt nfin=1 l=20n      ; as Nein0
 * The trace's input resistance (this end, far end 50 ohm) falls from 67 ohm at 1 GHz to 46 at
 * 10 GHz; its best fit there is 47.4 + 23 || 2 pF, at quarter scale 190 + 92 ohm || 500 fF
 * (R2 C2 = 46 ps, between the 1-10 GHz fit's 41.5 ps and the 1-8 GHz fit's 45.9). With efir's
-* slices (941 ohm to the mid-level at every code) on vref, this network is their complement:
-* 238 + 165 ohm || 318 fF at the nominal code. Each section is a scaled copy of it (R / f, C x f),
-* so the code scales the whole load and keeps its shape: the corner spread that ec takes up
-* (rscale on every ideal R) scales it the same way. Conductance k = 0.4267 + 0.02278 (63 - ec)
-* of nominal: ec 63 gives +20 % of the settled swing, ec 0 -20 %, nominal near ec 38. In each
-* section, R2 || C2 from vref to its own node, then 2 R1 to vdd and 2 R1 to vss (the mid-level),
-* switch on the rail side with a quarter of the path as in the legs, on while ec_i = 0.
-* fixed: f = 0.4267 of nominal, 2 R1 = 1116 ohm a side
-R2f vref nf {386.7*rscale}                       ; 386.7 ohm: 165 / f
-C2f vref nf {135.69f*cscale}                     ; 135.69 fF: 318 fF x f
-Nqfp yqfp vss vdd vdd pmos_lvt nfin=26 l=20n     ; 26 fins: ~276 ohm, a quarter of the side
-Rqfp yqfp nf {839.2*rscale}                      ; 839.2 ohm: the side less its switch
-Nqfn yqfn vdd vss vss nmos_lvt nfin=19 l=20n     ; 19 fins: ~279 ohm
-Rqfn yqfn nf {836.6*rscale}                      ; 836.6 ohm: as above
+* slices (623 ohm to the mid-level at every code) on vref, this network is their complement:
+* 252 + 192 ohm || 284 fF at the nominal code. The ec sections are those of the first echo FIR
+* (941 ohm of slices), scaled copies (R / f, C x f) of 238 + 165 ohm || 318 fF, so each ec step
+* moves the same conductance as before and ec's range and steps do not change; the fixed
+* section alone gave up the 0.542 mS that efir's wider h1 and h2 took, with its own shape
+* (that section less 0.542 mS, exact at every frequency). The corner spread that ec takes up
+* (rscale on every ideal R) scales the sections alike. Conductance of the ec sections
+* 0.02278 (63 - ec) of the first nominal; nominal near ec 38. In each section, R2 || C2 from
+* vref to its own node, then 2 R1 to vdd and 2 R1 to vss (the mid-level), switch on the rail
+* side with a quarter of the path as in the legs, on while ec_i = 0.
+* fixed: 0.2081 of the nominal network at DC, 2 R1 = 1600 ohm a side
+R2f vref nf {1136.4*rscale}                      ; 1136.4 ohm: with C2f, the first fixed section (386.7 ohm, 135.69 fF, 2 R1 1116 ohm) less 0.542 mS
+C2f vref nf {66.01f*cscale}                      ; 66.01 fF: R2f C2f 75.0 ps, the pole (R1 R2 C2 / (R1 + R2) = 31.0 ps) kept
+Nqfp yqfp vss vdd vdd pmos_lvt nfin=18 l=20n     ; 18 fins: ~400 ohm, a quarter of the side
+Rqfp yqfp nf {1200.2*rscale}                     ; 1200.2 ohm: the side less its switch
+Nqfn yqfn vdd vss vss nmos_lvt nfin=13 l=20n     ; 13 fins: ~408 ohm
+Rqfn yqfn nf {1191.6*rscale}                     ; 1191.6 ohm: as above
 * bit 0: f = 0.0228 of nominal, 2 R1 = 20896 ohm a side
 R20 vref n0 {7243.2*rscale}                      ; 7243.2 ohm: 165 / f
 C20 vref n0 {7.24f*cscale}                       ; 7.24 fF: 318 fF x f

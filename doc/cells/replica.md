@@ -88,3 +88,28 @@ widened: a wider ec span makes every step coarser (its share of the residual ech
 drains on the pad); the replica's follows (4.49 ps at ee = 4). The uncancelled own edge at ee = 4
 and ec 38 (echo pp) is larger at every corner: this end's edge is 2 ps later and its shape differs
 a little; the model's ee and taps take it up (the echo deck and the model, blocks bench).
+
+## With the wider h1 and h2 of the echo FIR
+
+efir's data slices grew from 941 to 623 ohm to the mid-level on vref (the echo FIR's cell note
+has the reason: its h1 and h2 full scales are 2.4 and 1.5 times the first). The load network
+stays their complement: the sum must still be 190 + 92 ohm || 500 fF at quarter scale at the
+nominal code, so the network is now 252 + 192 ohm || 284 fF there. Only the fixed section
+changed: it gave up the 0.542 mS that the slices took. A section R1 + R2 || C2 less a
+conductance is again such a section with the same pole (R1 R2 C2 / (R1 + R2) = 31.0 ps):
+2 R1 1116 -> 1600 ohm a side, R2 386.7 -> 1136.4 ohm, C2 135.69 -> 66.01 fF, its switches
+26 / 19 -> 18 / 13 fins (a quarter of the side, as before). The six ec sections keep their
+sizes, so each ec step moves the same conductance and ec's range and steps are those of the
+table above; the composite's shape is exact at the nominal code and, as before, within the
+sections' scaled copies elsewhere. No device was added or removed.
+
+Measured (replica deck in the blocks bench by hand, worktree efir, 2026-12-20):
+
+| corner | z | ec range (%) | need (%) | tau (ps) | skew rise / fall (ps) | power (uW) | echo pp (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | -19.6 / +19.0 | -14.0 | 4.48 | +1.46 / -2.16 | 1433 | 45.4 |
+| ss | 13 | -17.5 / +16.0 | -19.3 | 4.60 | +1.45 / -3.44 | 1183 | 41.3 |
+| ff | 1 | -21.6 / +22.0 | -7.3 | 4.41 | +1.85 / -1.20 | 1842 | 60.7 |
+
+ec's range is within 0.1 point of the table before at every corner; the power falls by the fixed
+section's share of the overlap current (66 / 47 / 88 uW), about what efir's larger slices add.

@@ -51,3 +51,25 @@
   to about 16 mV and h2's to about 19 mV at tt, with efir's slices and the replica's load network
   (their complement) resized together. The kick tried here is in the failure note 'Replica: a
   capacitive kick from the dummy drains'. The row stays on signoff/pending.
+
+## Mend: wider h1 and h2 (partly mended)
+
+- Made: h1's full scale 2.4 times and h2's 1.5 times the first (26 and 23 mV at tt, 22.3 and
+  19.9 mV at ss), efir's slices and the replica's fixed load section resized together so that
+  the complement and ec's range hold (the echo FIR's and the replica's cell notes). The
+  factors come from a study on the model: each corner's figures at wlx 1 and 2 with h1's and
+  h2's dv tables scaled; h1 came within two codes of its end at ss x1 up to 2.3 times, h2 at
+  ss up to 1.4 times.
+- Seen after (blocks bench by hand at tt, ss, ff; the model decks at wlx 1 and 2 by hand at ss
+  and ff; worktree efir, 2026-12-20; before: this model on the earlier study's echo section):
+  model codes ee / h1 / h2 and residual echo tt 2 / -3 / -8, 22.3 mV (before 2 / -7 / -13, 22.8);
+  ss 6 / -9 / -12, 19.4 mV (5 / -15 / -15, 19.5); ff 0 / -2 / -6, 21.7 mV (0 / -6 / -9, 21.9);
+  ss x2 0 / -6 / -13, 18.0 mV (0 / -15 / -15, 18.5); ff x2 0 / -6 / -6, 29.6 mV (0 / -14 / -9,
+  30.1). Timing margin and eye within 0.006 UI and 1.5 mV of before at all five. The logic's
+  training on these figures ends bidirectional at both ends at all 16 phases at ss x1 and x2
+  (before, at ss phase 9: both idle, h1 at -15), at phases 6 and 9 at tt, ff and ff x2.
+- Still open: ee ends at 0 at ff, ss x2 and ff x2 and at 6 at ss (the edge range, the cause
+  above); the logic's h2 still reaches -15 at one phase at ss x1 and x2 (phase 12; -14 at
+  three more) and h1 -15 at ff x2 phase 6, without an echo failure; ff x2's residual, 29.6 mV,
+  is the edge's and is not changed by the taps. The second reference knob remains the fix for
+  those; the row stays on signoff/pending.
