@@ -157,6 +157,33 @@ def render(template, work, **subs):
     return text
 
 
+CIRC_INCLUDE = re.compile(r"^(circbyline\s+\.include\s+)(\S+)\s*$", re.I)
+
+
+def local_includes(text, work):
+    """A circuit built inside .control by circbyline has its lines lowercased by
+    ngspice, .include paths too, so a path with capitals (a checkout or run
+    folder's) is not found there. Each such include is read through a link in
+    the run folder with a lowercase name (inc0.sp, inc1.sp, ...), relative to
+    ngspice's working folder, the run folder."""
+    links, out = {}, []
+    for line in text.splitlines():
+        m = CIRC_INCLUDE.match(line)
+        if m:
+            target = Path(m.group(2))
+            if not target.is_absolute():
+                target = Path(work) / target
+            if str(target) not in links:
+                link = Path(work) / f"inc{len(links)}.sp"
+                if link.is_symlink() or link.exists():
+                    link.unlink()
+                link.symlink_to(target.resolve())
+                links[str(target)] = link.name
+            line = m.group(1) + links[str(target)]
+        out.append(line)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
 def run(deck_text, work, name="deck", timeout=3600):
     """Run one deck in its own folder; return its figures and the folder."""
     work = Path(work)
@@ -164,7 +191,7 @@ def run(deck_text, work, name="deck", timeout=3600):
     (work / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
-    deck.write_text(deck_text)
+    deck.write_text(local_includes(deck_text, work))
     # ngspice is waited for with wait4, so that its own CPU seconds are known
     # exactly even while other runs go on in other threads
     with open(work / f"{name}.out", "w+") as fo, open(work / f"{name}.err", "w+") as fe:
