@@ -69,11 +69,11 @@ Xfar fdsrc fdpad fdref fcksrc fckpad fckin far_end
 Bfd fdiff 0 V = v(fdpad) - v(fdref)    ; what the lane bench reads at the far data pad
 .ic v(xs.xd4.m)=0 v(xs.xd4.mi)={vdd} v(xs.xd4.sp)=0 v(xs.xd4.sn)={vdd}
 .ic v(xs.xd2.m)=0 v(xs.xd2.mi)={vdd} v(xs.xd2.sp)=0 v(xs.xd2.sn)={vdd}
-.option noopiter gminsteps=0
+.option noopiter
 
 .control
 * 2 ps steps: the mean skew within 0.08 ps, each edge within 0.1 ps, of 0.5 ps steps (tt, 2026-12-20)
-tran 0.2p 2250p 0 2p
+tran 0.2p 2450p 0 2p
 let vq = v(vdd)[0]/4
 * as the lane bench reads tx_skew_ps: each transition of the far data pad less the far end's
 * own waveform through VDD/4, against the nearest crossing of the far clock pad through its
