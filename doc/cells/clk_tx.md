@@ -15,7 +15,7 @@ it, and with a round trip (130 ps) close to the clock period the sum puts the cl
 crossings later than a terminated wire would, at both pads: with the data path's own stages as
 the first stage (ser8's mux2), the far clock came 4.7 / 5.0 / 4.1 ps after the data on average
 at tt / ss / ff, against +0.4 / +0.8 / +0.3 ps (data later) into matched 50 ohm loads. The
-first stage is therefore an inverter (5 / 4 fins) instead of a mux2: about 5 ps ahead of the
+first stage is therefore an inverter (4 / 3 fins; first 5 / 4, see below) instead of a mux2: about 5 ps ahead of the
 data's mux2 at tt, and, being a gate delay, more at ss and less at ff, as the wire's lag is
 (5.1 / 5.8 / 4.4 ps).
 
@@ -45,3 +45,10 @@ With the impedance code z (the design review R-6) clk_tx's drv takes the lane's 
 straps, the data drv's code: the clock wire is source-terminated by the same 50 ohm at every
 corner. The skews above were measured before z was merged; the blocks bench's clk_tx deck
 reads them again at the corner's code (clk_tx_skew_ps, the project's row tx_clock_skew_corners).
+
+The first stage's size was set on the lane (the failure note 'Forwarded clock: 3.1 ps early at
+ss in the lane'): with 5 / 4 fins the clean-clone CI of a019155 (2026-12-20) read tx_skew_ps
+0.87 / 3.14 / 0.08 ps at tt / ss / ff in the lane, over the 3 ps row at ss, where the clk_tx
+deck had read 0.63 / 2.61 / 0.18 ps (the deck reads about 0.25 to 0.5 ps under the lane). With
+4 / 3 fins the deck reads 1.61 / 0.44 / 1.91 ps (clock late at tt and ff, early at ss; by
+hand, 2026-12-20).
