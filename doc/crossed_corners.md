@@ -159,3 +159,91 @@ Not run here: the lane bench (closed at tt only), the reflection and wireload be
 the locked corners themselves (their figures above are the CI's). The timing margins of the
 proposed mends are diagnostics by hand, not the rows' figures: the rows stay missed until
 the mends are made and the script is run again.
+
+## The run on the merged design: commit 6bfb801
+
+`python3 bench/crossed.py --work build/hand/crossed` on a clone of commit 6bfb801
+(2026-12-20, 18:42 to 19:00 UTC; every branch of the issue "Corners and doubled wire loads"
+merged: drv's impedance code z, the new delay line and clk_buf, des8's retime, the forwarded
+clock's first stage, mux2 and predrv, the widened echo FIR taps, the model's mends of
+findings 1 and 2). Every row and every block target is met at all four crossings; no bench
+failed. The tables as the script wrote them:
+
+| row | figure | bar | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|
+| model_eye_height (locked, stretch) | blocks.model_eye_height_mv | printed | 140 printed | 150.6 printed | 156.4 printed | 155.8 printed |
+| timing_margin (locked) | blocks.model_tmargin_ui | >= 0.2 UI | 0.3963 met | 0.292 met | 0.2585 met | 0.4006 met |
+| slicer_offset (locked) | offset.offset_trimmed_mv | <= 12 mV | 8.75 met | 9.75 met | 9.75 met | 7.75 met |
+| slicer_offset_samples (locked) | offset.samples | >= 30 samples | 30 met | 30 met | 30 met | 30 met |
+| timing_margin_slow (project) | blocks.model_tmargin_ui | >= 0.2 UI | 0.3963 met | (not at this corner's devices) | 0.2585 met | (not at this corner's devices) |
+| des8_words (project) | blocks.des8_ok | >= 1  | 1 met | 1 met | 1 met | 1 met |
+| des8_margin (project) | blocks.des8_margin_ps | >= 10 ps | 32.25 met | 30.5 met | 32.25 met | 28.75 met |
+| tx_clock_skew_corners (project) | blocks.clk_tx_skew_ps | <= 3 ps | 1.249 met | 1.227 met | 0.7784 met | 1.559 met |
+| drv_impedance (project) | blocks.drv_z_err_pct | <= 10 % | 2.322 met | 1.744 met | 7.183 met | 1.991 met |
+| drv_z_monotonic (project) | blocks.drv_z_step_min_pct | >= 1 % | 2.844 met | (not at this corner's devices) | 2.75 met | (not at this corner's devices) |
+| dly_range_margin (project) | blocks.dly_range_margin_ps | >= 0 ps | 18.45 met | 18.61 met | 26.88 met | 9.532 met |
+| dly_step_max (project) | blocks.dly_step_max_ps | <= 2 ps | 1.8 met | 1.673 met | 1.783 met | 1.487 met |
+| dly_monotonic (project) | blocks.dly_monotonic | >= 1  | 1 met | 1 met | 1 met | 1 met |
+| clkbuf_ckb_offset (project) | blocks.clkbuf_ckb_offset_ps | -1 to 1 ps | 0.465 met | 0.075 met | -0.44 met | 0.704 met |
+| clkbuf_skew (project) | blocks.clkbuf_skew_ps | <= 1 ps | 0.3 met | 0.26 met | 0.09 met | 0.204 met |
+| clkbuf_duty (project) | blocks.clkbuf_duty_pct | 48 to 52 % | 50.32 met | 50.24 met | 49.68 met | 50.73 met |
+
+Block targets that no row judges yet (the architecture, section 3, and the reviews):
+
+| target | figure | bar | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|
+| drv 50 ohm +-10 % at every corner (R-6) | blocks.drv_zout_hi_ohm | 45 to 55 | 49.37 met | 49.18 met | 49.31 met | 49 met |
+| drv 50 ohm +-10 % at every corner (R-6) | blocks.drv_zout_lo_ohm | 45 to 55 | 48.86 met | 49.17 met | 47.39 met | 49.61 met |
+| own edges 20 to 30 ps (predrv) | blocks.drv_edge_rise_ps | 20 to 30 | 22.42 met | 24.28 met | 23.49 met | 24.54 met |
+| own edges 20 to 30 ps (predrv) | blocks.drv_edge_fall_ps | 20 to 30 | 22.22 met | 23.28 met | 23.7 met | 23.84 met |
+| delay line >= 66 ps at ff (DR-3) | blocks.dly_range_ps | >= 66 | 84.55 met | 84.46 met | 92.94 met | 75.01 met |
+| a still wire gives a still clock (DR-6) | blocks.clkrx_still_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| every delay code measured | blocks.clkpath_meas_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at VDD/4 (DR-1) | blocks.slicer_ok_lo | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at VDD/2 (DR-1) | blocks.slicer_ok_mid | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at 3VDD/4 (DR-1) | blocks.slicer_ok_hi | = 1 | 1 met | 1 met | 1 met | 1 met |
+| ser8 from all four start states (DR-8) | blocks.ser8_start_states_ok | = 4 | 4 met | 4 met | 4 met | 4 met |
+| efir tap 1 is own data 1 UI late (R-10) | blocks.echo_lag1_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 2 is own data 2 UI late (R-10) | blocks.echo_lag2_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 3 is own data 3 UI late (R-10) | blocks.echo_lag3_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 4 is own data 4 UI late (R-10) | blocks.echo_lag4_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+
+Benches: state and CPU seconds (ngspice and Python, children included)
+
+| crossing | bench | state | CPU s | wall s |
+|---|---|---|---|---|
+| slow_cold | blocks | finished | 266 | 148 |
+| slow_cold | offset | finished | 227 | 114 |
+| slow_cold | both | | 493 | 263 |
+| fast_hot_low | blocks | finished | 289 | 166 |
+| fast_hot_low | offset | finished | 244 | 124 |
+| fast_hot_low | both | | 532 | 290 |
+| ss_passives_fast | blocks | finished | 249 | 143 |
+| ss_passives_fast | offset | finished | 199 | 102 |
+| ss_passives_fast | both | | 448 | 245 |
+| ff_passives_slow | blocks | finished | 254 | 141 |
+| ff_passives_slow | offset | finished | 200 | 102 |
+| ff_passives_slow | both | | 454 | 243 |
+
+What this run shows against the first look:
+
+- Findings 1 and 2 (the model's far-bit booking, its trim check): mended in the model; the
+  timing margin is 0.396 / 0.292 / 0.259 / 0.401 UI at the four crossings (0 or a crash at
+  every crossing in the first look).
+- Finding 3 (the echo deck's copy runs at ff_passives_slow, a collapsed time step): not seen
+  on this design; the proposed method=gear was not made. The deck's circuits changed under
+  it (the widened h1 and h2 slices, mux2 as transmission gates, the impedance code), so the
+  instant that collapsed is gone; nothing shows that the integration cannot collapse
+  elsewhere.
+- Listed blocks: drv now sits 1.7 to 7.2 % from 50 ohm (the impedance code per crossing,
+  picked by the blocks bench's sweep as at the locked corners); clk_tx's skew at the far pads
+  0.78 to 1.56 ps; the delay line's largest step 1.49 to 1.80 ps and its range 75.0 to
+  92.9 ps.
+- A failure of this design met on the way: on commit a019155 the clk_tx deck's operating
+  point failed at slow_cold ("timestep too small", node xc.cd) with gmin stepping switched
+  off, and with it on, its twelfth transition reached the far pad after the deck's end
+  (2250 ps). Mended in the deck (gmin stepping allowed, 200 ps longer; commit 9cc0b1f); the row held at the locked
+  corners. The case is kept: the crossing runs with the same script.
+
+Not run here: the lane and wireload benches at the crossings (their cost: about 1200 and
+1800 CPU s a run), the reflection bench, and the locked corners (the CI's).
