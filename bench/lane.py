@@ -849,6 +849,16 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
     for k, v in mdl.residual_split(codes, phase, own_now).items():
         figs[f"residual_model_{k}_mv"] = v
     figs["residual_rest_mv"] = float(np.max(np.abs(vdec - model_at)))
+    # each slicer's mean of measured less model, and the local rails' common mode
+    # against the bench's VDD/2 at its decisions: vref follows the rails' common
+    # mode whole and the line about half, which the model's decks (ideal supplies)
+    # do not see (the failure note 'Lane: the residual echo at ss over the model's')
+    vdd = ln.c["vdd"]
+    for sa in ("sa0", "sa1"):
+        mine = np.isin(ts, dec[sa][0])
+        cm = (at(w, "vddl", ts[mine]) + at(w, "vssl", ts[mine]) - vdd) / 2 * 1e3
+        figs[f"residual_offset_{sa}_mv"] = float(np.mean(vdec[mine] - model_at[mine]))
+        figs[f"residual_rail_cm_{sa}_mv"] = float(np.mean(cm))
     return figs
 
 

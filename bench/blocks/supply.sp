@@ -6,7 +6,9 @@ supply: this lane's local rails under its own transmit switching and fifteen nei
 * same, both on the lane's decap cell. The receive side draws a stated 1.6 mA
 * (its share of the first lane's 4.57 mW at tt). Printed: the local rails'
 * noise peak to peak after 2 ns (the model's supply noise; the lane bench's own
-* supply_noise_mv is the whole lane's) and their mean.
+* supply_noise_mv is the whole lane's) and their mean; and their common mode's
+* peak to peak against the bench's ground (the line's and the far end's
+* reference), which vref follows whole and the line about half.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/tx/clk_tx.sp
@@ -41,11 +43,16 @@ meas tran vhi max vl from=2n to=4n
 meas tran vlo min vl from=2n to=4n
 meas tran vav avg vl from=2n to=4n
 meas tran iav avg i(vmeas) from=2n to=4n
+let vc = (v(vddl) + v(vssl))/2
+meas tran chi max vc from=2n to=4n
+meas tran clo min vc from=2n to=4n
 let npp = (vhi - vlo)*1000
+let cpp = (chi - clo)*1000
 let vavm = vav*1000
 let iavm = iav*1000
 echo "supply_deck_noise_mv = $&npp"
 echo "supply_local_mv = $&vavm"
+echo "supply_deck_cm_mv = $&cpp"
 echo "supply_lane_ma = $&iavm"
 echo KD_DONE
 .endc
