@@ -50,7 +50,10 @@
   in the same proportion. What would: (1) the channels' and the far end's ground is the
   board's, behind the package plane and balls (100 pH): a die-to-die channel returns in the
   package plane, which is a question for the architecture's fixtures (section 3 and
-  section 6), not a change to this row's bench; (2) a return-balanced forwarded clock
+  section 6), not a change to this row's bench (a diagnostic far-idle lane run at ss by
+  hand, the CI's codes, with the channels' planes and the far end on the supply network's
+  package plane node: residual echo 20.75 mV, slicer offsets +3.37 and +2.87 mV, the rails'
+  common mode at the decisions -1.8 and +0.6 mV, 285 CPU s); (2) a return-balanced forwarded clock
   (complementary pair) would take out the largest periodic part; (3) the model should
   carry the rails' common mode at half into the residual and the noise, which would put
   its ss and tt residual over the row rather than under it. Added for the next runs: the
