@@ -7,7 +7,7 @@ review of the first lane and of the revised plan (R-1 to R-14). A cell holds a
 phrase and the run that covers it. Runs are named by bench and corner
 (``lane tt`` is ``python3 bench/lane.py lane`` at the typical corner, the
 ``lane`` bench of ``signoff run signoff/lane.toml``); unless a cell says
-otherwise every figure comes from the clean-clone ``signoff run signoff/lane.toml`` of commit 1fec32e (.ci/run, 2026-12-20 15:19 to 15:44 UTC). "Pending" means the row is in
+otherwise every figure comes from the clean-clone ``signoff run signoff/lane.toml`` of commit 7ee49ab (.ci/run on 6 of 8 cores, 2026-12-20 19:05 to 19:30 UTC). "Pending" means the row is in
 signoff/pending with its reason.
 
 .. list-table::
@@ -23,27 +23,27 @@ signoff/pending with its reason.
      - slicer inputs ride on own data at VDD/4 or 3VDD/4; an NMOS StrongARM does not resolve; offset trimmed where no decision is made
      - serious
      - complementary StrongARM; offset cal at own 0 and own 1; offset row over three levels
-     - ``blocks``: 5 mV decided in 41.2 / 39.0 ps at tt and 56.3 / 59.3 ps at ss (VDD/4, 3VDD/4); ``offset``: trimmed worst 7.75 / 9.75 / 7.25 mV at tt / ss / ff
+     - ``blocks``: 5 mV decided within a UI at VDD/4, VDD/2, 3VDD/4 at tt, ss, ff and at the four crossed corners; ``offset``: trimmed worst 7.75 / 9.75 / 7.25 mV at tt / ss / ff
    * - DR-2
      - replica node time constant unlike the line's: spikes at own edges
      - serious
      - 1/4 replica, node C sized to the line's tau, ee trim, slew-limited edges
-     - ``blocks``: replica tau 4.00 ps against the line's 4.24 ps; ``lane tt`` splits the residual (line, taps, rest); ``wireload ss`` (by hand, commit 2084ab0, 2026-12-20): at ss vref's edge lags the line's at ee 0 by 2.9 ps, 5.0 ps with the wire loads doubled, h1 runs out of range and the residual is 33.4 mV at x2 (pending: wireload_echo_range); after the impedance code z (model decks and model by hand at wlx 1 and 2, 1a63f30, 2026-12-20): ee at 0 at four of tt / ss / ff x1 and x2, h1 at -15 or -14 at four, residual 22.8 / 19.5 / 21.9 mV at x1 and 23.5 / 18.5 / 30.1 mV at x2: ee, h1 and the ec scale trade off in the fit, and a second reference knob or a wider h1 is open; h1 and h2 widened to 26 and 23 mV at tt (blocks bench and model decks at wlx 1 and 2 by hand, worktree efir, 2026-12-20): model h1 / h2 -3 / -8, -9 / -12, -2 / -6 at tt / ss / ff, -6 / -13 and -6 / -6 at ss and ff x2, residual 22.3 / 19.4 / 21.7 and 18.0 / 29.6 mV; the logic's training bidirectional at all 16 phases at ss x1 and x2; ee still at 0 at three of five and ff x2's residual over 25 mV (pending: wireload_echo_range)
+     - ``lane``: residual echo 18.8 / 25.0 / 12.0 mV at tt / ss / ff at the model's worst phase (ss over 25 mV, pending: the rails' common-mode bounce, the failure note 'Lane: the residual echo at ss over the model's'), split printed (line, taps, rest); ``wireload ss``: with the summing node's and slicer inputs' wire loads doubled both ends train bidirectional (h1 -8, h2 -13, ee 1), residual 27.5 mV (printed); the edge code ee still ends at a range end in the model at ff x2 (pending: wireload_echo_range)
    * - DR-3
      - delay line shorter than a UI: centring error eats the timing margin
      - serious
      - 6-bit line over a UI and two steps at every corner, its units switched SLVT gate capacitance (ss/ff 1.1 where a capacitor gave 2.4); rows dly_range_margin, dly_step_max, dly_monotonic and sampling_offset; margins at the coded phase
-     - clock-path deck by hand (2026-12-20, branch clk): range 81.2 / 89.6 / 76.9 ps, largest step 1.56 / 1.73 / 1.50 ps, smallest 1.02 / 1.07 / 0.44 ps at tt / ss / ff (84.8 / 130.3 / 54.4 and 1.54 / 2.75 / 0.99 before); ``lane tt``: sampling offset of the worse slicer 4.82 ps before this change (unmet, pending)
+     - ``blocks``: delay line range 81.2 / 89.6 / 76.9 ps, 15.6 / 23.6 / 11.4 ps beyond a UI and two steps, largest step 1.55 / 1.73 / 1.50 ps, monotonic (rows dly_range_margin, dly_step_max, dly_monotonic); ``lane``: sampling offset of the worse slicer 2.83 / 2.62 / 2.71 ps (row ≤ 3)
    * - DR-4
      - model and transistor eyes not comparable; ISI undercounted
      - serious
      - measured pulse, 32 far and 32 own templates; agreement over the lane's own sequences at the coded phase
-     - ``lane tt``: eye error 10.5 %, margin error 19.97 % (limit 20 %; met by 0.03 %)
+     - ``lane``: eye error 5.3 / 7.4 / 2.2 %, margin error 9.9 / 9.2 / 3.1 % at tt / ss / ff (limit 20 %)
    * - DR-5
      - calibration on transistors blows the CI budget
      - serious
      - training on the model by the RTL (R-5); each bench prints its bits and CPU
-     - ``lane tt``: 320 simulated bits, 2.85 CPU s a bit (the plan: 2; pending); CI 5985 CPU s (the plan: 80 CPU minutes; pending), 25 min on 8 cores
+     - ``lane``: 320 / 320 / 320 simulated bits, 2.47 / 2.31 / 2.60 CPU s a bit (the plan: 2; pending); the whole CI's cost in the README and signoff/pending (ci_cost)
    * - DR-6
      - two ends running one sequencer cannot coordinate
      - serious
@@ -53,7 +53,7 @@ signoff/pending with its reason.
      - a self-synchronising checker passes a dead lane
      - serious
      - runs over 7 equal bits are errors, non-zero seed, polarity by role; lane compares with the launched bits
-     - ``logic``: the four DR-7 cases; fault far_end_low caught by prbs_errors_typical
+     - ``logic``: the four DR-7 cases; the fault far_end_low (the bench far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since the issue 'Corners and doubled wire loads' (last caught in the clean-clone CI of 90c7172); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
    * - DR-8
      - divider start state sets the word clock phase
      - medium
@@ -63,7 +63,7 @@ signoff/pending with its reason.
      - forwarded clock bypasses the data path's last stages
      - serious
      - clock through predrv and drv copies with the data path's loads (the echo reference's predrv, the slicer wires), its first stage an inverter about 5 ps ahead of ser8's mux2 to take back the unterminated clock wire's lag; mux2 keeps no charge from earlier bits; predrv's rise and fall delays within 1 ps; row tx_clock_skew, project row tx_clock_skew_corners
-     - ``lane tt``: skew 1.41 ps at the far pad (limit 3 ps; before these fixes), 0.27 ps after them (by hand on branch txskew, 2026-12-20); ``blocks`` clk_tx deck (the transmit path and wires to the far end's pads, twelve edges, the lane's reading): 0.27 / 1.50 / 0.06 ps at tt / ss / ff (by hand on branch txskew, 2026-12-20; 1.69 / 0.93 / 1.62 ps for the earlier cells); the lane at ss and ff pending
+     - ``lane``: skew at the far pad 1.12 / 0.51 / 1.65 ps at tt / ss / ff (limit 3 ps); ``blocks`` clk_tx deck (the transmit path and wires to the far end's pads, the lane's reading): 1.60 / 0.44 / 1.91 ps (project row tx_clock_skew_corners); first stage 4 / 3 fins after the lane read 3.14 ps at ss with 5 / 4 (the failure note 'Forwarded clock: 3.1 ps early at ss in the lane')
    * - case 1
      - a rotated PRBS7 checks clean at every bit slip
      - serious
@@ -93,7 +93,7 @@ signoff/pending with its reason.
      - the far pad's reflection is four times its budget share
      - serious
      - echo FIR data taps 1 to 4 and edge taps 2 and 3 (R-4)
-     - ``reflection``: raw reflection 17.6 / 15.1 / 19.2 mV (tt / ss / ff) (stretch row); cancelled reflection inside residual_echo
+     - ``reflection``: raw reflection 17.7 / 16.6 / 18.0 mV (tt / ss / ff) (stretch row); cancelled reflection inside residual_echo
    * - R-1
      - one trim cannot centre the slicer at both common modes
      - serious
@@ -103,7 +103,7 @@ signoff/pending with its reason.
      - des8 loses sa0's bits at ss (fixed q0 delay)
      - serious
      - q0 retimed by a latch on ck (shut by ck's rise); stage 1 on ck4 through two inverters (q1's setup); the des8 deck driven at the corner's measured slicer clock-to-q, early and late interleaved, with a bisection of each input's setup and hold margin; rows des8_words and des8_margin at tt, ss, ff
-     - ``blocks`` des8 deck (by hand, 2026-12-20, branch des8): des8_ok 1 / 1 / 1, des8_margin_ps 34.0 / 25.25 / 27.0 at tt / ss / ff; the lane not rerun with it
+     - ``blocks`` des8 deck: des8_ok 1 at tt, ss and ff, des8_margin_ps 34.00 / 25.25 / 27.00 (rows des8_words, des8_margin); the lane's errors 0 at every corner
    * - R-3
      - the lane ran ideal slicers with no offset calibration
      - serious
@@ -113,47 +113,47 @@ signoff/pending with its reason.
      - a one-tap replica cannot meet the residual-echo limit
      - serious
      - echo FIR (cells/rx/efir.sp) and the replica's line-impedance load
-     - ``lane tt``: residual echo 19.9 mV (limit 25) at phase 3 at the model's worst phase; split printed
+     - ``lane``: residual echo 18.8 / 25.0 / 12.0 mV at tt / ss / ff (limit 25; ss pending after three attempts); h1 and h2 widened to 26 and 23 mV full scale at tt so training ends inside them
    * - R-5
      - training on transistors
      - serious
      - the RTL trains on the model of the run's block figures; the lane runs its codes
-     - ``lane tt`` prints the RTL's codes beside the model's; 320 bits
+     - ``lane`` prints the RTL's codes beside the model's at tt, ss and ff; 320 bits a corner
    * - R-6
      - driver impedance leaves +-10 % at ss and ff
      - serious
      - impedance code z[3:0] on drv (a 0.78 base and four binary slices on shared static enables), the replica's quarter legs and clk_tx; the blocks bench picks it per corner (drv_z deck, the code nearest 50 ohm) and the lane deck ties it; rows drv_impedance, drv_z_monotonic
-     - ``blocks`` drv deck by hand (worktree zdrv, 2026-12-20): z = 6 / 13 / 1, worst 2.3 / 3.3 / 3.6 % from 50 ohm over high, low and idle at tt / ss / ff; clk_tx skew at ss 5.93 ps (4.47 before; the predrv's sizing, doc/cells/clk_tx.md)
+     - ``blocks``: z = 6 / 13 / 1, worst 2.3 / 3.3 / 3.6 % from 50 ohm over high, low and idle at tt / ss / ff (row drv_impedance); smallest code step 2.81 % at ss (row drv_z_monotonic, the planted fault drv_z_bits_reversed's row); 1.7 to 7.2 % at the four crossed corners
    * - R-7
      - sampling offset hides the second slicer
      - medium
      - sampling_offset is the worse of sa0 and sa1; clk_buf's ckb pull-up one fin larger, so that ckb rises half a period after ck under the lane's loads; row clkbuf_ckb_offset
-     - ``lane tt``: sa0 0.11 ps, sa1 4.82 ps (before this change; pending); clock-path deck by hand (2026-12-20, branch clk): ckb's rise +0.36 / -0.58 / +0.53 ps from half a period after ck's at tt / ss / ff; on the lane's loads and clock wire (a dev deck) +0.77 / -0.18 / +0.90 ps, against +1.30 / +0.60 / +1.31 before
+     - ``lane``: sa0 2.83 / 2.62 / 1.89 ps, sa1 1.07 / 2.31 / 2.71 ps at tt / ss / ff (row ≤ 3 for the worse); ``blocks``: ckb's rise 0.35 / -0.57 / 0.53 ps from half a period after ck's (row clkbuf_ckb_offset)
    * - R-8
      - long, supply-sensitive clock path
      - medium
      - the model carries ps/mV times the measured supply noise in sigma_T; the new delay line shortens the path at code 0 to 87.4 / 120.6 / 67.6 ps at tt / ss / ff (125.3 / 179.0 / 93.3 before)
-     - ``blocks tt``: -0.288 ps/mV, supply 4.6 mV p-p (short supply deck); clock-path deck by hand (2026-12-20, branch clk): -0.167 / -0.215 / -0.140 ps/mV at tt / ss / ff (-0.288 / -0.445 / -0.198 before)
+     - ``blocks``: -0.167 / -0.215 / -0.140 ps/mV at tt / ss / ff (-0.288 / -0.445 / -0.198 before the new delay line), carried in sigma_T with the supply deck's noise
    * - R-9
      - faults in a fixture, rerunning the whole lane; test inputs scattered
      - medium
      - faults aimed at short benches; tests/cases/ and tests/cases/faults/; this table
-     - ``signoff`` faults: far_end_low, slicer_latch_one_fin, logic_self_compare, drv_z_bits_reversed (the second circuit fault: drv_z_monotonic at ss, -60.7 % with the patch and 2.81 % without, drv deck by hand, worktree zdrv, 2026-12-20)
+     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, blocks at ss), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only; the layout fault with the flow (pending)
    * - R-10
      - half-rate latches cannot delay full-rate data by a UI
      - serious
      - latch chains on alternating ck8 phases and mux2 copies: lag k exactly k UI
-     - ``blocks``: echo_lag1..4_ok = 1 at tt (ss, ff by hand)
+     - ``blocks``: echo_lag1..4_ok = 1 at tt, ss and ff and at the four crossed corners
    * - R-11
      - offset calibration absorbs the echo amplitude error
      - serious
      - the slicer's inputs shorted during calibration (cal)
-     - ``logic`` case echo_away; ``lane tt``: amplitude residual 0.41 mV against the model's −0.19 mV (one ec step 1.37 mV)
+     - ``logic`` case echo_away; ``lane tt``: amplitude residual −3.89 mV against the model's −3.09 mV (one ec step 1.43 mV)
    * - R-12
      - segment superposition misplaces ec
      - serious
      - all 64 ec codes and every tap code measured as tables; the model interpolates
-     - ``blocks``: echo deck tables; ``lane tt`` amplitude residual within one ec step
+     - ``blocks``: echo deck tables; ``lane tt``: amplitude residual within one ec step of the model's (−3.89 against −3.09 mV, step 1.43 mV)
    * - R-13
      - status runs unframed; slots offset by more than a run
      - serious

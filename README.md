@@ -18,7 +18,7 @@ codes that logic found.
 ```
  core 16b @1G ─▶ kd_gbx_tx (async FIFO) ─▶ d0..d7 @2G ─▶ ser8 (8:4, 4:2, 2:1 @8G) ─▶ predrv ─▶ drv (50 Ω) ─▶ pad ═╗ data wire
                   ▲ ck8 (the switch PLL; a bench source)   │ fa, fb (half-rate streams)                          ║ (4.1 dB
-                  └─▶ clk_tx (mux2, predrv, drv copies) ─▶ pad ═══════════════════════════════▶ clock out         ║  at 8 GHz)
+                  └─▶ clk_tx (inverter, predrv, drv copies) ─▶ pad ═══════════════════════════▶ clock out         ║  at 8 GHz)
    ser8 dout ─▶ predrv copy ─▶ replica (1/4, line-impedance load, ec, ee) ─┐                                      ║
    fa, fb ─▶ efir (own data 1..4 UI late: data taps h1..h4, edge taps g2, g3) ┴▶ vref ─┐                           ║
                                                               line (pad core side) ─┼─▶ slicer sa0 (ck) ─┐       ║
@@ -36,55 +36,83 @@ description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules),
 
 ## Results
 
-At the typical corner (tt: TT models, 0.70 V, 25 °C) unless a row says otherwise. Every
-figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 1fec32e, 2026-12-20 15:19 to 15:44 UTC (25 minutes on 8 cores, 5985 CPU seconds in all, SIGNOFF OPEN; the commits after it change documents and, byte for byte in the decks it writes, how bench/lane.py wraps a PWL line)**, unless its row names another run; the limits are the
-specification's (signoff/lane.limits.toml). "schematic" figures are transistor simulations,
+At the three locked corners: tt (TT models, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, ideal
+resistors ×1.15 and capacitors ×1.10) and ff (FF, 0.735 V, 0 °C, ×0.85 and ×0.90), written
+tt / ss / ff. Every figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 7ee49ab, 2026-12-20 19:05 to 19:30 UTC, on 6 of the machine's 8 cores (taskset; a run on 2 cores used the other two), SIGNOFF OPEN, 1536 s of wall time and 8161 CPU seconds in all**, unless its row names another run; the
+limits are the specification's (signoff/lane.limits.toml) or, marked "project", the
+project's own rows in signoff/lane.toml. "schematic" figures are transistor simulations,
 "model" figures the peak-distortion model's, "logic" the RTL's on the model.
 
-| figure | value | limit | source, bench |
+| figure | tt / ss / ff | limit | source, bench |
 |---|---|---|---|
-| PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 | 0 | schematic, lane |
-| bits compared (the direction with fewer) | 127 | ≥ 127 | schematic, lane |
-| eye height at the slicer input (line − vref) | 190.9 mV | ≥ 60 mV | schematic, lane |
-| eye width at the zero threshold (edges interpolated between 0.5 ps shifts) | 0.753 UI | ≥ 0.45 UI | schematic, lane |
-| coded sampling instant from the eye centre, sa0 / sa1 (**unmet**: the worse) | 0.11 / 4.82 ps | ≤ 3 ps | schematic, lane |
-| forwarded clock to data skew at the far pad | 1.41 ps | ≤ 3 ps | schematic, lane |
-| local supply noise, peak to peak | 12.1 mV | ≤ 60 mV | schematic, lane |
-| energy: this end's TX, RX and clock path / 16 Gb/s (4.72 mW) | 0.295 pJ/bit | ≤ 0.8 (stretch ≤ 0.5) pJ/bit | schematic, lane |
-| residual echo, far end idle, both slicers' decisions, the model's worst phase (3) | 19.9 mV | ≤ 25 mV | schematic, lane |
-|   its split (model at the worst decision): line less replica, h1, h2, h3, h4, g2, g3; the rest (measured less the model's peak) | −7.3, 4.5, −13.4, 3.5, −1.6, −0.03, 0.08 mV; 16.9 mV |  | model and schematic, lane |
-| amplitude residual, measured / model (one ec step) | 0.41 / −0.19 mV (1.37 mV) | within one step (R-12) | schematic and model, lane |
-| the RTL's codes at the worst phase: ec, ee, h1..h4, g2, g3, trims sa0 tl/th, sa1 tl/th, dly | 42, 2, −8 −13 5 −4, −1, 4, 26/33, 26/34, 18 |  | logic on the model, lane |
-| model's eye height and width over the lane's own sequences, error against the lane | 186.7 mV, 0.832 UI; 10.5 % | ≤ 20 % | model, lane |
-| model's voltage and timing margins over the same, error against the lane | 159.9 mV, 0.477 UI; 19.97 % (met by 0.03 %) | ≤ 20 % | model, lane |
-| model's timing margin at an estimated BER of 1e-12, tt / ss / ff | 0.355 / 0.489 / 0.393 UI | ≥ 0.2 UI | model, blocks |
-| model's worst-case eye height (PRBS7 templates), tt / ss / ff | 173.6 / 175.9 / 150.9 mV | (printed) | model, blocks |
-| model's noise and jitter at tt: sigma_A (slicer, supply), sigma_T (0.8 ps a edge, supply jitter) | 1.75 mV, 1.15 ps |  | model, blocks |
-| closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps) | 0.50 %; ≥ 50,038 errors each | ≤ 5 %; ≥ 10,000 | model, model |
-| slicer offset after calibration, worst of 30 seeds and three levels, tt / ss / ff | 7.75 / 9.75 / 7.25 mV | ≤ 12 mV | schematic, offset |
+| PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 / 0 / 0 | 0 | schematic, lane |
+| bits compared (the direction with fewer) | 127 / 127 / 127 | ≥ 127 | schematic, lane |
+| eye height at the slicer input (line − vref), mV | 171.4 / 166.2 / 206.3 | ≥ 60 | schematic, lane |
+| eye width at the zero threshold, UI | 0.752 / 0.831 / 0.841 | ≥ 0.45 | schematic, lane |
+| coded sampling instant from the eye centre, the worse slicer, ps | 2.83 / 2.62 / 2.71 | ≤ 3 | schematic, lane |
+|   sa0; sa1, ps | 2.83 / 2.62 / 1.89; 1.07 / 2.31 / 2.71 |  | schematic, lane |
+| forwarded clock to data skew at the far pad, ps | 1.12 / 0.51 / 1.65 | ≤ 3 | schematic, lane |
+| local supply noise, peak to peak, mV | 12.4 / 8.6 / 20.8 | ≤ 60 | schematic, lane |
+| energy: this end's TX, RX and clock path / 16 Gb/s, pJ/bit | 0.306 / 0.270 / 0.357 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
+| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV (**unmet at ss**: signoff/pending) | 18.8 / 25.0 / 12.0 | ≤ 25 | schematic, lane |
+|   the model's worst phase; the model's own peak there, mV | 3 / 5 / 1; 19.5 / 17.8 / 17.2 |  | model, lane |
+|   each slicer's mean offset from the model, sa0; sa1, mV (the rails' common-mode bounce) | -2.98 / 7.99 / 0.83; 4.04 / -3.46 / 0.14 |  | schematic and model, lane |
+| model's eye error against the lane, % | 5.3 / 7.4 / 2.2 | ≤ 20 | model, lane |
+| model's margin error against the lane, % | 9.9 / 9.2 / 3.1 | ≤ 20 | model, lane |
+| training's outcome, end A; end B (1 = bidirectional) (project) | 1 / 1 / 1; 1 / 1 / 1 | 1 | logic on the model, lane |
+| the RTL's codes: ec | 46 / 39 / 45 |  | logic on the model, lane |
+|   ee; h1; h2 | 2 / 5 / 0; -3 / -6 / -2; -9 / -13 / -4 |  | logic on the model, lane |
+|   h3; h4; g2; g3 | 6 / 11 / 3; -3 / -5 / -2; 2 / 4 / 1; 3 / 0 / 2 |  | logic on the model, lane |
+|   trims sa0 tl, th; sa1 tl, th | 26 / 29 / 28, 33 / 31 / 31; 26 / 24 / 26, 34 / 35 / 34 |  | logic on the model, lane |
+|   delay code dly (the model's); impedance code z (the blocks') | 46 / 17 / 18; 6 / 13 / 1 |  | model and schematic, lane / blocks |
+| model's timing margin at an estimated BER of 1e-12, UI | 0.389 / 0.386 / 0.321 | ≥ 0.2 | model, blocks |
+| model's worst-case eye height (PRBS7 templates), mV | 152.7 / 148.4 / 166.7 | (printed) | model, blocks |
+| slicer offset after calibration, worst of 30 seeds and three levels, mV | 7.75 / 9.75 / 7.25 | ≤ 12 | schematic, offset |
+| drv: worst distance from 50 Ω over high, low, idle, % (project) | 2.3 / 3.3 / 3.6 | ≤ 10 | schematic, blocks |
+|   high; low; idle, Ω | 49.6 / 49.9 / 50.1; 49.6 / 48.4 / 50.8; 51.1 / 51.4 / 51.8 |  | schematic, blocks |
+|   own edge 10–90 %, rise; fall, ps | 22.4 / 24.8 / 23.7; 21.8 / 25.4 / 22.0 | 20–30 | schematic, blocks |
+| delay line: range, ps; beyond 1 UI and two steps, ps (project) | 81.2 / 89.6 / 76.9; 15.6 / 23.6 / 11.4 | ≥ 0 | schematic, blocks |
+|   largest step, ps (project) | 1.55 / 1.73 / 1.50 | ≤ 2 | schematic, blocks |
+|   clock path's supply sensitivity, ps/mV (carried by the model as jitter) | -0.167 / -0.215 / -0.140 |  | schematic, blocks |
+| ckb's rise from half a period after ck's, ps (project) | 0.35 / -0.57 / 0.53 | ±1 | schematic, blocks |
+| des8: smallest setup or hold margin at the slicer's measured clock-to-q, ps (project) | 34.00 / 25.25 / 27.00 | ≥ 10 | schematic, blocks |
+| forwarded clock's skew at the far pads on the transmit path alone, ps (project) | 1.60 / 0.44 / 1.91 | ≤ 3 | schematic, blocks |
+| far pad's raw reflection at the sampling instants (before cancellation), mV | 17.7 / 16.6 / 18.0 | stretch, 4 | schematic, reflection |
+| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 158.6; 0.877 | ≥ 60; ≥ 0.45 | schematic, wireload |
+|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | -8.6; +1.0 | (reported) | schematic, wireload |
+|   residual echo with the loads doubled, mV; training's outcome, end A; end B | 27.5; 1; 1 | (reported); 1 | schematic and logic, wireload |
+| closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps), %; fewest errors | 0.50; 50038 | ≤ 5; ≥ 10,000 | model, model |
 | logic: failures / loops closed / beyond trim / modes / time-outs / two-end cases | 0 / 2 / 1 / 3 / 2 / 8 | 0 / 2 / 1 / 3 / 1 / 6 | logic on the model, logic |
+| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 14298 cells |  | logic |
 | logic: PRBS errors in the good cases / injected errors counted | 0 / 3 | 0 / ≥ 1 | logic on the model, logic |
-| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 14,298 cells |  | logic |
-| channel insertion loss at 8 GHz (the trace alone); pulse against the FFT of S21 | 4.106 dB; 0.90 % | 4.0–4.2 dB; ≤ 5 % | schematic, channel |
-| driver output impedance, high / low; own edge 10–90 % | 50.0 / 50.0 Ω; 22.7 ps | 50 Ω ± 10 %; 20–30 ps | schematic, blocks |
-| slicer decision, 5 mV at VDD/4 and 3·VDD/4 (tt; ss) | 41.2 / 38.9 ps; 56.2 / 59.1 ps | < 62.5 ps (DR-1) | schematic, blocks |
-| delay line range, largest step, monotonic (tt) | 84.8 ps, 1.54 ps, 1 | ≥ 1 UI + 2 steps, ≤ 2 ps | schematic, blocks |
-| echo FIR: lags 1–4 exactly k UI late (tt, ss, ff); power at tt | all right; 237 µW | (R-10); 0.3 mW | schematic, blocks |
-| far pad's raw reflection at the sampling instants, tt / ss / ff (before cancellation) | 17.6 / 15.1 / 19.2 mV | stretch, 4 mV | schematic, reflection |
-| simulated bits / CPU s a bit of the transistor lane (**unmet** plan: 2) | 320 / 2.85 | ≤ 350 / 2 | lane |
-| the whole CI: wall time on 8 cores / CPU seconds (**unmet**: 80 CPU minutes) | 25 min / 5985 s | 30 min / 4800 s | .ci/run |
+| channel insertion loss at 8 GHz (the trace alone), dB; pulse against the FFT of S21, % | 4.106; 0.90 | 4.0–4.2; ≤ 5 | schematic, channel |
+| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 2.47 / 2.31 / 2.60 | ≤ 350; 2 | lane |
+| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 313 / 306 / 320; 235 / 237 / 236; 1095 / 1042 / 1134; 1828 | 300; 300 | blocks, offset, lane, wireload |
+| the whole CI: wall time; CPU seconds in all (the commits after it change documents and signoff/pending's text only) | 25.6 min on 6 cores; 8161 s | within 30 min on 8 cores, under 100 on 2 | .ci/run |
+| the whole CI on 2 cores (taskset), the clean clone of 6bfb801 (the same figures): wall time; CPU seconds | 68.6 min; 7834 s | under 100 min | .ci/run |
+| CPU minutes of the whole CI (**unmet**: the architecture's plan, about 120) | 136 | about 120 | .ci/run |
+
+The crossed corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices
+with fast passives, ff devices with slow ones), run once by hand with `make crossed` on
+commit 6bfb801, meet every row and block target at all four: the document "Crossed
+corners" (doc/crossed_corners.md).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints after every run: above all the lane at ss and ff (the next issue), the worse slicer's
-sampling offset at tt, the doubled wire loads, the logic's flow, the datasheet and the cost of
-a simulated bit. The project's review table is `doc/design_review.rst`; design failures met on
-the way, each with its cause and fix, are in `doc/failures/`.
+prints after every run: the residual echo at ss (three attempts; the local rails' common-mode
+bounce against the bench's ground, which the model does not carry), the cost of a simulated
+bit and of the blocks bench against the plan, the replica's ec range at ss (−17.6 / +16.1 %
+against ±20 %), the edge code ee at its range end in the model with doubled wire loads, the logic's flow and its layout fault, the
+datasheet and the training and layout plots. The project's review table is
+`doc/design_review.rst`; design failures met on the way, each with its cause and fix, are in
+`doc/failures/`.
 
-Plots (small PNGs, written under `make plots` by bench/channel.py and bench/lane.py):
-`doc/img/channel.png` (the trace's |S21|, its pulse against the FFT of S21, and the near
-end's step) and `doc/img/eye_tt.png` (the slicer input at tt, PRBS7 both ways, on the RTL's
-codes; drawn by `bench/lane.py plot` from the lane run of the clean-clone CI of 1fec32e named
-above).
+Plots (small PNGs, written under `make plots` by bench/channel.py and bench/lane.py, or by
+`bench/lane.py plot --work DIR` from a finished lane run's eye.npz): `doc/img/channel.png`
+(the trace's |S21|, its pulse against the FFT of S21, and the near end's step), and the slicer
+input's eye and margin scan at tt and ss (`doc/img/eye_tt.png`, `eye_ss.png`,
+`margin_tt.png`, `margin_ss.png`: PRBS7 both ways on the RTL's codes; the margin scan is the
+least distance of line − vref from the zero threshold over the compared bits at each shift of
+the sampling instant), drawn from the lane runs of that run (its lane folders at tt and ss).
 
 ## The two commands
 
@@ -97,8 +125,8 @@ phases, and the transistor lane on the logic's codes at the worst phase; it prin
 figure (errors, bits_checked, eye_height_mv, eye_width_ui, residual_echo_mv and its split,
 sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, the model's
 eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
-the clean-clone run above the lane bench took 1339 CPU seconds: 196 for the model's decks, 910
-for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
+the clean-clone run above the lane bench took 1095 CPU seconds at tt: 162 for the model's
+decks, 789 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
 `make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies.
 
 ## Tools the project needs
@@ -118,8 +146,9 @@ for the two transistor runs, the rest mostly the logic's training at 16 phases. 
     cells/            the transistor blocks (SPICE subcircuits) and cells/lane.sp
     rtl/              the logic: kd_top and its modules (SystemVerilog)
     model/            the peak-distortion model and EndModel, the logic's view of the lane
-    bench/lane.py     the one lane script: benches `blocks` and `lane`
-    bench/kd.py       its plumbing: corners, decks, ngspice runs
+    bench/lane.py     the one lane script: benches `blocks`, `lane` and `wireload`
+    bench/kd.py       its plumbing: corners (and a crossed corner by hand), decks, ngspice runs
+    bench/crossed.py  the crossed corners, by hand only (`make crossed`)
     bench/blocks/     one measuring deck a block, and readers into figures.json
     bench/offset.py   bench `offset`: slicer offset after calibration over 30 seeds
     bench/logic.py    bench `logic`: synthesis, the reset test and the cocotb cases
