@@ -93,6 +93,18 @@ its own trained codes at its own worst phase, 5 at x2 and 8 at x1):
 | residual echo (mV) | (model 15.7) | 33.4 (model 33.2) | |
 | errors both ways | 0 | 0 | |
 
-At x2 the logic's echo training runs out of range (h1 at -15 at every phase,
+At x2 the logic's echo training then ran out of range (h1 at -15 at every phase,
 idle at 6 of 16): the failure note 'Wireload: at ss the reference's edge lags
-the line's at every edge code'.
+the line's at every edge code'. With the echo FIR's h1 and h2 widened (that note's
+mend) the wireload bench of the clean-clone CI of 7ee49ab (2026-12-20) reads, at ss:
+
+| | x1 | x2 | x2 - x1 |
+|---|---|---|---|
+| eye height (mV) | 166.2 | 158.6 | |
+| eye width (UI) | 0.831 | 0.877 | |
+| vertical margin (mV) | 66.3 | 57.7 | -8.6 |
+| timing margin (ps) | 23.4 | 24.4 | +1.0 |
+| residual echo (mV) | | 27.5 (model 16.6) | |
+| training, end A; end B (1 bidirectional) | 1; 1 | 1; 1 | |
+| errors both ways | 0 | 0 | |
+
