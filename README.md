@@ -88,9 +88,10 @@ project's own rows in signoff/lane.toml. "schematic" figures are transistor simu
 | channel insertion loss at 8 GHz (the trace alone), dB; pulse against the FFT of S21, % | 4.106; 0.90 | 4.0–4.2; ≤ 5 | schematic, channel |
 | transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 2.47 / 2.31 / 2.60 | ≤ 350; 2 | lane |
 | bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 313 / 306 / 320; 235 / 237 / 236; 1095 / 1042 / 1134; 1828 | 300; 300 | blocks, offset, lane, wireload |
-| the whole CI: wall time; CPU seconds in all (the commits after it change documents and signoff/pending's text only) | 25.6 min on 6 cores; 8161 s | within 30 min on 8 cores, under 100 on 2 | .ci/run |
+| the whole CI: wall time; CPU seconds in all | 25.6 min on 6 cores; 8161 s | within 30 min on 8 cores, under 100 on 2 | .ci/run |
+| the whole CI on all 8 cores, the clean clone of e50cbc9 (every figure the same as above; 2026-12-20 19:57 to 20:19 UTC, SIGNOFF OPEN, faults 3 of 3): wall time; CPU seconds | 21.8 min; 9519 s | within 30 min | .ci/run |
 | the whole CI on 2 cores (taskset), the clean clone of 6bfb801 (the same figures): wall time; CPU seconds | 68.6 min; 7834 s | under 100 min | .ci/run |
-| CPU minutes of the whole CI (**unmet**: the architecture's plan, about 120) | 136 | about 120 | .ci/run |
+| CPU minutes of the whole CI (**unmet**: the architecture's plan, about 120), 6 cores / 8 cores / 2 cores | 136 / 159 / 131 | about 120 | .ci/run |
 
 The crossed corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices
 with fast passives, ff devices with slow ones), run once by hand with `make crossed` on
