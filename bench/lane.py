@@ -1183,6 +1183,16 @@ def run_wireload(c, work):
     return out
 
 
+def save_plot(fig, ax, xlabel, ylabel, title, out):
+    """Label a lane plot and write it as a small PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"# wrote {out}", file=sys.stderr)
+
+
 def plot_eye(c, t, vd, tsk, bits, out=None):
     """The eye at the slicer input (line - vref, V) about the coded sampling
     instants tsk, one trace a compared bit, as a small PNG in doc/img."""
@@ -1194,13 +1204,9 @@ def plot_eye(c, t, vd, tsk, bits, out=None):
     for tk, b in zip(tsk, bits):
         ax.plot(ph * 1e12, np.interp(tk + ph, t, vd) * 1e3, lw=0.5, color="C0" if b else "C3", alpha=0.5)
     ax.axvline(0, color="k", lw=0.6, ls="--")
-    ax.set_xlabel("time from the coded sampling instant (ps)")
-    ax.set_ylabel("line - vref (mV)")
-    ax.set_title(f"slicer input, PRBS7 both ways, {c['name']} (bench/lane.py lane)", fontsize=8)
-    fig.tight_layout()
-    out = out or ROOT / "doc/img" / f"eye_{c['name']}.png"
-    fig.savefig(out)
-    print(f"# wrote {out}", file=sys.stderr)
+    save_plot(fig, ax, "time from the coded sampling instant (ps)", "line - vref (mV)",
+              f"slicer input, PRBS7 both ways, {c['name']} (bench/lane.py lane)",
+              out or ROOT / "doc/img" / f"eye_{c['name']}.png")
 
 
 def plot_margin(c, t, vd, tsk, bits, out=None):
@@ -1219,13 +1225,9 @@ def plot_margin(c, t, vd, tsk, bits, out=None):
     ax.plot(ph * 1e12, vm * 1e3, color="C0")
     ax.axhline(0, color="k", lw=0.6)
     ax.axvline(0, color="k", lw=0.6, ls="--")
-    ax.set_xlabel("shift from the coded sampling instant (ps)")
-    ax.set_ylabel("vertical margin (mV)")
-    ax.set_title(f"margin scan, PRBS7 both ways, {c['name']} (bench/lane.py lane)", fontsize=8)
-    fig.tight_layout()
-    out = out or ROOT / "doc/img" / f"margin_{c['name']}.png"
-    fig.savefig(out)
-    print(f"# wrote {out}", file=sys.stderr)
+    save_plot(fig, ax, "shift from the coded sampling instant (ps)", "vertical margin (mV)",
+              f"margin scan, PRBS7 both ways, {c['name']} (bench/lane.py lane)",
+              out or ROOT / "doc/img" / f"margin_{c['name']}.png")
 
 
 def main():
