@@ -5,7 +5,7 @@ The locked corners pair slow devices with the hot, low-supply end of the
 specification's ranges and fast devices with the cold, high-supply end, and
 move the ideal resistors and capacitors with the devices. The specification's
 ranges (0.7 V +-5 %, 0 to 105 C, the stated spread of R and C) allow other
-pairings; the open issue "Crossed corners" runs each block's shortest bench
+pairings; this script runs each block's shortest bench
 once at four of them (the rest of each taken from the locked corner of its
 devices):
 

@@ -53,7 +53,7 @@ signoff/pending with its reason.
      - a self-synchronising checker passes a dead lane
      - serious
      - runs over 7 equal bits are errors, non-zero seed, polarity by role; lane compares with the launched bits
-     - ``logic``: the four DR-7 cases; the fault far_end_low (the bench far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since the issue 'Corners and doubled wire loads' (last caught in the clean-clone CI of 90c7172); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
+     - ``logic``: the four DR-7 cases; the fault far_end_low (the bench far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since commit 7ee49ab (last caught in the clean-clone CI of 90c7172); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
    * - DR-8
      - divider start state sets the word clock phase
      - medium

@@ -182,7 +182,7 @@ def check_figures(figs):
                                    f"over the codes, more than the deck's {TRIM_BIN_MV} mV bin")
     for key in ("noise_mv_rms", "setup_ps", "hold_ps"):
         number(figs, f"slicer.{key}")
-    # clock and supply (the lead's sections)
+    # clock and supply (written by bench/lane.py figures_json)
     array(figs, "clock.dly_ps", length=64)
     for key in ("supply_ps_per_mv", "arrival_data_ps", "arrival_clock_ps"):
         number(figs, f"clock.{key}")

@@ -3,7 +3,7 @@
 Nib_p idleb idle vdd vdd pmos_lvt nfin=1 l=20n   ; 1 fin: static control, no speed needed
 Nib_n idleb idle vss vss nmos_lvt nfin=1 l=20n   ; 1 fin: as above
 * path U, stage 1: au = NOT din in data mode, forced low in idle
-Nu1pe su1 idle vdd vdd pmos_lvt nfin=4 l=20n     ; 4 fins: series enable, off in idle; twice the data P so the stack is not the slow part
+Nu1pe su1 idle vdd vdd pmos_lvt nfin=4 l=20n     ; 4 fins: series enable, off in idle; the data P's size, so the stack of two equals one 2-fin P
 Nu1p au din su1 vdd pmos_lvt nfin=4 l=20n        ; 4 fins: data P, stacked (two 4-fin P in series ~ one 2-fin P)
 Nu1n au din tu1 vss nmos_lvt nfin=3 l=20n        ; 3 fins: data N, stacked, P/N 4/3 for equal rise and fall
 Nu1ne tu1 vdd vss vss nmos_lvt nfin=3 l=20n      ; 3 fins: always-on series N, keeps the U and D stage-1 stacks identical

@@ -1,7 +1,6 @@
 # Crossed corners
 
-The open issue "Crossed corners" of the issue "Corners and doubled wire loads":
-before the corners count as closed, each block's shortest bench runs once, outside CI, at
+Before the corners count as closed, each block's shortest bench runs once, outside CI, at
 the crossings that the specification's ranges allow; where a block stops working or misses a
 row there, it is mended and the case kept as a row, or listed. The locked corners stay as
 they are.
@@ -11,7 +10,7 @@ they are.
 The locked corners pair slow devices with the hot, low-supply end of the ranges and fast
 devices with the cold, high-supply end, and move the ideal resistors and capacitors with the
 devices (ss: 0.665 V, 105 C, rscale 1.15, cscale 1.10; ff: 0.735 V, 0 C, rscale 0.85, cscale
-0.90). The issue names three crossings: slow devices at 0 C; fast devices at 105 C and
+0.90). Three crossings are studied here: slow devices at 0 C; fast devices at 105 C and
 0.665 V; passives against transistors. What a crossing does not name is taken from the locked
 corner of its devices:
 
@@ -137,7 +136,7 @@ hand on this run's folders, not benches of the project.
    first; with gear the deck finishes and the model gives 0.408 UI. The failure note "Echo
    deck: the copy runs stop on a collapsed time step at ff_passives_slow".
 
-Listed, in blocks under redesign by other work of this issue (retaken on the merged design
+Listed, in blocks then under redesign on other branches (retaken on the merged design
 with the same script):
 
 - drv: 59.1 / 58.5 ohm at slow_cold and 43.8 / 43.9 ohm at fast_hot_low against 50 ohm
@@ -163,7 +162,7 @@ the mends are made and the script is run again.
 ## The run on the merged design: commit 6bfb801
 
 `python3 bench/crossed.py --work build/hand/crossed` on a clone of commit 6bfb801
-(2026-12-20, 18:42 to 19:00 UTC; every branch of the issue "Corners and doubled wire loads"
+(2026-12-20, 18:42 to 19:00 UTC; every branch of that round
 merged: drv's impedance code z, the new delay line and clk_buf, des8's retime, the forwarded
 clock's first stage, mux2 and predrv, the widened echo FIR taps, the model's mends of
 findings 1 and 2). Every row and every block target is met at all four crossings; no bench

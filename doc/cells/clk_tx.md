@@ -34,7 +34,7 @@ its pad rise delay within 1 ps of its fall delay (28 / 22 fins); see those cells
 
 Figures (the clk_tx block deck: ser8 sending three words, twelve transitions, and this
 launcher, each through the lane's pad and wire to the far end's pads, read as the lane bench
-reads tx_skew_ps; by hand, worktree txskew, 2026-12-20): mean skew +0.27 / +1.50 / +0.06 ps at
+reads tx_skew_ps; by hand, branch txskew (merged in 5e16c18), 2026-12-20): mean skew +0.27 / +1.50 / +0.06 ps at
 tt / ss / ff (data later), single edges -4.5 to +4.6, -3.3 to +6.1, -4.6 to +4.3 ps; launcher
 power 1838 / 1462 / 2308 uW. The lane at tt (by hand, branch txskew, 2026-12-20) read
 tx_skew_ps 0.27 ps (1.41 in the clean-clone CI of 1fec32e). The earlier mux2, predrv and clk_tx

@@ -60,7 +60,7 @@ three is least (the lower code on a tie). The drv deck then measures drv at that
 drv_impedance, max 10, every corner) and `drv_z_step_min_pct` (the least fall of an impedance from
 one code to the next, row drv_z_monotonic, min 1 %, at ss).
 
-Measured (drv and drv_z decks by hand, worktree zdrv, 2026-12-20):
+Measured (drv and drv_z decks by hand, branch zdrv (merged in 1a63f30), 2026-12-20):
 
 | corner | z | high / low / idle (ohm) | worst | edges rise / fall (ps) | delay (ps) | power (uW, predrv) |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ above high and low): ss stays two codes from the top of the range (z = 15: 47.1 
 The predrv was sized for the first design's 29 fF a leg: with the trim's gates its pu / pd edges are
 slower, which costs 2 ps of delay at tt and clk_tx's skew at ss (its note, clk_tx.md).
 
-What the code does to the lane at ss (the blocks bench at ss, worktree zdrv, 2026-12-20, against
+What the code does to the lane at ss (the blocks bench at ss, branch zdrv (merged in 1a63f30), 2026-12-20, against
 the model decks of 89ab22c at ss by hand the same day): the line's own swing grows from 306 to
 345 mV and this end, idle, now terminates the far end's signal in 50 ohm instead of about 66, so
 the far pulse's peak falls from 283 to 250 mV; the model's codes move from ec 28, ee 0, h1 -7,

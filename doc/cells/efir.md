@@ -51,7 +51,7 @@ copies, inverters and ideal R and C only.
   efir's power 323 / 262 / 408 uW at tt / ss / ff (237 / 195 / 298 before, the lags run's codes),
   while the replica's smaller fixed section saves 66 / 47 / 88 uW (replica deck).
 
-Measured (blocks bench by hand, worktree efir, 2026-12-20; before: the same model on the
+Measured (blocks bench by hand, branch efir (merged in 2e280cb), 2026-12-20; before: the same model on the
 earlier study's echo section, 1a63f30):
 
 | corner | rt (ohm) | h1 / h2 full scale (mV) | mid shift (mV) | lags | model ee, h1, h2 | before |

@@ -24,6 +24,6 @@ under 1 mV.
 The last instances of ser8 run at 8 GHz (16 Gb/s) into the pre-drivers (the forwarded clock
 leaves through an inverter instead, about 5 ps ahead: clk_tx). The output inverter's P/N 6/5
 sets its rise delay to its fall delay. Alone into 2.5 fF with 10 ps select edges (a=vdd, b=vss;
-by hand, worktree txskew, 2026-12-20): s to y 13.0 ps rising, 13.2 ps falling at tt (17.5 /
+by hand, branch txskew (merged in 5e16c18), 2026-12-20): s to y 13.0 ps rising, 13.2 ps falling at tt (17.5 /
 18.0 at ss, 10.3 / 10.3 at ff), edges 7.9 / 7.5 ps (20-80 %) at tt; the earlier cell gave 13.9
 / 14.2 ps at tt.

@@ -27,7 +27,7 @@ transmit path):
     a data rise may leave at either; a rise delay 1.2 ps (tt) to 1.5 ps (ff) longer than the fall
     delay, as 24 / 18 fins gave, put every data rise at a falling clock edge that much behind
     the clock.
-Pad edges with drv (the drv block deck, by hand, worktree txskew, 2026-12-20): 21.6 / 22.0 ps
+Pad edges with drv (the drv block deck, by hand, branch txskew (merged in 5e16c18), 2026-12-20): 21.6 / 22.0 ps
 rise / fall (10-90 %) at tt, 25.3 / 26.5 at ss, 20.0 / 20.1 at ff (24 / 18 fins: 22.7 / 22.8,
 26.7 / 27.6, 21.0 / 20.7); the predrv's power 254 uW at tt (244 before).
 dinb carries a gate load equal to din, so both serialiser outputs see the same load.

@@ -69,7 +69,7 @@ scaled-down copy was not taken: predrv is one cell, and its slew is what the rep
   top, so the model's ec at tt is 40, not the code this figure alone points to); its spread over
   corners is what ec has to take up once z holds drv at 50 ohm.
 
-Measured (replica deck by hand at the drv deck's code, worktree zdrv, 2026-12-20; before: 89ab22c):
+Measured (replica deck by hand at the drv deck's code, branch zdrv (merged in 1a63f30), 2026-12-20; before: 89ab22c):
 
 | corner | z | ec range (%) | need (%) | tau / line (ps) | skew rise / fall (ps) | power (uW) | echo pp (mV) |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ sizes, so each ec step moves the same conductance and ec's range and steps are t
 table above; the composite's shape is exact at the nominal code and, as before, within the
 sections' scaled copies elsewhere. No device was added or removed.
 
-Measured (replica deck in the blocks bench by hand, worktree efir, 2026-12-20):
+Measured (replica deck in the blocks bench by hand, branch efir (merged in 2e280cb), 2026-12-20):
 
 | corner | z | ec range (%) | need (%) | tau (ps) | skew rise / fall (ps) | power (uW) | echo pp (mV) |
 |---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@
   of 90c7172, 2026-12-20), while the lane read 1.41 ps at the far pad at tt. Rebuilt on the
   lane's transmit path into the same matched loads, the deck printed 5.51 / 7.24 / 4.74 ps for
   the same cells; with the lane's pads, wires and far end it reads -1.69 / -0.93 / -1.62 ps
-  (mean, as the lane bench) for them (by hand, worktree txskew, 2026-12-20).
+  (mean, as the lane bench) for them (by hand, branch txskew (merged in 5e16c18), 2026-12-20).
 - Cause: the deck fed a lone mux2 pair from ideal sources, loaded it with one predrv (the lane's
   dout drives two, the line's and the echo reference's), left out the slicer wires on the line,
   and measured three edges, all after runs and each at a clock edge of its own polarity, so the

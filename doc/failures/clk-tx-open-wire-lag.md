@@ -4,7 +4,7 @@
   (ser8's mux2 as its first stage, the echo reference's predrv as a load), the clk_tx block deck
   into matched loads gave +0.43 / +0.82 / +0.34 ps mean skew at tt / ss / ff, but through the
   lane's pads and wires to the far end -4.69 / -4.98 / -4.06 ps: the clock 4 to 5 ps late at the
-  far pad, over the locked tx_clock_skew's 3 ps (by hand, worktree txskew, 2026-12-20). The
+  far pad, over the locked tx_clock_skew's 3 ps (by hand, branch txskew (merged in 5e16c18), 2026-12-20). The
   earlier cells met it only because their data lagged 3 to 5 ps at launch.
 - Cause: the clock wire ends unterminated in the far pad (the architecture, §2); each edge comes
   back, the near pad's 150 fF returns part of it, and with a round trip of 130 ps against a

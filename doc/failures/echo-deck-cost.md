@@ -23,7 +23,7 @@
   staircase, copies and lags circuits go straight to gmin or source stepping and solve
   with KLU; one two-point DC sweep of the data slices where two ran. The same runs alone
   at tt: 4.34 M transistor-iterations against 7.30 M.
-- Result (blocks bench, worktree cost-echo on ad77906, 2026-12-20): echo 52.7 CPU s at
+- Result (blocks bench, branch cost-echo on ad77906, merged in 172ee7c, 2026-12-20): echo 52.7 CPU s at
   tt, 44.1 at ss, 48.1 at ff; the other decks of the same runs took 1.02, 0.86 and 0.85
   times their earlier CPU, so the deck's own cut is to about 0.55 at tt and ss, 0.59 at
   ff. Every entry of the echo section and every echo_ figure stays within 0.2 mV or 1 %

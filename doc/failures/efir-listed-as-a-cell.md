@@ -1,6 +1,6 @@
 # efir listed as a cell: its children defined twice
 
-- Seen: the first clean-clone CI of this issue (2026-12-20 05:58 UTC) stopped every blocks
+- Seen: the first clean-clone CI with efir listed (2026-12-20 05:58 UTC) stopped every blocks
   and lane run at the clock-path deck: "Warning: redefinition of .subckt latch, ignored"
   (and mux2), which kd.run fails on.
 - Cause: efir is a parent (latches and mux2 copies), and signoff's netlist of the listed

@@ -17,9 +17,9 @@
   22:34 showed that it can leave the serialiser a word apart from the runs held by .ic (the
   echo search's check of own bits at the found lag stopped it), so every way holds the state.
   With six .ic ways, each of the 21 test decks converged on four or more. A deck with every
-  state defined (and the supply ramped) would remove the need; that is left for the next issue.
+  state defined (and the supply ramped) would remove the need; that is left for later work.
 
-## The operating point replaced by stated initial conditions (issue: the lane trains itself)
+## The operating point replaced by stated initial conditions (the lane on the logic's codes)
 
 - Seen: with the echo FIR and the two-trim slicers in the lane (tt, 2026-12-20, a 1.6 ns deck
   far end idle), the first way (1 Gohm shunt) failed its operating point after gmin and

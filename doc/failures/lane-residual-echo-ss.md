@@ -35,7 +35,7 @@
   clock held; 34.2 with ck8 referenced to the local vss (the bench's ideal ck8 is not it).
   The model does not see it: the echo deck runs on ideal supplies, and the supply deck,
   which does carry the bounce (its common mode 55.6, 73.8 and 86.8 mV peak to peak at ss,
-  tt and ff, by hand in the worktree resid), reports only the rails' difference (3.4, 4.7,
+  tt and ff, by hand on the branch resid (merged in 7ee49ab)), reports only the rails' difference (3.4, 4.7,
   7.5 mV), which the model takes as noise at a quarter.
 - Not the cause: the static levels (the line's levels at steady own bits 503.2 and 158.1
   mV against the echo deck's DC 503.6 and 159.0; the local mid-level 331.6 against 332.5;

@@ -10,7 +10,7 @@
   residual and PRBS runs go side by side. The lane at tt costs about 770 simulated bits and
   about 30 CPU minutes; three corners fit the CI's hour only on 8 cores.
 
-## Second look (issue: the lane trains itself)
+## Second look (the lane on the logic's codes)
 
 - Seen: the first lane's deck at tt, 32 UI with both ends sending and the neighbours switching
   (a scratch copy of commit 933333d, 2026-12-20, CPU seconds of ngspice by wait4 on a loaded
@@ -24,9 +24,9 @@
 - Fix: at most 2 ps internal steps on a 1 ps output grid; the transistor lane no longer
   trains (R-5), so two runs a corner remain, each with one operating point.
 
-## Third look (2026-12-20, issue: the lane's cost a bit)
+## Third look (2026-12-20, the lane's cost a bit)
 
-- Seen: the lane at tt by hand (worktree of ad77906, 2026-12-20, this machine under other
+- Seen: the lane at tt by hand (a checkout of ad77906, 2026-12-20, this machine under other
   workers' load): 1075 CPU s for 319.6 simulated bits, 3.36 a bit (the residual run 472 s,
   3.11 a bit; the PRBS run 603 s, 3.59 a bit). Both runs' decks cut at 2 ns, with ngspice's
   `rusage all`: the PRBS deck took 131 s, of which loading the matrix (device evaluation)
@@ -69,7 +69,7 @@
   first full run of the fix stopped at the own-bits check); each list now ends with a point
   1 s on at its last value, and every source of both decks equals the PWL or PULSE source it
   replaces within 1e-13 V over the whole run.
-- Result (tt, this worktree, 2026-12-20; the lane's transistor runs on the codes of the run
+- Result (tt, that checkout, 2026-12-20; the lane's transistor runs on the codes of the run
   above, its blocks and training being unchanged: the same figures.json and codes): Newton
   iterations 25306 to 22796 far end idle and 30137 to 25286 with both ends sending (13 %
   fewer in all), time points 14833 to 11903, factor and solve 136 to 60 CPU s. CPU seconds
@@ -90,4 +90,4 @@
   bit at 18 ms an iteration needs about 28 % fewer iterations; the step would have to grow
   to 2.3 ps or more, and the error grows as its square (1.8 times the present). Looser
   Newton tolerances save at most 4 %. What is left is the device count (the delay line's
-  and the trims' devices, the next issue's) or a cheaper device evaluation.
+  and the trims' devices, later work's) or a cheaper device evaluation.

@@ -1,7 +1,7 @@
 # mux2: the select edge's timing depended on the bit before last
 
 - Seen: the clk_tx block deck with ideal mux inputs carrying a PRBS7 pattern (ss, by hand,
-  worktree txskew, 2026-12-20): data edges after two or more equal bits left 4.2 to 4.7 ps after
+  branch txskew (merged in 5e16c18), 2026-12-20): data edges after two or more equal bits left 4.2 to 4.7 ps after
   the forwarded clock, edges after a single bit -1.3 to +0.4 ps; 2.3 ps of it at the mux output.
 - Cause: the stacked mux2 (two C2MOS tri-state inverters on m, select devices next to m) left
   the node between a branch's data and select devices floating while the data device was off.

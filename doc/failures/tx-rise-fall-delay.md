@@ -1,7 +1,7 @@
 # Transmit path: rise and fall delays unequal, drv gates not settled at ss
 
 - Seen: a prototype of the rebuilt clk_tx block deck (the lane's transmit path, without the
-  slicer wires; by hand, worktree txskew, 2026-12-20), with mux2 fixed (the failure note on
+  slicer wires; by hand, branch txskew (merged in 5e16c18), 2026-12-20), with mux2 fixed (the failure note on
   mux2's select edge) and clk_tx's second predrv, into matched loads: 2.18 / 2.47 / 2.07 ps
   at tt / ss / ff. Data rises at falling clock edges left 1.2 (tt) to 1.5 ps (ff) after the
   clock's falling edge; at ss, edges after runs left 1.5 to 2 ps after edges after single bits.

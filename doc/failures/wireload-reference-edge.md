@@ -61,7 +61,7 @@
   h2's dv tables scaled; h1 came within two codes of its end at ss x1 up to 2.3 times, h2 at
   ss up to 1.4 times.
 - Seen after (blocks bench by hand at tt, ss, ff; the model decks at wlx 1 and 2 by hand at ss
-  and ff; worktree efir, 2026-12-20; before: this model on the earlier study's echo section):
+  and ff; branch efir (merged in 2e280cb), 2026-12-20; before: this model on the earlier study's echo section):
   model codes ee / h1 / h2 and residual echo tt 2 / -3 / -8, 22.3 mV (before 2 / -7 / -13, 22.8);
   ss 6 / -9 / -12, 19.4 mV (5 / -15 / -15, 19.5); ff 0 / -2 / -6, 21.7 mV (0 / -6 / -9, 21.9);
   ss x2 0 / -6 / -13, 18.0 mV (0 / -15 / -15, 18.5); ff x2 0 / -6 / -6, 29.6 mV (0 / -14 / -9,
