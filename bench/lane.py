@@ -60,7 +60,14 @@ N_CMP = 127                 # bits compared, and own bits under the residual ech
 N_PHASES = 16               # phases of own edges across a UI (the architecture, section 2)
 T_SETTLE = 1.3e-9           # start to settled rails and wires: line - vref within 3.1 mV of a run
                             # with 2 ns more history (tt, doc/failures/lane-operating-point.md)
-T_CK8 = 100e-12             # first rising edge of ck8 in the lane deck
+T_CK8 = 100e-12             # the switch PLL's first rising crossing in the lane deck
+# the PLL pair's edges (15 ps 20-80 %, as the far end's: 25 ps 0-100 % on a linear ramp) and
+# each phase's stated source resistance (a fixture: not scaled by the corner)
+PLL_EDGE, PLL_R = 25e-12, 100.0
+# ck8_buf's delay from the PLL's crossing to ck8's, about (the ck8buf deck: 19.7 / 24.0 /
+# 17.0 ps at tt / ss / ff, by hand): where ck8's edges fall for the word launch and the
+# neighbours' switching, each with tens of ps to spare
+CK8_BUF_DLY = 20e-12
 T_FAR_MIN = 300e-12         # the far end launches no earlier (its clock's first edge)
 # the lane deck's maximum internal step (1 ps output grid). Its sources set no
 # breakpoints (bpwl), so nearly every step is this long: at 1.7 ps line - vref,
@@ -214,12 +221,12 @@ def supply_net(tstop, t_ck8, switching, writer=pwl):
 # ---------------------------------------------------------------- blocks
 
 BLOCK_DECKS = ["clkpath", "replica", "drv", "clk_tx", "slicer", "ser8", "des8",
-               "echo", "pulse", "supply"]
+               "echo", "pulse", "supply", "ck8buf"]
 # the figures each deck owns (a deck's other 'name = number' lines are its own measures)
 BLOCK_PREFIX = {"drv": ("drv_",), "replica": ("replica_",), "clk_tx": ("clk_tx_",),
                 "slicer": ("slicer_",), "clkpath": ("clkpath_", "dly_", "clkbuf_", "clkrx_"),
                 "ser8": ("ser8_",), "des8": ("des8_",), "echo": ("echo_",),
-                "pulse": ("pulse_",), "supply": ("supply_",)}
+                "pulse": ("pulse_",), "supply": ("supply_",), "ck8buf": ("ck8buf_",)}
 # decks whose figures.json section a reader next to the deck writes
 READERS = {"echo": "echo", "pulse": "pulse", "slicer": "slicer"}
 # the decks the model is made from: the lane bench runs these alone (the
@@ -571,21 +578,24 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
          f".include {ROOT}/bench/channel.sp", f".include {ROOT}/bench/far_end.sp",
          f".param wlx={wlx:g}", mm["params"],
          ".model kd_bsw sw vt=0 vh=0 ron=50 roff=1e10",
-         supply_net(tstop, t_ck8, neighbours_on, bpwl), "xsup vdds vssl supply",
+         supply_net(tstop, t_ck8 + CK8_BUF_DLY, neighbours_on, bpwl), "xsup vdds vssl supply",
          "Vmeas vdds vddl 0"]
-    # transmit clock (the switch PLL): PULSE(0 vdd t_ck8-5p 10p 10p TCK/2-10p TCK)
-    # and its complement, written out so that they set no breakpoints (bpwl)
-    ck = (t_ck8 - 5e-12, 10e-12, 10e-12, TCK / 2 - 10e-12, TCK, tstop)
-    L.append(bpwl("Vck8", "ck8", pulse_points(0.0, vdd, *ck)))
-    L.append(bpwl("Vck8b", "ck8b", pulse_points(vdd, 0.0, *ck)))
+    # the switch PLL's 8 GHz pair (the architecture, section 3, bench fixtures): 0..VDD,
+    # 15 ps 20-80 % edges, rising through VDD/2 at t_ck8, each phase behind a stated 100 ohm
+    # into the lane's ck8_buf. The PLL is on this die: the pair is referred to the lane's
+    # local vss. Written out so that they set no breakpoints (bpwl)
+    ck = (t_ck8 - PLL_EDGE / 2, PLL_EDGE, PLL_EDGE, TCK / 2 - PLL_EDGE, TCK, tstop)
+    L.append(bpwl("Vpll", "pllsrc", pulse_points(0.0, vdd, *ck), ref="vssl"))
+    L.append(bpwl("Vpllb", "pllbsrc", pulse_points(vdd, 0.0, *ck), ref="vssl"))
+    L += [f"Rpll pllsrc pll {PLL_R:g}", f"Rpllb pllbsrc pllb {PLL_R:g}"]
     # transmit words: ideal word data, retimed by a bench flop that launches on
     # ck2tx's rising edge (the gearbox's output register; ser8 captures on the
     # falling edge). From the dividers' stated start state (.ic below), ck2tx
-    # first rises about 50 ps after the first rising edge of ck8 and every
-    # 500 ps after: word k is put up half a word before the k-th of those
-    # edges, so word 0 leaves first and once.
+    # first rises about 50 ps after the first rising edge of ck8 (CK8_BUF_DLY
+    # after the PLL's) and every 500 ps after: word k is put up half a word
+    # before the k-th of those edges, so word 0 leaves first and once.
     nw = len(own_bits) // 8
-    t_w0 = t_ck8 + 50e-12 - 2 * TCK
+    t_w0 = t_ck8 + CK8_BUF_DLY + 50e-12 - 2 * TCK
     L.append("Vhv hv 0 {vdd/2}")
     L.append(".subckt kd_wflop d ck q hv\nS1 d m hv ck kd_bsw\nCm m 0 1f\nBm mb 0 V = v(m)\n"
              "S2 mb s ck hv kd_bsw\nCs s 0 1f\nBq qn 0 V = v(s)\nRq qn q 100\nCq q 0 40f\n"
@@ -599,7 +609,7 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     for name, width, signed in CODE_BITS:
         ctl += ["vddl" if b else "vssl" for b in code_bits(name, codes[name], width, signed)]
     ctl += ["vssl" if b else "vddl" for b in code_bits("z", codes["z"], Z_BITS, False)]
-    ports = (" ".join(f"d{i}" for i in range(8)) + " ck8 ck8b ck2tx vssl " + " ".join(ctl) +
+    ports = (" ".join(f"d{i}" for i in range(8)) + " pll pllb ck2tx vssl " + " ".join(ctl) +
              " " + " ".join(f"rd{i}" for i in range(8)) + " ck2rx dpad ckopad ckipad vddl vssl")
     L.append(f"xlane {ports} lane {mm['instance']}")
     # channels: data, this end's clock out, the far end's clock in
@@ -628,6 +638,9 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
         # own on the matrix's diagonal KLU could not hold it)
         ic += [f"v(xsup.{n})={vdd:g}" for n in sup] + [f"v(vddl)={vdd:g}"]
         ic += [f"v(xlane.xclkrx.{n})={vdd / 2:g}" for n in ("m1", "ref")]
+        # ck8_buf where the PLL pair's start (pll low, pllb high) puts it, so that no
+        # clock edge reaches the dividers before the PLL's first
+        ic += [f"v({n})={vdd:g}" for n in ("pllb", "xlane.xck8.a", "xlane.ck8b")]
         # the three traces and their pads at the wires' average, VDD/2: the
         # skin branches' slowest time constant is about 9 ns, so a trace
         # charged from 0 V would still wander after the settling time
@@ -980,7 +993,7 @@ class LaneModel:
         return float(aperture_centre_ps(self.fj))
 
     def own_half_ps(self):
-        """The own edge's half-swing crossing at the line after its launching ck8 edge (ps)."""
+        """The own edge's half-swing crossing at the line after the PLL edge that launches it (ps)."""
         return float(self.m.echo.t_half)
 
     def residual_mv(self, codes, phase):

@@ -1,4 +1,4 @@
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b ck2tx idle
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 pll pllb ck2tx idle
 + ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2
 + h1_0 h1_1 h1_2 h1_3 h1_4 h2_0 h2_1 h2_2 h2_3 h2_4 h3_0 h3_1 h3_2 h3_3 h3_4
 + h4_0 h4_1 h4_2 h4_3 h4_4 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3
@@ -38,6 +38,9 @@
 + sa1_dv_lh1=0 sa1_dv_ld1=0 sa1_dv_lc2=0 sa1_dv_lh2=0 sa1_dv_ld2=0 sa1_dv_lc3=0
 + sa1_dv_lh3=0 sa1_dv_ld3=0 sa1_dv_lc4=0 sa1_dv_lh4=0 sa1_dv_ld4=0 sa1_dv_lc5=0
 + sa1_dv_lh5=0 sa1_dv_ld5=0
+
+* ---- transmit clock: the switch PLL's 8 GHz pair through ck8_buf to ser8, clk_tx and efir ----
+xck8 pll pllb ck8 ck8b vdd vss ck8_buf
 
 * ---- transmit ----
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b dout doutb ck2tx fa fb vdd vss ser8
@@ -134,6 +137,9 @@ Cw_sa0p   line   vss {5f*wlx*cscale}
 Cw_sa0n   vref   vss {5f*wlx*cscale}
 Cw_sa1p   line   vss {5f*wlx*cscale}
 Cw_sa1n   vref   vss {5f*wlx*cscale}
+* the transmit clock: a 1 fF wire to each of ser8, clk_tx and efir
+Cw_ck8    ck8    vss {3f*cscale}
+Cw_ck8b   ck8b   vss {3f*cscale}
 * clocks to the slicers
 Cw_ck     ck     vss {3f*cscale}
 Cw_ckb    ckb    vss {3f*cscale}

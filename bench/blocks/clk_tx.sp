@@ -5,14 +5,25 @@ kapok-duplex blocks: forwarded clock launcher against the lane's transmit path, 
 .include @ROOT@/cells/tx/clk_tx.sp
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/far_end.sp
+.include @ROOT@/bench/ck8_load.sp
 
 * supplies: the clock launcher on its own source so that its power can be read
 Vddc vddc 0 {vdd}
 Vdd vdd 0 {vdd}
-* the lane's transmit clock (bench/lane.py): 8 GHz, 10 ps edges, rising through VDD/2 at
-* 100 ps + n*125 ps, and its complement
-Vck ck 0 pulse(0 {vdd} 95p 10p 10p 52.5p 125p)
-Vckb ckb 0 pulse({vdd} 0 95p 10p 10p 52.5p 125p)
+* the lane's transmit clock: the switch PLL's 8 GHz pair (bench/lane.py), 0..VDD with 15 ps
+* 20-80 % edges, each phase behind 100 ohm, into ck8_buf on the deck's supply; it drives
+* ser8, clk_tx and efir's first latches here, and the rest of the lane's load on ck8 as bare
+* gates (efir's other six latches and eight mux2 copies, 74 fins a phase; bench/ck8_load.sp)
+* with the lane's 3 fF of wire. The PLL rises through VDD/2 at 80 ps + n*125 ps, so that ck
+* and ckb cross near 100 ps + n*125 ps (ck8_buf's delay, about 20 ps), where the words are set
+Vpll pll 0 pulse(0 {vdd} 67.5p 25p 25p 37.5p 125p)
+Vpllb pllb 0 pulse({vdd} 0 67.5p 25p 25p 37.5p 125p)
+Rpll pll pllin 100
+Rpllb pllb pllinb 100
+Xck8 pllin pllinb ck ckb vdd 0 ck8_buf
+Xrest ck ckb vdd 0 ck8_gates fins=74
+Cw_ck ck 0 {3f*cscale}
+Cw_ckb ckb 0 {3f*cscale}
 
 * ---- clock: the launcher through its pad and wire to the far end's clock-in bump, where it
 * ends unterminated (the lane deck: xpadco, xchco, the far end's Cpi) ----

@@ -22,7 +22,7 @@ operating point, each as small as its measurement allows:
           (replica idle, ec_ref), codes 0..15, lagged bit 1 then 0 at each;
           dv(-c) = -dv(c) exactly (the sign is applied before the tap's mux, so
           -c with the lagged bit at 1 is +c with it at 0).
-  line    ser8's final stage (its mux2 pair and inverters on ideal ck8) from
+  line    ser8's final stage (its mux2 pair and inverters on ck8) from
           ideal half-rate streams, predrv and predrv copy on dout, drv, pad,
           the trace (bench/channel.sp), far end idle (50 ohm and 150 fF to
           VDD/2): a rising step from own 0 held (its DC: line_dc lo), then a
@@ -50,11 +50,15 @@ Every drv and replica here runs at the corner's impedance code z (the field @Z@,
 which bench/lane.py fills with the drv deck's pick, as it does for every deck
 that holds drv).
 
-The ideal half-rate streams change 10 ps after the ck8 edge that ends their
-bit's selection (ser8's fa changes after falling ck8, fb after rising ck8), so
-efir's first latches see ser8's hold race, and the final mux2 launches each bit
-on its own ck8 edge. Every time in the section is from that launching edge
-(a rising ck8 crossing: every step here is launched in the a half).
+Every clocked copy runs on ck8 and ck8b out of ck8_buf, fed by the switch PLL's
+pair (clocks()). The ideal half-rate streams change 10 ps after the ck8 edge
+that ends their bit's selection (ser8's fa changes after falling ck8, fb after
+rising ck8), ck8's edges taken D_BUF after the PLL's, so efir's first latches
+see ser8's hold race, and the final mux2 launches each bit on its own ck8
+edge. Every time in the section is from the PLL's edge that launches the bit
+(a rising crossing: every step here is launched in the a half), so that
+ck8_buf's delay is inside every response, as it is in the lane, whose own
+edges the lane bench places from its PLL source's edges.
 
 Why copies and not the whole ser8 and efir on every node: on ASAP7 each
 BSIM-CMG device costs about 10-15 us an iteration, about 0.05 CPU s a device-ns
@@ -95,7 +99,12 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
 UI = 62.5            # ps
-CK0 = 5.0            # ps: ck8's first rising crossing (pulse from 0, 10 ps edges)
+PLL_CK0 = 12.5       # ps: the switch PLL's first rising crossing (pulse from 0, 25 ps edges)
+# ps: ck8_buf's delay from the PLL's crossing to ck8's, taken at its longest (the ck8buf deck:
+# 19.7 / 24.0 / 17.0 ps at tt / ss / ff, by hand): it places the ideal streams and the windows
+# and reads of the circuits below, never the section's times
+D_BUF = 24.0
+CK0 = PLL_CK0 + D_BUF   # ps: ck8's first rising crossing, about
 EDGE = 10.0          # ps: ideal stream edges (0-100 %)
 STREAM_DLY = 10.0    # ps: stream edge centre after the ck8 crossing that releases it
 EC_REF, EE_REF = 38, 4
@@ -125,8 +134,13 @@ LINE_WIN_PS = (-12, 230)           # ps: the same for the line, through the far 
 
 
 def t_slot(s):
-    """Start of serial slot s (ps): the ck8 crossing that launches it."""
+    """Start of serial slot s (ps): the ck8 crossing that launches it, about (D_BUF)."""
     return CK0 + UI * s
+
+
+def t_pll(s):
+    """The PLL's crossing that launches slot s (ps): the section's times are from it."""
+    return PLL_CK0 + UI * s
 
 
 # ---------------------------------------------------------------- streams
@@ -232,8 +246,19 @@ EQ_SUBCKT = [
 
 
 def clocks():
-    return ["Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)",
-            "Vck8b ck8b 0 pulse({vdd} 0 0 10p 10p 52.5p 125p)"]
+    """The switch PLL's pair (15 ps 20-80 % edges, 100 ohm a phase) into ck8_buf on its own
+    supply, under the lane's whole load on ck8 as bare gates (120 fins a phase, within
+    0.05 ps of the cells' own load in ck8_buf's delay) and the lane's 3 fF of wire; the
+    circuit's clocked copies take ck8_buf's outputs through ideal followers, so that however
+    many copies a circuit holds, the clock they see is the one the lane's load gives."""
+    return [".include @ROOT@/bench/ck8_load.sp",
+            "Vpll pll 0 pulse(0 {vdd} 0 25p 25p 37.5p 125p)",
+            "Vpllb pllb 0 pulse({vdd} 0 0 25p 25p 37.5p 125p)",
+            "Rpll pll pllin 100", "Rpllb pllb pllinb 100", "Vdk vdk 0 {vdd}",
+            "xck8 pllin pllinb bk8 bk8b vdk 0 ck8_buf",
+            "xck8l bk8 bk8b vdk 0 ck8_gates fins=120",
+            "Cwk8 bk8 0 {3f*cscale}", "Cwk8b bk8b 0 {3f*cscale}",
+            "Eck8 ck8 0 bk8 0 1", "Eck8b ck8b 0 bk8b 0 1"]
 
 
 def pacer(windows, step=PACE_STEP):
@@ -607,7 +632,7 @@ def read(folder, figs):
     # line runs
     for key, f in (("line_rise_mv", "line_r.txt"), ("line_fall_mv", "line_f.txt")):
         names, d = _cols(folder / f)
-        sec[key] = list(_grid_from(d[:, 0] * 1e12, d[:, names.index("v(line)")], t_slot(LINE_RISE_SLOT)))
+        sec[key] = list(_grid_from(d[:, 0] * 1e12, d[:, names.index("v(line)")], t_pll(LINE_RISE_SLOT)))
     # copies run
     names, d = _cols(folder / "cp.txt")
     t = d[:, 0] * 1e12
@@ -617,9 +642,9 @@ def read(folder, figs):
     for e in range(8):
         w = col[f"v(vr{e})"]
         m = t < tf
-        sec["vref_rise_mv"][str(e)] = list(_grid_from(t[m], w[m], tr))
+        sec["vref_rise_mv"][str(e)] = list(_grid_from(t[m], w[m], tr - D_BUF))
         m = t >= tf - 60
-        sec["vref_fall_mv"][str(e)] = list(_grid_from(t[m], w[m], tf))
+        sec["vref_fall_mv"][str(e)] = list(_grid_from(t[m], w[m], tf - D_BUF))
     names, d = _cols(folder / "cph.txt")
     runs = {"g": (t, col), "h": (d[:, 0] * 1e12, {n: d[:, i] for i, n in enumerate(names)})}
     sec["h_rise_mv"] = {}
@@ -633,11 +658,11 @@ def read(folder, figs):
         if kind == "h":
             # a copy with the tap at +15 minus the tap at 0 (the same node with no data term)
             base = 0.5 * (w[0] + w[m][-1])
-            sec["h_rise_mv"][tap[1]] = list(_grid_from(t[m], w[m] - base, t_sw_r - lag * UI))
+            sec["h_rise_mv"][tap[1]] = list(_grid_from(t[m], w[m] - base, t_sw_r - D_BUF - lag * UI))
         else:
-            rise = _grid_from(t[m], w[m] - w[0], t_sw_r - lag * UI)
+            rise = _grid_from(t[m], w[m] - w[0], t_sw_r - D_BUF - lag * UI)
             m = t >= t_sw_f - 60
-            fall = _grid_from(t[m], w[m] - w[m][0], t_sw_f - lag * UI)
+            fall = _grid_from(t[m], w[m] - w[m][0], t_sw_f - D_BUF - lag * UI)
             waves[(tap, bit)] = (rise, fall)
     # edge taps: code c is the sum of its bits' responses (each bit its own drivers and
     # capacitor pair into the same linear node); a rising own edge at -c moves the plates

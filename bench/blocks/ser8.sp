@@ -2,12 +2,25 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/tx/ser8.sp
-* ideal differential 8 GHz clocks, 10 ps edges; ck8 crosses vdd/2 rising at 5 ps + n*125 ps.
-* The same trapezoid as pulse(0 {vdd} 0 10p 10p 52.5p 125p), written as an expression: a
-* pulse source's corners are breakpoints, where ngspice cuts its step to a tenth (a seventh
-* of this deck's time points)
-Bck8 ck8 0 V = {vdd}*max(0, min(min(1, (time - 125p*floor(time/125p))/10p), (72.5p - (time - 125p*floor(time/125p)))/10p))
-Bck8b ck8b 0 V = {vdd} - v(ck8)
+.include @ROOT@/bench/ck8_load.sp
+* the switch PLL's 8 GHz pair, 0..VDD with 15 ps 20-80 % edges (25 ps 0-100 %), each phase
+* behind 100 ohm, into ck8_buf on the bench supply; it drives ser8 and efir's first latches
+* here and the rest of the lane's load on ck8 as bare gates (clk_tx's 7 fins and efir's other
+* 74 a phase; bench/ck8_load.sp) with the lane's 3 fF of wire. The PLL is low until its first
+* rise, through VDD/2 at 110 ps and at 110 ps + n*125 ps after, so that ck8 rises (about
+* 20 ps later) near 5 ps + n*125 ps from 130 ps, the instants the reads below are set from:
+* one rising edge of ck8 fewer than before at the start, which exchanges the copies' divider
+* start states among themselves. The trapezoid is written as an expression: a pulse source's
+* corners are breakpoints, where ngspice cuts its step to a tenth (a seventh of this deck's
+* time points)
+Bpll pll 0 V = {vdd}*u(time - 97.5p)*max(0, min(min(1, (time + 27.5p - 125p*floor((time + 27.5p)/125p))/25p), (87.5p - (time + 27.5p - 125p*floor((time + 27.5p)/125p)))/25p))
+Bpllb pllb 0 V = {vdd} - v(pll)
+Rpll pll pllin 100
+Rpllb pllb pllinb 100
+xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
+xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+Cw_ck8 ck8 0 {3f*cscale}
+Cw_ck8b ck8b 0 {3f*cscale}
 vddb vddb 0 {vdd}     ; bench registers (not counted in the ser8 power)
 * The bench's word register, behavioural: eight latches transparent while ck is low, as
 * the transistor latches on ck2 were (each word is taken while ck2 is low and held from its
@@ -168,8 +181,15 @@ circbyline * ser8 block deck: the four divider start states, bench words retimed
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/tx/ser8.sp
-circbyline Bck8 ck8 0 V = {vdd}*max(0, min(min(1, (time - 125p*floor(time/125p))/10p), (72.5p - (time - 125p*floor(time/125p)))/10p))
-circbyline Bck8b ck8b 0 V = {vdd} - v(ck8)
+circbyline .include @ROOT@/bench/ck8_load.sp
+circbyline Bpll pll 0 V = {vdd}*u(time - 97.5p)*max(0, min(min(1, (time + 27.5p - 125p*floor((time + 27.5p)/125p))/25p), (87.5p - (time + 27.5p - 125p*floor((time + 27.5p)/125p)))/25p))
+circbyline Bpllb pllb 0 V = {vdd} - v(pll)
+circbyline Rpll pll pllin 100
+circbyline Rpllb pllb pllinb 100
+circbyline xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
+circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+circbyline Cw_ck8 ck8 0 {3f*cscale}
+circbyline Cw_ck8b ck8b 0 {3f*cscale}
 circbyline vddb vddb 0 {vdd}
 circbyline .subckt kd_wbit d ckd q
 circbyline Bt d m I = (v(d) - v(m))*(1m*(0.5 - 0.5*tanh(50*(v(ckd) - {vdd/2}))) + 1n)
@@ -286,8 +306,15 @@ circbyline * ser8 block deck: the four divider start states, bench words retimed
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/tx/ser8.sp
-circbyline Bck8 ck8 0 V = {vdd}*max(0, min(min(1, (time - 125p*floor(time/125p))/10p), (72.5p - (time - 125p*floor(time/125p)))/10p))
-circbyline Bck8b ck8b 0 V = {vdd} - v(ck8)
+circbyline .include @ROOT@/bench/ck8_load.sp
+circbyline Bpll pll 0 V = {vdd}*u(time - 97.5p)*max(0, min(min(1, (time + 27.5p - 125p*floor((time + 27.5p)/125p))/25p), (87.5p - (time + 27.5p - 125p*floor((time + 27.5p)/125p)))/25p))
+circbyline Bpllb pllb 0 V = {vdd} - v(pll)
+circbyline Rpll pll pllin 100
+circbyline Rpllb pllb pllinb 100
+circbyline xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
+circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+circbyline Cw_ck8 ck8 0 {3f*cscale}
+circbyline Cw_ck8b ck8b 0 {3f*cscale}
 circbyline vddb vddb 0 {vdd}
 circbyline .subckt kd_wbit d ckd q
 circbyline Bt d m I = (v(d) - v(m))*(1m*(0.5 - 0.5*tanh(50*(v(ckd) - {vdd/2}))) + 1n)
@@ -404,8 +431,15 @@ circbyline * ser8 block deck: the four divider start states, bench words retimed
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
 circbyline .include @ROOT@/cells/tx/ser8.sp
-circbyline Bck8 ck8 0 V = {vdd}*max(0, min(min(1, (time - 125p*floor(time/125p))/10p), (72.5p - (time - 125p*floor(time/125p)))/10p))
-circbyline Bck8b ck8b 0 V = {vdd} - v(ck8)
+circbyline .include @ROOT@/bench/ck8_load.sp
+circbyline Bpll pll 0 V = {vdd}*u(time - 97.5p)*max(0, min(min(1, (time + 27.5p - 125p*floor((time + 27.5p)/125p))/25p), (87.5p - (time + 27.5p - 125p*floor((time + 27.5p)/125p)))/25p))
+circbyline Bpllb pllb 0 V = {vdd} - v(pll)
+circbyline Rpll pll pllin 100
+circbyline Rpllb pllb pllinb 100
+circbyline xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
+circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+circbyline Cw_ck8 ck8 0 {3f*cscale}
+circbyline Cw_ck8b ck8b 0 {3f*cscale}
 circbyline vddb vddb 0 {vdd}
 circbyline .subckt kd_wbit d ckd q
 circbyline Bt d m I = (v(d) - v(m))*(1m*(0.5 - 0.5*tanh(50*(v(ckd) - {vdd/2}))) + 1n)

@@ -12,6 +12,7 @@ supply: this lane's local rails under its own transmit switching and fifteen nei
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/tx/clk_tx.sp
+.include @ROOT@/bench/ck8_load.sp
 @SUPPLY@
 xsup vdds vssl supply
 Vmeas vdds vddl 0
@@ -19,8 +20,19 @@ xdec vddl vssl decap
 * ---- STIMULUS: own data at 16 Gb/s (ideal serialiser edges, 12 ps) and the 8 GHz clock ----
 @DATA@
 Vidle idle vssl 0
-Vck8 ck8 vssl PULSE(0 {vdd} 95p 10p 10p 52.5p 125p)
-Vck8b ck8b vssl PULSE({vdd} 0 95p 10p 10p 52.5p 125p)
+* the switch PLL's pair (on this die: referred to the local vss), 15 ps 20-80 % edges behind
+* 100 ohm a phase, into ck8_buf on the local rails; it drives clk_tx here and the rest of the
+* lane's load on ck8 as bare gates (ser8's and efir's, 113 fins a phase; bench/ck8_load.sp)
+* with the lane's 3 fF of wire. The PLL rises through VDD/2 at 80 ps + n*125 ps, ck8 about
+* 20 ps later, on the data's and the neighbours' edges
+Vpll pll vssl PULSE(0 {vdd} 67.5p 25p 25p 37.5p 125p)
+Vpllb pllb vssl PULSE({vdd} 0 67.5p 25p 25p 37.5p 125p)
+Rpll pll pllin 100
+Rpllb pllb pllinb 100
+xck8 pllin pllinb ck8 ck8b vddl vssl ck8_buf
+xck8l ck8 ck8b vddl vssl ck8_gates fins=113
+Cw_ck8 ck8 vssl {3f*cscale}
+Cw_ck8b ck8b vssl {3f*cscale}
 * ---- transmit data path: predrv, drv, pad, the line's 50 ohm to VDD/2 ----
 xpdrv din dinb idle pu pd vddl vssl predrv
 xdrv pu pd @Z@ line vddl vssl drv
