@@ -35,6 +35,9 @@ architecture's sections 3 to 6 are the plan; this note is what was built to it.
   impedance code z, the design review R-6, as on drv `pu pd z0..z3 zb0..zb3
   pad vdd vss` and clk_tx `ck ckb z0..z3 zb0..zb3 pad vdd vss`); its load
   becomes the line-impedance load of the architecture, §2.
+- ck8_buf: `in inb ck8 ck8b vdd vss` (the design review R-18): the switch PLL's pair in,
+  ck8 and ck8b out to ser8, clk_tx and efir. The lane cell's ck8 and ck8b ports became
+  `pll pllb`, the PLL's pair, which the lane's ck8_buf takes.
 - Everything else keeps its ports.
 
 ## Codes (one name set everywhere: RTL registers, model, lane bench)
@@ -108,8 +111,9 @@ section contents, fixed here so the model can read them:
   mid-level, this end's driver idle (mid-level, terminating), at least 5 UI
   before the peak and 30 UI after; plus "arrival_ps" (launch to the line's
   half-swing crossing of a step).
-- echo: times from the launching ck8 edge of the own bit (the ideal ck8
-  source's crossing that starts it in ser8's final mux2), far end idle:
+- echo: times from the switch PLL's edge that launches the own bit (the PLL
+  source's crossing whose edge, through ck8_buf, starts it in ser8's final
+  mux2: ck8_buf's delay is inside every response), far end idle:
   `{"dt_ps", "t0_ps",
     "line_rise_mv", "line_fall_mv": the line's response to an own 0->1 and
         1->0 step (held levels either side), absolute mV;

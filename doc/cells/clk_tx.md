@@ -52,3 +52,10 @@ ss in the lane'): with 5 / 4 fins the clean-clone CI of a019155 (2026-12-20) rea
 deck had read 0.63 / 2.61 / 0.18 ps (the deck reads about 0.25 to 0.5 ps under the lane). With
 4 / 3 fins the deck reads 1.61 / 0.44 / 1.91 ps (clock late at tt and ff, early at ss; by
 hand, 2026-12-20).
+
+With ck8_buf between the switch PLL and the transmit blocks (the design review R-18) the deck
+reads -2.05 / -1.20 / -2.17 ps (data less clock, the clock late at every corner; the blocks
+bench by hand on commit 0e5fef1, 2026-12-20): ck8_buf's edges (11 ps 10-90 % at tt, where the
+ideal source had 8) delay ser8's final mux2 more than clk_tx's first inverter. The first
+stage is left at 4 / 3 fins: every corner is within the 3 ps row, and the lane is the judge
+(doc/cells/ck8_buf.md).

@@ -8,7 +8,8 @@ and the parents ser8, des8 and clk_tx.
 
 Ports
   d0..d7        transmit word from the gearbox, captured on ck2tx (d0 sent first)
-  ck8 ck8b      8 GHz transmit clock (the switch PLL; a bench source)
+  pll pllb      the switch PLL's 8 GHz pair (a bench source behind 100 ohm a phase), into
+                the lane's ck8_buf, which drives ck8 and ck8b to ser8, clk_tx and efir
   ck2tx         2 GHz word clock out of the serialiser
   idle          1: transmitter at mid-level (half the legs high, half low)
   ec0..ec5 ee0..ee2   echo-reference amplitude and edge codes
@@ -27,7 +28,8 @@ Ports
 Wire loads (the architecture, §6 Benches), all x cscale: 1 fF on every net
 between blocks, 5 fF on the summing node (vref) and on each slicer input
 (x wlx, which the wireload bench sets to 2), 3 fF on each clock to the
-slicers. Local nets inside the cells carry their own 0.15 fF.
+slicers, 3 fF on ck8 and on ck8b (a 1 fF wire to each of ser8, clk_tx and
+efir). Local nets inside the cells carry their own 0.15 fF.
 
 ## The loads wlx scales (the wireload bench)
 
