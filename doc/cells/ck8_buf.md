@@ -99,3 +99,12 @@ cores, with ck8_buf inside the lane on the local rails: errors 0 of 127 both way
 it), 320 simulated bits at 2.73 CPU s a bit. Own edges reached the line 1.5 ps after the
 model's t_half from the PLL's edge placed them (49.5 against 48.0 ps modulo a UI, the far-idle
 run's line crossings).
+
+The same at ss (by hand on commit 0e5fef1, 2026-12-20): errors 0 of 127 both ways, tx_skew_ps
+0.38, eye 168.5 mV and 0.846 UI, sampling offset 2.25 ps, residual echo 26.06 mV at the
+model's worst phase 5 (the model 17.47 mV; the row was already open at ss, 25.03 mV in the
+README's run), supply noise 8.9 mV, power 4.39 mW and energy 0.275 pJ/bit, 2.91 CPU s a
+simulated bit. Own edges reached the line 2.2 ps after the model's t_half placed them (6.7
+against 4.5 ps modulo a UI); the decisions sat 6.0 ps earlier after own edges than the
+model's phase (phase_realised_ps -12.50 against phase_target_ps -6.47; at tt -15.02 against
+-11.28).
