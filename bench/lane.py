@@ -33,6 +33,15 @@ R-3, R-5, R-7, R-12):
      ways with the fifteen neighbours (errors against the launched sequences,
      eye, sampling offset of the worse slicer, transmit skew, supply noise,
      energy), and the model's eye and margins over the same sequences.
+
+The eye's height is read at the best shift (the locked row eye_height), its
+width at each decision's calibrated threshold (R-20, the locked row
+eye_width): the threshold of the slicer that decided, at its trims, at the
+level its inputs sit at, from the model's slicer figures of the run
+(eye_width_zero_ui keeps the width at zero). The far-idle run gives each
+slicer's realised decision instant after its clock's crossing beside the
+model's, the slicer deck's aperture centre (R-17: decision_realised_sa0_ps,
+decision_realised_sa1_ps, decision_model_ps).
 """
 import argparse
 import importlib.util
@@ -815,6 +824,80 @@ def own_bits_seen(w, own, t_from, t_to, delay=None):
     return (ph_d + delay) % UI, index, delay
 
 
+def thresholds(ln, w, dec, ts, mdl, codes):
+    """Each decision's calibrated threshold (V): the threshold on line - vref of
+    the slicer that made it, at its trims in codes and at the level its inputs
+    sit at (vref above the local rails' middle: own bit 1, 'hi'; else 'lo'),
+    from the model's slicer figures of this run (model.slicer.Slicers)."""
+    mid = (at(w, "vddl", ts) + at(w, "vssl", ts)) / 2
+    level = np.where(at(w, "vref", ts) > mid, "hi", "lo")
+    sa = np.where(np.isin(ts, dec["sa0"][0]), "sa0", "sa1")
+    return np.array([mdl.threshold_mv(codes, s, lv) for s, lv in zip(sa, level)]) * 1e-3
+
+
+def decision_instant(w, tc, q, level, shifts):
+    """One slicer's realised decision instant (s after its clock's rising
+    crossings tc), read from its decisions q and line - vref: at each shift s,
+    the decisions of one input level are reproduced by a threshold when every 1
+    lies above every 0 at tc + s, and the gap (the lowest 1 less the highest 0,
+    the worse of the two levels; one threshold a level, free: the slicer's own
+    offset in the lane) says by how much. The instant is the shift of the
+    largest gap, the middle of the span of shifts that reproduce every
+    decision. (The span's centre itself was tried first: on a synthetic wave
+    of the residual's bandwidth with 63 decisions at a known instant it was
+    off by up to 5.5 ps where the largest gap was within 1.5 ps.) Where no
+    shift reproduces them all, the instant is the middle of the shifts with
+    the fewest misses at the best thresholds. Returns (instant, the span's
+    width, the gap there in V, misses there)."""
+    vd = w["line"] - w["vref"]
+    gaps, miss = [], []
+    for s in shifts:
+        v = np.interp(tc + s, w["t"], vd)
+        g, m = np.inf, 0
+        for lv in ("lo", "hi"):
+            sel = level == lv
+            v1, v0 = v[sel & (q == 1)], v[sel & (q == 0)]
+            if len(v1) == 0 or len(v0) == 0:
+                continue        # one side only: any threshold reproduces them
+            g = min(g, float(v1.min() - v0.max()))
+            # fewest misses over thresholds between the sorted values
+            x = np.sort(np.concatenate([v1, v0]))
+            cand = np.concatenate([[x[0] - 1], (x[:-1] + x[1:]) / 2, [x[-1] + 1]])
+            m += int(min(np.sum(v1 <= c) + np.sum(v0 > c) for c in cand))
+        gaps.append(g)
+        miss.append(m)
+    gaps, miss = np.array(gaps), np.array(miss)
+    if not np.isfinite(gaps).any():
+        raise kd.SimError("decision instant: no input level holds both decisions")
+    if (gaps > 0).any():
+        ib = int(np.argmax(gaps))
+        a, z = open_span(gaps > 0, ib)
+        return shifts[ib], shifts[z] - shifts[a], float(gaps[ib]), 0
+    ib = int(np.argmin(miss))
+    a, z = open_span(miss == miss[ib], ib)
+    i = (a + z) // 2
+    return shifts[i], shifts[z] - shifts[a], float(gaps[i]), int(miss[i])
+
+
+def open_span(mask, i0):
+    """(first, last) index of the run of True in mask that holds i0."""
+    a = i0
+    while a > 0 and mask[a - 1]:
+        a -= 1
+    z = i0
+    while z < len(mask) - 1 and mask[z + 1]:
+        z += 1
+    return a, z
+
+
+# the decision instants searched, after the slicer's clock's crossing: its inputs act between
+# its clock's rise (ck's edge starts about 12 ps before its crossing at ss) and its latch's
+# firing (the deck's window ends 7 to 11 ps after the crossing). Searched out to 30 ps, the far-
+# idle run at ss took sa1's at 28 ps, a second separating shift of the same decisions (the lane
+# by hand, 2026-12-20), where -10 to 20 ps gives 7.75 ps
+DEC_SHIFTS = np.arange(-10e-12, 20e-12 + 1e-15, 0.25e-12)
+
+
 def residual_figs(ln, w, own, t_end, mdl, codes, phase):
     """Residual echo at the decision instants of both slicers, far end idle,
     over N_CMP consecutive decisions (one period of the own PRBS7), and its
@@ -859,17 +942,35 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
         cm = (at(w, "vddl", ts[mine]) + at(w, "vssl", ts[mine]) - vdd) / 2 * 1e3
         figs[f"residual_offset_{sa}_mv"] = float(np.mean(vdec[mine] - model_at[mine]))
         figs[f"residual_rail_cm_{sa}_mv"] = float(np.mean(cm))
+    # the decision instants (R-17): the model's (its aperture after the clock's
+    # crossing) beside each slicer's realised one, read from these decisions,
+    # which sit near the threshold (far end idle)
+    figs["decision_model_ps"] = ln.aperture * 1e12
+    mid = (at(w, "vddl", ts) + at(w, "vssl", ts)) / 2
+    level = np.where(at(w, "vref", ts) > mid, "hi", "lo")
+    for sa in ("sa0", "sa1"):
+        mine = np.isin(ts, dec[sa][0])
+        tc = ts[mine] - ln.aperture
+        q = dec[sa][1][np.isin(dec[sa][0], ts)]
+        cen, span, gap, miss = decision_instant(w, tc, q, level[mine], DEC_SHIFTS)
+        figs[f"decision_realised_{sa}_ps"] = cen * 1e12
+        figs[f"decision_span_{sa}_ps"] = span * 1e12
+        figs[f"decision_gap_{sa}_mv"] = gap * 1e3
+        figs[f"decision_misses_{sa}"] = miss
     return figs
 
 
-def eye(w, ts, bits):
+def eye(w, ts, bits, thr=None):
     """Eye of line - vref about the instants ts for the far bits decided there:
-    height at the best shift, width at the zero threshold, and the centre's
+    height at the best shift, width at the threshold thr (V, one a decision:
+    each slicer's calibrated threshold; zero if not given), and the centre's
     distance from the instants (s)."""
     phis = np.arange(-UI / 2, UI / 2 + 1e-13, 0.5e-12)
     vd = w["line"] - w["vref"]
-    hi = np.array([np.min(np.interp(ts[bits == 1] + p, w["t"], vd)) for p in phis])
-    lo = np.array([np.max(np.interp(ts[bits == 0] + p, w["t"], vd)) for p in phis])
+    th = np.zeros(len(ts)) if thr is None else np.asarray(thr, dtype=float)
+    one, zero = bits == 1, bits == 0
+    hi = np.array([np.min(np.interp(ts[one] + p, w["t"], vd) - th[one]) for p in phis])
+    lo = np.array([np.max(np.interp(ts[zero] + p, w["t"], vd) - th[zero]) for p in phis])
     hgt = hi - lo
     openp = (hi > 0) & (lo < 0)
     ib = int(np.argmax(hgt))
@@ -897,10 +998,12 @@ def eye(w, ts, bits):
     return float(np.max(hgt)), ez - ea, (ez + ea) / 2, phis, hi, lo
 
 
-def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
+def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end, mdl, codes):
     """PRBS7 both ways: errors against the launched sequences, the eye of each
-    slicer and of both, the sampling offset of the worse slicer (R-7), the
-    transmit skew at the far pad (DR-9), supply noise and energy."""
+    slicer and of both (its height at zero threshold, its width at each
+    slicer's calibrated threshold, R-20), the sampling offset of the worse
+    slicer (R-7), the transmit skew at the far pad (DR-9), supply noise and
+    energy."""
     vdd = c["vdd"]
     figs = {}
     # receive direction: des8 words against the far end's launched bits
@@ -939,16 +1042,21 @@ def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
     # eyes at the sampling instants: both slicers, and each alone (R-7)
     k = np.arange(min(N_CMP, len(ts)))
     bits, tsk = far_bits[lag_sl + k], ts[k]
-    h, wd, cen, phis, hi, lo = eye(w, tsk, bits)
+    thr = thresholds(ln, w, dec, tsk, mdl, codes)
+    h, wd0, cen, phis, hi, lo = eye(w, tsk, bits)
+    _, wd, _, *_ = eye(w, tsk, bits, thr)
     figs["eye_height_mv"] = h * 1e3
-    figs["eye_width_ui"] = wd / UI
+    figs["eye_width_ui"] = wd / UI                  # at the calibrated thresholds
+    figs["eye_width_zero_ui"] = wd0 / UI            # at zero, as read before R-20
+    figs["eye_threshold_max_mv"] = float(np.max(np.abs(thr))) * 1e3
     figs["eye_open"] = int(wd > 0)
     offs = []
     for sa in ("sa0", "sa1"):
         sel = np.isin(tsk, dec[sa][0])
-        _, wd_s, cen_s, *_ = eye(w, tsk[sel], bits[sel])
+        _, wd_s0, cen_s, *_ = eye(w, tsk[sel], bits[sel])
+        _, wd_s, *_ = eye(w, tsk[sel], bits[sel], thr[sel])
         figs[f"eye_width_{sa}_ui"] = wd_s / UI
-        if wd_s > 0:
+        if wd_s0 > 0:
             figs[f"sampling_offset_{sa}_ps"] = abs(cen_s) * 1e12
             offs.append(abs(cen_s))
     if len(offs) == 2:      # a closed eye has no centre: the row stays unmeasured
@@ -959,7 +1067,7 @@ def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
     pw = float(np.mean(vloc * w["imeas"][m2]))
     figs["power_mw"] = pw * 1e3
     figs["energy_pj_bit"] = pw / 16e9 * 1e12
-    return figs, (tsk, bits, phis, hi, lo)
+    return figs, (tsk, bits, phis, hi, lo, thr)
 
 
 class LaneModel:
@@ -1000,8 +1108,13 @@ class LaneModel:
         k = min(max(int(ec), 0), 62)
         return float(abs(sw[k + 1] - sw[k]) / 2)
 
-    def agreement(self, codes, phase, own_now, far_bits, height_mv, width_ui):
-        return self.m.agreement(codes, phase, own_now, far_bits, height_mv, width_ui)
+    def agreement(self, codes, phase, own_now, far_bits, height_mv, width_ui, thr_mv=None):
+        return self.m.agreement(codes, phase, own_now, far_bits, height_mv, width_ui, thr_mv)
+
+    def threshold_mv(self, codes, sa, level):
+        """Slicer sa's calibrated threshold on line - vref (mV) at its trims in
+        codes and input level ('lo' or 'hi'): the decision is 1 above it."""
+        return -self.m.slicers.net_offset_mv(sa, level, codes[f"{sa}_tl"], codes[f"{sa}_th"])
 
 
 def train_codes(work, fj, mfigs):
@@ -1073,7 +1186,8 @@ class LaneRuns:
             figs.update(residual_figs(self.ln, waves["residual"], self.own_long, self.t_res,
                                       self.mdl, self.codes, self.phase))
         wp = waves["prbs"]
-        pf, eyedata = prbs_figs(self.ln, self.c, wp, self.own_long, self.far_bits, self.t_ok, self.t_prbs)
+        pf, eyedata = prbs_figs(self.ln, self.c, wp, self.own_long, self.far_bits, self.t_ok, self.t_prbs,
+                                self.mdl, self.codes)
         figs.update(pf)
         # ---- the model over the same sequences at the coded phase (DR-4)
         tsk, bits = eyedata[0], eyedata[1]
@@ -1081,7 +1195,7 @@ class LaneRuns:
             _, own_index, _ = own_bits_seen(wp, self.own_long, self.t_ok, self.t_prbs,
                                             delay=figs["own_delay_ps"] * 1e-12)
             cmp = self.mdl.agreement(self.codes, self.phase, self.own_long[own_index(tsk)], bits,
-                                     figs["eye_height_mv"], figs["eye_width_ui"])
+                                     figs["eye_height_mv"], figs["eye_width_ui"], eyedata[5] * 1e3)
             # the rows' two figures keep their names; the model's eye and margins over
             # these sequences are seq_*, apart from the blocks' worst-case model_*
             for k, v in cmp.items():

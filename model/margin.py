@@ -80,12 +80,14 @@ def summary(figs, codes, phase, offset_mv=None, echo=None):
             "tmargin_ber_ps": tm_b, "ber_estimate": ber0, **t}
 
 
-def lane_eye(figs, own_bits, far_bits, codes, phase, echo_scale=1.0, echo=None):
+def lane_eye(figs, own_bits, far_bits, codes, phase, echo_scale=1.0, echo=None, thr_mv=None):
     """The model's eye over the lane's own sequences, as the lane bench reads
     its transistor eye: decision n sees far bit n and own bit n (both periodic,
     aligned), the sampling instant swept by -UI/2..UI/2 in 0.5 ps; height the
-    largest (lowest one - highest zero), width the open run (threshold 0)
-    about that instant. Returns (height mV, width UI, phis ps, hi, lo)."""
+    largest (lowest one - highest zero), width the open run about that
+    instant at the thresholds thr_mv (one a decision: the slicers' calibrated
+    thresholds; 0 if not given). Returns (height mV, width UI, phis ps, hi, lo),
+    hi and lo against the thresholds."""
     own_bits, far_bits = np.asarray(own_bits), np.asarray(far_bits)
     if len(own_bits) != len(far_bits):
         raise ValueError(f"own and far sequences differ in length ({len(own_bits)}, {len(far_bits)})")
@@ -96,23 +98,26 @@ def lane_eye(figs, own_bits, far_bits, codes, phase, echo_scale=1.0, echo=None):
               echo_scale=echo_scale)
     v = eye.F + eye.O                                   # aligned decisions
     b = far_bits == 1
-    hi = v[:, b].min(axis=1)
-    lo = v[:, ~b].max(axis=1)
-    hgt = hi - lo
+    hgt = v[:, b].min(axis=1) - v[:, ~b].max(axis=1)
     ib = int(np.argmax(hgt))
+    th = np.zeros(len(far_bits)) if thr_mv is None else np.asarray(thr_mv, dtype=float)
+    if th.shape != far_bits.shape:
+        raise ValueError(f"{len(th)} thresholds for {len(far_bits)} decisions")
+    hi = (v - th)[:, b].min(axis=1)
+    lo = (v - th)[:, ~b].max(axis=1)
     run = open_run((hi > 0) & (lo < 0), ib)
     width = 0.0 if run is None else float(phis[run[1]] - phis[run[0]])
     return float(hgt[ib]), width / UI_PS, phis, hi, lo
 
 
 def agreement(figs, own_bits, far_bits, codes, phase, offset_mv, lane_height_mv,
-              lane_width_ui, echo_scale=1.0):
+              lane_width_ui, echo_scale=1.0, thr_mv=None):
     """The model's eye and margins over the lane's sequences against the
     lane's transistor eye, with the same terms (offset, sigma, setup and
     hold) on both sides. Returns the model's eye and margins, the lane's
     margins, model_eye_err_pct (worse of height and width, relative to the
     lane) and model_margin_err_pct (worse of vmargin and tmargin)."""
-    h, w_ui, *_ = lane_eye(figs, own_bits, far_bits, codes, phase, echo_scale)
+    h, w_ui, *_ = lane_eye(figs, own_bits, far_bits, codes, phase, echo_scale, thr_mv=thr_mv)
     t = terms(figs, offset_mv)
     vm, tm = margins(h, w_ui * UI_PS, t)
     lvm, ltm = margins(lane_height_mv, lane_width_ui * UI_PS, t)

@@ -50,6 +50,7 @@ class Model:
         check_figures(figs)
         self.figs = figs
         self.echo = Echo(figs)
+        self.slicers = Slicers(figs)
 
     def residual_mv(self, codes, phase):
         """Peak residual echo (mV) over PRBS7 at phase (model.echo.residual_mv)."""
@@ -77,14 +78,16 @@ class Model:
         out = residual_mv(self.echo, codes, phase, bits)
         return {k[:-3]: v for k, v in out.items() if k.endswith("_mv")}
 
-    def agreement(self, codes, phase, own_now, far_bits, lane_height_mv, lane_width_ui):
+    def agreement(self, codes, phase, own_now, far_bits, lane_height_mv, lane_width_ui,
+                  thr_mv=None):
         """The model's eye and margins over the lane's own sequences at the
         coded phase, against the lane's eye, with the same terms on both sides
-        (model.margin.agreement; the offset after the trims in codes)."""
+        (model.margin.agreement; the offset after the trims in codes); the eye
+        widths at the same thresholds, one a decision (mV; zero if not given)."""
         bits = self.own_at_decisions(phase, own_now)
         t = terms(self.figs, codes=codes)
         return agreement(self.figs, bits, far_bits, codes, phase, t["offset_mv"],
-                         lane_height_mv, lane_width_ui)
+                         lane_height_mv, lane_width_ui, thr_mv=thr_mv)
 
 
 def figures(path):

@@ -172,7 +172,10 @@ def ctl_sar(trim, level, result_var):
 # ---------------------------------------------------------------- the block deck
 
 TDEC_SEQ = [(lvl, vd) for lvl in ("lo", "mid", "hi") for vd in (0.05, -0.05, 0.005, -0.005)]
-SH_TX_PS = [-4.5 + 1.5 * k for k in range(14)]   # transition instants (ps) against ck's rising 50 %
+# transition instants (ps) of the sources against ck's rising 50 %: through the inputs' 4.3 ps
+# time constants the inputs cross about 4 ps later, so the sweep covers -3.5 to 16.5 ps at the
+# slicer (every window edge at tt, ss and ff fell between 1.2 and 10.6 ps, 2026-12-20)
+SH_TX_PS = [-7.5 + 1.5 * k for k in range(14)]
 SH_REF_PS = 40.0                         # reference transitions: 40 ps before and after the edge
 SH_A = 0.05                              # +-50 mV differential steps (about the eye's half height)
 SH_LEVELS = ("lo", "hi")
@@ -218,6 +221,114 @@ def _sh_pwl(sign):
     return _pwl(pts), n
 
 
+# ---- the lane's fixture around the slicer under test (the design review, R-17) ----
+R_LINE = 25.0           # the line's source: this end's 50 ohm driver against the 50 ohm trace
+R_VREF = 100.0          # vref's source: the replica's 200 ohm against its 200 ohm load (architecture, section 2)
+C_LINE_FF = 171.0       # the line's node: 150 fF pad, ~6 fF drv, 1 + 5 + 5 fF wires, ~4 fF of the two slicers' gates
+C_VREF_FF = C_LINE_FF / 4   # 100 ohm x C_ref = 25 ohm x C_line (DR-2; the replica's Cref and ee sizing)
+C_VREF_REST_FF = C_VREF_FF - 15.0 - 4.0   # the replica's and efir's share: C_ref less 5 + 5 + 5 fF wires and the gates
+N8_EDGE = 25e-12        # the stand-in for dly's last node n8: 0-100 % ramps (20 ps 10-90 %)
+N8_T0 = 18e-12          # its first fall before the shift: ck then first crosses near T_EDGE0 at tt
+CK_FIND = 20e-12        # a rising crossing of ck is looked for this far either side of its nominal instant
+
+
+def _trap(arg):
+    """A B-source expression of the stand-in's 8 GHz trapezoid (0..1) at time arg: rising
+    over N8_EDGE from 0, high until half a period, falling over N8_EDGE; no breakpoints."""
+    ph = f"(({arg}) - 125p*floor(({arg})/125p))"
+    e = f"{N8_EDGE * 1e12:g}p"
+    top = f"{(TCK / 2 + N8_EDGE) * 1e12:g}p"
+    return f"max(0, min(1, min({ph}/{e}, ({top} - {ph})/{e})))"
+
+
+def fixture():
+    """The slicer under test (Xs, on ck) in the lane's surroundings: clk_buf driven by a copy
+    of dly's output stage and loaded as cells/lane.sp loads it, the line and vref through
+    their source impedances, and the second slicer (Xt, on ckb) on the same inputs."""
+    tr = transistors()
+    dv = " ".join(f"{p}={{p_{p}}}" for p, _ in tr)
+    L = ["Vdd vdd 0 {vdd}",
+         "Vdds vdds 0 {vdd}   ; the slicer under test's own supply (its power)",
+         "Vss vss 0 0",
+         "* ---- the clock: n8 (dly's last node) is a stand-in ramp; dly's output stage, clk_buf and",
+         "* every load of ck and ckb are those of cells/lane.sp. tsh (s) shifts the ramp so that ck",
+         "* crosses VDD/2 rising at 55 ps + n*125 ps; each figure is timed from ck's own crossing.",
+         f"Bn8 n8 0 V = {{vdd}}*(1 - {_trap(f'time - tsh - {N8_T0 * 1e12:g}p')})",
+         "Nbon ckd n8 vss vss nmos_slvt nfin=5 l=20n   ; dly's output stage (cells/clk/dly.sp Nbon)",
+         "Nbop ckd n8 vdd vdd pmos_slvt nfin=5 l=20n   ; dly's output stage (cells/clk/dly.sp Nbop)",
+         "Cw_ckd ckd vss {1f*cscale}",
+         "Xbuf ckd ck ckb vdd vss clk_buf",
+         "Vckm ck cks 0   ; the clock's current into the slicer under test",
+         "Cw_ck ck vss {3f*cscale}",
+         "Cw_ckb ckb vss {3f*cscale}",
+         "* the receive divider on ck/ckb (its ck4 output carries its wire; the second divider and",
+         "* des8's stage-1 clock inverter, which load ck only through it, are left out)",
+         "Xdr4 ck ckb ck4 ck4b vdd vss div2",
+         "Cw_ck4 ck4 vss {1f*cscale}",
+         "Cw_ck4b ck4b vss {1f*cscale}",
+         "* des8's retiming latch: q0 (this slicer's q) and ck/ckb, as in cells/rx/des8.sp",
+         "Xret q ckb ck q0r vdd vss latch",
+         "Cw_q0 q vss {1f*cscale}",
+         "Cw_q0b qb vss {0.15f*cscale}",
+         "Cw_q0r q0r vss {0.15f*cscale}",
+         "* ---- the inputs: a DC part (altered while stopped) in series with two PWL parts switched",
+         "* by pa, pb, at each source; the line through 25 ohm, vref through 100 ohm",
+         "Vinp lsrc ls1 dc {vdd/4}", "Vinn rsrc rs1 dc {vdd/4}",
+         f"Rline lsrc dpad {R_LINE:g}   ; drv's 50 ohm against the trace's 50 ohm",
+         "xpad dpad line vss pad",
+         "Cdrv line vss {6f*cscale}   ; drv's output devices",
+         "Cw_line line vss {1f*cscale}",
+         "Cw_sa0p line vss {5f*cscale}",
+         "Cw_sa1p line vss {5f*cscale}",
+         f"Rvref rsrc vref {R_VREF:g}   ; the replica's node: its 200 ohm legs against its 200 ohm load",
+         f"Cref vref vss {{{C_VREF_REST_FF:g}f*cscale}}   ; the replica's and efir's share of C_ref = C_line/4",
+         "Cw_sum vref vss {5f*cscale}",
+         "Cw_sa0n vref vss {5f*cscale}",
+         "Cw_sa1n vref vss {5f*cscale}",
+         "* the probe: the same sources into the stated node time constants with no slicer, whose",
+         "* difference crosses zero where the slicer inputs' would without the slicers' kickback",
+         f"Rpl lsrc pl {R_LINE:g}", f"Cpl pl vss {{{C_LINE_FF:g}f*cscale}}",
+         f"Rpr rsrc pr {R_VREF:g}", f"Cpr pr vss {{{C_VREF_FF:g}f*cscale}}",
+         "Vcal cal 0 dc 0"]
+    for t in ("tl", "th"):
+        for k in range(6):
+            L.append(f"V{t}{k} {t}{k} 0 dc {{{(k == 5) * 1}*vdd}}")
+    L += [f"Xs line vref cks tl0 tl1 tl2 tl3 tl4 tl5 th0 th1 th2 th3 th4 th5 cal q qb vdds vss slicer {dv}",
+          "* the second slicer on ckb, nominal devices, codes 32/32",
+          "Xt line vref ckb vss vss vss vss vss vdd vss vss vss vss vss vdd cal q1 q1b vdd vss slicer",
+          "Cw_q1 q1 vss {1f*cscale}",
+          "Cw_q1b q1b vss {0.15f*cscale}",
+          "* the divider's stated start (cells/lane.sp's bench, bench/lane.py)",
+          ".ic v(xdr4.m)=0 v(xdr4.mi)={vdd} v(xdr4.sp)=0 v(xdr4.sn)={vdd}"]
+    return L
+
+
+def alone():
+    """Part D's circuit, built inside .control: the slicer under test alone on ideal
+    sources (its own input capacitance and its input switches' noise)."""
+    L = ["* slicer alone on ideal sources: input capacitance and the switches' noise",
+         ".include @HEADER@", ".include @NETLIST@", ".param ckv0=0 acp=0 acn=0",
+         "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck ck 0 dc {ckv0*vdd}",
+         "Vinp inp 0 dc {vdd/4} ac {acp}", "Vinn inn 0 dc {vdd/4} ac {acn}", "Vcal cal 0 dc 0"]
+    for t in ("tl", "th"):
+        for k in range(6):
+            L.append(f"V{t}{k} {t}{k} 0 dc {{{(k == 5) * 1}*vdd}}")
+    L += [f"Xs {PORTS} slicer", "Cq q 0 {1f*cscale}", "Cqb qb 0 {0.15f*cscale}", ".end"]
+    return ["circbyline " + l for l in L]
+
+
+def _ck_find(name, i0, level="vh", rising=True):
+    """Control lines: the index (fractional, 0.5 ps grid) of ck's crossing of level within
+    CK_FIND of index i0 into name; a crossing not found fails the run."""
+    w = int(round(CK_FIND / 0.5e-12))
+    c1, c2 = ("<", ">=") if rising else (">", "<=")
+    return [f"let {name} = 0", f"let i = {i0 - w}", f"while i < {i0 + w}",
+            f"  if v(ck)[i] {c1} {level}", f"    if v(ck)[i+1] {c2} {level}",
+            f"      let {name} = i + ({level} - v(ck)[i])/(v(ck)[i+1] - v(ck)[i])",
+            "      break", "    end", "  end", "  let i = i + 1", "end",
+            f"if {name} eq 0", f'  echo "slicer deck error: no crossing of ck near {i0 * 0.5:g} ps"', "end"]
+
+
 def deck_text():
     """The block deck (a template for kd.render: @HEADER@, @NETLIST@)."""
     tr = transistors()
@@ -226,8 +337,17 @@ def deck_text():
     shn, _ = _sh_pwl("-")
     L = ["slicer block bench: decision times, offsets, trims, the lane seed, setup/hold, power",
          "* Written by bench/blocks/slicer.py (--write); do not edit by hand.",
-         "* One slicer at the header's corner, ideal 8 GHz clock (10 ps edges, rising 50 % at",
-         "* 55 ps + n*125 ps), ideal inputs. Prints 'slicer_... = number' lines:",
+         "* One slicer at the header's corner under the lane's clock (R-17): clk_buf, driven by a",
+         "* copy of dly's output stage and loaded as in cells/lane.sp (the second slicer on ckb,",
+         "* the receive divider, des8's retiming latch, the 3 fF clock wires), ck rising through",
+         "* VDD/2 at about 55 ps + n*125 ps; inputs through the line's 25 ohm (with its pad) and",
+         "* vref's 100 ohm into the lane's node capacitances, shared with the second slicer.",
+         "* The clock's reference instant is ck's rising VDD/2 crossing at clk_buf's output, the",
+         "* instant that bench/lane.py's Lane.decisions reads on ck: every time below is from it.",
+         "* Prints 'slicer_... = number' lines:",
+         "*   slicer_ck_shift_ps  the shift that put ck's crossing on 55 ps + n*125 ps (first run);",
+         "*       slicer_ck_err_ps  ck's largest distance from there in part A; slicer_ck_rise_ps",
+         "*       ck's 10-90 % rise; slicer_ck_high_ps  ck's time above VDD/2",
          "*   slicer_tdec_{lo,mid,hi}_ps  worse sign of a 5 mV input after a 50 mV opposite",
          "*       decision, ck rising 50 % to q at VDD/2, at VDD/4, VDD/2, 3VDD/4 (DR-1); slicer_ok_*",
          "*   slicer_clk_to_q_ps  the same at 50 mV, worse edge and level; slicer_cq_{lvl}_ps per level;",
@@ -240,27 +360,37 @@ def deck_text():
          "*   slicer_cin_{reset,eval}_ff  inn's capacitance at 1 GHz, cal = 0 (ck low / high);",
          "*       slicer_cin_cal_ff  inn's with cal = 1; slicer_cin_inp_cal_ff  inp's with cal = 1",
          "*   slicer_nsw_mv  rms noise of gp - gn from the input switches (.noise, to 1 THz: kT/C)",
-         "*   slicer_power_uw  supply plus clock input over the decision-time run",
-         "* and writes sh.dat (setup/hold run) and noise.dat (the switches' noise spectrum) for read().",
-         "* Offsets are input-referred, positive = the slicer says 1 at zero input.",
+         "*   slicer_power_uw  the slicer's supply plus its clock input over the decision-time run",
+         "* and writes sh.dat (setup/hold run: the latch, ck and the probe) and noise.dat (the",
+         "* switches' noise spectrum) for read(). Capacitance and noise are the slicer's alone, on",
+         "* ideal sources (part D's own circuit). Offsets are input-referred at the sources,",
+         "* positive = the slicer says 1 at zero input.",
          ".include @HEADER@", ".include @NETLIST@",
-         ".param ckv0=0 acp=0 acn=0 pa=0 pb=0",
+         ".param pa=0 pb=0 tsh=0",
          "* da, db: parts A and B are delayed past every run (1 s) while not in use, so that",
          "* their PWL corners do not cut the time steps of the runs that do not use them",
          ".param da=1 db=1",
          ".param " + " ".join(f"p_{p}=0" for p, _ in tr[:40]),
          ".param " + " ".join(f"p_{p}=0" for p, _ in tr[40:])]
-    L += sources()
+    L += fixture()
     L += ["* PWL parts: A (decision times) and B (setup/hold), in series with the DC parts",
-          f"Vpa inp1 inp2 {_tdec_pwl('+')} td={{da}}", f"Vna inn1 inn2 {_tdec_pwl('-')} td={{da}}",
-          f"Vpb inp2 0 {shp} td={{db}}", f"Vnb inn2 0 {shn} td={{db}}", instance(), ".control",
+          f"Vpa ls1 ls2 {_tdec_pwl('+')} td={{da}}", f"Vna rs1 rs2 {_tdec_pwl('-')} td={{da}}",
+          f"Vpb ls2 0 {shp} td={{db}}", f"Vnb rs2 0 {shn} td={{db}}", ".control",
           "* vddv: this corner's supply (the source's own value), kept in the const plot",
           "setplot const", "let vddv = @vdd[dc]"]
+    # ---- 0: the clock's shift
+    i_ref = int(round((T_EDGE0 + 2 * TCK) / 0.5e-12))
+    L += ["* ---- 0: where ck crosses with no shift; the shift puts its third edge on 305 ps",
+          "setplot const", "reset", f"tran 0.5p {(T_EDGE0 + 2 * TCK) * 1e12 + 40:.0f}p 0 2p",
+          "linearize v(ck)", "let vh = vddv/2"] + _ck_find("ick", i_ref)
+    L += [f"let shv = ({i_ref} - ick)*0.5e-12", "alterparam tsh = $&shv",
+          "let shps = shv*1e12", 'echo "slicer_ck_shift_ps = $&shps"', "destroy all"]
     # ---- A: decision times, clk-to-q, power
     nA = 1 + len(TDEC_SEQ)
     L += ["* ---- A: decision times, clock to q, power", "setplot const", "alterparam pa=1",
           "alterparam da=0", "reset", f"tran 0.5p {(T_EDGE0 + TCK * nA) * 1e12:.0f}p 0 2p",
-          "linearize v(q) v(vdd) vdd#branch v(ck) vck#branch", "let vh = v(vdd)[0]/2"]
+          "linearize v(q) v(vdds) vdds#branch v(ck) v(cks) vckm#branch", "let vh = v(vdds)[0]/2",
+          "let ckerr = 0"]
     worst = {"lo": [], "mid": [], "hi": []}
     big, bigl = [], {}
     for n, (lvl, vd) in enumerate(TDEC_SEQ, start=1):
@@ -268,13 +398,22 @@ def deck_text():
         rising = vd > 0
         cmp1, cmp2 = ("<", ">=") if rising else (">", "<=")
         nm = f"td{n}"
-        L += [f"let {nm} = 999", f"let i = {i0}", f"while i < {i0 + 240}",
+        L += _ck_find(f"ik{n}", i0)
+        L += [f"if abs(ik{n} - {i0}) > ckerr", f"  let ckerr = abs(ik{n} - {i0})", "end",
+              f"let {nm} = 999", f"let i = floor(ik{n})", f"while i < {i0 + 240}",
               f"  if v(q)[i] {cmp1} vh", f"    if v(q)[i+1] {cmp2} vh",
-              f"      let {nm} = (i + (vh - v(q)[i])/(v(q)[i+1] - v(q)[i]))*0.5 - {i0 * 0.5}",
+              f"      let {nm} = (i + (vh - v(q)[i])/(v(q)[i+1] - v(q)[i]) - ik{n})*0.5",
               "      break", "    end", "  end", "  let i = i + 1", "end"]
         (worst[lvl] if abs(vd) < 0.01 else big).append(nm)
         if abs(vd) > 0.01:
             bigl.setdefault(lvl, []).append(nm)
+    i6 = int(round((T_EDGE0 + TCK * 6) / 0.5e-12))
+    L += ["let ckerr = ckerr*0.5", 'echo "slicer_ck_err_ps = $&ckerr"',
+          "let v10 = vh*0.2", "let v90 = vh*1.8"]
+    L += _ck_find("i10", i6, "v10") + _ck_find("i90", i6, "v90")
+    L += _ck_find("ifall", i6 + int(round(TCK / 2 / 0.5e-12)), "vh", rising=False)
+    L += ["let ckr = (i90 - i10)*0.5", 'echo "slicer_ck_rise_ps = $&ckr"',
+          "let ckh = (ifall - ik6)*0.5", 'echo "slicer_ck_high_ps = $&ckh"']
     for lvl, names in worst.items():
         L += [f"let w = {names[0]}", f"if {names[1]} > w", f"  let w = {names[1]}", "end",
               f'echo "slicer_tdec_{lvl}_ps = $&w"', f"let ok = w lt 62.5", f'echo "slicer_ok_{lvl} = $&ok"']
@@ -285,15 +424,15 @@ def deck_text():
     L += ['echo "slicer_clk_to_q_ps = $&w"', f"let w = {big[0]}"]
     L += sum(([f"if {b} < w", f"  let w = {b}", "end"] for b in big[1:]), [])
     L += ['echo "slicer_cq_fast_ps = $&w"',
-          "let pw = -v(vdd)*vdd#branch - v(ck)*vck#branch",
+          "let pw = -v(vdds)*vdds#branch + v(cks)*vckm#branch",
           f"let pm = mean(pw[{int(T_EDGE0 / 0.5e-12)},{int((T_EDGE0 + TCK * nA) / 0.5e-12) - 1}])*1e6",
           'echo "slicer_power_uw = $&pm"', "destroy all"]
     # ---- B: setup/hold
     L += ["* ---- B: setup and hold (transitions swept across the edge; read() finds the window)",
           "setplot const", "alterparam pa=0", "alterparam da=1", "alterparam pb=1",
           "alterparam db=0", "reset", f"tran 0.5p {(T_EDGE0 + TCK * n_sh) * 1e12:.0f}p 0 2p",
-          "set wr_singlescale", "set wr_vecnames", "linearize v(xs.oa) v(xs.ob) v(ck)",
-          "wrdata sh.dat v(xs.oa) v(xs.ob) v(ck)", "destroy all"]
+          "set wr_singlescale", "set wr_vecnames", "linearize v(xs.oa) v(xs.ob) v(ck) v(pl) v(pr)",
+          "wrdata sh.dat v(xs.oa) v(xs.ob) v(ck) v(pl) v(pr)", "destroy all"]
     # ---- C: offsets, trims, the lane seed: one continuous run per instance
     L += ["* ---- C: offsets by bisection (inputs and codes altered while the run is stopped)",
           "setplot const", "alterparam pb=0", "alterparam db=1", "reset"]
@@ -315,10 +454,11 @@ def deck_text():
         for lvl, f in LEVELS.items():
             L += ctl_bisect(f"slicer_{inst}_{lvl}_mv", f, "zero", 48, 6)
         L += ["destroy all"]
-    L += ["setplot const"] + ctl_mismatch({}) + ["reset"]
-    # ---- D: input capacitance and the switches' noise
-    L += ["* ---- D: input capacitance at 1 GHz (ck held low, then high) and the switches' noise",
-          "alterparam acn=1", "reset", "ac lin 1 1e9 1e9",
+    # ---- D: input capacitance and the switches' noise, on the slicer alone
+    L += ["* ---- D: input capacitance at 1 GHz (ck held low, then high) and the switches' noise,",
+          "* on the slicer alone with ideal sources (its own circuit, nominal devices)", "setplot const"]
+    L += alone()
+    L += ["alterparam acn=1", "reset", "ac lin 1 1e9 1e9",
           "let cin = -imag(vinn#branch)/(2*pi*1e9)*1e15", 'echo "slicer_cin_reset_ff = $&cin"',
           "destroy all", "alterparam ckv0=1", "reset", "ac lin 1 1e9 1e9",
           "let cin = -imag(vinn#branch)/(2*pi*1e9)*1e15", 'echo "slicer_cin_eval_ff = $&cin"',
@@ -354,18 +494,26 @@ def _setup_hold(folder, vdd, figs):
     the evaluation phase and the static 5 mV decision time at that level (DR-1), so a step
     inside the window leaves the slicer less than the 5 mV that DR-1 guarantees. The window
     [t1, t2] holds every t_x whose decision is not taken: setup = -t1, hold = t2 (linear in
-    the latch time between sweep points, 1.5 ps apart). When even the references miss the
-    slack (a slicer slower than the phase), the window is the whole phase: 62.5/2 each."""
+    the latch time between sweep points, 1.5 ps apart). When the static 5 mV decision at
+    that level misses the evaluation phase (slicer_ok_<level> = 0: no instant keeps the 5 mV
+    of DR-1), or even the references miss the slack (a slicer slower than the phase), the
+    window is the whole phase: 62.5/2 each. t_x is where the probe (the inputs' sources
+    into the stated node time constants, no slicer) crosses zero, the edge ck's own rising
+    VDD/2 crossing."""
     import sys as _s
     _s.path.insert(0, str(ROOT / "bench"))
     import kd
     w = kd.read_wrdata(Path(folder) / "sh.dat")
     t, oa, ob = w["time"], w["v(xs.oa)"], w["v(xs.ob)"]
+    t_ck = _crossings(t, w["v(ck)"] - vdd / 2, rising=True)
+    t_in = _crossings(t, w["v(pl)"] - w["v(pr)"], rising=True)
     out, n = {}, 1
     for lvl in SH_LEVELS:
         rows = []
-        for tx in _sh_txs():
-            te = T_EDGE0 + TCK * n
+        for _ in _sh_txs():
+            te = _nearest(t_ck, T_EDGE0 + TCK * n, CK_FIND, "ck's rising crossing")
+            # the probe's input step: rising through zero within the period about the edge
+            tx = (_nearest(t_in, te, 55e-12, "the input step's crossing") - te) * 1e12
             n += 1
             m = (t > te) & (t < te + T_EVAL_PS * 1e-12)
             ia = np.where(oa[m] < vdd / 2)[0]
@@ -376,7 +524,8 @@ def _setup_hold(folder, vdd, figs):
         rows = rows[1:]                                  # drop the settling period
         refp, refm, sweep = rows[0], rows[-1], rows[1:-1]
         slack = min(T_EVAL_PS, figs[f"slicer_tdec_{lvl}_ps"]) - figs[f"slicer_cq_{lvl}_ps"]
-        if not (refp[1] and not refm[1]) or slack <= 0 or not np.isfinite(refp[2] + refm[2]):
+        if figs[f"slicer_ok_{lvl}"] < 0.5 or not (refp[1] and not refm[1]) or slack <= 0 \
+                or not np.isfinite(refp[2] + refm[2]):
             out[lvl] = (T_EVAL_PS / 2, T_EVAL_PS / 2, "late")
             continue
         limp, limm = refp[2] + slack, refm[2] + slack
@@ -409,6 +558,23 @@ def _setup_hold(folder, vdd, figs):
     return out
 
 
+def _crossings(t, v, rising):
+    """Times at which v passes zero (rising or falling), linear between samples."""
+    i = np.where((v[:-1] < 0) != (v[1:] < 0))[0]
+    tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    up = v[i + 1] > v[i]
+    return tc[up] if rising else tc[~up]
+
+
+def _nearest(times, t0, within, what):
+    """The one time of times within `within` of t0; none (or two) fails the reader."""
+    near = times[np.abs(times - t0) <= within]
+    if len(near) != 1:
+        raise ValueError(f"slicer deck: {len(near)} of {what} within {within * 1e12:g} ps of "
+                         f"{t0 * 1e12:.1f} ps (want one)")
+    return float(near[0])
+
+
 def _deck_check():
     """The deck must be the one deck_text() writes. Only the lane seed's literal delvtrand
     values may differ (a cell whose fin counts changed, e.g. a planted sizing fault): those
@@ -424,7 +590,8 @@ def _deck_check():
 def read(folder: Path, figs: dict) -> dict:
     """The figures.json 'slicer' section from the deck's figures and sh.dat."""
     stale = _deck_check()
-    need = [f"slicer_{k}" for k in ("tdec_lo_ps", "tdec_hi_ps", "clk_to_q_ps", "nsw_mv", "cq_lo_ps", "cq_hi_ps")]
+    need = [f"slicer_{k}" for k in ("tdec_lo_ps", "tdec_hi_ps", "clk_to_q_ps", "nsw_mv", "cq_lo_ps", "cq_hi_ps",
+                                    "ok_lo", "ok_hi")]
     need += [f"slicer_{i}_{l}_mv" for i in ("sa0", "sa1") for l in LEVELS]
     need += [f"slicer_{t}{c}_{l}_mv" for t in ("tl", "th") for c in (0, 63) for l in LEVELS]
     need += [f"slicer_offset_{l}_mv" for l in LEVELS]

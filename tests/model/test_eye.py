@@ -106,6 +106,25 @@ class LaneAgreement(unittest.TestCase):
         a = agreement(f, own, far, synth.codes(), 8, 2.0, h / 1.1, w)
         self.assertAlmostEqual(a["model_eye_err_pct"], 10.0)      # (h - h/1.1)/(h/1.1)
 
+    def test_zero_thresholds_read_the_eye_as_before(self):
+        f = synth.figures()
+        own, far = prbs7(127), prbs7(127, invert=True)
+        h, w, *_ = lane_eye(f, own, far, synth.codes(), 8)
+        h0, w0, *_ = lane_eye(f, own, far, synth.codes(), 8, thr_mv=np.zeros(127))
+        self.assertEqual((h, w), (h0, w0))
+
+    def test_a_threshold_off_centre_narrows_the_width_not_the_height(self):
+        f = synth.figures()
+        own, far = prbs7(127), prbs7(127, invert=True)
+        h, w, *_ = lane_eye(f, own, far, synth.codes(), 8)
+        h1, w1, *_ = lane_eye(f, own, far, synth.codes(), 8, thr_mv=np.full(127, 40.0))
+        self.assertEqual(h, h1)
+        self.assertLess(w1, w)
+
+    def test_one_threshold_a_decision(self):
+        with self.assertRaises(ValueError):
+            lane_eye(synth.figures(), prbs7(127), prbs7(127), synth.codes(), 8, thr_mv=np.zeros(126))
+
     def test_sequences_of_unequal_length_are_refused(self):
         with self.assertRaises(ValueError):
             lane_eye(synth.figures(), prbs7(127), prbs7(126), synth.codes(), 8)
