@@ -108,3 +108,28 @@ mend) the wireload bench of the clean-clone CI of 7ee49ab (2026-12-20) reads, at
 | training, end A; end B (1 bidirectional) | 1; 1 | 1; 1 | |
 | errors both ways | 0 | 0 | |
 
+
+## Eye width at the calibrated threshold and the decision instants (R-17, R-20)
+
+The lane bench reads the eye's height at the best shift and its width at each decision's
+calibrated threshold: the threshold of the slicer that decided, at the trims the RTL left, at
+the level its inputs sat at (vref above the local rails' middle: own bit 1), from the model's
+slicer figures of the same run (model.slicer.Slicers); eye_width_zero_ui keeps the width at
+zero. The model's agreement eye is read at the same thresholds. From the far-idle run, whose
+decisions sit near the threshold, each slicer's realised decision instant after its clock's
+crossing (the shift of line - vref, one free threshold a level, that reproduces its
+decisions with the widest gap) is printed beside the model's, the slicer deck's aperture
+centre. At ss (the lane by hand on the design of 358177f, 2026-12-20; phase 5, codes dly 16,
+sa0 29/31, sa1 25/36):
+
+| figure | ss |
+|---|---|
+| eye width at the calibrated thresholds / at zero (UI) | 0.8312 / 0.8315 |
+| largest calibrated threshold (mV) | 1.22 |
+| sampling offset, sa0 / sa1 (ps; row: the worse, 3) | 2.59 / 2.25 |
+| decision instant: model / sa0 / sa1 (ps after ck, ckb) | 6.86 / 3.50 / 7.75 |
+| model eye error / margin error (%) | 7.79 / 9.63 |
+
+sa1's instant is the same run's waves read again with the search held to -10 to 20 ps after
+the clock; the run itself, searching to 30 ps, printed 28 ps, a second separating shift.
+sa0's decisions at 3.5 ps leave one miss (no shift reproduces all of them), sa1's one.
