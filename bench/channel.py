@@ -59,8 +59,9 @@ TC = TD + TR + PW / 2  # the trapezoid's centre
 
 PORTS = """\
 .include @ROOT@/bench/channel.sp
+* the trace alone: its return on this deck's ground
 Rs src a 50
-Xch a b channel
+Xch a b 0 channel
 Rl b 0 50
 """
 
@@ -73,7 +74,7 @@ AC_DECK = f"""channel: S21 of the trace between 50 ohm ports
 Vsp srcp 0 dc 0 ac 1
 Rsp srcp cpa 50
 Xpa pa cpa 0 pad
-Xchp pa pb channel
+Xchp pa pb 0 channel
 Xpb pb cpb 0 pad
 Rlp cpb 0 50
 .control
@@ -102,7 +103,7 @@ TRAN_DECK = f"""channel: one bit and one step through the trace between 50 ohm p
 * the echo step: a second copy of the trace between the same ports
 Vse srce 0 pwl(0 0 {TE:g} {VS:g})
 Rse srce ae 50
-Xche ae be channel
+Xche ae be 0 channel
 Rle be 0 50
 .control
 set wr_singlescale

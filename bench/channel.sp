@@ -5,8 +5,10 @@
 * build-up film between two ground planes, Z0 = 50 ohm and 65 ps at 8 GHz,
 * 4.1 dB insertion loss at 8 GHz between 50 ohm ports (the trace alone,
 * without pads). One subcircuit serves the data wire and both forwarded-clock
-* wires. The return is the global ground 0. It is a package part: it does not
-* follow the die's corner (no rscale, cscale).
+* wires. Its return conductor (the planes) is the port ref: on the lane and
+* the supply deck the supply network's package plane (the design review R-15),
+* on a deck with ideal supplies that deck's ground. It is a package part: it
+* does not follow the die's corner (no rscale, cscale).
 *
 * Line totals (10 mm):
 *   Rdc   1.5 ohm   15 um x 12 um plated copper (1.9 uohm.cm) over 7 mm,
@@ -94,11 +96,11 @@
 * (data and both clocks) in a 12 ns transient at 0.5 ps steps take 1.8 CPU s:
 * under 1 % of a lane's run.
 
-.subckt channel a b
-T0  a    0 p1   0 z0=43.4 td=3.28p rel=10   $ 0.06 of the line's delay
+.subckt channel a b ref
+T0  a    ref p1   ref z0=43.4 td=3.28p rel=10   $ 0.06 of the line's delay
 * loss point 1 (with the low-frequency block)
 Rg1  p1 g1 671     $ dielectric, high branch: corner 20 GHz
-Cg1  g1 0  11.9f
+Cg1  g1 ref  11.9f
 R01  p1   s1a  0.75    $ Rdc/2
 R11  s1a  s1b  0.737   $ skin step 1, corner 17 MHz
 L11  s1a  s1b  6.76n
@@ -112,37 +114,37 @@ R51  s1e  s1f  4.71    $ skin step 5, corner 11.6 GHz
 L51  s1e  s1f  64.8p
 R61  s1f  q1   32.8    $ skin step 6, corner 100 GHz
 L61  s1f  q1   52.1p
-T1  q1   0 p2   0 z0=43.4 td=12.57p rel=10   $ 0.23 of the line's delay
+T1  q1   ref p2   ref z0=43.4 td=12.57p rel=10   $ 0.23 of the line's delay
 * loss point 2
 Rg2  p2 g2 9.14k   $ dielectric, low branch: corner 1.5 GHz
-Cg2  g2 0  11.9f
+Cg2  g2 ref  11.9f
 R42  p2   s2a  2.19    $ skin step 4, corner 2.5 GHz
 L42  p2   s2a  138p
 R52  s2a  s2b  4.71    $ skin step 5, corner 11.6 GHz
 L52  s2a  s2b  64.8p
 R62  s2b  q2   32.8    $ skin step 6, corner 100 GHz
 L62  s2b  q2   52.1p
-T2  q2   0 p3   0 z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
+T2  q2   ref p3   ref z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
 * loss point 3
 Rg3  p3 g3 671     $ dielectric, high branch: corner 20 GHz
-Cg3  g3 0  11.9f
+Cg3  g3 ref  11.9f
 R43  p3   s3a  2.19    $ skin step 4, corner 2.5 GHz
 L43  p3   s3a  138p
 R53  s3a  s3b  4.71    $ skin step 5, corner 11.6 GHz
 L53  s3a  s3b  64.8p
 R63  s3b  q3   32.8    $ skin step 6, corner 100 GHz
 L63  s3b  q3   52.1p
-T3  q3   0 p4   0 z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
+T3  q3   ref p4   ref z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
 * loss point 4
 Rg4  p4 g4 9.14k   $ dielectric, low branch: corner 1.5 GHz
-Cg4  g4 0  11.9f
+Cg4  g4 ref  11.9f
 R44  p4   s4a  2.19    $ skin step 4, corner 2.5 GHz
 L44  p4   s4a  138p
 R54  s4a  s4b  4.71    $ skin step 5, corner 11.6 GHz
 L54  s4a  s4b  64.8p
 R64  s4b  q4   32.8    $ skin step 6, corner 100 GHz
 L64  s4b  q4   52.1p
-T4  q4   0 p5   0 z0=43.4 td=4.37p rel=10   $ 0.08 of the line's delay
+T4  q4   ref p5   ref z0=43.4 td=4.37p rel=10   $ 0.08 of the line's delay
 * loss point 5
 R45  p5   s5a  2.19    $ skin step 4, corner 2.5 GHz
 L45  p5   s5a  138p
@@ -151,8 +153,8 @@ L55  s5a  s5b  64.8p
 R65  s5b  q5   32.8    $ skin step 6, corner 100 GHz
 L65  s5b  q5   52.1p
 Rg5  q5 g5 9.14k   $ dielectric, low branch: corner 1.5 GHz
-Cg5  g5 0  11.9f
-T5  q5   0 p6   0 z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
+Cg5  g5 ref  11.9f
+T5  q5   ref p6   ref z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
 * loss point 6
 R46  p6   s6a  2.19    $ skin step 4, corner 2.5 GHz
 L46  p6   s6a  138p
@@ -161,8 +163,8 @@ L56  s6a  s6b  64.8p
 R66  s6b  q6   32.8    $ skin step 6, corner 100 GHz
 L66  s6b  q6   52.1p
 Rg6  q6 g6 671     $ dielectric, high branch: corner 20 GHz
-Cg6  g6 0  11.9f
-T6  q6   0 p7   0 z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
+Cg6  g6 ref  11.9f
+T6  q6   ref p7   ref z0=43.4 td=4.64p rel=10   $ 0.085 of the line's delay
 * loss point 7
 R47  p7   s7a  2.19    $ skin step 4, corner 2.5 GHz
 L47  p7   s7a  138p
@@ -171,8 +173,8 @@ L57  s7a  s7b  64.8p
 R67  s7b  q7   32.8    $ skin step 6, corner 100 GHz
 L67  s7b  q7   52.1p
 Rg7  q7 g7 9.14k   $ dielectric, low branch: corner 1.5 GHz
-Cg7  g7 0  11.9f
-T7  q7   0 p8   0 z0=43.4 td=12.57p rel=10   $ 0.23 of the line's delay
+Cg7  g7 ref  11.9f
+T7  q7   ref p8   ref z0=43.4 td=12.57p rel=10   $ 0.23 of the line's delay
 * loss point 8 (with the low-frequency block)
 R08  p8   s8a  0.75    $ Rdc/2
 R18  s8a  s8b  0.737   $ skin step 1, corner 17 MHz
@@ -188,6 +190,6 @@ L58  s8e  s8f  64.8p
 R68  s8f  q8   32.8    $ skin step 6, corner 100 GHz
 L68  s8f  q8   52.1p
 Rg8  q8 g8 671     $ dielectric, high branch: corner 20 GHz
-Cg8  g8 0  11.9f
-T8  q8   0 b    0 z0=43.4 td=3.28p rel=10   $ 0.06 of the line's delay
+Cg8  g8 ref  11.9f
+T8  q8   ref b    ref z0=43.4 td=3.28p rel=10   $ 0.06 of the line's delay
 .ends channel

@@ -8,13 +8,16 @@
 *          termination, 150 fF)
 *   ckin   its clock-in bump, where this end's forwarded clock ends
 *          unterminated in 150 fF; the bench samples dpad - dref with it, UI/2 late
-.subckt far_end dsrc dpad dref cksrc ckpad ckin
+*   ref    its ground: the package plane, which its bumps reach as this die's do
+*          (the design review R-15; its sources are written against it too), or
+*          the ground of a deck with ideal supplies
+.subckt far_end dsrc dpad dref cksrc ckpad ckin ref
 Rsd  dsrc  dpad 50
-Cpd  dpad  0    150f
+Cpd  dpad  ref  150f
 Rsr  dsrc  dref 50
-Rlr  dref  0    50
-Cpr  dref  0    150f
+Rlr  dref  ref  50
+Cpr  dref  ref  150f
 Rsc  cksrc ckpad 50
-Cpc  ckpad 0    150f
-Cpi  ckin  0    150f
+Cpc  ckpad ref  150f
+Cpi  ckin  ref  150f
 .ends far_end

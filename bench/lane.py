@@ -219,7 +219,7 @@ BLOCK_DECKS = ["clkpath", "replica", "drv", "clk_tx", "slicer", "ser8", "des8",
 BLOCK_PREFIX = {"drv": ("drv_",), "replica": ("replica_",), "clk_tx": ("clk_tx_",),
                 "slicer": ("slicer_",), "clkpath": ("clkpath_", "dly_", "clkbuf_", "clkrx_"),
                 "ser8": ("ser8_",), "des8": ("des8_",), "echo": ("echo_",),
-                "pulse": ("pulse_",), "supply": ("supply_",)}
+                "pulse": ("pulse_",), "supply": ("supply_", "clkrx_still_", "clkrx_hyst_")}
 # decks whose figures.json section a reader next to the deck writes
 READERS = {"echo": "echo", "pulse": "pulse", "slicer": "slicer"}
 # the decks the model is made from: the lane bench runs these alone (the
@@ -273,6 +273,11 @@ def z_sweep():
     return "\n".join(L)
 
 
+# clk_rx's still wire in the supply deck: its output transitions are counted from here on
+# (the mid-level wire's latch starts balanced at the operating point and resolves once)
+T_STILL_PS = 500
+
+
 def supply_fields(c):
     vdd = c["vdd"]
     bits = prbs7(70, seed=0x2B)
@@ -303,7 +308,9 @@ def deck_fields(name, c, z=None, slicer=None):
         except ValueError as e:
             raise kd.SimError(str(e))
     if name == "supply":
-        return dict(supply_fields(c), Z=z_nets(z, "vddl", "vssl"))
+        # Z: the straps on the local rails; ZS: on the shares circuit's moving rails
+        return dict(supply_fields(c), Z=z_nets(z, "vddl", "vssl"), ZS=z_nets(z, "sdd", "scm"),
+                    VDD=f"{vdd:g}", TSTILL=f"{T_STILL_PS:g}")
     if name in Z_DECKS:
         return {"Z": z_nets(z)}
     if name == "clkpath":
@@ -410,12 +417,13 @@ def arrival(c, work):
 Vs s 0 PWL(0 0 100p 0 125p {{vdd}})
 Rs s fp 50
 Cf fp 0 150f
-xch fp np channel
+* ideal supplies: the traces' return is this deck's ground
+xch fp np 0 channel
 xpad np core 0 pad
 Rt core 0 {{50*rscale}}
 Rc s fc 50
 Cc fc 0 150f
-xcc fc cp channel
+xcc fc cp 0 channel
 xpc cp cc 0 pad
 .tran 0.25p 600p
 .control
@@ -492,12 +500,18 @@ def figures_json(c, work, decks, res, arr):
     for key in ("clkpath_dvdd_ps_per_mv",):
         if key not in clk:
             raise kd.SimError(f"blocks: {key} not printed")
-    if "supply_deck_noise_mv" not in figs:
-        raise kd.SimError("blocks: the supply deck printed no supply_deck_noise_mv")
+    sup_keys = ("supply_deck_noise_mv", "supply_cm_pp_mv", "supply_cm_rms_mv", "supply_cm_share_input")
+    gone = [k for k in sup_keys + ("supply_meas_ok",) if k not in figs]
+    if gone:
+        raise kd.SimError(f"blocks: the supply deck printed no {gone}")
+    if figs["supply_meas_ok"] != 1:
+        raise kd.SimError("blocks: a measure of the supply deck failed (supply_meas_ok = 0)")
     fj = {"corner": {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"]},
           "clock": {"dly_ps": dly, "supply_ps_per_mv": clk["clkpath_dvdd_ps_per_mv"],
                     "arrival_data_ps": arr[0], "arrival_clock_ps": arr[1]},
-          "supply": {"noise_mv_pp": figs["supply_deck_noise_mv"]},
+          "supply": {"noise_mv_pp": figs["supply_deck_noise_mv"],
+                     "cm_mv_pp": figs["supply_cm_pp_mv"], "cm_mv_rms": figs["supply_cm_rms_mv"],
+                     "cm_share_input": figs["supply_cm_share_input"]},
           "drv": {"z_code": z}}
     for sec, deck in READERS.items():
         fj[sec] = reader(deck).read(res[deck][2], res[deck][1])
@@ -530,7 +544,7 @@ def train(work, phase, seed):
 # ---------------------------------------------------------------- lane deck
 
 SAVES = ["line", "vref", "q0", "q1", "ck", "ckb", "ck4", "dout"]
-TOP_SAVES = ["vddl", "vssl", "fdpad", "fdref", "fckin", "ckipad", "ckopad", "dpad", "ck2rx",
+TOP_SAVES = ["vddl", "vssl", "pks", "fdpad", "fdref", "fckin", "ckipad", "ckopad", "dpad", "ck2rx",
              "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7"]
 CODE_BITS = [("ec", 6, False), ("ee", 3, False), ("h1", 5, True), ("h2", 5, True),
              ("h3", 5, True), ("h4", 5, True), ("g2", 4, True), ("g3", 4, True),
@@ -571,7 +585,7 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
          f".include {ROOT}/bench/channel.sp", f".include {ROOT}/bench/far_end.sp",
          f".param wlx={wlx:g}", mm["params"],
          ".model kd_bsw sw vt=0 vh=0 ron=50 roff=1e10",
-         supply_net(tstop, t_ck8, neighbours_on, bpwl), "xsup vdds vssl supply",
+         supply_net(tstop, t_ck8, neighbours_on, bpwl), "xsup vdds vssl pks supply",
          "Vmeas vdds vddl 0"]
     # transmit clock (the switch PLL): PULSE(0 vdd t_ck8-5p 10p 10p TCK/2-10p TCK)
     # and its complement, written out so that they set no breakpoints (bpwl)
@@ -602,16 +616,20 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     ports = (" ".join(f"d{i}" for i in range(8)) + " ck8 ck8b ck2tx vssl " + " ".join(ctl) +
              " " + " ".join(f"rd{i}" for i in range(8)) + " ck2rx dpad ckopad ckipad vddl vssl")
     L.append(f"xlane {ports} lane {mm['instance']}")
-    # channels: data, this end's clock out, the far end's clock in
-    L += ["xchd dpad fdpad channel", "xchco ckopad fckin channel", "xchci fckpad ckipad channel"]
+    # channels: data, this end's clock out, the far end's clock in; they return in
+    # the package plane pks, the far end's ground too (the design review R-15)
+    L += ["xchd dpad fdpad pks channel", "xchco ckopad fckin pks channel",
+          "xchci fckpad ckipad pks channel"]
     # far end
     edge = 25e-12   # 15 ps 20-80 % is 25 ps 0-100 % on a linear ramp
     if far is None:
-        L.append("Vfd fdsrc 0 {vdd/2}")
+        L.append("Vfd fdsrc pks {vdd/2}")
     else:
-        L.append(bpwl("Vfd", "fdsrc", nrz_points(far, far_t0, UI, edge, 0.0, vdd, v0=vdd / 2)))
-    L.append(bpwl("Vfc", "fcksrc", clock_points(far_t0, TCK, int((tstop - far_t0) / UI) + 2, edge, vdd)))
-    L.append("xfar fdsrc fdpad fdref fcksrc fckpad fckin far_end")
+        L.append(bpwl("Vfd", "fdsrc", nrz_points(far, far_t0, UI, edge, 0.0, vdd, v0=vdd / 2),
+                      ref="pks"))
+    L.append(bpwl("Vfc", "fcksrc", clock_points(far_t0, TCK, int((tstop - far_t0) / UI) + 2, edge, vdd),
+                  ref="pks"))
+    L.append("xfar fdsrc fdpad fdref fcksrc fckpad fckin pks far_end")
     # the four dividers (ser8's two, the receive pair) start from one stated
     # state, m = sp = 0 (the blocks bench's ser8 deck runs all four, DR-8)
     ic = []
@@ -653,13 +671,13 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
 
 
 def channel_nodes():
-    """The internal nodes of bench/channel.sp's trace (ground and ports left out)."""
+    """The internal nodes of bench/channel.sp's trace (its ports a, b and ref left out)."""
     nodes = []
     for line in (ROOT / "bench/channel.sp").read_text().splitlines():
         tok = line.split()
         if tok and tok[0][0] in "RLCT" and not tok[0].startswith("*"):
             for n in (tok[1:5] if tok[0][0] == "T" else tok[1:3]):
-                if n not in ("0", "a", "b") and n not in nodes:
+                if n not in ("0", "a", "b", "ref") and n not in nodes:
                     nodes.append(n)
     return nodes
 
@@ -850,13 +868,15 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
         figs[f"residual_model_{k}_mv"] = v
     figs["residual_rest_mv"] = float(np.max(np.abs(vdec - model_at)))
     # each slicer's mean of measured less model, and the local rails' common mode
-    # against the bench's VDD/2 at its decisions: vref follows the rails' common
-    # mode whole and the line about half, which the model's decks (ideal supplies)
-    # do not see (the failure note 'Lane: the residual echo at ss over the model's')
+    # less VDD/2 against the package plane (the traces' return and the far end's
+    # ground) at its decisions: vref follows the rails' common mode whole and the
+    # line about half (the failure note 'Lane: the residual echo at ss over the
+    # model's'); the model carries it at the supply deck's shares (the design review R-15)
     vdd = ln.c["vdd"]
     for sa in ("sa0", "sa1"):
         mine = np.isin(ts, dec[sa][0])
-        cm = (at(w, "vddl", ts[mine]) + at(w, "vssl", ts[mine]) - vdd) / 2 * 1e3
+        cm = (at(w, "vddl", ts[mine]) + at(w, "vssl", ts[mine]) - vdd) / 2 * 1e3 \
+            - at(w, "pks", ts[mine]) * 1e3
         figs[f"residual_offset_{sa}_mv"] = float(np.mean(vdec[mine] - model_at[mine]))
         figs[f"residual_rail_cm_{sa}_mv"] = float(np.mean(cm))
     return figs
@@ -921,8 +941,9 @@ def prbs_figs(ln, c, w, own_long, far_bits, t_ok, t_end):
     # transmit direction: the far end's ideal receiver on this end's forwarded
     # clock plus UI/2 (DR-9)
     mf = w["t"] > t_ok
-    ckmid = (np.max(w["fckin"][mf]) + np.min(w["fckin"][mf])) / 2
-    tck = crossings(w["t"], w["fckin"], ckmid)
+    fck = w["fckin"] - w["pks"]         # against the far end's ground, the package plane
+    ckmid = (np.max(fck[mf]) + np.min(fck[mf])) / 2
+    tck = crossings(w["t"], fck, ckmid)
     tck = tck[(tck > t_ok) & (tck < t_end - UI)]
     fdiff = w["fdpad"] - w["fdref"]
     tx = (np.interp(tck + UI / 2, w["t"], fdiff) > vdd / 4).astype(int)

@@ -137,7 +137,7 @@ xd{X} pu{X} pd{X} {Z} line{X} vdd 0 drv
 * the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input
 Cw_line{X} line{X} 0 {{11f*cscale}}
 xpad{X} dpad{X} line{X} 0 pad
-xch{X} dpad{X} far{X} channel
+xch{X} dpad{X} far{X} 0 channel
 * far end idle: fixed 50 ohm to VDD/2 (not the die's corner)
 Rfar{X} fmid far{X} 50
 """

@@ -3,11 +3,16 @@
 * package decap (10 mohm, 20 pH) -> 2.5 mohm + 5 pH (bumps, shared) -> die node of
 * 16 lanes -> per lane 0.2 ohm + 2 pH -> local rail with 40 pF, 0.2 ohm ESR.
 * VSS mirrors VDD. Ideal R and C scale with the corner. This lane's local rails
-* are vdds (through the bench's current probe to vddl) and vssl; its decap is
+* are vdds (through the bench's current probe to vddl) and vssl. pks is the
+* package plane, the VSS side between the balls and the bumps: the channels'
+* return conductor and the far end's reference (the architecture, section 6;
+* the design review R-15), so the lane's signal currents return through the
+* bumps and the plane, and only the supply's net current through the balls
+* to the board's source on node 0. This lane's decap is
 * the decap cell inside the lane. The fifteen neighbours (their currents written in by
 * the bench, below) each draw 10 mA plus a 6 mA, 30 ps pulse at each
 * transition of their own seeded PRBS7, behind their own lane path and decap.
-.subckt supply vdds vssl
+.subckt supply vdds vssl pks
 Vbrd brd 0 {vdd}
 Rpk  brd  pk1  {5m*rscale}
 Lpk  pk1  pkv  100p

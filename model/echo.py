@@ -22,6 +22,10 @@ last value after their window) and B the level held before them. vref is
              measured rising response of the tap (its own lag included)
     edge tap k   + g_k,code(tau) on a rising own edge, - g_k,code on a falling one
 
+The rails' common mode (the design review R-15) is no response of own data:
+its peak at the slicer input (model.noise.rail_cm_peak_mv) is added to the
+peak at the worse sign, and shown as its own part of the split.
+
 Decision instants: phase p (0..15) puts the decision p/16 UI after the onset
 of own edges at the slicer input (the first instant line or vref has moved 1 %
 of its swing), tau = onset + p UI/16 after the launch of the own bit on the
@@ -32,6 +36,7 @@ import numpy as np
 from .figures import (UI_PS, N_EC, H_CODES, G_CODES, FiguresError, array, number,
                       get, wave, Wave)
 from .far import ONSET_FRACTION
+from .noise import rail_cm_peak_mv
 
 PHASES = 16
 TAPS_H = ("h1", "h2", "h3", "h4")
@@ -82,6 +87,7 @@ class Echo:
                                      for x in ws]
         self.t_end = self.line_r.t_end
         self.t0 = self.line_r.t0
+        self.rail_cm = rail_cm_peak_mv(figs)       # mV at the slicer input, added to the peak
         swing = self.line_r.v[-1] - self.line_r.v[0]
         if abs(swing) < 1.0:
             raise FiguresError("echo.line_rise_mv: the line does not move on an own edge")
@@ -226,14 +232,16 @@ def residual_at(echo, codes, phase, own_bits, delta_ps=0.0, scale=1.0):
 
 def residual_mv(figs_or_echo, codes, phase, own_bits=None):
     """Peak |line - vref| (mV) at the decision instants of both slicers over a
-    PRBS7 own sequence (127 decisions, far end idle) at phase, and its split at
-    the worst decision into the line's own response, the replica, each tap
-    and the rest (zero here: the model is its own parts).
+    PRBS7 own sequence (127 decisions, far end idle) at phase, with the rails'
+    common mode at the worse sign, and its split at the worst decision into the
+    line's own response, the replica, each tap, the rails' common mode and the
+    rest (zero here: the model is its own parts).
 
-    Returns {"peak_mv", "worst_bit", "line_mv", "h1_mv".."g3_mv", "rest_mv"}:
-    each part is its share of line - vref at the worst decision; line_mv is
-    the line's own response less the replica's (what amplitude and edge codes
-    leave), each tap's the tap's own share of -vref."""
+    Returns {"peak_mv", "worst_bit", "line_mv", "h1_mv".."g3_mv", "rail_cm_mv",
+    "rest_mv"}: each part is its share of line - vref at the worst decision;
+    line_mv is the line's own response less the replica's (what amplitude and
+    edge codes leave), each tap's the tap's own share of -vref; rail_cm_mv the
+    common mode's peak with the sign of the own parts' sum there."""
     from .prbs import prbs7
     echo = figs_or_echo if isinstance(figs_or_echo, Echo) else Echo(figs_or_echo)
     check_codes(codes)
@@ -244,8 +252,9 @@ def residual_mv(figs_or_echo, codes, phase, own_bits=None):
     parts["line"] = parts["line"] + parts.pop("replica")
     total = sum(parts.values())
     i = int(np.argmax(np.abs(total)))
-    out = {"peak_mv": float(abs(total[i])), "worst_bit": i}
+    out = {"peak_mv": float(abs(total[i]) + echo.rail_cm), "worst_bit": i}
     for k, v in parts.items():
         out[f"{k}_mv"] = float(v[i])
+    out["rail_cm_mv"] = float(echo.rail_cm if total[i] >= 0 else -echo.rail_cm)
     out["rest_mv"] = float(total[i] - sum(v[i] for v in parts.values()))
     return out

@@ -187,4 +187,8 @@ def check_figures(figs):
     for key in ("supply_ps_per_mv", "arrival_data_ps", "arrival_clock_ps"):
         number(figs, f"clock.{key}")
     number(figs, "supply.noise_mv_pp")
+    # the rails' common mode against the package plane and its share at the slicer input (R-15)
+    for key in ("cm_mv_pp", "cm_mv_rms", "cm_share_input"):
+        if number(figs, f"supply.{key}") < 0:
+            raise FiguresError(f"figures.json 'supply.{key}' is negative")
     return figs

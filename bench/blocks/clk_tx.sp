@@ -19,7 +19,7 @@ Vckb ckb 0 pulse({vdd} 0 95p 10p 10p 52.5p 125p)
 Xc ck ckb @Z@ ckoline vddc 0 clk_tx
 Cw_ckol ckoline 0 {1f*cscale}
 Xpadco ckopad ckoline 0 pad
-Xchco ckopad fckin channel
+Xchco ckopad fckin 0 channel
 
 * ---- data: the lane's transmit path (the lane cell) through its pad and wire to the far end ----
 * ser8 with ideal words. From the dividers' start state (the lane's, .ic below) ck2 rises at
@@ -59,13 +59,14 @@ Xd pu pd @Z@ line vdd 0 drv
 Cw_line line 0 {1f*cscale}
 Cw_sa line 0 {10f*cscale}          ; the two slicers' input wires on the line (5 fF each in the lane)
 Xpadd dpad line 0 pad
-Xchd dpad fdpad channel
-* ---- the far end (bench/far_end.sp), idle: its data source at VDD/2 terminates the data wire
+Xchd dpad fdpad 0 channel
+* ---- the far end (bench/far_end.sp; its ground and the traces' return are this deck's ground,
+* the supplies being ideal), idle: its data source at VDD/2 terminates the data wire
 * through 50 ohm, and the bench reads its data pad less its own launched waveform (fdref);
 * its clock-out is held at VDD/2 ----
 Vfd fdsrc 0 {vdd/2}
 Vfc fcksrc 0 {vdd/2}
-Xfar fdsrc fdpad fdref fcksrc fckpad fckin far_end
+Xfar fdsrc fdpad fdref fcksrc fckpad fckin 0 far_end
 Bfd fdiff 0 V = v(fdpad) - v(fdref)    ; what the lane bench reads at the far data pad
 .ic v(xs.xd4.m)=0 v(xs.xd4.mi)={vdd} v(xs.xd4.sp)=0 v(xs.xd4.sn)={vdd}
 .ic v(xs.xd2.m)=0 v(xs.xd2.mi)={vdd} v(xs.xd2.sp)=0 v(xs.xd2.sn)={vdd}

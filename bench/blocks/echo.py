@@ -340,7 +340,7 @@ def line_circuit():
           "xpr dout doutb idle rpu rpd vdd 0 predrv",
           "Crpu rpu 0 {1f*cscale}", "Crpd rpd 0 {1f*cscale}",
           "xdrv pu pd @Z@ line vdd 0 drv", f"Cwl line 0 {LINE_WIRE}",
-          "xpad dpad line 0 pad", "xch dpad fpad channel", "Rfar fpad vm 50", "Cfar fpad 0 150f"]
+          "xpad dpad line 0 pad", "xch dpad fpad 0 channel", "Rfar fpad vm 50", "Cfar fpad 0 150f"]
     return L
 
 

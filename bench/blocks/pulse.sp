@@ -12,7 +12,8 @@ kapok-duplex blocks: the far end's pulse response at this end's slicer input (th
 * edges at 400 and 462.5 ps. v(lineP) - v(lineN) is then the response to one
 * 0 -> VDD bit about the idle level, with the even part of any nonlinearity of
 * this end's idle driver taken out. This end idles at mid-level through its
-* own predrv and drv (idle = 1), which terminate the line.
+* own predrv and drv (idle = 1), which terminate the line. The supplies are ideal:
+* the far end's ground and the trace's return are the deck's ground.
 
 * ---- SUPPLY AND CONTROLS ----
 Vdd vdd 0 {vdd}
@@ -26,8 +27,8 @@ VfP fsP 0 PWL(0 {vdd/2} 387.5p {vdd/2} 412.5p {vdd} 450p {vdd} 475p {vdd/2})
 VfN fsN 0 PWL(0 {vdd/2} 387.5p {vdd/2} 412.5p 0 450p 0 475p {vdd/2})
 
 * ---- COPY P ----
-xfarP fsP fpadP frefP cksrc fckP 0 far_end
-xchP fpadP dpadP channel
+xfarP fsP fpadP frefP cksrc fckP 0 0 far_end
+xchP fpadP dpadP 0 channel
 xpadP dpadP lineP 0 pad
 * the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input (x wlx)
 Cw_lineP lineP 0 {(11f + 2*5f*(wlx - 1))*cscale}
@@ -37,8 +38,8 @@ Cw_pdP pdP 0 {1f*cscale}
 xdrP puP pdP @Z@ lineP vdd 0 drv
 
 * ---- COPY N ----
-xfarN fsN fpadN frefN cksrc fckN 0 far_end
-xchN fpadN dpadN channel
+xfarN fsN fpadN frefN cksrc fckN 0 0 far_end
+xchN fpadN dpadN 0 channel
 xpadN dpadN lineN 0 pad
 Cw_lineN lineN 0 {(11f + 2*5f*(wlx - 1))*cscale}
 xpdN din dinb idle puN pdN vdd 0 predrv

@@ -52,7 +52,7 @@ Cpad pad 0 {150f*cscale}
 * 1 fF between blocks + 2 x 5 fF slicer inputs (wire) and two slicer gates (~2 fF each)
 Cw_pad pad 0 {11f*cscale}
 Cg_pad pad 0 {4f*cscale}
-Xch pad fpad channel
+Xch pad fpad 0 channel
 Vmid vmid 0 {vdd/2}
 Rfar fpad vmid 50
 Cfar fpad 0 150f

@@ -14,7 +14,9 @@ slicer  offsets sa0 lo +6, mid +2, hi -4; sa1 lo -5, mid 0, hi +3 mV; each trim
         shifts the threshold by -1 mV a code on its own level (tl at lo,
         th at hi), -0.25 mV on the other and -0.5 mV at mid; noise 1 mV rms;
         setup 2 ps, hold 3 ps
-supply  12 mV peak to peak (2 mV rms), clock 0.5 ps/mV
+supply  12 mV peak to peak (2 mV rms), clock 0.5 ps/mV; the rails' common mode 0
+        (0 mV peak to peak and rms) at a share of 0.5 at the slicer input, so that
+        it adds nothing unless a test sets it
 """
 import copy
 
@@ -79,7 +81,8 @@ def figures(rect=False):
             "pulse": pulse_section(rect), "echo": e, "slicer": slicer_section(),
             "clock": {"dly_ps": [60.0 + 0.6 * k for k in range(64)], "supply_ps_per_mv": 0.5,
                       "arrival_data_ps": 50.0, "arrival_clock_ps": 0.0},
-            "supply": {"noise_mv_pp": 12.0}}
+            "supply": {"noise_mv_pp": 12.0, "cm_mv_pp": 0.0, "cm_mv_rms": 0.0,
+                       "cm_share_input": 0.5}}
 
 
 def codes(**kw):

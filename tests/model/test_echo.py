@@ -75,7 +75,7 @@ class ResidualMv(unittest.TestCase):
     def test_the_split_adds_up_to_the_peak(self):
         out = residual_mv(synth.figures(), c(ec=40, h1=2, g2=1), 3)
         parts = sum(out[k] for k in ("line_mv", "h1_mv", "h2_mv", "h3_mv", "h4_mv",
-                                     "g2_mv", "g3_mv", "rest_mv"))
+                                     "g2_mv", "g3_mv", "rail_cm_mv", "rest_mv"))
         self.assertAlmostEqual(abs(parts), out["peak_mv"])
 
     def test_the_peak_takes_the_larger_of_the_two_signs(self):

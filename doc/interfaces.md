@@ -95,7 +95,8 @@ deck's own 'name = number' lines) and writes one file figures.json:
   "slicer": {...},   # bench/blocks/slicer.sp and slicer.py
   "clock":  {"dly_ps": [64 floats: clock pad to ck per code], "supply_ps_per_mv": float,
              "arrival_data_ps": float, "arrival_clock_ps": float},
-  "supply": {"noise_mv_pp": float},
+  "supply": {"noise_mv_pp": float, "cm_mv_pp": float, "cm_mv_rms": float,
+             "cm_share_input": float},
   "drv":    {"z_code": int} }                  # the corner's impedance code (the drv deck's pick)
 ```
 
@@ -134,6 +135,14 @@ section contents, fixed here so the model can read them:
   (the other trim at 32; measured codes interpolated and said so),
   "noise_mv_rms", "setup_ps", "hold_ps", "clk_to_q_ps", "tdec_5mv_ps": {"lo","hi"}}`.
   Offsets are input-referred, positive = the slicer says 1 at zero input.
+- supply (bench/blocks/supply.sp, the stated supply network with this end
+  transmitting): "noise_mv_pp" the local rails' difference, peak to peak after
+  2 ns; "cm_mv_pp", "cm_mv_rms" their common mode less VDD/2 against the
+  package plane (the traces' return and the far end's ground, the design
+  review R-15), peak to peak and rms (its mean taken out) after 2 ns;
+  "cm_share_input" |vref - line| per volt of that common mode at the slicer
+  input (vref at ec 38, ee 4 with efir's code-0 load; line with its trace to
+  the idle far end), the largest over 0.1 to 16 GHz and own 1 and own 0.
 
 ## The model's interface to the logic bench and the lane
 

@@ -56,7 +56,8 @@ to the last digit, by hand on 2026-12-20). The other decks the model is made
 from carry neither net with its wire: the slicer deck drives the slicer's
 inputs from ideal sources, the clock-path deck holds the slicers' clocks
 (3 fF, not scaled), and the supply deck has no receive side but a stated
-current. They are the same deck at both factors, and the wireload bench runs
+current (its circuit for the common mode's shares carries the line's 15 fF and
+vref's 19 fF at wlx = 1 only). They are the same deck at both factors, and the wireload bench runs
 them once.
 
 The wireload bench (`python3 bench/lane.py wireload`, at ss under signoff)
