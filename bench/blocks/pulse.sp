@@ -30,8 +30,10 @@ VfN fsN 0 PWL(0 {vdd/2} 387.5p {vdd/2} 412.5p 0 450p 0 475p {vdd/2})
 xfarP fsP fpadP frefP cksrc fckP 0 0 far_end
 xchP fpadP dpadP 0 channel
 xpadP dpadP lineP 0 pad
-* the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input (x wlx)
+* the lane's wires on the line: 1 fF between blocks, 5 fF on each slicer input (x wlx),
+* and the two slicers' input gates (about 2 fF each), as the echo deck's line carries them
 Cw_lineP lineP 0 {(11f + 2*5f*(wlx - 1))*cscale}
+Cg_lineP lineP 0 {4f*cscale}
 xpdP din dinb idle puP pdP vdd 0 predrv
 Cw_puP puP 0 {1f*cscale}
 Cw_pdP pdP 0 {1f*cscale}
@@ -42,6 +44,7 @@ xfarN fsN fpadN frefN cksrc fckN 0 0 far_end
 xchN fpadN dpadN 0 channel
 xpadN dpadN lineN 0 pad
 Cw_lineN lineN 0 {(11f + 2*5f*(wlx - 1))*cscale}
+Cg_lineN lineN 0 {4f*cscale}
 xpdN din dinb idle puN pdN vdd 0 predrv
 Cw_puN puN 0 {1f*cscale}
 Cw_pdN pdN 0 {1f*cscale}

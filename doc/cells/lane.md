@@ -47,6 +47,7 @@ scales these, and nothing else:
 | echo deck | Cwl | 15 fF, of which 10 fF x wlx | the line: 1 fF between blocks, 2 x 5 fF slicer wires, 4 fF of slicer gates |
 | echo deck | Cwv (lags run) | 45 fF, of which 15 fF x wlx | vref's stand-in in the whole-efir run |
 | pulse deck (bench/blocks/pulse.sp) | Cw_lineP, Cw_lineN | 11 fF, of which 10 fF x wlx | the line: 1 fF between blocks, 2 x 5 fF slicer wires |
+| pulse deck | Cg_lineP, Cg_lineN | 4 fF | the line: the two slicers' input gates (the design review R-20) |
 
 Each deck states its loads as the wlx = 1 value plus (wlx - 1) times the
 scaled wires, with a deck parameter `.param wlx` (1 unless the bench sets
