@@ -59,3 +59,15 @@
   its ss and tt residual over the row rather than under it. Added for the next runs: the
   lane's residual_offset_sa0_mv, residual_offset_sa1_mv, residual_rail_cm_sa0_mv and
   residual_rail_cm_sa1_mv, and the supply deck's supply_deck_cm_mv.
+- Fix, after the design review R-15 (commits 4a80e7d and 99d58d1): the architecture now
+  returns the traces in the package plane; the channels' reference, the far end and the
+  supply deck's line stand-in sit on the supply network's plane node, and the model adds
+  the rails' common mode left against the plane at the supply deck's measured share
+  (1.28 mV at ss: 5.04 mV peak to peak x 0.510 / 2). The lane at ss by hand on 99d58d1
+  (2026-12-20, bench/lane.py lane): residual echo 20.63 mV against the model's 19.08 at
+  phase 5 (17.79 own parts + 1.28); slicer offsets from the model +3.32 and +2.95 mV (the
+  split between them 0.37 mV, from 12.6); the rails' common mode at the decisions -3.83
+  and -1.27 mV. The supply deck's supply_deck_cm_mv (against the board) is replaced by
+  supply_cm_pp_mv and supply_cm_rms_mv (against the plane). What is left over the 15 mV
+  target is the training's distance from the model's best codes (R-16; the model's best
+  phase reads 13.72 mV) and the slicers' common +3.1 mV against the model.
