@@ -49,6 +49,7 @@ scales these, and nothing else:
 | echo deck | Cwl | 15 fF, of which 10 fF x wlx | the line: 1 fF between blocks, 2 x 5 fF slicer wires, 4 fF of slicer gates |
 | echo deck | Cwv (lags run) | 45 fF, of which 15 fF x wlx | vref's stand-in in the whole-efir run |
 | pulse deck (bench/blocks/pulse.sp) | Cw_lineP, Cw_lineN | 11 fF, of which 10 fF x wlx | the line: 1 fF between blocks, 2 x 5 fF slicer wires |
+| pulse deck | Cg_lineP, Cg_lineN | 4 fF | the line: the two slicers' input gates (the design review R-20) |
 
 Each deck states its loads as the wlx = 1 value plus (wlx - 1) times the
 scaled wires, with a deck parameter `.param wlx` (1 unless the bench sets
@@ -58,7 +59,8 @@ to the last digit, by hand on 2026-12-20). The other decks the model is made
 from carry neither net with its wire: the slicer deck drives the slicer's
 inputs from ideal sources, the clock-path deck holds the slicers' clocks
 (3 fF, not scaled), and the supply deck has no receive side but a stated
-current. They are the same deck at both factors, and the wireload bench runs
+current (its circuit for the common mode's shares carries the line's 15 fF and
+vref's 19 fF at wlx = 1 only). They are the same deck at both factors, and the wireload bench runs
 them once.
 
 The wireload bench (`python3 bench/lane.py wireload`, at ss under signoff)
