@@ -22,17 +22,18 @@ from .prbs import prbs7
 
 
 class Basis:
-    """The residual's parts at the decision instants of all 16 phases."""
+    """The residual's parts at the decision instants of the given phases (all
+    16 unless told)."""
 
-    def __init__(self, echo, bits=None):
+    def __init__(self, echo, bits=None, phases=None):
         self.echo = echo
         self.bits = prbs7(127) if bits is None else np.asarray(bits)
-        taus = np.array([echo.tau(p) for p in range(PHASES)])
+        taus = np.array([echo.tau(p) for p in (range(PHASES) if phases is None else phases)])
         lags = echo.lags(taus)
         zero = {"ec": echo.ec_ref, "ee": 0, **{k: 0 for k in TAPS_H + TAPS_G}}
 
         def flat(coef):
-            return superpose(coef, self.bits, lags).ravel()      # (16 x 127,)
+            return superpose(coef, self.bits, lags).ravel()      # (phases x 127,)
         comps = echo.components(zero, taus, lags)
         self.line = flat(comps["line"])
         # replica: -(lo(ec) + s(ec) (V_ee - lo_ref)) with V_ee the raw vref superposed
@@ -64,7 +65,7 @@ class Basis:
         return -(self.ec_lo[ec] + self.ec_s[ec] * (self.v_ee[ee] - self.lo_ref))
 
     def residual(self, codes):
-        """Residual (mV) at every decision of every phase, shape (16 x 127,)."""
+        """Residual (mV) at every decision of every phase, shape (phases x 127,)."""
         r = self.line + self.replica(int(codes["ec"]), int(codes["ee"]))
         for tap in TAPS_H:
             r = r + self.echo.dv(tap, codes[tap]) * self.u[tap]

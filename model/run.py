@@ -29,6 +29,7 @@ import numpy as np
 from .echo import residual_at
 from .figures import UI_PS, load_figures, FiguresError, check_figures
 from .fit import starting_codes
+from .peak import best_peak
 from .margin import summary, terms, agreement
 from .eye import pd_height_mv
 from .noise import describe
@@ -54,6 +55,12 @@ class Model:
     def residual_mv(self, codes, phase):
         """Peak residual echo (mV) over PRBS7 at phase (model.echo.residual_mv)."""
         return residual_mv(self.echo, codes, phase)["peak_mv"]
+
+    def best_peak(self, phase):
+        """The codes of least peak residual echo at phase and that peak (mV),
+        by the direct search of the model's tables (model.peak), started also
+        from the model's starting codes."""
+        return best_peak(self.echo, phase, [starting_codes(self.echo)[0]])
 
     def own_at_decisions(self, phase, own_now):
         """The own bits in the model's convention (the bit whose edge began
