@@ -1,4 +1,4 @@
-// Echo search: finds the own-bit lag, brings ec to rest, finds each tap group's own-bit frame, then sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes.
+// Echo search: finds the own-bit lag, brings ec to rest, finds each tap group's own-bit frame, sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes, then a refinement on the peak residual.
 module kd_echo_search #(
   parameter int unsigned HistWords = 18,  // own words kept
   parameter int unsigned LagMax    = 255  // longest own-bit-to-decision lag searched, bits
@@ -18,6 +18,13 @@ module kd_echo_search #(
   input  logic [8:0]        lag_max_i,      // longest lag searched, bits (at most LagMax)
   input  logic              ec_up_i,        // a higher ec raises the replica's own-bit swing
   input  logic              ee_up_i,        // a higher ee slows the replica's edge
+  input  logic [7:0]        pk_block_i,     // peak refinement: words a block
+  input  logic [7:0]        pk_blocks_i,    // blocks (0: no refinement)
+  input  logic [3:0]        pk_avg_i,       // the last 2^pk_avg blocks' codes are averaged (at most 6; 2^pk_avg <= pk_blocks)
+  input  logic [3:0]        pk_dz_i,        // dead zone of a block's sum
+  input  logic [5:0]        pk_d0_i,        // starting threshold, th trim codes
+  input  logic [7:0]        pk_elo_i,       // fewer decisions beyond the threshold in a block: lower it a code
+  input  logic [7:0]        pk_ehi_i,       // more: raise it a code
   input  logic [5:0]        ec0_i,          // start codes (the model's)
   input  logic [2:0]        ee0_i,
   input  logic signed [4:0] h1_0_i, h2_0_i, h3_0_i, h4_0_i,
@@ -29,6 +36,8 @@ module kd_echo_search #(
   output logic [2:0]        ee_o,
   output logic signed [4:0] h1_o, h2_o, h3_o, h4_o,
   output logic signed [3:0] g2_o, g3_o,
+  output logic signed [6:0] thr0_o,         // added to sa0's th trim: the refinement's threshold (0 otherwise)
+  output logic signed [6:0] thr1_o,         // added to sa1's th trim
   output logic              busy_o,         // searching
   output logic              done_o,         // finished (until the next start)
   output logic              fail_o,         // a code other than ee held at a range end while its sum kept its sign (the search ends there)
@@ -55,11 +64,21 @@ module kd_echo_search #(
   // regressor follows the code's change more; then every code together. In
   // frame 1 of the data taps h1's regressor is ec's own: h1 keeps its code
   // there and ec alone answers for the own bit.
+  // The peak refinement (design review R-16) follows: a dead-zone sign-sign
+  // LMS. Each slicer's th trim is moved d codes off its calibrated value, one
+  // slicer's down (its threshold a step T above zero: a 1 says r > T), the
+  // other's up (a 0 says r < -T), swapped every block; only the decisions
+  // beyond +-T count, +1 above and -1 below, times the same regressors. The
+  // codes then balance the worst own patterns instead of all of them. d
+  // follows the count beyond the threshold (fewer than pk_elo: one code down,
+  // more than pk_ehi: one up), so T rides just under the peak as it falls;
+  // the last 2^pk_avg blocks' codes are averaged and rounded at the end.
 
   localparam int unsigned HB   = HistWords * 16;
   localparam int unsigned Base = (HistWords - 1) * 16;
 
-  typedef enum logic [2:0] {Idle, ASettle, ACount, BSettle, BCount, Update, FSettle, FCount} state_e;
+  typedef enum logic [3:0] {Idle, ASettle, ACount, BSettle, BCount, Update, FSettle, FCount,
+                            PSettle, PCount, PUpdate} state_e;
 
   state_e             st_q;
   logic [HB-1:0]      hist_q;
@@ -87,6 +106,14 @@ module kd_echo_search #(
   logic signed [4:0]  h1_sv_q;
   logic signed [3:0]  g2_sv_q;
   logic               h1_hold;
+  logic [15:0]        ma, mq;            // decisions that count, and their signs (1: +1)
+  logic [4:0]         na;                // how many count
+  logic               pk_q;              // the refinement
+  logic               par_q;             // sa1 takes the upper threshold (else sa0)
+  logic [5:0]         d_q;               // the threshold, th trim codes
+  logic [7:0]         pb_q;              // refinement blocks run
+  logic [11:0]        ex_q;              // decisions beyond the threshold in this block
+  logic signed [13:0] avg_q [8];         // sums of the last blocks' codes
 
   // ---- own bits: newest word at the top; decision i, lag L, k UI later: hist[Base + i - L - k]
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -106,25 +133,38 @@ module kd_echo_search #(
     return 5'($countones(x));
   endfunction
 
-  // +/-1 regressor: agreements minus disagreements
-  function automatic logic signed [5:0] s_lvl(input logic [15:0] q, input logic [15:0] dk);
-    return 6'sd16 - $signed({1'b0, popc(q ^ dk)}) - $signed({1'b0, popc(q ^ dk)});
+  // The decisions that count (mask a) and their signs (q: 1 counts +1, 0
+  // counts -1): the LMS counts every decision with its own sign; the
+  // refinement only those beyond the threshold.
+  // +/-1 regressor: over a, agreements with dk minus disagreements
+  function automatic logic signed [5:0] s_lvl(input logic [15:0] a, input logic [4:0] na,
+                                              input logic [15:0] q, input logic [15:0] dk);
+    return $signed({1'b0, na}) - $signed({popc(a & (q ^ dk)), 1'b0});
   endfunction
 
-  // transition regressor da - db: over the transitions, decisions agreeing with da minus disagreeing
-  function automatic logic signed [5:0] s_edge(input logic [15:0] q, input logic [15:0] da,
-                                               input logic [15:0] db);
+  // transition regressor da - db: over a's transitions, decisions agreeing with da minus disagreeing
+  function automatic logic signed [5:0] s_edge(input logic [15:0] a, input logic [15:0] q,
+                                               input logic [15:0] da, input logic [15:0] db);
     logic [15:0] t;
-    t = da ^ db;
-    return $signed({1'b0, popc(t & ~(q ^ da))}) - $signed({1'b0, popc(t & (q ^ da))});
+    t = a & (da ^ db);
+    return $signed({1'b0, popc(t)}) - $signed({popc(t & (q ^ da)), 1'b0});
   endfunction
 
   assign h1_hold = frame_q[1];
 
+  // the refinement counts the upper slicer's ones (+1) and the lower slicer's zeros (-1)
   always_comb begin
-    for (int k = 0; k < 5; k++) lv[k] = s_lvl(rx_i, d[k]);
-    tr[0] = s_edge(rx_i, dn, d[0]);
-    for (int k = 1; k < 5; k++) tr[k] = s_edge(rx_i, d[k-1], d[k]);
+    if (!pk_q) ma = 16'hffff;
+    else       ma = par_q ? ((rx_i & 16'haaaa) | (~rx_i & 16'h5555))
+                          : ((rx_i & 16'h5555) | (~rx_i & 16'haaaa));
+    mq = rx_i;
+    na = popc(ma);
+  end
+
+  always_comb begin
+    for (int k = 0; k < 5; k++) lv[k] = s_lvl(ma, na, mq, d[k]);
+    tr[0] = s_edge(ma, mq, dn, d[0]);
+    for (int k = 1; k < 5; k++) tr[k] = s_edge(ma, mq, d[k-1], d[k]);
     s[0] = lv[0];
     s[1] = frame_q[0] ? tr[0] : tr[1];
     s[2] = frame_q[1] ? lv[0] : lv[1];
@@ -146,11 +186,13 @@ module kd_echo_search #(
 
   // ---- the step each sum asks for, and whether the code can take it
   logic signed [1:0] want [8];
+  logic [7:0]        dzq;
+  assign dzq = pk_q ? {4'b0, pk_dz_i} : dz_i;
   always_comb begin
     for (int c = 0; c < 8; c++) begin
-      if (acc_q[c] > $signed({8'b0, dz_i}))       want[c] = 2'sd1;
-      else if (acc_q[c] < -$signed({8'b0, dz_i})) want[c] = -2'sd1;
-      else                                         want[c] = 2'sd0;
+      if (acc_q[c] > $signed({8'b0, dzq}))       want[c] = 2'sd1;
+      else if (acc_q[c] < -$signed({8'b0, dzq})) want[c] = -2'sd1;
+      else                                        want[c] = 2'sd0;
     end
     if (!ec_up_i) want[0] = -want[0];
     if (ee_up_i)  want[1] = -want[1];
@@ -169,6 +211,44 @@ module kd_echo_search #(
     for (int c = 0; c < 8; c++) begin
       inrange[c] = !((want[c] == 2'sd1 && push_hi[c]) || (want[c] == -2'sd1 && push_lo[c]));
       if (want[c] != 2'sd0 && inrange[c] && !(c == 1 && ee_kept_o)) stepped = 1'b1;
+    end
+  end
+
+  // ---- the codes after a refinement block's steps (no range-end rule: the LMS kept them in range)
+  logic signed [7:0] nxt [8];
+  always_comb begin
+    nxt[0] = $signed({2'b0, ec_o});
+    nxt[1] = $signed({5'b0, ee_o});
+    nxt[2] = 8'(h1_o);
+    nxt[3] = 8'(h2_o);
+    nxt[4] = 8'(h3_o);
+    nxt[5] = 8'(h4_o);
+    nxt[6] = 8'(g2_o);
+    nxt[7] = 8'(g3_o);
+    for (int c = 0; c < 8; c++)
+      if (want[c] != 0 && inrange[c] && !(c == 1 && ee_kept_o)) nxt[c] = nxt[c] + 8'(want[c]);
+  end
+
+  // the average of the last 2^pk_avg blocks' codes, rounded
+  logic signed [7:0]  avg [8];
+  logic signed [13:0] asum [8];
+  logic [2:0]         navg;
+  assign navg = (pk_avg_i > 4'd6) ? 3'd6 : pk_avg_i[2:0];
+  always_comb begin
+    for (int c = 0; c < 8; c++) begin
+      asum[c] = avg_q[c] + 14'(nxt[c]);
+      if (navg != 3'd0) asum[c] = asum[c] + (14'sd1 <<< (navg - 3'd1));
+      avg[c] = 8'(asum[c] >>> navg);
+    end
+  end
+
+  // the refinement's threshold on each slicer's th trim: the upper slicer down d codes, the lower up
+  always_comb begin
+    thr0_o = '0;
+    thr1_o = '0;
+    if (st_q == PSettle || st_q == PCount || st_q == PUpdate) begin
+      thr0_o = par_q ?  $signed({1'b0, d_q}) : -$signed({1'b0, d_q});
+      thr1_o = par_q ? -$signed({1'b0, d_q}) :  $signed({1'b0, d_q});
     end
   end
 
@@ -212,12 +292,19 @@ module kd_echo_search #(
       g2_sv_q    <= '0;
       fs_q[0]    <= '0;
       fs_q[1]    <= '0;
+      pk_q       <= 1'b0;
+      par_q      <= 1'b0;
+      d_q        <= '0;
+      pb_q       <= '0;
+      ex_q       <= '0;
       for (int c = 0; c < 8; c++) begin
         acc_q[c] <= '0;
         sat_q[c] <= '0;
+        avg_q[c] <= '0;
       end
     end else if (abort_i) begin
       st_q <= Idle;
+      pk_q <= 1'b0;
     end else begin
       case (st_q)
         Idle: begin
@@ -256,6 +343,7 @@ module kd_echo_search #(
             ec_last_q  <= '0;
             fstep_q    <= '0;
             frame_q    <= '0;
+            pk_q       <= 1'b0;
             for (int c = 0; c < 8; c++) sat_q[c] <= '0;
             st_q <= ASettle;
           end
@@ -330,10 +418,23 @@ module kd_echo_search #(
             end
           end
           quiet_q <= stepped ? 8'd0 : quiet_q + 1'b1;
-          if (fail_now || blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i)) begin
-            // a failure is final; otherwise the blocks ran out or the codes rest
+          if (fail_now) begin
+            // a failure is final
             st_q   <= Idle;
             done_o <= 1'b1;
+          end else if (blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i)) begin
+            // the blocks ran out or the codes rest: the peak refinement next, if any
+            if (pk_blocks_i == 8'd0) begin
+              st_q   <= Idle;
+              done_o <= 1'b1;
+            end else begin
+              pk_q  <= 1'b1;
+              par_q <= 1'b0;
+              d_q   <= pk_d0_i;
+              pb_q  <= '0;
+              for (int c = 0; c < 8; c++) avg_q[c] <= '0;
+              st_q  <= PSettle;
+            end
           end else if (ec_only_q && ec_settled) begin
             // ec has come to rest: the frames next, ee's first at its high end
             ec_only_q <= 1'b0;
@@ -396,6 +497,58 @@ module kd_echo_search #(
                 endcase
               end
             end
+          end
+        end
+        PSettle: begin
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q >= settle_i) begin
+            cnt_q <= '0;
+            ex_q  <= '0;
+            for (int c = 0; c < 8; c++) acc_q[c] <= '0;
+            st_q <= PCount;
+          end
+        end
+        PCount: begin
+          if (rx_valid_i) begin
+            for (int c = 0; c < 8; c++) acc_q[c] <= acc_q[c] + 16'(s[c]);
+            ex_q  <= ex_q + 12'(na);
+            cnt_q <= cnt_q + 1'b1;
+            if (cnt_q + 1'b1 >= pk_block_i) st_q <= PUpdate;
+          end
+        end
+        PUpdate: begin
+          cnt_q <= '0;
+          ec_o  <= 6'(nxt[0]);
+          ee_o  <= 3'(nxt[1]);
+          h1_o  <= 5'(nxt[2]);
+          h2_o  <= 5'(nxt[3]);
+          h3_o  <= 5'(nxt[4]);
+          h4_o  <= 5'(nxt[5]);
+          g2_o  <= 4'(nxt[6]);
+          g3_o  <= 4'(nxt[7]);
+          // the threshold rides just under the peak
+          if (ex_q < {4'b0, pk_elo_i} && d_q != 6'd0)      d_q <= d_q - 1'b1;
+          else if (ex_q > {4'b0, pk_ehi_i} && d_q != 6'd63) d_q <= d_q + 1'b1;
+          // the last 2^navg blocks' codes are summed
+          if ({1'b0, pb_q} + 9'd1 + (9'd1 << navg) > {1'b0, pk_blocks_i})
+            for (int c = 0; c < 8; c++) avg_q[c] <= avg_q[c] + 14'(nxt[c]);
+          pb_q  <= pb_q + 1'b1;
+          par_q <= ~par_q;
+          if (pb_q + 1'b1 >= pk_blocks_i) begin
+            // the end: the codes' average, rounded
+            ec_o   <= 6'(avg[0]);
+            ee_o   <= 3'(avg[1]);
+            h1_o   <= 5'(avg[2]);
+            h2_o   <= 5'(avg[3]);
+            h3_o   <= 5'(avg[4]);
+            h4_o   <= 5'(avg[5]);
+            g2_o   <= 4'(avg[6]);
+            g3_o   <= 4'(avg[7]);
+            pk_q   <= 1'b0;
+            st_q   <= Idle;
+            done_o <= 1'b1;
+          end else begin
+            st_q <= PSettle;
           end
         end
         default: st_q <= Idle;

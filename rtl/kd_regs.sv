@@ -1,4 +1,4 @@
-// Register block: start bit, starting codes, slot lengths and time-outs, training sizes, status and counters.
+// Register block: start bit, starting codes, slot lengths and time-outs, training sizes (the echo search's peak refinement too), status and counters.
 module kd_regs (
   input  logic        clk_i,          // core clock
   input  logic        rst_ni,         // asynchronous reset, active low
@@ -32,6 +32,13 @@ module kd_regs (
   output logic        echo_ec_up_o,   // a higher ec raises the own-bit swing
   output logic        echo_ee_up_o,   // a higher ee slows the edge
   output logic [8:0]  echo_lags_o,    // longest own-bit-to-decision lag searched, bits
+  output logic [7:0]  pk_block_o,     // peak refinement: words a block
+  output logic [7:0]  pk_blocks_o,    // blocks (0: none)
+  output logic [3:0]  pk_avg_o,       // the last 2^n blocks' codes averaged
+  output logic [3:0]  pk_dz_o,        // dead zone
+  output logic [5:0]  pk_d0_o,        // starting threshold, th trim codes
+  output logic [7:0]  pk_elo_o,       // decisions beyond the threshold a block: fewer lowers it
+  output logic [7:0]  pk_ehi_o,       // more raises it
   output logic [23:0] t_listen_o,     // time-outs and slot lengths, core cycles
   output logic [23:0] t_cal_o,
   output logic [23:0] t_echo_o,
@@ -73,7 +80,7 @@ module kd_regs (
   localparam logic [31:0] Id       = 32'h4b44_0001;
 
   logic [31:0] r_ctrl, r_a, r_h, r_g, r_t, r_seed, r_cal, r_echo, r_echo2;
-  logic [31:0] r_tl, r_tc, r_te, r_tp, r_tm, r_ts, r_ta, r_gp, r_lags;
+  logic [31:0] r_tl, r_tc, r_te, r_tp, r_tm, r_ts, r_ta, r_gp, r_lags, r_pk, r_pk2;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -97,6 +104,8 @@ module kd_regs (
       r_ta     <= 32'd1024;
       r_gp     <= {16'd256, 16'd32};
       r_lags   <= 32'd255;
+      r_pk     <= {2'b0, 6'd8, 4'd4, 4'd5, 8'd64, 8'd32};
+      r_pk2    <= {16'd0, 8'd24, 8'd4};
     end else begin
       clr_o    <= 1'b0;
       inject_o <= 1'b0;
@@ -124,6 +133,8 @@ module kd_regs (
           8'h1a: r_ta    <= wdata_i & 32'h00ff_ffff;
           8'h1b: r_gp    <= wdata_i;
           8'h1c: r_lags  <= wdata_i & 32'h0000_01ff;
+          8'h1d: r_pk    <= wdata_i & 32'h3fff_ffff;
+          8'h1e: r_pk2   <= wdata_i & 32'h0000_ffff;
           default: ;
         endcase
       end
@@ -161,6 +172,8 @@ module kd_regs (
       8'h1a:   rdata_o = r_ta;
       8'h1b:   rdata_o = r_gp;
       8'h1c:   rdata_o = r_lags;
+      8'h1d:   rdata_o = r_pk;
+      8'h1e:   rdata_o = r_pk2;
       default: rdata_o = '0;
     endcase
   end
@@ -202,5 +215,12 @@ module kd_regs (
   assign guard_o       = r_gp[15:0];
   assign pause_o       = r_gp[31:16];
   assign echo_lags_o   = r_lags[8:0];
+  assign pk_block_o    = r_pk[7:0];
+  assign pk_blocks_o   = r_pk[15:8];
+  assign pk_avg_o      = r_pk[19:16];
+  assign pk_dz_o       = r_pk[23:20];
+  assign pk_d0_o       = r_pk[29:24];
+  assign pk_elo_o      = r_pk2[7:0];
+  assign pk_ehi_o      = r_pk2[15:8];
 
 endmodule

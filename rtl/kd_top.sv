@@ -66,6 +66,11 @@ module kd_top (
   logic [3:0]  cal_passes;
   logic        e_ec_up, e_ee_up;
   logic [8:0]  e_lags;
+  logic [7:0]  pk_block, pk_blocks, pk_elo, pk_ehi;
+  logic [3:0]  pk_avg, pk_dz;
+  logic [5:0]  pk_d0;
+  logic [5:0]  c_th0, c_th1;                 // th trims as calibrated
+  logic signed [6:0] thr0, thr1;             // the echo search's threshold on them
   logic [23:0] t_listen, t_cal, t_echo, t_prbs, t_mark, t_stat, t_ack;
   logic [15:0] guard, pause;
   logic [31:0] status, echo_info, live_a, live_h, live_g, live_t;
@@ -131,6 +136,13 @@ module kd_top (
     .echo_ec_up_o  (e_ec_up),
     .echo_ee_up_o  (e_ee_up),
     .echo_lags_o   (e_lags),
+    .pk_block_o    (pk_block),
+    .pk_blocks_o   (pk_blocks),
+    .pk_avg_o      (pk_avg),
+    .pk_dz_o       (pk_dz),
+    .pk_d0_o       (pk_d0),
+    .pk_elo_o      (pk_elo),
+    .pk_ehi_o      (pk_ehi),
     .t_listen_o    (t_listen),
     .t_cal_o       (t_cal),
     .t_echo_o      (t_echo),
@@ -279,9 +291,9 @@ module kd_top (
     .rx_i       (rx_data),
     .rx_valid_i (rx_valid),
     .tl0_o      (sa0_tl_o),
-    .th0_o      (sa0_th_o),
+    .th0_o      (c_th0),
     .tl1_o      (sa1_tl_o),
-    .th1_o      (sa1_th_o),
+    .th1_o      (c_th1),
     .cal_o      (cal_o),
     .drive_o    (cal_drive),
     .level_o    (cal_level),
@@ -306,6 +318,13 @@ module kd_top (
     .lag_max_i  (e_lags),
     .ec_up_i    (e_ec_up),
     .ee_up_i    (e_ee_up),
+    .pk_block_i (pk_block),
+    .pk_blocks_i (pk_blocks),
+    .pk_avg_i   (pk_avg),
+    .pk_dz_i    (pk_dz),
+    .pk_d0_i    (pk_d0),
+    .pk_elo_i   (pk_elo),
+    .pk_ehi_i   (pk_ehi),
     .ec0_i      (r_ec),
     .ee0_i      (r_ee),
     .h1_0_i     (sm5_to_s(r_h1)),
@@ -325,6 +344,8 @@ module kd_top (
     .h4_o       (e_h4),
     .g2_o       (e_g2),
     .g3_o       (e_g3),
+    .thr0_o     (thr0),
+    .thr1_o     (thr1),
     .busy_o     (echo_busy),
     .done_o     (echo_done),
     .fail_o     (echo_fail_o),
@@ -334,7 +355,14 @@ module kd_top (
     .nblocks_o  (nblocks)
   );
 
-  // ---- codes to the analog side
+  // ---- codes to the analog side: the th trims carry the echo search's threshold while it refines
+  function automatic logic [5:0] trim_add(input logic [5:0] t, input logic signed [6:0] d);
+    logic signed [7:0] x;
+    x = $signed({2'b0, t}) + 8'(d);
+    return (x < 0) ? 6'd0 : (x > 8'sd63) ? 6'd63 : 6'(x);
+  endfunction
+  assign sa0_th_o   = trim_add(c_th0, thr0);
+  assign sa1_th_o   = trim_add(c_th1, thr1);
   assign h1_o       = s_to_sm5(e_h1);
   assign h2_o       = s_to_sm5(e_h2);
   assign h3_o       = s_to_sm5(e_h3);

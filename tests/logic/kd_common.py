@@ -5,7 +5,8 @@ CTRL, STATUS, FAR_STATUS, PRBS_ERR, PRBS_WORDS, ECHO_INFO, ID, SLOT_ERR = range(
 CODES_A, CODES_H, CODES_G, CODES_T = 0x08, 0x09, 0x0A, 0x0B
 LIVE = (0x0C, 0x0D, 0x0E, 0x0F)
 SEED, CAL_CFG, ECHO_CFG, ECHO_CFG2 = 0x10, 0x11, 0x12, 0x13
-T_LISTEN, T_CAL, T_ECHO, T_PRBS, T_MARK, T_STAT, T_ACK, GUARD_PAUSE, ECHO_LAGS = range(0x14, 0x1D)
+T_LISTEN, T_CAL, T_ECHO, T_PRBS, T_MARK, T_STAT, T_ACK, GUARD_PAUSE, ECHO_LAGS, ECHO_PEAK, ECHO_PEAK2 = \
+    range(0x14, 0x1F)
 
 MODES = {0: "idle", 1: "bidirectional", 2: "one-way transmit", 3: "one-way receive"}
 
@@ -19,7 +20,8 @@ BENCH_REGS = {
     "cal_n": 32, "cal_passes": 2, "cal_settle": 14,
     "echo_block": 16, "echo_dz": 12, "echo_settle": 16, "echo_blocks": 20,
     "echo_sat": 4, "echo_align": 2, "echo_quiet": 5, "echo_ec_up": 1, "echo_ee_up": 1, "echo_lags": 111,
-    "t_listen": 4000, "t_cal": 640, "t_echo": 1120, "t_prbs": 256, "t_mark": 128,
+    "pk_block": 16, "pk_blocks": 48, "pk_avg": 4, "pk_dz": 4, "pk_d0": 6, "pk_elo": 2, "pk_ehi": 12,
+    "t_listen": 4000, "t_cal": 640, "t_echo": 2800, "t_prbs": 256, "t_mark": 128,
     "t_stat": 96, "t_ack": 320, "guard": 20, "pause": 100, "seed": 1,
 }
 
@@ -38,6 +40,9 @@ def bench_regs(over=None):
         T_MARK: r["t_mark"], T_STAT: r["t_stat"], T_ACK: r["t_ack"],
         GUARD_PAUSE: (r["pause"] << 16) | r["guard"],
         ECHO_LAGS: r["echo_lags"],
+        ECHO_PEAK: (r["pk_d0"] << 24) | (r["pk_dz"] << 20) | (r["pk_avg"] << 16) | (r["pk_blocks"] << 8)
+                   | r["pk_block"],
+        ECHO_PEAK2: (r["pk_ehi"] << 8) | r["pk_elo"],
     }
 
 

@@ -127,6 +127,7 @@ async def echo_phases(dut, case):
     """kd_echo_search alone on the model, far end idle, at several phases of own edges."""
     from model.echo import Echo, residual_mv
     from model.link import EndModel, load_figures
+    from model.peak import best_peak
     figures = load_figures(os.environ.get("KD_FIGURES", str(ROOT / "tests/cases/model/figures_tt.json.gz")))
     base = kc.load_codes(figures)
     regs = kc.BENCH_REGS
@@ -134,12 +135,14 @@ async def echo_phases(dut, case):
     dut.e_settle.value, dut.e_blocks.value = regs["echo_settle"], regs["echo_blocks"]
     dut.e_sat.value, dut.e_align.value, dut.e_quiet.value = regs["echo_sat"], regs["echo_align"], regs["echo_quiet"]
     dut.e_lags.value = regs["echo_lags"]
+    for k in ("block", "blocks", "avg", "dz", "d0", "elo", "ehi"):
+        getattr(dut, f"e_pk_{k}").value = regs[f"pk_{k}"]
     dut.e_ec0.value, dut.e_ee0.value = base["ec"], base["ee"]
     for k in ("h1", "h2", "h3", "h4", "g2", "g3"):
         getattr(dut, f"e_{k}").value = base[k]
     delay = int(case["setup"].get("delay_words", 5))
     echo = Echo(figures)
-    notes, ok, kept, worst = [], True, 0, float("-inf")
+    notes, ok, kept, worst, gap = [], True, 0, float("-inf"), float("-inf")
     for p in case["setup"]["phases"]:
         model = EndModel(figures, phase=int(p), seed=1)
         fifo = [0] * delay
@@ -147,7 +150,7 @@ async def echo_phases(dut, case):
         dut.e_start.value = 1
         await RisingEdge(dut.clk)
         dut.e_start.value = 0
-        for cyc in range(4000):
+        for cyc in range(8000):
             await RisingEdge(dut.clk)
             v = int(dut.e_mdl.value)
             own = v & 0xFFFF
@@ -160,6 +163,11 @@ async def echo_phases(dut, case):
                     pos -= w
                     x = (cv >> pos) & ((1 << w) - 1)
                     f[name] = x - (1 << w) if name[0] in "hg" and x >> (w - 1) else x
+                # the th trims carry the refinement's threshold shifts (two's complement, 7 b each)
+                sh = [(cv >> 37) & 0x7F, (cv >> 44) & 0x7F]
+                sh = [x - 128 if x >> 6 else x for x in sh]
+                f["sa1_th"] = min(63, max(0, base["sa1_th"] + sh[0]))
+                f["sa0_th"] = min(63, max(0, base["sa0_th"] + sh[1]))
                 codes = dict(base, **f)
                 cache[cv] = codes
             fifo.append(own)
@@ -183,6 +191,9 @@ async def echo_phases(dut, case):
         r0 = residual_mv(echo, base, int(p))["peak_mv"]
         r1 = residual_mv(echo, found, int(p))["peak_mv"]
         res_ok = r1 <= r0 + RESIDUAL_ROOM_MV
+        # the gap to the model's own best peak at this phase (model.peak, R-16)
+        _, r_best = best_peak(echo, int(p), [base])
+        gap = max(gap, r1 - r_best)
         good = done and not fail and lo_s > -dz and hi_s < dz and res_ok
         ok &= bool(good)
         kept += k
@@ -192,9 +203,11 @@ async def echo_phases(dut, case):
                      f" g={found['g2']},{found['g3']} lag {int(dut.e_lag.value)} frame {frame}"
                      f" groups {frames & 1}{frames >> 1 & 1}{frames >> 2 & 1}"
                      f" residual {r0:.1f} -> {r1:.1f} mV{'' if res_ok else ' (worse than the start)'}"
+                     f" (best {r_best:.1f}, gap {r1 - r_best:.2f})"
                      f"{'' if done else ' not done'}"
                      f"{' echo_fail (' + ' '.join(c for i, c in enumerate(kc.ECHO_RANGE) if mask >> i & 1) + ')' if fail else ''}")
-    return ok, "; ".join(notes), {"ee_kept": kept, "residual_worst_rise_mv": round(worst, 2)}
+    return ok, "; ".join(notes), {"ee_kept": kept, "residual_worst_rise_mv": round(worst, 2),
+                                  "echo_gap_mv": round(gap, 2)}
 
 
 TESTS = {"gbx_phases": gbx_phases, "rotations": rotations, "prbs": prbs, "echo_phases": echo_phases}

@@ -70,6 +70,9 @@ module tb_mod;
   reg  [7:0]  e_block = 8'd16, e_dz = 8'd12, e_settle = 8'd16, e_blocks = 8'd24, e_sat = 8'd4;
   reg  [7:0]  e_align = 8'd2, e_quiet = 8'd6;
   reg  [8:0]  e_lags = 9'd127;
+  reg  [7:0]  e_pk_block = 8'd16, e_pk_blocks = 8'd0, e_pk_elo = 8'd2, e_pk_ehi = 8'd12;
+  reg  [3:0]  e_pk_avg = 4'd4, e_pk_dz = 4'd4;
+  reg  [5:0]  e_pk_d0 = 6'd6;
   reg  [5:0]  e_ec0 = 6'd32;
   reg  [2:0]  e_ee0 = 3'd4;
   reg  signed [4:0] e_h1 = 0, e_h2 = 0, e_h3 = 0, e_h4 = 0;
@@ -80,6 +83,7 @@ module tb_mod;
   wire [2:0]  ee;
   wire signed [4:0] h1, h2, h3, h4;
   wire signed [3:0] g2, g3;
+  wire signed [6:0] thr0, thr1;
   wire        e_busy, e_done, e_fail, e_kept;
   wire [7:0]  e_mask;
   wire [8:0]  e_lag;
@@ -92,14 +96,17 @@ module tb_mod;
     .clk_i (clk), .rst_ni (rst_n), .load_i (e_load), .start_i (e_start), .abort_i (1'b0),
     .block_i (e_block), .dz_i (e_dz), .settle_i (e_settle), .blocks_i (e_blocks), .sat_i (e_sat),
     .align_i (e_align), .quiet_i (e_quiet), .lag_max_i (e_lags), .ec_up_i (e_ec_up), .ee_up_i (e_ee_up),
+    .pk_block_i (e_pk_block), .pk_blocks_i (e_pk_blocks), .pk_avg_i (e_pk_avg), .pk_dz_i (e_pk_dz),
+    .pk_d0_i (e_pk_d0), .pk_elo_i (e_pk_elo), .pk_ehi_i (e_pk_ehi),
     .ec0_i (e_ec0), .ee0_i (e_ee0), .h1_0_i (e_h1), .h2_0_i (e_h2), .h3_0_i (e_h3), .h4_0_i (e_h4),
     .g2_0_i (e_g2), .g3_0_i (e_g3), .own_i (e_own), .rx_i (e_rx), .rx_valid_i (1'b1),
     .ec_o (ec), .ee_o (ee), .h1_o (h1), .h2_o (h2), .h3_o (h3), .h4_o (h4), .g2_o (g2), .g3_o (g3),
+    .thr0_o (thr0), .thr1_o (thr1),
     .busy_o (e_busy), .done_o (e_done), .fail_o (e_fail), .ee_kept_o (e_kept), .fail_mask_o (e_mask),
     .lag_o (e_lag),
     .nblocks_o (e_nb)
   );
-  // everything the model needs at once: {codes (taps in two's complement), own word}
-  wire [52:0] e_mdl = {ec, ee, h1, h2, h3, h4, g2, g3, e_own};
+  // everything the model needs at once: {th trim shifts, codes (taps in two's complement), own word}
+  wire [66:0] e_mdl = {thr0, thr1, ec, ee, h1, h2, h3, h4, g2, g3, e_own};
 
 endmodule
