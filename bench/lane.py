@@ -986,6 +986,9 @@ class LaneModel:
     def residual_mv(self, codes, phase):
         return self.m.residual_mv(codes, phase)
 
+    def best_peak(self, phase):
+        return self.m.best_peak(phase)
+
     def residual_at(self, codes, phase, own_now):
         return self.m.residual_at(codes, phase, own_now)
 
@@ -1019,6 +1022,10 @@ def train_codes(work, fj, mfigs):
     figs["train_worst_phase"] = worst
     figs["model_residual_worst_mv"] = res[worst]
     figs["model_residual_best_mv"] = min(res)
+    # the model's own least peak at that phase (its direct search, R-16) and
+    # how far the RTL's codes are from it
+    _, figs["model_search_peak_mv"] = mdl.best_peak(worst)
+    figs["echo_gap_mv"] = res[worst] - figs["model_search_peak_mv"]
     for k in ("ec", "ee", "h1", "h2", "h3", "h4", "g2", "g3", "sa0_tl", "sa0_th",
               "sa1_tl", "sa1_th", "dly"):
         figs[f"rtl_{k}"] = codes[k]

@@ -81,6 +81,47 @@ end while its correlation keeps its sign gives echo_fail, except ee, which
 then keeps the model's code (second review, case 3). The alignment of own
 bits with decisions is found by the logic, never given by a bench.
 
+Then the refinement on the peak (the design review, R-16; rtl/kd_echo_search.sv,
+registers ECHO_PEAK at 0x1D and ECHO_PEAK2 at 0x1E), unless its block count is 0:
+a dead-zone sign-sign LMS on the same regressors, counting only the
+decisions beyond a threshold +-T. T is set with the slicers' th trims alone
+(the trims as calibrated plus a shift d): one slicer's th down d codes (its
+1s are the decisions above +T, each counted +1), the other's up d codes (its
+0s are those below -T, each -1), the two swapped every block. After each
+block (pk_block words, after settle cycles) every code steps by one toward
+the sign of its sum when that passes the dead zone pk_dz; d falls a code when
+fewer than pk_elo decisions passed the threshold, rises a code when more
+than pk_ehi did, so that T rides just under the peak as it falls. After
+pk_blocks blocks the codes are the rounded mean of the last 2^pk_avg blocks'
+codes (2^pk_avg <= pk_blocks), the trims go back to their calibrated values
+and the search is done. The refinement moves no code past a range end and
+reports no echo_fail (the LMS before it does). th moves the threshold at
+both own levels (lo and hi) by a like step (1.2 to 2.2 mV a code at tt, ss
+and ff, the slicer deck's trim tables in the logic bench's tt figures and in
+the blocks bench at ss and ff on 4ad77da, 2026-12-20), tl at the low level
+only: tl and th together put the two levels' thresholds 40 % apart at tt and
+left 2 to 4 mV on the model (the failure note 'Echo search: a peak threshold
+on both trims').
+
+| register | bits | field (reset value) |
+|---|---|---|
+| ECHO_PEAK 0x1D | 7:0 | pk_block, words a block (32) |
+| | 15:8 | pk_blocks, refinement blocks, 0 for none (64) |
+| | 19:16 | pk_avg, the last 2^pk_avg blocks averaged, at most 6 (5) |
+| | 23:20 | pk_dz, dead zone (4) |
+| | 29:24 | pk_d0, starting threshold in th codes (8) |
+| ECHO_PEAK2 0x1E | 7:0 | pk_elo (4) |
+| | 15:8 | pk_ehi (24) |
+
+`model/peak.py` is the model's own answer at one phase: a direct search of
+its tables for the codes of least peak residual (noise-free, both slicers'
+decisions over a PRBS7 period), from the least-squares codes at that phase
+and the model's starting codes, by exact moves of one code or of any two
+codes together until none lowers the peak. The lane prints the RTL's
+distance from it at the model's worst phase (echo_gap_mv, with
+model_search_peak_mv); `tests/logic/train_gaps.py` prints it at every phase
+by hand.
+
 ## Block figures for the model: figures.json
 
 The blocks bench (bench/lane.py) runs every block deck at one corner,
