@@ -225,8 +225,9 @@ module kd_echo_search #(
     nxt[5] = 8'(h4_o);
     nxt[6] = 8'(g2_o);
     nxt[7] = 8'(g3_o);
+    // ee moves here even where the LMS put it back (its range ends hold it; no rule fails)
     for (int c = 0; c < 8; c++)
-      if (want[c] != 0 && inrange[c] && !(c == 1 && ee_kept_o)) nxt[c] = nxt[c] + 8'(want[c]);
+      if (want[c] != 0 && inrange[c]) nxt[c] = nxt[c] + 8'(want[c]);
   end
 
   // the average of the last 2^pk_avg blocks' codes, rounded
