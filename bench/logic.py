@@ -142,6 +142,11 @@ def figures_of(cases, results):
                                     if results[n].get("agreed") and all(c["ok"] for c in checks(n, "done")))
     f["prbs_errors"] = sum(int(results[n].get("prbs_errors", 0)) for n in with_role("good"))
     f["injected_detected"] = sum(int(results[n].get("injected_detected", 0)) for n in with_role("injected"))
+    # the echo search's gap to the model's own best peak, worst over the echo-phases case's phases
+    # a case that ran no phase prints none and counts among the failures
+    gaps = [results[n]["echo_gap_mv"] for n in with_role("echo_phases") if "echo_gap_mv" in results[n]]
+    if gaps:
+        f["echo_gap_mv"] = max(gaps)
     return f
 
 

@@ -95,7 +95,8 @@ than pk_ehi did, so that T rides just under the peak as it falls. After
 pk_blocks blocks the codes are the rounded mean of the last 2^pk_avg blocks'
 codes (2^pk_avg <= pk_blocks), the trims go back to their calibrated values
 and the search is done. The refinement moves no code past a range end and
-reports no echo_fail (the LMS before it does). th moves the threshold at
+reports no echo_fail (the LMS before it does); ee moves in it even where the
+LMS put it back to the model's code. th moves the threshold at
 both own levels (lo and hi) by a like step (1.2 to 2.2 mV a code at tt, ss
 and ff, the slicer deck's trim tables in the logic bench's tt figures and in
 the blocks bench at ss and ff on 4ad77da, 2026-12-20), tl at the low level

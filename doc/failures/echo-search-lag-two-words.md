@@ -9,8 +9,8 @@
 - Cause: the logic bench's settings search each lag over two words (32 decisions) with ec at
   its range end. Phase 7 at ss puts the decisions at the own edge's half swing, where the two
   neighbouring own bits share the decisions and the true lag's sum is about half its full
-  value; among 112 lags a wrong one reaches that by chance often enough (a few in a hundred
-  starts), and a wrong lag misaligns every regressor after it.
+  value, which a wrong lag among the 112 can reach by chance over 32 decisions; a wrong lag
+  misaligns every regressor after it.
 - Fix: the bench's lag search takes four words a lag (echo_align 4; the register's reset value
   is 4), 222 cycles more in each echo slot (t_echo 3040); phase 7 at ss then finds 89 and 81
   and both ends train bidirectional.
