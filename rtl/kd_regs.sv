@@ -65,18 +65,18 @@ module kd_regs (
   // model.clock.delay_code and model.slicer.calibrate on the blocks bench's tt
   // figures, tests/cases/model/figures_tt.json.gz); software writes the corner's.
   localparam logic [5:0] EcReset  = 6'd40;
-  localparam logic [2:0] EeReset  = 3'd1;
-  localparam logic [5:0] DlyReset = 6'd18;
-  localparam logic [4:0] H1Reset  = 5'b1_1000;  // -8
-  localparam logic [4:0] H2Reset  = 5'b1_1100;  // -12
-  localparam logic [4:0] H3Reset  = 5'b0_0101;  // +5
-  localparam logic [4:0] H4Reset  = 5'b1_0011;  // -3
-  localparam logic [3:0] G2Reset  = 4'b0_001;   // +1
-  localparam logic [3:0] G3Reset  = 4'b0_101;   // +5
-  localparam logic [5:0] Tl0Reset = 6'd27;      // sa0 low trim
-  localparam logic [5:0] Th0Reset = 6'd32;      // sa0 high trim
-  localparam logic [5:0] Tl1Reset = 6'd26;      // sa1 low trim
-  localparam logic [5:0] Th1Reset = 6'd34;      // sa1 high trim
+  localparam logic [2:0] EeReset  = 3'd2;
+  localparam logic [5:0] DlyReset = 6'd46;
+  localparam logic [4:0] H1Reset  = 5'b1_0011;  // -3
+  localparam logic [4:0] H2Reset  = 5'b1_1000;  // -8
+  localparam logic [4:0] H3Reset  = 5'b0_0110;  // +6
+  localparam logic [4:0] H4Reset  = 5'b1_0100;  // -4
+  localparam logic [3:0] G2Reset  = 4'b0_010;   // +2
+  localparam logic [3:0] G3Reset  = 4'b0_011;   // +3
+  localparam logic [5:0] Tl0Reset = 6'd28;      // sa0 low trim
+  localparam logic [5:0] Th0Reset = 6'd31;      // sa0 high trim
+  localparam logic [5:0] Tl1Reset = 6'd25;      // sa1 low trim
+  localparam logic [5:0] Th1Reset = 6'd35;      // sa1 high trim
   localparam logic [31:0] Id       = 32'h4b44_0001;
 
   logic [31:0] r_ctrl, r_a, r_h, r_g, r_t, r_seed, r_cal, r_echo, r_echo2;
