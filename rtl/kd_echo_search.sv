@@ -57,7 +57,8 @@ module kd_echo_search #(
   //       already switched to the next bit at the decision);
   //   gk  d(n-k) - d(n-k-1), or d(n-k+1) - d(n-k) in frame 1.
   // The search runs in four stages: the lag (ec at the range end away from its
-  // start, the lag whose own bit decides the most decisions); ec alone from
+  // start, the lag whose own bit decides the most decisions, judged together
+  // with its neighbour); ec alone from
   // its start until its sum falls in the dead zone or turns; each group's frame
   // (ee, the data taps through h1, the edge taps through g2): its code at one
   // range end and then the other, half a block each, and the frame whose
@@ -93,6 +94,8 @@ module kd_echo_search #(
   logic signed [15:0] acc_q [8];
   logic signed [15:0] fs_q [2];          // the frame stage's sums
   logic signed [15:0] best_q;
+  logic signed [15:0] lag_prev_q;        // the lag before's |sum| (the lag search)
+  logic signed [15:0] lag_cur;           // this lag's |sum| at its window's end
   logic [7:0]         cnt_q, nb_q, quiet_q;
   logic [7:0]         sat_q [8];
   logic               stepped;
@@ -183,6 +186,7 @@ module kd_echo_search #(
   function automatic logic signed [15:0] abs16(input logic signed [15:0] x);
     return (x < 0) ? -x : x;
   endfunction
+  assign lag_cur = abs16(acc_q[0] + 16'(s[0]));
 
   // ---- the step each sum asks for, and whether the code can take it
   logic signed [1:0] want [8];
@@ -281,6 +285,7 @@ module kd_echo_search #(
       lag_q      <= '0;
       lag_best_q <= '0;
       best_q     <= '0;
+      lag_prev_q <= '0;
       cnt_q      <= '0;
       nb_q       <= '0;
       quiet_q    <= '0;
@@ -337,6 +342,7 @@ module kd_echo_search #(
             lag_q      <= '0;
             lag_best_q <= '0;
             best_q     <= '0;
+            lag_prev_q <= '0;
             nb_q       <= '0;
             quiet_q    <= '0;
             cnt_q      <= '0;
@@ -364,9 +370,14 @@ module kd_echo_search #(
             if (cnt_q + 1'b1 >= align_i) begin
               cnt_q    <= '0;
               acc_q[0] <= '0;
-              if (abs16(acc_q[0] + 16'(s[0])) > best_q) begin
-                best_q     <= abs16(acc_q[0] + 16'(s[0]));
-                lag_best_q <= lag_q;
+              // neighbouring lags in pairs: where the decisions fall on own edges
+              // two neighbouring bits share them, each deciding about half, and a
+              // lone lag's sum sinks to the size of an unrelated lag's; the pair's
+              // sum does not. The pair's larger lag-sum names the lag.
+              lag_prev_q <= lag_cur;
+              if (lag_cur + lag_prev_q > best_q) begin
+                best_q     <= lag_cur + lag_prev_q;
+                lag_best_q <= (lag_cur >= lag_prev_q || lag_q == '0) ? lag_q : lag_q - 1'b1;
               end
               if (lag_q >= lag_max_i || lag_q == 9'(LagMax)) begin
                 ec_o <= ec0_i;

@@ -72,7 +72,9 @@ Per slicer, both slicers at once, far end idle (mid-level), cal = 1:
 ## The echo search (kd_echo_search; the model runs the same rule)
 
 Far end idle, own PRBS on, cal = 0, from the model's codes. Sign-sign LMS
-(as built, rtl/kd_echo_search.sv: after the lag search ec is brought to rest
+(as built, rtl/kd_echo_search.sv: the lag search takes the best pair of
+neighbouring lags, since decisions on own edges are shared by two bits, and the
+pair's larger lag; after it ec is brought to rest
 alone, then each tap group's own-bit frame, this bit or the next, is measured
 by taking its codes to both range ends; doc/failures/echo-search-frames.md):
 for each code c with regressor r_c (ec: own bit at the decision, 2d-1; ee:
