@@ -419,45 +419,58 @@ def reader(name):
     return mod
 
 
+# the arrival run's running clock: the far end's 8 GHz clock from its mid-level, as the lane
+# deck writes it (clock_points, 25 ps 0-100 % edges); its rising edges from ARR_FIRST on are
+# timed, by when the wire's response to the start has died away (ARR_EDGES of them)
+ARR_T0, ARR_FIRST, ARR_EDGES = 100e-12, 8, 8
+
+
 def arrival(c, work):
-    """The far end's launch to this end's inputs on the lane's own fixtures:
-    its data from the source's VDD/2 crossing to the line's mid crossing (its
-    50 ohm and pad, the trace, this end's pad terminated by 50 ohm as this
-    end's idle driver terminates it), and its clock from the source's VDD/2
-    crossing to this end's clock pad's (the same, ending open). Returns
-    (data_ps, clock_wire_ps)."""
+    """The far end's clock launch to this end's clock pad on the lane's own
+    fixtures, on a running clock: the far end's 8 GHz clock from its
+    mid-level (the lane deck's source: clock_points, 25 ps edges) through its
+    50 ohm and 150 fF pad, the trace and this end's pad, ending open, the
+    wire at rest at VDD/2 before the first edge as in the lane; the mean over
+    ARR_EDGES rising edges, from the ARR_FIRST-th on, of the pad's rising
+    VDD/2 crossing less the source's. (Timed on the clock's first step from
+    rest, the pad crossed 3.4 to 4.0 ps later than on the running clock of
+    the lane: the failure note 'Lane: the coded sampling instant early at ss
+    and late at ff'.) The far data's timing is the pulse deck's, measured
+    with this end's idle driver terminating the line (model.far).
+    Returns clock_wire_ps."""
     v = c["vdd"]
-    deck = f"""* the far end's data and clock from launch to this end's pad
+    n = ARR_FIRST + ARR_EDGES + 1
+    src = pwl("Vc", "s", clock_points(ARR_T0, TCK, 2 * n, 25e-12, v))
+    tstop = ARR_T0 + n * TCK
+    # the source's k-th rising edge is centred on ARR_T0 + k TCK (its VDD/2 crossing); the
+    # pad's crossing is the first rising one after it (the wire is shorter than a period).
+    # Counted from the start instead (rise=k+1), the pad's wander about VDD/2 before the
+    # first edge added crossings at ff
+    meas = [f"meas tran tc{k} when v(cc)={v / 2:.5f} rise=1 td={(ARR_T0 + k * TCK) * 1e12:.4f}p"
+            for k in range(ARR_FIRST, ARR_FIRST + ARR_EDGES)]
+    tot = " + ".join(f"(tc{k} - {(ARR_T0 + k * TCK) * 1e12:.4f}e-12)"
+                     for k in range(ARR_FIRST, ARR_FIRST + ARR_EDGES))
+    deck = f"""* the far end's running clock from launch to this end's clock pad
 .include @HEADER@
 .include {ROOT}/bench/channel.sp
 .include {ROOT}/cells/common/pad.sp
-Vs s 0 PWL(0 0 100p 0 125p {{vdd}})
-Rs s fp 50
-Cf fp 0 150f
-* ideal supplies: the traces' return is this deck's ground
-xch fp np 0 channel
-xpad np core 0 pad
-Rt core 0 {{50*rscale}}
+{src}
 Rc s fc 50
 Cc fc 0 150f
 xcc fc cp 0 channel
 xpc cp cc 0 pad
-.tran 0.25p 600p
+.tran 0.25p {tstop * 1e12:.1f}p
 .control
 run
-meas tran tsrc when v(s)={v / 2:.5f} rise=1
-meas tran tpad when v(core)={v / 4:.5f} rise=1
-meas tran tck when v(cc)={v / 2:.5f} rise=1
-let dly = (tpad - tsrc)*1e12
-let dck = (tck - tsrc)*1e12
-echo "arrival_data_ps = $&dly"
+{chr(10).join(meas)}
+let dck = ({tot})/{ARR_EDGES}*1e12
 echo "arrival_clock_ps = $&dck"
 echo KD_DONE
 .endc
 .end
 """
     f, _ = kd.run(kd.render(deck, work / "arrival"), work / "arrival", "arrival")
-    return f["arrival_data_ps"], f["arrival_clock_ps"]
+    return f["arrival_clock_ps"]
 
 
 def run_blocks(c, work, decks=BLOCK_DECKS):
@@ -501,13 +514,13 @@ def run_blocks_wlx(c, work1, work2, decks, wlx2):
 
 def figures_json(c, work, decks, res, arr):
     """figures.json in work from the block decks' results res ({name: (name,
-    figures, folder)}) and the arrival run's (data_ps, clock_ps); returns
+    figures, folder)}) and the arrival run's clock_wire_ps; returns
     (figs, the figures.json dict)."""
     figs = {}
     for n in ["drv"] + [n for n in decks if n != "drv"]:
         figs.update(res[n][1])
     z = int(res["drv"][1]["drv_z_code"])
-    figs["arrival_data_ps"], figs["arrival_clock_ps"] = arr
+    figs["arrival_clock_ps"] = arr
     clk = res["clkpath"][1]
     dly = []
     for code in range(64):
@@ -525,7 +538,7 @@ def figures_json(c, work, decks, res, arr):
         raise kd.SimError("blocks: a measure of the supply deck failed (supply_meas_ok = 0)")
     fj = {"corner": {"name": c["name"], "vdd": c["vdd"], "temp": c["temp"]},
           "clock": {"dly_ps": dly, "supply_ps_per_mv": clk["clkpath_dvdd_ps_per_mv"],
-                    "arrival_data_ps": arr[0], "arrival_clock_ps": arr[1]},
+                    "arrival_clock_ps": arr},
           "supply": {"noise_mv_pp": figs["supply_deck_noise_mv"],
                      "cm_mv_pp": figs["supply_cm_pp_mv"], "cm_mv_rms": figs["supply_cm_rms_mv"],
                      "cm_share_input": figs["supply_cm_share_input"]},

@@ -1,13 +1,15 @@
 """The delay code of one corner (the architecture, section 2 and design review
 DR-3): the sampling edge at the eye centre, i.e. the clock's edge UI/2 modulo
 UI from the data's transition at the slicer input. The far end launches its
-clock edges with its data transitions; its data reach the slicer input
-arrival_data_ps after launch, its clock this end's clock pad arrival_clock_ps
-after launch, ck dly_ps[code] after that (the "clock" section), and the
-slicer samples at its aperture's centre after ck's edge (model.far)."""
+clock edges with its data transitions; the far eye at the slicer input is
+centred far_eye_centre_ps after launch (model.far: the far pulse superposed
+over PRBS7), its clock reaches this end's clock pad arrival_clock_ps after
+launch (on a running clock), ck dly_ps[code] after that (the "clock"
+section), and the slicer samples at its aperture's centre after ck's edge
+(model.far)."""
 import numpy as np
 
-from .far import aperture_centre_ps
+from .far import aperture_centre_ps, far_eye_centre_ps
 from .figures import UI_PS, array, number
 
 
@@ -17,10 +19,10 @@ def wrap(x, period):
 
 
 def code_errors_ps(figs):
-    """Distance (ps) of each code's sampling edge from the eye centre."""
+    """Distance (ps) of each code's sampling edge from the far eye's centre."""
     d = (array(figs, "clock.dly_ps", length=64) + number(figs, "clock.arrival_clock_ps")
          + aperture_centre_ps(figs))
-    return np.abs(wrap(d - number(figs, "clock.arrival_data_ps") - UI_PS / 2, UI_PS))
+    return np.abs(wrap(d - far_eye_centre_ps(figs), UI_PS))
 
 
 def delay_code(figs):

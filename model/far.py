@@ -13,8 +13,10 @@ so a far end at idle gives 0 and the threshold sits at VDD/4 (section 2).
 import numpy as np
 
 from .figures import UI_PS, FiguresError, array, number, wave, Wave
+from .prbs import prbs7, PERIOD
 
 ONSET_FRACTION = 0.01    # a response has begun once it passes 1 % of its peak or swing
+CENTRE_STEP_PS = 0.25    # the grid on which the far eye's edges are sought (then interpolated)
 
 
 def pulse(figs):
@@ -90,3 +92,48 @@ def far_levels(p: Wave, t_s, a):
     j, c = cursors(p, t_s, j_min)
     n = np.arange(len(a))
     return np.array([np.dot(c, a[(k - j) % len(a)]) for k in n])
+
+
+def far_eye_centre_ps(figs):
+    """The centre of the far eye at the slicer input (ps after a far bit's
+    launch): the far pulse superposed over one period of PRBS7 (far_levels)
+    at instants t on a grid about the pulse's peak t_pk; the eye is open at t
+    while every 1 lies above and every 0 below the threshold (zero, the far
+    end's idle level),
+
+        lo(t) = max over zeros of v_far(t) < 0 < min over ones of v_far(t) = hi(t),
+
+    and its edges are where min(hi, -lo) crosses zero either side of the
+    largest opening hi - lo, linear between grid points; the centre is their
+    middle. This is the centre that the lane's eye has, read the same way on
+    the far part of its slicer input (bench/lane.py eye()). Taken instead as
+    the step's half-swing crossing plus UI/2, the centre lay 3.8 ps late on
+    the pulse deck's own step at every corner, and measured at a fixed level
+    on a step behind an ideal 50 ohm that followed the corner's rscale, 1.8
+    ps early at ss and 1.3 ps late at ff more (the failure note 'Lane: the
+    coded sampling instant early at ss and late at ff')."""
+    p = pulse(figs)
+    a = prbs7(PERIOD) - 0.5
+    t_pk = peak_ps(p)
+    t = t_pk + CENTRE_STEP_PS * np.arange(-int(UI_PS / CENTRE_STEP_PS), int(UI_PS / CENTRE_STEP_PS) + 1)
+    # v[i, n]: bit n sampled t[i] after its launch, every cursor of the pulse's window
+    j = np.arange(int(np.floor((p.t0 - t.max()) / UI_PS)), int(np.ceil((p.t_end - t.min()) / UI_PS)) + 1)
+    c = p.at(np.add.outer(t, j * UI_PS))
+    v = c @ a[(np.arange(PERIOD)[None, :] - j[:, None]) % PERIOD]
+    one = a > 0
+    hi, lo = v[:, one].min(axis=1), v[:, ~one].max(axis=1)
+    m = np.minimum(hi, -lo)
+    ib = int(np.argmax(hi - lo))
+    if m[ib] <= 0:
+        raise FiguresError("the far pulse leaves no open eye over PRBS7: it has no centre")
+    a_, z_ = ib, ib
+    while a_ > 0 and m[a_ - 1] > 0:
+        a_ -= 1
+    while z_ < len(t) - 1 and m[z_ + 1] > 0:
+        z_ += 1
+    if a_ == 0 or z_ == len(t) - 1:
+        raise FiguresError("the far eye is open over the whole search about the pulse's peak")
+
+    def edge(i_open, i_closed):
+        return t[i_open] + m[i_open] / (m[i_open] - m[i_closed]) * (t[i_closed] - t[i_open])
+    return float((edge(a_, a_ - 1) + edge(z_, z_ + 1)) / 2)

@@ -184,7 +184,7 @@ def check_figures(figs):
         number(figs, f"slicer.{key}")
     # clock and supply (written by bench/lane.py figures_json)
     array(figs, "clock.dly_ps", length=64)
-    for key in ("supply_ps_per_mv", "arrival_data_ps", "arrival_clock_ps"):
+    for key in ("supply_ps_per_mv", "arrival_clock_ps"):
         number(figs, f"clock.{key}")
     number(figs, "supply.noise_mv_pp")
     # the rails' common mode against the package plane and its share at the slicer input (R-15)
