@@ -4,7 +4,11 @@ pulse   0 before 40 ps, a 20 ps ramp to 200 mV, flat to 102.5 ps, a 20 ps ramp
         to 40 mV (the first post-cursor), flat to 165 ps, a 20 ps ramp to 0:
         sampled on a plateau, the cursors are exactly 200 and 40 mV
         (rect=True: no post-cursor, 200 mV from 50 to 112.5 ps crossings)
-clock   the sampling edge at 60 + 0.6 code ps after launch; the data at 50 ps
+clock   the sampling edge at 60 + 0.6 code ps after launch; the far eye over PRBS7
+        open from 52 to 112.5 ps, centred at 82.25 ps (on the pulse's rising ramp
+        10 (t - 40) mV against the next two bits' 200 - 8 (t - 40) and
+        40 - 2 (t - 40); on its falling one 200 - 8 x against 10 x and 40 - 2 x,
+        x = t - 102.5)
 echo    the line steps from 175 to 525 mV (own 0 -> 1) on a 10 ps ramp at
         20..30 ps after its ck8 edge; vref at ec_ref = 32 copies it for every
         ee; the ec table's swing is 350 (1 + (ec - 32)/100) mV about 350 mV;
@@ -80,7 +84,7 @@ def figures(rect=False):
     return {"corner": {"name": "tt", "vdd": 0.70, "temp": 25},
             "pulse": pulse_section(rect), "echo": e, "slicer": slicer_section(),
             "clock": {"dly_ps": [60.0 + 0.6 * k for k in range(64)], "supply_ps_per_mv": 0.5,
-                      "arrival_data_ps": 50.0, "arrival_clock_ps": 0.0},
+                      "arrival_clock_ps": 0.0},
             "supply": {"noise_mv_pp": 12.0, "cm_mv_pp": 0.0, "cm_mv_rms": 0.0,
                        "cm_share_input": 0.5}}
 

@@ -4,7 +4,7 @@ import unittest
 import numpy as np
 
 from model.far import (aperture_centre_ps, pulse, sampling_instant_ps, cursors, far_levels, onset_ps,
-                       peak_ps, clock_instant_ps)
+                       peak_ps, clock_instant_ps, far_eye_centre_ps)
 from model.clock import delay_code, code_errors_ps
 from model.figures import FiguresError
 from tests.model import synth
@@ -94,34 +94,62 @@ class Cursors(unittest.TestCase):
         self.assertTrue(np.all(v == 0.0))                       # a = 0: mid-level, threshold
 
 
+class FarEyeCentre(unittest.TestCase):
+    """The delay code centres the far eye of the pulse over PRBS7 (the failure
+    note 'Lane: the coded sampling instant early at ss and late at ff')."""
+
+    def test_the_centre_is_the_middle_of_the_open_span(self):
+        self.assertAlmostEqual(far_eye_centre_ps(synth.figures()), 82.25)   # open 52 .. 112.5 ps
+
+    def test_the_centre_does_not_move_with_the_swing(self):
+        # a larger swing (a termination further from 50 ohm) moves a fixed-level crossing,
+        # not the eye's centre
+        f = synth.figures()
+        g = synth.variant(f, "pulse.v_mv", [1.15 * x for x in f["pulse"]["v_mv"]])
+        self.assertAlmostEqual(far_eye_centre_ps(g), 82.25)
+
+    def test_the_centre_follows_the_pulse(self):
+        f = synth.figures()
+        g = synth.variant(f, "pulse.t0_ps", f["pulse"]["t0_ps"] + 5.0)
+        self.assertAlmostEqual(far_eye_centre_ps(g), 87.25)
+
+    def test_a_pulse_with_no_open_eye_has_no_centre(self):
+        # a pulse three UI long: a 1 after two 0s lies 100 mV below the threshold
+        f = synth.figures()
+        t = f["pulse"]["t0_ps"] + np.arange(len(f["pulse"]["v_mv"]))
+        v = 200 * (synth.ramp(t, 40, 60) - synth.ramp(t, 227.5, 247.5))
+        with self.assertRaises(FiguresError):
+            far_eye_centre_ps(synth.variant(f, "pulse.v_mv", [float(x) for x in v]))
+
+
 class DelayCode(unittest.TestCase):
-    def test_the_code_puts_the_edge_half_a_ui_after_the_data_transition(self):
+    def test_the_code_puts_the_edge_at_the_far_eye_centre(self):
         code, err = delay_code(synth.figures())
-        # data at 50 ps: centre 81.25 ps; with the 0.5 ps aperture code 34 samples at
-        # 80.9 ps (0.35 off), code 35 at 81.5 ps (0.25 off): 35 is nearer the centre,
-        # and 34, its neighbour, is not taken for being nearer mid code
-        self.assertEqual(code, 35)
-        self.assertAlmostEqual(err, 0.25)
+        # the far eye's centre 82.25 ps; with the 0.5 ps aperture code 36 samples at
+        # 82.1 ps (0.15 off), code 37 at 82.7 ps (0.45 off): 36 is nearer the centre,
+        # and 35, its neighbour, is not taken for being nearer mid code
+        self.assertEqual(code, 36)
+        self.assertAlmostEqual(err, 0.15)
 
     def test_of_two_codes_a_ui_apart_the_one_nearer_mid_code_is_taken(self):
-        # a 75.6 ps line (1.2 ps steps) from 74.75 ps: code 5 samples at the centre
-        # 81.25 ps, code 57 0.1 ps before the next one (143.75 ps); both within half
+        # a 75.6 ps line (1.2 ps steps) from 75.75 ps: code 5 samples at the centre
+        # 82.25 ps, code 57 0.1 ps before the next one (144.75 ps); both within half
         # a step of the best, and 57 is nearer mid code
         f = synth.variant(synth.figures(), "clock.dly_ps", [60.0 + 1.2 * k for k in range(64)])
-        f = synth.variant(f, "clock.arrival_clock_ps", 14.75)
+        f = synth.variant(f, "clock.arrival_clock_ps", 15.75)
         code, err = delay_code(f)
         self.assertEqual(code, 57)
         self.assertAlmostEqual(err, 0.1)
 
     def test_a_code_within_half_the_largest_step_is_not_taken_for_being_mid_code(self):
         # the synthetic line with one 2.75 ps step at its top (as at ss): half of it
-        # admits codes 32 (1.55 ps early) to 36 (0.85 late) against the best, 35
-        # (0.25 late); only 35 is nearest the centre in its neighbourhood
+        # admits codes 34 (1.35 ps early) to 37 (0.45 late) against the best, 36
+        # (0.15 early); only 36 is nearest the centre in its neighbourhood
         d = [60.0 + 0.6 * k for k in range(63)]
         f = synth.variant(synth.figures(), "clock.dly_ps", d + [d[-1] + 2.75])
         code, err = delay_code(f)
-        self.assertEqual(code, 35)
-        self.assertAlmostEqual(err, 0.25)
+        self.assertEqual(code, 36)
+        self.assertAlmostEqual(err, 0.15)
 
     def test_the_error_wraps_around_one_ui(self):
         f = synth.figures()

@@ -23,7 +23,7 @@ class Command(unittest.TestCase):
             rc = run.main(["--figures", str(p)])
         self.assertEqual(rc, 0)
         lines = dict(l.split(" = ") for l in buf.getvalue().splitlines() if " = " in l and l[0] != "#")
-        self.assertEqual(int(lines["model_dly_code"]), 35)          # 81.5 ps, 0.25 from the centre (34: 0.35)
+        self.assertEqual(int(lines["model_dly_code"]), 36)          # 82.1 ps, 0.15 from the centre 82.25 (37: 0.45)
         self.assertEqual(int(lines["model_ec"]), 32)                # vref copies the line
         self.assertIn("model_tmargin_ui", lines)
         self.assertIn("estimate", buf.getvalue())                   # every BER says it is one

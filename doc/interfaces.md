@@ -141,7 +141,8 @@ deck's own 'name = number' lines) and writes one file figures.json:
   "echo":   {...},   # bench/blocks/echo.sp and echo.py
   "slicer": {...},   # bench/blocks/slicer.sp and slicer.py
   "clock":  {"dly_ps": [64 floats: clock pad to ck per code], "supply_ps_per_mv": float,
-             "arrival_data_ps": float, "arrival_clock_ps": float},
+             "arrival_clock_ps": float},   # the far clock's launch to this end's clock pad,
+                                           # on a running clock (bench/lane.py arrival)
   "supply": {"noise_mv_pp": float, "cm_mv_pp": float, "cm_mv_rms": float,
              "cm_share_input": float},
   "drv":    {"z_code": int} }                  # the corner's impedance code (the drv deck's pick)
