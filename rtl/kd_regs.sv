@@ -66,7 +66,7 @@ module kd_regs (
   // figures, tests/cases/model/figures_tt.json.gz); software writes the corner's.
   localparam logic [5:0] EcReset  = 6'd40;
   localparam logic [2:0] EeReset  = 3'd2;
-  localparam logic [5:0] DlyReset = 6'd46;
+  localparam logic [5:0] DlyReset = 6'd47;
   localparam logic [4:0] H1Reset  = 5'b1_0011;  // -3
   localparam logic [4:0] H2Reset  = 5'b1_1000;  // -8
   localparam logic [4:0] H3Reset  = 5'b0_0110;  // +6
