@@ -26,8 +26,13 @@
 - Fix: the arrival run times the pad on a running clock (edges 8 to 15; 77.40 / 77.94 / 76.84 ps
   at tt / ss / ff, within 0.12 ps of the lanes' pads); the delay code centres
   model.far.far_eye_centre_ps, the far pulse's eye over PRBS7 read as the lane reads its eye
-  (105.28 / 105.45 / 105.19 ps). Codes: ss 16 to 17, ff 18 to 17. The lane on a75f717 by hand
-  (2026-12-21): ss 1.45 (sa1 0.65), ff 1.90 (sa0 1.44).
-- Left: ckb rises 0.7 (ss) to 1.8 ps (ff) later than half a period after ck in the lane, where
-  the clock-path deck gives -0.58 / +0.53, and ck is 1.1 ps later at ff; the own residual echo and
-  this end's switching driver move the lane's eye 0.2 to 1.6 ps later. The model has none of them.
+  (105.28 / 105.45 / 105.19 ps). Codes: tt 46 to 47, ss 16 to 17, ff 18 to 17. The lane on
+  a75f717 by hand (2026-12-21): tt 2.44 (sa0 0.64), ss 1.45 (sa1 0.65), ff 1.90 (sa0 1.44); tt
+  read 1.17 before only because its two errors cancelled. The far launch, placed by the clock's
+  arrival, now meets the trained phase within 1.3 ps (2.3 to 5.4 before), and residual_echo_mv
+  follows the model's worst: 17.3 / 16.4 / 10.7 against 18.4 / 16.5 / 17.3 mV.
+- Left: in the lane ck is 1.1 ps (tt, ff) and ckb 2.8 ps later than the clock-path deck says, 0.1
+  and 0.8 at ss, so sa1 samples late; the lane's local rails average 9.2 mV under VDD at every
+  corner, +1.3 to +2.0 ps by the deck's ps/mV, which fits ck and ckb's mean at tt and ff (+1.9,
+  +2.0) but not at ss (+0.5), so the model does not take it. The own residual echo and this end's
+  switching driver move the lane's eye 0.2 to 1.6 ps later. The model has none of them.
