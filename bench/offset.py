@@ -118,7 +118,10 @@ def main():
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "/tmp/kd_slicer/offset"))
     a = ap.parse_args()
     seeds = [int(x) for x in a.seeds.split(",")] if a.seeds else list(sl.OFFSET_SEEDS)
-    work = Path(a.work) / f"offset_{kd.corner()['name']}" if not os.environ.get("SIGNOFF_DIR") else Path(a.work)
+    # an absolute folder: the decks' .include lines name files in it (make offset passes a
+    # relative one)
+    work = (Path(a.work) / f"offset_{kd.corner()['name']}" if not os.environ.get("SIGNOFF_DIR")
+            else Path(a.work)).resolve()
     groups = [seeds[i::a.groups] for i in range(a.groups) if seeds[i::a.groups]]
     t0, w0 = os.times(), time.time()
     with ThreadPoolExecutor(len(groups)) as ex:
