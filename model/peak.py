@@ -19,6 +19,11 @@ and the search minimises max |r| over the codes:
   3. the best end point of all starts.
 Step 2 ends where no single code and no pair of codes can lower the peak: a
 local optimum of the whole table in that sense, not a proven global one.
+
+The peak returned is on model.echo.residual_mv's basis: the rails' common mode
+(the design review, R-15), which no code moves, is added to the tables' least
+peak, as residual_mv adds it at the codes the RTL found; the search itself
+is unchanged by it.
 """
 import itertools
 
@@ -110,8 +115,9 @@ def least_squares_start(tables):
 
 def best_peak(figs_or_echo, phase, starts=()):
     """The codes of least peak residual at phase (a dict with ec, ee, h1..h4,
-    g2, g3) and that peak (mV, the model's noise-free residual over PRBS7,
-    model.echo.residual_mv). starts: further codes to start from."""
+    g2, g3) and that peak (mV, the model's noise-free residual over PRBS7 with
+    the rails' common mode at the worse sign, model.echo.residual_mv). starts:
+    further codes to start from."""
     echo = figs_or_echo if isinstance(figs_or_echo, Echo) else Echo(figs_or_echo)
     t = Tables(echo, phase)
     best = None
@@ -119,4 +125,4 @@ def best_peak(figs_or_echo, phase, starts=()):
         idx, pk = minimax(t.line, t.parts, t.index(s))
         if best is None or pk < best[1] - TOL_MV:
             best = (idx, pk)
-    return t.codes(best[0]), best[1]
+    return t.codes(best[0]), best[1] + echo.rail_cm

@@ -7,6 +7,7 @@ from model.echo import Echo, residual_mv
 from model.peak import best_peak, minimax, peak
 from tests.model import synth
 from tests.model.test_fit import line_of_swing
+from tests.model.test_rail_cm import with_cm
 
 
 class Peak(unittest.TestCase):
@@ -59,6 +60,13 @@ class BestPeak(unittest.TestCase):
         full = dict(synth.codes(), **codes)
         self.assertAlmostEqual(pk, residual_mv(Echo(f), full, 5)["peak_mv"], places=9)
         self.assertAlmostEqual(pk, 0.75)                         # ec 41: ones 190.75 short of 191.5
+
+    def test_its_peak_carries_the_rails_common_mode_as_the_residual_does(self):
+        f = line_of_swing(with_cm(8.0, 1.5), 383.0)              # 0.5 x 8/2 = 2 mV at the input
+        codes, pk = best_peak(f, 5)
+        full = dict(synth.codes(), **codes)
+        self.assertAlmostEqual(pk, residual_mv(Echo(f), full, 5)["peak_mv"], places=9)
+        self.assertAlmostEqual(pk, 2.75)                         # 0.75 left by ec 41, and 2 no code moves
 
 
 if __name__ == "__main__":
