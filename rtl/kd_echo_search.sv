@@ -1,4 +1,4 @@
-// Echo search: finds the own-bit lag, brings ec to rest, finds each tap group's own-bit frame, sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes, then a refinement on the peak residual.
+// Echo search: finds the own-bit lag, brings ec to rest, finds each tap group's own-bit frame, sign-sign LMS on ec, ee, h1..h4, g2, g3 from the model's codes, ee's frame again at the LMS's codes, then a refinement on the peak residual.
 module kd_echo_search #(
   parameter int unsigned HistWords = 18,  // own words kept
   parameter int unsigned LagMax    = 255  // longest own-bit-to-decision lag searched, bits
@@ -65,6 +65,12 @@ module kd_echo_search #(
   // regressor follows the code's change more; then every code together. In
   // frame 1 of the data taps h1's regressor is ec's own: h1 keeps its code
   // there and ec alone answers for the own bit.
+  // ee's frame is judged once more where the LMS ends, the same way (ee at
+  // its high end, then its low end, half a block each): at the start codes
+  // the other codes' residual hides most of ee's effect and the two frames'
+  // sums differ by about their noise, at the LMS's codes by several times it
+  // (doc/failures/echo-search-ee-frame.md). A changed frame runs the LMS again
+  // for half its blocks; then the refinement.
   // The peak refinement (design review R-16) follows: a dead-zone sign-sign
   // LMS. Each slicer's th trim is moved d codes off its calibrated value, one
   // slicer's down (its threshold a step T above zero: a 1 says r > T), the
@@ -79,7 +85,7 @@ module kd_echo_search #(
   localparam int unsigned Base = (HistWords - 1) * 16;
 
   typedef enum logic [3:0] {Idle, ASettle, ACount, BSettle, BCount, Update, FSettle, FCount,
-                            PSettle, PCount, PUpdate} state_e;
+                            PStart, PSettle, PCount, PUpdate} state_e;
 
   state_e             st_q;
   logic [HB-1:0]      hist_q;
@@ -105,6 +111,8 @@ module kd_echo_search #(
   logic signed [1:0]  ec_last_q;         // ec's last step in the ec stage
   logic [2:0]         fstep_q;           // frame stage: group (ee, h, g) = fstep / 2, range end = fstep % 2 (0 high)
   logic [2:0]         frame_q;           // frames found: bit 0 ee, bit 1 data taps, bit 2 edge taps
+  logic               late_q;            // ee's frame is being (or was) judged again at the LMS's codes
+  logic               more_q;            // that changed it: the LMS runs again, half its blocks more
   logic [2:0]         ee_sv_q;           // codes put back after their group's frame
   logic signed [4:0]  h1_sv_q;
   logic signed [3:0]  g2_sv_q;
@@ -263,7 +271,7 @@ module kd_echo_search #(
     fail_now = 1'b0;
     for (int c = 0; c < 8; c++)
       if (c != 1 && want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i) fail_now = 1'b1;
-    blocks_out = (nb_q + 1'b1 >= blocks_i);
+    blocks_out = ({1'b0, nb_q} + 9'd1 >= {1'b0, blocks_i} + (more_q ? {2'b0, blocks_i[7:1]} : 9'd0));
     ec_settled = (want[0] == 2'sd0) || (ec_last_q != 2'sd0 && want[0] == -ec_last_q);
   end
 
@@ -293,6 +301,8 @@ module kd_echo_search #(
       ec_last_q  <= '0;
       fstep_q    <= '0;
       frame_q    <= '0;
+      late_q     <= 1'b0;
+      more_q     <= 1'b0;
       ee_sv_q    <= '0;
       h1_sv_q    <= '0;
       g2_sv_q    <= '0;
@@ -350,6 +360,8 @@ module kd_echo_search #(
             ec_last_q  <= '0;
             fstep_q    <= '0;
             frame_q    <= '0;
+            late_q     <= 1'b0;
+            more_q     <= 1'b0;
             pk_q       <= 1'b0;
             for (int c = 0; c < 8; c++) sat_q[c] <= '0;
             st_q <= ASettle;
@@ -435,17 +447,18 @@ module kd_echo_search #(
             st_q   <= Idle;
             done_o <= 1'b1;
           end else if (blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i)) begin
-            // the blocks ran out or the codes rest: the peak refinement next, if any
-            if (pk_blocks_i == 8'd0) begin
-              st_q   <= Idle;
-              done_o <= 1'b1;
+            // the blocks ran out or the codes rest: ee's frame again at these
+            // codes (once; not where the blocks ran out before ec came to rest),
+            // then the peak refinement
+            if (!late_q && !ec_only_q) begin
+              late_q  <= 1'b1;
+              ee_sv_q <= ee_o;
+              ee_o    <= 3'd7;
+              fstep_q <= '0;
+              cnt_q   <= '0;
+              st_q    <= FSettle;
             end else begin
-              pk_q  <= 1'b1;
-              par_q <= 1'b0;
-              d_q   <= pk_d0_i;
-              pb_q  <= '0;
-              for (int c = 0; c < 8; c++) avg_q[c] <= '0;
-              st_q  <= PSettle;
+              st_q <= PStart;
             end
           end else if (ec_only_q && ec_settled) begin
             // ec has come to rest: the frames next, ee's first at its high end
@@ -496,7 +509,16 @@ module kd_echo_search #(
                 case (fstep_q[2:1])
                   2'd0: begin
                     ee_o <= ee_sv_q;
-                    h1_o <= 5'sd15;
+                    if (!late_q) begin
+                      h1_o <= 5'sd15;
+                    end else if ((abs16(fs_q[1] - 16'(fc[1])) > abs16(fs_q[0] - 16'(fc[0]))) != frame_q[0]) begin
+                      // the frame changed: the LMS again in it
+                      more_q  <= 1'b1;
+                      quiet_q <= '0;
+                      st_q    <= BSettle;
+                    end else begin
+                      st_q <= PStart;
+                    end
                   end
                   2'd1: begin
                     h1_o <= h1_sv_q;
@@ -509,6 +531,21 @@ module kd_echo_search #(
                 endcase
               end
             end
+          end
+        end
+        PStart: begin
+          // the peak refinement, if any
+          cnt_q <= '0;
+          if (pk_blocks_i == 8'd0) begin
+            st_q   <= Idle;
+            done_o <= 1'b1;
+          end else begin
+            pk_q  <= 1'b1;
+            par_q <= 1'b0;
+            d_q   <= pk_d0_i;
+            pb_q  <= '0;
+            for (int c = 0; c < 8; c++) avg_q[c] <= '0;
+            st_q  <= PSettle;
           end
         end
         PSettle: begin

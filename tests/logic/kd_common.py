@@ -21,7 +21,7 @@ BENCH_REGS = {
     "echo_block": 16, "echo_dz": 12, "echo_settle": 16, "echo_blocks": 20,
     "echo_sat": 4, "echo_align": 4, "echo_quiet": 5, "echo_ec_up": 1, "echo_ee_up": 1, "echo_lags": 111,
     "pk_block": 16, "pk_blocks": 48, "pk_avg": 4, "pk_dz": 4, "pk_d0": 6, "pk_elo": 2, "pk_ehi": 12,
-    "t_listen": 4000, "t_cal": 640, "t_echo": 3040, "t_prbs": 256, "t_mark": 128,
+    "t_listen": 4000, "t_cal": 640, "t_echo": 3424, "t_prbs": 256, "t_mark": 128,
     "t_stat": 96, "t_ack": 320, "guard": 20, "pause": 100, "seed": 1,
 }
 

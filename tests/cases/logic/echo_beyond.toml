@@ -30,10 +30,10 @@ data_us = 0.4
 
 [regs]
 # room for ec to walk from the model's code to its range end and stay there four blocks, and for
-# the other end's whole search (the lag at 4 words a lag, ec, the three frames, 40 blocks and
-# the peak refinement's 48) within its slot
+# the other end's whole search (the lag at 4 words a lag, ec, the three frames, 40 blocks, ee's
+# frame again, 20 blocks more where that changes it, and the peak refinement's 48) within its slot
 echo_blocks = 40
-t_echo = 3616
+t_echo = 4352
 
 [expect]
 mode_a = 2

@@ -85,6 +85,12 @@ correction when |sum| passes a dead zone (a register). A code held at a range
 end while its correlation keeps its sign gives echo_fail, except ee, which
 then keeps the model's code (second review, case 3). The alignment of own
 bits with decisions is found by the logic, never given by a bench.
+Where the LMS ends (its blocks run out or its codes rest), ee's frame is
+judged once more the same way, at the LMS's codes rather than the start
+codes (at the start codes the other codes' residual hides most of ee's
+effect; doc/failures/echo-search-ee-frame.md); if that changes ee's frame,
+the LMS runs again in it for half its block count more (echo_blocks in
+ECHO_INFO counts those blocks too).
 
 Then the refinement on the peak (the design review, R-16; rtl/kd_echo_search.sv,
 registers ECHO_PEAK at 0x1D and ECHO_PEAK2 at 0x1E), unless its block count is 0:
@@ -123,7 +129,9 @@ on both trims').
 its tables for the codes of least peak residual (noise-free, both slicers'
 decisions over a PRBS7 period), from the least-squares codes at that phase
 and the model's starting codes, by exact moves of one code or of any two
-codes together until none lowers the peak. The lane prints the RTL's
+codes together until none lowers the peak; its peak carries the rails' common
+mode at the worse sign, as model.echo.residual_mv's does at the RTL's codes
+(doc/failures/echo-gap-rail-common-mode.md). The lane prints the RTL's
 distance from it at the model's worst phase (echo_gap_mv, with
 model_search_peak_mv); `tests/logic/train_gaps.py` prints it at every phase
 by hand.
