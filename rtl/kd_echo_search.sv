@@ -40,7 +40,7 @@ module kd_echo_search #(
   output logic signed [6:0] thr1_o,         // added to sa1's th trim
   output logic              busy_o,         // searching
   output logic              done_o,         // finished (until the next start)
-  output logic              fail_o,         // a code other than ee held at a range end while its sum kept its sign (the search ends there)
+  output logic              fail_o,         // a code other than ee still held at a range end, its sum keeping its sign, where the LMS ends (the search ends there)
   output logic              ee_kept_o,      // ee went to a range end and was put back to its start code
   output logic [7:0]        fail_mask_o,    // codes held at a range end: ec, ee, h1..h4, g2, g3 (bit 0 ec)
   output logic [8:0]        lag_o,          // the lag found, bits
@@ -266,12 +266,17 @@ module kd_echo_search #(
   end
 
   // ---- after a block: steps, the range-end rule, and what comes next
-  logic fail_now, blocks_out, ec_settled;
+  // The range-end rule is judged where the LMS ends (its blocks run out or its codes
+  // rest), not on the way: early in the LMS, with the other codes still far from
+  // theirs, a code that starts at its range end can ask past it for a few blocks in
+  // a row and then turn (g3 at ff, whose model code is its range end).
+  logic fail_now, blocks_out, lms_end, ec_settled;
   always_comb begin
     fail_now = 1'b0;
     for (int c = 0; c < 8; c++)
       if (c != 1 && want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i) fail_now = 1'b1;
     blocks_out = ({1'b0, nb_q} + 9'd1 >= {1'b0, blocks_i} + (more_q ? {2'b0, blocks_i[7:1]} : 9'd0));
+    lms_end    = blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i);
     ec_settled = (want[0] == 2'sd0) || (ec_last_q != 2'sd0 && want[0] == -ec_last_q);
   end
 
@@ -436,17 +441,17 @@ module kd_echo_search #(
             ee_o      <= ee0_i;
           end
           for (int c = 0; c < 8; c++) begin
-            if (want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i) begin
+            if (want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i && (c == 1 || lms_end)) begin
               fail_mask_o[c] <= 1'b1;
               if (c != 1) fail_o <= 1'b1;
             end
           end
           quiet_q <= stepped ? 8'd0 : quiet_q + 1'b1;
-          if (fail_now) begin
-            // a failure is final
+          if (fail_now && lms_end) begin
+            // a code still held at its range end where the LMS ends: final
             st_q   <= Idle;
             done_o <= 1'b1;
-          end else if (blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i)) begin
+          end else if (lms_end) begin
             // the blocks ran out or the codes rest: ee's frame again at these
             // codes (once; not where the blocks ran out before ec came to rest),
             // then the peak refinement

@@ -17,7 +17,7 @@ codes that logic found.
 
 ```
  core 16b @1G ─▶ kd_gbx_tx (async FIFO) ─▶ d0..d7 @2G ─▶ ser8 (8:4, 4:2, 2:1 @8G) ─▶ predrv ─▶ drv (50 Ω) ─▶ pad ═╗ data wire
-                  ▲ ck8 (the switch PLL; a bench source)   │ fa, fb (half-rate streams)                          ║ (4.1 dB
+                  ▲ ck8 ◀─ ck8_buf ◀─ the switch PLL pair  │ fa, fb (half-rate streams)                          ║ (4.1 dB
                   └─▶ clk_tx (inverter, predrv, drv copies) ─▶ pad ═══════════════════════════▶ clock out         ║  at 8 GHz)
    ser8 dout ─▶ predrv copy ─▶ replica (1/4, line-impedance load, ec, ee) ─┐                                      ║
    fa, fb ─▶ efir (own data 1..4 UI late: data taps h1..h4, edge taps g2, g3) ┴▶ vref ─┐                           ║
@@ -29,7 +29,7 @@ codes that logic found.
 
 One block a file under `cells/` (the architecture's §3 Blocks): `cells/common/` latch, div2,
 pad, decap; `cells/tx/` mux2, ser8, predrv, drv, clk_tx; `cells/rx/` replica, efir, slicer,
-des8; `cells/clk/` clk_rx, dly, clk_buf; `cells/lane.sp` assembles them with the stated wire
+des8; `cells/clk/` clk_rx, dly, clk_buf, ck8_buf; `cells/lane.sp` assembles them with the stated wire
 loads. Every size has its reason in a comment beside the device; each block's longer
 description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules), the model in
 `model/`.
