@@ -8,6 +8,9 @@
     python3 bench/lane.py wireload   the lane's chain twice, with the summing node's and
                                      the slicer inputs' wire loads as drawn (wlx = 1) and
                                      doubled (wlx = 2), and the change in margins
+    python3 bench/lane.py drv        drv's impedance code: the code's sweep and drv at the
+                                     picked code (the blocks bench's first decks), for
+                                     the rows on the code and the fault aimed at them
     python3 bench/lane.py plot --work DIR    the eye of a finished lane run (doc/img)
 
 Under signoff the corner, header and netlist come from its environment; by hand
@@ -1401,8 +1404,10 @@ def plot_margin(c, t, vd, tsk, bits, out=None):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["blocks", "lane", "wireload", "plot"],
-                    help="plot: the eye of a finished lane run (its --work folder's eye.npz)")
+    ap.add_argument("bench", choices=["blocks", "lane", "wireload", "drv", "plot"],
+                    help="drv: the impedance code's sweep and drv at the picked code alone (the "
+                         "blocks bench's first decks), for the rows on the code; plot: the eye of "
+                         "a finished lane run (its --work folder's eye.npz)")
     ap.add_argument("--work", default=None)
     a = ap.parse_args()
     c = kd.corner()
@@ -1415,6 +1420,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     if a.bench == "wireload":
         out = run_wireload(c, work)
+    elif a.bench == "drv":
+        out = drv_deck(work, c)[1]
     else:
         out, fj = run_blocks(c, work, MODEL_DECKS if a.bench == "lane" else BLOCK_DECKS)
         mfigs = run_model(work)

@@ -161,10 +161,9 @@ def main():
     t_cpu0 = time.process_time()
     lines = []
 
-    ok_synth, cells, d_synth = synthesis(work)
-    lines.append(f"check synthesis: {'pass' if ok_synth else 'MISS'} ({d_synth})")
-    ok_reset, d_reset = reset_test(work)
-    lines.append(f"check reset: {'pass' if ok_reset else 'MISS'} ({d_reset})")
+    # synthesis and the reset test run beside the cases (one process more than --jobs)
+    checks = ThreadPoolExecutor(max_workers=1)
+    f_checks = checks.submit(lambda: (synthesis(work), reset_test(work)))
 
     names = a.cases or sorted(p.stem for p in CASES.glob("*.toml"))
     cases = {n: tomllib.loads((CASES / f"{n}.toml").read_text()) for n in names}
@@ -186,6 +185,10 @@ def main():
     else:
         results = run_cases(names, work, max(1, a.jobs), env)
 
+    (ok_synth, cells, d_synth), (ok_reset, d_reset) = f_checks.result()
+    checks.shutdown()
+    lines.append(f"check synthesis: {'pass' if ok_synth else 'MISS'} ({d_synth})")
+    lines.append(f"check reset: {'pass' if ok_reset else 'MISS'} ({d_reset})")
     failed = [n for n in names if not results[n].get("pass")]
     f = {"failures": len(failed) + int(not ok_synth) + int(not ok_reset)}
     f.update(figures_of(cases, results))

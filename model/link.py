@@ -126,44 +126,76 @@ class EndModel:
              own_idle: bool = False) -> list[int]:
         """8 decisions, oldest first, for own bits on the line and far bits at
         the slicer in the same 8 UI (far None: far end idle)."""
-        if len(own) != WORD:
-            raise ValueError(f"own must be {WORD} bits, not {len(own)}")
-        if far is not None and len(far) != WORD:
-            raise ValueError(f"far must be {WORD} bits or None, not {len(far)}")
+        return self.words([own], [far], codes, [own_idle])[0]
+
+    def words(self, owns: list[list[int]], fars: list, codes: dict,
+              own_idles: list[bool] | None = None) -> list[list[int]]:
+        """word() for several consecutive words on one set of codes, oldest first:
+        the same decisions, each word's last one without the next word's bits
+        (as word() by word() leaves them out), computed together."""
+        n_w = len(owns)
+        own_idles = [False] * n_w if own_idles is None else list(own_idles)
+        if len(fars) != n_w or len(own_idles) != n_w:
+            raise ValueError("owns, fars and own_idles differ in length")
         for key in ("cal", "dly", "sa0_tl", "sa0_th", "sa1_tl", "sa1_th"):
             if key not in codes:
                 raise ValueError(f"codes lack '{key}'")
-        if not own_idle and any(b not in (0, 1) for b in own):
-            raise ValueError(f"own bits must be 0 or 1: {own}")
-        if far is not None and any(b not in (0, 1) for b in far):
-            raise ValueError(f"far bits must be 0 or 1: {far}")
-        x = np.full(WORD, 0.5) if own_idle else np.array(own, dtype=float)
-        a = np.zeros(WORD) if far is None else np.array(far, dtype=float) - 0.5
+        x = np.empty((n_w, WORD))
+        a = np.zeros((n_w, WORD))
+        for w, (own, far, idle) in enumerate(zip(owns, fars, own_idles)):
+            if len(own) != WORD:
+                raise ValueError(f"own must be {WORD} bits, not {len(own)}")
+            if far is not None and len(far) != WORD:
+                raise ValueError(f"far must be {WORD} bits or None, not {len(far)}")
+            if not idle and not set(own) <= {0, 1}:
+                raise ValueError(f"own bits must be 0 or 1: {own}")
+            if far is not None and not set(far) <= {0, 1}:
+                raise ValueError(f"far bits must be 0 or 1: {far}")
+            x[w] = 0.5 if idle else own
+            if far is not None:
+                a[w] = np.asarray(far, dtype=float) - 0.5
         c = self._far(int(codes["dly"]))
         b0, b1, rr, ff = self._echo(codes)
+        win = np.lib.stride_tricks.sliding_window_view
 
-        # far part: v[k] = sum_j c_j a[k - j], j = -1 .. J; a[k + 1] unknown at k = 7
+        # far part: v[k] = sum_j c_j a[k - j], j = -1 .. J; a[k + 1] unknown at k = 7.
+        # Word w sees the far history and its own bits, seq_a = [hist, a_w, 0], as word() does
         n_hist = len(self.far_hist)                  # = len(c) - 1
-        seq_a = np.concatenate([self.far_hist, a, [0.0]])
-        v_far = np.convolve(seq_a, c, "valid")[1:WORD + 1]
-        # own part: transitions of the level sequence, lags -1 .. H-1
-        seq_x = np.concatenate([self.own_hist, x])
-        tr = np.append(np.diff(seq_x), 0.0)          # tr[i] is the step into seq_x[i + 1]; the step after the word is unknown
+        g = np.concatenate([self.far_hist, a.ravel()])
+        seq_a = np.zeros((n_w, n_hist + WORD + 1))
+        seq_a[:, :-1] = win(g, n_hist + WORD)[::WORD]
+        v_far = seq_a[:, self._far_index(n_hist)] @ c
+        # own part: transitions of the level sequence, lags -1 .. H-1; the step after a
+        # word is unknown at its last decision
+        n_own = len(self.own_hist)
+        gx = np.concatenate([self.own_hist, x.ravel()])
+        seq_x = win(gx, n_own + WORD)[::WORD]
+        tr = np.zeros((n_w, n_own + WORD))
+        tr[:, :-1] = np.diff(seq_x, axis=1)          # tr[i] is the step into seq_x[i + 1]
         i, ib, iseen, odd = self._indices()
         up, dn = np.maximum(tr, 0), np.maximum(-tr, 0)
-        r_own = b0 + (b1 - b0) * seq_x[ib] + up[i] @ rr + dn[i] @ ff
+        r_own = b0 + (b1 - b0) * seq_x[:, ib] + up[:, i] @ rr + dn[:, i] @ ff
         # offsets at the line's level at each decision: before the own edge's
         # half-swing crossing the line still shows the previous bit
-        seen = seq_x[iseen]
+        seen = seq_x[:, iseen]
         lvl = np.where(seen == 0.5, 2, (seen == 1).astype(int))
         off = self._offsets(codes)[odd, lvl]
-        noise = self.sigma * self.rng.standard_normal(WORD)
+        noise = self.sigma * self.rng.standard_normal((n_w, WORD))
         if codes["cal"]:
             v = off + noise
         else:
             v = v_far + self.echo_scale * r_own + off + noise
         # keep the histories
-        self.far_hist = seq_a[-1 - n_hist:-1]
-        self.own_hist = seq_x[-len(self.own_hist):]
-        self.last = {"v_far": v_far, "r_own": r_own, "offset": off, "noise": noise}
-        return [int(b) for b in (v > 0)]
+        self.far_hist = g[len(g) - n_hist:]
+        self.own_hist = gx[len(gx) - n_own:]
+        self.last = {"v_far": v_far[-1], "r_own": r_own[-1], "offset": off[-1], "noise": noise[-1]}
+        return (v > 0).astype(int).tolist()
+
+    def _far_index(self, n_hist):
+        """Index into a word's far sequence [hist, a, 0] of the term c_j at decision k:
+        n_hist + 1 + k - j (the 'valid' convolution's outputs 1 .. 8)."""
+        if getattr(self, "_fidx", (None,))[0] != n_hist:
+            k = np.arange(WORD)[:, None]
+            j = np.arange(n_hist + 1)[None, :]
+            self._fidx = (n_hist, n_hist + 1 + k - j)
+        return self._fidx[1]

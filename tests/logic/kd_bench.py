@@ -101,15 +101,20 @@ class Link:
             if codes is None:
                 codes = kc.decode_codes(cv, self.dly)
                 self.cache[cv] = codes
-            out = 0
+            owns, fars, idles = [], [], []
             for k in range(CHUNK - 1, -1, -1):  # the oldest word first
                 own_v = (v >> (9 * k)) & 0x1FF
                 own = [(own_v >> i) & 1 for i in range(8)]
                 far = self.far_word((v >> (9 * CHUNK + 9 * k)) & 0x1FF)
                 if self.replace == "own" and far is not None:
                     far = own
-                d = self.model.word(own, far, codes, own_idle=bool(own_v >> 8))
-                out |= sum(int(b) << i for i, b in enumerate(d)) << (8 * (CHUNK - 1 - k))
+                owns.append(own)
+                fars.append(far)
+                idles.append(bool(own_v >> 8))
+            # the chunk's words on one set of codes, together (EndModel.words)
+            out = 0
+            for n, d in enumerate(self.model.words(owns, fars, codes, idles)):
+                out |= sum(b << i for i, b in enumerate(d)) << (8 * n)
             self.rx.value = out
             self.words += CHUNK
             if len(self.bits) > 4096:

@@ -172,8 +172,8 @@ async def echo_phases(dut, case):
                 cache[cv] = codes
             fifo.append(own)
             o = fifo.pop(0)
-            lo = model.word([(o >> i) & 1 for i in range(8)], None, codes)
-            hi = model.word([(o >> (8 + i)) & 1 for i in range(8)], None, codes)
+            lo, hi = model.words([[(o >> i) & 1 for i in range(8)],
+                                  [(o >> (8 + i)) & 1 for i in range(8)]], [None, None], codes)
             dut.e_rx.value = sum(b << i for i, b in enumerate(lo + hi))
             if int(dut.e_done.value) and cyc > 4:
                 break
