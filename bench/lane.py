@@ -1330,8 +1330,10 @@ def run_wireload(c, work):
     for n in wlx_decks(MODEL_DECKS):        # x1's own block figures (the rest are x2's)
         x1.update({k: v for k, v in b1.items() if k.startswith(BLOCK_PREFIX[n])})
     out["blocks_cpu_s"] = sum(kd.CPU_BY_RUN.values())
-    t2, mdl2, ph2, codes2 = train_codes(w2, fj2, m2)
-    t1, mdl1, ph1, codes1 = train_codes(w1, fj1, m1)
+    # the two trainings side by side (each runs its 16 phases on WORKERS threads)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f2, f1 = ex.submit(train_codes, w2, fj2, m2), ex.submit(train_codes, w1, fj1, m1)
+        (t2, mdl2, ph2, codes2), (t1, mdl1, ph1, codes1) = f2.result(), f1.result()
     out.update(t2)
     x1.update(t1)
     lr2 = LaneRuns(c, w2, fj2, mdl2, codes2, ph2, wlx=WLX_X2)
