@@ -1,6 +1,6 @@
 """cocotb module cases: gearboxes at every divider phase (DR-8), word alignment at all 16
 rotations (second review, case 1), the PRBS checker's DR-7 streams and an injected error, and
-the echo search alone on the model at 8 phases across a UI (second review, case 3).
+the echo search alone on the model at 16 phases across a UI (second review, case 3).
 
 The case file (tests/cases/logic/, kind "module") names the test; the result goes to the JSON
 file named by KD_RESULT.

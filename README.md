@@ -38,8 +38,10 @@ description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules),
 
 At the three locked corners: tt (TT models, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, ideal
 resistors ×1.15 and capacitors ×1.10) and ff (FF, 0.735 V, 0 °C, ×0.85 and ×0.90), written
-tt / ss / ff. Every figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a clean clone of commit 7ee49ab, 2026-12-20 19:05 to 19:30 UTC, on 6 of the machine's 8 cores (taskset; a run on 2 cores used the other two), SIGNOFF OPEN, 1536 s of wall time and 8161 CPU seconds in all**, unless its row names another run; the
-limits are the specification's (signoff/lane.limits.toml) or, marked "project", the
+tt / ss / ff. Every figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a
+clean clone of commit 2bb9847 on all 8 cores, 2026-12-21 02:55 to 03:24 UTC: SIGNOFF OPEN, faults
+3 of 3 caught, 1714 s of wall time and 11908 CPU seconds in all**, unless its row names another
+run; the limits are the specification's (signoff/lane.limits.toml) or, marked "project", the
 project's own rows in signoff/lane.toml. "schematic" figures are transistor simulations,
 "model" figures the peak-distortion model's, "logic" the RTL's on the model.
 
@@ -47,62 +49,77 @@ project's own rows in signoff/lane.toml. "schematic" figures are transistor simu
 |---|---|---|---|
 | PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 / 0 / 0 | 0 | schematic, lane |
 | bits compared (the direction with fewer) | 127 / 127 / 127 | ≥ 127 | schematic, lane |
-| eye height at the slicer input (line − vref), mV | 171.4 / 166.2 / 206.3 | ≥ 60 | schematic, lane |
-| eye width at the zero threshold, UI | 0.752 / 0.831 / 0.841 | ≥ 0.45 | schematic, lane |
-| coded sampling instant from the eye centre, the worse slicer, ps | 2.83 / 2.62 / 2.71 | ≤ 3 | schematic, lane |
-|   sa0; sa1, ps | 2.83 / 2.62 / 1.89; 1.07 / 2.31 / 2.71 |  | schematic, lane |
-| forwarded clock to data skew at the far pad, ps | 1.12 / 0.51 / 1.65 | ≤ 3 | schematic, lane |
-| local supply noise, peak to peak, mV | 12.4 / 8.6 / 20.8 | ≤ 60 | schematic, lane |
-| energy: this end's TX, RX and clock path / 16 Gb/s, pJ/bit | 0.306 / 0.270 / 0.357 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
-| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV (**unmet at ss**: signoff/pending) | 18.8 / 25.0 / 12.0 | ≤ 25 | schematic, lane |
-|   the model's worst phase; the model's own peak there, mV | 3 / 5 / 1; 19.5 / 17.8 / 17.2 |  | model, lane |
-|   each slicer's mean offset from the model, sa0; sa1, mV (the rails' common-mode bounce) | -2.98 / 7.99 / 0.83; 4.04 / -3.46 / 0.14 |  | schematic and model, lane |
-| model's eye error against the lane, % | 5.3 / 7.4 / 2.2 | ≤ 20 | model, lane |
-| model's margin error against the lane, % | 9.9 / 9.2 / 3.1 | ≤ 20 | model, lane |
+| eye height at the slicer input (line − vref), mV | 188.4 / 180.1 / 202.8 | ≥ 60 | schematic, lane |
+| eye width at each slicer's calibrated threshold, UI | 0.854 / 0.846 / 0.861 | ≥ 0.45 | schematic, lane |
+|   at the zero threshold, UI | 0.853 / 0.847 / 0.855 |  | schematic, lane |
+| coded sampling instant from the eye centre, the worse slicer, ps | 2.80 / 1.04 / 1.90 | ≤ 3 | schematic, lane |
+|   sa0; sa1, ps | 0.88 / 1.04 / 1.44; 2.80 / 0.10 / 1.90 |  | schematic, lane |
+|   the model's decision instant after the clock's crossing; each slicer's realised one (sa0; sa1), ps | 4.67 / 6.86 / 3.97; 4.50 / 6.25 / 2.50; 2.75 / 8.75 / −1.50 |  | model and schematic, lane |
+| forwarded clock to data skew at the far pad, ps | 1.36 / 0.20 / 1.97 | ≤ 3 | schematic, lane |
+| local supply noise, peak to peak, mV | 12.2 / 9.2 / 20.2 | ≤ 60 | schematic, lane |
+| energy: this end's TX, RX and clock path (ck8_buf included) / 16 Gb/s, pJ/bit | 0.311 / 0.275 / 0.362 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
+| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV | 13.5 / 20.2 / 10.7 | ≤ 25 | schematic, lane |
+|   the model's worst phase; the model's own peak there, mV | 3 / 4 / 1; 17.1 / 16.2 / 17.3 |  | model, lane |
+|   each slicer's mean offset from the model, sa0; sa1, mV | 2.74 / 3.81 / 1.56; 0.19 / 3.39 / 1.43 |  | schematic and model, lane |
+|   the rails' common mode against the package plane at the decisions, sa0; sa1, mV | −4.32 / −3.79 / −2.77; −0.59 / −1.33 / −2.20 |  | schematic, lane |
+| the RTL's echo codes from the model's least peak at that phase (echo_gap) (project; **unmet**: signoff/pending) | 2.57 / 3.00 / 2.37 | ≤ 2 | logic and model, lane |
+|   the model's least peak there (model.peak), mV | 14.5 / 13.2 / 14.9 |  | model, lane |
+| model's eye error against the lane, % | 1.7 / 3.1 / 4.1 | ≤ 20 | model, lane |
+| model's margin error against the lane, % | 2.9 / 5.7 / 4.7 | ≤ 20 | model, lane |
 | training's outcome, end A; end B (1 = bidirectional) (project) | 1 / 1 / 1; 1 / 1 / 1 | 1 | logic on the model, lane |
-| the RTL's codes: ec | 46 / 39 / 45 |  | logic on the model, lane |
-|   ee; h1; h2 | 2 / 5 / 0; -3 / -6 / -2; -9 / -13 / -4 |  | logic on the model, lane |
-|   h3; h4; g2; g3 | 6 / 11 / 3; -3 / -5 / -2; 2 / 4 / 1; 3 / 0 / 2 |  | logic on the model, lane |
-|   trims sa0 tl, th; sa1 tl, th | 26 / 29 / 28, 33 / 31 / 31; 26 / 24 / 26, 34 / 35 / 34 |  | logic on the model, lane |
-|   delay code dly (the model's); impedance code z (the blocks') | 46 / 17 / 18; 6 / 13 / 1 |  | model and schematic, lane / blocks |
-| model's timing margin at an estimated BER of 1e-12, UI | 0.389 / 0.386 / 0.321 | ≥ 0.2 | model, blocks |
-| model's worst-case eye height (PRBS7 templates), mV | 152.7 / 148.4 / 166.7 | (printed) | model, blocks |
+| the RTL's codes: ec | 44 / 36 / 47 |  | logic on the model, lane |
+|   ee; h1; h2 | 7 / 7 / 0; −3 / −6 / −2; −9 / −12 / −7 |  | logic on the model, lane |
+|   h3; h4; g2; g3 | 6 / 9 / 7; −3 / −4 / 0; 1 / 4 / 2; 2 / 1 / 7 |  | logic on the model, lane |
+|   trims sa0 tl, th; sa1 tl, th | 29 / 29 / 29, 31 / 31 / 31; 24 / 25 / 24, 35 / 36 / 35 |  | logic on the model, lane |
+|   delay code dly (the model's); impedance code z (the drv bench's) | 47 / 17 / 17; 6 / 13 / 1 |  | model and schematic, lane / drv |
+| model's timing margin at an estimated BER of 1e-12, UI | 0.443 / 0.430 / 0.456 | ≥ 0.2 | model, blocks |
+| model's worst-case eye height (PRBS7 templates), mV | 143.8 / 141.2 / 155.8 | (printed) | model, blocks |
+| slicer's window under the lane's clock (clk_buf loaded as in the lane; inputs behind 25 and 100 Ω): setup; hold, ps | −1.10 / −2.87 / −0.68; 8.24 / 10.84 / 7.25 |  | schematic, blocks |
 | slicer offset after calibration, worst of 30 seeds and three levels, mV | 7.75 / 9.75 / 7.25 | ≤ 12 | schematic, offset |
-| drv: worst distance from 50 Ω over high, low, idle, % (project) | 2.3 / 3.3 / 3.6 | ≤ 10 | schematic, blocks |
-|   high; low; idle, Ω | 49.6 / 49.9 / 50.1; 49.6 / 48.4 / 50.8; 51.1 / 51.4 / 51.8 |  | schematic, blocks |
-|   own edge 10–90 %, rise; fall, ps | 22.4 / 24.8 / 23.7; 21.8 / 25.4 / 22.0 | 20–30 | schematic, blocks |
+| drv: worst distance from 50 Ω over high, low, idle, % (project) | 2.3 / 3.3 / 3.6 | ≤ 10 | schematic, drv |
+|   high; low; idle, Ω | 49.6 / 49.9 / 50.1; 49.6 / 48.4 / 50.8; 51.1 / 51.4 / 51.8 |  | schematic, drv |
+|   own edge 10–90 %, rise; fall, ps | 22.4 / 24.8 / 23.7; 21.8 / 25.4 / 22.0 | 20–30 | schematic, drv |
 | delay line: range, ps; beyond 1 UI and two steps, ps (project) | 81.2 / 89.6 / 76.9; 15.6 / 23.6 / 11.4 | ≥ 0 | schematic, blocks |
-|   largest step, ps (project) | 1.55 / 1.73 / 1.50 | ≤ 2 | schematic, blocks |
-|   clock path's supply sensitivity, ps/mV (carried by the model as jitter) | -0.167 / -0.215 / -0.140 |  | schematic, blocks |
-| ckb's rise from half a period after ck's, ps (project) | 0.35 / -0.57 / 0.53 | ±1 | schematic, blocks |
-| des8: smallest setup or hold margin at the slicer's measured clock-to-q, ps (project) | 34.00 / 25.25 / 27.00 | ≥ 10 | schematic, blocks |
-| forwarded clock's skew at the far pads on the transmit path alone, ps (project) | 1.60 / 0.44 / 1.91 | ≤ 3 | schematic, blocks |
+|   largest step, ps (project) | 1.56 / 1.73 / 1.50 | ≤ 2 | schematic, blocks |
+|   clock path's supply sensitivity, ps/mV (carried by the model as jitter) | −0.167 / −0.215 / −0.140 |  | schematic, blocks |
+| ckb's rise from half a period after ck's, ps (project) | 0.36 / −0.58 / 0.53 | ±1 | schematic, blocks |
+| ck8_buf: ck8 against ck8b, skew, ps; duty, % (project) | 0.28 / 0.23 / 0.25; 49.7 / 49.8 / 49.8 | ≤ 1; 48–52 | schematic, blocks |
+|   its power, µW | 88.8 / 76.6 / 107.5 |  | schematic, blocks |
+| clk_rx's still wire: output edges with this end transmitting on the supply network, the far clock held low and at mid-level (project) | 0 / 0 / 0 | 0 | schematic, blocks |
+|   clk_rx's hysteresis, up; down, mV | 15.7 / 15.2 / 13.7; −25.7 / −22.2 / −23.7 |  | schematic, blocks |
+| the local rails' common mode against the package plane (supply deck), peak to peak; rms, mV; its share at the slicer input | 6.80 / 4.68 / 8.92; 1.21 / 1.07 / 1.32; 0.511 / 0.510 / 0.517 |  | schematic, blocks |
+| des8: smallest setup or hold margin at the slicer's measured clock-to-q, ps (project) | 32.25 / 39.25 / 27.00 | ≥ 10 | schematic, blocks |
+| forwarded clock's skew at the far pads on the transmit path alone, ps (project) | 2.05 / 1.20 / 2.17 | ≤ 3 | schematic, blocks |
 | far pad's raw reflection at the sampling instants (before cancellation), mV | 17.7 / 16.6 / 18.0 | stretch, 4 | schematic, reflection |
-| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 158.6; 0.877 | ≥ 60; ≥ 0.45 | schematic, wireload |
-|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | -8.6; +1.0 | (reported) | schematic, wireload |
-|   residual echo with the loads doubled, mV; training's outcome, end A; end B | 27.5; 1; 1 | (reported); 1 | schematic and logic, wireload |
+| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 166.6; 0.854 | ≥ 60; ≥ 0.45 | schematic, wireload |
+|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | −14.8; −0.04 | (reported) | schematic, wireload |
+|   residual echo with the loads doubled (phase 6), mV; training's outcome, end A; end B | 33.7; 1; 1 | (reported); 1 | schematic and logic, wireload |
 | closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps), %; fewest errors | 0.50; 50038 | ≤ 5; ≥ 10,000 | model, model |
 | logic: failures / loops closed / beyond trim / modes / time-outs / two-end cases | 0 / 2 / 1 / 3 / 2 / 8 | 0 / 2 / 1 / 3 / 1 / 6 | logic on the model, logic |
-| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 14298 cells |  | logic |
+| logic: the echo-phases case's gap to the model's least peak, worst of 16 phases, mV | 1.91 |  | logic on the model, logic |
+| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 16939 cells |  | logic |
 | logic: PRBS errors in the good cases / injected errors counted | 0 / 3 | 0 / ≥ 1 | logic on the model, logic |
 | channel insertion loss at 8 GHz (the trace alone), dB; pulse against the FFT of S21, % | 4.106; 0.90 | 4.0–4.2; ≤ 5 | schematic, channel |
-| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 2.47 / 2.31 / 2.60 | ≤ 350; 2 | lane |
-| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 313 / 306 / 320; 235 / 237 / 236; 1095 / 1042 / 1134; 1828 | 300; 300 | blocks, offset, lane, wireload |
-| the whole CI: wall time; CPU seconds in all | 25.6 min on 6 cores; 8161 s | within 30 min on 8 cores, under 100 on 2 | .ci/run |
-| the whole CI on all 8 cores, the clean clone of e50cbc9 (every figure the same as above; 2026-12-20 19:57 to 20:19 UTC, SIGNOFF OPEN, faults 3 of 3): wall time; CPU seconds | 21.8 min; 9519 s | within 30 min | .ci/run |
-| the whole CI on 2 cores (taskset), the clean clone of 6bfb801 (the same figures): wall time; CPU seconds | 68.6 min; 7834 s | under 100 min | .ci/run |
-| CPU minutes of the whole CI (**unmet**: the architecture's plan, about 120), 6 cores / 8 cores / 2 cores | 136 / 159 / 131 | about 120 | .ci/run |
+| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.07 / 3.03 / 3.21 | ≤ 350; 2 | lane |
+| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 629 / 606 / 646; 386 / 397 / 357; 1651 / 1627 / 1692; 2364 | 300; 300 | blocks, offset, lane, wireload |
+| the whole CI on all 8 cores: wall time; CPU seconds in all | 28.6 min; 11908 s | within 30 min on 8 cores | .ci/run |
+| the whole CI on 2 cores (taskset), the clean clone of 2bb9847 (the same figures): wall time; CPU seconds | @CI2@ | under 100 min | .ci/run |
 
-The crossed corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices
-with fast passives, ff devices with slow ones), run once by hand with `make crossed` on
-commit 6bfb801, meet every row and block target at all four: the document "Crossed
-corners" (doc/crossed_corners.md).
+The residual echo is met at every corner, with the traces and the far end returning in the
+package plane (the design review R-15); at ss it sits at 20.2 mV, over the 20 mV aimed at and the
+architecture's 15 mV design target, where the model reads 16.2 mV at the same phase and each
+slicer's mean offset from the model is about +3.6 mV. The crossed corners (slow devices at 0 °C;
+fast devices at 105 °C and 0.665 V; ss devices with fast passives, ff devices with slow ones)
+were run by hand with `make crossed` on commit 6bfb801, before the changes of this round, and
+met every row and block target at all four: the document "Crossed corners"
+(doc/crossed_corners.md). They have not been run again on this design.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints after every run: the residual echo at ss (three attempts; the local rails' common-mode
-bounce against the bench's ground, which the model does not carry), the cost of a simulated
-bit and of the blocks bench against the plan, the replica's ec range at ss (−17.6 / +16.1 %
-against ±20 %), the edge code ee at its range end in the model with doubled wire loads, the logic's flow and its layout fault, the
+prints after every run: the echo search's gap to the model's least peak (two recorded attempts),
+the cost of a simulated bit, of the blocks bench and of the whole CI against the architecture's
+plan, the replica's ec range at ss, the doubled-wire-load echo (ee at its range end in the model
+at ff, and the transistor lane's 33.7 mV against the model's 16.1 at ss), a statement of the
+architecture's that the model no longer follows, the logic's flow and its layout fault, the
 datasheet and the training and layout plots. The project's review table is
 `doc/design_review.rst`; design failures met on the way, each with its cause and fix, are in
 `doc/failures/`.
@@ -113,7 +130,8 @@ Plots (small PNGs, written under `make plots` by bench/channel.py and bench/lane
 input's eye and margin scan at tt and ss (`doc/img/eye_tt.png`, `eye_ss.png`,
 `margin_tt.png`, `margin_ss.png`: PRBS7 both ways on the RTL's codes; the margin scan is the
 least distance of line − vref from the zero threshold over the compared bits at each shift of
-the sampling instant), drawn from the lane runs of that run (its lane folders at tt and ss).
+the sampling instant), drawn from the lane runs of the clean-clone CI of 2bb9847 (its lane
+folders at tt and ss).
 
 ## The two commands
 
@@ -126,8 +144,8 @@ phases, and the transistor lane on the logic's codes at the worst phase; it prin
 figure (errors, bits_checked, eye_height_mv, eye_width_ui, residual_echo_mv and its split,
 sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, the model's
 eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
-the clean-clone run above the lane bench took 1095 CPU seconds at tt: 162 for the model's
-decks, 789 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
+the clean-clone run above the lane bench took 1651 CPU seconds at tt: 367 for the model's
+decks, 982 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
 `make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies.
 
 ## Tools the project needs
@@ -147,7 +165,7 @@ decks, 789 for the two transistor runs, the rest mostly the logic's training at 
     cells/            the transistor blocks (SPICE subcircuits) and cells/lane.sp
     rtl/              the logic: kd_top and its modules (SystemVerilog)
     model/            the peak-distortion model and EndModel, the logic's view of the lane
-    bench/lane.py     the one lane script: benches `blocks`, `lane` and `wireload`
+    bench/lane.py     the one lane script: benches `blocks`, `lane`, `wireload` and `drv`
     bench/kd.py       its plumbing: corners (and a crossed corner by hand), decks, ngspice runs
     bench/crossed.py  the crossed corners, by hand only (`make crossed`)
     bench/blocks/     one measuring deck a block, and readers into figures.json
@@ -156,7 +174,7 @@ decks, 789 for the two transistor runs, the rest mostly the logic's training at 
     bench/trigger.py  bench `model`: the closed form against a counted Monte Carlo
     bench/channel.*   the package trace and its bench `channel`
     bench/reflection.py   the far pad's raw reflection (bench `reflection`)
-    bench/far_end.sp, bench/supply.sp   fixtures
+    bench/far_end.sp, bench/supply.sp, bench/ck8_load.sp   fixtures
     signoff/          lane.toml (the configuration), lane.limits.toml (locked), pending
     tests/            the test command; tests/logic/ (cocotb), tests/model/ (unit tests),
                       tests/cases/ (logic cases, the model's tt figures, planted faults)

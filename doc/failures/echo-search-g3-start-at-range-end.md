@@ -9,7 +9,7 @@
   on the lane's ff figures: ec 48, ee 0, h1..h4 -2 -6 5 -3, g2 1, g3 7). Early in the LMS, with
   the other codes still far off, g3's sum asks for more for 4 blocks in a row (echo_sat), and
   the range-end rule reads that as an echo beyond range.
-- Fix (commit after 46f686e, 2026-12-21): the range-end rule is judged where the LMS ends (its
+- Fix (0791396, 2026-12-21): the range-end rule is judged where the LMS ends (its
   blocks run out or its codes rest), not on the way; a code still held at its range end with
   its sum keeping its sign there ends the search in echo_fail, as before. The lane's training
   at ff on the same figures (tests/logic/train_gaps.py, by hand): all 16 phases bidirectional,
