@@ -41,6 +41,7 @@ plots:
 	KD_PLOTS=1 $(PYTHON) bench/channel.py
 	KD_PLOTS=1 KD_CORNER=tt $(PYTHON) bench/lane.py lane --work build/hand/lane_tt
 	KD_PLOTS=1 KD_CORNER=ss $(PYTHON) bench/lane.py lane --work build/hand/lane_ss
+	$(PYTHON) bench/training_plot.py --work build/hand/training
 
 test:
 	$(PYTHON) tests/run_signoff.py

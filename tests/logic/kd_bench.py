@@ -181,6 +181,15 @@ async def lane_case(dut):
     for e in "ab":
         cocotb.start_soon(bring_up(dut, e, buses[e], s, regs, start_codes[e], early))
 
+    # ---- by hand only (KD_TRACE names a file): end A's codes every 100 ns, for the training plot
+    trace = []
+    if os.environ.get("KD_TRACE"):
+        async def sample():
+            while True:
+                await Timer(100, unit="ns")
+                trace.append((sim_us(), kc.decode_codes(int(dut.codes_a.value), int(dut.dly_a.value))))
+        cocotb.start_soon(sample())
+
     # ---- wait for both ends to finish bring-up
     limit = float(case.get("run", {}).get("max_us", 80.0))
     while sim_us() < limit:
@@ -202,6 +211,8 @@ async def lane_case(dut):
         st[e]["start_codes"] = start_codes[e]
     res["status"] = st
     res["done_us"] = sim_us()
+    if os.environ.get("KD_TRACE"):
+        Path(os.environ["KD_TRACE"]).write_text(json.dumps([{"us": t, **c} for t, c in trace]))
     res["model_words"] = {e: links[e].words for e in "ab"}
     check("done", st["a"]["done"] and st["b"]["done"], f"done a={st['a']['done']} b={st['b']['done']} at {sim_us():.1f} us")
 

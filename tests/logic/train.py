@@ -2,9 +2,11 @@
 cocotb harness) on the model made from one figures.json at both ends.
 
     python3 tests/logic/train.py --figures F --phase P --seed S --out codes.json [--work DIR]
+                                 [--trace trace.json]
 
 Writes both ends' final codes (the contract's code names), modes and status as JSON (the lane
-reads end A's codes) and prints them.
+reads end A's codes) and prints them. --trace writes end A's codes every 100 ns of the bring-up
+(bench/training_plot.py draws them); the lane's training never asks for it.
 """
 
 import argparse
@@ -50,7 +52,10 @@ def main():
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--out", required=True)
     ap.add_argument("--work", default=None)
+    ap.add_argument("--trace", default=None)
     a = ap.parse_args()
+    if a.trace:
+        os.environ["KD_TRACE"] = str(Path(a.trace).resolve())
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     import kd_common as kc
