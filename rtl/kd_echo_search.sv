@@ -62,9 +62,12 @@ module kd_echo_search #(
   // its start until its sum falls in the dead zone or turns; each group's frame
   // (ee, the data taps through h1, the edge taps through g2): its code at one
   // range end and then the other, half a block each, and the frame whose
-  // regressor follows the code's change more; then every code together. In
-  // frame 1 of the data taps h1's regressor is ec's own: h1 keeps its code
-  // there and ec alone answers for the own bit.
+  // regressor follows the code's change more (ee: in the sense its loop steps
+  // against); then every code together. In frame 1 of the data taps h1's
+  // regressor is ec's own: h1 keeps its code there and ec alone answers for the
+  // own bit, except while ee rests at its slow range end: then h1 steps up a
+  // code a block and ec's sum brings ec down, a slower replica edge than ee
+  // reaches alone (doc/failures/echo-search-h1-valley.md).
   // ee's frame is judged once more where the LMS ends, the same way (ee at
   // its high end, then its low end, half a block each): at the start codes
   // the other codes' residual hides most of ee's effect and the two frames'
@@ -199,6 +202,8 @@ module kd_echo_search #(
   // ---- the step each sum asks for, and whether the code can take it
   logic signed [1:0] want [8];
   logic [7:0]        dzq;
+  logic              ee_past;           // ee's sum asks past its range end
+  logic              ee_relief;         // and the held h1 takes that step
   assign dzq = pk_q ? {4'b0, pk_dz_i} : dz_i;
   always_comb begin
     for (int c = 0; c < 8; c++) begin
@@ -208,11 +213,17 @@ module kd_echo_search #(
     end
     if (!ec_up_i) want[0] = -want[0];
     if (ee_up_i)  want[1] = -want[1];
-    // the ec stage moves ec alone; a held h1 never moves
+    // the ec stage moves ec alone
     if (ec_only_q) for (int c = 1; c < 8; c++) want[c] = 2'sd0;
-    if (h1_hold)   want[2] = 2'sd0;
     push_hi[0] = (ec_o == 6'd63);  push_lo[0] = (ec_o == 6'd0);
     push_hi[1] = (ee_o == 3'd7);   push_lo[1] = (ee_o == 3'd0);
+    // a held h1 moves only while ee rests at its slow range end and its sum does
+    // not ask back: then h1 steps up and ec (its own sum) down, which slows the
+    // replica's edge further (h1 has no own edge under way at the decision in
+    // frame 1, the replica has; h1 one code up with ec about one down acts at
+    // the own edges as ee one code slower)
+    ee_past = ee_up_i ? (push_hi[1] && want[1] != -2'sd1) : (push_lo[1] && want[1] != 2'sd1);
+    if (h1_hold)   want[2] = ee_past ? 2'sd1 : 2'sd0;
     push_hi[2] = (h1_o == 5'sd15); push_lo[2] = (h1_o == -5'sd15);
     push_hi[3] = (h2_o == 5'sd15); push_lo[3] = (h2_o == -5'sd15);
     push_hi[4] = (h3_o == 5'sd15); push_lo[4] = (h3_o == -5'sd15);
@@ -224,6 +235,8 @@ module kd_echo_search #(
       inrange[c] = !((want[c] == 2'sd1 && push_hi[c]) || (want[c] == -2'sd1 && push_lo[c]));
       if (want[c] != 2'sd0 && inrange[c] && !(c == 1 && ee_kept_o)) stepped = 1'b1;
     end
+    // ee held at its range end is relieved while h1 takes its step
+    ee_relief = h1_hold && ee_past && inrange[2];
   end
 
   // ---- the codes after a refinement block's steps (no range-end rule: the LMS kept them in range)
@@ -265,6 +278,24 @@ module kd_echo_search #(
     end
   end
 
+  // ---- the frame stage's choice at the end of a group's low half. The data and edge
+  // taps take the frame whose regressor's sum the code moves more. ee takes the frame
+  // whose sum its code moves more in the sense its loop steps against (the sum rises
+  // with a slower edge): at the phases just after own edges ee moves the two frames'
+  // sums by about as much and in opposite senses, and the frame of the larger swing
+  // could be the one where its loop runs away to a range end
+  // (doc/failures/echo-search-ee-frame-sense.md).
+  logic signed [15:0] fs_end [2];
+  logic               frame_new;
+  always_comb begin
+    fs_end[0] = fs_q[0] - 16'(fc[0]);
+    fs_end[1] = fs_q[1] - 16'(fc[1]);
+    if (fstep_q[2:1] == 2'd0)
+      frame_new = ee_up_i ? (fs_end[1] > fs_end[0]) : (fs_end[1] < fs_end[0]);
+    else
+      frame_new = abs16(fs_end[1]) > abs16(fs_end[0]);
+  end
+
   // ---- after a block: steps, the range-end rule, and what comes next
   // The range-end rule is judged where the LMS ends (its blocks run out or its codes
   // rest), not on the way: early in the LMS, with the other codes still far from
@@ -274,7 +305,8 @@ module kd_echo_search #(
   always_comb begin
     fail_now = 1'b0;
     for (int c = 0; c < 8; c++)
-      if (c != 1 && want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i) fail_now = 1'b1;
+      if (c != 1 && !(c == 2 && h1_hold) && want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i)
+        fail_now = 1'b1;
     blocks_out = ({1'b0, nb_q} + 9'd1 >= {1'b0, blocks_i} + (more_q ? {2'b0, blocks_i[7:1]} : 9'd0));
     lms_end    = blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i);
     ec_settled = (want[0] == 2'sd0) || (ec_last_q != 2'sd0 && want[0] == -ec_last_q);
@@ -424,8 +456,11 @@ module kd_echo_search #(
           cnt_q <= '0;
           nb_q  <= nb_q + 1'b1;
           for (int c = 0; c < 8; c++) begin
-            if (want[c] == 2'sd0 || inrange[c]) sat_q[c] <= '0;
-            else if (sat_q[c] != 8'hff)         sat_q[c] <= sat_q[c] + 1'b1;
+            // a held h1 at its range end is no fault: it stops there and ee's own rule holds
+            if (want[c] == 2'sd0 || inrange[c] || (c == 1 && ee_relief) || (c == 2 && h1_hold))
+              sat_q[c] <= '0;
+            else if (sat_q[c] != 8'hff)
+              sat_q[c] <= sat_q[c] + 1'b1;
           end
           if (want[0] != 0 && inrange[0]) ec_o <= ec_o + {{5{want[0][1]}}, 1'b1};
           if (want[1] != 0 && inrange[1] && !ee_kept_o) ee_o <= ee_o + {{2{want[1][1]}}, 1'b1};
@@ -436,12 +471,13 @@ module kd_echo_search #(
           if (want[6] != 0 && inrange[6]) g2_o <= g2_o + 4'(want[6]);
           if (want[7] != 0 && inrange[7]) g3_o <= g3_o + 4'(want[7]);
           // a code held at its range end while its sum keeps its sign
-          if (!ee_kept_o && want[1] != 0 && !inrange[1] && sat_q[1] + 1'b1 >= sat_i) begin
+          if (!ee_kept_o && want[1] != 0 && !inrange[1] && !ee_relief && sat_q[1] + 1'b1 >= sat_i) begin
             ee_kept_o <= 1'b1;
             ee_o      <= ee0_i;
           end
           for (int c = 0; c < 8; c++) begin
-            if (want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i && (c == 1 || lms_end)) begin
+            if (want[c] != 0 && !inrange[c] && !(c == 1 && ee_relief) && !(c == 2 && h1_hold)
+                && sat_q[c] + 1'b1 >= sat_i && (c == 1 || lms_end)) begin
               fail_mask_o[c] <= 1'b1;
               if (c != 1) fail_o <= 1'b1;
             end
@@ -509,14 +545,14 @@ module kd_echo_search #(
                   default: g2_o <= -4'sd7;
                 endcase
               end else begin
-                // frame 1 when its regressor follows the code more
-                frame_q[fstep_q[2:1]] <= abs16(fs_q[1] - 16'(fc[1])) > abs16(fs_q[0] - 16'(fc[0]));
+                // frame 1 when its regressor follows the code more (ee: in the loop's own sense)
+                frame_q[fstep_q[2:1]] <= frame_new;
                 case (fstep_q[2:1])
                   2'd0: begin
                     ee_o <= ee_sv_q;
                     if (!late_q) begin
                       h1_o <= 5'sd15;
-                    end else if ((abs16(fs_q[1] - 16'(fc[1])) > abs16(fs_q[0] - 16'(fc[0]))) != frame_q[0]) begin
+                    end else if (frame_new != frame_q[0]) begin
                       // the frame changed: the LMS again in it
                       more_q  <= 1'b1;
                       quiet_q <= '0;

@@ -282,10 +282,11 @@ def echo_sums(model, codes, frame=0, n_words=96, seed=0x35, frames=(0, 0, 0)):
 FRAME_GROUPS = (("ee", 0, 7), ("h1", -15, 15), ("g2", -7, 7))
 
 
-def echo_frames(model, codes, frame, n_words=48, seed=0x35):
+def echo_frames(model, codes, frame, n_words=48, seed=0x35, ee_up=1):
     """Each group's frame as kd_echo_search finds it: its code (ee, h1, g2) at the high range end
     and then at the low one, and frame 1 where the frame-1 regressor follows the change more
-    than the frame-0 one."""
+    than the frame-0 one (for ee, more in the sense its loop steps against: the sum rising with
+    a slower edge)."""
     out = []
     for i, (key, lo, hi) in enumerate(FRAME_GROUPS):
         diff = [0, 0]
@@ -294,7 +295,10 @@ def echo_frames(model, codes, frame, n_words=48, seed=0x35):
                 fr = [0, 0, 0]
                 fr[i] = f
                 diff[f] += sgn * echo_sums(model, dict(codes, **{key: v}), frame, n_words, seed, tuple(fr))[key]
-        out.append(int(abs(diff[1]) > abs(diff[0])))
+        if key == "ee":
+            out.append(int(diff[1] > diff[0]) if ee_up else int(diff[1] < diff[0]))
+        else:
+            out.append(int(abs(diff[1]) > abs(diff[0])))
     return tuple(out)
 
 
@@ -306,7 +310,7 @@ def echo_loop(model, codes, start, ec_up=1, ee_up=1, ee_kept=False, span=3, n_wo
     h1's regressor is ec's, which the logic moves in its place)."""
     dz = 0.05 * 8 * n_words
     frame = echo_frame(model, start)
-    frames = echo_frames(model, codes, frame)
+    frames = echo_frames(model, codes, frame, ee_up=ee_up)
     sign = {"ec": 1 if ec_up else -1, "ee": -1 if ee_up else 1}
     notes, ok = [f"frame {frame}, group frames {''.join(map(str, frames))}"], True
     for k, (lo, hi) in ECHO_RANGE.items():
