@@ -951,7 +951,10 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
     over N_CMP consecutive decisions (one period of the own PRBS7), and its
     split: the model's line own response (less the replica) and each tap at
     the worst decision, and the rest (measured less the model, worst over the
-    decisions); the measured amplitude residual beside the model's (R-12)."""
+    decisions); the measured amplitude residual beside the model's (R-12), on
+    steady own bits, and the same half-difference on the decisions whose next own
+    edge lies within a UI (residual_amp_edge_mv: the edges' timing, not the
+    amplitude)."""
     figs = {}
     dec = ln.decisions(w, T_SETTLE, t_end - TCK)
     ts, _ = merged(dec)
@@ -967,15 +970,26 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
     after = wrap(ts - ph_own, UI)                 # decision after the own half-swing crossing
     figs["phase_realised_ps"] = float(np.mean(after)) * 1e12
     figs["phase_target_ps"] = mdl.phase_ps(phase)
-    # the measured amplitude residual: half the difference of line - vref at
-    # decisions inside steady own ones and steady zeros
-    prev = own[index(ts) - 1]
-    one, zero = (own_now == 1) & (prev == 1), (own_now == 0) & (prev == 0)
-    if not (one.any() and zero.any()):
-        raise kd.SimError("residual: no steady own ones or zeros at the decisions")
-    figs["residual_amp_mv"] = float(np.mean(vdec[one]) - np.mean(vdec[zero])) / 2
+    # the measured amplitude residual (R-12): half the difference of line - vref at
+    # the decisions on steady own ones and steady zeros, those with no own edge's
+    # half-swing crossing within a UI either side (the bit before, the bit on the
+    # line and the next bit alike). The lane runs at the training's worst phase,
+    # which lies near own edges (at tt, ss and ff 10 to 17 ps before the next
+    # crossing in the clean-clone CI of 2bb9847, that edge begun): there line -
+    # vref moves about 10 mV a ps, and a decision with the next bit different
+    # measures where the reference's edge lies against the line's, not the
+    # amplitude (residual_amp_edge_mv; the failure note 'Lane: the amplitude
+    # residual read on the next own edge')
     model_at = np.asarray(mdl.residual_at(codes, phase, own_now))
-    figs["residual_amp_model_mv"] = float(np.mean(model_at[one]) - np.mean(model_at[zero])) / 2
+    prev, nxt = own[index(ts) - 1], own[index(ts) + 1]
+    for key, sel in (("amp", (prev == own_now) & (nxt == own_now)),
+                     ("amp_edge", (prev == own_now) & (nxt != own_now))):
+        one, zero = sel & (own_now == 1), sel & (own_now == 0)
+        if not (one.any() and zero.any()):
+            raise kd.SimError(f"residual: no own ones or zeros at the decisions of residual_{key}")
+        figs[f"residual_{key}_mv"] = float(np.mean(vdec[one]) - np.mean(vdec[zero])) / 2
+        figs[f"residual_{key}_model_mv"] = float(np.mean(model_at[one]) - np.mean(model_at[zero])) / 2
+        figs[f"residual_{key}_decisions"] = int(np.sum(one | zero))
     figs["residual_amp_ec_step_mv"] = mdl.ec_step_mv(codes["ec"])
     for k, v in mdl.residual_split(codes, phase, own_now).items():
         figs[f"residual_model_{k}_mv"] = v
