@@ -303,8 +303,10 @@ def supply_fields(c):
     bits = prbs7(70, seed=0x2B)
     pts = nrz_points(bits, 100e-12, UI, 12e-12, 0.0, vdd)
     pts_b = nrz_points(1 - bits, 100e-12, UI, 12e-12, 0.0, vdd)
-    data = pwl("Vdin", "din", pts, ref="vssl") + "\n" + pwl("Vdinb", "dinb", pts_b, ref="vssl")
-    return {"SUPPLY": supply_net(4e-9, 100e-12, True), "DATA": data}
+    # behavioural sources, as the lane deck's (bpwl): the data's and the neighbours' corners,
+    # about six a UI, set no breakpoints
+    data = bpwl("Vdin", "din", pts, ref="vssl") + "\n" + bpwl("Vdinb", "dinb", pts_b, ref="vssl")
+    return {"SUPPLY": supply_net(4e-9, 100e-12, True, bpwl), "DATA": data}
 
 
 def deck_fields(name, c, z=None, slicer=None):

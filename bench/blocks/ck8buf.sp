@@ -11,8 +11,13 @@ ck8buf: the transmit clock buffer under the lane's clock load
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/bench/ck8_load.sp
-Vpll pll 0 PULSE(0 {vdd} 87.5p 25p 25p 37.5p 125p)
-Vpllb pllb 0 PULSE({vdd} 0 87.5p 25p 25p 37.5p 125p)
+* The pair is PULSE(0 {vdd} 87.5p 25p 25p 37.5p 125p) and its complement written as
+* behavioural sources (u: the time from a rising edge's start, modulo the period): a pulse's
+* corners are breakpoints, after each of which ngspice cuts its step to a tenth
+Bpll pll 0 V = time < 87.5p ? 0 : {vdd}*max(0, min(1, min((time - 87.5p - 125p*floor((time - 87.5p)/125p))/25p,
++ (87.5p - (time - 87.5p - 125p*floor((time - 87.5p)/125p)))/25p)))
+Bpllb pllb 0 V = time < 87.5p ? {vdd} : {vdd}*(1 - max(0, min(1, min((time - 87.5p - 125p*floor((time - 87.5p)/125p))/25p,
++ (87.5p - (time - 87.5p - 125p*floor((time - 87.5p)/125p)))/25p))))
 Rpll pll in 100
 Rpllb pllb inb 100
 Vbuf vbuf 0 {vdd}

@@ -16,8 +16,13 @@ Vdd vdd 0 {vdd}
 * gates (efir's other six latches and eight mux2 copies, 74 fins a phase; bench/ck8_load.sp)
 * with the lane's 3 fF of wire. The PLL rises through VDD/2 at 80 ps + n*125 ps, so that ck
 * and ckb cross near 100 ps + n*125 ps (ck8_buf's delay, about 20 ps), where the words are set
-Vpll pll 0 pulse(0 {vdd} 67.5p 25p 25p 37.5p 125p)
-Vpllb pllb 0 pulse({vdd} 0 67.5p 25p 25p 37.5p 125p)
+* The pair is pulse(0 {vdd} 67.5p 25p 25p 37.5p 125p) and its complement written as
+* behavioural sources (u: the time from a rising edge's start, modulo the period): a pulse's
+* corners are breakpoints, four a period, after each of which ngspice cuts its step to a tenth
+Bpll pll 0 V = time < 67.5p ? 0 : {vdd}*max(0, min(1, min((time - 67.5p - 125p*floor((time - 67.5p)/125p))/25p,
++ (87.5p - (time - 67.5p - 125p*floor((time - 67.5p)/125p)))/25p)))
+Bpllb pllb 0 V = time < 67.5p ? {vdd} : {vdd}*(1 - max(0, min(1, min((time - 67.5p - 125p*floor((time - 67.5p)/125p))/25p,
++ (87.5p - (time - 67.5p - 125p*floor((time - 67.5p)/125p)))/25p))))
 Rpll pll pllin 100
 Rpllb pllb pllinb 100
 Xck8 pllin pllinb ck ckb vdd 0 ck8_buf

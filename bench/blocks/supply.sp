@@ -43,8 +43,13 @@ Vidle idle vssl 0
 * lane's load on ck8 as bare gates (ser8's and efir's, 113 fins a phase; bench/ck8_load.sp)
 * with the lane's 3 fF of wire. The PLL rises through VDD/2 at 80 ps + n*125 ps, ck8 about
 * 20 ps later, on the data's and the neighbours' edges
-Vpll pll vssl PULSE(0 {vdd} 67.5p 25p 25p 37.5p 125p)
-Vpllb pllb vssl PULSE({vdd} 0 67.5p 25p 25p 37.5p 125p)
+* The pair is PULSE(0 {vdd} 67.5p 25p 25p 37.5p 125p) and its complement written as
+* behavioural sources (u: the time from a rising edge's start, modulo the period): a pulse's
+* corners are breakpoints, after each of which ngspice cuts its step to a tenth
+Bpll pll vssl V = time < 67.5p ? 0 : {vdd}*max(0, min(1, min((time - 67.5p - 125p*floor((time - 67.5p)/125p))/25p,
++ (87.5p - (time - 67.5p - 125p*floor((time - 67.5p)/125p)))/25p)))
+Bpllb pllb vssl V = time < 67.5p ? {vdd} : {vdd}*(1 - max(0, min(1, min((time - 67.5p - 125p*floor((time - 67.5p)/125p))/25p,
++ (87.5p - (time - 67.5p - 125p*floor((time - 67.5p)/125p)))/25p))))
 Rpll pll pllin 100
 Rpllb pllb pllinb 100
 xck8 pllin pllinb ck8 ck8b vddl vssl ck8_buf
