@@ -562,18 +562,25 @@ def run_model(work):
 
 # ---------------------------------------------------------------- training
 
-def train(work, phase, seed):
-    """The real RTL trains on the model of this run's figures at one phase."""
-    out = Path(work) / f"train_p{phase}.json"
+def train(work, phases, seed, k=0):
+    """The real RTL trains on the model of this run's figures at each of phases, one after
+    the other in one call of tests/logic/train.py (one Icarus build, one start); k names
+    the call's folder and log. Returns each phase's result, in the order of phases."""
+    outs = {p: Path(work) / f"train_p{p}.json" for p in phases}
+    for o in outs.values():
+        if o.exists():
+            o.unlink()
     cmd = [sys.executable, str(ROOT / "tests/logic/train.py"), "--figures",
-           str(Path(work) / "figures.json"), "--phase", str(phase), "--seed", str(seed),
-           "--out", str(out)]
-    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    (Path(work) / f"train_p{phase}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0 or not out.exists():
-        raise kd.SimError(f"training at phase {phase} failed (rc {p.returncode}); "
-                          f"see {Path(work) / f'train_p{phase}.log'}")
-    return json.loads(out.read_text())
+           str(Path(work) / "figures.json"), "--phase", *map(str, phases), "--seed", str(seed),
+           "--out", str(Path(work) / "train_p{phase}.json"), "--work", str(Path(work) / f"train_w{k}")]
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=1800 * len(phases))
+    log = Path(work) / f"train_w{k}.log"
+    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    gone = [ph for ph, o in outs.items() if not o.exists()]
+    if p.returncode != 0 or gone:
+        raise kd.SimError(f"training at phases {list(phases)} failed (rc {p.returncode}"
+                          f"{', no result at phases ' + str(gone) if gone else ''}); see {log}")
+    return [json.loads(outs[ph].read_text()) for ph in phases]
 
 
 # ---------------------------------------------------------------- lane deck
@@ -1179,8 +1186,12 @@ def train_codes(work, fj, mfigs):
     codes. Returns (figures, the model, the worst phase, end A's codes there)."""
     figs = {}
     seed = reader("slicer").LANE_SEED
-    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
-        trained = list(ex.map(lambda p: train(work, p, seed), range(N_PHASES)))
+    # the phases dealt out to WORKERS calls of train.py, each running its share in turn
+    shares = [list(range(N_PHASES))[k::WORKERS] for k in range(min(WORKERS, N_PHASES))]
+    with ThreadPoolExecutor(max_workers=len(shares)) as ex:
+        done = list(ex.map(lambda k: train(work, shares[k], seed, k), range(len(shares))))
+    by_phase = {p: t for share, ts in zip(shares, done) for p, t in zip(share, ts)}
+    trained = [by_phase[p] for p in range(N_PHASES)]
     mdl = LaneModel(fj)
     res = [mdl.residual_mv(t["a"]["codes"], p) for p, t in enumerate(trained)]
     worst = int(np.argmax(res))

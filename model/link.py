@@ -140,38 +140,45 @@ class EndModel:
         for key in ("cal", "dly", "sa0_tl", "sa0_th", "sa1_tl", "sa1_th"):
             if key not in codes:
                 raise ValueError(f"codes lack '{key}'")
-        x = np.empty((n_w, WORD))
-        a = np.zeros((n_w, WORD))
-        for w, (own, far, idle) in enumerate(zip(owns, fars, own_idles)):
+        # the words as arrays, checked as a whole (the same checks and values as a
+        # word at a time: own bits 0 or 1 unless idle, far bits 0 or 1 or None)
+        for own, far in zip(owns, fars):
             if len(own) != WORD:
                 raise ValueError(f"own must be {WORD} bits, not {len(own)}")
             if far is not None and len(far) != WORD:
                 raise ValueError(f"far must be {WORD} bits or None, not {len(far)}")
-            if not idle and not set(own) <= {0, 1}:
-                raise ValueError(f"own bits must be 0 or 1: {own}")
-            if far is not None and not set(far) <= {0, 1}:
-                raise ValueError(f"far bits must be 0 or 1: {far}")
-            x[w] = 0.5 if idle else own
-            if far is not None:
-                a[w] = np.asarray(far, dtype=float) - 0.5
+        idle = np.array(own_idles, dtype=bool)
+        xo = np.array(owns, dtype=float).reshape(n_w, WORD)
+        bad = ((xo != 0) & (xo != 1)).any(axis=1) & ~idle
+        if bad.any():
+            raise ValueError(f"own bits must be 0 or 1: {owns[int(np.argmax(bad))]}")
+        x = np.where(idle[:, None], 0.5, xo)
+        a = np.zeros((n_w, WORD))
+        live = [w for w, far in enumerate(fars) if far is not None]
+        if live:
+            fa = np.array([fars[w] for w in live], dtype=float).reshape(len(live), WORD)
+            bad = ((fa != 0) & (fa != 1)).any(axis=1)
+            if bad.any():
+                raise ValueError(f"far bits must be 0 or 1: {fars[live[int(np.argmax(bad))]]}")
+            a[live] = fa - 0.5
         c = self._far(int(codes["dly"]))
         b0, b1, rr, ff = self._echo(codes)
-        win = np.lib.stride_tricks.sliding_window_view
 
         # far part: v[k] = sum_j c_j a[k - j], j = -1 .. J; a[k + 1] unknown at k = 7.
         # Word w sees the far history and its own bits, seq_a = [hist, a_w, 0], as word() does
         n_hist = len(self.far_hist)                  # = len(c) - 1
+        n_own = len(self.own_hist)
+        wa, wx = self._windows(n_w, n_hist, n_own)
         g = np.concatenate([self.far_hist, a.ravel()])
         seq_a = np.zeros((n_w, n_hist + WORD + 1))
-        seq_a[:, :-1] = win(g, n_hist + WORD)[::WORD]
+        seq_a[:, :-1] = g[wa]
         v_far = seq_a[:, self._far_index(n_hist)] @ c
         # own part: transitions of the level sequence, lags -1 .. H-1; the step after a
         # word is unknown at its last decision
-        n_own = len(self.own_hist)
         gx = np.concatenate([self.own_hist, x.ravel()])
-        seq_x = win(gx, n_own + WORD)[::WORD]
+        seq_x = gx[wx]
         tr = np.zeros((n_w, n_own + WORD))
-        tr[:, :-1] = np.diff(seq_x, axis=1)          # tr[i] is the step into seq_x[i + 1]
+        tr[:, :-1] = seq_x[:, 1:] - seq_x[:, :-1]    # tr[i] is the step into seq_x[i + 1]
         i, ib, iseen, odd = self._indices()
         up, dn = np.maximum(tr, 0), np.maximum(-tr, 0)
         r_own = b0 + (b1 - b0) * seq_x[:, ib] + up[:, i] @ rr + dn[:, i] @ ff
@@ -190,6 +197,17 @@ class EndModel:
         self.own_hist = gx[len(gx) - n_own:]
         self.last = {"v_far": v_far[-1], "r_own": r_own[-1], "offset": off[-1], "noise": noise[-1]}
         return (v > 0).astype(int).tolist()
+
+    def _windows(self, n_w, n_hist, n_own):
+        """Index arrays of each word's window into the far and own sequences [hist, words]:
+        word w's far window starts at w * WORD and is n_hist + WORD long, its own one
+        n_own + WORD (fixed while n_w and the history lengths are)."""
+        key = (n_w, n_hist, n_own)
+        if getattr(self, "_wkey", None) != key:
+            w = WORD * np.arange(n_w)[:, None]
+            self._win = (w + np.arange(n_hist + WORD)[None, :], w + np.arange(n_own + WORD)[None, :])
+            self._wkey = key
+        return self._win
 
     def _far_index(self, n_hist):
         """Index into a word's far sequence [hist, a, 0] of the term c_j at decision k:

@@ -58,6 +58,12 @@ class Bus:
 
 # ---- the model between the ends
 
+# a byte's bits, LSB first, and back (the words cross between the RTL's vectors and the model)
+BITS = [tuple((v >> i) & 1 for i in range(8)) for v in range(256)]
+PACK = {b: v for v, b in enumerate(BITS)}
+IDLE = ((0,) * 8, (1,) * 8)
+
+
 class Link:
     """What one end receives: the far end's bits (delayed, rotated, or replaced
     as the case says) and its own launched bits, through its EndModel."""
@@ -79,8 +85,8 @@ class Link:
 
     def far_word(self, far_v):
         """The next 8 far bits at this end: delayed, rotated, replaced, or None (far end idle)."""
-        self.bits.extend((far_v >> i) & 1 for i in range(8))
-        self.idle.extend([far_v >> 8] * 8)
+        self.bits.extend(BITS[far_v & 0xFF])
+        self.idle.extend(IDLE[far_v >> 8])
         n = len(self.bits)
         lo, hi = n - 8 - self.delay, n - self.delay
         if self.dead or lo < 0 or sum(self.idle[lo:hi]) > 4:
@@ -104,17 +110,17 @@ class Link:
             owns, fars, idles = [], [], []
             for k in range(CHUNK - 1, -1, -1):  # the oldest word first
                 own_v = (v >> (9 * k)) & 0x1FF
-                own = [(own_v >> i) & 1 for i in range(8)]
+                own = BITS[own_v & 0xFF]
                 far = self.far_word((v >> (9 * CHUNK + 9 * k)) & 0x1FF)
                 if self.replace == "own" and far is not None:
                     far = own
                 owns.append(own)
                 fars.append(far)
-                idles.append(bool(own_v >> 8))
+                idles.append(own_v > 0xFF)
             # the chunk's words on one set of codes, together (EndModel.words)
             out = 0
             for n, d in enumerate(self.model.words(owns, fars, codes, idles)):
-                out |= sum(b << i for i, b in enumerate(d)) << (8 * n)
+                out |= PACK[tuple(d)] << (8 * n)
             self.rx.value = out
             self.words += CHUNK
             if len(self.bits) > 4096:

@@ -1,11 +1,15 @@
 """Lane training entry: the two-end bring-up of the real RTL (Icarus, through the logic bench's
 cocotb harness) on the model made from one figures.json at both ends.
 
-    python3 tests/logic/train.py --figures F --phase P --seed S --out codes.json [--work DIR]
+    python3 tests/logic/train.py --figures F --phase P [P ...] --seed S --out codes.json [--work DIR]
                                  [--trace trace.json]
 
 Writes both ends' final codes (the contract's code names), modes and status as JSON (the lane
-reads end A's codes) and prints them. --trace writes end A's codes every 100 ns of the bring-up
+reads end A's codes) and prints them. With several phases they run one after the other on one
+Icarus build and one set of starting codes, each in its own folder (DIR/p<phase>), and --out
+names each phase's file with {phase} in it (the lane runs its 16 phases as one such call a
+worker: each phase's own call spent about 1.5 CPU s starting Python and the model again).
+--trace (one phase only) writes end A's codes every 100 ns of the bring-up
 (bench/training_plot.py draws them); the lane's training never asks for it.
 """
 
@@ -48,12 +52,16 @@ agree = true
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--figures", required=True)
-    ap.add_argument("--phase", type=int, required=True)
+    ap.add_argument("--phase", type=int, nargs="+", required=True)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--out", required=True)
     ap.add_argument("--work", default=None)
     ap.add_argument("--trace", default=None)
     a = ap.parse_args()
+    if len(a.phase) > 1 and "{phase}" not in a.out:
+        ap.error("with several phases --out must hold {phase}")
+    if a.trace and len(a.phase) > 1:
+        ap.error("--trace takes one phase")
     if a.trace:
         os.environ["KD_TRACE"] = str(Path(a.trace).resolve())
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -68,12 +76,24 @@ def main():
     codes = kc.model_codes(load_figures(figures))
     (work / "start_codes.json").write_text(json.dumps(codes, indent=1))
     os.environ["KD_CODES"] = str(work / "start_codes.json")
-    case = work / "train.toml"
-    case.write_text(CASE.format(seed=int(a.seed), phase=int(a.phase)))
     run_case.build(work / "build", "lane")
-    res = run_case.run(case, work / "train.json", work / "build", figures=figures)
+    done = True
+    for phase in a.phase:
+        pw = work if len(a.phase) == 1 else work / f"p{phase}"
+        pw.mkdir(parents=True, exist_ok=True)
+        out = train_phase(kc, run_case, pw, work / "build", figures, phase, a.seed, codes)
+        Path(a.out.replace("{phase}", str(phase))).write_text(json.dumps(out, indent=1))
+        done &= out["done"]
+    sys.exit(0 if done else 1)
+
+
+def train_phase(kc, run_case, pw, build, figures, phase, seed, codes):
+    """One phase's bring-up in folder pw on the Icarus build in build; returns its result."""
+    case = pw / "train.toml"
+    case.write_text(CASE.format(seed=int(seed), phase=int(phase)))
+    res = run_case.run(case, pw / "train.json", build, figures=figures)
     st = res.get("status", {})
-    out = {"figures": figures, "phase": a.phase, "seed": a.seed, "start_codes": codes,
+    out = {"figures": figures, "phase": phase, "seed": seed, "start_codes": codes,
            "done": bool(res.get("status")) and all(st[e]["done"] for e in "ab"),
            "agreed": res.get("agreed", False)}
     for e in "ab":
@@ -85,14 +105,14 @@ def main():
                                                "ee_kept", "rx_ok", "prbs_ok", "aligned", "far_valid",
                                                "ack_seen", "lag", "echo_blocks", "echo_fail_codes", "echo_frames",
                                                "slot_errors")}}
-    Path(a.out).write_text(json.dumps(out, indent=1))
     for e in "ab":
         if e in out:
             c = out[e]["codes"]
-            print(f"end {e.upper()}: mode {out[e]['mode']}, " + ", ".join(f"{k} {c[k]}" for k in kc.CODE_NAMES))
+            print(f"phase {phase} end {e.upper()}: mode {out[e]['mode']}, "
+                  + ", ".join(f"{k} {c[k]}" for k in kc.CODE_NAMES))
         else:
-            print(f"end {e.upper()}: no result ({'; '.join(res.get('misses', []))})")
-    sys.exit(0 if out["done"] else 1)
+            print(f"phase {phase} end {e.upper()}: no result ({'; '.join(res.get('misses', []))})")
+    return out
 
 
 if __name__ == "__main__":

@@ -245,5 +245,9 @@ done_o, cal_fail_o, echo_fail_o, timeout_o.
 Lane training entry: `python3 tests/logic/train.py --figures F --phase P
 --seed S --out codes.json` runs the two-end bring-up on the model (both ends
 made from F) and writes both ends' final codes, modes and status as JSON
-(the lane reads end A's codes). It prints the codes too.
+(the lane reads end A's codes). It prints the codes too. With several phases
+(`--phase P1 P2 ...`, `--out` holding `{phase}`) it runs them one after the
+other on one Icarus build and one set of starting codes, each as its own
+bring-up from reset (the same codes as a call per phase), and writes one file
+a phase.
 
