@@ -116,3 +116,63 @@
   iterations times FinFETs, new against old): ser8 0.54, 0.56 and 0.47 at tt, ss and ff,
   des8 0.64, 0.65 and 0.58. ser8 meets 80 s at tt, narrowly; des8 does not meet 40 s: what
   remains is 2 ps steps over copy 0's 3 ns (its power from 1 to 3 ns) and copy 1's 2.45 ns.
+
+## Fifth look (2026-12-21): the switch PLL's pair and the supply deck's data without breakpoints
+
+- Seen: the blocks bench at tt (`KD_CORNER=tt taskset -c 6,7 python3 bench/lane.py blocks`,
+  two workers, the decks of 2441262, 2026-12-21 05:05 to 05:13 UTC) took 656 CPU s: slicer
+  160, ser8 101, echo 86, clock path 86, replica 51, des8 45, clk_tx 45, supply 41, pulse 17,
+  drv and its code sweep 14, ck8buf 12. Of these, five decks (the model's: clock path,
+  slicer, echo, pulse, supply) run again in each corner's lane bench and in the wireload
+  bench, so a second saved on them is about eight in CI, one on the others about four
+  (three corners and the planted slicer fault's rerun at ss).
+- Cause: as in the lane deck (the failure note "Lane: three CPU seconds a simulated bit,
+  against the plan's one", Third look), every corner of a PULSE or PWL source is a
+  breakpoint, after which ngspice cuts its step to a tenth and at first order. The ck8buf,
+  clk_tx and supply decks drive ck8_buf from the PLL's PULSE pair (four corners a period
+  each), and the supply deck's data, its complement and the fifteen neighbours' currents
+  were PWL sources (about six corners a UI).
+- Fix: in the ck8buf, clk_tx and supply decks the PLL pair is a behavioural source of the
+  same trapezoid (B ... V = {vdd}*max(0, min(1, ...)) of the time modulo the period; equal
+  to the PULSE source within 1e-13 V over 2 ns at 0.05 ps steps, by hand), and the supply
+  deck's data and neighbours' currents are written by bpwl() as the lane deck's are.
+  Commit 2b11352.
+- Result: each deck of 2441262 and of this change run alone (bench/lane.py's one_deck at
+  the corner's impedance code, by hand, 2026-12-21), the two side by side on cores 6 and 7,
+  CPU s by wait4, and every figure the deck prints that moved:
+
+  | deck, corner | CPU s before → after | figures that moved (before → after) |
+  |---|---|---|
+  | clk_tx tt (two runs each) | 48.2, 48.7 → 41.8, 40.0 | skew 2.049 → 2.038 ps (row ≤ 3); power 1887.4 → 1887.6 µW |
+  | clk_tx ss | 44.9 → 42.0 | skew 1.199 → 1.204 ps; power +0.02 % |
+  | clk_tx ff | 49.6 → 44.9 | skew 2.169 → 2.178 ps; power +0.03 % |
+  | supply tt (two runs each) | 45.9, 49.3 → 37.2, 41.7 | noise 4.5047 → 4.5049 mV; rails' common mode p-p 6.805 → 6.809 mV |
+  | supply ss | 47.1 → 33.1 | noise −0.0009 mV; common mode p-p −0.0007 mV; clkrx_still_toggles 0 → 0 |
+  | supply ff | 43.3 → 34.7 | noise −0.0006 mV; common mode p-p −0.009 mV; clkrx_still_toggles 0 → 0 |
+  | ck8buf tt (two runs each) | 13.8, 12.2 → 12.7, 12.2 | skew 0.283 → 0.281 ps (row ≤ 1); duty 49.743 → 49.740 % |
+  | ck8buf ss | 13.5 → 13.1 | skew −0.001 ps; duty −0.005 %; power +0.19 % |
+  | ck8buf ff | 15.0 → 13.8 | skew +0.005 ps; duty −0.005 %; rise +0.08 ps; power +0.20 % |
+
+  clk_tx took 1467 time points and 5317 Newton iterations at tt before, 1254 and 4728 after.
+  At ss the mid-level still wire's start-up (clkrx_still_startup_mid, counted over the
+  whole run, the failure note "Supply deck: clk_rx's still wire at mid-level counted one
+  edge at the start") went from 1 to 0: whether the balanced latch resolves with an edge
+  depends on the last digits, as that note says; the row's count after the start-up stays 0.
+  The whole blocks bench at tt (the same command, 2026-12-21 05:21 to 05:28 UTC, this change
+  with the other decks of 2441262) took 602 CPU s against 656; every figure it prints is the
+  same as before but those of these three decks above and the model's, which moved by
+  model_tmargin_ui −0.000001 UI, model_residual_mv +0.001 mV and model_sigma_a_mv
+  +0.00003 mV.
+- Tried and not kept (tt, by hand, 2026-12-21, each against its deck of 2441262 side by
+  side): the echo deck's PLL pair as the same behavioural source cut its CPU from 86 to 77 s
+  (5254 to 4616 time points), but the line's own steps came out about 0.2 ps later (4.2 mV
+  on their edges): the launching clock edge lies outside the paced windows, at 4 ps steps,
+  where the corners had held the step down. The clock path's trapezoid as a behavioural
+  source first stopped its operating point (source stepping does not scale a B source);
+  with its swing from a DC source it cut 84 to 73 s but moved every delay by +0.07 to
+  +0.17 ps and ckb's offset by +0.035 ps (row ±1): the delay table is what the model's
+  delay code is chosen from, and the lane's coded sampling instant at tt is 2.80 ps against
+  3. The slicer deck's parts A and B as pwl() sources cut 154 to 148 s and moved the
+  aperture's centre by −0.05 ps and setup and hold by up to 0.1 ps. None of these is kept.
+- Not met: the decks still cost about 600 CPU s a corner at tt. What is left is the same as
+  in the looks above: step caps that fix figures, and the transistors they carry.

@@ -91,3 +91,43 @@
   to 2.3 ps or more, and the error grows as its square (1.8 times the present). Looser
   Newton tolerances save at most 4 %. What is left is the device count (the delay line's
   and the trims' devices, later work's) or a cheaper device evaluation.
+
+## Fourth look (2026-12-21): the training's cost a phase
+
+- Seen: the lane bench's training (the RTL's two-end bring-up on the model, tests/logic/
+  train.py, at 16 phases) took about 300 CPU s a corner in the clean-clone CI of 2bb9847, and
+  CI runs it five times (the lane bench at tt, ss and ff, the wireload bench's two chains).
+  Each phase was its own call of train.py: a Python start, the model's starting codes, an
+  Icarus build and the simulation.
+- Cause, at tt by hand (2026-12-21, a phase of 2441262 on the tt figures of
+  tests/cases/model): 20.6 CPU s a phase, of which the call's own start about 2.3 s (imports
+  0.3, the model's starting codes 1.0, the Icarus build 0.6, the cocotb runner 0.3) and the
+  simulation the rest: cocotb's profile (this change, the same phase) gave 8.9 s to Python in it (EndModel.words 5.2 s
+  with the profiler on, 4712 calls of a chunk of 8 words) and the remainder is Icarus on the
+  two kd_top ends (9.8 us simulated).
+- Fix (commit c74ddde): train.py takes several phases and runs them one after the other on
+  one Icarus build and one set of starting codes, each its own bring-up from reset in its own
+  folder, with a result file a phase; the lane deals its 16 phases to one such call a worker
+  (as many calls as the cores it may use). EndModel.words checks and builds a chunk's words
+  as arrays (the same arithmetic in the same order; the decisions of 4000 chunks with idle
+  words, far-idle words, cal and code changes are identical to 2441262's), and the logic
+  bench's links pack and unpack bytes by table.
+- Result: the lane's training (bench/lane.py's train_codes, 16 phases, seed 1) of 2441262
+  and of this change on the figures.json of the blocks bench at tt (2441262, 2026-12-21
+  05:05 UTC), CPU s of the training's processes (getrusage):
+
+  | training, corner | workers | CPU s, 2441262 → c74ddde | wall s | codes |
+  |---|---|---|---|---|
+  | 16 phases, tt (side by side, cores 6 and 7, 05:31 to 05:37 UTC) | 1 | 303.8 → 261.9 | 347 → 290 | identical at every phase, both ends, and the modes |
+  | 16 phases, tt (one after the other on cores 6 and 7, 05:58 to 06:03 UTC) | 2 | 327.0 → 269.8 | 187 → 143 | identical, and the same as with one worker |
+  | phases 2, 7, 11, 15, ss (model decks of 2441262 at ss; 05:55 UTC) | 1 | 79.4 → 67.7 | | identical, both ends |
+
+  At tt the worst phase (14), its codes (ec 39, ee 3, h1..h4 −3 −7 3 2, g2 3, g3 4, trims
+  29 31 24 35, dly 47), the model's residual there (15.036 mV), its least peak and the echo
+  gap are the same. The saving is about 3 CPU s for each call of train.py no longer made (15
+  of 16 on one worker, 14 on two, 8 on eight, where a call runs two phases): about 40 to 55
+  CPU s a training on one or two workers and about 25 on eight; the machine's load moves
+  one training's CPU by about 8 % from run to run (304 and 327 s for the same work above).
+- Not met: what is left is about 16 CPU s a phase in the simulation itself, Icarus on the
+  RTL and the model's Python about even, both unchanged (the RTL is the product; the
+  model's words were already one call a chunk of 8).
