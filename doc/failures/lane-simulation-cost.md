@@ -128,6 +128,18 @@
   of 16 on one worker, 14 on two, 8 on eight, where a call runs two phases): about 40 to 55
   CPU s a training on one or two workers and about 25 on eight; the machine's load moves
   one training's CPU by about 8 % from run to run (304 and 327 s for the same work above).
+- The whole lane bench at tt, 2441262 against 64703b6, side by side on one core each
+  (`KD_WORKERS=1 KD_CORNER=tt taskset -c 6 (7) python3 bench/lane.py lane`, 2026-12-21
+  06:10 to 06:49 UTC): the training's processes 311 → 268 CPU s, the model's decks 422 →
+  412 (the supply deck's behavioural sources, the failure note "Blocks bench: 534 CPU s at
+  tt against 5 minutes", Fifth look), the two transistor runs 1148 → 1184 (the same decks
+  on the same codes: the machine's load), cpu_s 1881 → 1864. The same codes at all 16
+  phases (the supply deck's figures moved by 0.0002 to 0.004 mV), and every lane figure the
+  same to the last digit printed: errors 0, eye 186.938 mV and 0.810483 UI, sampling offset
+  1.23299 ps, skew 2.01494 ps, supply noise 12.9171 mV, energy 0.315997 pJ/bit, residual
+  echo 10.8023 mV, model_eye_err_pct 4.62893, model_margin_err_pct 8.52336, echo_gap_mv
+  2.53651; the model's residual at the worst phase 15.0364 → 15.0373 mV and
+  model_tmargin_ui 0.442581 → 0.44258.
 - Not met: what is left is about 16 CPU s a phase in the simulation itself, Icarus on the
   RTL and the model's Python about even, both unchanged (the RTL is the product; the
   model's words were already one call a chunk of 8).
