@@ -103,7 +103,7 @@ project's own rows in signoff/lane.toml. "schematic" figures are transistor simu
 | transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.07 / 3.03 / 3.21 | ≤ 350; 2 | lane |
 | bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 629 / 606 / 646; 386 / 397 / 357; 1651 / 1627 / 1692; 2364 | 300; 300 | blocks, offset, lane, wireload |
 | the whole CI on all 8 cores: wall time; CPU seconds in all | 28.6 min; 11908 s | within 30 min on 8 cores | .ci/run |
-| the whole CI on 2 cores (taskset), the clean clone of 2bb9847 (the same figures): wall time; CPU seconds | @CI2@ | under 100 min | .ci/run |
+| the whole CI on 2 cores (taskset -c 0,1, the other six cores busy), the clean clone of 2441262, 2026-12-21 05:15 to 07:16 UTC, SIGNOFF OPEN: wall time; CPU seconds (**unmet**: signoff/pending ci_cost) | 120.9 min; 13664 s | under 100 min | .ci/run |
 
 The residual echo is met at every corner, with the traces and the far end returning in the
 package plane (the design review R-15); at ss it sits at 20.2 mV, over the 20 mV aimed at and the
@@ -115,7 +115,7 @@ met every row and block target at all four: the document "Crossed corners"
 (doc/crossed_corners.md). They have not been run again on this design.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints after every run: the echo search's gap to the model's least peak (two recorded attempts),
+prints after every run: the echo search's gap to the model's least peak (three recorded attempts),
 the cost of a simulated bit, of the blocks bench and of the whole CI against the architecture's
 plan, the replica's ec range at ss, the doubled-wire-load echo (ee at its range end in the model
 at ff, and the transistor lane's 33.7 mV against the model's 16.1 at ss), a statement of the
