@@ -3,10 +3,11 @@
 #   make test    the project's tests: signoff's run of signoff/lane.toml, then
 #                the pending list; what .ci/run calls
 #   make crossed the crossed corners (bench/crossed.py), by hand only: never in CI
+#   make flow    the logic's OpenROAD flow bench (bench/flow.py) into build/hand/flow
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: lane blocks offset logic model units channel test plots crossed
+.PHONY: lane blocks offset logic model units channel test plots crossed flow
 
 lane:
 	KD_CORNER=$(CORNER) $(PYTHON) bench/lane.py lane --work build/hand/lane_$(CORNER)
@@ -19,6 +20,10 @@ offset:
 
 logic:
 	$(PYTHON) bench/logic.py --work build/hand/logic
+
+# kd_top through the stock OpenROAD flow on asap7 and its own final timing (two cores)
+flow:
+	$(PYTHON) bench/flow.py --work build/hand/flow
 
 model:
 	$(PYTHON) bench/trigger.py

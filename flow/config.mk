@@ -1,0 +1,50 @@
+# kd_top on the stock OpenROAD flow, asap7 (read by $(FLOW_HOME)/Makefile through DESIGN_CONFIG).
+export DESIGN_NAME     = kd_top
+export DESIGN_NICKNAME = kd_top
+export PLATFORM        = asap7
+
+KD_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+export VERILOG_FILES      = $(sort $(wildcard $(KD_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(KD_ROOT)/flow/kd_top.sdc
+# the SDC again after the tree (post_cts.tcl), where SDC_FILE is no longer set
+export KD_SDC             = $(KD_ROOT)/flow/kd_top.sdc
+
+# Synthesis maps to the slow library; placement, the tree and routing repair
+# both the slow and the fast one (ss 0.63 V 100 C, ff 0.77 V 0 C).
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# About 17k cells, 2600 um2 of them: 40 % leaves room for the hold buffers at ff,
+# the tree and the repair, and a core of about 80 um a side that detailed
+# routing finishes in a few minutes on two threads.
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.55
+
+# Timing repair once the tree is built, against port budgets that follow it
+# (the SDC is read again in post_cts.tcl); margins so that the flow's own
+# estimate leaves room for the extracted parasitics of the final timing.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(KD_ROOT)/flow/post_cts.tcl
+export SETUP_SLACK_MARGIN     = 10
+export HOLD_SLACK_MARGIN      = 15
+# For time on two cores: the repair's last gasp (a final sizing sweep over every
+# violating path) is left out, each repair works on the worst 5 % of the
+# violating endpoints (the worst path always), and placement is driven by wire
+# length and routability alone (the late paths are the echo search's depth, not
+# its wires: doc/flow.md). The stages' own timing reports are left out (about a
+# minute each): bench/flow.py times the routed layout itself. Synthesis's
+# buffers are taken out before placement rather than timed and resized on a
+# netlist with no wires; placement's repair_design buffers it again.
+export SKIP_LAST_GASP      = 1
+export TNS_END_PERCENT     = 5
+export GPL_TIMING_DRIVEN   = 0
+export SKIP_REPORT_METRICS = 1
+export REMOVE_ABC_BUFFERS  = 1
+# The timing repair is the one after the tree (post_cts.tcl); the global
+# router's incremental repair would run it again, unbounded, on paths it can't mend.
+export SKIP_INCREMENTAL_REPAIR = 1
