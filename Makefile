@@ -4,10 +4,11 @@
 #                the pending list; what .ci/run calls
 #   make crossed the crossed corners (bench/crossed.py), by hand only: never in CI
 #   make flow    the logic's OpenROAD flow bench (bench/flow.py) into build/hand/flow
+#   make layout_plot  doc/img/logic_layout.png from that run's routed layout
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: lane blocks offset logic model units channel test plots crossed flow
+.PHONY: lane blocks offset logic model units channel test plots crossed flow layout_plot
 
 lane:
 	KD_CORNER=$(CORNER) $(PYTHON) bench/lane.py lane --work build/hand/lane_$(CORNER)
@@ -24,6 +25,13 @@ logic:
 # kd_top through the stock OpenROAD flow on asap7 and its own final timing (two cores)
 flow:
 	$(PYTHON) bench/flow.py --work build/hand/flow
+
+# the routed kd_top drawn into doc/img/logic_layout.png (flow/plot_layout.py, KLayout's
+# Python module) from the final GDS of the run that `make flow` left in build/hand/flow;
+# by hand only, never in CI
+layout_plot:
+	$(MAKE) -C flow WORK=../build/hand/flow/orfs gds
+	$${PYTHON_EXE:?PYTHON_EXE: a Python with the klayout module} flow/plot_layout.py build/hand/flow/orfs
 
 model:
 	$(PYTHON) bench/trigger.py

@@ -17,13 +17,15 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# About 17k cells, 2600 um2 of them: 40 % leaves room for the hold buffers at ff,
-# the tree and the repair, and a core of about 80 um a side that detailed
-# routing finishes in a few minutes on two threads.
-export CORE_UTILIZATION  = 40
+# About 18600 cells, 2360 um2 of them after synthesis: 50 % leaves room for the
+# tree, the hold buffers at ff and the repair (about 300 cells in all), in a
+# core of about 69 um a side; the global router's use stays under a fifth of
+# its tracks. A smaller core has fewer of the platform's M1-M2 rails and their
+# V1 arrays, which the detailed router checks every wire against.
+export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.62
 
 # Timing repair once the tree is built, against port budgets that follow it
 # (the SDC is read again in post_cts.tcl); margins so that the flow's own
@@ -48,3 +50,10 @@ export REMOVE_ABC_BUFFERS  = 1
 # The timing repair is the one after the tree (post_cts.tcl); the global
 # router's incremental repair would run it again, unbounded, on paths it can't mend.
 export SKIP_INCREMENTAL_REPAIR = 1
+# The global router's pin access (about 13 CPU minutes on this design) is kept
+# in the odb with each pin's access points, and nothing moves or resizes a cell
+# between it and the detailed router (no incremental repair, no power recovery,
+# and the platform has no antenna diode): the detailed router takes those
+# points rather than finding them again. Its other arguments are the stock
+# ones; should a stale point cost a wire, its DRC report shows it.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

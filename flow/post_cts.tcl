@@ -1,9 +1,12 @@
 # After the tree: port budgets against the tree's mean arrival (the SDC read
 # again with the tree built), then setup and hold repair and legalisation.
-# The repair stops after 300 moves: kd_echo_search's paths, about 3.5 ns late
-# at the slow corner, are past what sizing and buffering can mend, and an
-# unbounded repair on them ran over 12 minutes (doc/flow.md).
+# The setup repair stops after 100 iterations: kd_echo_search's paths, about
+# 5 ns late at the slow corner after placement, are past what sizing and
+# buffering can mend; 350 iterations took 9 minutes on two cores and moved the
+# worst path from -5180 to -3930 ps, 100 of them took 3 minutes and moved it to
+# about -4400 ps (doc/flow.md). The hold repair that follows is not bounded.
 set ::clock_tree_built 1
 source $::env(KD_SDC)
-repair_timing_helper -max_iterations 300
+repair_timing_helper -setup -max_iterations 100
+repair_timing_helper -hold
 detailed_placement
