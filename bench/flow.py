@@ -146,7 +146,8 @@ def main():
             f["unconstrained_endpoints"] = unconstrained
             f["wall_s"] = round(time.time() - t0, 1)
             f["cpu_s"] = cpu_s(t_cpu0)
-            show([f"flow stopped after synthesis: {unclocked} of {pins} register clock pins see no clock "
+            show([f"stage {k}: {v} s" for k, v in walls.items()] +
+                 [f"flow stopped after synthesis: {unclocked} of {pins} register clock pins see no clock "
                   f"and {unconstrained} endpoints have no constraint (see {reports / 'kd_early_check.log'}); "
                   "no slack, DRC or violation figure is printed"])
             return 0
@@ -160,7 +161,7 @@ def main():
     except Unread as e:
         f["wall_s"] = round(time.time() - t0, 1)
         f["cpu_s"] = cpu_s(t_cpu0)
-        show([f"flow FAIL: {e}"])
+        show([f"stage {k}: {v} s" for k, v in walls.items()] + [f"flow FAIL: {e}"])
         return 1
 
     f["unclocked_register_pins"] = int(max([unclocked] + [sta[c]["unclocked_register_pins"] for c in CORNERS]))
