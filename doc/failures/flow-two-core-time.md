@@ -1,0 +1,26 @@
+# Flow: the detailed router alone takes more than the 30 minutes on two cores
+
+- Seen: bench/flow.py on cores 4 and 5 (2026-12-21), on the RTL of 1bd429d. Run f1 (the
+  settings of 1bd429d, 05:15 UTC): synthesis 2.2 min, early check 0.2, floorplan 1.0,
+  placement 2.8, clock tree 10.2 (9.2 of it the repair: 350 setup iterations), global route
+  7.5 (6.6 of it pin access), then the detailed router's own pin access again 6.6 and its
+  first iteration past 50 % after 12 minutes; stopped there. Run f2 (48c14e1, 06:00 UTC):
+  synthesis 2.4, check 0.2, floorplan 0.9, placement 3.1, clock tree 5.3, global route 8.1
+  (7.2 of it pin access), the detailed router's first iteration 24 minutes (about 4 of them
+  shared with the planted fault's run), ending at 4935 violations, its second 10 % done
+  after 2.4 minutes.
+- Cause: about 18600 cells with 68000 pins on the platform's stock grid, whose M1 and M2
+  rails are joined by V1 arrays along their whole length (about 650 thousand cuts in the
+  40 % core); pin access and every detailed-route worker check each wire against them. The
+  setup repair spent 9 minutes on kd_echo_search's paths that no sizing mends (the failure
+  note 'Flow: the echo search's datapath is four core cycles deep at the slow corner').
+- Fix so far (48c14e1): the detailed router takes the global router's access points from the
+  odb (-no_pin_access: 7 minutes less), the setup repair stops after 100 iterations (5
+  minutes less). The core at 50 % rather than 40 % did not shorten the detailed router's
+  first iteration (24 minutes) and left more violations for the next (964 against 827 at 30 to 50 %
+  of it).
+- Left: the detailed router is still past 30 minutes by itself on two threads. What is not
+  tried yet: a grid of the project's own without the M2 followpins (the M1 rails joined to
+  the M5 stripes only where they cross), the core back at 40 %, or a CI budget for this
+  bench of its own. The pipelined RTL (branch pipe at d87bcce) has 3181 registers against
+  1931, so its routing will take longer still.

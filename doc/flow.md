@@ -1,0 +1,123 @@
+# The logic's OpenROAD flow
+
+kd_top (rtl/) through the stock OpenROAD flow scripts on the asap7 platform at 1 GHz:
+synthesis, floorplan, placement, clock tree, routing and the flow's final report (fill,
+extraction), then a timing of its own. `flow/Makefile` runs the stages one at a time into a
+folder under build/ (`make -C flow WORK=... synth`, and so on); `bench/flow.py` (signoff's
+bench `flow`, and `make flow` into build/hand/flow) runs them in order and reads the reports.
+No file of the stock flow is copied into the project.
+
+## What runs
+
+| step | what | where |
+|---|---|---|
+| synthesis | yosys (read_slang) mapped to the slow library (CORNER = WC), flat | flow/config.mk |
+| early check | the netlist timed with the SDC at the slow corner: register clock pins with no clock, endpoints with no constraint; more than zero stops the flow | flow/early_check.tcl |
+| floorplan, placement | core from the utilisation, stock PDN, tap cells; global and detailed placement, repair_design | flow/config.mk |
+| clock tree | TritonCTS; then the SDC read again with the tree built (port budgets from the mean clock arrival), setup repair (at most 100 iterations) and hold repair at the slow and fast corners, legalisation | flow/post_cts.tcl |
+| routing | pin access and global route; detailed route on two threads with the global router's access points, the router's own DRC report | stock, DETAILED_ROUTE_ARGS |
+| final report | fill, extraction (OpenRCX, the platform's rules), 6_final.odb and 6_final.spef | stock |
+| final timing | the routed odb and its SPEF with the SDC and its derate: the slow Liberty alone, then the fast one alone | flow/final_sta.tcl |
+
+## Settings and why
+
+- Clocks (flow/kd_top.sdc, in ps and fF): clk_i 1000 ps, ck2tx_i and ck2rx_i 500 ps, three
+  asynchronous groups: they meet only through kd_fifo_async's gray pointers, kd_sync and
+  kd_rst_sync (ck2tx has any phase to clk_i, the architecture's DR-8; ck2rx is the far
+  end's clock). Uncertainty 20 ps for setup, 10 ps for hold. The reset input is a false path:
+  it is released in each domain through kd_rst_sync.
+- Derate: set_timing_derate -early 0.95 -late 1.05 in the SDC, so the flow's repair and the
+  final timing both carry it.
+- Port budgets count from the mean clock arrival at the registers (/opt/signoff/sdc.tcl's
+  at_mean_arrival: the ideal edge before the tree, a reference pin after it): the core port
+  and the role strap arrive up to 300 ps after the edge (a neighbour's clock-to-q and a wire,
+  30 % of the period), at least 20 ps (a fast clock-to-q) for hold; the register read data,
+  status and the analog control codes leave 300 ps for the wire and the reader. ser8 takes
+  tx_word_o on ck2tx's next rise through its first latches (100 ps of the 500 for the wire
+  and the latch's setup); des8's retiming flip-flops launch rx_word_i on ck2rx with up to
+  100 ps of clock-to-q and wire, at least 20 ps. Inputs are driven by a BUFx2, outputs load
+  3 fF.
+- Corners: CORNERS = slow fast with $(WC_NLDM_LIB_FILES) and $(BC_NLDM_LIB_FILES) (asap7's
+  ss 0.63 V 100 C and ff 0.77 V 0 C views), so that placement, the tree and routing repair
+  both; synthesis maps to the slow one. SETUP_SLACK_MARGIN 10 ps and HOLD_SLACK_MARGIN
+  15 ps leave room between the flow's estimate and the extracted timing.
+- SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL = flow/post_cts.tcl: after the tree, the SDC is
+  read again with ::clock_tree_built set, so that the port budgets follow the tree, before
+  repair_timing and detailed_placement (the SDC's path reaches it as KD_SDC, since the flow
+  unsets SDC_FILE by then). The setup repair stops after 100 iterations and the hold repair
+  runs to its end: on the present RTL the setup misses are kd_echo_search's depth, which
+  sizing and buffering can't mend (the failure note 'Flow: the echo search's datapath is four
+  core cycles deep at the slow corner'); 350 iterations took 9 of the flow's minutes and
+  gained 1.25 ns of the 5.2 ns, 100 of them take 4 minutes.
+- Size: about 18600 cells and 2360 um2 after synthesis; CORE_UTILIZATION 50 % and
+  PLACE_DENSITY 0.62 leave room for the tree, the hold buffers at ff and the repair (about
+  300 cells), with the global router's use under a fifth of its tracks; the smaller core
+  carries fewer of the platform's M1-M2 rails, whose V1 arrays (about 650 thousand cuts at
+  40 %) every pin access and detailed-route check runs against.
+- Pin access once: the global router's pin_access keeps each pin's access points in the odb,
+  and nothing moves or resizes a cell between it and the detailed router (no incremental
+  repair, no power recovery, no antenna diode on this platform), so DETAILED_ROUTE_ARGS gives
+  the stock arguments with -no_pin_access. The search costs about 7 minutes on two cores.
+- Time on two cores: SKIP_LAST_GASP, TNS_END_PERCENT 5 (the repairs work on the worst 5 %
+  of the violating endpoints, the worst path always), no timing-driven global placement,
+  SKIP_REPORT_METRICS and SKIP_INCREMENTAL_REPAIR (the stages' own timing reports and the
+  global router's second repair; bench/flow.py times the routed layout itself).
+
+## Figures
+
+Run f2: commit 48c14e1 (the RTL of 1bd429d), `taskset -c 4,5 python3 bench/flow.py --work
+build/f2 --cores 2`, 2026-12-21 from 06:00 UTC, two cores. The wall times are each stage's
+make on two threads; the planted fault's run and a timing of the tree's odb shared the
+cores for about 5 minutes of the detailed route.
+
+| stage | wall time | what it gave |
+|---|---|---|
+| synthesis | 142 s | 18647 cells, 2360 um2 |
+| early check (ss) | 11 s | 1931 register clock pins, 0 unclocked, 0 unconstrained endpoints; worst setup -9505 ps on the unbuffered netlist |
+| floorplan | 53 s | core 4688 um2 (68.5 um a side), 50.3 % |
+| placement | 185 s | |
+| clock tree and repair | 315 s | setup -5311 -> -4409 ps in the flow's estimate (100 iterations, 943 endpoints), 113 hold endpoints mended with 102 buffers |
+| global route | 484 s | pin access 431 s; no overflow |
+| detailed route | more than 30 minutes | first iteration 24 minutes, 4935 violations after it; not finished at the time of this note |
+| final report, final timing | not reached | |
+
+The tree's odb of the same run timed with the placement's wire estimate, the SDC and its
+derate, one corner's Liberty at a time (not the bench's routed timing): setup -4420 ps and
+hold +41 ps at ss, setup -1674 ps and hold +15 ps at ff. The routed figures the rows read
+(setup and hold slack at ss and ff from the extracted SPEF, the router's DRC, max slew,
+capacitance and fanout) are not yet measured on this design: see the failure note 'Flow:
+the detailed router alone takes more than the 30 minutes on two cores'.
+
+## The planted fault
+
+sdc_without_ck2rx (tests/cases/faults/sdc_without_ck2rx.patch, aimed at the row
+flow_clocked): the SDC without ck2rx_i, its clock group and rx_word_i's budget. Applied to
+an export of 48c14e1 (`git archive`, then `patch -p1`), the bench run there by hand on
+cores 4 and 5 (2026-12-21 06:33 UTC) stopped after synthesis: 149 of 1931 register clock
+pins see no clock and 153 endpoints have no constraint, so flow.unclocked_register_pins =
+149 against the row's 0 (and flow_constrained fails too); exit 0, no slack, DRC or
+violation figure. 227 s of wall time and 139 CPU s, beside the flow's detailed route.
+signoff applies the patch to its own copy of the project and reruns the bench at tt.
+
+The fault is in the layout's constraints, not in its geometry: a fault in the geometry
+(rows without tap cells, a cut rail) would need a check after the floorplan of its own.
+
+## The layout plot
+
+doc/img/logic_layout.png is drawn by flow/plot_layout.py (KLayout's Python module, the
+platform's layer properties) from the final GDS of a `make flow` run: `make layout_plot`
+streams the GDS (`make -C flow gds`) and draws it. It is made by hand, never in CI; the GDS
+is not committed. No routed run has finished on this design yet, so there is no plot.
+
+## LVS
+
+No LVS is claimed: the stock flow's make lvs fails as installed, and the bench runs none.
+The layout is judged by the router's DRC report, the final timing and the electrical checks
+above.
+
+## Cost
+
+On two cores the flow takes more than the 30 minutes that CI has for it and its fault
+(the detailed route alone does); the planted fault stops after synthesis in about 2 to 4
+minutes. The stage times are in the table above; bench/flow.py prints each stage's wall
+time and the total as wall_s.
