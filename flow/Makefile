@@ -42,6 +42,7 @@ sta:
 clean:
 	rm -rf $(work)
 
-# the final GDS, for the layout plot (flow/plot_layout.py) only
+# the final GDS of a finished run, for the layout plot (flow/plot_layout.py) only
 gds:
+	@test -f $(results)/6_final.odb || { echo "no routed run in $(work): run the flow first"; exit 1; }
 	$(orfs) gds
