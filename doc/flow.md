@@ -78,7 +78,7 @@ cores for about 5 minutes of the detailed route.
 | placement | 185 s | |
 | clock tree and repair | 315 s | setup -5311 -> -4409 ps in the flow's estimate (100 iterations, 943 endpoints), 113 hold endpoints mended with 102 buffers |
 | global route | 484 s | pin access 431 s; no overflow |
-| detailed route | more than 45 minutes | iteration 0: 24 minutes, 4935 violations after it; iteration 1: 21 minutes, 537; iteration 2 under way at 07:10 UTC, not finished at the time of this note |
+| detailed route | about 65 minutes | iteration 0: 24 minutes, 4935 violations after it; 1: 21 minutes, 537; 2: 13 minutes, 329; 3: 5 minutes, 18; then 1 and 1 (07:25 UTC); stopped there, unfinished, at the round's end |
 | final report, final timing | not reached | |
 
 The tree's odb of the same run timed with the placement's wire estimate, the SDC and its
