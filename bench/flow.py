@@ -21,6 +21,7 @@ import json
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -43,9 +44,13 @@ def stage(name, work, cores):
     cmd = ["make", "-C", str(FLOW), f"WORK={work / 'orfs'}", f"CORES={cores}", name]
     t0 = time.time()
     with open(log, "w") as out:
+        # the stage in a process group of its own, so that a time-out ends its tools too
+        p = subprocess.Popen(cmd, stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
         try:
-            p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, timeout=STAGE_TIMEOUT_S[name])
+            p.wait(timeout=STAGE_TIMEOUT_S[name])
         except subprocess.TimeoutExpired:
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
             raise Unread(f"stage {name} timed out after {STAGE_TIMEOUT_S[name]} s; see {log}")
     if p.returncode != 0:
         raise Unread(f"stage {name} exited with {p.returncode}; see {log}")
