@@ -78,7 +78,7 @@ cores for about 5 minutes of the detailed route.
 | placement | 185 s | |
 | clock tree and repair | 315 s | setup -5311 -> -4409 ps in the flow's estimate (100 iterations, 943 endpoints), 113 hold endpoints mended with 102 buffers |
 | global route | 484 s | pin access 431 s; no overflow |
-| detailed route | about 65 minutes | iteration 0: 24 minutes, 4935 violations after it; 1: 21 minutes, 537; 2: 13 minutes, 329; 3: 5 minutes, 18; then 1 and 1 (07:25 UTC); stopped there, unfinished, at the round's end |
+| detailed route | 67.6 minutes | iteration 0: 24 minutes, 4935 violations after it; 1: 21 minutes, 537; 2: 13 minutes, 329; 3: 5 minutes, 18; then 1, 1 and 0. The bench's route stage timed out at 2400 s and the bench printed flow FAIL (wall_s 3105); the router, left running by that time-out, ended at 0 violations |
 | final report, final timing | not reached | |
 
 The tree's odb of the same run timed with the placement's wire estimate, the SDC and its

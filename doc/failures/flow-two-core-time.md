@@ -8,8 +8,8 @@
   synthesis 2.4, check 0.2, floorplan 0.9, placement 3.1, clock tree 5.3, global route 8.1
   (7.2 of it pin access), the detailed router's first iteration 24 minutes (about 4 of them
   shared with the planted fault's run), ending at 4935 violations, the second 21 minutes at 537,
-  the third 13 at 329, the fourth 5 at 18, then 1 and 1 some 65 minutes into the detailed
-  route, where the run was stopped unfinished.
+  the third 13 at 329, the fourth 5 at 18, then 1, 1 and 0: 67.6 minutes of detailed
+  route in all, past the bench's 2400 s for the stage (which printed flow FAIL).
 - Cause: about 18600 cells with 68000 pins on the platform's stock grid, whose M1 and M2
   rails are joined by V1 arrays along their whole length (about 650 thousand cuts in the
   40 % core); pin access and every detailed-route worker check each wire against them. The
