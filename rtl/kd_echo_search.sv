@@ -83,17 +83,52 @@ module kd_echo_search #(
   // follows the count beyond the threshold (fewer than pk_elo: one code down,
   // more than pk_ehi: one up), so T rides just under the peak as it falls;
   // the last 2^pk_avg blocks' codes are averaged and rounded at the end.
+  // Pipeline (the 1 GHz core at the slow corner, doc/failures/flow-echo-search-depth.md):
+  // the state machine, its counters and the lag in use sit at the front and send
+  // each decision word that counts down the stages with what it needs (its kind,
+  // sign, group, lag, window ends):
+  //   S1 the own-bit history's words at the lag (the word-wide part of the shift)
+  //      and the decisions that count;
+  //   S2 the 21-bit window (the bit-wide part of the shift);
+  //   S3 the popcounts behind every regressor;
+  //   S4 the regressors, in their frames;
+  //   S5 the sums (and, for the lag search, a lag's sum at its window's end);
+  //   S6 the sums' signs against the dead zone (the frame stage's choice; a lag's |sum|);
+  //   S7 the step each code asks for and the codes after it (a lag pair's sum);
+  //   S8 the lag search's best pair.
+  // A block's end waits Drain cycles for its last word's steps before the codes
+  // step (the lag search's end ADrain for its best pair); the codes, the settle
+  // counts and the sums are the unpipelined search's, each block Drain + 1
+  // cycles longer.
 
-  localparam int unsigned HB   = HistWords * 16;
-  localparam int unsigned Base = (HistWords - 1) * 16;
+  localparam int unsigned HB     = HistWords * 16;
+  localparam int unsigned Base   = (HistWords - 1) * 16;
+  localparam logic [7:0]  Drain  = 8'd6;  // a block's last word at the front (cycle t) to its steps in want_q (t + 7)
+  localparam logic [7:0]  ADrain = 8'd8;  // the last lag's word to the best pair's shift amount in shb_q (t + 9)
 
-  typedef enum logic [3:0] {Idle, ASettle, ACount, BSettle, BCount, Update, FSettle, FCount,
-                            PStart, PSettle, PCount, PUpdate} state_e;
+  typedef enum logic [4:0] {Idle, ASettle, ACount, AWait, BSettle, BCount, BWait, Update,
+                            FSettle, FCount, FWait, PStart, PSettle, PCount, PWait, PUpdate,
+                            PEnd} state_e;
+
+  // a word's kind: which sums it counts into
+  typedef enum logic [1:0] {KLag, KLms, KFrame, KPeak} kind_e;
+
+  // what travels with a word down the stages
+  typedef struct packed {
+    logic       v;       // a word that counts
+    kind_e      kind;
+    logic       first;   // the lag search: a lag's first word
+    logic       last;    // and its last
+    logic       sub;     // the frame stage: a low end's word (subtracts)
+    logic [1:0] grp;     // the frame stage's group
+    logic [8:0] lag;     // the lag search: the word's lag
+  } tok_t;
 
   state_e             st_q;
   logic [HB-1:0]      hist_q;
-  logic [20:0]        win;
-  logic [8:0]         lag_sel, lag_q, lag_best_q;
+  logic [8:0]         lag_q, lag_best_q;
+  logic [8:0]         sha_q, shb_q;      // shift amounts Base - 4 - lag: the lag searched, the best lag
+  logic [8:0]         sh;
   logic [15:0]        d [5];
   logic [15:0]        dn;                // the own bit one UI after d[0]
   logic signed [5:0]  lv [5];            // level regressors 2d(n-k) - 1, k = 0..4
@@ -103,13 +138,8 @@ module kd_echo_search #(
   logic signed [15:0] acc_q [8];
   logic signed [15:0] fs_q [2];          // the frame stage's sums
   logic signed [15:0] best_q;
-  logic signed [15:0] lag_prev_q;        // the lag before's |sum| (the lag search)
-  logic signed [15:0] lag_cur;           // this lag's |sum| at its window's end
   logic [7:0]         cnt_q, nb_q, quiet_q;
   logic [7:0]         sat_q [8];
-  logic               stepped;
-  logic               inrange [8];
-  logic               push_hi [8], push_lo [8];
   logic               ec_only_q;         // the ec stage
   logic signed [1:0]  ec_last_q;         // ec's last step in the ec stage
   logic [2:0]         fstep_q;           // frame stage: group (ee, h, g) = fstep / 2, range end = fstep % 2 (0 high)
@@ -121,13 +151,13 @@ module kd_echo_search #(
   logic signed [3:0]  g2_sv_q;
   logic               h1_hold;
   logic [15:0]        ma, mq;            // decisions that count, and their signs (1: +1)
-  logic [4:0]         na;                // how many count
   logic               pk_q;              // the refinement
   logic               par_q;             // sa1 takes the upper threshold (else sa0)
   logic [5:0]         d_q;               // the threshold, th trim codes
   logic [7:0]         pb_q;              // refinement blocks run
+  logic signed [8:0]  pb_avg_q;          // the first refinement block whose codes are averaged
   logic [11:0]        ex_q;              // decisions beyond the threshold in this block
-  logic signed [13:0] avg_q [8];         // sums of the last blocks' codes
+  logic signed [13:0] avg_q [8];         // the rounding term and the sum of the last blocks' codes
 
   // ---- own bits: newest word at the top; decision i, lag L, k UI later: hist[Base + i - L - k]
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -135,36 +165,28 @@ module kd_echo_search #(
     else         hist_q <= {own_i, hist_q[HB-1:16]};
   end
 
-  assign lag_sel = (st_q == ACount) ? lag_q : lag_best_q;
-  assign win = 21'(hist_q >> (Base - 32'(lag_sel) - 4));
-
+  // ---- the front: the word that counts, and what travels with it
+  logic flush;                           // a new search or an abort empties the stages
+  tok_t t0;
+  assign flush = abort_i || (st_q == Idle && start_i);
   always_comb begin
-    for (int k = 0; k < 5; k++) d[k] = win[19-k -: 16];
-    dn = win[20 -: 16];
+    t0.v     = rx_valid_i && !flush &&
+               (st_q == ACount || st_q == BCount || st_q == FCount || st_q == PCount);
+    case (st_q)
+      ACount:  t0.kind = KLag;
+      FCount:  t0.kind = KFrame;
+      PCount:  t0.kind = KPeak;
+      default: t0.kind = KLms;
+    endcase
+    t0.first = (cnt_q == 8'd0);
+    t0.last  = (cnt_q + 1'b1 >= align_i);
+    t0.sub   = fstep_q[0];
+    t0.grp   = fstep_q[2:1];
+    t0.lag   = lag_q;
   end
 
-  function automatic logic [4:0] popc(input logic [15:0] x);
-    return 5'($countones(x));
-  endfunction
-
-  // The decisions that count (mask a) and their signs (q: 1 counts +1, 0
-  // counts -1): the LMS counts every decision with its own sign; the
-  // refinement only those beyond the threshold.
-  // +/-1 regressor: over a, agreements with dk minus disagreements
-  function automatic logic signed [5:0] s_lvl(input logic [15:0] a, input logic [4:0] na,
-                                              input logic [15:0] q, input logic [15:0] dk);
-    return $signed({1'b0, na}) - $signed({popc(a & (q ^ dk)), 1'b0});
-  endfunction
-
-  // transition regressor da - db: over a's transitions, decisions agreeing with da minus disagreeing
-  function automatic logic signed [5:0] s_edge(input logic [15:0] a, input logic [15:0] q,
-                                               input logic [15:0] da, input logic [15:0] db);
-    logic [15:0] t;
-    t = a & (da ^ db);
-    return $signed({1'b0, popc(t)}) - $signed({popc(t & (q ^ da)), 1'b0});
-  endfunction
-
-  assign h1_hold = frame_q[1];
+  // the lag search shifts by the lag searched, the rest by the best lag
+  assign sh = (st_q == ACount) ? sha_q : shb_q;
 
   // the refinement counts the upper slicer's ones (+1) and the lower slicer's zeros (-1)
   always_comb begin
@@ -172,13 +194,91 @@ module kd_echo_search #(
     else       ma = par_q ? ((rx_i & 16'haaaa) | (~rx_i & 16'h5555))
                           : ((rx_i & 16'h5555) | (~rx_i & 16'haaaa));
     mq = rx_i;
-    na = popc(ma);
+  end
+
+  // ---- S1: the history's words at the lag (shift by whole words), the decisions
+  logic [HB+35:0] hist_x;
+  logic [35:0]    cw1_q;                 // 36 bits from word sh / 16
+  logic [3:0]     fo1_q;                 // the bit shift left, sh % 16
+  logic [15:0]    ma1_q, mq1_q;
+  tok_t           t1_q;
+  assign hist_x = {36'b0, hist_q};
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cw1_q <= '0; fo1_q <= '0; ma1_q <= '0; mq1_q <= '0; t1_q <= '0;
+    end else begin
+      cw1_q <= 36'(hist_x >> {sh[8:4], 4'b0});
+      fo1_q <= sh[3:0];
+      ma1_q <= ma;
+      mq1_q <= mq;
+      t1_q  <= t0;
+    end
+  end
+
+  // ---- S2: the 21-bit window (shift by bits)
+  logic [20:0] win2_q;
+  logic [15:0] ma2_q, mq2_q;
+  tok_t        t2_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      win2_q <= '0; ma2_q <= '0; mq2_q <= '0; t2_q <= '0;
+    end else begin
+      win2_q <= 21'(cw1_q >> fo1_q);
+      ma2_q  <= ma1_q;
+      mq2_q  <= mq1_q;
+      t2_q   <= t1_q;
+      t2_q.v <= t1_q.v && !flush;
+    end
   end
 
   always_comb begin
-    for (int k = 0; k < 5; k++) lv[k] = s_lvl(ma, na, mq, d[k]);
-    tr[0] = s_edge(ma, mq, dn, d[0]);
-    for (int k = 1; k < 5; k++) tr[k] = s_edge(ma, mq, d[k-1], d[k]);
+    for (int k = 0; k < 5; k++) d[k] = win2_q[19-k -: 16];
+    dn = win2_q[20 -: 16];
+  end
+
+  function automatic logic [4:0] popc(input logic [15:0] x);
+    return 5'($countones(x));
+  endfunction
+
+  // ---- S3: the popcounts. The decisions that count (mask a) and their signs (q:
+  // 1 counts +1, 0 counts -1): the LMS counts every decision with its own sign; the
+  // refinement only those beyond the threshold.
+  //   +/-1 regressor dk: over a, agreements with dk minus disagreements = na - 2 pl[k]
+  //   transition regressor da - db: over a's transitions t, decisions agreeing with
+  //   da minus disagreeing = pt - 2 pu
+  logic [4:0] na3_q;
+  logic [4:0] pl3_q [5], pt3_q [5], pu3_q [5];
+  tok_t       t3_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    logic [15:0] t;
+    if (!rst_ni) begin
+      na3_q <= '0; t3_q <= '0;
+      for (int k = 0; k < 5; k++) begin pl3_q[k] <= '0; pt3_q[k] <= '0; pu3_q[k] <= '0; end
+    end else begin
+      na3_q <= popc(ma2_q);
+      for (int k = 0; k < 5; k++) pl3_q[k] <= popc(ma2_q & (mq2_q ^ d[k]));
+      t = ma2_q & (dn ^ d[0]);
+      pt3_q[0] <= popc(t);
+      pu3_q[0] <= popc(t & (mq2_q ^ dn));
+      for (int k = 1; k < 5; k++) begin
+        t = ma2_q & (d[k-1] ^ d[k]);
+        pt3_q[k] <= popc(t);
+        pu3_q[k] <= popc(t & (mq2_q ^ d[k-1]));
+      end
+      t3_q   <= t2_q;
+      t3_q.v <= t2_q.v && !flush;
+    end
+  end
+
+  assign h1_hold = frame_q[1];
+
+  // ---- S4: the regressors in their frames (frame_q holds while words are under way:
+  // it changes only where a frame's low half has drained)
+  always_comb begin
+    for (int k = 0; k < 5; k++) begin
+      lv[k] = $signed({1'b0, na3_q}) - $signed({pl3_q[k], 1'b0});
+      tr[k] = $signed({1'b0, pt3_q[k]}) - $signed({pu3_q[k], 1'b0});
+    end
     s[0] = lv[0];
     s[1] = frame_q[0] ? tr[0] : tr[1];
     s[2] = frame_q[1] ? lv[0] : lv[1];
@@ -187,30 +287,131 @@ module kd_echo_search #(
     s[5] = frame_q[1] ? lv[3] : lv[4];
     s[6] = frame_q[2] ? tr[2] : tr[3];
     s[7] = frame_q[2] ? tr[3] : tr[4];
-    case (fstep_q[2:1])
+    case (t3_q.grp)
       2'd0:    begin fc[0] = tr[1]; fc[1] = tr[0]; end   // ee
       2'd1:    begin fc[0] = lv[1]; fc[1] = lv[0]; end   // data taps (h1)
       default: begin fc[0] = tr[3]; fc[1] = tr[2]; end   // edge taps (g2)
     endcase
   end
 
+  logic signed [5:0] s4_q [8];
+  logic signed [5:0] fc4_q [2];
+  logic [4:0]        na4_q;
+  tok_t              t4_q;
+  logic              lms4_q, lag4_q, frm4_q, pk4_q;  // the word's kind, decoded
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int c = 0; c < 8; c++) s4_q[c] <= '0;
+      fc4_q[0] <= '0; fc4_q[1] <= '0; na4_q <= '0; t4_q <= '0;
+      lms4_q <= 1'b0; lag4_q <= 1'b0; frm4_q <= 1'b0; pk4_q <= 1'b0;
+    end else begin
+      for (int c = 0; c < 8; c++) s4_q[c] <= s[c];
+      fc4_q[0] <= (t3_q.sub) ? -fc[0] : fc[0];   // the high end's sums less the low end's
+      fc4_q[1] <= (t3_q.sub) ? -fc[1] : fc[1];
+      na4_q    <= na3_q;
+      t4_q     <= t3_q;
+      lms4_q   <= t3_q.v && !flush && (t3_q.kind == KLms || t3_q.kind == KPeak);
+      lag4_q   <= t3_q.v && !flush && t3_q.kind == KLag;
+      frm4_q   <= t3_q.v && !flush && t3_q.kind == KFrame;
+      pk4_q    <= t3_q.v && !flush && t3_q.kind == KPeak;
+    end
+  end
+
   function automatic logic signed [15:0] abs16(input logic signed [15:0] x);
     return (x < 0) ? -x : x;
   endfunction
-  assign lag_cur = abs16(acc_q[0] + 16'(s[0]));
 
-  // ---- the step each sum asks for, and whether the code can take it
+  // ---- S5: the sums. The state machine clears them only where no word is under way
+  // (a settle's end, after a drain), registered a cycle (a cleared sum takes its
+  // first word at least four cycles later).
+  logic               clr_acc_q, clr_fs_q;
+  logic signed [15:0] a_sum;             // the lag sum with this word
+  logic signed [15:0] afin_q;            // a lag's sum at its window's end
+  logic [8:0]         alag5_q;
+  logic               av5_q;
+  assign a_sum = (t4_q.first ? 16'sd0 : acc_q[0]) + 16'(s4_q[0]);
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int c = 0; c < 8; c++) acc_q[c] <= '0;
+      fs_q[0] <= '0;
+      fs_q[1] <= '0;
+      ex_q    <= '0;
+      clr_acc_q <= 1'b0;
+      clr_fs_q  <= 1'b0;
+      afin_q  <= '0;
+      alag5_q <= '0;
+      av5_q   <= 1'b0;
+    end else begin
+      clr_acc_q <= (st_q == BSettle || st_q == PSettle) && cnt_q >= settle_i;
+      clr_fs_q  <= st_q == FSettle && cnt_q >= settle_i && !fstep_q[0];
+      if (clr_acc_q) begin
+        for (int c = 0; c < 8; c++) acc_q[c] <= '0;
+        ex_q <= '0;
+      end else if (lms4_q && !flush) begin
+        for (int c = 0; c < 8; c++) acc_q[c] <= acc_q[c] + 16'(s4_q[c]);
+      end else if (lag4_q && !flush) begin
+        acc_q[0] <= a_sum;
+      end
+      if (!clr_acc_q && pk4_q && !flush) ex_q <= ex_q + 12'(na4_q);
+      if (clr_fs_q) begin
+        fs_q[0] <= '0;
+        fs_q[1] <= '0;
+      end else if (frm4_q && !flush) begin
+        fs_q[0] <= fs_q[0] + 16'(fc4_q[0]);
+        fs_q[1] <= fs_q[1] + 16'(fc4_q[1]);
+      end
+      av5_q   <= lag4_q && t4_q.last && !flush;
+      afin_q  <= a_sum;
+      alag5_q <= t4_q.lag;
+    end
+  end
+
+  // ---- S6: the sums' signs against the dead zone, the frame stage's choice, a lag's |sum|
+  logic signed [1:0]  sgn_q [8];
+  logic [7:0]         dzq;
+  logic               frame_new_q;
+  logic signed [15:0] lc_q;
+  logic [8:0]         alag6_q;
+  logic               av6_q;
+  assign dzq = pk_q ? {4'b0, pk_dz_i} : dz_i;
+  // The frame stage's choice at the end of a group's low half. The data and edge
+  // taps take the frame whose regressor's sum the code moves more. ee takes the frame
+  // whose sum its code moves more in the sense its loop steps against (the sum rises
+  // with a slower edge): at the phases just after own edges ee moves the two frames'
+  // sums by about as much and in opposite senses, and the frame of the larger swing
+  // could be the one where its loop runs away to a range end
+  // (doc/failures/echo-search-ee-frame-sense.md).
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int c = 0; c < 8; c++) sgn_q[c] <= '0;
+      frame_new_q <= 1'b0;
+      lc_q    <= '0;
+      alag6_q <= '0;
+      av6_q   <= 1'b0;
+    end else begin
+      for (int c = 0; c < 8; c++) begin
+        if (acc_q[c] > $signed({8'b0, dzq}))       sgn_q[c] <= 2'sd1;
+        else if (acc_q[c] < -$signed({8'b0, dzq})) sgn_q[c] <= -2'sd1;
+        else                                        sgn_q[c] <= 2'sd0;
+      end
+      if (fstep_q[2:1] == 2'd0) frame_new_q <= ee_up_i ? (fs_q[1] > fs_q[0]) : (fs_q[1] < fs_q[0]);
+      else                      frame_new_q <= abs16(fs_q[1]) > abs16(fs_q[0]);
+      lc_q    <= abs16(afin_q);
+      alag6_q <= alag5_q;
+      av6_q   <= av5_q && !flush;
+    end
+  end
+
+  // ---- S7: the step each sum asks for, whether the code can take it, and the codes after it
   logic signed [1:0] want [8];
-  logic [7:0]        dzq;
+  logic              inrange [8];
+  logic              push_hi [8], push_lo [8];
+  logic              stepped;
   logic              ee_past;           // ee's sum asks past its range end
   logic              ee_relief;         // and the held h1 takes that step
-  assign dzq = pk_q ? {4'b0, pk_dz_i} : dz_i;
+  logic signed [7:0] nxt [8];
   always_comb begin
-    for (int c = 0; c < 8; c++) begin
-      if (acc_q[c] > $signed({8'b0, dzq}))       want[c] = 2'sd1;
-      else if (acc_q[c] < -$signed({8'b0, dzq})) want[c] = -2'sd1;
-      else                                        want[c] = 2'sd0;
-    end
+    for (int c = 0; c < 8; c++) want[c] = sgn_q[c];
     if (!ec_up_i) want[0] = -want[0];
     if (ee_up_i)  want[1] = -want[1];
     // the ec stage moves ec alone
@@ -237,11 +438,7 @@ module kd_echo_search #(
     end
     // ee held at its range end is relieved while h1 takes its step
     ee_relief = h1_hold && ee_past && inrange[2];
-  end
-
-  // ---- the codes after a refinement block's steps (no range-end rule: the LMS kept them in range)
-  logic signed [7:0] nxt [8];
-  always_comb begin
+    // the codes after the steps (no range-end rule here: the caller's)
     nxt[0] = $signed({2'b0, ec_o});
     nxt[1] = $signed({5'b0, ee_o});
     nxt[2] = 8'(h1_o);
@@ -250,50 +447,84 @@ module kd_echo_search #(
     nxt[5] = 8'(h4_o);
     nxt[6] = 8'(g2_o);
     nxt[7] = 8'(g3_o);
-    // ee moves here even where the LMS put it back (its range ends hold it; no rule fails)
     for (int c = 0; c < 8; c++)
       if (want[c] != 0 && inrange[c]) nxt[c] = nxt[c] + 8'(want[c]);
   end
 
-  // the average of the last 2^pk_avg blocks' codes, rounded
-  logic signed [7:0]  avg [8];
-  logic signed [13:0] asum [8];
-  logic [2:0]         navg;
-  assign navg = (pk_avg_i > 4'd6) ? 3'd6 : pk_avg_i[2:0];
-  always_comb begin
-    for (int c = 0; c < 8; c++) begin
-      asum[c] = avg_q[c] + 14'(nxt[c]);
-      if (navg != 3'd0) asum[c] = asum[c] + (14'sd1 <<< (navg - 3'd1));
-      avg[c] = 8'(asum[c] >>> navg);
+  // registered every cycle: the codes, ec_only_q, frame_q and ee_kept_o hold while a
+  // block drains, so at Update these are the block's
+  logic signed [1:0] want_q [8];
+  logic              inr_q [8];
+  logic signed [7:0] nxt_q [8];
+  logic              stepped_q, ee_relief_q;
+  // the lag pair (S7): where the decisions fall on own edges two neighbouring bits
+  // share them, each deciding about half, and a lone lag's sum sinks to the size of
+  // an unrelated lag's; the pair's sum does not. The pair's larger lag-sum names the lag.
+  logic signed [15:0] lc_prev_q;         // the lag before's |sum|
+  logic signed [15:0] pair_q;
+  logic [8:0]         plag_q;            // the pair's larger lag-sum's lag
+  logic               pv_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      for (int c = 0; c < 8; c++) begin want_q[c] <= '0; inr_q[c] <= 1'b1; nxt_q[c] <= '0; end
+      stepped_q   <= 1'b0;
+      ee_relief_q <= 1'b0;
+      lc_prev_q   <= '0;
+      pair_q      <= '0;
+      plag_q      <= '0;
+      pv_q        <= 1'b0;
+    end else begin
+      for (int c = 0; c < 8; c++) begin
+        want_q[c] <= want[c];
+        inr_q[c]  <= inrange[c];
+        nxt_q[c]  <= nxt[c];
+      end
+      stepped_q   <= stepped;
+      ee_relief_q <= ee_relief;
+      if (st_q == Idle && start_i) begin
+        lc_prev_q <= '0;
+        pv_q      <= 1'b0;
+      end else begin
+        pv_q <= av6_q && !flush;
+        if (av6_q) begin
+          lc_prev_q <= lc_q;
+          pair_q    <= lc_q + lc_prev_q;
+          plag_q    <= (lc_q >= lc_prev_q || alag6_q == '0) ? alag6_q : alag6_q - 1'b1;
+        end
+      end
     end
   end
+
+  // ---- S8: the best pair, and the shift amount at its lag
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      lag_best_q <= '0;
+      best_q     <= '0;
+      shb_q      <= 9'(Base - 4);
+    end else begin
+      if (st_q == Idle && start_i) begin
+        lag_best_q <= '0;
+        best_q     <= '0;
+      end else if (pv_q && !abort_i && pair_q > best_q) begin
+        best_q     <= pair_q;
+        lag_best_q <= plag_q;
+      end
+      shb_q <= 9'(Base - 4) - lag_best_q;
+    end
+  end
+
+  // the average of the last 2^pk_avg blocks' codes, rounded (avg_q starts at the rounding term)
+  logic [2:0] navg;
+  assign navg = (pk_avg_i > 4'd6) ? 3'd6 : pk_avg_i[2:0];
 
   // the refinement's threshold on each slicer's th trim: the upper slicer down d codes, the lower up
   always_comb begin
     thr0_o = '0;
     thr1_o = '0;
-    if (st_q == PSettle || st_q == PCount || st_q == PUpdate) begin
+    if (st_q == PSettle || st_q == PCount || st_q == PWait || st_q == PUpdate) begin
       thr0_o = par_q ?  $signed({1'b0, d_q}) : -$signed({1'b0, d_q});
       thr1_o = par_q ? -$signed({1'b0, d_q}) :  $signed({1'b0, d_q});
     end
-  end
-
-  // ---- the frame stage's choice at the end of a group's low half. The data and edge
-  // taps take the frame whose regressor's sum the code moves more. ee takes the frame
-  // whose sum its code moves more in the sense its loop steps against (the sum rises
-  // with a slower edge): at the phases just after own edges ee moves the two frames'
-  // sums by about as much and in opposite senses, and the frame of the larger swing
-  // could be the one where its loop runs away to a range end
-  // (doc/failures/echo-search-ee-frame-sense.md).
-  logic signed [15:0] fs_end [2];
-  logic               frame_new;
-  always_comb begin
-    fs_end[0] = fs_q[0] - 16'(fc[0]);
-    fs_end[1] = fs_q[1] - 16'(fc[1]);
-    if (fstep_q[2:1] == 2'd0)
-      frame_new = ee_up_i ? (fs_end[1] > fs_end[0]) : (fs_end[1] < fs_end[0]);
-    else
-      frame_new = abs16(fs_end[1]) > abs16(fs_end[0]);
   end
 
   // ---- after a block: steps, the range-end rule, and what comes next
@@ -305,13 +536,14 @@ module kd_echo_search #(
   always_comb begin
     fail_now = 1'b0;
     for (int c = 0; c < 8; c++)
-      if (c != 1 && !(c == 2 && h1_hold) && want[c] != 0 && !inrange[c] && sat_q[c] + 1'b1 >= sat_i)
+      if (c != 1 && !(c == 2 && h1_hold) && want_q[c] != 0 && !inr_q[c] && sat_q[c] + 1'b1 >= sat_i)
         fail_now = 1'b1;
     blocks_out = ({1'b0, nb_q} + 9'd1 >= {1'b0, blocks_i} + (more_q ? {2'b0, blocks_i[7:1]} : 9'd0));
-    lms_end    = blocks_out || (!ec_only_q && !stepped && quiet_q + 1'b1 >= quiet_i);
-    ec_settled = (want[0] == 2'sd0) || (ec_last_q != 2'sd0 && want[0] == -ec_last_q);
+    lms_end    = blocks_out || (!ec_only_q && !stepped_q && quiet_q + 1'b1 >= quiet_i);
+    ec_settled = (want_q[0] == 2'sd0) || (ec_last_q != 2'sd0 && want_q[0] == -ec_last_q);
   end
 
+  // ---- the state machine (front)
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       st_q       <= Idle;
@@ -328,9 +560,7 @@ module kd_echo_search #(
       ee_kept_o  <= 1'b0;
       fail_mask_o <= '0;
       lag_q      <= '0;
-      lag_best_q <= '0;
-      best_q     <= '0;
-      lag_prev_q <= '0;
+      sha_q      <= 9'(Base - 4);
       cnt_q      <= '0;
       nb_q       <= '0;
       quiet_q    <= '0;
@@ -343,15 +573,12 @@ module kd_echo_search #(
       ee_sv_q    <= '0;
       h1_sv_q    <= '0;
       g2_sv_q    <= '0;
-      fs_q[0]    <= '0;
-      fs_q[1]    <= '0;
       pk_q       <= 1'b0;
       par_q      <= 1'b0;
       d_q        <= '0;
       pb_q       <= '0;
-      ex_q       <= '0;
+      pb_avg_q   <= '0;
       for (int c = 0; c < 8; c++) begin
-        acc_q[c] <= '0;
         sat_q[c] <= '0;
         avg_q[c] <= '0;
       end
@@ -387,9 +614,7 @@ module kd_echo_search #(
             ee_kept_o  <= 1'b0;
             fail_mask_o <= '0;
             lag_q      <= '0;
-            lag_best_q <= '0;
-            best_q     <= '0;
-            lag_prev_q <= '0;
+            sha_q      <= 9'(Base - 4);
             nb_q       <= '0;
             quiet_q    <= '0;
             cnt_q      <= '0;
@@ -407,82 +632,86 @@ module kd_echo_search #(
         ASettle: begin
           cnt_q <= cnt_q + 1'b1;
           if (cnt_q >= settle_i) begin
-            cnt_q    <= '0;
-            acc_q[0] <= '0;
-            st_q     <= ACount;
+            cnt_q <= '0;
+            st_q  <= ACount;
           end
         end
         ACount: begin
+          // each lag's words go down the stages with their lag; the pair compare follows
           if (rx_valid_i) begin
-            acc_q[0] <= acc_q[0] + 16'(s[0]);
-            cnt_q    <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= align_i) begin
-              cnt_q    <= '0;
-              acc_q[0] <= '0;
-              // neighbouring lags in pairs: where the decisions fall on own edges
-              // two neighbouring bits share them, each deciding about half, and a
-              // lone lag's sum sinks to the size of an unrelated lag's; the pair's
-              // sum does not. The pair's larger lag-sum names the lag.
-              lag_prev_q <= lag_cur;
-              if (lag_cur + lag_prev_q > best_q) begin
-                best_q     <= lag_cur + lag_prev_q;
-                lag_best_q <= (lag_cur >= lag_prev_q || lag_q == '0) ? lag_q : lag_q - 1'b1;
-              end
+            cnt_q <= cnt_q + 1'b1;
+            if (t0.last) begin
+              cnt_q <= '0;
               if (lag_q >= lag_max_i || lag_q == 9'(LagMax)) begin
                 ec_o <= ec0_i;
-                st_q <= BSettle;
+                st_q <= AWait;
               end else begin
                 lag_q <= lag_q + 1'b1;
+                sha_q <= sha_q - 1'b1;
               end
             end
+          end
+        end
+        AWait: begin
+          // the last lags' pairs drain into the best lag and its shift amount
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q + 1'b1 >= ADrain) begin
+            cnt_q <= '0;
+            st_q  <= BSettle;
           end
         end
         BSettle: begin
           cnt_q <= cnt_q + 1'b1;
           if (cnt_q >= settle_i) begin
             cnt_q <= '0;
-            for (int c = 0; c < 8; c++) acc_q[c] <= '0;
-            st_q <= BCount;
+            st_q  <= BCount;
           end
         end
         BCount: begin
           if (rx_valid_i) begin
-            for (int c = 0; c < 8; c++) acc_q[c] <= acc_q[c] + 16'(s[c]);
             cnt_q <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= block_i) st_q <= Update;
+            if (cnt_q + 1'b1 >= block_i) begin
+              cnt_q <= '0;
+              st_q  <= BWait;
+            end
           end
+        end
+        BWait: begin
+          // the block's last words drain into the sums and the steps
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q + 1'b1 >= Drain) st_q <= Update;
         end
         Update: begin
           cnt_q <= '0;
           nb_q  <= nb_q + 1'b1;
           for (int c = 0; c < 8; c++) begin
             // a held h1 at its range end is no fault: it stops there and ee's own rule holds
-            if (want[c] == 2'sd0 || inrange[c] || (c == 1 && ee_relief) || (c == 2 && h1_hold))
+            if (want_q[c] == 2'sd0 || inr_q[c] || (c == 1 && ee_relief_q) || (c == 2 && h1_hold))
               sat_q[c] <= '0;
             else if (sat_q[c] != 8'hff)
               sat_q[c] <= sat_q[c] + 1'b1;
           end
-          if (want[0] != 0 && inrange[0]) ec_o <= ec_o + {{5{want[0][1]}}, 1'b1};
-          if (want[1] != 0 && inrange[1] && !ee_kept_o) ee_o <= ee_o + {{2{want[1][1]}}, 1'b1};
-          if (want[2] != 0 && inrange[2]) h1_o <= h1_o + 5'(want[2]);
-          if (want[3] != 0 && inrange[3]) h2_o <= h2_o + 5'(want[3]);
-          if (want[4] != 0 && inrange[4]) h3_o <= h3_o + 5'(want[4]);
-          if (want[5] != 0 && inrange[5]) h4_o <= h4_o + 5'(want[5]);
-          if (want[6] != 0 && inrange[6]) g2_o <= g2_o + 4'(want[6]);
-          if (want[7] != 0 && inrange[7]) g3_o <= g3_o + 4'(want[7]);
+          ec_o <= 6'(nxt_q[0]);
+          if (!ee_kept_o) ee_o <= 3'(nxt_q[1]);
+          h1_o <= 5'(nxt_q[2]);
+          h2_o <= 5'(nxt_q[3]);
+          h3_o <= 5'(nxt_q[4]);
+          h4_o <= 5'(nxt_q[5]);
+          g2_o <= 4'(nxt_q[6]);
+          g3_o <= 4'(nxt_q[7]);
           // a code held at its range end while its sum keeps its sign
-          if (!ee_kept_o && want[1] != 0 && !inrange[1] && !ee_relief && sat_q[1] + 1'b1 >= sat_i) begin
+          if (!ee_kept_o && want_q[1] != 0 && !inr_q[1] && !ee_relief_q && sat_q[1] + 1'b1 >= sat_i) begin
             ee_kept_o <= 1'b1;
             ee_o      <= ee0_i;
           end
           for (int c = 0; c < 8; c++) begin
-            if (want[c] != 0 && !inrange[c] && !(c == 1 && ee_relief) && !(c == 2 && h1_hold)
+            if (want_q[c] != 0 && !inr_q[c] && !(c == 1 && ee_relief_q) && !(c == 2 && h1_hold)
                 && sat_q[c] + 1'b1 >= sat_i && (c == 1 || lms_end)) begin
               fail_mask_o[c] <= 1'b1;
               if (c != 1) fail_o <= 1'b1;
             end
           end
-          quiet_q <= stepped ? 8'd0 : quiet_q + 1'b1;
+          quiet_q <= stepped_q ? 8'd0 : quiet_q + 1'b1;
           if (fail_now && lms_end) begin
             // a code still held at its range end where the LMS ends: final
             st_q   <= Idle;
@@ -496,7 +725,6 @@ module kd_echo_search #(
               ee_sv_q <= ee_o;
               ee_o    <= 3'd7;
               fstep_q <= '0;
-              cnt_q   <= '0;
               st_q    <= FSettle;
             end else begin
               st_q <= PStart;
@@ -512,7 +740,7 @@ module kd_echo_search #(
             quiet_q   <= '0;
             st_q      <= FSettle;
           end else begin
-            if (ec_only_q) ec_last_q <= want[0];
+            if (ec_only_q) ec_last_q <= want_q[0];
             st_q <= BSettle;
           end
         end
@@ -520,58 +748,61 @@ module kd_echo_search #(
           cnt_q <= cnt_q + 1'b1;
           if (cnt_q >= settle_i) begin
             cnt_q <= '0;
-            if (!fstep_q[0]) begin
-              fs_q[0] <= '0;
-              fs_q[1] <= '0;
-            end
-            st_q <= FCount;
+            st_q  <= FCount;
           end
         end
         FCount: begin
           if (rx_valid_i) begin
-            // the high end's sums less the low end's
-            fs_q[0] <= fstep_q[0] ? fs_q[0] - 16'(fc[0]) : fs_q[0] + 16'(fc[0]);
-            fs_q[1] <= fstep_q[0] ? fs_q[1] - 16'(fc[1]) : fs_q[1] + 16'(fc[1]);
-            cnt_q   <= cnt_q + 1'b1;
+            cnt_q <= cnt_q + 1'b1;
             if (cnt_q + 1'b1 >= {1'b0, block_i[7:1]}) begin
-              cnt_q   <= '0;
-              fstep_q <= fstep_q + 1'b1;
-              st_q    <= FSettle;
+              cnt_q <= '0;
               if (!fstep_q[0]) begin
                 // the same group at its low end
+                fstep_q <= fstep_q + 1'b1;
+                st_q    <= FSettle;
                 case (fstep_q[2:1])
                   2'd0:    ee_o <= 3'd0;
                   2'd1:    h1_o <= -5'sd15;
                   default: g2_o <= -4'sd7;
                 endcase
               end else begin
-                // frame 1 when its regressor follows the code more (ee: in the loop's own sense)
-                frame_q[fstep_q[2:1]] <= frame_new;
-                case (fstep_q[2:1])
-                  2'd0: begin
-                    ee_o <= ee_sv_q;
-                    if (!late_q) begin
-                      h1_o <= 5'sd15;
-                    end else if (frame_new != frame_q[0]) begin
-                      // the frame changed: the LMS again in it
-                      more_q  <= 1'b1;
-                      quiet_q <= '0;
-                      st_q    <= BSettle;
-                    end else begin
-                      st_q <= PStart;
-                    end
-                  end
-                  2'd1: begin
-                    h1_o <= h1_sv_q;
-                    g2_o <= 4'sd7;
-                  end
-                  default: begin
-                    g2_o <= g2_sv_q;
-                    st_q <= BSettle;
-                  end
-                endcase
+                st_q <= FWait;
               end
             end
+          end
+        end
+        FWait: begin
+          // the low half's last words drain into the sums and the choice
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q + 1'b1 >= Drain) begin
+            cnt_q   <= '0;
+            fstep_q <= fstep_q + 1'b1;
+            st_q    <= FSettle;
+            // frame 1 when its regressor follows the code more (ee: in the loop's own sense)
+            frame_q[fstep_q[2:1]] <= frame_new_q;
+            case (fstep_q[2:1])
+              2'd0: begin
+                ee_o <= ee_sv_q;
+                if (!late_q) begin
+                  h1_o <= 5'sd15;
+                end else if (frame_new_q != frame_q[0]) begin
+                  // the frame changed: the LMS again in it
+                  more_q  <= 1'b1;
+                  quiet_q <= '0;
+                  st_q    <= BSettle;
+                end else begin
+                  st_q <= PStart;
+                end
+              end
+              2'd1: begin
+                h1_o <= h1_sv_q;
+                g2_o <= 4'sd7;
+              end
+              default: begin
+                g2_o <= g2_sv_q;
+                st_q <= BSettle;
+              end
+            endcase
           end
         end
         PStart: begin
@@ -581,65 +812,71 @@ module kd_echo_search #(
             st_q   <= Idle;
             done_o <= 1'b1;
           end else begin
-            pk_q  <= 1'b1;
-            par_q <= 1'b0;
-            d_q   <= pk_d0_i;
-            pb_q  <= '0;
-            for (int c = 0; c < 8; c++) avg_q[c] <= '0;
-            st_q  <= PSettle;
+            pk_q     <= 1'b1;
+            par_q    <= 1'b0;
+            d_q      <= pk_d0_i;
+            pb_q     <= '0;
+            pb_avg_q <= $signed({1'b0, pk_blocks_i}) - $signed(9'd1 << navg);
+            for (int c = 0; c < 8; c++)
+              avg_q[c] <= (navg != 3'd0) ? (14'sd1 <<< (navg - 3'd1)) : 14'sd0;
+            st_q     <= PSettle;
           end
         end
         PSettle: begin
           cnt_q <= cnt_q + 1'b1;
           if (cnt_q >= settle_i) begin
             cnt_q <= '0;
-            ex_q  <= '0;
-            for (int c = 0; c < 8; c++) acc_q[c] <= '0;
-            st_q <= PCount;
+            st_q  <= PCount;
           end
         end
         PCount: begin
           if (rx_valid_i) begin
-            for (int c = 0; c < 8; c++) acc_q[c] <= acc_q[c] + 16'(s[c]);
-            ex_q  <= ex_q + 12'(na);
             cnt_q <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= pk_block_i) st_q <= PUpdate;
+            if (cnt_q + 1'b1 >= pk_block_i) begin
+              cnt_q <= '0;
+              st_q  <= PWait;
+            end
           end
         end
+        PWait: begin
+          cnt_q <= cnt_q + 1'b1;
+          if (cnt_q + 1'b1 >= Drain) st_q <= PUpdate;
+        end
         PUpdate: begin
+          // ee moves here even where the LMS put it back (its range ends hold it; no rule fails)
           cnt_q <= '0;
-          ec_o  <= 6'(nxt[0]);
-          ee_o  <= 3'(nxt[1]);
-          h1_o  <= 5'(nxt[2]);
-          h2_o  <= 5'(nxt[3]);
-          h3_o  <= 5'(nxt[4]);
-          h4_o  <= 5'(nxt[5]);
-          g2_o  <= 4'(nxt[6]);
-          g3_o  <= 4'(nxt[7]);
+          ec_o  <= 6'(nxt_q[0]);
+          ee_o  <= 3'(nxt_q[1]);
+          h1_o  <= 5'(nxt_q[2]);
+          h2_o  <= 5'(nxt_q[3]);
+          h3_o  <= 5'(nxt_q[4]);
+          h4_o  <= 5'(nxt_q[5]);
+          g2_o  <= 4'(nxt_q[6]);
+          g3_o  <= 4'(nxt_q[7]);
           // the threshold rides just under the peak
           if (ex_q < {4'b0, pk_elo_i} && d_q != 6'd0)      d_q <= d_q - 1'b1;
           else if (ex_q > {4'b0, pk_ehi_i} && d_q != 6'd63) d_q <= d_q + 1'b1;
           // the last 2^navg blocks' codes are summed
-          if ({1'b0, pb_q} + 9'd1 + (9'd1 << navg) > {1'b0, pk_blocks_i})
-            for (int c = 0; c < 8; c++) avg_q[c] <= avg_q[c] + 14'(nxt[c]);
+          if ($signed({1'b0, pb_q}) >= pb_avg_q)
+            for (int c = 0; c < 8; c++) avg_q[c] <= avg_q[c] + 14'(nxt_q[c]);
           pb_q  <= pb_q + 1'b1;
           par_q <= ~par_q;
-          if (pb_q + 1'b1 >= pk_blocks_i) begin
-            // the end: the codes' average, rounded
-            ec_o   <= 6'(avg[0]);
-            ee_o   <= 3'(avg[1]);
-            h1_o   <= 5'(avg[2]);
-            h2_o   <= 5'(avg[3]);
-            h3_o   <= 5'(avg[4]);
-            h4_o   <= 5'(avg[5]);
-            g2_o   <= 4'(avg[6]);
-            g3_o   <= 4'(avg[7]);
-            pk_q   <= 1'b0;
-            st_q   <= Idle;
-            done_o <= 1'b1;
-          end else begin
-            st_q <= PSettle;
-          end
+          if (pb_q + 1'b1 >= pk_blocks_i) st_q <= PEnd;
+          else                            st_q <= PSettle;
+        end
+        PEnd: begin
+          // the end: the codes' average, rounded
+          ec_o   <= 6'(avg_q[0] >>> navg);
+          ee_o   <= 3'(avg_q[1] >>> navg);
+          h1_o   <= 5'(avg_q[2] >>> navg);
+          h2_o   <= 5'(avg_q[3] >>> navg);
+          h3_o   <= 5'(avg_q[4] >>> navg);
+          h4_o   <= 5'(avg_q[5] >>> navg);
+          g2_o   <= 4'(avg_q[6] >>> navg);
+          g3_o   <= 4'(avg_q[7] >>> navg);
+          pk_q   <= 1'b0;
+          st_q   <= Idle;
+          done_o <= 1'b1;
         end
         default: st_q <= Idle;
       endcase

@@ -77,6 +77,17 @@ module kd_seq (
   logic        cal_ok_q, echo_ok_q, prbs_ok_q;
 
   // ---- slot lengths
+  // The end of a slot (t_q + 1 >= len) is compared a cycle ahead (t_q + 2 >= len, into
+  // near_q): t_q counts up by one in a slot, so near_q is the end for every cycle but
+  // the slot's first (t_q = 0, where the slot ends at once only if len <= 1). The same
+  // for the listening time-out. The 24-bit compares and the length's select stay off
+  // the path into the state (the 1 GHz core at the slow corner).
+  logic        near_q, lnear_q;   // t_q + 1 will reach the slot's length, the listening time-out
+  logic [5:0]  le1_q;             // t_cal, t_echo, t_prbs, t_mark, t_stat, t_ack at most 1
+  logic        lshort_q;          // t_listen_i at most 1
+  logic        short;             // this slot's length is at most 1
+  logic        lend;              // the listening time-out's end: t_q + 1 >= t_listen_i
+  logic [23:0] prbs_clr_q, prbs_end_q; // the PRBS slot's counting window
   always_comb begin
     case (st_q)
       CalA, CalB:   len = t_cal_i;
@@ -88,8 +99,40 @@ module kd_seq (
       Pat:          len = 24'd8;
       default:      len = {8'b0, (guard_i < GuardMin) ? GuardMin : guard_i};
     endcase
-    last = (t_q + 1'b1 >= len);
+    case (st_q)
+      CalA, CalB:   short = le1_q[0];
+      EchoA, EchoB: short = le1_q[1];
+      Prbs:         short = le1_q[2];
+      Mark:         short = le1_q[3];
+      Stat:         short = le1_q[4];
+      Ack:          short = le1_q[5];
+      default:      short = 1'b0;   // Pat 8, a guard at least GuardMin
+    endcase
+    last = (t_q == '0) ? short : near_q;
+    lend = (t_q == '0) ? lshort_q : lnear_q;
     mine = ((st_q == CalA || st_q == EchoA) && role_a_i) || ((st_q == CalB || st_q == EchoB) && !role_a_i);
+  end
+
+  // the compares a cycle ahead; the lengths at most 1 and the PRBS window's marks
+  // registered from the length registers (written before the start bit; a write
+  // reaches them a cycle later)
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      near_q     <= 1'b0;
+      lnear_q    <= 1'b0;
+      lshort_q   <= 1'b0;
+      le1_q      <= '0;
+      prbs_clr_q <= '0;
+      prbs_end_q <= '0;
+    end else begin
+      near_q     <= ({1'b0, t_q} + 25'd2 >= {1'b0, len});
+      lnear_q    <= ({1'b0, t_q} + 25'd2 >= {1'b0, t_listen_i});
+      lshort_q   <= (t_listen_i <= 24'd1);
+      le1_q      <= {t_ack_i <= 24'd1, t_stat_i <= 24'd1, t_mark_i <= 24'd1,
+                     t_prbs_i <= 24'd1, t_echo_i <= 24'd1, t_cal_i <= 24'd1};
+      prbs_clr_q <= t_prbs_i >> 2;
+      prbs_end_q <= t_prbs_i - (t_prbs_i >> 2);
+    end
   end
 
   // ---- start pattern (64 ones, 64 zeros) detector, any word boundary
@@ -268,7 +311,7 @@ module kd_seq (
           if (present_i) begin
             t_q  <= '0;
             st_q <= Guard0;
-          end else if (t_q + 1'b1 >= t_listen_i) begin
+          end else if (lend) begin
             timeout_o      <= 1'b1;
             timeout_step_o <= 3'd1;
             st_q           <= Fail;
@@ -280,7 +323,7 @@ module kd_seq (
             fwd_clk_en_o <= 1'b1;
             t_q          <= '0;
             st_q         <= WaitPat;
-          end else if (t_q + 1'b1 >= t_listen_i) begin
+          end else if (lend) begin
             timeout_o      <= 1'b1;
             timeout_step_o <= 3'd2;
             st_q           <= Fail;
@@ -298,7 +341,7 @@ module kd_seq (
           if (pat_seen) begin
             t_q  <= '0;
             st_q <= G1;
-          end else if (t_q + 1'b1 >= t_listen_i) begin
+          end else if (lend) begin
             timeout_o      <= 1'b1;
             timeout_step_o <= 3'd3;
             st_q           <= Fail;
@@ -320,8 +363,8 @@ module kd_seq (
               fwd_clk_en_o <= 1'b0;
             end
           end
-          if (st_q == Prbs && t_q == (t_prbs_i >> 2)) chk_clr_o <= 1'b1;
-          if (st_q == Prbs && t_q == t_prbs_i - (t_prbs_i >> 2)) begin
+          if (st_q == Prbs && t_q == prbs_clr_q) chk_clr_o <= 1'b1;
+          if (st_q == Prbs && t_q == prbs_end_q) begin
             prbs_ok_q  <= chk_lock_i && !chk_lol_i && chk_err_i == '0 && chk_words_i != '0;
             slot_err_o <= (chk_err_i > 32'h0000_ffff) ? 16'hffff : chk_err_i[15:0];
           end

@@ -361,8 +361,18 @@ module kd_top (
     x = $signed({2'b0, t}) + 8'(d);
     return (x < 0) ? 6'd0 : (x > 8'sd63) ? 6'd63 : 6'(x);
   endfunction
-  assign sa0_th_o   = trim_add(c_th0, thr0);
-  assign sa1_th_o   = trim_add(c_th1, thr1);
+  // registered: the sum and its clamp behind the refinement's threshold leave too little
+  // of the port's 70 % at the slow corner (the codes reach the slicers a cycle later,
+  // within every settle)
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      sa0_th_o <= 6'd32;
+      sa1_th_o <= 6'd32;
+    end else begin
+      sa0_th_o <= trim_add(c_th0, thr0);
+      sa1_th_o <= trim_add(c_th1, thr1);
+    end
+  end
   assign h1_o       = s_to_sm5(e_h1);
   assign h2_o       = s_to_sm5(e_h2);
   assign h3_o       = s_to_sm5(e_h3);

@@ -16,12 +16,15 @@ MID_CODES = {"ec": 32, "ee": 4, "h1": 0, "h2": 0, "h3": 0, "h4": 0, "g2": 0, "g3
              "sa0_tl": 32, "sa0_th": 32, "sa1_tl": 32, "sa1_th": 32, "cal": 0, "dly": 32}
 
 # Bench settings: short slots and time-outs so that a bring-up takes about 5 us.
+# t_echo holds the echo search's longest run at these settings with about 100 cycles to
+# spare: the lag (17 + 112 x 4 + 8), 30 blocks of 40 cycles, the frames (8 halves of 25,
+# four of them 6 more), the refinement's 48 blocks of 40, and its end: 3819 cycles.
 BENCH_REGS = {
     "cal_n": 32, "cal_passes": 2, "cal_settle": 14,
     "echo_block": 16, "echo_dz": 12, "echo_settle": 16, "echo_blocks": 20,
     "echo_sat": 4, "echo_align": 4, "echo_quiet": 5, "echo_ec_up": 1, "echo_ee_up": 1, "echo_lags": 111,
     "pk_block": 16, "pk_blocks": 48, "pk_avg": 4, "pk_dz": 4, "pk_d0": 6, "pk_elo": 2, "pk_ehi": 12,
-    "t_listen": 4000, "t_cal": 640, "t_echo": 3424, "t_prbs": 256, "t_mark": 128,
+    "t_listen": 4000, "t_cal": 640, "t_echo": 3936, "t_prbs": 256, "t_mark": 128,
     "t_stat": 96, "t_ack": 320, "guard": 20, "pause": 100, "seed": 1,
 }
 
