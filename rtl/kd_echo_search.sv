@@ -105,6 +105,9 @@ module kd_echo_search #(
   localparam int unsigned Base   = (HistWords - 1) * 16;
   localparam logic [7:0]  Drain  = 8'd6;  // a block's last word at the front (cycle t) to its steps in want_q (t + 7)
   localparam logic [7:0]  ADrain = 8'd8;  // the last lag's word to the best pair's shift amount in shb_q (t + 9)
+  // the sums' width: a block, a lag's window or a frame's two halves hold at most 255
+  // words of +-16 (+-4080), a lag pair twice that
+  localparam int unsigned SW     = 14;
 
   typedef enum logic [4:0] {Idle, ASettle, ACount, AWait, BSettle, BCount, BWait, Update,
                             FSettle, FCount, FWait, PStart, PSettle, PCount, PWait, PUpdate,
@@ -135,9 +138,9 @@ module kd_echo_search #(
   logic signed [5:0]  tr [5];            // edge regressors: tr[0] d(n+1) - d(n), tr[k] d(n-k+1) - d(n-k)
   logic signed [5:0]  s [8];
   logic signed [5:0]  fc [2];            // the frame stage's two candidates (frame 0, frame 1)
-  logic signed [15:0] acc_q [8];
-  logic signed [15:0] fs_q [2];          // the frame stage's sums
-  logic signed [15:0] best_q;
+  logic signed [SW-1:0] acc_q [8];      // the sums, {ahi_q, alo_q}
+  logic signed [SW-1:0] fs_q [2];        // the frame stage's sums
+  logic signed [SW-1:0] best_q;
   logic [7:0]         cnt_q, nb_q, quiet_q;
   logic [7:0]         sat_q [8];
   logic               ec_only_q;         // the ec stage
@@ -317,22 +320,56 @@ module kd_echo_search #(
     end
   end
 
-  function automatic logic signed [15:0] abs16(input logic signed [15:0] x);
+  function automatic logic signed [SW-1:0] abs_s(input logic signed [SW-1:0] x);
     return (x < 0) ? -x : x;
   endfunction
+
 
   // ---- S5: the sums. The state machine clears them only where no word is under way
   // (a settle's end, after a drain), registered a cycle (a cleared sum takes its
   // first word at least four cycles later).
+  // A sum adds a 6-bit regressor each word: its low 6 bits add, and its high bits
+  // step by one at most (the carry less the regressor's sign), so each sum keeps its
+  // high bits, one more and one less, in registers and the carry only picks among
+  // them (a carry through all 14 bits is too slow at the slow corner).
   logic               clr_acc_q, clr_fs_q;
-  logic signed [15:0] a_sum;             // the lag sum with this word
-  logic signed [15:0] afin_q;            // a lag's sum at its window's end
+  logic [5:0]         alo_q [8];
+  logic [SW-7:0]      ahi_q [8], ahp_q [8], ahm_q [8];
+  logic [5:0]         alo_n [8];
+  logic [SW-7:0]      ahi_n [8], ahp_n [8], ahm_n [8];
+  logic signed [SW-1:0] a_sum;           // the lag sum with this word
+  logic signed [SW-1:0] afin_q;          // a lag's sum at its window's end
   logic [8:0]         alag5_q;
   logic               av5_q;
-  assign a_sum = (t4_q.first ? 16'sd0 : acc_q[0]) + 16'(s4_q[0]);
+  always_comb begin
+    for (int c = 0; c < 8; c++) begin
+      logic [5:0]    lo;
+      logic [SW-7:0] hi, hp, hm;
+      logic [6:0]    sum;
+      logic          up, dn;
+      // the lag search's first word of a lag starts its sum afresh
+      if (c == 0 && lag4_q && t4_q.first) begin
+        lo = '0; hi = '0; hp = (SW-6)'(1); hm = '1;
+      end else begin
+        lo = alo_q[c]; hi = ahi_q[c]; hp = ahp_q[c]; hm = ahm_q[c];
+      end
+      sum = {1'b0, lo} + {1'b0, s4_q[c][5:0]};
+      up  = sum[6] && !s4_q[c][5];
+      dn  = !sum[6] && s4_q[c][5];
+      alo_n[c] = sum[5:0];
+      // (the one more and one less come from the registers alone, each picked last)
+      ahi_n[c] = up ? hp : dn ? hm : hi;
+      ahp_n[c] = up ? hp + 1'b1 : (dn ? hi : hp);
+      ahm_n[c] = dn ? hm - 1'b1 : (up ? hi : hm);
+    end
+    for (int c = 0; c < 8; c++) acc_q[c] = {ahi_q[c], alo_q[c]};
+  end
+  assign a_sum = {ahi_n[0], alo_n[0]};
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      for (int c = 0; c < 8; c++) acc_q[c] <= '0;
+      for (int c = 0; c < 8; c++) begin
+        alo_q[c] <= '0; ahi_q[c] <= '0; ahp_q[c] <= (SW-6)'(1); ahm_q[c] <= '1;
+      end
       fs_q[0] <= '0;
       fs_q[1] <= '0;
       ex_q    <= '0;
@@ -345,20 +382,24 @@ module kd_echo_search #(
       clr_acc_q <= (st_q == BSettle || st_q == PSettle) && cnt_q >= settle_i;
       clr_fs_q  <= st_q == FSettle && cnt_q >= settle_i && !fstep_q[0];
       if (clr_acc_q) begin
-        for (int c = 0; c < 8; c++) acc_q[c] <= '0;
+        for (int c = 0; c < 8; c++) begin
+          alo_q[c] <= '0; ahi_q[c] <= '0; ahp_q[c] <= (SW-6)'(1); ahm_q[c] <= '1;
+        end
         ex_q <= '0;
-      end else if (lms4_q && !flush) begin
-        for (int c = 0; c < 8; c++) acc_q[c] <= acc_q[c] + 16'(s4_q[c]);
-      end else if (lag4_q && !flush) begin
-        acc_q[0] <= a_sum;
+      end else if ((lms4_q || lag4_q) && !flush) begin
+        for (int c = 0; c < 8; c++) begin
+          if (lms4_q || c == 0) begin
+            alo_q[c] <= alo_n[c]; ahi_q[c] <= ahi_n[c]; ahp_q[c] <= ahp_n[c]; ahm_q[c] <= ahm_n[c];
+          end
+        end
       end
       if (!clr_acc_q && pk4_q && !flush) ex_q <= ex_q + 12'(na4_q);
       if (clr_fs_q) begin
         fs_q[0] <= '0;
         fs_q[1] <= '0;
       end else if (frm4_q && !flush) begin
-        fs_q[0] <= fs_q[0] + 16'(fc4_q[0]);
-        fs_q[1] <= fs_q[1] + 16'(fc4_q[1]);
+        fs_q[0] <= fs_q[0] + SW'(fc4_q[0]);
+        fs_q[1] <= fs_q[1] + SW'(fc4_q[1]);
       end
       av5_q   <= lag4_q && t4_q.last && !flush;
       afin_q  <= a_sum;
@@ -368,9 +409,9 @@ module kd_echo_search #(
 
   // ---- S6: the sums' signs against the dead zone, the frame stage's choice, a lag's |sum|
   logic signed [1:0]  sgn_q [8];
-  logic [7:0]         dzq;
+  logic [7:0]         dzq, dz_q;
   logic               frame_new_q;
-  logic signed [15:0] lc_q;
+  logic signed [SW-1:0] lc_q;
   logic [8:0]         alag6_q;
   logic               av6_q;
   assign dzq = pk_q ? {4'b0, pk_dz_i} : dz_i;
@@ -384,19 +425,26 @@ module kd_echo_search #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       for (int c = 0; c < 8; c++) sgn_q[c] <= '0;
+      dz_q        <= '0;
       frame_new_q <= 1'b0;
       lc_q    <= '0;
       alag6_q <= '0;
       av6_q   <= 1'b0;
     end else begin
+      // the dead zone is registered (pk_q changes only at the refinement's start); a sum
+      // above dz: positive, and past 255 or its low byte above dz; below -dz: negative,
+      // and its complement (-sum - 1) past 255 or its low byte at least dz
+      dz_q <= dzq;
       for (int c = 0; c < 8; c++) begin
-        if (acc_q[c] > $signed({8'b0, dzq}))       sgn_q[c] <= 2'sd1;
-        else if (acc_q[c] < -$signed({8'b0, dzq})) sgn_q[c] <= -2'sd1;
-        else                                        sgn_q[c] <= 2'sd0;
+        logic [SW-1:0] n;
+        n = ~acc_q[c];
+        if (!acc_q[c][SW-1] && (|acc_q[c][SW-2:8] || acc_q[c][7:0] > dz_q)) sgn_q[c] <= 2'sd1;
+        else if (acc_q[c][SW-1] && (|n[SW-2:8] || n[7:0] >= dz_q))         sgn_q[c] <= -2'sd1;
+        else                                                               sgn_q[c] <= 2'sd0;
       end
       if (fstep_q[2:1] == 2'd0) frame_new_q <= ee_up_i ? (fs_q[1] > fs_q[0]) : (fs_q[1] < fs_q[0]);
-      else                      frame_new_q <= abs16(fs_q[1]) > abs16(fs_q[0]);
-      lc_q    <= abs16(afin_q);
+      else                      frame_new_q <= abs_s(fs_q[1]) > abs_s(fs_q[0]);
+      lc_q    <= abs_s(afin_q);
       alag6_q <= alag5_q;
       av6_q   <= av5_q && !flush;
     end
@@ -460,8 +508,8 @@ module kd_echo_search #(
   // the lag pair (S7): where the decisions fall on own edges two neighbouring bits
   // share them, each deciding about half, and a lone lag's sum sinks to the size of
   // an unrelated lag's; the pair's sum does not. The pair's larger lag-sum names the lag.
-  logic signed [15:0] lc_prev_q;         // the lag before's |sum|
-  logic signed [15:0] pair_q;
+  logic signed [SW-1:0] lc_prev_q;       // the lag before's |sum|
+  logic signed [SW-1:0] pair_q;
   logic [8:0]         plag_q;            // the pair's larger lag-sum's lag
   logic               pv_q;
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -532,14 +580,31 @@ module kd_echo_search #(
   // rest), not on the way: early in the LMS, with the other codes still far from
   // theirs, a code that starts at its range end can ask past it for a few blocks in
   // a row and then turn (g3 at ff, whose model code is its range end).
-  logic fail_now, blocks_out, lms_end, ec_settled;
+  // The counts' compares are registered every cycle: nb_q, quiet_q, sat_q and more_q
+  // change only at a block's end or a frame's, many cycles before the next Update.
+  logic       fail_now, lms_end, ec_settled;
+  logic [8:0] blk_lim_q;                // blocks the LMS runs
+  logic       blk_end_q, quiet_end_q;   // this block is the last, the last quiet one
+  logic [7:0] sat_end_q;                // this block holds the code sat_i blocks at its range end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      blk_lim_q   <= '0;
+      blk_end_q   <= 1'b0;
+      quiet_end_q <= 1'b0;
+      sat_end_q   <= '0;
+    end else begin
+      blk_lim_q   <= {1'b0, blocks_i} + (more_q ? {2'b0, blocks_i[7:1]} : 9'd0);
+      blk_end_q   <= ({1'b0, nb_q} + 9'd1 >= blk_lim_q);
+      quiet_end_q <= ({1'b0, quiet_q} + 9'd1 >= {1'b0, quiet_i});
+      for (int c = 0; c < 8; c++) sat_end_q[c] <= ({1'b0, sat_q[c]} + 9'd1 >= {1'b0, sat_i});
+    end
+  end
   always_comb begin
     fail_now = 1'b0;
     for (int c = 0; c < 8; c++)
-      if (c != 1 && !(c == 2 && h1_hold) && want_q[c] != 0 && !inr_q[c] && sat_q[c] + 1'b1 >= sat_i)
+      if (c != 1 && !(c == 2 && h1_hold) && want_q[c] != 0 && !inr_q[c] && sat_end_q[c])
         fail_now = 1'b1;
-    blocks_out = ({1'b0, nb_q} + 9'd1 >= {1'b0, blocks_i} + (more_q ? {2'b0, blocks_i[7:1]} : 9'd0));
-    lms_end    = blocks_out || (!ec_only_q && !stepped_q && quiet_q + 1'b1 >= quiet_i);
+    lms_end    = blk_end_q || (!ec_only_q && !stepped_q && quiet_end_q);
     ec_settled = (want_q[0] == 2'sd0) || (ec_last_q != 2'sd0 && want_q[0] == -ec_last_q);
   end
 
@@ -700,13 +765,13 @@ module kd_echo_search #(
           g2_o <= 4'(nxt_q[6]);
           g3_o <= 4'(nxt_q[7]);
           // a code held at its range end while its sum keeps its sign
-          if (!ee_kept_o && want_q[1] != 0 && !inr_q[1] && !ee_relief_q && sat_q[1] + 1'b1 >= sat_i) begin
+          if (!ee_kept_o && want_q[1] != 0 && !inr_q[1] && !ee_relief_q && sat_end_q[1]) begin
             ee_kept_o <= 1'b1;
             ee_o      <= ee0_i;
           end
           for (int c = 0; c < 8; c++) begin
             if (want_q[c] != 0 && !inr_q[c] && !(c == 1 && ee_relief_q) && !(c == 2 && h1_hold)
-                && sat_q[c] + 1'b1 >= sat_i && (c == 1 || lms_end)) begin
+                && sat_end_q[c] && (c == 1 || lms_end)) begin
               fail_mask_o[c] <= 1'b1;
               if (c != 1) fail_o <= 1'b1;
             end

@@ -38,7 +38,8 @@ module kd_prbs7_chk (
   logic        go_q, hok_d_q, run_err_q, clr_q;
   logic        inv_q;     // invert_i registered (a strap, steady long before checking starts)
   logic [4:0]  n_err_q;
-  logic [32:0] err_sum;
+  logic [8:0]  err_lo;    // the count's low byte plus this word's errors
+  logic [23:0] err_hi;    // its high bits, one more where the low byte carries
 
   assign e = {data_i, h_q};
   for (genvar i = 0; i < 16; i++) begin : gen_bit
@@ -78,8 +79,10 @@ module kd_prbs7_chk (
     end
   end
 
-  // stage 2: the counters (the error count saturates on the sum's carry)
-  assign err_sum = {1'b0, err_o} + 33'(n_err_q);
+  // stage 2: the counters (the error count saturates at all ones; a carry-select add:
+  // the low byte adds, the high bits take one more on its carry)
+  assign err_lo = {1'b0, err_o[7:0]} + 9'(n_err_q);
+  assign err_hi = err_o[31:8] + 24'(err_lo[8]);
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       good_q  <= '0;
@@ -112,7 +115,7 @@ module kd_prbs7_chk (
         words_o <= '0;
         lol_o   <= 1'b0;
       end else if (go_q && hok_d_q) begin
-        err_o   <= err_sum[32] ? 32'hffff_ffff : err_sum[31:0];
+        err_o   <= (err_lo[8] && &err_o[31:8]) ? 32'hffff_ffff : {err_hi, err_lo[7:0]};
         words_o <= (words_o == 32'hffff_ffff) ? words_o : words_o + 1'b1;
       end
     end

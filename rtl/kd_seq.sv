@@ -88,6 +88,9 @@ module kd_seq (
   logic        short;             // this slot's length is at most 1
   logic        lend;              // the listening time-out's end: t_q + 1 >= t_listen_i
   logic [23:0] prbs_clr_q, prbs_end_q; // the PRBS slot's counting window
+  logic [11:0] pe_lo_q;           // t_prbs - t_prbs / 4 in two steps: the low 12 bits,
+  logic        pe_bo_q;           // their borrow,
+  logic [11:0] pe_ahi_q, pe_bhi_q;// and the high halves of both
   always_comb begin
     case (st_q)
       CalA, CalB:   len = t_cal_i;
@@ -115,7 +118,7 @@ module kd_seq (
 
   // the compares a cycle ahead; the lengths at most 1 and the PRBS window's marks
   // registered from the length registers (written before the start bit; a write
-  // reaches them a cycle later)
+  // reaches them a cycle later, the PRBS window's end two)
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       near_q     <= 1'b0;
@@ -124,6 +127,10 @@ module kd_seq (
       le1_q      <= '0;
       prbs_clr_q <= '0;
       prbs_end_q <= '0;
+      pe_lo_q    <= '0;
+      pe_bo_q    <= 1'b0;
+      pe_ahi_q   <= '0;
+      pe_bhi_q   <= '0;
     end else begin
       near_q     <= ({1'b0, t_q} + 25'd2 >= {1'b0, len});
       lnear_q    <= ({1'b0, t_q} + 25'd2 >= {1'b0, t_listen_i});
@@ -131,7 +138,10 @@ module kd_seq (
       le1_q      <= {t_ack_i <= 24'd1, t_stat_i <= 24'd1, t_mark_i <= 24'd1,
                      t_prbs_i <= 24'd1, t_echo_i <= 24'd1, t_cal_i <= 24'd1};
       prbs_clr_q <= t_prbs_i >> 2;
-      prbs_end_q <= t_prbs_i - (t_prbs_i >> 2);
+      {pe_bo_q, pe_lo_q} <= {1'b0, t_prbs_i[11:0]} - {1'b0, t_prbs_i[13:2]};
+      pe_ahi_q   <= t_prbs_i[23:12];
+      pe_bhi_q   <= {2'b0, t_prbs_i[23:14]};
+      prbs_end_q <= {pe_ahi_q - pe_bhi_q - {11'b0, pe_bo_q}, pe_lo_q};
     end
   end
 

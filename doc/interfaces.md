@@ -125,6 +125,17 @@ on both trims').
 | ECHO_PEAK2 0x1E | 7:0 | pk_elo (4) |
 | | 15:8 | pk_ehi (24) |
 
+Cycle timing, for the 1 GHz core at the slow corner (the failure note 'Flow:
+the echo search's datapath is four core cycles deep at the slow corner'): the
+search is pipelined, each decision word reaching its block's sums five cycles
+after it arrives and the steps it asks for seven. A block (LMS or refinement)
+takes settle + 1 + block + 6 + 1 cycles, the high half of a frame settle + 1 +
+block/2 and its low half 6 more, the lag search settle + 1 + lags x align + 8;
+the codes, settle counts and sums are those of the search without stages. The
+search's slot (T_ECHO) must hold its longest run: 3819 cycles at the logic
+bench's settings (its slot 3936). The th trims reach the slicers one cycle after
+the echo search or the offset calibration changes them (kd_top registers them).
+
 `model/peak.py` is the model's own answer at one phase: a direct search of
 its tables for the codes of least peak residual (noise-free, both slicers'
 decisions over a PRBS7 period), from the least-squares codes at that phase
