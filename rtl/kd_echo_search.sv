@@ -94,8 +94,8 @@ module kd_echo_search #(
   //   S4 the regressors, in their frames;
   //   S5 the sums (and, for the lag search, a lag's sum at its window's end);
   //   S6 the sums' signs against the dead zone (the frame stage's choice; a lag's |sum|);
-  //   S7 the step each code asks for and the codes after it (a lag pair's sum);
-  //   S8 the lag search's best pair.
+  //   S7 the step each code asks for and the codes after it (a lag pair's sum's low bits);
+  //   S8 the lag pair's sum; S9 the lag search's best pair.
   // A block's end waits Drain cycles for its last word's steps before the codes
   // step (the lag search's end ADrain for its best pair); the codes, the settle
   // counts and the sums are the unpipelined search's, each block Drain + 1
@@ -104,7 +104,7 @@ module kd_echo_search #(
   localparam int unsigned HB     = HistWords * 16;
   localparam int unsigned Base   = (HistWords - 1) * 16;
   localparam logic [7:0]  Drain  = 8'd6;  // a block's last word at the front (cycle t) to its steps in want_q (t + 7)
-  localparam logic [7:0]  ADrain = 8'd8;  // the last lag's word to the best pair's shift amount in shb_q (t + 9)
+  localparam logic [7:0]  ADrain = 8'd9;  // the last lag's word to the best pair's shift amount in shb_q (t + 10)
   // the sums' width: a block, a lag's window or a frame's two halves hold at most 255
   // words of +-16 (+-4080), a lag pair twice that
   localparam int unsigned SW     = 14;
@@ -168,6 +168,24 @@ module kd_echo_search #(
     else         hist_q <= {own_i, hist_q[HB-1:16]};
   end
 
+  // ---- the words a lag, a block, a frame's half and a refinement block less one (0
+  // for 0), registered from their registers (steady while a search runs): a count's
+  // end is cnt_q >= these, no sum on the path into the state
+  logic [7:0] align_m1_q, block_m1_q, half_m1_q, pk_block_m1_q;
+  function automatic logic [7:0] m1(input logic [7:0] x);
+    return (x == 8'd0) ? 8'd0 : x - 1'b1;
+  endfunction
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      align_m1_q <= '0; block_m1_q <= '0; half_m1_q <= '0; pk_block_m1_q <= '0;
+    end else begin
+      align_m1_q    <= m1(align_i);
+      block_m1_q    <= m1(block_i);
+      half_m1_q     <= m1({1'b0, block_i[7:1]});
+      pk_block_m1_q <= m1(pk_block_i);
+    end
+  end
+
   // ---- the front: the word that counts, and what travels with it
   logic flush;                           // a new search or an abort empties the stages
   tok_t t0;
@@ -182,7 +200,7 @@ module kd_echo_search #(
       default: t0.kind = KLms;
     endcase
     t0.first = (cnt_q == 8'd0);
-    t0.last  = (cnt_q + 1'b1 >= align_i);
+    t0.last  = (cnt_q >= align_m1_q);
     t0.sub   = fstep_q[0];
     t0.grp   = fstep_q[2:1];
     t0.lag   = lag_q;
@@ -510,8 +528,10 @@ module kd_echo_search #(
   // an unrelated lag's; the pair's sum does not. The pair's larger lag-sum names the lag.
   logic signed [SW-1:0] lc_prev_q;       // the lag before's |sum|
   logic signed [SW-1:0] pair_q;
-  logic [8:0]         plag_q;            // the pair's larger lag-sum's lag
-  logic               pv_q;
+  logic [7:0]         plo_q;             // the pair's sum: its low 7 bits and their carry,
+  logic [SW-8:0]      pha_q, phb_q;      // and the two high parts (S8 adds them)
+  logic [8:0]         plag_q, plag7_q;   // the pair's larger lag-sum's lag
+  logic               pv_q, pv7_q;
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       for (int c = 0; c < 8; c++) begin want_q[c] <= '0; inr_q[c] <= 1'b1; nxt_q[c] <= '0; end
@@ -519,8 +539,13 @@ module kd_echo_search #(
       ee_relief_q <= 1'b0;
       lc_prev_q   <= '0;
       pair_q      <= '0;
+      plo_q       <= '0;
+      pha_q       <= '0;
+      phb_q       <= '0;
       plag_q      <= '0;
+      plag7_q     <= '0;
       pv_q        <= 1'b0;
+      pv7_q       <= 1'b0;
     end else begin
       for (int c = 0; c < 8; c++) begin
         want_q[c] <= want[c];
@@ -531,19 +556,28 @@ module kd_echo_search #(
       ee_relief_q <= ee_relief;
       if (st_q == Idle && start_i) begin
         lc_prev_q <= '0;
+        pv7_q     <= 1'b0;
         pv_q      <= 1'b0;
       end else begin
-        pv_q <= av6_q && !flush;
+        pv7_q <= av6_q && !flush;
         if (av6_q) begin
           lc_prev_q <= lc_q;
-          pair_q    <= lc_q + lc_prev_q;
-          plag_q    <= (lc_q >= lc_prev_q || alag6_q == '0) ? alag6_q : alag6_q - 1'b1;
+          plo_q     <= {1'b0, lc_q[6:0]} + {1'b0, lc_prev_q[6:0]};
+          pha_q     <= lc_q[SW-1:7];
+          phb_q     <= lc_prev_q[SW-1:7];
+          plag7_q   <= (lc_q >= lc_prev_q || alag6_q == '0) ? alag6_q : alag6_q - 1'b1;
+        end
+        // S8: the pair's sum
+        pv_q <= pv7_q && !flush;
+        if (pv7_q) begin
+          pair_q <= {pha_q + phb_q + (SW-7)'(plo_q[7]), plo_q[6:0]};
+          plag_q <= plag7_q;
         end
       end
     end
   end
 
-  // ---- S8: the best pair, and the shift amount at its lag
+  // ---- S9: the best pair, and the shift amount at its lag
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       lag_best_q <= '0;
@@ -720,7 +754,7 @@ module kd_echo_search #(
         AWait: begin
           // the last lags' pairs drain into the best lag and its shift amount
           cnt_q <= cnt_q + 1'b1;
-          if (cnt_q + 1'b1 >= ADrain) begin
+          if (cnt_q >= ADrain - 1'b1) begin
             cnt_q <= '0;
             st_q  <= BSettle;
           end
@@ -735,7 +769,7 @@ module kd_echo_search #(
         BCount: begin
           if (rx_valid_i) begin
             cnt_q <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= block_i) begin
+            if (cnt_q >= block_m1_q) begin
               cnt_q <= '0;
               st_q  <= BWait;
             end
@@ -744,7 +778,7 @@ module kd_echo_search #(
         BWait: begin
           // the block's last words drain into the sums and the steps
           cnt_q <= cnt_q + 1'b1;
-          if (cnt_q + 1'b1 >= Drain) st_q <= Update;
+          if (cnt_q >= Drain - 1'b1) st_q <= Update;
         end
         Update: begin
           cnt_q <= '0;
@@ -819,7 +853,7 @@ module kd_echo_search #(
         FCount: begin
           if (rx_valid_i) begin
             cnt_q <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= {1'b0, block_i[7:1]}) begin
+            if (cnt_q >= half_m1_q) begin
               cnt_q <= '0;
               if (!fstep_q[0]) begin
                 // the same group at its low end
@@ -839,7 +873,7 @@ module kd_echo_search #(
         FWait: begin
           // the low half's last words drain into the sums and the choice
           cnt_q <= cnt_q + 1'b1;
-          if (cnt_q + 1'b1 >= Drain) begin
+          if (cnt_q >= Drain - 1'b1) begin
             cnt_q   <= '0;
             fstep_q <= fstep_q + 1'b1;
             st_q    <= FSettle;
@@ -897,7 +931,7 @@ module kd_echo_search #(
         PCount: begin
           if (rx_valid_i) begin
             cnt_q <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= pk_block_i) begin
+            if (cnt_q >= pk_block_m1_q) begin
               cnt_q <= '0;
               st_q  <= PWait;
             end
@@ -905,7 +939,7 @@ module kd_echo_search #(
         end
         PWait: begin
           cnt_q <= cnt_q + 1'b1;
-          if (cnt_q + 1'b1 >= Drain) st_q <= PUpdate;
+          if (cnt_q >= Drain - 1'b1) st_q <= PUpdate;
         end
         PUpdate: begin
           // ee moves here even where the LMS put it back (its range ends hold it; no rule fails)

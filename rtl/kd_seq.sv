@@ -71,77 +71,114 @@ module kd_seq (
 
   state_e      st_q;
   logic [23:0] t_q;       // cycles in this step
-  logic [23:0] len;       // this slot's length
   logic        last;      // last cycle of this slot
   logic        mine;      // a slot of this end's own
   logic        cal_ok_q, echo_ok_q, prbs_ok_q;
 
   // ---- slot lengths
-  // The end of a slot (t_q + 1 >= len) is compared a cycle ahead (t_q + 2 >= len, into
-  // near_q): t_q counts up by one in a slot, so near_q is the end for every cycle but
-  // the slot's first (t_q = 0, where the slot ends at once only if len <= 1). The same
-  // for the listening time-out. The 24-bit compares and the length's select stay off
-  // the path into the state (the 1 GHz core at the slow corner).
-  logic        near_q, lnear_q;   // t_q + 1 will reach the slot's length, the listening time-out
-  logic [5:0]  le1_q;             // t_cal, t_echo, t_prbs, t_mark, t_stat, t_ack at most 1
+  // A slot ends where t_q + 1 reaches its length. The length is selected into len_q a
+  // cycle after the slot starts, less 2 in two more cycles (lm2_q, the low 12 bits and
+  // their borrow first), and near_q is t_q == len - 2 a cycle ahead of the end: the
+  // end from t_q = 4 on. A slot of at most 4 cycles ends on its length's low 3 bits,
+  // registered with whether the length is 8 or more. The listening time-out the same,
+  // from t_listen_i directly. No compare or sum over 24 bits stays on the path into the
+  // state (the 1 GHz core at the slow corner: doc/failures/flow-echo-search-depth.md);
+  // the end is found by equality, so a length written below the time already spent
+  // in its slot ends that slot only when t_q comes round (2^24 cycles): the lengths
+  // are written before the start bit.
+  logic [23:0] len_q;             // this slot's length (from t_q = 1)
+  logic [11:0] lm_lo_q, lm_hi_q;  // len_q - 2: the low 12 bits, the high ones as they are,
+  logic        lm_bo_q;           // and the low part's borrow
+  logic [23:0] lm2_q;             // len_q - 2 (from t_q = 3)
+  logic        near_q;            // t_q + 1 will reach the slot's length
+  logic [2:0]  lo3;               // this slot's length's low 3 bits
+  logic        big;               // and whether it is 8 or more
+  logic [17:0] lo3_q;             // t_cal, t_echo, t_prbs, t_mark, t_stat, t_ack: low 3 bits,
+  logic [5:0]  big_q;             // and 8 or more
+  logic [11:0] ll_lo_q, ll_hi_q;  // t_listen_i - 2 in two steps
+  logic        ll_bo_q;
+  logic [23:0] listen_m2_q;
+  logic        lnear_q;           // t_q + 1 will reach the listening time-out
   logic        lshort_q;          // t_listen_i at most 1
-  logic        short;             // this slot's length is at most 1
   logic        lend;              // the listening time-out's end: t_q + 1 >= t_listen_i
   logic [23:0] prbs_clr_q, prbs_end_q; // the PRBS slot's counting window
   logic [11:0] pe_lo_q;           // t_prbs - t_prbs / 4 in two steps: the low 12 bits,
   logic        pe_bo_q;           // their borrow,
   logic [11:0] pe_ahi_q, pe_bhi_q;// and the high halves of both
+  // t_q + 1 by bytes, each byte's carry from the bytes below at once (an increment
+  // through 24 bits in a row is too slow at the slow corner)
+  function automatic logic [23:0] inc24(input logic [23:0] x);
+    return {x[23:16] + 8'(&x[15:0]), x[15:8] + 8'(&x[7:0]), x[7:0] + 8'd1};
+  endfunction
+
   always_comb begin
     case (st_q)
-      CalA, CalB:   len = t_cal_i;
-      EchoA, EchoB: len = t_echo_i;
-      Prbs:         len = t_prbs_i;
-      Mark:         len = t_mark_i;
-      Stat:         len = t_stat_i;
-      Ack:          len = t_ack_i;
-      Pat:          len = 24'd8;
-      default:      len = {8'b0, (guard_i < GuardMin) ? GuardMin : guard_i};
+      CalA, CalB:   begin lo3 = lo3_q[2:0];   big = big_q[0]; end
+      EchoA, EchoB: begin lo3 = lo3_q[5:3];   big = big_q[1]; end
+      Prbs:         begin lo3 = lo3_q[8:6];   big = big_q[2]; end
+      Mark:         begin lo3 = lo3_q[11:9];  big = big_q[3]; end
+      Stat:         begin lo3 = lo3_q[14:12]; big = big_q[4]; end
+      Ack:          begin lo3 = lo3_q[17:15]; big = big_q[5]; end
+      default:      begin lo3 = 3'd0;         big = 1'b1;     end  // Pat 8, a guard at least GuardMin
     endcase
-    case (st_q)
-      CalA, CalB:   short = le1_q[0];
-      EchoA, EchoB: short = le1_q[1];
-      Prbs:         short = le1_q[2];
-      Mark:         short = le1_q[3];
-      Stat:         short = le1_q[4];
-      Ack:          short = le1_q[5];
-      default:      short = 1'b0;   // Pat 8, a guard at least GuardMin
-    endcase
-    last = (t_q == '0) ? short : near_q;
+    // t_q < 4: the end where len <= t_q + 1
+    last = (t_q[23:2] == '0) ? (!big && {1'b0, lo3} <= {1'b0, t_q[2:0]} + 4'd1) : near_q;
     lend = (t_q == '0) ? lshort_q : lnear_q;
     mine = ((st_q == CalA || st_q == EchoA) && role_a_i) || ((st_q == CalB || st_q == EchoB) && !role_a_i);
   end
 
-  // the compares a cycle ahead; the lengths at most 1 and the PRBS window's marks
-  // registered from the length registers (written before the start bit; a write
-  // reaches them a cycle later, the PRBS window's end two)
+  // the length registers are written before the start bit; a write reaches these a
+  // cycle later, the PRBS window's end and the listening time-out's two
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      near_q     <= 1'b0;
-      lnear_q    <= 1'b0;
-      lshort_q   <= 1'b0;
-      le1_q      <= '0;
-      prbs_clr_q <= '0;
-      prbs_end_q <= '0;
-      pe_lo_q    <= '0;
-      pe_bo_q    <= 1'b0;
-      pe_ahi_q   <= '0;
-      pe_bhi_q   <= '0;
+      len_q       <= '0;
+      lm_lo_q     <= '0;
+      lm_hi_q     <= '0;
+      lm_bo_q     <= 1'b0;
+      lm2_q       <= '0;
+      near_q      <= 1'b0;
+      lo3_q       <= '0;
+      big_q       <= '0;
+      ll_lo_q     <= '0;
+      ll_hi_q     <= '0;
+      ll_bo_q     <= 1'b0;
+      listen_m2_q <= '0;
+      lnear_q     <= 1'b0;
+      lshort_q    <= 1'b0;
+      prbs_clr_q  <= '0;
+      prbs_end_q  <= '0;
+      pe_lo_q     <= '0;
+      pe_bo_q     <= 1'b0;
+      pe_ahi_q    <= '0;
+      pe_bhi_q    <= '0;
     end else begin
-      near_q     <= ({1'b0, t_q} + 25'd2 >= {1'b0, len});
-      lnear_q    <= ({1'b0, t_q} + 25'd2 >= {1'b0, t_listen_i});
-      lshort_q   <= (t_listen_i <= 24'd1);
-      le1_q      <= {t_ack_i <= 24'd1, t_stat_i <= 24'd1, t_mark_i <= 24'd1,
-                     t_prbs_i <= 24'd1, t_echo_i <= 24'd1, t_cal_i <= 24'd1};
-      prbs_clr_q <= t_prbs_i >> 2;
+      case (st_q)
+        CalA, CalB:   len_q <= t_cal_i;
+        EchoA, EchoB: len_q <= t_echo_i;
+        Prbs:         len_q <= t_prbs_i;
+        Mark:         len_q <= t_mark_i;
+        Stat:         len_q <= t_stat_i;
+        Ack:          len_q <= t_ack_i;
+        Pat:          len_q <= 24'd8;
+        default:      len_q <= {8'b0, (guard_i < GuardMin) ? GuardMin : guard_i};
+      endcase
+      {lm_bo_q, lm_lo_q} <= {1'b0, len_q[11:0]} - 13'd2;
+      lm_hi_q     <= len_q[23:12];
+      lm2_q       <= {lm_hi_q - {11'b0, lm_bo_q}, lm_lo_q};
+      near_q      <= (t_q == lm2_q);
+      lo3_q       <= {t_ack_i[2:0], t_stat_i[2:0], t_mark_i[2:0], t_prbs_i[2:0], t_echo_i[2:0], t_cal_i[2:0]};
+      big_q       <= {|t_ack_i[23:3], |t_stat_i[23:3], |t_mark_i[23:3],
+                      |t_prbs_i[23:3], |t_echo_i[23:3], |t_cal_i[23:3]};
+      {ll_bo_q, ll_lo_q} <= {1'b0, t_listen_i[11:0]} - 13'd2;
+      ll_hi_q     <= t_listen_i[23:12];
+      listen_m2_q <= {ll_hi_q - {11'b0, ll_bo_q}, ll_lo_q};
+      lnear_q     <= (t_q == listen_m2_q);
+      lshort_q    <= (t_listen_i <= 24'd1);
+      prbs_clr_q  <= t_prbs_i >> 2;
       {pe_bo_q, pe_lo_q} <= {1'b0, t_prbs_i[11:0]} - {1'b0, t_prbs_i[13:2]};
-      pe_ahi_q   <= t_prbs_i[23:12];
-      pe_bhi_q   <= {2'b0, t_prbs_i[23:14]};
-      prbs_end_q <= {pe_ahi_q - pe_bhi_q - {11'b0, pe_bo_q}, pe_lo_q};
+      pe_ahi_q    <= t_prbs_i[23:12];
+      pe_bhi_q    <= {2'b0, t_prbs_i[23:14]};
+      prbs_end_q  <= {pe_ahi_q - pe_bhi_q - {11'b0, pe_bo_q}, pe_lo_q};
     end
   end
 
@@ -301,7 +338,7 @@ module kd_seq (
       echo_abort_o <= 1'b0;
       chk_clr_o    <= 1'b0;
       slip_clr_o   <= 1'b0;
-      t_q          <= t_q + 1'b1;
+      t_q          <= inc24(t_q);
 
       case (st_q)
         Off: begin

@@ -17,8 +17,8 @@ MID_CODES = {"ec": 32, "ee": 4, "h1": 0, "h2": 0, "h3": 0, "h4": 0, "g2": 0, "g3
 
 # Bench settings: short slots and time-outs so that a bring-up takes about 5 us.
 # t_echo holds the echo search's longest run at these settings with about 100 cycles to
-# spare: the lag (17 + 112 x 4 + 8), 30 blocks of 40 cycles, the frames (8 halves of 25,
-# four of them 6 more), the refinement's 48 blocks of 40, and its end: 3819 cycles.
+# spare: the lag (17 + 112 x 4 + 9), 30 blocks of 40 cycles, the frames (8 halves of 25,
+# four of them 6 more), the refinement's 48 blocks of 40, and its end: 3820 cycles.
 BENCH_REGS = {
     "cal_n": 32, "cal_passes": 2, "cal_settle": 14,
     "echo_block": 16, "echo_dz": 12, "echo_settle": 16, "echo_blocks": 20,

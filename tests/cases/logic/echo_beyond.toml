@@ -32,7 +32,7 @@ data_us = 0.4
 # room for ec to walk from the model's code to its range end and stay there four blocks, and for
 # the other end's whole search (the lag at 4 words a lag, ec, the three frames, 40 blocks, ee's
 # frame again, 20 blocks more where that changes it, and the peak refinement's 48) within its slot
-# (473 + 60 x 40 + 224 + 1922 = 5019 cycles at the bench's settings)
+# (474 + 60 x 40 + 224 + 1922 = 5020 cycles at the bench's settings)
 echo_blocks = 40
 t_echo = 5040
 

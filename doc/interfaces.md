@@ -130,9 +130,9 @@ the echo search's datapath is four core cycles deep at the slow corner'): the
 search is pipelined, each decision word reaching its block's sums five cycles
 after it arrives and the steps it asks for seven. A block (LMS or refinement)
 takes settle + 1 + block + 6 + 1 cycles, the high half of a frame settle + 1 +
-block/2 and its low half 6 more, the lag search settle + 1 + lags x align + 8;
+block/2 and its low half 6 more, the lag search settle + 1 + lags x align + 9;
 the codes, settle counts and sums are those of the search without stages. The
-search's slot (T_ECHO) must hold its longest run: 3819 cycles at the logic
+search's slot (T_ECHO) must hold its longest run: 3820 cycles at the logic
 bench's settings (its slot 3936). The th trims reach the slicers one cycle after
 the echo search or the offset calibration changes them (kd_top registers them).
 

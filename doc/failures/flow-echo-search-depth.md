@@ -17,7 +17,7 @@
   window ends: the history's words at the lag, the 21-bit window, the popcounts, the
   regressors, the sums, their signs, the steps and the codes after them, the lag pair and the
   best pair; each block waits 6 cycles for its last word's steps (7 more cycles a block, the
-  lag search 8 more at its end, so the logic bench's echo slot is 3936 cycles and
+  lag search 9 more at its end, so the logic bench's echo slot is 3936 cycles and
   echo_beyond's 5040). The sums are 14 bits, each keeping its high bits, one more and one
   less in registers, so that a word's carry only picks among them; the counts' compares
   and the dead zone are registered. kd_prbs7_chk checks a word in one cycle and counts it in
