@@ -89,7 +89,8 @@ module kd_echo_search #(
   // sign, group, lag, window ends):
   //   S1 the own-bit history's words at the lag (the word-wide part of the shift)
   //      and the decisions that count;
-  //   S2 the 21-bit window (the bit-wide part of the shift);
+  //   S2 the 21-bit window (the bit-wide part of the shift) and the bits each
+  //      regressor counts;
   //   S3 the popcounts behind every regressor;
   //   S4 the regressors, in their frames;
   //   S5 the sums (and, for the lag search, a lag's sum at its window's end);
@@ -236,55 +237,60 @@ module kd_echo_search #(
     end
   end
 
-  // ---- S2: the 21-bit window (shift by bits)
-  logic [20:0] win2_q;
-  logic [15:0] ma2_q, mq2_q;
+  // ---- S2: the 21-bit window (shift by bits) and the bits each regressor counts. The
+  // decisions that count (mask a) and their signs (q: 1 counts +1, 0 counts -1): the
+  // LMS counts every decision with its own sign; the refinement only those beyond the
+  // threshold.
+  //   +/-1 regressor dk: over a, agreements with dk minus disagreements = na - 2 pl[k],
+  //   pl[k] counting xl[k] = a & (q ^ dk);
+  //   transition regressor da - db: over a's transitions xt = a & (da ^ db), decisions
+  //   agreeing with da minus disagreeing = pt - 2 pu, pu counting xu = xt & (q ^ da).
+  logic [20:0] win;
+  logic [15:0] xl [5], xt [5], xu [5];
+  logic [15:0] xl2_q [5], xt2_q [5], xu2_q [5], ma2_q;
   tok_t        t2_q;
+  always_comb begin
+    win = 21'(cw1_q >> fo1_q);
+    for (int k = 0; k < 5; k++) d[k] = win[19-k -: 16];
+    dn = win[20 -: 16];
+    for (int k = 0; k < 5; k++) xl[k] = ma1_q & (mq1_q ^ d[k]);
+    xt[0] = ma1_q & (dn ^ d[0]);
+    xu[0] = xt[0] & (mq1_q ^ dn);
+    for (int k = 1; k < 5; k++) begin
+      xt[k] = ma1_q & (d[k-1] ^ d[k]);
+      xu[k] = xt[k] & (mq1_q ^ d[k-1]);
+    end
+  end
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      win2_q <= '0; ma2_q <= '0; mq2_q <= '0; t2_q <= '0;
+      for (int k = 0; k < 5; k++) begin xl2_q[k] <= '0; xt2_q[k] <= '0; xu2_q[k] <= '0; end
+      ma2_q <= '0; t2_q <= '0;
     end else begin
-      win2_q <= 21'(cw1_q >> fo1_q);
+      for (int k = 0; k < 5; k++) begin xl2_q[k] <= xl[k]; xt2_q[k] <= xt[k]; xu2_q[k] <= xu[k]; end
       ma2_q  <= ma1_q;
-      mq2_q  <= mq1_q;
       t2_q   <= t1_q;
       t2_q.v <= t1_q.v && !flush;
     end
-  end
-
-  always_comb begin
-    for (int k = 0; k < 5; k++) d[k] = win2_q[19-k -: 16];
-    dn = win2_q[20 -: 16];
   end
 
   function automatic logic [4:0] popc(input logic [15:0] x);
     return 5'($countones(x));
   endfunction
 
-  // ---- S3: the popcounts. The decisions that count (mask a) and their signs (q:
-  // 1 counts +1, 0 counts -1): the LMS counts every decision with its own sign; the
-  // refinement only those beyond the threshold.
-  //   +/-1 regressor dk: over a, agreements with dk minus disagreements = na - 2 pl[k]
-  //   transition regressor da - db: over a's transitions t, decisions agreeing with
-  //   da minus disagreeing = pt - 2 pu
+  // ---- S3: the popcounts
   logic [4:0] na3_q;
   logic [4:0] pl3_q [5], pt3_q [5], pu3_q [5];
   tok_t       t3_q;
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    logic [15:0] t;
     if (!rst_ni) begin
       na3_q <= '0; t3_q <= '0;
       for (int k = 0; k < 5; k++) begin pl3_q[k] <= '0; pt3_q[k] <= '0; pu3_q[k] <= '0; end
     end else begin
       na3_q <= popc(ma2_q);
-      for (int k = 0; k < 5; k++) pl3_q[k] <= popc(ma2_q & (mq2_q ^ d[k]));
-      t = ma2_q & (dn ^ d[0]);
-      pt3_q[0] <= popc(t);
-      pu3_q[0] <= popc(t & (mq2_q ^ dn));
-      for (int k = 1; k < 5; k++) begin
-        t = ma2_q & (d[k-1] ^ d[k]);
-        pt3_q[k] <= popc(t);
-        pu3_q[k] <= popc(t & (mq2_q ^ d[k-1]));
+      for (int k = 0; k < 5; k++) begin
+        pl3_q[k] <= popc(xl2_q[k]);
+        pt3_q[k] <= popc(xt2_q[k]);
+        pu3_q[k] <= popc(xu2_q[k]);
       end
       t3_q   <= t2_q;
       t3_q.v <= t2_q.v && !flush;

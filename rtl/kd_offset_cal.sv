@@ -26,7 +26,7 @@ module kd_offset_cal (
   output logic [1:0]  fail_o        // per slicer: a final code at a range end with no flip within range
 );
 
-  typedef enum logic [1:0] {Idle, Settle, Count, Decide} state_e;
+  typedef enum logic [2:0] {Idle, Settle, Count, Drain, Decide} state_e;
 
   state_e     st_q;
   logic [3:0] pass_q;
@@ -37,6 +37,8 @@ module kd_offset_cal (
   logic [10:0] ones0_q, ones1_q;
   logic [5:0] c0, c1;      // the codes under SAR
   logic [3:0] pc0, pc1;
+  logic [3:0] pc0_q, pc1_q; // a counted word's ones, registered (the 1 GHz core at the slow
+  logic       pv_q;         // corner): added a cycle later, so Drain waits a cycle before Decide
   logic       maj0, maj1;
   logic [7:0] words;
 
@@ -67,6 +69,18 @@ module kd_offset_cal (
   function automatic logic no_flip(input logic [5:0] c, input logic maj);
     return (c == 6'd0 && maj) || (c == 6'd63 && !maj);
   endfunction
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      pc0_q <= '0;
+      pc1_q <= '0;
+      pv_q  <= 1'b0;
+    end else begin
+      pc0_q <= pc0;
+      pc1_q <= pc1;
+      pv_q  <= st_q == Count && rx_valid_i && !abort_i;
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -118,12 +132,22 @@ module kd_offset_cal (
           end
         end
         Count: begin
-          if (rx_valid_i) begin
-            ones0_q <= ones0_q + 11'(pc0);
-            ones1_q <= ones1_q + 11'(pc1);
-            cnt_q   <= cnt_q + 1'b1;
-            if (cnt_q + 1'b1 >= words) st_q <= Decide;
+          if (pv_q) begin
+            ones0_q <= ones0_q + 11'(pc0_q);
+            ones1_q <= ones1_q + 11'(pc1_q);
           end
+          if (rx_valid_i) begin
+            cnt_q   <= cnt_q + 1'b1;
+            if (cnt_q + 1'b1 >= words) st_q <= Drain;
+          end
+        end
+        Drain: begin
+          // the last word's ones
+          if (pv_q) begin
+            ones0_q <= ones0_q + 11'(pc0_q);
+            ones1_q <= ones1_q + 11'(pc1_q);
+          end
+          st_q <= Decide;
         end
         Decide: begin
           cnt_q <= '0;

@@ -69,6 +69,9 @@ Per slicer, both slicers at once, far end idle (mid-level), cal = 1:
 4. cal_fail when a final code is 0 or 63 and the majority at that code still
    points past the range end (no flip within range).
 
+In the RTL a trial's decisions are counted a cycle after they arrive (the 1 GHz
+core at the slow corner): a trial takes settle + 1 + N/8 + 2 cycles.
+
 ## The echo search (kd_echo_search; the model runs the same rule)
 
 Far end idle, own PRBS on, cal = 0, from the model's codes. Sign-sign LMS
