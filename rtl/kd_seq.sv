@@ -105,10 +105,14 @@ module kd_seq (
   logic [11:0] pe_lo_q;           // t_prbs - t_prbs / 4 in two steps: the low 12 bits,
   logic        pe_bo_q;           // their borrow,
   logic [11:0] pe_ahi_q, pe_bhi_q;// and the high halves of both
-  // t_q + 1 by bytes, each byte's carry from the bytes below at once (an increment
-  // through 24 bits in a row is too slow at the slow corner)
-  function automatic logic [23:0] inc24(input logic [23:0] x);
-    return {x[23:16] + 8'(&x[15:0]), x[15:8] + 8'(&x[7:0]), x[7:0] + 8'd1};
+  // t_q + 1: the low byte adds, the high bits take thi_p_q (t_q's high bits plus one,
+  // registered a cycle before) when the low byte carries. That is exact: t_q's low byte
+  // is all ones only after an increment from 0xfe, a hold or no change of the high bits
+  // (a clear leaves it 0), so the high bits were the same a cycle before. An increment
+  // through 24 bits in a row is too slow at the slow corner.
+  logic [15:0] thi_p_q;
+  function automatic logic [23:0] inc24(input logic [23:0] x, input logic [15:0] hp);
+    return {(&x[7:0]) ? hp : x[23:8], x[7:0] + 8'd1};
   endfunction
 
   always_comb begin
@@ -132,6 +136,7 @@ module kd_seq (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       len_q       <= '0;
+      thi_p_q     <= 16'd1;
       lm_lo_q     <= '0;
       lm_hi_q     <= '0;
       lm_bo_q     <= 1'b0;
@@ -152,6 +157,7 @@ module kd_seq (
       pe_ahi_q    <= '0;
       pe_bhi_q    <= '0;
     end else begin
+      thi_p_q <= t_q[23:8] + 16'd1;
       case (st_q)
         CalA, CalB:   len_q <= t_cal_i;
         EchoA, EchoB: len_q <= t_echo_i;
@@ -338,7 +344,7 @@ module kd_seq (
       echo_abort_o <= 1'b0;
       chk_clr_o    <= 1'b0;
       slip_clr_o   <= 1'b0;
-      t_q          <= inc24(t_q);
+      t_q          <= inc24(t_q, thi_p_q);
 
       case (st_q)
         Off: begin
