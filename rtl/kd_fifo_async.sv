@@ -2,7 +2,8 @@
 module kd_fifo_async #(
   parameter int unsigned Width = 16,  // entry bits
   parameter int unsigned Depth = 8,   // entries, a power of two
-  parameter int unsigned Lead  = 2    // entries the reader starts behind the writer it sees
+  parameter int unsigned Lead  = 2,   // entries the reader starts behind the writer it sees
+  parameter bit          Staged = 1'b0 // 1: no decode or subtraction before the reader's registers (a 500 ps reader)
 ) (
   input  logic             wclk_i,   // write clock
   input  logic             wrst_ni,  // write-side reset
@@ -24,6 +25,8 @@ module kd_fifo_async #(
   // enabled (so that only fresh entries are read), then starts Lead entries
   // behind the pointer it sees; if the distance ever leaves 1 .. Depth - 1
   // (a stopped or restarted source clock) it stops and waits again.
+  // Staged: the same start (so the same latency) with no decode or subtraction
+  // between the synchroniser and the reader's registers (see below).
 
   localparam int unsigned AW = $clog2(Depth);
 
@@ -31,22 +34,27 @@ module kd_fifo_async #(
   logic [AW:0]      wbin_q, wgray_q;
   logic [AW:0]      wgray_s, wbin_s;
   logic [AW:0]      rptr_q, start_q;
-  logic [AW:0]      gap;
   logic             run_q, armed_q;
+  logic [Depth-1:0] wsel_q;  // one-hot write entry, so that a push enables its entry without a decode
+  logic [Depth-1:0] rsel_q;  // one-hot read entry (rptr_q's low bits), so that a staged read needs no decode
+  logic [AW:0]      rstart;  // where the reader starts
+  logic             ready, bad;
 
   // ---- write side
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
       wbin_q  <= '0;
       wgray_q <= '0;
+      wsel_q  <= Depth'(1);
     end else if (push_i) begin
       wbin_q  <= wbin_q + 1'b1;
       wgray_q <= (wbin_q + 1'b1) ^ ((wbin_q + 1'b1) >> 1);
+      wsel_q  <= {wsel_q[Depth-2:0], wsel_q[Depth-1]};
     end
   end
 
   always_ff @(posedge wclk_i) begin
-    if (push_i) mem_q[wbin_q[AW-1:0]] <= wdata_i;
+    for (int i = 0; i < Depth; i++) if (push_i && wsel_q[i]) mem_q[i] <= wdata_i;
   end
 
   // ---- read side
@@ -62,11 +70,62 @@ module kd_fifo_async #(
     for (int i = AW - 1; i >= 0; i--) wbin_s[i] = wbin_s[i+1] ^ wgray_s[i];
   end
 
-  assign gap = wbin_s - rptr_q;
+  // ---- when to start, where, and when to stop
+  if (Staged) begin : g_staged
+    // For a reader at least as fast as the writer, so that the pointer it sees
+    // moves a step a read cycle at most. Ready: that pointer leaves start ..
+    // start + Lead, found by gray compares against codes made from start_q a
+    // cycle after arming (it takes Lead + 1 cycles at least) and registered:
+    // the reader starts a cycle later than unstaged, at the same entry
+    // (start + 1, the seen pointer less Lead), so a reader that takes an entry
+    // in two cycles starts in its second (kd_gbx_tx) and the entries keep
+    // their cycles. The distance is checked on registered copies of the
+    // pointer and of rptr_q and acts two cycles late (a lost place only).
+    logic [AW:0] sg_q [Lead+1];
+    logic [AW:0] wb_q, rptr_d_q, gap_d;
+    logic        armed2_q, run_d_q, bad_q, ready_q, hit;
+    logic [AW:0]      rs_q;    // start + 1, registered (taken at least Lead + 1 cycles after arming)
+    always_ff @(posedge rclk_i or negedge rrst_ni) begin
+      if (!rrst_ni) begin
+        for (int k = 0; k <= Lead; k++) sg_q[k] <= '0;
+        wb_q     <= '0;
+        rptr_d_q <= '0;
+        armed2_q <= 1'b0;
+        run_d_q  <= 1'b0;
+        bad_q    <= 1'b0;
+        ready_q  <= 1'b0;
+        rs_q     <= '0;
+      end else begin
+        rs_q     <= start_q + (AW + 1)'(1);
+        for (int k = 0; k <= Lead; k++) sg_q[k] <= (start_q + (AW + 1)'(k)) ^ ((start_q + (AW + 1)'(k)) >> 1);
+        wb_q     <= wbin_s;
+        rptr_d_q <= rptr_q;
+        armed2_q <= armed_q;
+        run_d_q  <= run_q;
+        bad_q    <= run_d_q && (gap_d == '0 || gap_d >= (AW + 1)'(Depth));
+        ready_q  <= en_i && armed_q && armed2_q && !run_q && !hit;
+      end
+    end
+    assign gap_d = wb_q - rptr_d_q;
+    always_comb begin
+      hit = 1'b0;
+      for (int k = 0; k <= Lead; k++) hit |= (wgray_s == sg_q[k]);
+    end
+    assign ready  = ready_q;
+    assign rstart = rs_q;
+    assign bad    = bad_q;
+  end else begin : g_direct
+    logic [AW:0] gap;
+    assign gap    = wbin_s - rptr_q;
+    assign ready  = (wbin_s - start_q) > (AW + 1)'(Lead);
+    assign rstart = wbin_s - (AW + 1)'(Lead);
+    assign bad    = gap == '0 || gap >= (AW + 1)'(Depth);
+  end
 
   always_ff @(posedge rclk_i or negedge rrst_ni) begin
     if (!rrst_ni) begin
       rptr_q  <= '0;
+      rsel_q  <= Depth'(1);
       start_q <= '0;
       run_q   <= 1'b0;
       armed_q <= 1'b0;
@@ -80,21 +139,31 @@ module kd_fifo_async #(
         armed_q <= 1'b1;
         start_q <= wbin_s;
       end else if (!run_q) begin
-        if ((wbin_s - start_q) > (AW + 1)'(Lead)) begin
+        if (ready) begin
           run_q  <= 1'b1;
-          rptr_q <= wbin_s - (AW + 1)'(Lead);
+          rptr_q <= rstart;
+          rsel_q <= Depth'(1) << rstart[AW-1:0];
         end
-      end else if (gap == '0 || gap >= (AW + 1)'(Depth)) begin
+      end else if (bad) begin
         run_q   <= 1'b0;
         armed_q <= 1'b0;
         slip_o  <= 1'b1;
       end else if (pop_i) begin
         rptr_q <= rptr_q + 1'b1;
+        rsel_q <= {rsel_q[Depth-2:0], rsel_q[Depth-1]};
       end
     end
   end
 
-  assign rdata_o = mem_q[rptr_q[AW-1:0]];
+  // staged: the entry by its one-hot select (no decode after rptr_q on the 500 ps reader)
+  if (Staged) begin : g_read_onehot
+    always_comb begin
+      rdata_o = '0;
+      for (int i = 0; i < Depth; i++) rdata_o |= {Width{rsel_q[i]}} & mem_q[i];
+    end
+  end else begin : g_read_bin
+    assign rdata_o = mem_q[rptr_q[AW-1:0]];
+  end
   assign run_o   = run_q;
 
   // pragma translate_off

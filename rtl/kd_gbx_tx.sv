@@ -20,9 +20,10 @@ module kd_gbx_tx (
   );
 
   kd_fifo_async #(
-    .Width (17),
-    .Depth (8),
-    .Lead  (2)
+    .Width  (17),
+    .Depth  (8),
+    .Lead   (2),
+    .Staged (1'b1)  // its reader on the 500 ps ck2tx
   ) i_fifo (
     .wclk_i  (clk_i),
     .wrst_ni (rst_ni),
@@ -37,16 +38,19 @@ module kd_gbx_tx (
     .slip_o  ()
   );
 
-  // Low byte on the first word clock of an entry, high byte on the second.
+  // Low byte on the first word clock of an entry, high byte on the second. The
+  // staged reader starts a word clock late at the entry it would have started
+  // at, so the first word clock runs in an entry's second half (its low byte is
+  // sent as idle) and every entry after leaves on the cycles it would have.
   assign pop = run & ph_q;
 
   always_ff @(posedge ck2tx_i or negedge rst2_n) begin
     if (!rst2_n) begin
-      ph_q      <= 1'b0;
+      ph_q      <= 1'b1;
       tx_word_o <= '0;
       tx_idle_o <= 1'b1;
     end else if (!run) begin
-      ph_q      <= 1'b0;
+      ph_q      <= 1'b1;
       tx_word_o <= '0;
       tx_idle_o <= 1'b1;
     end else begin

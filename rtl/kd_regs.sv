@@ -5,7 +5,7 @@ module kd_regs (
   input  logic [7:0]  addr_i,         // word address
   input  logic [31:0] wdata_i,        // write data
   input  logic        we_i,           // write strobe
-  output logic [31:0] rdata_o,        // read data (combinational)
+  output logic [31:0] rdata_o,        // read data, registered: the word at the address of the clock edge before
   // control
   output logic        start_o,        // start bit
   output logic        clr_o,          // pulse: clear the PRBS counters
@@ -141,40 +141,49 @@ module kd_regs (
     end
   end
 
+  // The read data leaves from a register (the address's 300 ps in and the data's
+  // 300 ps out leave too little of the 1 ns cycle for the read mux between them).
+  logic [31:0] rdata;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) rdata_o <= '0;
+    else         rdata_o <= rdata;
+  end
+
   always_comb begin
     case (addr_i)
-      8'h00:   rdata_o = r_ctrl;
-      8'h01:   rdata_o = status_i;
-      8'h02:   rdata_o = {16'b0, far_status_i};
-      8'h03:   rdata_o = prbs_err_i;
-      8'h04:   rdata_o = prbs_words_i;
-      8'h05:   rdata_o = echo_info_i;
-      8'h06:   rdata_o = Id;
-      8'h07:   rdata_o = {16'b0, slot_err_i};
-      8'h08:   rdata_o = r_a;
-      8'h09:   rdata_o = r_h;
-      8'h0a:   rdata_o = r_g;
-      8'h0b:   rdata_o = r_t;
-      8'h0c:   rdata_o = live_a_i;
-      8'h0d:   rdata_o = live_h_i;
-      8'h0e:   rdata_o = live_g_i;
-      8'h0f:   rdata_o = live_t_i;
-      8'h10:   rdata_o = r_seed;
-      8'h11:   rdata_o = r_cal;
-      8'h12:   rdata_o = r_echo;
-      8'h13:   rdata_o = r_echo2;
-      8'h14:   rdata_o = r_tl;
-      8'h15:   rdata_o = r_tc;
-      8'h16:   rdata_o = r_te;
-      8'h17:   rdata_o = r_tp;
-      8'h18:   rdata_o = r_tm;
-      8'h19:   rdata_o = r_ts;
-      8'h1a:   rdata_o = r_ta;
-      8'h1b:   rdata_o = r_gp;
-      8'h1c:   rdata_o = r_lags;
-      8'h1d:   rdata_o = r_pk;
-      8'h1e:   rdata_o = r_pk2;
-      default: rdata_o = '0;
+      8'h00:   rdata = r_ctrl;
+      8'h01:   rdata = status_i;
+      8'h02:   rdata = {16'b0, far_status_i};
+      8'h03:   rdata = prbs_err_i;
+      8'h04:   rdata = prbs_words_i;
+      8'h05:   rdata = echo_info_i;
+      8'h06:   rdata = Id;
+      8'h07:   rdata = {16'b0, slot_err_i};
+      8'h08:   rdata = r_a;
+      8'h09:   rdata = r_h;
+      8'h0a:   rdata = r_g;
+      8'h0b:   rdata = r_t;
+      8'h0c:   rdata = live_a_i;
+      8'h0d:   rdata = live_h_i;
+      8'h0e:   rdata = live_g_i;
+      8'h0f:   rdata = live_t_i;
+      8'h10:   rdata = r_seed;
+      8'h11:   rdata = r_cal;
+      8'h12:   rdata = r_echo;
+      8'h13:   rdata = r_echo2;
+      8'h14:   rdata = r_tl;
+      8'h15:   rdata = r_tc;
+      8'h16:   rdata = r_te;
+      8'h17:   rdata = r_tp;
+      8'h18:   rdata = r_tm;
+      8'h19:   rdata = r_ts;
+      8'h1a:   rdata = r_ta;
+      8'h1b:   rdata = r_gp;
+      8'h1c:   rdata = r_lags;
+      8'h1d:   rdata = r_pk;
+      8'h1e:   rdata = r_pk2;
+      default: rdata = '0;
     endcase
   end
 

@@ -47,6 +47,8 @@ class Bus:
         self.we.value = 0
 
     async def read(self, addr):
+        # kd_regs registers its read data: the word at the address set after one
+        # edge leaves at the next one, and is read at that edge.
         await RisingEdge(self.clk)
         self.addr.value = addr
         await RisingEdge(self.clk)

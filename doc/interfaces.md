@@ -256,6 +256,16 @@ sa1_tl_o, sa1_th_o[5:0], cal_o, dly_o[5:0]; status mode_o[1:0]
 (0 idle, 1 bidirectional, 2 one-way transmit, 3 one-way receive),
 done_o, cal_fail_o, echo_fail_o, timeout_o.
 
+Register reads take one core cycle: reg_rdata_o is a register, and after a
+core clock edge it holds the word that stood at reg_addr_i just before that
+edge (0 in reset). A reader sets the address after one edge and takes the data
+after the next; a write taken on an edge reads back from the edge after it.
+The transmit gearbox's reader (ck2tx) takes its start a word clock after it
+finds it, at the entry it would have taken, and so begins in that entry's
+second half: the first low byte after a start goes out as idle, and every
+entry after it leaves on the word clocks it did before (the same latency at
+every divider phase).
+
 Lane training entry: `python3 tests/logic/train.py --figures F --phase P
 --seed S --out codes.json` runs the two-end bring-up on the model (both ends
 made from F) and writes both ends' final codes, modes and status as JSON
