@@ -326,11 +326,12 @@ module kd_echo_search #(
   logic [4:0]        na4_q;
   tok_t              t4_q;
   logic              lms4_q, lag4_q, frm4_q, pk4_q;  // the word's kind, decoded
+  logic              fresh4_q;                       // a lag's first word (its sum starts afresh), decoded
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       for (int c = 0; c < 8; c++) s4_q[c] <= '0;
       fc4_q[0] <= '0; fc4_q[1] <= '0; na4_q <= '0; t4_q <= '0;
-      lms4_q <= 1'b0; lag4_q <= 1'b0; frm4_q <= 1'b0; pk4_q <= 1'b0;
+      lms4_q <= 1'b0; lag4_q <= 1'b0; frm4_q <= 1'b0; pk4_q <= 1'b0; fresh4_q <= 1'b0;
     end else begin
       for (int c = 0; c < 8; c++) s4_q[c] <= s[c];
       fc4_q[0] <= (t3_q.sub) ? -fc[0] : fc[0];   // the high end's sums less the low end's
@@ -339,6 +340,7 @@ module kd_echo_search #(
       t4_q     <= t3_q;
       lms4_q   <= t3_q.v && !flush && (t3_q.kind == KLms || t3_q.kind == KPeak);
       lag4_q   <= t3_q.v && !flush && t3_q.kind == KLag;
+      fresh4_q <= t3_q.v && !flush && t3_q.kind == KLag && t3_q.first;
       frm4_q   <= t3_q.v && !flush && t3_q.kind == KFrame;
       pk4_q    <= t3_q.v && !flush && t3_q.kind == KPeak;
     end
@@ -371,12 +373,7 @@ module kd_echo_search #(
       logic [SW-7:0] hi, hp, hm;
       logic [6:0]    sum;
       logic          up, dn;
-      // the lag search's first word of a lag starts its sum afresh
-      if (c == 0 && lag4_q && t4_q.first) begin
-        lo = '0; hi = '0; hp = (SW-6)'(1); hm = '1;
-      end else begin
-        lo = alo_q[c]; hi = ahi_q[c]; hp = ahp_q[c]; hm = ahm_q[c];
-      end
+      lo = alo_q[c]; hi = ahi_q[c]; hp = ahp_q[c]; hm = ahm_q[c];
       sum = {1'b0, lo} + {1'b0, s4_q[c][5:0]};
       up  = sum[6] && !s4_q[c][5];
       dn  = !sum[6] && s4_q[c][5];
@@ -385,6 +382,15 @@ module kd_echo_search #(
       ahi_n[c] = up ? hp : dn ? hm : hi;
       ahp_n[c] = up ? hp + 1'b1 : (dn ? hi : hp);
       ahm_n[c] = dn ? hm - 1'b1 : (up ? hi : hm);
+      // the lag search's first word of a lag starts its sum afresh: the regressor
+      // alone, sign-extended, with its one more and one less (picked last, so that
+      // the choice is not in front of the add)
+      if (c == 0 && fresh4_q) begin
+        alo_n[c] = s4_q[c][5:0];
+        ahi_n[c] = {(SW-6){s4_q[c][5]}};
+        ahp_n[c] = s4_q[c][5] ? '0 : (SW-6)'(1);
+        ahm_n[c] = s4_q[c][5] ? {{(SW-7){1'b1}}, 1'b0} : '1;
+      end
     end
     for (int c = 0; c < 8; c++) acc_q[c] = {ahi_q[c], alo_q[c]};
   end

@@ -102,9 +102,19 @@ module kd_seq (
   logic        lshort_q;          // t_listen_i at most 1
   logic        lend;              // the listening time-out's end: t_q + 1 >= t_listen_i
   logic [23:0] prbs_clr_q, prbs_end_q; // the PRBS slot's counting window
-  logic [11:0] pe_lo_q;           // t_prbs - t_prbs / 4 in two steps: the low 12 bits,
-  logic        pe_bo_q;           // their borrow,
-  logic [11:0] pe_ahi_q, pe_bhi_q;// and the high halves of both
+  logic [6:0]  pe_d_q [4];        // t_prbs - t_prbs / 4 in two steps: each 6-bit chunk's {borrow, difference},
+  logic [6:0]  pe_m_q [4];        // and that less one; the borrows then pick chunk by chunk
+  logic [23:0] pe_sum;            // (a 12-bit subtraction in a row is too slow at the slow corner)
+  logic [23:0] pe_quarter;
+  assign pe_quarter = {2'b0, t_prbs_i[23:2]};
+  always_comb begin
+    logic br;
+    br = 1'b0;
+    for (int k = 0; k < 4; k++) begin
+      pe_sum[6*k +: 6] = br ? pe_m_q[k][5:0] : pe_d_q[k][5:0];
+      br               = br ? pe_m_q[k][6]   : pe_d_q[k][6];
+    end
+  end
   // t_q + 1: the low byte adds, the high bits take thi_p_q (t_q's high bits plus one,
   // registered a cycle before) when the low byte carries. That is exact: t_q's low byte
   // is all ones only after an increment from 0xfe, a hold or no change of the high bits
@@ -152,10 +162,10 @@ module kd_seq (
       lshort_q    <= 1'b0;
       prbs_clr_q  <= '0;
       prbs_end_q  <= '0;
-      pe_lo_q     <= '0;
-      pe_bo_q     <= 1'b0;
-      pe_ahi_q    <= '0;
-      pe_bhi_q    <= '0;
+      for (int k = 0; k < 4; k++) begin
+        pe_d_q[k] <= '0;
+        pe_m_q[k] <= '0;
+      end
     end else begin
       thi_p_q <= t_q[23:8] + 16'd1;
       case (st_q)
@@ -181,10 +191,11 @@ module kd_seq (
       lnear_q     <= (t_q == listen_m2_q);
       lshort_q    <= (t_listen_i <= 24'd1);
       prbs_clr_q  <= t_prbs_i >> 2;
-      {pe_bo_q, pe_lo_q} <= {1'b0, t_prbs_i[11:0]} - {1'b0, t_prbs_i[13:2]};
-      pe_ahi_q    <= t_prbs_i[23:12];
-      pe_bhi_q    <= {2'b0, t_prbs_i[23:14]};
-      prbs_end_q  <= {pe_ahi_q - pe_bhi_q - {11'b0, pe_bo_q}, pe_lo_q};
+      for (int k = 0; k < 4; k++) begin
+        pe_d_q[k] <= {1'b0, t_prbs_i[6*k +: 6]} - {1'b0, pe_quarter[6*k +: 6]};
+        pe_m_q[k] <= {1'b0, t_prbs_i[6*k +: 6]} + {1'b1, ~pe_quarter[6*k +: 6]};
+      end
+      prbs_end_q  <= pe_sum;
     end
   end
 
@@ -301,7 +312,8 @@ module kd_seq (
 
   // ---- the steps
   logic       ack_arm_q, ack_lost_q, pause_q;
-  logic [15:0] pc_q;      // pause cycles left
+  logic [15:0] pc_q;      // pause cycles left: the low byte counts, the high byte takes its borrow a cycle later
+  logic        pc_b_q;    // the low byte wrapped last cycle (it reads 0xff then, so pc_q is not yet 0)
   logic       rx_final;
 
   assign rx_final = far_valid_o && rx_ok_o;
@@ -337,6 +349,7 @@ module kd_seq (
       ack_lost_q     <= 1'b0;
       pause_q        <= 1'b0;
       pc_q           <= '0;
+      pc_b_q         <= 1'b0;
     end else begin
       cal_start_o  <= 1'b0;
       cal_abort_o  <= 1'b0;
@@ -495,13 +508,16 @@ module kd_seq (
         end
       endcase
 
-      // our own pause, which may outlast the last slot
+      // our own pause, which may outlast the last slot (pc_q counted by bytes)
+      pc_b_q <= 1'b0;
       if (pause_q) begin
         if (pc_q == '0) begin
           pause_q      <= 1'b0;
           fwd_clk_en_o <= 1'b1;
         end else begin
-          pc_q <= pc_q - 1'b1;
+          pc_q[7:0]  <= pc_q[7:0] - 1'b1;
+          pc_q[15:8] <= pc_q[15:8] - {7'b0, pc_b_q};
+          pc_b_q     <= pc_q[7:0] == '0;
         end
       end
     end
