@@ -75,16 +75,16 @@ module kd_fifo_async #(
     // For a reader at least as fast as the writer, so that the pointer it sees
     // moves a step a read cycle at most. Ready: that pointer leaves start ..
     // start + Lead, found by gray compares against codes made from start_q a
-    // cycle after arming (it takes Lead + 1 cycles at least) and registered:
-    // the reader starts a cycle later than unstaged, at the same entry
-    // (start + 1, the seen pointer less Lead), so a reader that takes an entry
+    // cycle after arming (it takes Lead + 1 cycles at least) and registered
+    // with the seen pointer less Lead: the reader starts a cycle later than
+    // unstaged, at the same entry, so a reader that takes an entry
     // in two cycles starts in its second (kd_gbx_tx) and the entries keep
     // their cycles. The distance is checked on registered copies of the
     // pointer and of rptr_q and acts two cycles late (a lost place only).
     logic [AW:0] sg_q [Lead+1];
     logic [AW:0] wb_q, rptr_d_q, gap_d;
     logic        armed2_q, run_d_q, bad_q, ready_q, hit;
-    logic [AW:0]      rs_q;    // start + 1, registered (taken at least Lead + 1 cycles after arming)
+    logic [AW:0]      rs_q;    // the seen pointer less Lead, registered with ready_q
     always_ff @(posedge rclk_i or negedge rrst_ni) begin
       if (!rrst_ni) begin
         for (int k = 0; k <= Lead; k++) sg_q[k] <= '0;
@@ -96,7 +96,7 @@ module kd_fifo_async #(
         ready_q  <= 1'b0;
         rs_q     <= '0;
       end else begin
-        rs_q     <= start_q + (AW + 1)'(1);
+        rs_q     <= wbin_s - (AW + 1)'(Lead);
         for (int k = 0; k <= Lead; k++) sg_q[k] <= (start_q + (AW + 1)'(k)) ^ ((start_q + (AW + 1)'(k)) >> 1);
         wb_q     <= wbin_s;
         rptr_d_q <= rptr_q;
