@@ -41,17 +41,41 @@
   kd_seq -651 -> +47, kd_offset_cal -143 -> +263, kd_regs +149 -> +162, the analog codes'
   ports (sa0_th_o, ...) -157 -> +263; hold at ss +4 ps or more. The registers went from 1931
   to 3181.
-- Left: the synthesised netlist misses the +150 ps wanted for wires and the tree on four
-  kinds of path. kd_seq's pause counter (pc_q, a 16-bit decrement, +47) and kd_echo_search's
-  sums' carry-select (+92): the stock flow's synthesis extracts adders, counters and
-  compares into chains of the kit's half- and full-adder cells (ADDER_MAP_FILE), about 45 ps
-  a bit at ss, and the same RTL lands up to 100 ps apart from one synthesis to the next
-  (kd_echo_search +67 on fb0f3a9, +39 on 3a6087b, +92 on d87bcce; fb0f3a9 with
-  ADDER_MAP_FILE empty: +80). Two are not the echo search's: kd_gbx_tx's FIFO read pointer
-  on ck2tx (-236 before, -131 to -380 after from one synthesis to the next, -185 on d87bcce,
-  its RTL unchanged: the gray pointer's decode, the distance and the compare in one 500 ps
-  cycle; a register after the decode would mend it at the cost of up to one core cycle of
-  transmit latency), and reg_rdata_o (-279 before, -123 after: the register read is
-  combinational from reg_addr_i, with 300 ps in and 300 ps out of the 1000 ps budget). The
+  The last misses (ea249f9, 23b403b, 64545b2): kd_regs registers its read data (a read takes
+  one core cycle, as the interfaces document says; the logic bench already took the data an
+  edge after the address). kd_fifo_async gets a staged reader, kd_gbx_tx's on ck2tx, with no
+  decode or subtraction between the synchroniser and its registers: it finds its start by gray
+  compares against codes made from the start pointer, registered with the seen pointer less
+  Lead, and starts a word clock later at the entry it would have taken (its first low byte
+  idle, every entry after on its old word clocks); its distance check runs on registered
+  copies and stops a lost reader two cycles late; it reads through a one-hot entry select, and
+  both FIFOs write through one. A first try that registered the decoded pointer moved the
+  transmit latency by a core word at the logic bench's phases (every echo lag 16 bits longer)
+  and echo_beyond missed (end A's lag search settled at lag 18, its codes never reaching a
+  range end): the start must keep its entry and its word clock. Taking the start pointer plus
+  one as that entry (23b403b) holds only while the seen pointer moves a step a cycle: it jumps
+  as the reader leaves reset, and late_clock's end B started at another entry (lag 27 against
+  90, its case still passing). kd_seq counts its pause by bytes with the borrow registered and
+  makes the PRBS window's end (t_prbs - t_prbs / 4) of 6-bit chunks whose borrows pick between
+  each chunk's difference and that less one; kd_echo_search takes a lag's first word as a pick
+  after the lag sum's add. The logic bench on 64545b2 prints every figure as on d87bcce
+  (failures 0, loops 2, beyond-trim 1, modes 3, time-outs 2, eight two-end cases agreed, PRBS
+  errors 0, injected 3, echo_gap 2.17 mV) with the same lags and codes in its cases; the
+  training at phases 0, 4, 8, 12 (train_gaps.py, the lane's seed, tt figures, on 64545b2,
+  2026-12-21) gives 1.29, 2.54, 2.00, 1.07 mV with the same codes at end A as on 3a6087b.
+  Measured as above on 64545b2 (2026-12-21), d87bcce -> 64545b2: reg_rdata_o -123 -> +563 (the
+  read mux now ends at kd_regs' registers, +155), kd_gbx_tx's read pointer -185 -> +75 (its
+  transmit word, -116 behind it, -> +138), kd_seq +47 -> +114 (its pause counter off the
+  list), kd_gbx_rx's write on ck2rx +51 -> +79, kd_echo_search +92 -> +82, the th trims +112
+  -> +144, kd_regs +162 -> +155, kd_prbs7_chk +284 -> +290, kd_offset_cal +263 -> +311, the
+  analog codes' ports +263 -> +403; hold at ss +5.3 ps or more. The registers went from 3181
+  to 3315.
+- Left: no setup miss in the synthesised netlist at ss; three kinds of path stay under +100 ps
+  (and more under the +150 ps wanted for wires and the tree): kd_gbx_tx's read pointer (+75:
+  the run flag through the reader's priority into rptr_q), kd_gbx_rx's write on ck2rx (+79:
+  the push, one register, drives the 128 entry flops and the pointers through a buffer tree),
+  and kd_echo_search's sums (+82). The stock synthesis still lands the same RTL up to about
+  100 ps apart (kd_echo_search +7 to +118 from one synthesis to the next on the way to
+  64545b2, kd_seq +70 to +114), so a margin under 100 ps may close or open in the flow. The
   asynchronous group's recovery checks on the reset net (one driver, about 1600 pins, before
   placement buffers it) are no logic depth.
