@@ -71,25 +71,132 @@ module kd_seq (
 
   state_e      st_q;
   logic [23:0] t_q;       // cycles in this step
-  logic [23:0] len;       // this slot's length
   logic        last;      // last cycle of this slot
   logic        mine;      // a slot of this end's own
   logic        cal_ok_q, echo_ok_q, prbs_ok_q;
 
   // ---- slot lengths
+  // A slot ends where t_q + 1 reaches its length. The length is selected into len_q a
+  // cycle after the slot starts, less 2 in two more cycles (lm2_q, the low 12 bits and
+  // their borrow first), and near_q is t_q == len - 2 a cycle ahead of the end: the
+  // end from t_q = 4 on. A slot of at most 4 cycles ends on its length's low 3 bits,
+  // registered with whether the length is 8 or more. The listening time-out the same,
+  // from t_listen_i directly. No compare or sum over 24 bits stays on the path into the
+  // state (the 1 GHz core at the slow corner: doc/failures/flow-echo-search-depth.md);
+  // the end is found by equality, so a length written below the time already spent
+  // in its slot ends that slot only when t_q comes round (2^24 cycles): the lengths
+  // are written before the start bit.
+  logic [23:0] len_q;             // this slot's length (from t_q = 1)
+  logic [11:0] lm_lo_q, lm_hi_q;  // len_q - 2: the low 12 bits, the high ones as they are,
+  logic        lm_bo_q;           // and the low part's borrow
+  logic [23:0] lm2_q;             // len_q - 2 (from t_q = 3)
+  logic        near_q;            // t_q + 1 will reach the slot's length
+  logic [2:0]  lo3;               // this slot's length's low 3 bits
+  logic        big;               // and whether it is 8 or more
+  logic [17:0] lo3_q;             // t_cal, t_echo, t_prbs, t_mark, t_stat, t_ack: low 3 bits,
+  logic [5:0]  big_q;             // and 8 or more
+  logic [11:0] ll_lo_q, ll_hi_q;  // t_listen_i - 2 in two steps
+  logic        ll_bo_q;
+  logic [23:0] listen_m2_q;
+  logic        lnear_q;           // t_q + 1 will reach the listening time-out
+  logic        lshort_q;          // t_listen_i at most 1
+  logic        lend;              // the listening time-out's end: t_q + 1 >= t_listen_i
+  logic [23:0] prbs_clr_q, prbs_end_q; // the PRBS slot's counting window
+  logic [6:0]  pe_d_q [4];        // t_prbs - t_prbs / 4 in two steps: each 6-bit chunk's {borrow, difference},
+  logic [6:0]  pe_m_q [4];        // and that less one; the borrows then pick chunk by chunk
+  logic [23:0] pe_sum;            // (a 12-bit subtraction in a row is too slow at the slow corner)
+  logic [23:0] pe_quarter;
+  assign pe_quarter = {2'b0, t_prbs_i[23:2]};
+  always_comb begin
+    logic br;
+    br = 1'b0;
+    for (int k = 0; k < 4; k++) begin
+      pe_sum[6*k +: 6] = br ? pe_m_q[k][5:0] : pe_d_q[k][5:0];
+      br               = br ? pe_m_q[k][6]   : pe_d_q[k][6];
+    end
+  end
+  // t_q + 1: the low byte adds, the high bits take thi_p_q (t_q's high bits plus one,
+  // registered a cycle before) when the low byte carries. That is exact: t_q's low byte
+  // is all ones only after an increment from 0xfe, a hold or no change of the high bits
+  // (a clear leaves it 0), so the high bits were the same a cycle before. An increment
+  // through 24 bits in a row is too slow at the slow corner.
+  logic [15:0] thi_p_q;
+  function automatic logic [23:0] inc24(input logic [23:0] x, input logic [15:0] hp);
+    return {(&x[7:0]) ? hp : x[23:8], x[7:0] + 8'd1};
+  endfunction
+
   always_comb begin
     case (st_q)
-      CalA, CalB:   len = t_cal_i;
-      EchoA, EchoB: len = t_echo_i;
-      Prbs:         len = t_prbs_i;
-      Mark:         len = t_mark_i;
-      Stat:         len = t_stat_i;
-      Ack:          len = t_ack_i;
-      Pat:          len = 24'd8;
-      default:      len = {8'b0, (guard_i < GuardMin) ? GuardMin : guard_i};
+      CalA, CalB:   begin lo3 = lo3_q[2:0];   big = big_q[0]; end
+      EchoA, EchoB: begin lo3 = lo3_q[5:3];   big = big_q[1]; end
+      Prbs:         begin lo3 = lo3_q[8:6];   big = big_q[2]; end
+      Mark:         begin lo3 = lo3_q[11:9];  big = big_q[3]; end
+      Stat:         begin lo3 = lo3_q[14:12]; big = big_q[4]; end
+      Ack:          begin lo3 = lo3_q[17:15]; big = big_q[5]; end
+      default:      begin lo3 = 3'd0;         big = 1'b1;     end  // Pat 8, a guard at least GuardMin
     endcase
-    last = (t_q + 1'b1 >= len);
+    // t_q < 4: the end where len <= t_q + 1
+    last = (t_q[23:2] == '0) ? (!big && {1'b0, lo3} <= {1'b0, t_q[2:0]} + 4'd1) : near_q;
+    lend = (t_q == '0) ? lshort_q : lnear_q;
     mine = ((st_q == CalA || st_q == EchoA) && role_a_i) || ((st_q == CalB || st_q == EchoB) && !role_a_i);
+  end
+
+  // the length registers are written before the start bit; a write reaches these a
+  // cycle later, the PRBS window's end and the listening time-out's two
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      len_q       <= '0;
+      thi_p_q     <= 16'd1;
+      lm_lo_q     <= '0;
+      lm_hi_q     <= '0;
+      lm_bo_q     <= 1'b0;
+      lm2_q       <= '0;
+      near_q      <= 1'b0;
+      lo3_q       <= '0;
+      big_q       <= '0;
+      ll_lo_q     <= '0;
+      ll_hi_q     <= '0;
+      ll_bo_q     <= 1'b0;
+      listen_m2_q <= '0;
+      lnear_q     <= 1'b0;
+      lshort_q    <= 1'b0;
+      prbs_clr_q  <= '0;
+      prbs_end_q  <= '0;
+      for (int k = 0; k < 4; k++) begin
+        pe_d_q[k] <= '0;
+        pe_m_q[k] <= '0;
+      end
+    end else begin
+      thi_p_q <= t_q[23:8] + 16'd1;
+      case (st_q)
+        CalA, CalB:   len_q <= t_cal_i;
+        EchoA, EchoB: len_q <= t_echo_i;
+        Prbs:         len_q <= t_prbs_i;
+        Mark:         len_q <= t_mark_i;
+        Stat:         len_q <= t_stat_i;
+        Ack:          len_q <= t_ack_i;
+        Pat:          len_q <= 24'd8;
+        default:      len_q <= {8'b0, (guard_i < GuardMin) ? GuardMin : guard_i};
+      endcase
+      {lm_bo_q, lm_lo_q} <= {1'b0, len_q[11:0]} - 13'd2;
+      lm_hi_q     <= len_q[23:12];
+      lm2_q       <= {lm_hi_q - {11'b0, lm_bo_q}, lm_lo_q};
+      near_q      <= (t_q == lm2_q);
+      lo3_q       <= {t_ack_i[2:0], t_stat_i[2:0], t_mark_i[2:0], t_prbs_i[2:0], t_echo_i[2:0], t_cal_i[2:0]};
+      big_q       <= {|t_ack_i[23:3], |t_stat_i[23:3], |t_mark_i[23:3],
+                      |t_prbs_i[23:3], |t_echo_i[23:3], |t_cal_i[23:3]};
+      {ll_bo_q, ll_lo_q} <= {1'b0, t_listen_i[11:0]} - 13'd2;
+      ll_hi_q     <= t_listen_i[23:12];
+      listen_m2_q <= {ll_hi_q - {11'b0, ll_bo_q}, ll_lo_q};
+      lnear_q     <= (t_q == listen_m2_q);
+      lshort_q    <= (t_listen_i <= 24'd1);
+      prbs_clr_q  <= t_prbs_i >> 2;
+      for (int k = 0; k < 4; k++) begin
+        pe_d_q[k] <= {1'b0, t_prbs_i[6*k +: 6]} - {1'b0, pe_quarter[6*k +: 6]};
+        pe_m_q[k] <= {1'b0, t_prbs_i[6*k +: 6]} + {1'b1, ~pe_quarter[6*k +: 6]};
+      end
+      prbs_end_q  <= pe_sum;
+    end
   end
 
   // ---- start pattern (64 ones, 64 zeros) detector, any word boundary
@@ -205,7 +312,8 @@ module kd_seq (
 
   // ---- the steps
   logic       ack_arm_q, ack_lost_q, pause_q;
-  logic [15:0] pc_q;      // pause cycles left
+  logic [15:0] pc_q;      // pause cycles left: the low byte counts, the high byte takes its borrow a cycle later
+  logic        pc_b_q;    // the low byte wrapped last cycle (it reads 0xff then, so pc_q is not yet 0)
   logic       rx_final;
 
   assign rx_final = far_valid_o && rx_ok_o;
@@ -241,6 +349,7 @@ module kd_seq (
       ack_lost_q     <= 1'b0;
       pause_q        <= 1'b0;
       pc_q           <= '0;
+      pc_b_q         <= 1'b0;
     end else begin
       cal_start_o  <= 1'b0;
       cal_abort_o  <= 1'b0;
@@ -248,7 +357,7 @@ module kd_seq (
       echo_abort_o <= 1'b0;
       chk_clr_o    <= 1'b0;
       slip_clr_o   <= 1'b0;
-      t_q          <= t_q + 1'b1;
+      t_q          <= inc24(t_q, thi_p_q);
 
       case (st_q)
         Off: begin
@@ -268,7 +377,7 @@ module kd_seq (
           if (present_i) begin
             t_q  <= '0;
             st_q <= Guard0;
-          end else if (t_q + 1'b1 >= t_listen_i) begin
+          end else if (lend) begin
             timeout_o      <= 1'b1;
             timeout_step_o <= 3'd1;
             st_q           <= Fail;
@@ -280,7 +389,7 @@ module kd_seq (
             fwd_clk_en_o <= 1'b1;
             t_q          <= '0;
             st_q         <= WaitPat;
-          end else if (t_q + 1'b1 >= t_listen_i) begin
+          end else if (lend) begin
             timeout_o      <= 1'b1;
             timeout_step_o <= 3'd2;
             st_q           <= Fail;
@@ -298,7 +407,7 @@ module kd_seq (
           if (pat_seen) begin
             t_q  <= '0;
             st_q <= G1;
-          end else if (t_q + 1'b1 >= t_listen_i) begin
+          end else if (lend) begin
             timeout_o      <= 1'b1;
             timeout_step_o <= 3'd3;
             st_q           <= Fail;
@@ -320,8 +429,8 @@ module kd_seq (
               fwd_clk_en_o <= 1'b0;
             end
           end
-          if (st_q == Prbs && t_q == (t_prbs_i >> 2)) chk_clr_o <= 1'b1;
-          if (st_q == Prbs && t_q == t_prbs_i - (t_prbs_i >> 2)) begin
+          if (st_q == Prbs && t_q == prbs_clr_q) chk_clr_o <= 1'b1;
+          if (st_q == Prbs && t_q == prbs_end_q) begin
             prbs_ok_q  <= chk_lock_i && !chk_lol_i && chk_err_i == '0 && chk_words_i != '0;
             slot_err_o <= (chk_err_i > 32'h0000_ffff) ? 16'hffff : chk_err_i[15:0];
           end
@@ -399,13 +508,16 @@ module kd_seq (
         end
       endcase
 
-      // our own pause, which may outlast the last slot
+      // our own pause, which may outlast the last slot (pc_q counted by bytes)
+      pc_b_q <= 1'b0;
       if (pause_q) begin
         if (pc_q == '0) begin
           pause_q      <= 1'b0;
           fwd_clk_en_o <= 1'b1;
         end else begin
-          pc_q <= pc_q - 1'b1;
+          pc_q[7:0]  <= pc_q[7:0] - 1'b1;
+          pc_q[15:8] <= pc_q[15:8] - {7'b0, pc_b_q};
+          pc_b_q     <= pc_q[7:0] == '0;
         end
       end
     end

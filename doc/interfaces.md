@@ -69,6 +69,9 @@ Per slicer, both slicers at once, far end idle (mid-level), cal = 1:
 4. cal_fail when a final code is 0 or 63 and the majority at that code still
    points past the range end (no flip within range).
 
+In the RTL a trial's decisions are counted a cycle after they arrive (the 1 GHz
+core at the slow corner): a trial takes settle + 1 + N/8 + 2 cycles.
+
 ## The echo search (kd_echo_search; the model runs the same rule)
 
 Far end idle, own PRBS on, cal = 0, from the model's codes. Sign-sign LMS
@@ -124,6 +127,17 @@ on both trims').
 | | 29:24 | pk_d0, starting threshold in th codes (8) |
 | ECHO_PEAK2 0x1E | 7:0 | pk_elo (4) |
 | | 15:8 | pk_ehi (24) |
+
+Cycle timing, for the 1 GHz core at the slow corner (the failure note 'Flow:
+the echo search's datapath is four core cycles deep at the slow corner'): the
+search is pipelined, each decision word reaching its block's sums five cycles
+after it arrives and the steps it asks for seven. A block (LMS or refinement)
+takes settle + 1 + block + 6 + 1 cycles, the high half of a frame settle + 1 +
+block/2 and its low half 6 more, the lag search settle + 1 + lags x align + 9;
+the codes, settle counts and sums are those of the search without stages. The
+search's slot (T_ECHO) must hold its longest run: 3820 cycles at the logic
+bench's settings (its slot 3936). The th trims reach the slicers one cycle after
+the echo search or the offset calibration changes them (kd_top registers them).
 
 `model/peak.py` is the model's own answer at one phase: a direct search of
 its tables for the codes of least peak residual (noise-free, both slicers'
@@ -241,6 +255,16 @@ h1_o..h4_o[4:0] and g2_o, g3_o[3:0] (sign-magnitude), sa0_tl_o, sa0_th_o,
 sa1_tl_o, sa1_th_o[5:0], cal_o, dly_o[5:0]; status mode_o[1:0]
 (0 idle, 1 bidirectional, 2 one-way transmit, 3 one-way receive),
 done_o, cal_fail_o, echo_fail_o, timeout_o.
+
+Register reads take one core cycle: reg_rdata_o is a register, and after a
+core clock edge it holds the word that stood at reg_addr_i just before that
+edge (0 in reset). A reader sets the address after one edge and takes the data
+after the next; a write taken on an edge reads back from the edge after it.
+The transmit gearbox's reader (ck2tx) takes its start a word clock after it
+finds it, at the entry it would have taken, and so begins in that entry's
+second half: the first low byte after a start goes out as idle, and every
+entry after it leaves on the word clocks it did before (the same latency at
+every divider phase).
 
 Lane training entry: `python3 tests/logic/train.py --figures F --phase P
 --seed S --out codes.json` runs the two-end bring-up on the model (both ends
