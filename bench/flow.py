@@ -1,6 +1,6 @@
 """Bench `flow`: kd_top through the stock OpenROAD flow on asap7 at 1 GHz (flow/Makefile).
 
-    python3 bench/flow.py [--work DIR] [--cores N]
+    python3 bench/flow.py [--work DIR] [--cores N] [--through check]
 
 1. synthesis (yosys through the flow, mapped to the slow library), then at once the early
    check (flow/early_check.tcl): the netlist timed with the SDC at the slow corner; a
@@ -14,6 +14,12 @@ Prints 'name = number' lines, each read from a report of this run. A stage that 
 missing report or an unparsed line exits non-zero with no figure for what was not read.
 The early stop is a finding, not a crash: it prints the counts it found and exits 0, with
 no slack, DRC or violation figure, so that every row of the flow fails.
+
+--through check runs step 1 alone (synthesis and the early check, about three minutes on
+two cores) and prints its figures with a line saying that the later stages were not run:
+CI's bench `flow_early` (the whole flow's detailed route takes more than an hour on two
+cores: the failure note 'Flow: the detailed router alone takes more than the 30 minutes on
+two cores'), so that the locked rows on slack, DRC and violations find no figure there.
 """
 
 import argparse
@@ -30,7 +36,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 STAGE_TIMEOUT_S = {"synth": 900, "check": 300, "floorplan": 600, "place": 1200, "cts": 1200,
-                   "route": 2400, "final": 900, "sta": 600}
+                   "route": 6000, "final": 900, "sta": 600}
 CORNERS = ("slow", "fast")
 
 
@@ -124,6 +130,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=None)
     ap.add_argument("--cores", type=int, default=int(os.environ.get("KD_WORKERS", 2)))
+    ap.add_argument("--through", choices=("all", "check"), default="all",
+                    help="the whole flow (all) or synthesis and the early check alone (check)")
     a = ap.parse_args()
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or f"/tmp/kd_flow_bench_{os.getpid()}").resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -155,6 +163,17 @@ def main():
                  [f"flow stopped after synthesis: {unclocked} of {pins} register clock pins see no clock "
                   f"and {unconstrained} endpoints have no constraint (see {reports / 'kd_early_check.log'}); "
                   "no slack, DRC or violation figure is printed"])
+            return 0
+        if a.through == "check":
+            f["unclocked_register_pins"] = unclocked
+            f["unconstrained_endpoints"] = unconstrained
+            f["register_clock_pins"] = pins
+            f["wall_s"] = round(time.time() - t0, 1)
+            f["cpu_s"] = cpu_s(t_cpu0)
+            show([f"stage {k}: {v} s" for k, v in walls.items()] +
+                 ["flow run through the early check alone (--through check): floorplan, placement, "
+                  "clock tree, routing and the final timing were not run, and no slack, DRC or "
+                  "violation figure is printed"])
             return 0
         for name in ("floorplan", "place", "cts", "route", "final", "sta"):
             walls[name] = stage(name, work, a.cores)
