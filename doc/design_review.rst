@@ -149,12 +149,12 @@ signoff/pending with its reason.
      - offset calibration absorbs the echo amplitude error
      - serious
      - the slicer's inputs shorted during calibration (cal)
-     - ``logic`` case echo_away; ``lane``: amplitude residual 0.55 / 3.93 / 0.10 mV against the model's −1.01 / 0.94 / −1.70 mV at tt / ss / ff (one ec step 1.37 / 1.07 / 1.68 mV)
+     - ``logic`` case echo_away; ``lane`` (the clean-clone CI of 77f8cd0): amplitude residual on steady own bits −1.64 / −1.70 / 0.59 mV against the model's −1.69 / −0.99 / 0.81 mV at tt / ss / ff (one ec step 1.36 / 1.27 / 1.68 mV)
    * - R-12
      - segment superposition misplaces ec
      - serious
      - all 64 ec codes and every tap code measured as tables; the model interpolates
-     - ``blocks``: echo deck tables; ``lane``: amplitude residual 1.1 / 2.8 / 1.1 ec steps from the model's at tt / ss / ff (0.55 against −1.01, 3.93 against 0.94, 0.10 against −1.70 mV): over the one step asked (pending: echo_amplitude_model; within it at tt in the clean-clone CI of 7ee49ab)
+     - ``blocks``: echo deck tables; ``lane`` (the clean-clone CI of 77f8cd0): the amplitude residual on steady own bits (no own edge's crossing within a UI either side, e685ff2; the failure note 'Lane: the amplitude residual read on the next own edge') within one ec step of the model's at every corner: 0.05 / 0.56 / 0.13 steps (−1.64 against −1.69, −1.70 against −0.99, 0.59 against 0.81 mV); on the decisions whose next own edge has begun, printed apart, 4.94 / 5.25 / 0.20 against −0.24 / 3.20 / 0.42 mV (the reference's edge timing, not the amplitude); 1.1 / 2.8 / 1.1 steps in the CI of 2bb9847 with the old window
    * - R-13
      - status runs unframed; slots offset by more than a run
      - serious
@@ -169,12 +169,12 @@ signoff/pending with its reason.
      - the package trace and the far end return through the board's ground: the rails bounce in common mode, the slicers sit +7.6 and −3.6 mV apart, 25.03 mV residual echo at ss
      - serious
      - the channels' reference conductor and every far-end part on the supply network's package-plane node (bench/supply.sp's pks, a port), the board source alone on node 0, the network's values kept; every deck with a channel or the far end follows; the supply deck measures the rails' common mode against the plane and its share at the slicer input, which the model adds to the residual peak (share × half the peak to peak) and to sigma_A (share × rms)
-     - ``blocks``: the rails' common mode 6.80 / 4.68 / 8.92 mV peak to peak, share 0.511 / 0.510 / 0.517 at tt / ss / ff; ``lane``: residual echo 13.5 / 20.2 / 10.7 mV (was 18.8 / 25.03 / 12.0), each slicer's mean offset from the model sa0 2.74 / 3.81 / 1.56, sa1 0.19 / 3.39 / 1.43 mV (split 2.6 / 0.4 / 0.1 mV, was 11.5 at ss); ``units``: tests/model/test_rail_cm.py
+     - ``blocks``: the rails' common mode 6.80 / 4.68 / 8.92 mV peak to peak, share 0.511 / 0.510 / 0.517 at tt / ss / ff; ``lane``: residual echo 13.5 / 20.2 / 10.7 mV (was 18.8 / 25.03 / 12.0); 16.6 / 17.9 / 10.0 mV in the clean-clone CI of 77f8cd0, each slicer's mean offset from the model sa0 2.74 / 3.81 / 1.56, sa1 0.19 / 3.39 / 1.43 mV (split 2.6 / 0.4 / 0.1 mV, was 11.5 at ss); ``units``: tests/model/test_rail_cm.py
    * - R-16
      - the RTL's echo codes leave 5 to 7 mV on the model's own tables
      - serious
-     - model.peak searches the model's tables for the least peak at a phase (with the rails' common mode, as the RTL's peak is judged); kd_echo_search goes on from its sign-sign LMS to a peak refinement (each slicer's th trim moved off its calibrated value as a threshold, a dead-zone LMS on the decisions beyond it, the last blocks' codes averaged) and judges ee's frame again at the LMS's codes; the lag search judges neighbouring lags in pairs; the range-end rule is judged where the LMS ends; project row echo_gap
-     - ``lane``: echo_gap 2.57 / 3.00 / 2.37 mV at tt / ss / ff against 2 (**unmet**, pending after two recorded attempts; 3.19 / 6.77 / 4.38 before); ``logic`` case echo_phases: worst 1.91 mV over 16 phases; ``units``: tests/model/test_peak.py
+     - model.peak searches the model's tables for the least peak at a phase (with the rails' common mode, as the RTL's peak is judged); kd_echo_search goes on from its sign-sign LMS to a peak refinement (each slicer's th trim moved off its calibrated value as a threshold, a dead-zone LMS on the decisions beyond it, the last blocks' codes averaged) and judges ee's frame again at the LMS's codes; the lag search judges neighbouring lags in pairs; the range-end rule is judged where the LMS ends; the held h1 steps up while ee rests at its slow range end, and ee's frame is chosen by the sense its loop steps against; project row echo_gap
+     - ``lane`` (the clean-clone CI of 77f8cd0, the logic pipelined for 1 GHz): echo_gap 2.54 / 1.24 / 4.01 mV at tt / ss / ff against 2 (**unmet** at tt and ff; pending after three recorded attempts: 4908ea5 and 1682319; 348572d and 46f686e; 4a47874 and 23c0f9f, the last giving 2.54 / 2.62 / 2.35 mV in the clean-clone CI of 2441262; 3.19 / 6.77 / 4.38 before the first); ``logic`` case echo_phases: worst 2.17 mV over 16 phases; ``units``: tests/model/test_peak.py
    * - R-17
      - the slicer's aperture, setup and hold come from an ideal clock and ideal inputs
      - medium

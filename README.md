@@ -39,38 +39,43 @@ description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules),
 At the three locked corners: tt (TT models, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, ideal
 resistors ×1.15 and capacitors ×1.10) and ff (FF, 0.735 V, 0 °C, ×0.85 and ×0.90), written
 tt / ss / ff. Every figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a
-clean clone of commit 2bb9847 on all 8 cores, 2026-12-21 02:55 to 03:24 UTC: SIGNOFF OPEN, faults
-3 of 3 caught, 1714 s of wall time and 11908 CPU seconds in all**, unless its row names another
-run; the limits are the specification's (signoff/lane.limits.toml) or, marked "project", the
-project's own rows in signoff/lane.toml. "schematic" figures are transistor simulations,
-"model" figures the peak-distortion model's, "logic" the RTL's on the model.
+clean clone of commit 77f8cd0 on 6 cores (taskset -c 0-5; the other two ran the logic's whole
+flow by hand), 2026-12-21 07:50 to 08:36 UTC: SIGNOFF OPEN, faults 4 of 4 caught, 2725 s of wall
+time and 14444 CPU seconds in all**, unless its row names another run; the limits are the
+specification's (signoff/lane.limits.toml) or, marked "project", the project's own rows in
+signoff/lane.toml. "schematic" figures are transistor simulations, "model" figures the
+peak-distortion model's, "logic" the RTL's on the model. The datasheet (doc/datasheet.rst) has
+the same run's figures in tables generated from its logs, the power by block, the model's
+estimates and the logic's layout.
 
 | figure | tt / ss / ff | limit | source, bench |
 |---|---|---|---|
 | PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 / 0 / 0 | 0 | schematic, lane |
 | bits compared (the direction with fewer) | 127 / 127 / 127 | ≥ 127 | schematic, lane |
-| eye height at the slicer input (line − vref), mV | 188.4 / 180.1 / 202.8 | ≥ 60 | schematic, lane |
-| eye width at each slicer's calibrated threshold, UI | 0.854 / 0.846 / 0.861 | ≥ 0.45 | schematic, lane |
-|   at the zero threshold, UI | 0.853 / 0.847 / 0.855 |  | schematic, lane |
-| coded sampling instant from the eye centre, the worse slicer, ps | 2.80 / 1.04 / 1.90 | ≤ 3 | schematic, lane |
-|   sa0; sa1, ps | 0.88 / 1.04 / 1.44; 2.80 / 0.10 / 1.90 |  | schematic, lane |
-|   the model's decision instant after the clock's crossing; each slicer's realised one (sa0; sa1), ps | 4.67 / 6.86 / 3.97; 4.50 / 6.25 / 2.50; 2.75 / 8.75 / −1.50 |  | model and schematic, lane |
-| forwarded clock to data skew at the far pad, ps | 1.36 / 0.20 / 1.97 | ≤ 3 | schematic, lane |
-| local supply noise, peak to peak, mV | 12.2 / 9.2 / 20.2 | ≤ 60 | schematic, lane |
-| energy: this end's TX, RX and clock path (ck8_buf included) / 16 Gb/s, pJ/bit | 0.311 / 0.275 / 0.362 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
-| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV | 13.5 / 20.2 / 10.7 | ≤ 25 | schematic, lane |
-|   the model's worst phase; the model's own peak there, mV | 3 / 4 / 1; 17.1 / 16.2 / 17.3 |  | model, lane |
-|   each slicer's mean offset from the model, sa0; sa1, mV | 2.74 / 3.81 / 1.56; 0.19 / 3.39 / 1.43 |  | schematic and model, lane |
-|   the rails' common mode against the package plane at the decisions, sa0; sa1, mV | −4.32 / −3.79 / −2.77; −0.59 / −1.33 / −2.20 |  | schematic, lane |
-| the RTL's echo codes from the model's least peak at that phase (echo_gap) (project; **unmet**: signoff/pending) | 2.57 / 3.00 / 2.37 | ≤ 2 | logic and model, lane |
-|   the model's least peak there (model.peak), mV | 14.5 / 13.2 / 14.9 |  | model, lane |
-| model's eye error against the lane, % | 1.7 / 3.1 / 4.1 | ≤ 20 | model, lane |
-| model's margin error against the lane, % | 2.9 / 5.7 / 4.7 | ≤ 20 | model, lane |
+| eye height at the slicer input (line − vref), mV | 189.4 / 174.5 / 199.5 | ≥ 60 | schematic, lane |
+| eye width at each slicer's calibrated threshold, UI | 0.854 / 0.849 / 0.851 | ≥ 0.45 | schematic, lane |
+|   at the zero threshold, UI | 0.856 / 0.850 / 0.851 |  | schematic, lane |
+| coded sampling instant from the eye centre, the worse slicer, ps | 2.62 / 1.06 / 2.02 | ≤ 3 | schematic, lane |
+|   sa0; sa1, ps | 0.98 / 1.06 / 1.63; 2.62 / 0.43 / 2.02 |  | schematic, lane |
+|   the model's decision instant after the clock's crossing; each slicer's realised one (sa0; sa1), ps | 4.67 / 6.86 / 3.96; 3.00 / 10.00 / −4.25; 1.50 / 6.25 / 5.25 |  | model and schematic, lane |
+| forwarded clock to data skew at the far pad, ps | 1.27 / 0.36 / 2.15 | ≤ 3 | schematic, lane |
+| local supply noise, peak to peak, mV | 12.4 / 9.3 / 20.1 | ≤ 60 | schematic, lane |
+| energy: this end's TX, RX and clock path (ck8_buf included) / 16 Gb/s, pJ/bit | 0.313 / 0.276 / 0.361 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
+| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV | 16.6 / 17.9 / 10.0 | ≤ 25 | schematic, lane |
+|   the model's worst phase; the model's own peak there, mV | 4 / 3 / 15; 15.6 / 15.0 / 17.0 |  | model, lane |
+|   each slicer's mean offset from the model, sa0; sa1, mV | 3.38 / 3.71 / 1.10; −0.05 / 3.34 / 1.12 |  | schematic and model, lane |
+|   the rails' common mode against the package plane at the decisions, sa0; sa1, mV | −4.27 / −3.54 / −2.43; −0.64 / −1.63 / −2.99 |  | schematic, lane |
+| the RTL's echo codes from the model's least peak at that phase (echo_gap) (project; **unmet** at tt and ff: signoff/pending) | 2.54 / 1.24 / 4.01 | ≤ 2 | logic and model, lane |
+|   the model's least peak there (model.peak), mV | 13.0 / 13.7 / 13.0 |  | model, lane |
+| amplitude residual on steady own bits (no own edge within a UI), the lane; the model's; one ec step, mV (the design review R-12) | −1.64 / −1.70 / 0.59; −1.69 / −0.99 / 0.81; 1.36 / 1.27 / 1.68 | within one step | schematic and model, lane |
+|   the same on decisions whose next own edge has begun, the lane; the model's, mV | 4.94 / 5.25 / 0.20; −0.24 / 3.20 / 0.42 | (printed) | schematic and model, lane |
+| model's eye error against the lane, % | 3.6 / 2.8 / 2.9 | ≤ 20 | model, lane |
+| model's margin error against the lane, % | 4.2 / 4.9 / 3.4 | ≤ 20 | model, lane |
 | training's outcome, end A; end B (1 = bidirectional) (project) | 1 / 1 / 1; 1 / 1 / 1 | 1 | logic on the model, lane |
-| the RTL's codes: ec | 44 / 36 / 47 |  | logic on the model, lane |
-|   ee; h1; h2 | 7 / 7 / 0; −3 / −6 / −2; −9 / −12 / −7 |  | logic on the model, lane |
-|   h3; h4; g2; g3 | 6 / 9 / 7; −3 / −4 / 0; 1 / 4 / 2; 2 / 1 / 7 |  | logic on the model, lane |
-|   trims sa0 tl, th; sa1 tl, th | 29 / 29 / 29, 31 / 31 / 31; 24 / 25 / 24, 35 / 36 / 35 |  | logic on the model, lane |
+| the RTL's codes: ec | 42 / 35 / 47 |  | logic on the model, lane |
+|   ee; h1; h2 | 6 / 6 / 2; −3 / −6 / −2; −10 / −13 / −5 |  | logic on the model, lane |
+|   h3; h4; g2; g3 | 8 / 11 / 2; −3 / −4 / 0; 2 / 5 / 1; 5 / 0 / 4 |  | logic on the model, lane |
+|   trims sa0 tl, th; sa1 tl, th | 28 / 29 / 29, 31 / 31 / 31; 25 / 25 / 25, 35 / 36 / 34 |  | logic on the model, lane |
 |   delay code dly (the model's); impedance code z (the drv bench's) | 47 / 17 / 17; 6 / 13 / 1 |  | model and schematic, lane / drv |
 | model's timing margin at an estimated BER of 1e-12, UI | 0.443 / 0.430 / 0.456 | ≥ 0.2 | model, blocks |
 | model's worst-case eye height (PRBS7 templates), mV | 143.8 / 141.2 / 155.8 | (printed) | model, blocks |
@@ -80,58 +85,67 @@ project's own rows in signoff/lane.toml. "schematic" figures are transistor simu
 |   high; low; idle, Ω | 49.6 / 49.9 / 50.1; 49.6 / 48.4 / 50.8; 51.1 / 51.4 / 51.8 |  | schematic, drv |
 |   own edge 10–90 %, rise; fall, ps | 22.4 / 24.8 / 23.7; 21.8 / 25.4 / 22.0 | 20–30 | schematic, drv |
 | delay line: range, ps; beyond 1 UI and two steps, ps (project) | 81.2 / 89.6 / 76.9; 15.6 / 23.6 / 11.4 | ≥ 0 | schematic, blocks |
-|   largest step, ps (project) | 1.56 / 1.73 / 1.50 | ≤ 2 | schematic, blocks |
+|   largest step, ps (project) | 1.55 / 1.73 / 1.50 | ≤ 2 | schematic, blocks |
 |   clock path's supply sensitivity, ps/mV (carried by the model as jitter) | −0.167 / −0.215 / −0.140 |  | schematic, blocks |
-| ckb's rise from half a period after ck's, ps (project) | 0.36 / −0.58 / 0.53 | ±1 | schematic, blocks |
-| ck8_buf: ck8 against ck8b, skew, ps; duty, % (project) | 0.28 / 0.23 / 0.25; 49.7 / 49.8 / 49.8 | ≤ 1; 48–52 | schematic, blocks |
-|   its power, µW | 88.8 / 76.6 / 107.5 |  | schematic, blocks |
+| ckb's rise from half a period after ck's, ps (project) | 0.35 / −0.57 / 0.53 | ±1 | schematic, blocks |
+| ck8_buf: ck8 against ck8b, skew, ps; duty, % (project) | 0.28 / 0.22 / 0.26; 49.7 / 49.8 / 49.8 | ≤ 1; 48–52 | schematic, blocks |
+|   its power, µW | 88.9 / 76.7 / 107.7 |  | schematic, blocks |
 | clk_rx's still wire: output edges with this end transmitting on the supply network, the far clock held low and at mid-level (project) | 0 / 0 / 0 | 0 | schematic, blocks |
 |   clk_rx's hysteresis, up; down, mV | 15.7 / 15.2 / 13.7; −25.7 / −22.2 / −23.7 |  | schematic, blocks |
-| the local rails' common mode against the package plane (supply deck), peak to peak; rms, mV; its share at the slicer input | 6.80 / 4.68 / 8.92; 1.21 / 1.07 / 1.32; 0.511 / 0.510 / 0.517 |  | schematic, blocks |
+| the local rails' common mode against the package plane (supply deck), peak to peak; rms, mV; its share at the slicer input | 6.81 / 4.68 / 8.91; 1.21 / 1.07 / 1.32; 0.511 / 0.510 / 0.517 |  | schematic, blocks |
 | des8: smallest setup or hold margin at the slicer's measured clock-to-q, ps (project) | 32.25 / 39.25 / 27.00 | ≥ 10 | schematic, blocks |
-| forwarded clock's skew at the far pads on the transmit path alone, ps (project) | 2.05 / 1.20 / 2.17 | ≤ 3 | schematic, blocks |
+| forwarded clock's skew at the far pads on the transmit path alone, ps (project) | 2.04 / 1.20 / 2.18 | ≤ 3 | schematic, blocks |
 | far pad's raw reflection at the sampling instants (before cancellation), mV | 17.7 / 16.6 / 18.0 | stretch, 4 | schematic, reflection |
-| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 166.6; 0.854 | ≥ 60; ≥ 0.45 | schematic, wireload |
-|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | −14.8; −0.04 | (reported) | schematic, wireload |
-|   residual echo with the loads doubled (phase 6), mV; training's outcome, end A; end B | 33.7; 1; 1 | (reported); 1 | schematic and logic, wireload |
+| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 177.5; 0.848 | ≥ 60; ≥ 0.45 | schematic, wireload |
+|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | −0.40; −0.23 | (reported) | schematic, wireload |
+|   residual echo with the loads doubled (the model's worst phase, 3), mV; the model's peak there; training's outcome, end A; end B | 16.2; 15.0; 1; 1 | (reported); 1 | schematic and logic, wireload |
 | closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps), %; fewest errors | 0.50; 50038 | ≤ 5; ≥ 10,000 | model, model |
 | logic: failures / loops closed / beyond trim / modes / time-outs / two-end cases | 0 / 2 / 1 / 3 / 2 / 8 | 0 / 2 / 1 / 3 / 1 / 6 | logic on the model, logic |
-| logic: the echo-phases case's gap to the model's least peak, worst of 16 phases, mV | 1.91 |  | logic on the model, logic |
-| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 16939 cells |  | logic |
+| logic: the echo-phases case's gap to the model's least peak, worst of 16 phases, mV | 2.17 |  | logic on the model, logic |
+| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 17110 cells |  | logic |
 | logic: PRBS errors in the good cases / injected errors counted | 0 / 3 | 0 / ≥ 1 | logic on the model, logic |
+| the logic's flow, synthesis and early check at ss (flow_early): cells (asap7); register clock pins; unclocked; unconstrained endpoints (project) | 19237; 3315; 0; 0 | –; –; 0; 0 | flow_early |
+| the logic's whole flow, routed (by hand, not in CI; **unmet**: signoff/pending): setup; hold slack at ss and ff with 5 % derate, ps; DRC; slew, capacitance and fanout violations | run f2 (the RTL of 1bd429d, before the pipelining): −4459.6 / −1776.4; +35.4 / +4.4; 0; 28 (slew, at ss) | ≥ 0; ≥ 0; 0; 0 | flow, by hand |
 | channel insertion loss at 8 GHz (the trace alone), dB; pulse against the FFT of S21, % | 4.106; 0.90 | 4.0–4.2; ≤ 5 | schematic, channel |
-| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.07 / 3.03 / 3.21 | ≤ 350; 2 | lane |
-| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 629 / 606 / 646; 386 / 397 / 357; 1651 / 1627 / 1692; 2364 | 300; 300 | blocks, offset, lane, wireload |
-| the whole CI on all 8 cores: wall time; CPU seconds in all | 28.6 min; 11908 s | within 30 min on 8 cores | .ci/run |
-| the whole CI on 2 cores (taskset -c 0,1, the other six cores busy), the clean clone of 2441262, 2026-12-21 05:15 to 07:16 UTC, SIGNOFF OPEN: wall time; CPU seconds (**unmet**: signoff/pending ci_cost) | 120.9 min; 13664 s | under 100 min | .ci/run |
+| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.27 / 3.14 / 3.39 | ≤ 350; 2 | lane |
+| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 663 / 633 / 681; 434 / 428 / 416; 2007 / 1933 / 2036; 2941 | 300; 300 | blocks, offset, lane, wireload |
+| the whole CI on 6 cores: wall time; CPU seconds in all (**unmet**: signoff/pending ci_cost) | 45.4 min; 14444 s | within 30 min on 8 cores | .ci/run |
+| the whole CI on 2 cores (taskset -c 0,1, the other six cores busy), the clean clone of 2441262 (before the logic's pipelining), 2026-12-21 05:15 to 07:16 UTC, SIGNOFF OPEN: wall time; CPU seconds (**unmet**: signoff/pending ci_cost) | 120.9 min; 13664 s | under 100 min | .ci/run |
 
-The residual echo is met at every corner, with the traces and the far end returning in the
-package plane (the design review R-15); at ss it sits at 20.2 mV, over the 20 mV aimed at and the
-architecture's 15 mV design target, where the model reads 16.2 mV at the same phase and each
-slicer's mean offset from the model is about +3.6 mV. The crossed corners (slow devices at 0 °C;
-fast devices at 105 °C and 0.665 V; ss devices with fast passives, ff devices with slow ones)
-were run by hand with `make crossed` on commit 6bfb801, before the changes of this round, and
-met every row and block target at all four: the document "Crossed corners"
-(doc/crossed_corners.md). They have not been run again on this design.
+The residual echo is met at every corner, at or under the 20 mV aimed at (the architecture's
+design target is 15 mV), with the traces and the far end returning in the package plane (the
+design review R-15). The echo search ends 2.54 / 1.24 / 4.01 mV above the model's own least
+peak (project row echo_gap, 2 mV): three recorded attempts, and on signoff/pending. The crossed
+corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices with fast
+passives, ff devices with slow ones) were run by hand with `make crossed` on commit 6bfb801,
+before the review of the corners, and met every row and block target at all four: the document
+"Crossed corners" (doc/crossed_corners.md). They have not been run again on this design.
+
+The logic's flow (flow/, doc/flow.md) takes kd_top through the stock OpenROAD flow on asap7 at
+1 GHz. CI runs its synthesis and the timing check right after it (bench flow_early, where the
+planted SDC fault is caught); the whole flow is run by hand (`make flow`), since its detailed
+route alone takes more than an hour on two cores, and its locked rows stay on signoff/pending
+with the figures of those runs. No LVS is claimed: the stock flow's `make lvs` fails as
+installed.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints after every run: the echo search's gap to the model's least peak (three recorded attempts),
-the cost of a simulated bit, of the blocks bench and of the whole CI against the architecture's
-plan, the replica's ec range at ss, the doubled-wire-load echo (ee at its range end in the model
-at ff, and the transistor lane's 33.7 mV against the model's 16.1 at ss), a statement of the
-architecture's that the model no longer follows, the logic's flow and its layout fault, the
-datasheet and the training and layout plots. The project's review table is
-`doc/design_review.rst`; design failures met on the way, each with its cause and fix, are in
-`doc/failures/`.
+prints after every run: the echo search's gap to the model's least peak (three recorded
+attempts), the logic's routed flow rows (not in CI), the cost of a simulated bit, of the blocks
+bench and of the whole CI (the 30-minute bar on 8 cores, the 100-minute bar on 2), the replica's
+ec range at ss, the doubled-wire-load echo in the model at ff, the crossed corners not rerun,
+and a statement of the architecture's that the model no longer follows. The project's review
+table is `doc/design_review.rst`; design failures met on the way, each with its cause and fix,
+are in `doc/failures/`.
 
-Plots (small PNGs, written under `make plots` by bench/channel.py and bench/lane.py, or by
-`bench/lane.py plot --work DIR` from a finished lane run's eye.npz): `doc/img/channel.png`
-(the trace's |S21|, its pulse against the FFT of S21, and the near end's step), and the slicer
-input's eye and margin scan at tt and ss (`doc/img/eye_tt.png`, `eye_ss.png`,
-`margin_tt.png`, `margin_ss.png`: PRBS7 both ways on the RTL's codes; the margin scan is the
-least distance of line − vref from the zero threshold over the compared bits at each shift of
-the sampling instant), drawn from the lane runs of the clean-clone CI of 2bb9847 (its lane
-folders at tt and ss).
+Plots (small PNGs): `doc/img/channel.png` (the trace's |S21|, its pulse against the FFT of S21,
+and the near end's step; bench/channel.py); the slicer input's eye and margin scan at tt and ss
+(`doc/img/eye_tt.png`, `eye_ss.png`, `margin_tt.png`, `margin_ss.png`: PRBS7 both ways on the
+RTL's codes, drawn by `bench/lane.py plot` from the lane runs of the clean-clone CI of 77f8cd0);
+the training trace (`doc/img/training.png`: end A's codes, trims and the model's peak through
+the bring-up at phase 4 at tt on tests/cases/model/figures_tt.json.gz, by bench/training_plot.py
+on the RTL of 43e3405); and the logic's routed layout (`doc/img/logic_layout.png`, by
+flow/plot_layout.py from the GDS of the whole flow run f2, the RTL of 1bd429d). `make plots`
+draws the first three kinds, `make layout_plot` the last.
 
 ## The two commands
 
@@ -146,7 +160,9 @@ sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, t
 eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
 the clean-clone run above the lane bench took 1651 CPU seconds at tt: 367 for the model's
 decks, 982 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
-`make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies.
+`make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies;
+`make flow` (the logic's whole OpenROAD flow, about two hours on two cores) and
+`make layout_plot` after it; `make plots`; `make crossed` (the crossed corners), all by hand.
 
 ## Tools the project needs
 
@@ -157,8 +173,11 @@ decks, 982 for the two transistor runs, the rest mostly the logic's training at 
   state of this work); the test command fails on anything else.
 - ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under $PDK_ROOT; Icarus Verilog 13
   (iverilog, vvp) and cocotb 2.1.0 for the logic bench; Yosys with read_slang built in (the
-  logic bench's synthesis check); Python 3 with numpy (matplotlib only for `make plots`); GNU
-  make and patch. `.ci/run` installs the packages it uses.
+  logic bench's synthesis check); the stock OpenROAD flow scripts under $FLOW_HOME with their
+  asap7 platform, OpenROAD and Yosys (the logic's flow, flow/: CI runs its synthesis and early
+  check, bench flow_early; the whole flow is `make flow`, by hand); KLayout's Python module in
+  $PYTHON_EXE (the layout plot only); Python 3 with numpy (matplotlib only for `make plots`);
+  GNU make and patch. `.ci/run` installs the packages it uses.
 
 ## Layout
 
@@ -175,7 +194,12 @@ decks, 982 for the two transistor runs, the rest mostly the logic's training at 
     bench/channel.*   the package trace and its bench `channel`
     bench/reflection.py   the far pad's raw reflection (bench `reflection`)
     bench/far_end.sp, bench/supply.sp, bench/ck8_load.sp   fixtures
+    flow/             the logic's OpenROAD flow: its Makefile over the stock flow, config.mk,
+                      kd_top.sdc, the early check, the post-tree repair, the final timing,
+                      the layout plot (doc/flow.md)
+    bench/flow.py     the flow's bench: `--through check` is CI's bench flow_early
     signoff/          lane.toml (the configuration), lane.limits.toml (locked), pending
     tests/            the test command; tests/logic/ (cocotb), tests/model/ (unit tests),
                       tests/cases/ (logic cases, the model's tt figures, planted faults)
-    doc/              design_review.rst, cells/, failures/, img/
+    doc/              datasheet.rst (and its generated result tables, datasheet_tables.py),
+                      flow.md, design_review.rst, interfaces.md, cells/, failures/, img/

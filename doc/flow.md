@@ -79,14 +79,24 @@ cores for about 5 minutes of the detailed route.
 | clock tree and repair | 315 s | setup -5311 -> -4409 ps in the flow's estimate (100 iterations, 943 endpoints), 113 hold endpoints mended with 102 buffers |
 | global route | 484 s | pin access 431 s; no overflow |
 | detailed route | 67.6 minutes | iteration 0: 24 minutes, 4935 violations after it; 1: 21 minutes, 537; 2: 13 minutes, 329; 3: 5 minutes, 18; then 1, 1 and 0. The bench's route stage timed out at 2400 s and the bench printed flow FAIL (wall_s 3105); the router, left running by that time-out, ended at 0 violations |
-| final report, final timing | not reached | |
+| final report, final timing | by hand after the router ended | `make -C flow WORK=../build/f2/orfs final sta` on cores 4 and 5, 2026-12-21 07:29 UTC |
 
-The tree's odb of the same run timed with the placement's wire estimate, the SDC and its
-derate, one corner's Liberty at a time (not the bench's routed timing): setup -4420 ps and
-hold +41 ps at ss, setup -1674 ps and hold +15 ps at ff. The routed figures the rows read
-(setup and hold slack at ss and ff from the extracted SPEF, the router's DRC, max slew,
-capacitance and fanout) are not yet measured on this design: see the failure note 'Flow:
-the detailed router alone takes more than the 30 minutes on two cores'.
+Run f2's routed figures (flow/final_sta.tcl on 6_final.odb and its extracted SPEF, the SDC
+and its derate, one corner's Liberty at a time): setup -4459.6 ps and hold +35.4 ps at ss,
+setup -1776.4 ps and hold +4.4 ps at ff; 28 max-slew violations at ss, none at ff, no
+capacitance or fanout violation; 18775 cells, 53.1 % of the core; the router's DRC 0. The
+setup miss is the echo search's depth on that RTL (the failure note 'Flow: the echo search's
+datapath is four core cycles deep at the slow corner'), mended in the logic since (64545b2,
+merged in 12798ab): that netlist synthesised and timed at ss with ideal clocks has every
+block positive, the worst +75 ps.
+
+A whole flow on the pipelined logic (run fl: bench/flow.py by hand on 43e3405, cores 6 and 7, from 07:30 UTC, 2026-12-21) had not finished at this commit.
+
+CI runs the bench's first step alone (bench flow_early, `python3 bench/flow.py --through
+check`): in the clean-clone CI of 77f8cd0 (2026-12-21) synthesis gave 19237 cells, the early
+check 3315 register clock pins, 0 unclocked, 0 unconstrained endpoints, in 98 s of wall time;
+the whole flow does not fit the 30 minutes known to be left for it on a 2-core machine (the
+failure note 'Flow: the detailed router alone takes more than the 30 minutes on two cores').
 
 ## The planted fault
 
@@ -107,7 +117,7 @@ The fault is in the layout's constraints, not in its geometry: a fault in the ge
 doc/img/logic_layout.png is drawn by flow/plot_layout.py (KLayout's Python module, the
 platform's layer properties) from the final GDS of a `make flow` run: `make layout_plot`
 streams the GDS (`make -C flow gds`) and draws it. It is made by hand, never in CI; the GDS
-is not committed. No routed run has finished on this design yet, so there is no plot.
+is not committed. doc/img/logic_layout.png is run f2's routed layout (the RTL of 1bd429d).
 
 ## LVS
 
