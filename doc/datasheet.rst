@@ -235,29 +235,32 @@ registers and unconstrained endpoints, where the planted SDC fault is caught): t
 flow's detailed route takes more than an hour on two cores, so its routed figures come from
 runs by hand, each named:
 
-============================================== ====================== ==================
-figure (the whole flow, by hand, two cores)    run f2 (RTL 1bd429d)   limit
-============================================== ====================== ==================
-setup slack at ss; at ff, 5 % derate, ps       -4459.6; -1776.4       >= 0
-hold slack at ss; at ff, 5 % derate, ps        +35.4; +4.4            >= 0
-the router's DRC violations                    0                      0
-max slew; capacitance; fanout violations       28 (ss), 0 (ff); 0; 0  0
-cells; core use                                18775; 53.1 %
-detailed route, wall time on two cores         67.6 minutes
-============================================== ====================== ==================
+============================================== ====================== ====================== ==========
+figure (the whole flow, by hand, two cores)    run fl (43e3405)       run f2 (1bd429d)       limit
+============================================== ====================== ====================== ==========
+setup slack at ss; at ff, 5 % derate, ps       -146.8; +235.7         -4459.6; -1776.4       >= 0
+hold slack at ss; at ff, 5 % derate, ps        +42.7; +12.6           +35.4; +4.4            >= 0
+the router's DRC violations                    0                      0                      0
+max slew; capacitance; fanout violations       82 (ss), 0 (ff); 0; 0  28 (ss), 0 (ff); 0; 0  0
+cells; core use                                19244; 53.0 %          18775; 53.1 %
+detailed route, wall time on two cores         74.9 minutes           67.6 minutes
+============================================== ====================== ====================== ==========
 
-Run f2 (2026-12-21, bench/flow.py by hand on the RTL of 1bd429d, before the logic was
-pipelined for 1 GHz) misses setup by the echo search's depth; the pipelined logic
-(64545b2, merged in 12798ab), synthesised and timed at ss with ideal clocks, has every block
-positive (worst +75 ps). Its whole flow by hand had not finished at this commit.
+Run fl (2026-12-21 07:30 to 08:55 UTC, bench/flow.py by hand on cores 6 and 7 of 43e3405,
+the logic pipelined for 1 GHz) routes with no DRC violation and meets hold at both corners;
+setup misses by 146.8 ps at ss on the register read (reg_addr_i, given 300 ps of the cycle
+by the SDC, through the read decode into the registered read data) and by up to 143 ps on the
+slicer trims' registers and the receive FIFO's write pointer, and 82 nets at ss exceed the
+slow library's 320 ps slew limit. Run f2 (the RTL of 1bd429d, before the pipelining) missed
+setup by the echo search's depth.
 
 The flow's LVS step fails as installed on this machine: no LVS is claimed.
 
 .. image:: img/logic_layout.png
    :width: 400
 
-The plot is run f2's routed layout (the RTL of 1bd429d), drawn by flow/plot_layout.py from
-its final GDS (not committed).
+The plot is run fl's routed layout (43e3405), drawn by flow/plot_layout.py from its final
+GDS (not committed).
 
 Plots
 =====

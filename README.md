@@ -105,7 +105,7 @@ estimates and the logic's layout.
 | logic synthesised (yosys read_slang, synth -top kd_top), no latch | 17110 cells |  | logic |
 | logic: PRBS errors in the good cases / injected errors counted | 0 / 3 | 0 / ≥ 1 | logic on the model, logic |
 | the logic's flow, synthesis and early check at ss (flow_early): cells (asap7); register clock pins; unclocked; unconstrained endpoints (project) | 19237; 3315; 0; 0 | –; –; 0; 0 | flow_early |
-| the logic's whole flow, routed (by hand, not in CI; **unmet**: signoff/pending): setup; hold slack at ss and ff with 5 % derate, ps; DRC; slew, capacitance and fanout violations | run f2 (the RTL of 1bd429d, before the pipelining): −4459.6 / −1776.4; +35.4 / +4.4; 0; 28 (slew, at ss) | ≥ 0; ≥ 0; 0; 0 | flow, by hand |
+| the logic's whole flow, routed (by hand, not in CI; **unmet**: signoff/pending): setup; hold slack at ss and ff with 5 % derate, ps; DRC; slew, capacitance and fanout violations | run fl (43e3405, the pipelined logic): −146.8 / +235.7; +42.7 / +12.6; 0; 82 (slew, at ss) | ≥ 0; ≥ 0; 0; 0 | flow, by hand |
 | channel insertion loss at 8 GHz (the trace alone), dB; pulse against the FFT of S21, % | 4.106; 0.90 | 4.0–4.2; ≤ 5 | schematic, channel |
 | transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.27 / 3.14 / 3.39 | ≤ 350; 2 | lane |
 | bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 663 / 633 / 681; 434 / 428 / 416; 2007 / 1933 / 2036; 2941 | 300; 300 | blocks, offset, lane, wireload |
@@ -144,7 +144,7 @@ RTL's codes, drawn by `bench/lane.py plot` from the lane runs of the clean-clone
 the training trace (`doc/img/training.png`: end A's codes, trims and the model's peak through
 the bring-up at phase 4 at tt on tests/cases/model/figures_tt.json.gz, by bench/training_plot.py
 on the RTL of 43e3405); and the logic's routed layout (`doc/img/logic_layout.png`, by
-flow/plot_layout.py from the GDS of the whole flow run f2, the RTL of 1bd429d). `make plots`
+flow/plot_layout.py from the GDS of the whole flow run fl on 43e3405). `make plots`
 draws the first three kinds, `make layout_plot` the last.
 
 ## The two commands

@@ -90,7 +90,19 @@ datapath is four core cycles deep at the slow corner'), mended in the logic sinc
 merged in 12798ab): that netlist synthesised and timed at ss with ideal clocks has every
 block positive, the worst +75 ps.
 
-A whole flow on the pipelined logic (run fl: bench/flow.py by hand on 43e3405, cores 6 and 7, from 07:30 UTC, 2026-12-21) had not finished at this commit.
+Run fl: the pipelined logic, `taskset -c 6,7 python3 bench/flow.py --work build/flow --cores 2`
+on a clone of 43e3405, 2026-12-21 07:30 to 08:55 UTC, beside a clean-clone CI on the other
+six cores. Stages: synthesis 91 s, check 11, floorplan 55, placement 139, clock tree and
+repair 67, routing 4493 (the detailed router: 4779, 397, 237, ... 2, 0 violations after its
+iterations), final report 100, final timing 90; 5047 s of wall time, 9414 CPU s. Figures:
+setup slack -146.8 ps at ss and +235.7 ps at ff, hold +42.7 and +12.6 ps; the router's DRC 0;
+82 max-slew violations at ss (the slow library's 320 ps limit), none at ff, no capacitance or
+fanout violation; 19244 cells, 53.0 % of the core. The worst setup paths: reg_addr_i (300 ps
+of the cycle by the SDC) through the register read's decode into kd_regs' read data
+registers (-146.8 ps), the echo search's state into the slicer trims' registers (-142.8),
+and the receive FIFO's write pointer (-134.1). Left: the read address registered as well (one
+more cycle of read latency), the trims' select split, and the slew nets buffered by the
+repair at the slow corner; not tried in this round (a whole flow takes about 85 minutes).
 
 CI runs the bench's first step alone (bench flow_early, `python3 bench/flow.py --through
 check`): in the clean-clone CI of 77f8cd0 (2026-12-21) synthesis gave 19237 cells, the early
@@ -117,7 +129,7 @@ The fault is in the layout's constraints, not in its geometry: a fault in the ge
 doc/img/logic_layout.png is drawn by flow/plot_layout.py (KLayout's Python module, the
 platform's layer properties) from the final GDS of a `make flow` run: `make layout_plot`
 streams the GDS (`make -C flow gds`) and draws it. It is made by hand, never in CI; the GDS
-is not committed. doc/img/logic_layout.png is run f2's routed layout (the RTL of 1bd429d).
+is not committed. doc/img/logic_layout.png is run fl's routed layout (43e3405).
 
 ## LVS
 
