@@ -158,8 +158,8 @@ phases, and the transistor lane on the logic's codes at the worst phase; it prin
 figure (errors, bits_checked, eye_height_mv, eye_width_ui, residual_echo_mv and its split,
 sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, the model's
 eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
-the clean-clone run above the lane bench took 1651 CPU seconds at tt: 367 for the model's
-decks, 982 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
+the clean-clone run above the lane bench took 2007 CPU seconds at tt: 389 for the model's
+decks, 1044 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
 `make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies;
 `make flow` (the logic's whole OpenROAD flow, about two hours on two cores) and
 `make layout_plot` after it; `make plots`; `make crossed` (the crossed corners), all by hand.
