@@ -5,7 +5,8 @@
     $PYTHON_EXE flow/plot_layout.py build/hand/flow/orfs
 
 Run by hand only, never in CI. Uses KLayout's Python module and the asap7 platform's layer
-properties; metal layers M1 to M7 are shown, cells as outlines.
+properties; the drawn routing layers M2 to M7 alone are shown, on black (the cells' own layers
+would cover the routing).
 """
 
 import os
@@ -19,6 +20,7 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 LYP = FLOW_HOME / "platforms/asap7/KLayout/asap7.lyp"
 OUT = ROOT / "doc/img/logic_layout.png"
 SIZE_PX = 900
+ROUTING = ("M2", "M3", "M4", "M5", "M6", "M7")
 
 
 def main():
@@ -27,12 +29,19 @@ def main():
     if not gds.is_file():
         sys.exit(f"no {gds}: run the flow and its gds target first")
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LYP))
     view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        f = (lp.name or "").split()            # "20 / 0 M2 drawing"
+        lp.visible = len(f) >= 5 and f[3] in ROUTING and f[4] == "drawing"
+        view.set_layer_properties(it, lp)
+        it.next()
     view.zoom_fit()
     OUT.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(OUT), SIZE_PX, SIZE_PX)
