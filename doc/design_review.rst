@@ -59,7 +59,7 @@ signoff/pending with its reason.
      - divider start state sets the word clock phase
      - medium
      - async FIFO in kd_gbx_tx; ser8 from all four start states
-     - ``blocks``: ser8 start states 4, 4, 4 of 4 (tt, ss, ff); ``logic`` case gbx_phases (four 125 ps offsets)
+     - ``blocks``: ser8 start states 1 of 4 at tt, ss and ff in the clean-clone CIs of 2441262 and 77f8cd0 (copies 1 to 3 one wrong bit each; 4 of 4 at every crossing on 6bfb801, before ck8_buf drove the deck): **open**, pending ser8_start_states; ``logic`` case gbx_phases (four 125 ps offsets)
    * - DR-9
      - forwarded clock bypasses the data path's last stages
      - serious
