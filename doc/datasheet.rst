@@ -219,9 +219,11 @@ Limits).
 
 The crossed corners. The blocks and offset benches at four crossings of the specification's
 ranges (slow devices at 0 C; fast devices at 105 C and 0.665 V; slow devices with fast
-passives; fast devices with slow passives) are run by hand with ``make crossed``; the
-document "Crossed corners" (doc/crossed_corners.md) has the run, its commit and every
-figure.
+passives; fast devices with slow passives) are run by hand with ``make crossed``; on
+f042265 (the design of 77f8cd0, 2026-12-21) every row of the two benches was met at all four,
+and the ser8 deck's four start states read 1 of 4 there as at the locked corners (on
+signoff/pending). The document "Crossed corners" (doc/crossed_corners.md) has the runs, their
+commits and every figure.
 
 The logic's layout
 ==================
@@ -287,8 +289,10 @@ Limits of the work
   values; the far end does not move with the die's corner.
 - The logic's layout has no LVS (the flow's LVS step fails as installed). The whole flow is
   run by hand, not in CI, and its rows are on signoff/pending with the figures of those runs.
-- The crossed corners were last run on commit 6bfb801, before the review of the corners;
-  they have not been run again on the present design.
+- The crossed corners run the blocks and offset benches alone (not the lane or the wireload
+  bench).
+- The ser8 deck's four divider start states read 1 of 4 at every corner since ck8_buf drove
+  the deck (signoff/pending): not yet studied; the lane runs one start state.
 - Every figure not yet met, and every part not built, is listed in signoff/pending, which
   CI prints after every run; the README's results table marks them. Only SIGNOFF PASS from
   the machine's signoff command is signed off.

@@ -117,9 +117,11 @@ design target is 15 mV), with the traces and the far end returning in the packag
 design review R-15). The echo search ends 2.54 / 1.24 / 4.01 mV above the model's own least
 peak (project row echo_gap, 2 mV): three recorded attempts, and on signoff/pending. The crossed
 corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices with fast
-passives, ff devices with slow ones) were run by hand with `make crossed` on commit 6bfb801,
-before the review of the corners, and met every row and block target at all four: the document
-"Crossed corners" (doc/crossed_corners.md). They have not been run again on this design.
+passives, ff devices with slow ones) were run by hand with `make crossed`'s script on commit
+f042265 (the design of 77f8cd0), 2026-12-21 09:02 to 09:17 UTC: every row of the blocks and
+offset benches met at all four; one block target no row judges, the ser8 deck's four start
+states (the architecture's DR-8), reads 1 of 4 there as at the locked corners (signoff/pending
+ser8_start_states): the document "Crossed corners" (doc/crossed_corners.md).
 
 The logic's flow (flow/, doc/flow.md) takes kd_top through the stock OpenROAD flow on asap7 at
 1 GHz. CI runs its synthesis and the timing check right after it (bench flow_early, where the
@@ -132,7 +134,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 prints after every run: the echo search's gap to the model's least peak (three recorded
 attempts), the logic's routed flow rows (not in CI), the cost of a simulated bit, of the blocks
 bench and of the whole CI (the 30-minute bar on 8 cores, the 100-minute bar on 2), the replica's
-ec range at ss, the doubled-wire-load echo in the model at ff, the crossed corners not rerun,
+ec range at ss, the doubled-wire-load echo in the model at ff, the ser8 deck's start states,
 and a statement of the architecture's that the model no longer follows. The project's review
 table is `doc/design_review.rst`; design failures met on the way, each with its cause and fix,
 are in `doc/failures/`.

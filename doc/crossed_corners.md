@@ -246,3 +246,75 @@ What this run shows against the first look:
 
 Not run here: the lane and wireload benches at the crossings (their cost: about 1200 and
 1800 CPU s a run), the reflection bench, and the locked corners (the CI's).
+
+## Third run: the design of f042265 (the review of the corners and the pipelined logic)
+
+Run: `python3 bench/crossed.py --work build/NAME --only NAME`, one crossing a process on a
+clone of f042265 (the design of 77f8cd0; the commits between change only the documents and
+the layout plot), 2026-12-21 09:02 to 09:17 UTC, two cores each (slow_cold on cores 6 and 7,
+the others on 0 to 5 beside a signoff run). The tables join the four runs' crossed.md.
+
+| row | figure | bar | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|
+| model_eye_height (locked, stretch) | blocks.model_eye_height_mv | printed | 137.8 printed | 139.2 printed | 141.8 printed | 152.2 printed |
+| timing_margin (locked) | blocks.model_tmargin_ui | >= 0.2 UI | 0.4219 met | 0.4598 met | 0.3874 met | 0.4424 met |
+| slicer_offset (locked) | offset.offset_trimmed_mv | <= 12 mV | 8.75 met | 9.75 met | 9.75 met | 7.75 met |
+| slicer_offset_samples (locked) | offset.samples | >= 30 samples | 30 met | 30 met | 30 met | 30 met |
+| timing_margin_slow (project) | blocks.model_tmargin_ui | >= 0.2 UI | 0.4219 met | (not at this corner's devices) | 0.3874 met | (not at this corner's devices) |
+| des8_words (project) | blocks.des8_ok | >= 1 | 1 met | 1 met | 1 met | 1 met |
+| des8_margin (project) | blocks.des8_margin_ps | >= 10 ps | 41 met | 30.5 met | 39.25 met | 27 met |
+| tx_clock_skew_corners (project) | blocks.clk_tx_skew_ps | <= 3 ps | 1.848 met | 1.656 met | 1.457 met | 1.866 met |
+| dly_range_margin (project) | blocks.dly_range_margin_ps | >= 0 ps | 18.45 met | 18.61 met | 26.88 met | 9.532 met |
+| dly_step_max (project) | blocks.dly_step_max_ps | <= 2 ps | 1.8 met | 1.673 met | 1.783 met | 1.487 met |
+| dly_monotonic (project) | blocks.dly_monotonic | >= 1 | 1 met | 1 met | 1 met | 1 met |
+| clkbuf_ckb_offset (project) | blocks.clkbuf_ckb_offset_ps | -1 to 1 ps | 0.465 met | 0.075 met | -0.44 met | 0.704 met |
+| clkbuf_skew (project) | blocks.clkbuf_skew_ps | <= 1 ps | 0.3 met | 0.26 met | 0.09 met | 0.204 met |
+| clkbuf_duty (project) | blocks.clkbuf_duty_pct | 48 to 52 % | 50.32 met | 50.24 met | 49.68 met | 50.73 met |
+| ck8buf_skew (project) | blocks.ck8buf_skew_ps | <= 1 ps | 0.3844 met | 0.2629 met | 0.3217 met | 0.2933 met |
+| ck8buf_duty (project) | blocks.ck8buf_duty_pct | 48 to 52 % | 49.65 met | 50.21 met | 50.27 met | 49.73 met |
+| clkrx_still_wire (project) | blocks.clkrx_still_toggles | <= 0 edges | 0 met | 0 met | 0 met | 0 met |
+
+Block targets that no row judges yet (the architecture, section 3, and the reviews):
+
+| target | figure | bar | slow_cold | fast_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|---|
+| drv 50 ohm +-10 % at every corner (R-6) | blocks.drv_zout_hi_ohm | 45 to 55 | 49.37 met | 49.18 met | 49.31 met | 49 met |
+| drv 50 ohm +-10 % at every corner (R-6) | blocks.drv_zout_lo_ohm | 45 to 55 | 48.86 met | 49.17 met | 47.39 met | 49.61 met |
+| own edges 20 to 30 ps (predrv) | blocks.drv_edge_rise_ps | 20 to 30 | 22.42 met | 24.28 met | 23.49 met | 24.54 met |
+| own edges 20 to 30 ps (predrv) | blocks.drv_edge_fall_ps | 20 to 30 | 22.22 met | 23.28 met | 23.7 met | 23.84 met |
+| delay line >= 66 ps at ff (DR-3) | blocks.dly_range_ps | >= 66 | 84.55 met | 84.46 met | 92.94 met | 75.01 met |
+| a still wire gives a still clock (DR-6) | blocks.clkrx_still_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| every delay code measured | blocks.clkpath_meas_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at VDD/4 (DR-1) | blocks.slicer_ok_lo | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at VDD/2 (DR-1) | blocks.slicer_ok_mid | = 1 | 1 met | 1 met | 1 met | 1 met |
+| 5 mV decided within a UI at 3VDD/4 (DR-1) | blocks.slicer_ok_hi | = 1 | 1 met | 1 met | 1 met | 1 met |
+| ser8 from all four start states (DR-8) | blocks.ser8_start_states_ok | = 4 | 1 MISSED | 1 MISSED | 1 MISSED | 1 MISSED |
+| efir tap 1 is own data 1 UI late (R-10) | blocks.echo_lag1_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 2 is own data 2 UI late (R-10) | blocks.echo_lag2_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 3 is own data 3 UI late (R-10) | blocks.echo_lag3_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+| efir tap 4 is own data 4 UI late (R-10) | blocks.echo_lag4_ok | = 1 | 1 met | 1 met | 1 met | 1 met |
+
+| crossing | bench | state | CPU s | wall s |
+|---|---|---|---|---|
+| slow_cold | blocks | finished | 648 | 394 |
+| slow_cold | offset | finished | 367 | 190 |
+| slow_cold | both |  | 1015 | 585 |
+| fast_hot_low | blocks | finished | 601 | 461 |
+| fast_hot_low | offset | finished | 366 | 242 |
+| fast_hot_low | both |  | 967 | 703 |
+| ss_passives_fast | blocks | finished | 607 | 467 |
+| ss_passives_fast | offset | finished | 364 | 245 |
+| ss_passives_fast | both |  | 972 | 712 |
+| ff_passives_slow | blocks | finished | 628 | 470 |
+| ff_passives_slow | offset | finished | 353 | 240 |
+| ff_passives_slow | both |  | 981 | 710 |
+
+What this run shows: every locked and project row of the two benches is met at all four
+crossings, on the design with the traces on the package plane, ck8_buf, the slicer under the
+lane's clock and the echo search's refinement. One block target is missed at every crossing,
+as at the locked corners in the clean-clone CIs of 2441262 and 77f8cd0: the ser8 deck's four
+divider start states read 1 of 4 (copies 1 to 3 each one wrong bit of the three words they
+check), where the run of 6bfb801 read 4 at every crossing; the deck changed with ck8_buf
+(0e5fef1: the PLL's first edge, which exchanges the copies' start states). It is on
+signoff/pending (ser8_start_states), not yet studied.
+
