@@ -139,6 +139,16 @@ and a statement of the architecture's that the model no longer follows. The proj
 table is `doc/design_review.rst`; design failures met on the way, each with its cause and fix,
 are in `doc/failures/`.
 
+The release bars: `signoff run signoff/lane.toml --release` was run once, on a clean clone of
+77f8cd0 on 6 cores (taskset -c 0-5), 2026-12-21 08:40 to 09:37 UTC: **SIGNOFF FAIL**, as it
+must be while rows are open: spec 49 of 55 items passed (open: the four routed flow rows, not
+in CI, and echo_gap at ff; and logic_failures, the logic bench's echo_phases case timing out
+after 900 s of wall time while four crossed-corner runs shared its cores, where it takes 102
+to 122 CPU s in the CIs of 2441262 and 77f8cd0), faults 4 of 5 (the release-only fault
+far_end_low was not caught: with the far end's data held low the blocks bench's pulse deck,
+which uses the same far end, stops with "the step response never crosses", so the lane bench
+exits with no value instead of counting errors; a listed miss on signoff/pending).
+
 Plots (small PNGs): `doc/img/channel.png` (the trace's |S21|, its pulse against the FFT of S21,
 and the near end's step; bench/channel.py); the slicer input's eye and margin scan at tt and ss
 (`doc/img/eye_tt.png`, `eye_ss.png`, `margin_tt.png`, `margin_ss.png`: PRBS7 both ways on the
