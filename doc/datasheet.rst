@@ -293,6 +293,9 @@ Limits of the work
   bench).
 - The ser8 deck's four divider start states read 1 of 4 at every corner since ck8_buf drove
   the deck (signoff/pending): not yet studied; the lane runs one start state.
+- The release bars (``signoff run signoff/lane.toml --release``, once, on 77f8cd0): SIGNOFF
+  FAIL, with the open rows above, a logic case timed out under a loaded machine, and the
+  release-only planted fault far_end_low not caught (listed on signoff/pending).
 - Every figure not yet met, and every part not built, is listed in signoff/pending, which
   CI prints after every run; the README's results table marks them. Only SIGNOFF PASS from
   the machine's signoff command is signed off.

@@ -54,7 +54,7 @@ signoff/pending with its reason.
      - a self-synchronising checker passes a dead lane
      - serious
      - runs over 7 equal bits are errors, non-zero seed, polarity by role; lane compares with the launched bits
-     - ``logic``: the four DR-7 cases; the fault far_end_low (the bench far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since commit 7ee49ab (last caught in the clean-clone CI of 90c7172); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
+     - ``logic``: the four DR-7 cases; the fault far_end_low (the bench far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since commit 7ee49ab (last caught in the clean-clone CI of 90c7172; **not caught** in the release run on 77f8cd0: the held-low far end stops the blocks' pulse deck first, a listed miss on signoff/pending); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
    * - DR-8
      - divider start state sets the word clock phase
      - medium
@@ -139,7 +139,7 @@ signoff/pending with its reason.
      - faults in a fixture, rerunning the whole lane; test inputs scattered
      - medium
      - faults aimed at short benches; tests/cases/ and tests/cases/faults/; this table
-     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, the drv bench at ss: 13 CPU s where the blocks bench took about 600), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only; the layout fault with the flow (pending)
+     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, the drv bench at ss: 13 CPU s where the blocks bench took about 600), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only (not caught in the release run on 77f8cd0: pending); the layout fault sdc_without_ck2rx (flow_clocked, bench flow_early: 157 unclocked pins in the clean-clone CI of 77f8cd0)
    * - R-10
      - half-rate latches cannot delay full-rate data by a UI
      - serious
