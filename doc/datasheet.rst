@@ -98,7 +98,7 @@ clk_i                               in     core clock, 1 GHz
 rst_ni                              in     asynchronous reset, active low
 reg_addr_i[7:0], reg_wdata_i[31:0]  in     register word address and write data
 reg_we_i                            in     register write strobe
-reg_rdata_o[31:0]                   out    register read data, registered: one core cycle after the address
+reg_rdata_o[31:0]                   out    register read data, registered: two core cycles after the address
 role_a_i                            in     1: this end is end A of the protocol
 ck2tx_i; tx_word_o[7:0]; tx_idle_o  in/out the serialiser's word clock, word and idle
 fwd_clk_en_o                        out    forwarded clock on

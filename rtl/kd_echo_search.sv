@@ -611,13 +611,19 @@ module kd_echo_search #(
   logic [2:0] navg;
   assign navg = (pk_avg_i > 4'd6) ? 3'd6 : pk_avg_i[2:0];
 
-  // the refinement's threshold on each slicer's th trim: the upper slicer down d codes, the lower up
-  always_comb begin
-    thr0_o = '0;
-    thr1_o = '0;
-    if (st_q == PSettle || st_q == PCount || st_q == PWait || st_q == PUpdate) begin
-      thr0_o = par_q ?  $signed({1'b0, d_q}) : -$signed({1'b0, d_q});
-      thr1_o = par_q ? -$signed({1'b0, d_q}) :  $signed({1'b0, d_q});
+  // the refinement's threshold on each slicer's th trim: the upper slicer down d codes, the lower up;
+  // registered, so that the state's decode and the sign are not in series with kd_top's trim sum
+  // (the threshold reaches the trims a cycle after the state, within every settle)
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      thr0_o <= '0;
+      thr1_o <= '0;
+    end else if (st_q == PSettle || st_q == PCount || st_q == PWait || st_q == PUpdate) begin
+      thr0_o <= par_q ?  $signed({1'b0, d_q}) : -$signed({1'b0, d_q});
+      thr1_o <= par_q ? -$signed({1'b0, d_q}) :  $signed({1'b0, d_q});
+    end else begin
+      thr0_o <= '0;
+      thr1_o <= '0;
     end
   end
 

@@ -3,7 +3,8 @@ module kd_fifo_async #(
   parameter int unsigned Width = 16,  // entry bits
   parameter int unsigned Depth = 8,   // entries, a power of two
   parameter int unsigned Lead  = 2,   // entries the reader starts behind the writer it sees
-  parameter bit          Staged = 1'b0 // 1: no decode or subtraction before the reader's registers (a 500 ps reader)
+  parameter bit          Staged = 1'b0, // 1: no decode or subtraction before the reader's registers (a 500 ps reader)
+  parameter bit          WStaged = 1'b0 // 1: the entry written a write cycle after its push (a 500 ps writer)
 ) (
   input  logic             wclk_i,   // write clock
   input  logic             wrst_ni,  // write-side reset
@@ -53,8 +54,25 @@ module kd_fifo_async #(
     end
   end
 
-  always_ff @(posedge wclk_i) begin
-    for (int i = 0; i < Depth; i++) if (push_i && wsel_q[i]) mem_q[i] <= wdata_i;
+  if (WStaged) begin : g_wstaged
+    // The push and the entry are registered first, the push as one enable an entry, so
+    // that no net fans the push out to every entry's bits in the write cycle. The pointer
+    // still moves at the push: the reader sees it through the two-register synchroniser,
+    // a read cycle or more after the entry is written, and reads Lead entries behind it.
+    logic [Depth-1:0] wen_q;
+    logic [Width-1:0] wd_q;
+    always_ff @(posedge wclk_i or negedge wrst_ni) begin
+      if (!wrst_ni) wen_q <= '0;
+      else          wen_q <= push_i ? wsel_q : '0;
+    end
+    always_ff @(posedge wclk_i) begin
+      if (push_i) wd_q <= wdata_i;
+      for (int i = 0; i < Depth; i++) if (wen_q[i]) mem_q[i] <= wd_q;
+    end
+  end else begin : g_wdirect
+    always_ff @(posedge wclk_i) begin
+      for (int i = 0; i < Depth; i++) if (push_i && wsel_q[i]) mem_q[i] <= wdata_i;
+    end
   end
 
   // ---- read side

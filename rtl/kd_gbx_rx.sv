@@ -41,7 +41,8 @@ module kd_gbx_rx (
   kd_fifo_async #(
     .Width (16),
     .Depth (8),
-    .Lead  (2)
+    .Lead  (2),
+    .WStaged (1'b1)
   ) i_fifo (
     .wclk_i  (ck2rx_i),
     .wrst_ni (rstr_n),

@@ -5,7 +5,7 @@ module kd_regs (
   input  logic [7:0]  addr_i,         // word address
   input  logic [31:0] wdata_i,        // write data
   input  logic        we_i,           // write strobe
-  output logic [31:0] rdata_o,        // read data, registered: the word at the address of the clock edge before
+  output logic [31:0] rdata_o,        // read data, registered: the word at the address two clock edges before
   // control
   output logic        start_o,        // start bit
   output logic        clr_o,          // pulse: clear the PRBS counters
@@ -79,6 +79,25 @@ module kd_regs (
   localparam logic [5:0] Th1Reset = 6'd35;      // sa1 high trim
   localparam logic [31:0] Id       = 32'h4b44_0001;
 
+  // The bus is registered at the port: the address's 300 ps in leave too little of the
+  // 1 ns cycle for the 32-word write decode or read mux behind it at the slow corner.
+  // A write lands a cycle after its strobe, a read's word leaves two edges after its address.
+  logic [7:0]  addr_q;
+  logic [31:0] wdata_q;
+  logic        we_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      addr_q  <= '0;
+      wdata_q <= '0;
+      we_q    <= 1'b0;
+    end else begin
+      addr_q  <= addr_i;
+      wdata_q <= wdata_i;
+      we_q    <= we_i;
+    end
+  end
+
   logic [31:0] r_ctrl, r_a, r_h, r_g, r_t, r_seed, r_cal, r_echo, r_echo2;
   logic [31:0] r_tl, r_tc, r_te, r_tp, r_tm, r_ts, r_ta, r_gp, r_lags, r_pk, r_pk2;
 
@@ -109,40 +128,40 @@ module kd_regs (
     end else begin
       clr_o    <= 1'b0;
       inject_o <= 1'b0;
-      if (we_i) begin
-        case (addr_i)
+      if (we_q) begin
+        case (addr_q)
           8'h00: begin
-            r_ctrl   <= {31'b0, wdata_i[0]};
-            clr_o    <= wdata_i[1];
-            inject_o <= wdata_i[2];
+            r_ctrl   <= {31'b0, wdata_q[0]};
+            clr_o    <= wdata_q[1];
+            inject_o <= wdata_q[2];
           end
-          8'h08: r_a     <= wdata_i & 32'h003f_073f;
-          8'h09: r_h     <= wdata_i & 32'h1f1f_1f1f;
-          8'h0a: r_g     <= wdata_i & 32'h0000_0f0f;
-          8'h0b: r_t     <= wdata_i & 32'h3f3f_3f3f;
-          8'h10: r_seed  <= wdata_i & 32'h0000_007f;
-          8'h11: r_cal   <= wdata_i & 32'h00ff_0fff;
-          8'h12: r_echo  <= wdata_i;
-          8'h13: r_echo2 <= wdata_i & 32'h03ff_ffff;
-          8'h14: r_tl    <= wdata_i & 32'h00ff_ffff;
-          8'h15: r_tc    <= wdata_i & 32'h00ff_ffff;
-          8'h16: r_te    <= wdata_i & 32'h00ff_ffff;
-          8'h17: r_tp    <= wdata_i & 32'h00ff_ffff;
-          8'h18: r_tm    <= wdata_i & 32'h00ff_ffff;
-          8'h19: r_ts    <= wdata_i & 32'h00ff_ffff;
-          8'h1a: r_ta    <= wdata_i & 32'h00ff_ffff;
-          8'h1b: r_gp    <= wdata_i;
-          8'h1c: r_lags  <= wdata_i & 32'h0000_01ff;
-          8'h1d: r_pk    <= wdata_i & 32'h3fff_ffff;
-          8'h1e: r_pk2   <= wdata_i & 32'h0000_ffff;
+          8'h08: r_a     <= wdata_q & 32'h003f_073f;
+          8'h09: r_h     <= wdata_q & 32'h1f1f_1f1f;
+          8'h0a: r_g     <= wdata_q & 32'h0000_0f0f;
+          8'h0b: r_t     <= wdata_q & 32'h3f3f_3f3f;
+          8'h10: r_seed  <= wdata_q & 32'h0000_007f;
+          8'h11: r_cal   <= wdata_q & 32'h00ff_0fff;
+          8'h12: r_echo  <= wdata_q;
+          8'h13: r_echo2 <= wdata_q & 32'h03ff_ffff;
+          8'h14: r_tl    <= wdata_q & 32'h00ff_ffff;
+          8'h15: r_tc    <= wdata_q & 32'h00ff_ffff;
+          8'h16: r_te    <= wdata_q & 32'h00ff_ffff;
+          8'h17: r_tp    <= wdata_q & 32'h00ff_ffff;
+          8'h18: r_tm    <= wdata_q & 32'h00ff_ffff;
+          8'h19: r_ts    <= wdata_q & 32'h00ff_ffff;
+          8'h1a: r_ta    <= wdata_q & 32'h00ff_ffff;
+          8'h1b: r_gp    <= wdata_q;
+          8'h1c: r_lags  <= wdata_q & 32'h0000_01ff;
+          8'h1d: r_pk    <= wdata_q & 32'h3fff_ffff;
+          8'h1e: r_pk2   <= wdata_q & 32'h0000_ffff;
           default: ;
         endcase
       end
     end
   end
 
-  // The read data leaves from a register (the address's 300 ps in and the data's
-  // 300 ps out leave too little of the 1 ns cycle for the read mux between them).
+  // The read data leaves from a register too (the data's 300 ps out leave too little
+  // of the cycle for the read mux before them).
   logic [31:0] rdata;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -151,7 +170,7 @@ module kd_regs (
   end
 
   always_comb begin
-    case (addr_i)
+    case (addr_q)
       8'h00:   rdata = r_ctrl;
       8'h01:   rdata = status_i;
       8'h02:   rdata = {16'b0, far_status_i};

@@ -47,10 +47,12 @@ class Bus:
         self.we.value = 0
 
     async def read(self, addr):
-        # kd_regs registers its read data: the word at the address set after one
-        # edge leaves at the next one, and is read at that edge.
+        # kd_regs registers the address at its port and then the read data: the word
+        # at the address set after one edge leaves at the second edge after it, and is
+        # read there.
         await RisingEdge(self.clk)
         self.addr.value = addr
+        await RisingEdge(self.clk)
         await RisingEdge(self.clk)
         await ReadOnly()
         v = int(self.rdata.value)

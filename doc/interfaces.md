@@ -256,10 +256,13 @@ sa1_tl_o, sa1_th_o[5:0], cal_o, dly_o[5:0]; status mode_o[1:0]
 (0 idle, 1 bidirectional, 2 one-way transmit, 3 one-way receive),
 done_o, cal_fail_o, echo_fail_o, timeout_o.
 
-Register reads take one core cycle: reg_rdata_o is a register, and after a
-core clock edge it holds the word that stood at reg_addr_i just before that
-edge (0 in reset). A reader sets the address after one edge and takes the data
-after the next; a write taken on an edge reads back from the edge after it.
+The register port is registered: reg_addr_i, reg_wdata_i and reg_we_i are
+taken on a core clock edge and act from it, so a write lands one edge after
+its strobe. Register reads take two core cycles: reg_rdata_o is a register
+too, and after a core clock edge it holds the word that stood at reg_addr_i
+two edges before (0 in reset). A reader sets the address after one edge and
+takes the data after the second one; a write whose strobe is taken on an edge
+reads back from the second edge after it.
 The transmit gearbox's reader (ck2tx) takes its start a word clock after it
 finds it, at the entry it would have taken, and so begins in that entry's
 second half: the first low byte after a start goes out as idle, and every
