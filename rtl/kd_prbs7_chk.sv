@@ -23,12 +23,9 @@ module kd_prbs7_chk (
   // counters, the lock and the loss of lock. The history (h_q, hok_q) stays in the
   // first so that every word is checked against the bits just before it; clr_i goes
   // down with the words, so the lock and the loss of lock are the single-stage
-  // checker's two core cycles later. The counters count in bytes, each carry
-  // registered into the next byte (a carry through 32 bits is too slow at the slow
-  // corner: doc/failures/flow-echo-search-depth.md); err_o and words_o take the bytes
-  // whenever no carry is under way (at most 16 errors a word, so a carry comes at most
-  // every 16 words and is through in 3 cycles: they trail the bytes by at most 3
-  // cycles) and read all ones once the count has passed 32 bits (they saturate).
+  // checker's two core cycles later. The counters are kd_count32's, in bytes
+  // (at most 16 errors a word): err_o and words_o trail the count by at most 3
+  // cycles and read all ones once it has passed 32 bits.
 
   logic [6:0]  h_q;
   logic        hok_q;     // the history holds bits of the same unbroken stream
@@ -44,12 +41,6 @@ module kd_prbs7_chk (
   // stage 2's
   logic [4:0]  n_err_q;
   logic        go2_q, hok2_q, run_err2_q, clr2_q;
-  // the counters' bytes, their carries under way, and their saturation
-  logic [7:0]  eb0_q, eb1_q, eb2_q, eb3_q, wb0_q, wb1_q, wb2_q, wb3_q;
-  logic [2:0]  ec_q, wc_q;
-  logic        esat_q, wsat_q;
-  logic [8:0]  e0_sum;
-
   assign e = {data_i, h_q};
   for (genvar i = 0; i < 16; i++) begin : gen_bit
     assign pred[i] = e[i+1] ^ e[i] ^ inv_q;
@@ -104,22 +95,31 @@ module kd_prbs7_chk (
     end
   end
 
-  // stage 3: the lock, and the counters
-  assign e0_sum = {1'b0, eb0_q} + 9'(n_err_q);
+  // stage 3: the lock, and the counters (kd_count32: bit errors, and words checked)
+  kd_count32 i_err (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .clr_i  (clr2_q),
+    .en_i   (go2_q && hok2_q),
+    .add_i  (n_err_q),
+    .q_o    (err_o)
+  );
+
+  kd_count32 i_words (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .clr_i  (clr2_q),
+    .en_i   (go2_q && hok2_q),
+    .add_i  (5'd1),
+    .q_o    (words_o)
+  );
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       good_q  <= '0;
       bad_q   <= '0;
       lock_o  <= 1'b0;
       lol_o   <= 1'b0;
-      {eb3_q, eb2_q, eb1_q, eb0_q} <= '0;
-      {wb3_q, wb2_q, wb1_q, wb0_q} <= '0;
-      ec_q    <= '0;
-      wc_q    <= '0;
-      esat_q  <= 1'b0;
-      wsat_q  <= 1'b0;
-      err_o   <= '0;
-      words_o <= '0;
     end else begin
       if (go2_q) begin
         if (hok2_q) begin
@@ -139,44 +139,7 @@ module kd_prbs7_chk (
         bad_q  <= '0;
         lock_o <= 1'b0;
       end
-      if (clr2_q) begin
-        {eb3_q, eb2_q, eb1_q, eb0_q} <= '0;
-        {wb3_q, wb2_q, wb1_q, wb0_q} <= '0;
-        ec_q    <= '0;
-        wc_q    <= '0;
-        esat_q  <= 1'b0;
-        wsat_q  <= 1'b0;
-        err_o   <= '0;
-        words_o <= '0;
-        lol_o   <= 1'b0;
-      end else begin
-        // the bytes: the low byte counts, each carry goes on a byte a cycle
-        ec_q[0] <= go2_q && hok2_q && e0_sum[8];
-        if (go2_q && hok2_q) eb0_q <= e0_sum[7:0];
-        ec_q[1] <= ec_q[0] && eb1_q == 8'hff;
-        ec_q[2] <= ec_q[1] && eb2_q == 8'hff;
-        if (ec_q[0]) eb1_q <= eb1_q + 1'b1;
-        if (ec_q[1]) eb2_q <= eb2_q + 1'b1;
-        if (ec_q[2]) begin
-          eb3_q <= eb3_q + 1'b1;
-          if (eb3_q == 8'hff) esat_q <= 1'b1;
-        end
-        wc_q[0] <= go2_q && hok2_q && wb0_q == 8'hff;
-        if (go2_q && hok2_q) wb0_q <= wb0_q + 1'b1;
-        wc_q[1] <= wc_q[0] && wb1_q == 8'hff;
-        wc_q[2] <= wc_q[1] && wb2_q == 8'hff;
-        if (wc_q[0]) wb1_q <= wb1_q + 1'b1;
-        if (wc_q[1]) wb2_q <= wb2_q + 1'b1;
-        if (wc_q[2]) begin
-          wb3_q <= wb3_q + 1'b1;
-          if (wb3_q == 8'hff) wsat_q <= 1'b1;
-        end
-        // the outputs: the bytes where no carry is under way
-        if (esat_q)          err_o <= 32'hffff_ffff;
-        else if (ec_q == '0) err_o <= {eb3_q, eb2_q, eb1_q, eb0_q};
-        if (wsat_q)          words_o <= 32'hffff_ffff;
-        else if (wc_q == '0) words_o <= {wb3_q, wb2_q, wb1_q, wb0_q};
-      end
+      if (clr2_q) lol_o <= 1'b0;
     end
   end
 
