@@ -71,7 +71,7 @@ WORKERS = int(os.environ.get("KD_WORKERS", str(len(os.sched_getaffinity(0)))))
 N_CMP = 127                 # bits compared, and own bits under the residual echo
 N_PHASES = 16               # phases of own edges across a UI (the architecture, section 2)
 T_SETTLE = 1.3e-9           # start to settled rails and wires: line - vref within 3.1 mV of a run
-                            # with 2 ns more history (tt, doc/failures/lane-operating-point.md)
+                            # with 2 ns more history (tt, the failure note 'Lane: an operating point that converges one way and not another')
 T_CK8 = 100e-12             # the switch PLL's first rising crossing in the lane deck
 # the PLL pair's edges (15 ps 20-80 %, as the far end's: 25 ps 0-100 % on a linear ramp) and
 # each phase's stated source resistance (a fixture: not scaled by the corner)
@@ -93,7 +93,7 @@ T_MAX = 1.7e-12
 # supply network charged, the dividers in their stated state, clk_rx's
 # mid-level at VDD/2, every other node at 0 V); a number is an operating point
 # with that shunt from every node to ground in ohm and the dividers' state
-# held by .ic (doc/failures/lane-operating-point.md)
+# held by .ic (the failure note 'Lane: an operating point that converges one way and not another')
 OP_WAYS = ["uic", 1e9, 1e12, 1e10]
 # the clock-path deck's walk over the 64 delay codes: code 0 from CLK_T0_PS, each
 # code's window ends at the first clock period after its edge has reached ck,

@@ -3,7 +3,7 @@
 For each seed s in bench/blocks/slicer.py OFFSET_SEEDS (1..30), every transistor of
 cells/rx/slicer.sp gets delvtrand = 27 mV/sqrt(nfin) * z (mismatch(s), numpy's default_rng(s)).
 On that slicer, at this corner, with an ideal 8 GHz clock and ideal inputs:
-  1. the offset calibration of the project's interface contract (doc/interfaces.md), on transistors: cal = 1, inputs at VDD/4,
+  1. the offset calibration of the project's interface contract, on transistors: cal = 1, inputs at VDD/4,
      SAR on tl (MSB first from code 0, keep a bit when the decision is 0); inputs at 3VDD/4, SAR
      on th the same way; both once more from code 0 with the other trim at its found value.
      Every SAR step is one decision of the simulated slicer (it is noiseless, so the contract's

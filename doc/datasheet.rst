@@ -148,7 +148,7 @@ addr  name         fields
 ===== ============ ================================================================================
 
 The codes' meanings, the offset-calibration rule and the echo search's rule are in the
-project's interface contract (doc/interfaces.md), one rule for the RTL, the model and the
+project's interface contract, one rule for the RTL, the model and the
 benches.
 
 Modes and bring-up
@@ -222,14 +222,14 @@ ranges (slow devices at 0 C; fast devices at 105 C and 0.665 V; slow devices wit
 passives; fast devices with slow passives) are run by hand with ``make crossed``; on
 f042265 (the design of 77f8cd0, 2026-12-21) every row of the two benches was met at all four,
 and the ser8 deck's four start states read 1 of 4 there as at the locked corners (on
-signoff/pending). The document "Crossed corners" (doc/crossed_corners.md) has the runs, their
+signoff/pending). The document "Crossed corners" has the runs, their
 commits and every figure.
 
 The logic's layout
 ==================
 
 kd_top goes through the kit's stock OpenROAD flow (flow/, ``make flow``; the document
-"The logic's flow", doc/flow.md): synthesis, floorplan, placement, clock tree and routing
+"The logic's OpenROAD flow"): synthesis, floorplan, placement, clock tree and routing
 at 1 GHz, with setup and hold judged at the slow and fast Liberty corners (asap7's ss
 0.63 V 100 C and ff 0.77 V 0 C views) with a 5 % derate. CI runs its first step alone
 (bench flow_early: synthesis and a timing check of the synthesised netlist for unclocked

@@ -1,6 +1,6 @@
 """figures.json: reading it and checking the sections the model uses.
 
-The sections and their units are those of the project's interface contract (doc/interfaces.md)
+The sections and their units are those of the project's interface contract
 (block figures for the model): mV and ps, waveforms as lists on a grid of
 dt_ps from t0_ps. A missing section or key, a non-finite number or a list of
 the wrong length raises FiguresError naming it: the model never runs on a

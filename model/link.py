@@ -1,5 +1,5 @@
 """EndModel: one end's receive side on the model, its slicers' decisions word
-by word (the project's interface contract, doc/interfaces.md; the logic bench and the lane run the
+by word (the project's interface contract; the logic bench and the lane run the
 RTL against it).
 
 At each UI the decision is the sign of

@@ -67,12 +67,12 @@ module kd_echo_search #(
   // regressor is ec's own: h1 keeps its code there and ec alone answers for the
   // own bit, except while ee rests at its slow range end: then h1 steps up a
   // code a block and ec's sum brings ec down, a slower replica edge than ee
-  // reaches alone (doc/failures/echo-search-h1-valley.md).
+  // reaches alone (the failure note 'Echo search: h1 along the valley at ee's slow end, attempt 3').
   // ee's frame is judged once more where the LMS ends, the same way (ee at
   // its high end, then its low end, half a block each): at the start codes
   // the other codes' residual hides most of ee's effect and the two frames'
   // sums differ by about their noise, at the LMS's codes by several times it
-  // (doc/failures/echo-search-ee-frame.md). A changed frame runs the LMS again
+  // (the failure note 'Echo search: ee's frame judged at the start codes'). A changed frame runs the LMS again
   // for half its blocks; then the refinement.
   // The peak refinement (design review R-16) follows: a dead-zone sign-sign
   // LMS. Each slicer's th trim is moved d codes off its calibrated value, one
@@ -83,7 +83,7 @@ module kd_echo_search #(
   // follows the count beyond the threshold (fewer than pk_elo: one code down,
   // more than pk_ehi: one up), so T rides just under the peak as it falls;
   // the last 2^pk_avg blocks' codes are averaged and rounded at the end.
-  // Pipeline (the 1 GHz core at the slow corner, doc/failures/flow-echo-search-depth.md):
+  // Pipeline (the 1 GHz core at the slow corner, the failure note 'Flow: the echo search's datapath is four core cycles deep at the slow corner'):
   // the state machine, its counters and the lag in use sit at the front and send
   // each decision word that counts down the stages with what it needs (its kind,
   // sign, group, lag, window ends):
@@ -451,7 +451,7 @@ module kd_echo_search #(
   // with a slower edge): at the phases just after own edges ee moves the two frames'
   // sums by about as much and in opposite senses, and the frame of the larger swing
   // could be the one where its loop runs away to a range end
-  // (doc/failures/echo-search-ee-frame-sense.md).
+  // (the failure note 'Echo search: ee's frame chosen by the size of its swing, not its sense').
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       for (int c = 0; c < 8; c++) sgn_q[c] <= '0;

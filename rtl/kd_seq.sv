@@ -82,7 +82,7 @@ module kd_seq (
   // end from t_q = 4 on. A slot of at most 4 cycles ends on its length's low 3 bits,
   // registered with whether the length is 8 or more. The listening time-out the same,
   // from t_listen_i directly. No compare or sum over 24 bits stays on the path into the
-  // state (the 1 GHz core at the slow corner: doc/failures/flow-echo-search-depth.md);
+  // state (the 1 GHz core at the slow corner: the failure note 'Flow: the echo search's datapath is four core cycles deep at the slow corner');
   // the end is found by equality, so a length written below the time already spent
   // in its slot ends that slot only when t_q comes round (2^24 cycles): the lengths
   // are written before the start bit.

@@ -158,7 +158,7 @@ def ctl_bisect(name, level, center_var, half_mv, steps):
 
 
 def ctl_sar(trim, level, result_var):
-    """The offset calibration's SAR on one trim (the project's interface contract, doc/interfaces.md): cal = 1, inputs at
+    """The offset calibration's SAR on one trim (the project's interface contract): cal = 1, inputs at
     level*VDD, MSB first from code 0: set the bit, decide, keep it if the decision is 0.
     One decision a step (the transistor slicer is noiseless, so N decisions agree)."""
     out = ["let vdv = 0"] + ctl_inputs(level) + [f"let {result_var} = 0", "let bw = 32",

@@ -22,7 +22,7 @@ Rndb xndb pad {188.5*rscale}                     ; as Rpua
 Rgd pd gd {1000*rscale}                          ; as Rgu
 * ---- trim: impedance code z[3:0], binary slices beside the base, on while z_k = 1 ----
 * Each bit: a slice a leg as in the base, its switches' rail through one enable a side shared by
-* the legs, on the static code (doc/cells/drv.md): nothing of z sits on a gate net of the data path.
+* the legs, on the static code (the cell document 'drv'): nothing of z sits on a gate net of the data path.
 * bit 0: a 2250 ohm path a leg a side at tt
 Npe0 sp0 zb0 vdd vdd pmos_lvt nfin=48 l=20n      ; 48 fins: ~150 ohm for the two legs' switches (twice a leg's fins on the pair), ~1/8 of the path
 Nne0 sn0 z0 vss vss nmos_lvt nfin=32 l=20n       ; 32 fins: ~166 ohm, as Npe0

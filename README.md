@@ -44,7 +44,7 @@ flow by hand), 2026-12-21 07:50 to 08:36 UTC: SIGNOFF OPEN, faults 4 of 4 caught
 time and 14444 CPU seconds in all**, unless its row names another run; the limits are the
 specification's (signoff/lane.limits.toml) or, marked "project", the project's own rows in
 signoff/lane.toml. "schematic" figures are transistor simulations, "model" figures the
-peak-distortion model's, "logic" the RTL's on the model. The datasheet (doc/datasheet.rst) has
+peak-distortion model's, "logic" the RTL's on the model. The datasheet has
 the same run's figures in tables generated from its logs, the power by block, the model's
 estimates and the logic's layout.
 
@@ -121,9 +121,9 @@ passives, ff devices with slow ones) were run by hand with `make crossed`'s scri
 f042265 (the design of 77f8cd0), 2026-12-21 09:02 to 09:17 UTC: every row of the blocks and
 offset benches met at all four; one block target no row judges, the ser8 deck's four start
 states (the architecture's DR-8), reads 1 of 4 there as at the locked corners (signoff/pending
-ser8_start_states): the document "Crossed corners" (doc/crossed_corners.md).
+ser8_start_states): the document "Crossed corners".
 
-The logic's flow (flow/, doc/flow.md) takes kd_top through the stock OpenROAD flow on asap7 at
+The logic's flow (flow/; the document "The logic's OpenROAD flow") takes kd_top through the stock OpenROAD flow on asap7 at
 1 GHz. CI runs its synthesis and the timing check right after it (bench flow_early, where the
 planted SDC fault is caught); the whole flow is run by hand (`make flow`), since its detailed
 route alone takes more than an hour on two cores, and its locked rows stay on signoff/pending
@@ -208,7 +208,7 @@ decks, 1044 for the two transistor runs, the rest mostly the logic's training at
     bench/far_end.sp, bench/supply.sp, bench/ck8_load.sp   fixtures
     flow/             the logic's OpenROAD flow: its Makefile over the stock flow, config.mk,
                       kd_top.sdc, the early check, the post-tree repair, the final timing,
-                      the layout plot (doc/flow.md)
+                      the layout plot (the document "The logic's OpenROAD flow")
     bench/flow.py     the flow's bench: `--through check` is CI's bench flow_early
     signoff/          lane.toml (the configuration), lane.limits.toml (locked), pending
     tests/            the test command; tests/logic/ (cocotb), tests/model/ (unit tests),

@@ -79,7 +79,7 @@ Far end idle, own PRBS on, cal = 0, from the model's codes. Sign-sign LMS
 neighbouring lags, since decisions on own edges are shared by two bits, and the
 pair's larger lag; after it ec is brought to rest
 alone, then each tap group's own-bit frame, this bit or the next, is measured
-by taking its codes to both range ends; doc/failures/echo-search-frames.md):
+by taking its codes to both range ends; the failure note 'Echo search: taps run to their range ends near own edges'):
 for each code c with regressor r_c (ec: own bit at the decision, 2d-1; ee:
 the own transition at the decision, d_n - d_{n-1}; hk: 2 d_{n-k} - 1; gk:
 d_{n-k} - d_{n-k-1}), accumulate sum(sign(q - 1/2) * r_c) over a block of
@@ -91,7 +91,7 @@ bits with decisions is found by the logic, never given by a bench.
 Where the LMS ends (its blocks run out or its codes rest), ee's frame is
 judged once more the same way, at the LMS's codes rather than the start
 codes (at the start codes the other codes' residual hides most of ee's
-effect; doc/failures/echo-search-ee-frame.md); if that changes ee's frame,
+effect; the failure note 'Echo search: ee's frame judged at the start codes'); if that changes ee's frame,
 the LMS runs again in it for half its block count more (echo_blocks in
 ECHO_INFO counts those blocks too).
 
@@ -145,7 +145,7 @@ decisions over a PRBS7 period), from the least-squares codes at that phase
 and the model's starting codes, by exact moves of one code or of any two
 codes together until none lowers the peak; its peak carries the rails' common
 mode at the worse sign, as model.echo.residual_mv's does at the RTL's codes
-(doc/failures/echo-gap-rail-common-mode.md). The lane prints the RTL's
+(the failure note 'Echo gap: the model's best peak left out the rails' common mode'). The lane prints the RTL's
 distance from it at the model's worst phase (echo_gap_mv, with
 model_search_peak_mv); `tests/logic/train_gaps.py` prints it at every phase
 by hand.

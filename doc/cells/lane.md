@@ -20,7 +20,7 @@ Ports
   cal           1: the slicers' inputs shorted, for offset calibration
   c0..c5        clock-path delay code
   z0..z3 zb0..zb3    drv's impedance code and its complement (a static strap: drv, clk_tx
-                and the replica's legs; doc/cells/drv.md)
+                and the replica's legs; the cell document 'drv')
   rd0..rd7 ck2rx      received word and its 2 GHz clock
   dpad ckopad ckipad  package side of the data, clock-out and clock-in bumps
   vdd vss       this lane's local rails

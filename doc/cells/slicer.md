@@ -18,7 +18,7 @@ threshold-mismatch parameter a transistor, `dv_<name>=0` (delvtrand in volts; 85
 - cal (R-11). 4-fin pass gates on both inputs; with cal = 1, inp reaches the inn-side gate
   through an identical gate, with an always-off twin on the other side so both gates carry the
   same load. The short is not a minimum switch: a 1-fin short shifted the cal-mode offset by
-  about 30 mV (doc/failures/slicer-cal-short-offset.md). Input capacitance at tt: inn 1.21 fF
+  about 30 mV (the failure note 'Slicer: the calibration short gave its own offset'). Input capacitance at tt: inn 1.21 fF
   with ck low and 1.85 fF with ck high (cal = 0); with cal = 1, 0.18 fF on inn and 3.5 fF on inp.
 - Mismatch: dv = 27 mV / sqrt(nfin) * z, z from numpy's default_rng(seed).standard_normal(85),
   in the file's device order (bench/blocks/slicer.py). The offset bench takes seeds 1 to 30; the
@@ -29,8 +29,8 @@ threshold-mismatch parameter a transistor, `dv_<name>=0` (delvtrand in volts; 85
 - Window: a +-50 mV step (15 ps ramp) swept across the clock edge counts as inside the window
   when the decision is wrong or later than a static 5 mV input's; a level whose static 5 mV
   decision misses the 62.5 ps evaluation phase has the whole phase as its window
-  (doc/failures/slicer-fault-under-the-lane-clock.md). The slicer samples at the window's
-  centre (doc/failures/sampling-at-the-clock-edge.md). The window is measured under the
+  (the failure note 'Slicer: the planted latch fault slipped past the timing margin under the lane's clock'). The slicer samples at the window's
+  centre (the failure note 'Model and lane: sampling at the clock's edge, not where the slicer samples'). The window is measured under the
   lane's clock (R-17, below): at ss it runs from 2.87 to 10.84 ps after ck's rising crossing,
   the own-bit-0 level (VDD/4) from 8.84 to 10.84 and the own-bit-1 level (3 VDD/4) from 2.87
   to 4.93, so the two levels sample about 6 ps apart.

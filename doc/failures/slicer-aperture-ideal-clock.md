@@ -7,7 +7,7 @@
 - Cause: the deck's fixture, not the cell.
 - Fix: the deck clocks the slicer through clk_buf, driven by a copy of dly's output stage and
   loaded as cells/lane.sp loads it, and feeds its inputs through the line's and vref's source
-  impedances and node capacitances (doc/cells/slicer.md). The window at ss (blocks bench by
+  impedances and node capacitances (the cell document 'slicer'). The window at ss (blocks bench by
   hand, 2026-12-20) runs from 2.87 to 10.84 ps after ck's crossing against 1.5 to 9.0 before:
   the aperture centre 6.85 against 5.25 ps, the delay code 16 for 17, model_tmargin_ui 0.371
   against 0.386. Clock to q fell (43.1 against 52.2 ps at ss); the trims are about 15 % weaker

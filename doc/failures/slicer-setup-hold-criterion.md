@@ -6,4 +6,4 @@
 - Fix: the DR-1 criterion (a +-50 mV step counts as inside the window if the decision is wrong
   or later than a static 5 mV input's): about 6 ps at tt; the stimulus times mended. The window
   sits 1.4 to 7.5 ps after the clock's edge, so the model and the lane sample at its centre
-  (doc/failures/sampling-at-the-clock-edge.md).
+  (the failure note 'Model and lane: sampling at the clock's edge, not where the slicer samples').
