@@ -26,6 +26,7 @@ export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.62
+export PDN_TCL           = $(KD_ROOT)/flow/pdn.tcl
 
 # Timing repair once the tree is built, against port budgets that follow it
 # (the SDC is read again in post_cts.tcl); margins so that the flow's own
@@ -33,12 +34,16 @@ export PLACE_DENSITY     = 0.62
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(KD_ROOT)/flow/post_cts.tcl
 export SETUP_SLACK_MARGIN     = 10
+# Slew and capacitance repaired to 80 % of the Liberty's limits (the slow library's
+# 320 ps), so that the extracted wires of the routed layout stay inside them.
+export SLEW_MARGIN            = 20
+export CAP_MARGIN             = 20
 export HOLD_SLACK_MARGIN      = 15
 # For time on two cores: the repair's last gasp (a final sizing sweep over every
 # violating path) is left out, each repair works on the worst 5 % of the
 # violating endpoints (the worst path always), and placement is driven by wire
 # length and routability alone (the late paths are the echo search's depth, not
-# its wires: doc/flow.md). The stages' own timing reports are left out (about a
+# its wires: the document "The logic's OpenROAD flow"). The stages' own timing reports are left out (about a
 # minute each): bench/flow.py times the routed layout itself. Synthesis's
 # buffers are taken out before placement rather than timed and resized on a
 # netlist with no wires; placement's repair_design buffers it again.
