@@ -225,16 +225,19 @@ module kd_echo_search #(
   logic [15:0]    ma1_q, mq1_q;
   tok_t           t1_q;
   assign hist_x = {36'b0, hist_q};
+  // The stages' data registers (S1 to S3) have no reset: only their tokens say what
+  // counts, and the tokens are reset. The platform's one flip-flop with an asynchronous
+  // reset comes in the weakest drive alone; these drive the shifter and the popcounts
+  // (fo1_q each bit to some twenty muxes), and without a reset the repair can size them up.
+  always_ff @(posedge clk_i) begin
+    cw1_q <= 36'(hist_x >> {sh[8:4], 4'b0});
+    fo1_q <= sh[3:0];
+    ma1_q <= ma;
+    mq1_q <= mq;
+  end
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      cw1_q <= '0; fo1_q <= '0; ma1_q <= '0; mq1_q <= '0; t1_q <= '0;
-    end else begin
-      cw1_q <= 36'(hist_x >> {sh[8:4], 4'b0});
-      fo1_q <= sh[3:0];
-      ma1_q <= ma;
-      mq1_q <= mq;
-      t1_q  <= t0;
-    end
+    if (!rst_ni) t1_q <= '0;
+    else         t1_q <= t0;
   end
 
   // ---- S2: the 21-bit window (shift by bits) and the bits each regressor counts. The
@@ -261,13 +264,14 @@ module kd_echo_search #(
       xu[k] = xt[k] & (mq1_q ^ d[k-1]);
     end
   end
+  always_ff @(posedge clk_i) begin
+    for (int k = 0; k < 5; k++) begin xl2_q[k] <= xl[k]; xt2_q[k] <= xt[k]; xu2_q[k] <= xu[k]; end
+    ma2_q <= ma1_q;
+  end
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      for (int k = 0; k < 5; k++) begin xl2_q[k] <= '0; xt2_q[k] <= '0; xu2_q[k] <= '0; end
-      ma2_q <= '0; t2_q <= '0;
+      t2_q <= '0;
     end else begin
-      for (int k = 0; k < 5; k++) begin xl2_q[k] <= xl[k]; xt2_q[k] <= xt[k]; xu2_q[k] <= xu[k]; end
-      ma2_q  <= ma1_q;
       t2_q   <= t1_q;
       t2_q.v <= t1_q.v && !flush;
     end
@@ -281,17 +285,18 @@ module kd_echo_search #(
   logic [4:0] na3_q;
   logic [4:0] pl3_q [5], pt3_q [5], pu3_q [5];
   tok_t       t3_q;
+  always_ff @(posedge clk_i) begin
+    na3_q <= popc(ma2_q);
+    for (int k = 0; k < 5; k++) begin
+      pl3_q[k] <= popc(xl2_q[k]);
+      pt3_q[k] <= popc(xt2_q[k]);
+      pu3_q[k] <= popc(xu2_q[k]);
+    end
+  end
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      na3_q <= '0; t3_q <= '0;
-      for (int k = 0; k < 5; k++) begin pl3_q[k] <= '0; pt3_q[k] <= '0; pu3_q[k] <= '0; end
+      t3_q <= '0;
     end else begin
-      na3_q <= popc(ma2_q);
-      for (int k = 0; k < 5; k++) begin
-        pl3_q[k] <= popc(xl2_q[k]);
-        pt3_q[k] <= popc(xt2_q[k]);
-        pu3_q[k] <= popc(xu2_q[k]);
-      end
       t3_q   <= t2_q;
       t3_q.v <= t2_q.v && !flush;
     end
@@ -605,6 +610,16 @@ module kd_echo_search #(
       end
       shb_q <= 9'(Base - 4) - lag_best_q;
     end
+  end
+
+  // The refinement's sums take a block's codes in its PUpdate when the block is one of the
+  // last 2^navg: decided in PWait's last cycle and registered, so that the state's decode
+  // and the compare are not in series with the enable of the 112 bits of the sums.
+  logic avg_go_q;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) avg_go_q <= 1'b0;
+    else         avg_go_q <= !abort_i && st_q == PWait && cnt_q >= Drain - 1'b1 &&
+                             $signed({1'b0, pb_q}) >= pb_avg_q;
   end
 
   // the average of the last 2^pk_avg blocks' codes, rounded (avg_q starts at the rounding term)
@@ -973,9 +988,7 @@ module kd_echo_search #(
           // the threshold rides just under the peak
           if (ex_q < {4'b0, pk_elo_i} && d_q != 6'd0)      d_q <= d_q - 1'b1;
           else if (ex_q > {4'b0, pk_ehi_i} && d_q != 6'd63) d_q <= d_q + 1'b1;
-          // the last 2^navg blocks' codes are summed
-          if ($signed({1'b0, pb_q}) >= pb_avg_q)
-            for (int c = 0; c < 8; c++) avg_q[c] <= avg_q[c] + 14'(nxt_q[c]);
+          // the last 2^navg blocks' codes are summed (avg_go_q, below)
           pb_q  <= pb_q + 1'b1;
           par_q <= ~par_q;
           if (pb_q + 1'b1 >= pk_blocks_i) st_q <= PEnd;
@@ -997,6 +1010,9 @@ module kd_echo_search #(
         end
         default: st_q <= Idle;
       endcase
+      // a block of the refinement's last 2^navg, in its PUpdate
+      if (avg_go_q)
+        for (int c = 0; c < 8; c++) avg_q[c] <= avg_q[c] + 14'(nxt_q[c]);
     end
   end
 

@@ -46,18 +46,22 @@ module kd_gbx_tx (
 
   always_ff @(posedge ck2tx_i or negedge rst2_n) begin
     if (!rst2_n) begin
-      ph_q      <= 1'b1;
       tx_word_o <= '0;
       tx_idle_o <= 1'b1;
     end else if (!run) begin
-      ph_q      <= 1'b1;
       tx_word_o <= '0;
       tx_idle_o <= 1'b1;
     end else begin
-      ph_q      <= ~ph_q;
       tx_word_o <= ph_q ? rdata[15:8] : rdata[7:0];
       tx_idle_o <= rdata[16];
     end
   end
+
+  // The half of the entry: a register with no reset of its own. It drives the byte select
+  // and starts the reader's pointer update on the 500 ps clock, and the platform's one
+  // flip-flop with an asynchronous reset comes in the weakest drive alone; without a reset
+  // the repair can size it up. It is 1 from the first edge in reset, since the reader
+  // does not run in reset.
+  always_ff @(posedge ck2tx_i) ph_q <= run ? ~ph_q : 1'b1;
 
 endmodule

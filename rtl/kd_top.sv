@@ -55,6 +55,13 @@ module kd_top (
     .rst_no (rst_n)
   );
 
+  // The role strap, registered at the port: its 300 ps in leave too little of the cycle
+  // for the sequencer's and the PRBS generator's logic behind it at the slow corner. A
+  // strap is steady long before the reset is released; the register takes it on every
+  // edge, in reset too, so it has no reset of its own.
+  logic role_a;
+  always_ff @(posedge clk_i) role_a <= role_a_i;
+
   // ---- registers
   logic        start, clr, inject;
   logic [5:0]  r_ec, r_dly, r_tl0, r_th0, r_tl1, r_th1;
@@ -167,7 +174,7 @@ module kd_top (
   kd_seq i_seq (
     .clk_i          (clk_i),
     .rst_ni         (rst_n),
-    .role_a_i       (role_a_i),
+    .role_a_i       (role_a),
     .start_i        (start),
     .t_listen_i     (t_listen),
     .t_cal_i        (t_cal),
@@ -224,7 +231,7 @@ module kd_top (
     .rst_ni   (rst_n),
     .load_i   (slip_clr),
     .seed_i   (seed),
-    .invert_i (!role_a_i),
+    .invert_i (!role_a),
     .inject_i (inject),
     .data_o   (prbs)
   );
@@ -266,7 +273,7 @@ module kd_top (
     .en_i     (chk_en),
     .data_i   (rx_data),
     .valid_i  (rx_valid),
-    .invert_i (role_a_i),
+    .invert_i (role_a),
     .clr_i    (chk_clr || clr),
     .err_o    (chk_err),
     .words_o  (chk_words),
@@ -383,7 +390,7 @@ module kd_top (
   assign cal_fail_o = |cal_fail;
 
   // ---- status
-  assign status = {2'b0, rot, state, cal_fail, ee_kept, role_a_i, prbs_ok, rx_ok, ack_seen,
+  assign status = {2'b0, rot, state, cal_fail, ee_kept, role_a, prbs_ok, rx_ok, ack_seen,
                    far_valid, aligned, chk_lol, chk_lock, present, to_step, timeout_o,
                    echo_fail_o, cal_fail_o, done_o, mode_o};
   assign echo_info = {fail_mask, nblocks, 7'b0, lag};
