@@ -33,23 +33,23 @@ export PDN_TCL           = $(KD_ROOT)/flow/pdn.tcl
 # estimate leaves room for the extracted parasitics of the final timing.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(KD_ROOT)/flow/post_cts.tcl
-export SETUP_SLACK_MARGIN     = 10
+export SETUP_SLACK_MARGIN     = 30
 # Slew and capacitance repaired to 80 % of the Liberty's limits (the slow library's
 # 320 ps), so that the extracted wires of the routed layout stay inside them.
 export SLEW_MARGIN            = 20
 export CAP_MARGIN             = 20
 export HOLD_SLACK_MARGIN      = 15
-# For time on two cores: the repair's last gasp (a final sizing sweep over every
-# violating path) is left out, each repair works on the worst 5 % of the
-# violating endpoints (the worst path always), and placement is driven by wire
-# length and routability alone (the late paths are the echo search's depth, not
-# its wires: the document "The logic's OpenROAD flow"). The stages' own timing reports are left out (about a
-# minute each): bench/flow.py times the routed layout itself. Synthesis's
-# buffers are taken out before placement rather than timed and resized on a
-# netlist with no wires; placement's repair_design buffers it again.
-export SKIP_LAST_GASP      = 1
-export TNS_END_PERCENT     = 5
-export GPL_TIMING_DRIVEN   = 0
+# The repairs work on every violating endpoint, with their last gasp (a final sizing
+# sweep over the violating paths), and placement is timing driven: after the logic's
+# pipelining the late paths left are wires and fanout (the register port, the role
+# strap, the echo search's shifter and its state's decode), which placement and
+# sizing can shorten. The stages' own timing reports are left out (about a minute
+# each): bench/flow.py times the routed layout itself. Synthesis's buffers are taken
+# out before placement rather than timed and resized on a netlist with no wires;
+# placement's repair_design buffers it again.
+export SKIP_LAST_GASP      = 0
+export TNS_END_PERCENT     = 100
+export GPL_TIMING_DRIVEN   = 1
 export SKIP_REPORT_METRICS = 1
 export REMOVE_ABC_BUFFERS  = 1
 # The timing repair is the one after the tree (post_cts.tcl); the global
