@@ -88,8 +88,19 @@ xr0 ck2_0 iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 w0_0 w0_1 w0_2 w0_3 w0_4 w0_5 w0_6 w0_
 
 .control
 * Each copy runs in its own circuit and only as long as its check needs: copy 0 to 2.7 ns
-* for its power, copies 1, 2 and 3 to 2.4, 2.28 and 2.15 ns, past the last bit of their
-* third complete word (the capture edges follow fixed ck8 edges at every corner).
+* for its power, copies 1, 2 and 3 to 2.52, 2.395 and 2.27 ns, past the last bit of their
+* third complete word. Each length is derived from the copy's own start state: ck8 rises at
+* 130 ps + n*125 ps, each rise advances the dividers' two-bit count by one, and ck2 falls
+* (the capture) at every fourth rise, at n = 2 from copy 0's state (xd4 0, xd2 0), one rise
+* later from each state that is one count less: n = 3 from copy 3's (1, 1), 4 from copy 2's
+* (0, 1), 5 from copy 1's (1, 0). So the first capture the check takes (R > 0.3 ns) is at
+* R1 = 130 ps + n*125 ps: 380, 755, 630 and 505 ps; the third word's at R1 + 1 ns, and its
+* last bit d7 is read at R1 + 1 ns + 295 ps + 7*62.5 ps = R1 + 1732.5 ps. The run ends at
+* R1 + 1765 ps, past the end of that bit (its centre + 31.25 ps, rounded up to 5 ps). The
+* capture edges follow these ck8 rises at every corner (ck8_buf's delay moves ck2 by
+* picoseconds, not by a ck8 period). A read past a copy's last time point would be clamped
+* by ngspice to that point (its warning "upper limit ... should be ..."), a value not read at
+* its instant: the check counts such reads, and with any the deck fails (no KD_DONE).
 * at most 2 ps steps: with 3 to 4 ps a divider's stacked node (mwp, mwn, sn) stops converging
 * at ff ("timestep too small")
 tran 2p 2700p 0 2p
@@ -105,6 +116,7 @@ set pwr = "$&ser8_power_uw"
 linearize v(ck2_0) v(dout0) v(doutb0) v(w0_0) v(w0_1) v(w0_2) v(w0_3) v(w0_4) v(w0_5) v(w0_6) v(w0_7)
 let vh = $vhs
 let dt = time[1] - time[0]
+let ilast = length(time) - 1
 * For each copy: ck2 is read 115 ps after each rising edge of ck8 (R = 5 ps + m*125 ps);
 * a fall of ck2 between two reads marks the capture edge, which follows R by the
 * dividers' delay. The word at the ser8 inputs is read 10 ps after R (before
@@ -115,6 +127,7 @@ let dt = time[1] - time[0]
 
 let nstates = 0
 let nchecked = 0
+let nover = 0
 
 * copy 0
 let nwords = 0
@@ -125,10 +138,16 @@ let m = 3
 while m lt 15
   let r = 5e-12 + 125e-12*m
   let ix = floor((r + 115e-12)/dt)
+  if ix gt ilast
+    let nover = nover + 1
+  end
   let scur = (v(ck2_0)[ix] gt vh)
   if (sprev gt 0.5) and (scur lt 0.5) and (r gt 0.3e-9)
     let nwords = nwords + 1
     let wi = floor((r + 10e-12)/dt)
+    if wi gt ilast
+      let nover = nover + 1
+    end
     let j = 0
     while j lt 8
       let bexp = 0
@@ -157,6 +176,9 @@ while m lt 15
         let bexp = (v(w0_7)[wi] gt vh)
       end
       let bi = floor((r + 295e-12 + j*62.5e-12)/dt)
+      if bi gt ilast
+        let nover = nover + 1
+      end
       let bout = (v(dout0)[bi] gt vh)
       let boutb = (v(doutb0)[bi] gt vh)
       if (bout ne bexp) or (boutb eq bexp)
@@ -175,8 +197,9 @@ let nchecked = nchecked + nwords
 echo "ser8 copy 0: words $&nwords wrong bits $&nbad"
 set nst = "$&nstates"
 set nck = "$&nchecked"
+set nov = "$&nover"
 
-* copy 1: xd4 state 1, xd2 state 0; its own circuit, to 2.4 ns
+* copy 1: xd4 state 1, xd2 state 0; its own circuit, to 2.52 ns (R1 = 755 ps)
 circbyline * ser8 block deck: the four divider start states, bench words retimed on ck2, power at 8 GHz (copy 1)
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
@@ -236,12 +259,14 @@ circbyline .ic v(xs1.xd2.sp)=0 v(xs1.xd2.sn)={vdd} v(xs1.xd2.m)={vdd} v(xs1.xd2.
 circbyline .ic v(xs1.xlpa.x)=0 v(xs1.xlpb1.x)=0 v(xs1.xlpb2.x)=0 v(xs1.xlqa.x)=0 v(xs1.xlqb1.x)=0 v(xs1.xlqb2.x)=0 v(xs1.xlra.x)=0 v(xs1.xlrb1.x)=0 v(xs1.xlrb2.x)=0 v(xs1.xlsa.x)=0 v(xs1.xlsb1.x)=0 v(xs1.xlsb2.x)=0 v(xs1.xlea.x)=0 v(xs1.xleb1.x)=0 v(xs1.xleb2.x)=0 v(xs1.xloa.x)=0 v(xs1.xlob1.x)=0 v(xs1.xlob2.x)=0 v(xs1.xlfa.x)=0 v(xs1.xlfb1.x)=0 v(xs1.xlfb2.x)=0 v(xla1.x)=0 v(xlb1.x)=0
 circbyline .option noopiter gminsteps=0
 circbyline .end
-tran 2p 2400p 0 2p
+tran 2p 2520p 0 2p
 linearize v(ck2_1) v(dout1) v(doutb1) v(w1_0) v(w1_1) v(w1_2) v(w1_3) v(w1_4) v(w1_5) v(w1_6) v(w1_7)
 let vh = $vhs
 let dt = time[1] - time[0]
+let ilast = length(time) - 1
 let nstates = $nst
 let nchecked = $nck
+let nover = $nov
 let nwords = 0
 let nbad = 0
 let ix = floor((120e-12 + 125e-12*2)/dt)
@@ -250,10 +275,16 @@ let m = 3
 while m lt 15
   let r = 5e-12 + 125e-12*m
   let ix = floor((r + 115e-12)/dt)
+  if ix gt ilast
+    let nover = nover + 1
+  end
   let scur = (v(ck2_1)[ix] gt vh)
   if (sprev gt 0.5) and (scur lt 0.5) and (r gt 0.3e-9)
     let nwords = nwords + 1
     let wi = floor((r + 10e-12)/dt)
+    if wi gt ilast
+      let nover = nover + 1
+    end
     let j = 0
     while j lt 8
       let bexp = 0
@@ -282,6 +313,9 @@ while m lt 15
         let bexp = (v(w1_7)[wi] gt vh)
       end
       let bi = floor((r + 295e-12 + j*62.5e-12)/dt)
+      if bi gt ilast
+        let nover = nover + 1
+      end
       let bout = (v(dout1)[bi] gt vh)
       let boutb = (v(doutb1)[bi] gt vh)
       if (bout ne bexp) or (boutb eq bexp)
@@ -300,8 +334,9 @@ let nchecked = nchecked + nwords
 echo "ser8 copy 1: words $&nwords wrong bits $&nbad"
 set nst = "$&nstates"
 set nck = "$&nchecked"
+set nov = "$&nover"
 
-* copy 2: xd4 state 0, xd2 state 1; its own circuit, to 2.28 ns
+* copy 2: xd4 state 0, xd2 state 1; its own circuit, to 2.395 ns (R1 = 630 ps)
 circbyline * ser8 block deck: the four divider start states, bench words retimed on ck2, power at 8 GHz (copy 2)
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
@@ -361,12 +396,14 @@ circbyline .ic v(xs2.xd2.sp)={vdd} v(xs2.xd2.sn)=0 v(xs2.xd2.m)=0 v(xs2.xd2.mi)=
 circbyline .ic v(xs2.xlpa.x)=0 v(xs2.xlpb1.x)=0 v(xs2.xlpb2.x)=0 v(xs2.xlqa.x)=0 v(xs2.xlqb1.x)=0 v(xs2.xlqb2.x)=0 v(xs2.xlra.x)=0 v(xs2.xlrb1.x)=0 v(xs2.xlrb2.x)=0 v(xs2.xlsa.x)=0 v(xs2.xlsb1.x)=0 v(xs2.xlsb2.x)=0 v(xs2.xlea.x)=0 v(xs2.xleb1.x)=0 v(xs2.xleb2.x)=0 v(xs2.xloa.x)=0 v(xs2.xlob1.x)=0 v(xs2.xlob2.x)=0 v(xs2.xlfa.x)=0 v(xs2.xlfb1.x)=0 v(xs2.xlfb2.x)=0 v(xla2.x)=0 v(xlb2.x)=0
 circbyline .option noopiter gminsteps=0
 circbyline .end
-tran 2p 2280p 0 2p
+tran 2p 2395p 0 2p
 linearize v(ck2_2) v(dout2) v(doutb2) v(w2_0) v(w2_1) v(w2_2) v(w2_3) v(w2_4) v(w2_5) v(w2_6) v(w2_7)
 let vh = $vhs
 let dt = time[1] - time[0]
+let ilast = length(time) - 1
 let nstates = $nst
 let nchecked = $nck
+let nover = $nov
 let nwords = 0
 let nbad = 0
 let ix = floor((120e-12 + 125e-12*2)/dt)
@@ -375,10 +412,16 @@ let m = 3
 while m lt 15
   let r = 5e-12 + 125e-12*m
   let ix = floor((r + 115e-12)/dt)
+  if ix gt ilast
+    let nover = nover + 1
+  end
   let scur = (v(ck2_2)[ix] gt vh)
   if (sprev gt 0.5) and (scur lt 0.5) and (r gt 0.3e-9)
     let nwords = nwords + 1
     let wi = floor((r + 10e-12)/dt)
+    if wi gt ilast
+      let nover = nover + 1
+    end
     let j = 0
     while j lt 8
       let bexp = 0
@@ -407,6 +450,9 @@ while m lt 15
         let bexp = (v(w2_7)[wi] gt vh)
       end
       let bi = floor((r + 295e-12 + j*62.5e-12)/dt)
+      if bi gt ilast
+        let nover = nover + 1
+      end
       let bout = (v(dout2)[bi] gt vh)
       let boutb = (v(doutb2)[bi] gt vh)
       if (bout ne bexp) or (boutb eq bexp)
@@ -425,8 +471,9 @@ let nchecked = nchecked + nwords
 echo "ser8 copy 2: words $&nwords wrong bits $&nbad"
 set nst = "$&nstates"
 set nck = "$&nchecked"
+set nov = "$&nover"
 
-* copy 3: xd4 state 1, xd2 state 1; its own circuit, to 2.15 ns
+* copy 3: xd4 state 1, xd2 state 1; its own circuit, to 2.27 ns (R1 = 505 ps)
 circbyline * ser8 block deck: the four divider start states, bench words retimed on ck2, power at 8 GHz (copy 3)
 circbyline .include @HEADER@
 circbyline .include @NETLIST@
@@ -486,12 +533,14 @@ circbyline .ic v(xs3.xd2.sp)={vdd} v(xs3.xd2.sn)=0 v(xs3.xd2.m)=0 v(xs3.xd2.mi)=
 circbyline .ic v(xs3.xlpa.x)=0 v(xs3.xlpb1.x)=0 v(xs3.xlpb2.x)=0 v(xs3.xlqa.x)=0 v(xs3.xlqb1.x)=0 v(xs3.xlqb2.x)=0 v(xs3.xlra.x)=0 v(xs3.xlrb1.x)=0 v(xs3.xlrb2.x)=0 v(xs3.xlsa.x)=0 v(xs3.xlsb1.x)=0 v(xs3.xlsb2.x)=0 v(xs3.xlea.x)=0 v(xs3.xleb1.x)=0 v(xs3.xleb2.x)=0 v(xs3.xloa.x)=0 v(xs3.xlob1.x)=0 v(xs3.xlob2.x)=0 v(xs3.xlfa.x)=0 v(xs3.xlfb1.x)=0 v(xs3.xlfb2.x)=0 v(xla3.x)=0 v(xlb3.x)=0
 circbyline .option noopiter gminsteps=0
 circbyline .end
-tran 2p 2150p 0 2p
+tran 2p 2270p 0 2p
 linearize v(ck2_3) v(dout3) v(doutb3) v(w3_0) v(w3_1) v(w3_2) v(w3_3) v(w3_4) v(w3_5) v(w3_6) v(w3_7)
 let vh = $vhs
 let dt = time[1] - time[0]
+let ilast = length(time) - 1
 let nstates = $nst
 let nchecked = $nck
+let nover = $nov
 let nwords = 0
 let nbad = 0
 let ix = floor((120e-12 + 125e-12*2)/dt)
@@ -500,10 +549,16 @@ let m = 3
 while m lt 15
   let r = 5e-12 + 125e-12*m
   let ix = floor((r + 115e-12)/dt)
+  if ix gt ilast
+    let nover = nover + 1
+  end
   let scur = (v(ck2_3)[ix] gt vh)
   if (sprev gt 0.5) and (scur lt 0.5) and (r gt 0.3e-9)
     let nwords = nwords + 1
     let wi = floor((r + 10e-12)/dt)
+    if wi gt ilast
+      let nover = nover + 1
+    end
     let j = 0
     while j lt 8
       let bexp = 0
@@ -532,6 +587,9 @@ while m lt 15
         let bexp = (v(w3_7)[wi] gt vh)
       end
       let bi = floor((r + 295e-12 + j*62.5e-12)/dt)
+      if bi gt ilast
+        let nover = nover + 1
+      end
       let bout = (v(dout3)[bi] gt vh)
       let boutb = (v(doutb3)[bi] gt vh)
       if (bout ne bexp) or (boutb eq bexp)
@@ -550,6 +608,7 @@ let nchecked = nchecked + nwords
 echo "ser8 copy 3: words $&nwords wrong bits $&nbad"
 set nst = "$&nstates"
 set nck = "$&nchecked"
+set nov = "$&nover"
 echo "ser8_start_states_ok = $&nstates"
 echo "ser8_words_checked = $&nchecked"
 setplot tran1
@@ -560,6 +619,10 @@ if $nst gt 0
   let ser8_out_edge_ps = (ser8_tr20 + ser8_tf20)*0.5e12
   echo "ser8_out_edge_ps = $&ser8_out_edge_ps"
 end
-echo KD_DONE
+if $nov gt 0
+  echo "ser8: $nov reads past the end of their copy's run: the check did not run"
+else
+  echo KD_DONE
+end
 .endc
 .end
