@@ -70,6 +70,11 @@ set ptot = "$&des8_tot_uw"
 linearize v(ck2_0) v(d0_0) v(d1_0) v(d2_0) v(d3_0) v(d4_0) v(d5_0) v(d6_0) v(d7_0)
 let vh = $vhs
 let dt = time[1] - time[0]
+* a read past the run's last point would be clamped by ngspice to that point (its warning
+* "upper limit ... should be ..."), a value not read at its instant: such reads are
+* counted, and with any the deck fails (no KD_DONE)
+let ilast = length(time) - 1
+let nover = 0
 compose bb values 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1
 compose cc values 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1
 * A rising edge of ck2 is found between reads 115 ps after consecutive rising
@@ -80,15 +85,24 @@ compose cc values 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1
 let nwords = 0
 let nbad = 0
 let ix = floor((120e-12 + 125e-12*5)/dt)
+if ix gt ilast
+  let nover = nover + 1
+end
 let sprev = (v(ck2_0)[ix] gt vh)
 let m = 6
 while m lt 19
   let r = 5e-12 + 125e-12*m
   let ix = floor((r + 115e-12)/dt)
+  if ix gt ilast
+    let nover = nover + 1
+  end
   let scur = (v(ck2_0)[ix] gt vh)
   if (sprev lt 0.5) and (scur gt 0.5)
     let nwords = nwords + 1
     let wi = floor((r + 300e-12)/dt)
+    if wi gt ilast
+      let nover = nover + 1
+    end
     let ie = m - 5 + 0
     if (v(d0_0)[wi] gt vh) ne bb[ie]
       let nbad = nbad + 1
@@ -161,6 +175,10 @@ echo "des8_margin_ps = $&mm"
 echo "des8_power_uw = $ptot"
 echo "des8_core_power_uw = $pcore"
 echo "des8_div_power_uw = $pdiv"
-echo KD_DONE
+if nover gt 0
+  echo "des8: $&nover reads past the end of the run: the check did not run"
+else
+  echo KD_DONE
+end
 .endc
 .end
