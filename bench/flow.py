@@ -15,11 +15,9 @@ missing report or an unparsed line exits non-zero with no figure for what was no
 The early stop is a finding, not a crash: it prints the counts it found and exits 0, with
 no slack, DRC or violation figure, so that every row of the flow fails.
 
---through check runs step 1 alone (synthesis and the early check, about three minutes on
-two cores) and prints its figures with a line saying that the later stages were not run:
-CI's bench `flow_early` (the whole flow's detailed route takes more than an hour on two
-cores: the failure note 'Flow: the detailed router alone takes more than the 30 minutes on
-two cores'), so that the locked rows on slack, DRC and violations find no figure there.
+--through check runs step 1 alone (synthesis and the early check, about two minutes), a quick
+look by hand; CI's bench `flow` runs the whole flow. --cores (default: the cores this process
+may use) sets the threads of every stage.
 """
 
 import argparse
@@ -129,7 +127,7 @@ def cpu_s(t_cpu0):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=None)
-    ap.add_argument("--cores", type=int, default=int(os.environ.get("KD_WORKERS", 2)))
+    ap.add_argument("--cores", type=int, default=int(os.environ.get("KD_WORKERS", len(os.sched_getaffinity(0)))))
     ap.add_argument("--through", choices=("all", "check"), default="all",
                     help="the whole flow (all) or synthesis and the early check alone (check)")
     a = ap.parse_args()

@@ -13,9 +13,9 @@ No file of the stock flow is copied into the project.
 |---|---|---|
 | synthesis | yosys (read_slang) mapped to the slow library (CORNER = WC), flat | flow/config.mk |
 | early check | the netlist timed with the SDC at the slow corner: register clock pins with no clock, endpoints with no constraint; more than zero stops the flow | flow/early_check.tcl |
-| floorplan, placement | core from the utilisation, stock PDN, tap cells; global and detailed placement, repair_design | flow/config.mk |
-| clock tree | TritonCTS; then the SDC read again with the tree built (port budgets from the mean clock arrival), setup repair (at most 100 iterations) and hold repair at the slow and fast corners, legalisation | flow/post_cts.tcl |
-| routing | pin access and global route; detailed route on two threads with the global router's access points, the router's own DRC report | stock, DETAILED_ROUTE_ARGS |
+| floorplan, placement | core from the utilisation, the project's power grid (flow/pdn.tcl), tap cells; timing-driven global placement, detailed placement, repair_design to 80 % of the slew and capacitance limits | flow/config.mk, flow/pdn.tcl |
+| clock tree | TritonCTS; then the SDC read again with the tree built (port budgets from the mean clock arrival), repair_design, setup repair over every violating endpoint (at most 1000 iterations) and hold repair at the slow and fast corners, legalisation | flow/post_cts.tcl |
+| routing | pin access and global route; detailed route with the global router's access points, the router's own DRC report | stock, DETAILED_ROUTE_ARGS |
 | final report | fill, extraction (OpenRCX, the platform's rules), 6_final.odb and 6_final.spef | stock |
 | final timing | the routed odb and its SPEF with the SDC and its derate: the slow Liberty alone, then the fast one alone | flow/final_sta.tcl |
 
@@ -39,29 +39,41 @@ No file of the stock flow is copied into the project.
   3 fF.
 - Corners: CORNERS = slow fast with $(WC_NLDM_LIB_FILES) and $(BC_NLDM_LIB_FILES) (asap7's
   ss 0.63 V 100 C and ff 0.77 V 0 C views), so that placement, the tree and routing repair
-  both; synthesis maps to the slow one. SETUP_SLACK_MARGIN 10 ps and HOLD_SLACK_MARGIN
-  15 ps leave room between the flow's estimate and the extracted timing.
+  both; synthesis maps to the slow one. SETUP_SLACK_MARGIN 30 ps and HOLD_SLACK_MARGIN
+  15 ps leave room between the flow's estimate and the extracted timing; SLEW_MARGIN and
+  CAP_MARGIN 20 % hold every net to 80 % of the Liberty's limits (the slow library's 320 ps
+  of slew) for the same reason (run fl, with none, had 82 nets over 320 ps once extracted).
 - SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL = flow/post_cts.tcl: after the tree, the SDC is
   read again with ::clock_tree_built set, so that the port budgets follow the tree, before
-  repair_timing and detailed_placement (the SDC's path reaches it as KD_SDC, since the flow
-  unsets SDC_FILE by then). The setup repair stops after 100 iterations and the hold repair
-  runs to its end: on the present RTL the setup misses are kd_echo_search's depth, which
-  sizing and buffering can't mend (the failure note 'Flow: the echo search's datapath is four
-  core cycles deep at the slow corner'); 350 iterations took 9 of the flow's minutes and
-  gained 1.25 ns of the 5.2 ns, 100 of them take 4 minutes.
-- Size: about 18600 cells and 2360 um2 after synthesis; CORE_UTILIZATION 50 % and
-  PLACE_DENSITY 0.62 leave room for the tree, the hold buffers at ff and the repair (about
-  300 cells), with the global router's use under a fifth of its tracks; the smaller core
-  carries fewer of the platform's M1-M2 rails, whose V1 arrays (about 650 thousand cuts at
-  40 %) every pin access and detailed-route check runs against.
+  repair_design, repair_timing and detailed_placement (the SDC's path reaches it as KD_SDC,
+  since the flow unsets SDC_FILE by then). The setup repair works on every violating
+  endpoint (TNS_END_PERCENT 100) with its last gasp (SKIP_LAST_GASP 0) and stops after 1000
+  iterations, a count (about three for each endpoint that missed after placement in run e);
+  the hold repair runs to its end. Global placement is timing driven (GPL_TIMING_DRIVEN 1):
+  since the logic's pipelining the late paths are wires and fanout, which placement and
+  sizing shorten. Before the pipelining the setup misses were kd_echo_search's depth, which
+  no sizing mends (the failure note 'Flow: the echo search's datapath is four core cycles
+  deep at the slow corner').
+- Power grid (flow/pdn.tcl): the cells' M1 rails tied to the M5 stripes where they cross,
+  then M5 to M6, as the stock grid does above M2. The stock grid also lays an M2 rail over
+  every M1 rail, joined by V1 cuts along its whole length; M2 is the first signal layer, so
+  those rails took two of its tracks a row and gave the pin access and the detailed router
+  a cut every 54 nm to check each wire against. A core of about 70 um carries little
+  current: M1 rails fed every 5.4 um from M5 carry it (the flow has no IR-drop check, and
+  none is claimed).
+- Size: about 19200 cells and 2800 um2 after synthesis; CORE_UTILIZATION 50 % and
+  PLACE_DENSITY 0.62 leave room for the tree, the hold buffers at ff and the repair, with
+  the global router's use under a fifth of its tracks. A core at 40 % (PLACE_DENSITY 0.50)
+  routed its first detailed-route iteration in 19.8 minutes against 19.3 at 50 % (runs b
+  and e below), with as many violations after it.
 - Pin access once: the global router's pin_access keeps each pin's access points in the odb,
   and nothing moves or resizes a cell between it and the detailed router (no incremental
   repair, no power recovery, no antenna diode on this platform), so DETAILED_ROUTE_ARGS gives
   the stock arguments with -no_pin_access. The search costs about 7 minutes on two cores.
-- Time on two cores: SKIP_LAST_GASP, TNS_END_PERCENT 5 (the repairs work on the worst 5 %
-  of the violating endpoints, the worst path always), no timing-driven global placement,
-  SKIP_REPORT_METRICS and SKIP_INCREMENTAL_REPAIR (the stages' own timing reports and the
-  global router's second repair; bench/flow.py times the routed layout itself).
+- Threads: every stage runs on the cores the bench may use (bench/flow.py --cores, by
+  default all of them). SKIP_REPORT_METRICS and SKIP_INCREMENTAL_REPAIR leave out the
+  stages' own timing reports and the global router's second repair; bench/flow.py times
+  the routed layout itself.
 
 ## Figures
 
@@ -104,11 +116,29 @@ and the receive FIFO's write pointer (-134.1). Left: the read address registered
 more cycle of read latency), the trims' select split, and the slew nets buffered by the
 repair at the slow corner; not tried in this round (a whole flow takes about 85 minutes).
 
-CI runs the bench's first step alone (bench flow_early, `python3 bench/flow.py --through
-check`): in the clean-clone CI of 77f8cd0 (2026-12-21) synthesis gave 19237 cells, the early
-check 3315 register clock pins, 0 unclocked, 0 unconstrained endpoints, in 98 s of wall time;
-the whole flow does not fit the 30 minutes known to be left for it on a 2-core machine (the
-failure note 'Flow: the detailed router alone takes more than the 30 minutes on two cores').
+Runs a, b and e: the project's power grid (flow/pdn.tcl, b81cb25), each `taskset -c A,B
+python3 bench/flow.py --work build/fl --cores 2` on a copy of the worktree, two cores each,
+2026-12-21 from 10:47 UTC, three flows side by side. Run a (the RTL of 10240b9, the core at
+50 %) and run b (the same at 40 %, PLACE_DENSITY 0.50) were stopped in the detailed route
+once their first iterations were timed; run e is b81cb25 whole (the register port and the
+role strap's first fixes, abcd93a, with the slew and capacitance margins):
+
+| run | pin access | detailed route, iteration 0 | after it | iterations 1, 2, 3 and the rest | detailed route in all |
+|---|---|---|---|---|---|
+| fl (stock grid, 43e3405) | 487 s | 25.7 min | 4779 violations | 21.9 (397), 10.4 (237), 3.4 and 2.8 min | 64.5 min |
+| a (own grid, 50 %) | 463 s | about 19 min (50 % of it at 8.2 min against fl's 10.8) | | stopped | |
+| b (own grid, 40 %) | 387 s | 19.8 min | 4536 violations | stopped | |
+| e (own grid, 50 %, b81cb25) | 402 s | 19.3 min | 5266 violations | 20.9 (482), 9.7 (233), 3.2 and 1.0 min | 55.0 min |
+
+Run e's routed figures: setup slack -30.5 ps at ss and +245.6 ps at ff, hold +26.9 and
++11.9 ps; the router's DRC 0; no slew, capacitance or fanout violation at either corner
+(the margins of 20 %); 20051 cells, 53.8 % of the core; 4315 s of wall time and 7931 CPU s.
+Its worst setup paths were the echo search's shifter (fo1_q into xt2_q, -30.5 ps), the
+transmit gearbox's read pointer after its half register (-28.2) and the receive gearbox's
+low byte: the causes mended in b293833 (run f). The grid of its own took a fourth off the
+first iteration and 15 % off the detailed route, not the four fifths that CI on two cores
+would need (the failure note 'Flow: the detailed router alone takes more than the 30 minutes
+on two cores').
 
 ## The planted fault
 

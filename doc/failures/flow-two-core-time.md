@@ -25,3 +25,20 @@
   the M5 stripes only where they cross), the core back at 40 %, or a CI budget for this
   bench of its own. The pipelined RTL (branch pipe at d87bcce) has 3181 registers against
   1931, so its routing will take longer still.
+
+## Second look (2026-12-21): a power grid of the project's own
+
+- Tried: flow/pdn.tcl (b81cb25), the M1 rails tied to the M5 stripes with no M2 rails and
+  no V1 arrays; and the core at 40 % with it. Runs a, b and e in the document "The logic's
+  OpenROAD flow" (two cores each): the detailed route's first iteration 19.3 minutes at
+  50 % (25.7 on the stock grid in run fl) and 19.8 at 40 %; run e's detailed route 55.0
+  minutes in all against run fl's 64.5, with 0 DRC violations; pin access 402 s against
+  487. The whole flow: 4315 s of wall time and 7931 CPU s (run fl 5047 and 9414).
+- Cause of what is left: the first two iterations are about 20 minutes each on two threads
+  whatever the grid and the core's size; the work is in the cells' pins (about 70000) and
+  the platform's M2 rules, not in the rails.
+- Fix: the flow is CI's bench `flow` with every core the bench may use (bench/flow.py
+  --cores, by default all), so that on an 8-core machine its detailed route runs on 8
+  threads. On a 2-core machine it does not fit the 30 minutes left for it: signoff/pending
+  ci_cost has the figures.
+
