@@ -73,9 +73,15 @@ LOGIC = [
     ("cocotb cases; failures", "logic", ["cases", "failures"], "{:.0f}"),
     ("cells after synthesis (yosys, generic)", "logic", ["synth_cells"], "{:.0f}"),
     ("echo-phases case's gap, worst of 16 phases, mV", "logic", ["echo_gap_mv"], "{:.2f}"),
-    ("the flow's synthesis (asap7, mapped to the slow library): cells", "flow_early", ["synth_cells"], "{:.0f}"),
-    ("the flow's early check at ss: register clock pins; unclocked; unconstrained endpoints", "flow_early",
-     ["register_clock_pins", "unclocked_register_pins", "unconstrained_endpoints"], "{:.0f}"),
+    ("the flow's synthesis (asap7, mapped to the slow library): cells", "flow", ["synth_cells"], "{:.0f}"),
+    ("the flow: register clock pins with no clock; endpoints with no constraint (synthesised and routed)", "flow",
+     ["unclocked_register_pins", "unconstrained_endpoints"], "{:.0f}"),
+    ("the routed layout, 5 % derate: setup slack at ss; at ff, ps", "flow", ["slow_setup_slack_ps", "fast_setup_slack_ps"], "{:.1f}"),
+    ("the routed layout: hold slack at ss; at ff, ps", "flow", ["slow_hold_slack_ps", "fast_hold_slack_ps"], "{:.1f}"),
+    ("the router's DRC violations; slew, capacitance and fanout violations at ss and ff", "flow",
+     ["drc_violations", "drv_violations"], "{:.0f}"),
+    ("the routed layout's cells (no fill, decap or tap)", "flow", ["cells"], "{:.0f}"),
+    ("the routed layout's use of the core, %", "flow", ["utilisation_pct"], "{:.1f}"),
 ]
 
 NUM = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
