@@ -220,48 +220,46 @@ Limits).
 The crossed corners. The blocks and offset benches at four crossings of the specification's
 ranges (slow devices at 0 C; fast devices at 105 C and 0.665 V; slow devices with fast
 passives; fast devices with slow passives) are run by hand with ``make crossed``; on
-f042265 (the design of 77f8cd0, 2026-12-21) every row of the two benches was met at all four,
-and the ser8 deck's four start states read 1 of 4 there as at the locked corners (on
-signoff/pending). The document "Crossed corners" has the runs, their
-commits and every figure.
+f042265 (the design of 77f8cd0, 2026-12-21) every row of the two benches was met at all four;
+the ser8 deck's four start states read 1 of 4 there, a fault of the deck's run lengths since
+mended (c0b96bb: 4 of 4 at tt, ss and ff by hand), and the crossings were not run again. The
+document "Crossed corners" has the runs, their commits and every figure.
 
 The logic's layout
 ==================
 
 kd_top goes through the kit's stock OpenROAD flow (flow/, ``make flow``; the document
-"The logic's OpenROAD flow"): synthesis, floorplan, placement, clock tree and routing
-at 1 GHz, with setup and hold judged at the slow and fast Liberty corners (asap7's ss
-0.63 V 100 C and ff 0.77 V 0 C views) with a 5 % derate. CI runs its first step alone
-(bench flow_early: synthesis and a timing check of the synthesised netlist for unclocked
-registers and unconstrained endpoints, where the planted SDC fault is caught): the whole
-flow's detailed route takes more than an hour on two cores, so its routed figures come from
-runs by hand, each named:
+"The logic's OpenROAD flow"): synthesis, floorplan with a power grid of its own, placement,
+clock tree and routing at 1 GHz, with setup and hold judged at the slow and fast Liberty
+corners (asap7's ss 0.63 V 100 C and ff 0.77 V 0 C views) with a 5 % derate, on the routed
+layout and its extracted parasitics. CI runs it whole (bench flow); its figures are in the
+result tables above (the CI run's), and beside them the whole flow by hand on two cores:
 
 ============================================== ====================== ====================== ==========
-figure (the whole flow, by hand, two cores)    run fl (43e3405)       run f2 (1bd429d)       limit
+figure (the whole flow, by hand, two cores)    run f (118c722)        run fl (43e3405)       limit
 ============================================== ====================== ====================== ==========
-setup slack at ss; at ff, 5 % derate, ps       -146.8; +235.7         -4459.6; -1776.4       >= 0
-hold slack at ss; at ff, 5 % derate, ps        +42.7; +12.6           +35.4; +4.4            >= 0
+setup slack at ss; at ff, 5 % derate, ps       +40.0; +273.8          -146.8; +235.7         >= 0
+hold slack at ss; at ff, 5 % derate, ps        +38.8; +10.4           +42.7; +12.6           >= 0
 the router's DRC violations                    0                      0                      0
-max slew; capacitance; fanout violations       82 (ss), 0 (ff); 0; 0  28 (ss), 0 (ff); 0; 0  0
-cells; core use                                19244; 53.0 %          18775; 53.1 %
-detailed route, wall time on two cores         74.9 minutes           67.6 minutes
+max slew; capacitance; fanout violations       0; 0; 0                82 (ss), 0 (ff); 0; 0  0
+cells; core use                                19096; 52.0 %          19244; 53.0 %
+detailed route, wall time on two cores         50.8 minutes           64.5 minutes
 ============================================== ====================== ====================== ==========
 
-Run fl (2026-12-21 07:30 to 08:55 UTC, bench/flow.py by hand on cores 6 and 7 of 43e3405,
-the logic pipelined for 1 GHz) routes with no DRC violation and meets hold at both corners;
-setup misses by 146.8 ps at ss on the register read (reg_addr_i, given 300 ps of the cycle
-by the SDC, through the read decode into the registered read data) and by up to 143 ps on the
-slicer trims' registers and the receive FIFO's write pointer, and 82 nets at ss exceed the
-slow library's 320 ps slew limit. Run f2 (the RTL of 1bd429d, before the pipelining) missed
-setup by the echo search's depth.
+Run f (2026-12-21 11:29 to 12:43 UTC, bench/flow.py by hand on two cores) has the register
+port and the role strap registered at their ports, the echo search's stage registers and
+the transmit gearbox's half register without reset (the platform's reset flip-flop has one
+drive), the repairs over every violating endpoint and timing-driven placement. Run fl, before
+them, missed setup by 146.8 ps at ss on the register read and had 82 nets over the slow
+library's 320 ps of slew (the failure note 'Flow: the register read misses setup at ss by
+147 ps once the tree is built').
 
 The flow's LVS step fails as installed on this machine: no LVS is claimed.
 
 .. image:: img/logic_layout.png
    :width: 400
 
-The plot is run fl's routed layout (43e3405), drawn by flow/plot_layout.py from its final
+The plot is run f's routed layout (118c722), drawn by flow/plot_layout.py from its final
 GDS (not committed).
 
 Plots
@@ -287,15 +285,15 @@ Limits of the work
   that are the model's estimates, never counts.
 - The far end, the package trace and the supply network are bench fixtures with stated
   values; the far end does not move with the die's corner.
-- The logic's layout has no LVS (the flow's LVS step fails as installed). The whole flow is
-  run by hand, not in CI, and its rows are on signoff/pending with the figures of those runs.
+- The logic's layout has no LVS (the flow's LVS step fails as installed) and no IR-drop
+  check; on a 2-core machine the whole flow takes about 68 minutes of CI's time.
 - The crossed corners run the blocks and offset benches alone (not the lane or the wireload
   bench).
-- The ser8 deck's four divider start states read 1 of 4 at every corner since ck8_buf drove
-  the deck (signoff/pending): not yet studied; the lane runs one start state.
 - The release bars (``signoff run signoff/lane.toml --release``, once, on 77f8cd0): SIGNOFF
-  FAIL, with the open rows above, a logic case timed out under a loaded machine, and the
-  release-only planted fault far_end_low not caught (listed on signoff/pending).
+  FAIL, with the open rows of then, a logic case timed out under a loaded machine, and the
+  release-only planted fault far_end_low not caught; its patch has since moved into the lane
+  deck's far-end source (e4e7ad5: caught by prbs_errors_typical on a patched copy by hand),
+  and the release run has not been made again.
 - Every figure not yet met, and every part not built, is listed in signoff/pending, which
   CI prints after every run; the README's results table marks them. Only SIGNOFF PASS from
   the machine's signoff command is signed off.

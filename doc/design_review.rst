@@ -54,12 +54,12 @@ signoff/pending with its reason.
      - a self-synchronising checker passes a dead lane
      - serious
      - runs over 7 equal bits are errors, non-zero seed, polarity by role; lane compares with the launched bits
-     - ``logic``: the four DR-7 cases; the fault far_end_low (the bench far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since commit 7ee49ab (last caught in the clean-clone CI of 90c7172; **not caught** in the release run on 77f8cd0: the held-low far end stops the blocks' pulse deck first, a listed miss on signoff/pending); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
+     - ``logic``: the four DR-7 cases; the fault far_end_low (the far end's data held low) is caught by prbs_errors_typical: it reruns the whole lane, so it runs with ``--release`` only since commit 7ee49ab (not caught in the release run on 77f8cd0, where it held the shared fixture low and stopped the blocks' pulse deck first; since e4e7ad5 it holds the lane deck's far-end source low, and the lane bench at tt on a patched copy by hand missed prbs_errors_typical with 63 errors; the release run was not made again); the lane's own comparison with the launched bits is not exercised by a planted fault in CI
    * - DR-8
      - divider start state sets the word clock phase
      - medium
      - async FIFO in kd_gbx_tx; ser8 from all four start states
-     - ``blocks``: ser8 start states 1 of 4 at tt, ss and ff in the clean-clone CIs of 2441262 and 77f8cd0 (copies 1 to 3 one wrong bit each; 4 of 4 at every crossing on 6bfb801, before ck8_buf drove the deck): **open**, pending ser8_start_states; ``logic`` case gbx_phases (four 125 ps offsets)
+     - ``blocks``: ser8 start states 4 of 4 at tt, ss and ff by hand on c0b96bb (1 of 4 in the CIs of 2441262 and 77f8cd0: the deck's copies 1 to 3 ran shorter than their last read, which ngspice clamped; the failure note 'ser8 deck: one of four divider start states since ck8_buf drives it'), and in the clean-clone CI of 82691b8; ``logic`` case gbx_phases (four 125 ps offsets)
    * - DR-9
      - forwarded clock bypasses the data path's last stages
      - serious
@@ -139,7 +139,7 @@ signoff/pending with its reason.
      - faults in a fixture, rerunning the whole lane; test inputs scattered
      - medium
      - faults aimed at short benches; tests/cases/ and tests/cases/faults/; this table
-     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, the drv bench at ss: 13 CPU s where the blocks bench took about 600), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only (not caught in the release run on 77f8cd0: pending); the layout fault sdc_without_ck2rx (flow_clocked, bench flow_early: 157 unclocked pins in the clean-clone CI of 77f8cd0)
+     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, the drv bench at ss: 13 CPU s where the blocks bench took about 600), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only (not caught in the release run on 77f8cd0; its patch moved into the lane deck's far-end source in e4e7ad5); the layout fault sdc_without_ck2rx (flow_clocked, bench flow, which stops after synthesis: 157 unclocked pins in the clean-clone CI of 77f8cd0)
    * - R-10
      - half-rate latches cannot delay full-rate data by a UI
      - serious

@@ -120,22 +120,23 @@ corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices 
 passives, ff devices with slow ones) were run by hand with `make crossed`'s script on commit
 f042265 (the design of 77f8cd0), 2026-12-21 09:02 to 09:17 UTC: every row of the blocks and
 offset benches met at all four; one block target no row judges, the ser8 deck's four start
-states (the architecture's DR-8), reads 1 of 4 there as at the locked corners (signoff/pending
-ser8_start_states): the document "Crossed corners".
+states (the architecture's DR-8), read 1 of 4 there as at the locked corners, a fault of the
+deck's run lengths since mended (c0b96bb; 4 of 4 in the CI below): the document "Crossed
+corners".
 
 The logic's flow (flow/; the document "The logic's OpenROAD flow") takes kd_top through the stock OpenROAD flow on asap7 at
-1 GHz. CI runs its synthesis and the timing check right after it (bench flow_early, where the
-planted SDC fault is caught); the whole flow is run by hand (`make flow`), since its detailed
-route alone takes more than an hour on two cores, and its locked rows stay on signoff/pending
-with the figures of those runs. No LVS is claimed: the stock flow's `make lvs` fails as
-installed.
+1 GHz with a power grid of its own (flow/pdn.tcl), and CI runs it whole (bench `flow`: the
+timing check right after synthesis, where the planted SDC fault is caught, then floorplan,
+placement, clock tree, routing, extraction and its own timing of the routed layout at ss and
+ff with a 5 % derate). On two cores it takes about 68 minutes (run f on 118c722, by hand), so
+CI gives it every core. No LVS is claimed: the stock flow's `make lvs` fails as installed.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
 prints after every run: the echo search's gap to the model's least peak (three recorded
-attempts), the logic's routed flow rows (not in CI), the cost of a simulated bit, of the blocks
-bench and of the whole CI (the 30-minute bar on 8 cores, the 100-minute bar on 2), the replica's
-ec range at ss, the doubled-wire-load echo in the model at ff, the ser8 deck's start states,
-and a statement of the architecture's that the model no longer follows. The project's review
+attempts), the cost of a simulated bit, of the blocks bench and of the whole CI (the 30-minute
+bar on 8 cores, the 100-minute bar on 2), the replica's ec range at ss, the doubled-wire-load
+echo in the model at ff, and a statement of the architecture's that the model no longer
+follows. The project's review
 table is `doc/design_review.rst`; design failures met on the way, each with its cause and fix,
 are in `doc/failures/`.
 
@@ -147,7 +148,10 @@ after 900 s of wall time while four crossed-corner runs shared its cores, where 
 to 122 CPU s in the CIs of 2441262 and 77f8cd0), faults 4 of 5 (the release-only fault
 far_end_low was not caught: with the far end's data held low the blocks bench's pulse deck,
 which uses the same far end, stops with "the step response never crosses", so the lane bench
-exits with no value instead of counting errors; a listed miss on signoff/pending).
+exits with no value instead of counting errors). Since then the fault's patch holds the far
+data low in the lane deck's own far-end source instead (e4e7ad5): on a patched copy the lane
+bench at tt, by hand, missed prbs_errors_typical with 63 errors; the release run has not been
+made again.
 
 Plots (small PNGs): `doc/img/channel.png` (the trace's |S21|, its pulse against the FFT of S21,
 and the near end's step; bench/channel.py); the slicer input's eye and margin scan at tt and ss
@@ -156,7 +160,7 @@ RTL's codes, drawn by `bench/lane.py plot` from the lane runs of the clean-clone
 the training trace (`doc/img/training.png`: end A's codes, trims and the model's peak through
 the bring-up at phase 4 at tt on tests/cases/model/figures_tt.json.gz, by bench/training_plot.py
 on the RTL of 43e3405); and the logic's routed layout (`doc/img/logic_layout.png`, by
-flow/plot_layout.py from the GDS of the whole flow run fl on 43e3405). `make plots`
+flow/plot_layout.py from the GDS of the whole flow run f on 118c722, by hand). `make plots`
 draws the first three kinds, `make layout_plot` the last.
 
 ## The two commands
@@ -173,7 +177,7 @@ eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and 
 the clean-clone run above the lane bench took 2007 CPU seconds at tt: 389 for the model's
 decks, 1044 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
 `make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies;
-`make flow` (the logic's whole OpenROAD flow, about two hours on two cores) and
+`make flow` (the logic's whole OpenROAD flow, about 70 minutes on two cores) and
 `make layout_plot` after it; `make plots`; `make crossed` (the crossed corners), all by hand.
 
 ## Tools the project needs
@@ -186,8 +190,8 @@ decks, 1044 for the two transistor runs, the rest mostly the logic's training at
 - ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under $PDK_ROOT; Icarus Verilog 13
   (iverilog, vvp) and cocotb 2.1.0 for the logic bench; Yosys with read_slang built in (the
   logic bench's synthesis check); the stock OpenROAD flow scripts under $FLOW_HOME with their
-  asap7 platform, OpenROAD and Yosys (the logic's flow, flow/: CI runs its synthesis and early
-  check, bench flow_early; the whole flow is `make flow`, by hand); KLayout's Python module in
+  asap7 platform, OpenROAD and Yosys (the logic's flow, flow/: CI's bench flow, and `make
+  flow` by hand); KLayout's Python module in
   $PYTHON_EXE (the layout plot only); Python 3 with numpy (matplotlib only for `make plots`);
   GNU make and patch. `.ci/run` installs the packages it uses.
 
@@ -209,7 +213,7 @@ decks, 1044 for the two transistor runs, the rest mostly the logic's training at
     flow/             the logic's OpenROAD flow: its Makefile over the stock flow, config.mk,
                       kd_top.sdc, the early check, the post-tree repair, the final timing,
                       the layout plot (the document "The logic's OpenROAD flow")
-    bench/flow.py     the flow's bench: `--through check` is CI's bench flow_early
+    bench/flow.py     the flow's bench (CI's bench flow; `--through check` stops after synthesis)
     signoff/          lane.toml (the configuration), lane.limits.toml (locked), pending
     tests/            the test command; tests/logic/ (cocotb), tests/model/ (unit tests),
                       tests/cases/ (logic cases, the model's tt figures, planted faults)

@@ -316,5 +316,9 @@ as at the locked corners in the clean-clone CIs of 2441262 and 77f8cd0: the ser8
 divider start states read 1 of 4 (copies 1 to 3 each one wrong bit of the three words they
 check), where the run of 6bfb801 read 4 at every crossing; the deck changed with ck8_buf
 (0e5fef1: the PLL's first edge, which exchanges the copies' start states). It is on
-signoff/pending (ser8_start_states), not yet studied.
+signoff/pending (ser8_start_states), not yet studied then. The cause was the deck's: copies 1
+to 3 stopped before the last bit of their third word, whose read ngspice clamped to the run's
+last point (the failure note 'ser8 deck: one of four divider start states since ck8_buf
+drives it'); mended in c0b96bb, 4 of 4 at tt, ss and ff by hand. The crossings were not run
+again.
 

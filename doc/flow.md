@@ -140,6 +140,22 @@ first iteration and 15 % off the detailed route, not the four fifths that CI on 
 would need (the failure note 'Flow: the detailed router alone takes more than the 30 minutes
 on two cores').
 
+Run f: the whole flow on 118c722 (the rest of the register-port and fanout fixes,
+b293833, and the repairs over every violating endpoint with a 30 ps margin and
+timing-driven placement), `taskset -c 6,7 python3 bench/flow.py --work build/fl --cores 2`
+on a copy of the worktree, 2026-12-21 11:29 to 12:43 UTC, two cores, beside run e and three
+lane benches by hand. After the tree the post-tree repair found no setup violation within
+its 30 ps margin and mended 116 hold endpoints. Stages: synthesis 79 s, check 7, floorplan
+49, placement 180, clock tree and repair 73, routing 3598 (the detailed router 50.8 minutes:
+4922 violations after its first iteration, 388 after its second, then 0), final report 58,
+final timing 54; 4097 s of wall time and 7523 CPU s. Figures: setup slack +40.0 ps at ss
+and +273.8 ps at ff, hold +38.8 and +10.4 ps, with the 5 % derate; the router's DRC 0; no
+slew, capacitance or fanout violation at either corner; 18996 cells after synthesis, 19096
+routed (no fill, decap or tap), 52.0 % of a 5453 um2 core. Every flow row is met.
+
+CI runs the whole flow as bench `flow` (`python3 bench/flow.py`, every core the bench may
+use); its figures are in the README's table and the datasheet, each with its run.
+
 ## The planted fault
 
 sdc_without_ck2rx (tests/cases/faults/sdc_without_ck2rx.patch, aimed at the row
@@ -149,7 +165,8 @@ cores 4 and 5 (2026-12-21 06:33 UTC) stopped after synthesis: 149 of 1931 regist
 pins see no clock and 153 endpoints have no constraint, so flow.unclocked_register_pins =
 149 against the row's 0 (and flow_constrained fails too); exit 0, no slack, DRC or
 violation figure. 227 s of wall time and 139 CPU s, beside the flow's detailed route.
-signoff applies the patch to its own copy of the project and reruns the bench at tt.
+signoff applies the patch to its own copy of the project and reruns the bench at tt; in CI
+the bench is the whole flow's, and the early stop keeps the fault's rerun to a synthesis.
 
 The fault is in the layout's constraints, not in its geometry: a fault in the geometry
 (rows without tap cells, a cut rail) would need a check after the floorplan of its own.
@@ -159,7 +176,8 @@ The fault is in the layout's constraints, not in its geometry: a fault in the ge
 doc/img/logic_layout.png is drawn by flow/plot_layout.py (KLayout's Python module, the
 platform's layer properties) from the final GDS of a `make flow` run: `make layout_plot`
 streams the GDS (`make -C flow gds`) and draws it. It is made by hand, never in CI; the GDS
-is not committed. doc/img/logic_layout.png is run fl's routed layout (43e3405).
+is not committed. doc/img/logic_layout.png is run f's routed layout (118c722), drawn with
+`make -C flow WORK=... gds` and flow/plot_layout.py on that run's folder.
 
 ## LVS
 
@@ -169,7 +187,10 @@ above.
 
 ## Cost
 
-On two cores the flow takes more than the 30 minutes that CI has for it and its fault
-(the detailed route alone does); the planted fault stops after synthesis in about 2 to 4
-minutes. The stage times are in the table above; bench/flow.py prints each stage's wall
-time and the total as wall_s.
+On two cores the whole flow takes about 68 minutes (run f: 4097 s of wall time, 7523 CPU s),
+more than the 30 minutes known to be left for it and its fault on a 2-core machine; the
+detailed route alone takes 51 minutes there (the failure note 'Flow: the detailed router
+alone takes more than the 30 minutes on two cores'). CI gives it every core of the machine;
+its cost in CI is in signoff/pending (ci_cost). The planted fault stops after synthesis in
+about 2 to 4 minutes. bench/flow.py prints each stage's wall time and the total as wall_s,
+and the CPU seconds of its tools as cpu_s.
