@@ -294,6 +294,10 @@ Limits of the work
   release-only planted fault far_end_low not caught; its patch has since moved into the lane
   deck's far-end source (e4e7ad5: caught by prbs_errors_typical on a patched copy by hand),
   and the release run has not been made again.
+- The planted logic fault logic_self_compare (the PRBS7 checker comparing the received bits
+  with themselves) is not caught in CI since the register port was registered: the good
+  case's injected bit now joins a run that the checker's run rule counts, which meets the
+  row logic_prbs_injected; a listed miss on signoff/pending.
 - Every figure not yet met, and every part not built, is listed in signoff/pending, which
   CI prints after every run; the README's results table marks them. Only SIGNOFF PASS from
   the machine's signoff command is signed off.

@@ -155,8 +155,9 @@ def main():
         if not any(bb == b for bb, _ in figs):
             sys.exit(f"datasheet_tables: no log of bench {b}")
         rows.append([l, cell(figs, b, k, f, ("tt",))])
-    o += table("**Logic** (the whole flow's routed figures are not in CI: the section on the "
-               "logic's layout gives them by run)", ["figure", "value"], rows)
+    o += table("**Logic** (the cocotb bench and the whole flow, bench flow, with its routed "
+               "figures; the section on the logic's layout gives the runs by hand beside them)",
+               ["figure", "value"], rows)
     Path(a.out).write_text("\n".join(o))
     print(f"wrote {a.out}")
 

@@ -139,7 +139,7 @@ signoff/pending with its reason.
      - faults in a fixture, rerunning the whole lane; test inputs scattered
      - medium
      - faults aimed at short benches; tests/cases/ and tests/cases/faults/; this table
-     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, the drv bench at ss: 13 CPU s where the blocks bench took about 600), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only (not caught in the release run on 77f8cd0; its patch moved into the lane deck's far-end source in e4e7ad5); the layout fault sdc_without_ck2rx (flow_clocked, bench flow, which stops after synthesis: 157 unclocked pins in the clean-clone CI of 77f8cd0)
+     - ``signoff`` faults in CI: slicer_latch_one_fin (timing_margin_slow, blocks at ss), drv_z_bits_reversed (drv_z_monotonic, the drv bench at ss: 13 CPU s where the blocks bench took about 600), logic_self_compare (logic_prbs_injected); far_end_low with ``--release`` only (not caught in the release run on 77f8cd0; its patch moved into the lane deck's far-end source in e4e7ad5); the layout fault sdc_without_ck2rx (flow_clocked, bench flow, which stops after synthesis: 181 of 3395 register clock pins unclocked in the clean-clone CI of 82691b8); logic_self_compare not caught in that CI (a listed miss: pending lane:faults:logic_self_compare)
    * - R-10
      - half-rate latches cannot delay full-rate data by a UI
      - serious
@@ -149,12 +149,12 @@ signoff/pending with its reason.
      - offset calibration absorbs the echo amplitude error
      - serious
      - the slicer's inputs shorted during calibration (cal)
-     - ``logic`` case echo_away; ``lane`` (the clean-clone CI of 77f8cd0): amplitude residual on steady own bits −1.64 / −1.70 / 0.59 mV against the model's −1.69 / −0.99 / 0.81 mV at tt / ss / ff (one ec step 1.36 / 1.27 / 1.68 mV)
+     - ``logic`` case echo_away; ``lane`` (the clean-clone CI of 82691b8): amplitude residual on steady own bits −1.09 / 1.50 / 0.35 mV against the model's −2.55 / 2.34 / −0.07 mV at tt / ss / ff (one ec step 1.06 / 0.98 / 1.68 mV): **open** at tt (1.4 steps; pending echo_amplitude_model), within one step at ss and ff; within one step at every corner in the clean-clone CI of 77f8cd0 (−1.64 / −1.70 / 0.59 against −1.69 / −0.99 / 0.81 mV)
    * - R-12
      - segment superposition misplaces ec
      - serious
      - all 64 ec codes and every tap code measured as tables; the model interpolates
-     - ``blocks``: echo deck tables; ``lane`` (the clean-clone CI of 77f8cd0): the amplitude residual on steady own bits (no own edge's crossing within a UI either side, e685ff2; the failure note 'Lane: the amplitude residual read on the next own edge') within one ec step of the model's at every corner: 0.05 / 0.56 / 0.13 steps (−1.64 against −1.69, −1.70 against −0.99, 0.59 against 0.81 mV); on the decisions whose next own edge has begun, printed apart, 4.94 / 5.25 / 0.20 against −0.24 / 3.20 / 0.42 mV (the reference's edge timing, not the amplitude); 1.1 / 2.8 / 1.1 steps in the CI of 2bb9847 with the old window
+     - ``blocks``: echo deck tables; ``lane``: the amplitude residual on steady own bits (no own edge's crossing within a UI either side, e685ff2; the failure note 'Lane: the amplitude residual read on the next own edge') within one ec step of the model's at every corner in the clean-clone CI of 77f8cd0 (0.05 / 0.56 / 0.13 steps); in that of 82691b8 1.37 / 0.86 / 0.25 steps (**open** at tt, where the training now ends with ec 22 and h1 15: pending echo_amplitude_model); on the decisions whose next own edge has begun, printed apart, 4.94 / 5.25 / 0.20 against −0.24 / 3.20 / 0.42 mV (the reference's edge timing, not the amplitude); 1.1 / 2.8 / 1.1 steps in the CI of 2bb9847 with the old window
    * - R-13
      - status runs unframed; slots offset by more than a run
      - serious
@@ -174,7 +174,7 @@ signoff/pending with its reason.
      - the RTL's echo codes leave 5 to 7 mV on the model's own tables
      - serious
      - model.peak searches the model's tables for the least peak at a phase (with the rails' common mode, as the RTL's peak is judged); kd_echo_search goes on from its sign-sign LMS to a peak refinement (each slicer's th trim moved off its calibrated value as a threshold, a dead-zone LMS on the decisions beyond it, the last blocks' codes averaged) and judges ee's frame again at the LMS's codes; the lag search judges neighbouring lags in pairs; the range-end rule is judged where the LMS ends; the held h1 steps up while ee rests at its slow range end, and ee's frame is chosen by the sense its loop steps against; project row echo_gap
-     - ``lane`` (the clean-clone CI of 77f8cd0, the logic pipelined for 1 GHz): echo_gap 2.54 / 1.24 / 4.01 mV at tt / ss / ff against 2 (**unmet** at tt and ff; pending after three recorded attempts: 4908ea5 and 1682319; 348572d and 46f686e; 4a47874 and 23c0f9f, the last giving 2.54 / 2.62 / 2.35 mV in the clean-clone CI of 2441262; 3.19 / 6.77 / 4.38 before the first); ``logic`` case echo_phases: worst 2.17 mV over 16 phases; ``units``: tests/model/test_peak.py
+     - ``lane`` (the clean-clone CI of 82691b8): echo_gap 1.49 / 3.16 / 1.94 mV at tt / ss / ff against 2 (**unmet** at ss; 2.54 / 1.24 / 4.01 in the clean-clone CI of 77f8cd0; pending after three recorded attempts: 4908ea5 and 1682319; 348572d and 46f686e; 4a47874 and 23c0f9f, the last giving 2.54 / 2.62 / 2.35 mV in the clean-clone CI of 2441262; 3.19 / 6.77 / 4.38 before the first); ``logic`` case echo_phases: worst 2.17 mV over 16 phases; ``units``: tests/model/test_peak.py
    * - R-17
      - the slicer's aperture, setup and hold come from an ideal clock and ideal inputs
      - medium

@@ -39,9 +39,10 @@ description is in `doc/cells/`. The logic is in `rtl/` (kd_top and its modules),
 At the three locked corners: tt (TT models, 0.70 V, 25 °C), ss (SS, 0.665 V, 105 °C, ideal
 resistors ×1.15 and capacitors ×1.10) and ff (FF, 0.735 V, 0 °C, ×0.85 and ×0.90), written
 tt / ss / ff. Every figure comes from **the `signoff run signoff/lane.toml` that .ci/run made on a
-clean clone of commit 77f8cd0 on 6 cores (taskset -c 0-5; the other two ran the logic's whole
-flow by hand), 2026-12-21 07:50 to 08:36 UTC: SIGNOFF OPEN, faults 4 of 4 caught, 2725 s of wall
-time and 14444 CPU seconds in all**, unless its row names another run; the limits are the
+clean clone of commit e09573d on all 8 cores, 2026-12-21 13:32 to 14:30 UTC: SIGNOFF OPEN (rc 0),
+faults 3 of 4 caught (logic_self_compare, a listed miss), 3484 s of wall time and 24609 CPU
+seconds in all** (the same figures to the last digit as the clean-clone CI of 82691b8 an hour
+before, which took 2733 s and 18316 CPU s on the same machine, less loaded), unless its row names another run; the limits are the
 specification's (signoff/lane.limits.toml) or, marked "project", the project's own rows in
 signoff/lane.toml. "schematic" figures are transistor simulations, "model" figures the
 peak-distortion model's, "logic" the RTL's on the model. The datasheet has
@@ -52,29 +53,29 @@ estimates and the logic's layout.
 |---|---|---|---|
 | PRBS7 errors, both ways, 127 bits each, 15 neighbours switching | 0 / 0 / 0 | 0 | schematic, lane |
 | bits compared (the direction with fewer) | 127 / 127 / 127 | ≥ 127 | schematic, lane |
-| eye height at the slicer input (line − vref), mV | 189.4 / 174.5 / 199.5 | ≥ 60 | schematic, lane |
-| eye width at each slicer's calibrated threshold, UI | 0.854 / 0.849 / 0.851 | ≥ 0.45 | schematic, lane |
-|   at the zero threshold, UI | 0.856 / 0.850 / 0.851 |  | schematic, lane |
-| coded sampling instant from the eye centre, the worse slicer, ps | 2.62 / 1.06 / 2.02 | ≤ 3 | schematic, lane |
-|   sa0; sa1, ps | 0.98 / 1.06 / 1.63; 2.62 / 0.43 / 2.02 |  | schematic, lane |
-|   the model's decision instant after the clock's crossing; each slicer's realised one (sa0; sa1), ps | 4.67 / 6.86 / 3.96; 3.00 / 10.00 / −4.25; 1.50 / 6.25 / 5.25 |  | model and schematic, lane |
-| forwarded clock to data skew at the far pad, ps | 1.27 / 0.36 / 2.15 | ≤ 3 | schematic, lane |
-| local supply noise, peak to peak, mV | 12.4 / 9.3 / 20.1 | ≤ 60 | schematic, lane |
-| energy: this end's TX, RX and clock path (ck8_buf included) / 16 Gb/s, pJ/bit | 0.313 / 0.276 / 0.361 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
-| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV | 16.6 / 17.9 / 10.0 | ≤ 25 | schematic, lane |
-|   the model's worst phase; the model's own peak there, mV | 4 / 3 / 15; 15.6 / 15.0 / 17.0 |  | model, lane |
-|   each slicer's mean offset from the model, sa0; sa1, mV | 3.38 / 3.71 / 1.10; −0.05 / 3.34 / 1.12 |  | schematic and model, lane |
-|   the rails' common mode against the package plane at the decisions, sa0; sa1, mV | −4.27 / −3.54 / −2.43; −0.64 / −1.63 / −2.99 |  | schematic, lane |
-| the RTL's echo codes from the model's least peak at that phase (echo_gap) (project; **unmet** at tt and ff: signoff/pending) | 2.54 / 1.24 / 4.01 | ≤ 2 | logic and model, lane |
-|   the model's least peak there (model.peak), mV | 13.0 / 13.7 / 13.0 |  | model, lane |
-| amplitude residual on steady own bits (no own edge within a UI), the lane; the model's; one ec step, mV (the design review R-12) | −1.64 / −1.70 / 0.59; −1.69 / −0.99 / 0.81; 1.36 / 1.27 / 1.68 | within one step | schematic and model, lane |
-|   the same on decisions whose next own edge has begun, the lane; the model's, mV | 4.94 / 5.25 / 0.20; −0.24 / 3.20 / 0.42 | (printed) | schematic and model, lane |
-| model's eye error against the lane, % | 3.6 / 2.8 / 2.9 | ≤ 20 | model, lane |
-| model's margin error against the lane, % | 4.2 / 4.9 / 3.4 | ≤ 20 | model, lane |
+| eye height at the slicer input (line − vref), mV | 195.8 / 177.2 / 200.2 | ≥ 60 | schematic, lane |
+| eye width at each slicer's calibrated threshold, UI | 0.715 / 0.823 / 0.879 | ≥ 0.45 | schematic, lane |
+|   at the zero threshold, UI | 0.714 / 0.825 / 0.884 |  | schematic, lane |
+| coded sampling instant from the eye centre, the worse slicer, ps | 2.94 / 1.77 / 2.98 | ≤ 3 | schematic, lane |
+|   sa0; sa1, ps | 1.99 / 1.77 / 2.21; 2.94 / 0.90 / 2.98 |  | schematic, lane |
+|   the model's decision instant after the clock's crossing; each slicer's realised one (sa0; sa1), ps | 4.67 / 6.86 / 3.96; 1.50 / 8.00 / 6.50; 1.25 / 6.75 / 2.75 |  | model and schematic, lane |
+| forwarded clock to data skew at the far pad, ps | 1.27 / 0.68 / 1.95 | ≤ 3 | schematic, lane |
+| local supply noise, peak to peak, mV | 12.3 / 9.2 / 20.2 | ≤ 60 | schematic, lane |
+| energy: this end's TX, RX and clock path (ck8_buf included) / 16 Gb/s, pJ/bit | 0.327 / 0.278 / 0.362 | ≤ 0.8 at tt (stretch ≤ 0.5) | schematic, lane |
+| residual echo, far end idle, both slicers' decisions, at the model's worst phase, mV | 16.0 / 9.9 / 9.6 | ≤ 25 | schematic, lane |
+|   the model's worst phase; the model's own peak there, mV | 3 / 1 / 1; 16.0 / 16.0 / 16.8 |  | model, lane |
+|   each slicer's mean offset from the model, sa0; sa1, mV | 1.42 / 3.33 / 1.39; 1.38 / 2.88 / 1.70 |  | schematic and model, lane |
+|   the rails' common mode against the package plane at the decisions, sa0; sa1, mV | −4.33 / −2.66 / −2.78; −0.59 / −2.24 / −2.19 |  | schematic, lane |
+| the RTL's echo codes from the model's least peak at that phase (echo_gap) (project; **unmet** at ss: signoff/pending) | 1.49 / 3.16 / 1.94 | ≤ 2 | logic and model, lane |
+|   the model's least peak there (model.peak), mV | 14.5 / 12.8 / 14.9 |  | model, lane |
+| amplitude residual on steady own bits (no own edge within a UI), the lane; the model's; one ec step, mV (the design review R-12) | −1.09 / 1.50 / 0.35; −2.55 / 2.34 / −0.07; 1.06 / 0.98 / 1.68 | within one step (**unmet** at tt: signoff/pending) | schematic and model, lane |
+|   the same on decisions whose next own edge has begun, the lane; the model's, mV | 7.04 / 0.63 / −1.58; 0.66 / 0.89 / −3.27 | (printed) | schematic and model, lane |
+| model's eye error against the lane, % | 8.2 / 5.0 / 3.9 | ≤ 20 | model, lane |
+| model's margin error against the lane, % | 17.0 / 9.3 / 4.6 | ≤ 20 | model, lane |
 | training's outcome, end A; end B (1 = bidirectional) (project) | 1 / 1 / 1; 1 / 1 / 1 | 1 | logic on the model, lane |
-| the RTL's codes: ec | 42 / 35 / 47 |  | logic on the model, lane |
-|   ee; h1; h2 | 6 / 6 / 2; −3 / −6 / −2; −10 / −13 / −5 |  | logic on the model, lane |
-|   h3; h4; g2; g3 | 8 / 11 / 2; −3 / −4 / 0; 2 / 5 / 1; 5 / 0 / 4 |  | logic on the model, lane |
+| the RTL's codes: ec | 22 / 32 / 47 |  | logic on the model, lane |
+|   ee; h1; h2 | 7 / 5 / 2; 15 / −6 / −2; −12 / −13 / −5 |  | logic on the model, lane |
+|   h3; h4; g2; g3 | 6 / 11 / 2; −3 / −4 / −1; 1 / 5 / 1; 3 / 0 / 5 |  | logic on the model, lane |
 |   trims sa0 tl, th; sa1 tl, th | 28 / 29 / 29, 31 / 31 / 31; 25 / 25 / 25, 35 / 36 / 34 |  | logic on the model, lane |
 |   delay code dly (the model's); impedance code z (the drv bench's) | 47 / 17 / 17; 6 / 13 / 1 |  | model and schematic, lane / drv |
 | model's timing margin at an estimated BER of 1e-12, UI | 0.443 / 0.430 / 0.456 | ≥ 0.2 | model, blocks |
@@ -96,26 +97,30 @@ estimates and the logic's layout.
 | des8: smallest setup or hold margin at the slicer's measured clock-to-q, ps (project) | 32.25 / 39.25 / 27.00 | ≥ 10 | schematic, blocks |
 | forwarded clock's skew at the far pads on the transmit path alone, ps (project) | 2.04 / 1.20 / 2.18 | ≤ 3 | schematic, blocks |
 | far pad's raw reflection at the sampling instants (before cancellation), mV | 17.7 / 16.6 / 18.0 | stretch, 4 | schematic, reflection |
-| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 177.5; 0.848 | ≥ 60; ≥ 0.45 | schematic, wireload |
-|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | −0.40; −0.23 | (reported) | schematic, wireload |
-|   residual echo with the loads doubled (the model's worst phase, 3), mV; the model's peak there; training's outcome, end A; end B | 16.2; 15.0; 1; 1 | (reported); 1 | schematic and logic, wireload |
+| doubled wire loads at ss (summing node and slicer inputs ×2), eye height, mV; width, UI | 168.4; 0.875 | ≥ 60; ≥ 0.45 | schematic, wireload |
+|   change in margins against the ordinary loads (same run): vertical, mV; timing, ps | −19.06; +2.77 | (reported) | schematic, wireload |
+|   residual echo with the loads doubled (the model's worst phase, 6; ee at its range end 0), mV; the model's peak there; training's outcome, end A; end B (**open**: signoff/pending wireload_echo_range) | 31.5; 15.3; 1; 1 | (reported); 1 | schematic and logic, wireload |
 | closed form against a counted Monte Carlo (ideal trigger, sigma 55–70 ps), %; fewest errors | 0.50; 50038 | ≤ 5; ≥ 10,000 | model, model |
 | logic: failures / loops closed / beyond trim / modes / time-outs / two-end cases | 0 / 2 / 1 / 3 / 2 / 8 | 0 / 2 / 1 / 3 / 1 / 6 | logic on the model, logic |
 | logic: the echo-phases case's gap to the model's least peak, worst of 16 phases, mV | 2.17 |  | logic on the model, logic |
-| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 17110 cells |  | logic |
+| logic synthesised (yosys read_slang, synth -top kd_top), no latch | 17160 cells |  | logic |
 | logic: PRBS errors in the good cases / injected errors counted | 0 / 3 | 0 / ≥ 1 | logic on the model, logic |
-| the logic's flow, synthesis and early check at ss (flow_early): cells (asap7); register clock pins; unclocked; unconstrained endpoints (project) | 19237; 3315; 0; 0 | –; –; 0; 0 | flow_early |
-| the logic's whole flow, routed (by hand, not in CI; **unmet**: signoff/pending): setup; hold slack at ss and ff with 5 % derate, ps; DRC; slew, capacitance and fanout violations | run fl (43e3405, the pipelined logic): −146.8 / +235.7; +42.7 / +12.6; 0; 82 (slew, at ss) | ≥ 0; ≥ 0; 0; 0 | flow, by hand |
+| the logic's flow, synthesis: cells (asap7); register clock pins with no clock; endpoints with no constraint (synthesised and routed) (project) | 18996; 0; 0 | –; 0; 0 | flow |
+| the logic's whole flow, routed: setup slack at ss / ff with 5 % derate, ps; hold slack at ss / ff, ps; the router's DRC; slew, capacitance and fanout violations; cells, core use | +40.0 / +273.8; +38.8 / +10.4; 0; 0; 19096, 52.0 % | ≥ 0; ≥ 0; 0; 0 | flow |
 | channel insertion loss at 8 GHz (the trace alone), dB; pulse against the FFT of S21, % | 4.106; 0.90 | 4.0–4.2; ≤ 5 | schematic, channel |
-| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.27 / 3.14 / 3.39 | ≤ 350; 2 | lane |
-| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload | 663 / 633 / 681; 434 / 428 / 416; 2007 / 1933 / 2036; 2941 | 300; 300 | blocks, offset, lane, wireload |
-| the whole CI on 6 cores: wall time; CPU seconds in all (**unmet**: signoff/pending ci_cost) | 45.4 min; 14444 s | within 30 min on 8 cores | .ci/run |
-| the whole CI on 2 cores (taskset -c 0,1, the other six cores busy), the clean clone of 2441262 (before the logic's pipelining), 2026-12-21 05:15 to 07:16 UTC, SIGNOFF OPEN: wall time; CPU seconds (**unmet**: signoff/pending ci_cost) | 120.9 min; 13664 s | under 100 min | .ci/run |
+| transistor lane: simulated bits; CPU s a bit (**unmet** plan: 2) | 320 / 320 / 320; 3.39 / 3.19 / 3.52 (2.30 / 2.17 / 2.45 in the CI of 82691b8) | ≤ 350; 2 | lane |
+| bench CPU s: blocks (**unmet** plan: 300); offset; lane; wireload; flow | 693 / 657 / 716; 426 / 431 / 440; 2110 / 2028 / 2156; 3222; 9320 (360 / 349 / 374; 222 / 229 / 258; 1309 / 1258 / 1364; 2310; 8064 in the CI of 82691b8) | 300; 300 | blocks, offset, lane, wireload, flow |
+| the whole CI on 8 cores, the flow in it: wall time; CPU seconds in all (**unmet**: signoff/pending ci_cost) | 58.1 min; 24609 s (45.6 min; 18316 s in the CI of 82691b8) | within 30 min on 8 cores | .ci/run |
+| the whole CI on 2 cores (**unmet**: signoff/pending ci_cost): not run with the flow in it, whose 18316 to 24609 CPU s need at least 153 minutes there; the clean clone of 2441262 (before the logic's pipelining and the flow), 2026-12-21 05:15 to 07:16 UTC | 120.9 min; 13664 s | under 100 min | .ci/run |
 
 The residual echo is met at every corner, at or under the 20 mV aimed at (the architecture's
 design target is 15 mV), with the traces and the far end returning in the package plane (the
-design review R-15). The echo search ends 2.54 / 1.24 / 4.01 mV above the model's own least
-peak (project row echo_gap, 2 mV): three recorded attempts, and on signoff/pending. The crossed
+design review R-15). The echo search ends 1.49 / 3.16 / 1.94 mV above the model's own least
+peak (project row echo_gap, 2 mV): three recorded attempts, and on signoff/pending. At tt the
+training now ends at phase 3 with ec 22 and h1 15 (the replica's amplitude traded against the
+first tap), where the lane's amplitude residual on steady bits lies 1.46 mV from the model's,
+over one ec step (1.06 mV; signoff/pending echo_amplitude_model); the sampling instant is
+2.94 / 1.77 / 2.98 ps from the eye centre against the 3 ps limit. The crossed
 corners (slow devices at 0 °C; fast devices at 105 °C and 0.665 V; ss devices with fast
 passives, ff devices with slow ones) were run by hand with `make crossed`'s script on commit
 f042265 (the design of 77f8cd0), 2026-12-21 09:02 to 09:17 UTC: every row of the blocks and
@@ -135,7 +140,9 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 prints after every run: the echo search's gap to the model's least peak (three recorded
 attempts), the cost of a simulated bit, of the blocks bench and of the whole CI (the 30-minute
 bar on 8 cores, the 100-minute bar on 2), the replica's ec range at ss, the doubled-wire-load
-echo in the model at ff, and a statement of the architecture's that the model no longer
+echo (ee at its range end at ss in CI, and in the model at ff), the lane's amplitude residual
+at tt against the model's, the planted logic fault logic_self_compare, which CI no longer
+catches (a listed miss), and a statement of the architecture's that the model no longer
 follows. The project's review
 table is `doc/design_review.rst`; design failures met on the way, each with its cause and fix,
 are in `doc/failures/`.
@@ -174,8 +181,8 @@ phases, and the transistor lane on the logic's codes at the worst phase; it prin
 figure (errors, bits_checked, eye_height_mv, eye_width_ui, residual_echo_mv and its split,
 sampling_offset_ps of each slicer, tx_skew_ps, supply_noise_mv, energy_pj_bit, the model's
 eye and margins beside the lane's, the RTL's codes, sim_bits, cpu_s_per_bit and more). In
-the clean-clone run above the lane bench took 2007 CPU seconds at tt: 389 for the model's
-decks, 1044 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
+the clean-clone run above the lane bench took 2110 CPU seconds at tt: 398 for the model's
+decks, 1082 for the two transistor runs, the rest mostly the logic's training at 16 phases. Other pieces: `make blocks`, `make offset`, `make logic`, `make model`,
 `make units` (the model's unit tests), each for CORNER=tt, ss or ff where a corner applies;
 `make flow` (the logic's whole OpenROAD flow, about 70 minutes on two cores) and
 `make layout_plot` after it; `make plots`; `make crossed` (the crossed corners), all by hand.
