@@ -17,11 +17,10 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# About 18600 cells, 2360 um2 of them after synthesis: 50 % leaves room for the
-# tree, the hold buffers at ff and the repair (about 300 cells in all), in a
-# core of about 69 um a side; the global router's use stays under a fifth of
-# its tracks. A smaller core has fewer of the platform's M1-M2 rails and their
-# V1 arrays, which the detailed router checks every wire against.
+# About 19000 cells, 2800 um2 of them after synthesis: 50 % leaves room for the
+# tree, the hold buffers at ff and the repair, in a core of about 74 um a side;
+# the global router's use stays under a fifth of its tracks. The power grid is
+# the project's own (flow/pdn.tcl: no M2 rails); a core at 40 % routed no faster.
 export CORE_UTILIZATION  = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
