@@ -140,13 +140,16 @@ async def bring_up(dut, end, bus, s, regs, start_codes, early):
     rst.value = 1
     for _ in range(4):
         await RisingEdge(bus.clk)
-    for addr, val in kc.code_regs(start_codes).items():
-        await bus.write(addr, val)
-    for addr, val in regs.items():
-        await bus.write(addr, val)
+    if not s.get("reset_regs", False):
+        for addr, val in kc.code_regs(start_codes).items():
+            await bus.write(addr, val)
+        for addr, val in regs.items():
+            await bus.write(addr, val)
     if s.get("start_delay_ns", 0):
         await Timer(int(s["start_delay_ns"]), unit="ns")
         early[end] = (int(getattr(dut, f"early_{end}").value), int(getattr(dut, f"early_fwd_{end}").value))
+    if s.get(f"start_late_{end}_ns", 0):
+        await Timer(int(s[f"start_late_{end}_ns"]), unit="ns")
     await bus.write(kc.CTRL, 1)
 
 
