@@ -2,9 +2,11 @@
 *
 * ck8_lane_load: every gate the lane hangs on ck8 and ck8b, from the cells themselves (the
 * lane cell, the architecture's section 3): ser8's first divider, its final latches, final
-* mux2 and complement mux2 with their inverters; clk_tx's two input inverters; efir's eight
-* delay-chain latches and eight tap mux2 copies. 120 gate fins a phase: ser8 33 (div2 10,
-* three latches 9, two mux2 14), clk_tx 7, efir 80 (eight latches 24, eight mux2 56). The
+* mux2 and complement mux2 with their inverters; clk_tx's two input stages and its enable's
+* latch and two small inverters on ck8; efir's eight delay-chain latches and eight tap mux2
+* copies. 125 gate fins a phase: ser8 33 (div2 10, three latches 9, two mux2 14), clk_tx 12
+* (an input stage 7, one fin more on ck8b, a latch 3, two inverters 2), efir 80 (eight
+* latches 24, eight mux2 56). The
 * data move as in the lane: e and o are half-rate streams, the chain shifts them, and each
 * tap mux2 selects two chain nodes of one lag. Outputs carry their lane loads as lumped C.
 .subckt ck8_lane_load ck8 ck8b e o vdd vss
@@ -25,13 +27,22 @@ Cdo dout vss {3f*cscale}            ; two predrv inputs and 1 fF of wire
 Cdob doutb vss {3f*cscale}          ; as Cdo
 Cfa fa vss {1f*cscale}              ; the wire to efir
 Cfb fb vss {1f*cscale}              ; as Cfa
-* clk_tx's input inverters (cells/tx/clk_tx.sp: cd = not ckb, cdb = not ck)
-Ncp cd ck8b vdd vdd pmos_lvt nfin=4 l=20n
+* clk_tx's input stages (cells/tx/clk_tx.sp: cd = not ckb, its gate's header left out as static, cdb = not ck)
+Ncp cd ck8b vdd vdd pmos_lvt nfin=5 l=20n
 Ncn cd ck8b vss vss nmos_lvt nfin=3 l=20n
 Ncbp cdb ck8 vdd vdd pmos_lvt nfin=4 l=20n
 Ncbn cdb ck8 vss vss nmos_lvt nfin=3 l=20n
 Ccd cd vss {3f*cscale}              ; two predrv inputs and 1 fF of wire
 Ccdb cdb vss {3f*cscale}            ; as Ccd
+* clk_tx's enable on ck8 (cells/tx/clk_tx.sp: Xe7 and the inverters that clock Xe5 and Xe6),
+* the enable held high
+xce7 vdd ck8b ck8 ce7 vdd vss latch
+Nlkp lk ck8b vdd vdd pmos_lvt nfin=1 l=20n
+Nlkn lk ck8b vss vss nmos_lvt nfin=1 l=20n
+Nlbp lkb ck8 vdd vdd pmos_lvt nfin=1 l=20n
+Nlbn lkb ck8 vss vss nmos_lvt nfin=1 l=20n
+xce5 vdd lkb lk ce5 vdd vss latch
+xce6 ce5 lk lkb ce6 vdd vss latch
 * efir's delay chain and tap muxes (cells/rx/efir.sp); the sign gates left out (their
 * pass gates only move each mux input's source)
 xla1 fb ck8b ck8 a1 vdd vss latch

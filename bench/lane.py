@@ -81,6 +81,9 @@ PLL_EDGE, PLL_R = 25e-12, 100.0
 # neighbours' switching, each with tens of ps to spare
 CK8_BUF_DLY = 20e-12
 T_FAR_MIN = 300e-12         # the far end launches no earlier (its clock's first edge)
+# ck2tx's falls, where clk_tx takes the forwarded clock's enable: 250 ps after its rises
+# (about 50 ps after ck8's, lane_deck), within about 15 ps at every corner
+T_CK2_FALL = T_CK8 + CK8_BUF_DLY + 50e-12 + 2 * TCK
 # the lane deck's maximum internal step (1 ps output grid). Its sources set no
 # breakpoints (bpwl), so nearly every step is this long: at 1.7 ps line - vref,
 # the decision instants and the far pad's skew lie as close to a 0.5 ps run as
@@ -587,7 +590,7 @@ def train(work, phases, seed, k=0):
 
 SAVES = ["line", "vref", "q0", "q1", "ck", "ckb", "ck4", "dout"]
 TOP_SAVES = ["vddl", "vssl", "pks", "fdpad", "fdref", "fckin", "ckipad", "ckopad", "dpad", "ck2rx",
-             "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7"]
+             "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7", "fwden", "fckr", "xfrx.ref"]
 CODE_BITS = [("ec", 6, False), ("ee", 3, False), ("h1", 5, True), ("h2", 5, True),
              ("h3", 5, True), ("h4", 5, True), ("g2", 4, True), ("g3", 4, True),
              ("sa0_tl", 6, False), ("sa0_th", 6, False), ("sa1_tl", 6, False),
@@ -609,11 +612,12 @@ def code_bits(name, value, width, signed):
 
 
 def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_CK8,
-              wlx=1.0, op_way=0):
+              wlx=1.0, op_way=0, fwd=None):
     """The whole lane deck at one corner.
 
     own_bits: this end's serial bits, sent d0 first in words of 8.
     far: None (far end idle, mid-level) or its serial bits, launched from far_t0.
+    fwd: the forwarded clock's enable, [(t, 0 or 1), ...] steps from high (None: high).
     codes: the contract's code dict (ec, ee, h1..h4, g2, g3, trims, cal, dly) and the
     impedance code z (a strap: its bits and their complements, lane.sp's z and zb ports).
     """
@@ -658,7 +662,13 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     for name, width, signed in CODE_BITS:
         ctl += ["vddl" if b else "vssl" for b in code_bits(name, codes[name], width, signed)]
     ctl += ["vssl" if b else "vddl" for b in code_bits("z", codes["z"], Z_BITS, False)]
-    ports = (" ".join(f"d{i}" for i in range(8)) + " pll pllb ck2tx vssl " + " ".join(ctl) +
+    # the forwarded clock's enable (kd_top's fwd_clk_en_o, a core-clock register on the
+    # local rails) behind 100 ohm with 10 ps edges, stepped where fwd says
+    en = [(0.0, vdd)]
+    for t, level in fwd or []:
+        en += [(t - 5e-12, en[-1][1]), (t + 5e-12, vdd if level else 0.0)]
+    L += [bpwl("Vfen", "fensrc", en, ref="vssl"), "Rfen fensrc fwden 100"]
+    ports = (" ".join(f"d{i}" for i in range(8)) + " pll pllb ck2tx vssl fwden " + " ".join(ctl) +
              " " + " ".join(f"rd{i}" for i in range(8)) + " ck2rx dpad ckopad ckipad vddl vssl")
     L.append(f"xlane {ports} lane {mm['instance']}")
     # channels: data, this end's clock out, the far end's clock in; they return in
@@ -675,11 +685,21 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
     L.append(bpwl("Vfc", "fcksrc", clock_points(far_t0, TCK, int((tstop - far_t0) / UI) + 2, edge, vdd),
                   ref="pks"))
     L.append("xfar fdsrc fdpad fdref fcksrc fckpad fckin pks far_end")
+    # the far end's clock receiver on this end's forwarded clock: a clk_rx on an ideal supply
+    # on the far end's ground, into a delay line's input inverter and 1 fF of wire
+    L += ["Vfrv frv pks {vdd}", "xfrx fckin fckr frv pks clk_rx", "Cfrx fckr pks {1f*cscale}",
+          "Nfrxn fckd fckr pks pks nmos_slvt nfin=3 l=20n", "Nfrxp fckd fckr frv frv pmos_slvt nfin=3 l=20n"]
     # the four dividers (ser8's two, the receive pair) start from one stated
     # state, m = sp = 0 (the blocks bench's ser8 deck runs all four, DR-8)
     ic = []
     for inst in ("xlane.xser.xd4", "xlane.xser.xd2", "xlane.xdr4", "xlane.xdr2"):
         ic += [f"v({inst}.m)=0", f"v({inst}.mi)={vdd:g}", f"v({inst}.sp)=0", f"v({inst}.sn)={vdd:g}"]
+    # clk_tx's enable latches in the state of an enable that has been high
+    for k in range(1, 8):
+        ic += [f"v(xlane.xclktx.xe{k}.x)=0", f"v(xlane.xclktx.e{k})={vdd:g}"]
+    ic += [f"v(xlane.xclktx.{n})={v:g}" for n, v in
+           (("gb", 0), ("cg", vdd), ("lk", 0), ("lkb", vdd), ("idl", 0), ("d1", 0), ("d2", vdd), ("d3", 0),
+            ("d4", vdd), ("d5", 0), ("e7d", vdd))]
     uic = OP_WAYS[op_way] == "uic"
     if uic:
         # no operating point: the supply network's VDD side (its decaps charged)
@@ -690,7 +710,7 @@ def lane_deck(c, *, tstop, own_bits, far, far_t0, codes, neighbours_on, t_ck8=T_
         # (not vdds: the 0 V probe ties it to vddl, and with no element of its
         # own on the matrix's diagonal KLU could not hold it)
         ic += [f"v(xsup.{n})={vdd:g}" for n in sup] + [f"v(vddl)={vdd:g}"]
-        ic += [f"v(xlane.xclkrx.{n})={vdd / 2:g}" for n in ("m1", "ref")]
+        ic += [f"v({x}.{n})={vdd / 2:g}" for x in ("xlane.xclkrx", "xfrx") for n in ("m1", "ref")]
         # ck8_buf where the PLL pair's start (pll low, pllb high) puts it, so that no
         # clock edge reaches the dividers before the PLL's first
         ic += [f"v({n})={vdd:g}" for n in ("pllb", "xlane.xck8.a", "xlane.ck8b")]
@@ -1033,6 +1053,51 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
     return figs
 
 
+def fwd_pause_figs(t, out, vdd, t_from, t_off, t_on, inp=None):
+    """The forwarded clock's pause as the far end's clock receiver gives it (out: its
+    output; inp: its input, the far pad less its mid-level), the enable low at the lane's
+    port from t_off to t_on: fwd_pause_cycles, the
+    ck8 cycles missing between its last rising edge before the pause and its first after
+    (from the regular period; a multiple of 4 keeps the far end's word clock on its
+    words: fwd_pause_off_word, the remainder); fwd_odd_edges, the intervals between its
+    edges, other than the pause, that are no clock half-period (under 0.75 or over 1.5 of
+    it): a runt, or an edge passed while the wire should be still; fwd_stop_words and
+    fwd_restart_words, from the enable's fall to the last edge before the pause and from
+    its rise to the first rising edge after it, in word clocks (4 ck8 periods); the
+    receiver's output level through the pause; and with inp, fwd_pause_input_mv, the input
+    where it comes nearest the way back (its least value over a high output, its greatest
+    over a low one) from two periods after the pause's first edge to a period before its
+    last."""
+    if not t_from < t_off < t_on:
+        raise kd.SimError(f"forwarded-clock pause: the enable's steps {t_off:.4g}, {t_on:.4g} s "
+                          f"must follow each other after {t_from:.4g} s")
+    edges = crossings(t, out, vdd / 2)
+    edges = edges[edges > t_from]
+    rises = crossings(t, out, vdd / 2, rising=True)
+    rises = rises[rises > t_from]
+    if len(edges) < 8 or len(rises) < 4:
+        raise kd.SimError(f"forwarded-clock pause: the far receiver gave {len(edges)} edges")
+    iv = np.diff(edges)
+    g = int(np.argmax(iv))
+    before, after = rises[rises <= edges[g]], rises[rises >= edges[g + 1]]
+    if len(before) == 0 or len(after) == 0:
+        raise kd.SimError("forwarded-clock pause: no rising edge on one side of the longest interval")
+    cycles = int(round((after[0] - before[-1]) / TCK)) - 1
+    rest = np.delete(iv, g)
+    figs = {"fwd_pause_cycles": cycles, "fwd_pause_off_word": cycles % 4,
+            "fwd_odd_edges": int(np.sum((rest < 0.75 * TCK / 2) | (rest > 1.5 * TCK / 2))),
+            "fwd_stop_words": (edges[g] - t_off) / (4 * TCK),
+            "fwd_restart_words": (after[0] - t_on) / (4 * TCK),
+            "fwd_pause_level": int(np.interp((edges[g] + edges[g + 1]) / 2, t, out) > vdd / 2)}
+    if inp is not None:
+        sel = (t > edges[g] + 2 * TCK) & (t < edges[g + 1] - TCK)
+        if not sel.any():
+            raise kd.SimError("forwarded-clock pause: too short to read the receiver's input")
+        v = inp[sel] * 1e3
+        figs["fwd_pause_input_mv"] = float(v.min() if figs["fwd_pause_level"] else v.max())
+    return figs
+
+
 def eye(w, ts, bits, thr=None):
     """Eye of line - vref about the instants ts for the far bits decided there:
     height at the best shift, width at the threshold thr (V, one a decision:
@@ -1239,12 +1304,25 @@ class LaneRuns:
     with the neighbours. wlx: the factor on the summing node's and the slicer
     inputs' wire loads (cells/lane.sp)."""
 
-    def __init__(self, c, work, fj, mdl, codes, phase, wlx=1.0):
+    def __init__(self, c, work, fj, mdl, codes, phase, wlx=1.0, pause=False):
         self.c, self.work, self.mdl, self.codes, self.phase = c, Path(work), mdl, codes, phase
         self.ln = Lane(c, work, mdl.aperture_ps() * 1e-12, wlx)
         own_half = T_CK8 + mdl.own_half_ps() * 1e-12
         self.far_t0 = far_launch(c, fj, mdl.phase_ps(phase), codes["dly"], own_half, self.ln.aperture)
         self.t_res = T_SETTLE + (N_CMP + 4) * UI
+        # pause: the far-idle run goes on with the forwarded clock paused (fwd_pause_figs). The
+        # enable falls right at one of clk_tx's capture edges, where its first flip-flop may
+        # take it at that edge or the next: the first whose stop, from about 50 ps before
+        # the next ck2tx fall, comes after the residual's last decision. It rises a word and
+        # a half later, half a word clock from a capture edge: the clock comes back from
+        # about 50 ps before the second ck2tx fall after it, and about 100 ps later at the far
+        # receiver's output, and the run ends three periods after that
+        self.fwd = None
+        self.t_run = self.t_res
+        if pause:
+            k = int(np.ceil((T_SETTLE + (N_CMP + 1) * UI - 4 * TCK + 50e-12 - T_CK2_FALL) / (4 * TCK)))
+            self.fwd = [(T_CK2_FALL + 4 * TCK * k, 0), (T_CK2_FALL + 4 * TCK * (k + 1.5), 1)]
+            self.t_run = self.fwd[1][0] + 6 * TCK + 100e-12 + 3 * TCK
         self.t_ok = T_SETTLE                        # both directions' first bits are through by then
         self.t_prbs = self.t_ok + (N_CMP + 20) * UI   # supply noise is read after 2 ns
         self.own_long = prbs7(8 * (int(self.t_prbs / TCK / 4) + 3), seed=0x7F)
@@ -1255,8 +1333,9 @@ class LaneRuns:
         residual), then the PRBS run."""
         out = []
         if residual:
-            out.append((self, "residual", dict(tstop=self.t_res, own_bits=self.own_long, far=None,
-                                               far_t0=self.far_t0, codes=self.codes, neighbours_on=False)))
+            out.append((self, "residual", dict(tstop=self.t_run, own_bits=self.own_long, far=None,
+                                               far_t0=self.far_t0, codes=self.codes, neighbours_on=False,
+                                               fwd=self.fwd)))
         out.append((self, "prbs", dict(tstop=self.t_prbs, own_bits=self.own_long, far=self.far_bits,
                                        far_t0=self.far_t0, codes=self.codes, neighbours_on=True)))
         return out
@@ -1270,6 +1349,10 @@ class LaneRuns:
         if "residual" in waves:
             figs.update(residual_figs(self.ln, waves["residual"], self.own_long, self.t_res,
                                       self.mdl, self.codes, self.phase))
+            if self.fwd:
+                w = waves["residual"]
+                figs.update(fwd_pause_figs(w["t"], w["fckr"] - w["pks"], self.c["vdd"], T_SETTLE,
+                                           self.fwd[0][0], self.fwd[1][0], w["fckin"] - w["xfrx.ref"]))
         wp = waves["prbs"]
         pf, eyedata = prbs_figs(self.ln, self.c, wp, self.own_long, self.far_bits, self.t_ok, self.t_prbs,
                                 self.mdl, self.codes)
@@ -1310,7 +1393,7 @@ def simulate(runs, workers):
 def run_lane(c, work, fj, mfigs):
     """The corner's lane on the logic's codes (steps 3 and 4 of the chain)."""
     figs, mdl, worst, codes = train_codes(work, fj, mfigs)
-    lr = LaneRuns(c, work, fj, mdl, codes, worst)
+    lr = LaneRuns(c, work, fj, mdl, codes, worst, pause=True)
     waves = simulate(lr.runs(), 2)
     f, wp, eyedata = lr.figures(waves[lr])
     figs.update(f)

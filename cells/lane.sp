@@ -1,4 +1,4 @@
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 pll pllb ck2tx idle
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 pll pllb ck2tx idle fwden
 + ec0 ec1 ec2 ec3 ec4 ec5 ee0 ee1 ee2
 + h1_0 h1_1 h1_2 h1_3 h1_4 h2_0 h2_1 h2_2 h2_3 h2_4 h3_0 h3_1 h3_2 h3_3 h3_4
 + h4_0 h4_1 h4_2 h4_3 h4_4 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3
@@ -47,8 +47,9 @@ xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b dout doutb ck2tx fa fb vdd vss ser8
 xpdrv dout doutb idle pu pd vdd vss predrv
 xdrv pu pd z0 z1 z2 z3 zb0 zb1 zb2 zb3 line vdd vss drv
 xpadd dpad line vss pad
-* forwarded clock: copies of the data path's last stages (DR-9)
-xclktx ck8 ck8b z0 z1 z2 z3 zb0 zb1 zb2 zb3 ckoline vdd vss clk_tx
+* forwarded clock: copies of the data path's last stages (DR-9); while fwden (kd_top's
+* fwd_clk_en_o, taken on ck2tx's fall) is low, the wire idles at mid-level
+xclktx ck8 ck8b ck2tx fwden z0 z1 z2 z3 zb0 zb1 zb2 zb3 ckoline vdd vss clk_tx
 xpadco ckopad ckoline vss pad
 
 * ---- echo reference: a predrv copy on the same serial bits, and the replica ----
@@ -120,6 +121,8 @@ Cw_rpu    rpu    vss {1f*cscale}
 Cw_rpd    rpd    vss {1f*cscale}
 Cw_line   line   vss {1f*cscale}
 Cw_ckol   ckoline vss {1f*cscale}
+Cw_fwden  fwden  vss {1f*cscale}
+Cw_ck2tx  ck2tx  vss {1f*cscale}
 Cw_ckil   ckiline vss {1f*cscale}
 Cw_ckr    ckr    vss {1f*cscale}
 Cw_ckd    ckd    vss {1f*cscale}

@@ -34,7 +34,7 @@ One end; the far end, the package trace and the supply network are bench fixture
 
   core 16b @1G -> kd_gbx_tx (async FIFO) -> d0..d7 @2G -> ser8 (8:4, 4:2, 2:1 @8G) -> predrv -> drv (50 ohm) -> pad == data wire
                   ck8, ck8b <- ck8_buf <- the switch PLL's 8 GHz pair           | fa, fb (half-rate streams)
-                  clk_tx (predrv, drv copies) -> pad ==================================> forwarded clock out
+                  clk_tx (predrv, drv copies; enable) -> pad ==========================> forwarded clock out
   ser8 dout -> predrv copy -> replica (1/4 drv, line-impedance load; ec, ee) --+
   fa, fb -> efir (own data 1..4 UI late: h1..h4; edge taps g2, g3) ------------+--> vref
                                                 line (pad, core side) --+--> slicer sa0 (ck)  --+
@@ -50,7 +50,8 @@ block     file                    function
 ser8      cells/tx/ser8.sp        8:1 latch-mux serialiser, final 2:1 at 8 GHz
 predrv    cells/tx/predrv.sp      segment drive, 20-30 ps edges; idle gives mid-level
 drv       cells/tx/drv.sp         SST driver, 50 ohm +-10 % through the impedance code z
-clk_tx    cells/tx/clk_tx.sp      the forwarded clock through predrv and drv copies
+clk_tx    cells/tx/clk_tx.sp      the forwarded clock through predrv and drv copies; mid-level
+                                  while its enable is low, a whole word clock at a time
 replica   cells/rx/replica.sp     quarter driver into a line-impedance load; ec, ee trims
 efir      cells/rx/efir.sp        own data 1 to 4 UI late into vref; data and edge taps
 slicer    cells/rx/slicer.sp      complementary StrongARM and SR latch; trims tl, th; cal
@@ -78,6 +79,8 @@ port                               dir     function
 d0..d7                             in      serialiser word, d0 first, from kd_top tx_word_o
 ck2tx                              out     the serialiser's 2 GHz word clock, to kd_top ck2tx_i
 idle                               in      driver at mid-level (kd_top tx_idle_o)
+fwden                              in      forwarded clock on (kd_top fwd_clk_en_o, any phase to
+                                           ck2tx); low: the clock wire at mid-level
 pll, pllb                          in      the switch PLL's 8 GHz pair (into ck8_buf)
 ec0..ec5, ee0..ee2                 in      replica amplitude and edge codes
 h1_0..h4_4, g2_0..g3_3             in      echo FIR taps, sign-magnitude
@@ -101,7 +104,7 @@ reg_we_i                            in     register write strobe
 reg_rdata_o[31:0]                   out    register read data, registered: two core cycles after the address
 role_a_i                            in     1: this end is end A of the protocol
 ck2tx_i; tx_word_o[7:0]; tx_idle_o  in/out the serialiser's word clock, word and idle
-fwd_clk_en_o                        out    forwarded clock on
+fwd_clk_en_o                        out    forwarded clock on, to the lane's fwden (a core-clock register)
 ck2rx_i; rx_word_i[7:0]             in     the deserialiser's word clock and word
 ec_o, ee_o, h1_o..h4_o, g2_o, g3_o  out    echo codes to the lane
 sa0_tl_o .. sa1_th_o, cal_o, dly_o  out    slicer trims, calibration short, delay code
@@ -178,6 +181,14 @@ A slot that times out sets timeout_o and leaves the end idle; an offset beyond t
 range sets cal_fail_o; an echo code held at a range end while its correlation keeps its sign
 sets echo_fail_o (the replica's edge code ee excepted: it keeps the model's code). The
 logic bench's cases (tests/cases/logic/) drive each of these on the model.
+
+kd_top starts, stops and pauses its forwarded clock with fwd_clk_en_o at the lane's fwden.
+clk_tx takes the enable on ck2tx's fall and again on the rise after, and from about 50 ps
+before the next fall sends the clock again or holds the wire at mid-level, whole word clocks
+at a time, so the far end's word clock keeps its words across the pause. The clock restarts
+within 2.5 word clocks of the enable's rise (the forwarded-clock rows of the results, from
+a pause in the lane bench at every corner). The logic bench's testbench gates each
+forwarded clock the same way.
 
 Results
 =======

@@ -47,9 +47,18 @@ set_input_delay {*}$at_clk -min 20  $core_in
 # for the wire and the reader's setup; 0 for hold.
 set core_out [get_ports {reg_rdata_o[*] mode_o[*] done_o cal_fail_o echo_fail_o timeout_o
                          ec_o[*] ee_o[*] h1_o[*] h2_o[*] h3_o[*] h4_o[*] g2_o[*] g3_o[*]
-                         sa0_tl_o[*] sa0_th_o[*] sa1_tl_o[*] sa1_th_o[*] cal_o dly_o[*] fwd_clk_en_o}]
+                         sa0_tl_o[*] sa0_th_o[*] sa1_tl_o[*] sa1_th_o[*] cal_o dly_o[*]}]
 set_output_delay {*}$at_clk -max 300 $core_out
 set_output_delay {*}$at_clk -min 0   $core_out
+
+# clk_tx takes the forwarded clock's enable on ck2tx's fall, with any phase to clk: a
+# flip-flop there and three latches on ck8 give it about 150 ps to settle before the
+# clock wire stops or restarts at the next word clock. So it crosses from clk to ck2tx
+# in the cell, asynchronously as the clock groups above have it, and takes no budget
+# from ck2tx. It leaves kd_seq's register with the core outputs' budget, which keeps
+# it one clean edge a change.
+set_output_delay {*}$at_clk -max 300 [get_ports fwd_clk_en_o]
+set_output_delay {*}$at_clk -min 0   [get_ports fwd_clk_en_o]
 
 # ser8 takes the word on ck2tx's next rise through its first latches: 100 ps
 # of the 500 for the wire to ser8 and the latch's setup; 0 for hold.

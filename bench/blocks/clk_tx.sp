@@ -32,7 +32,7 @@ Cw_ckb ckb 0 {3f*cscale}
 
 * ---- clock: the launcher through its pad and wire to the far end's clock-in bump, where it
 * ends unterminated (the lane deck: xpadco, xchco, the far end's Cpi) ----
-Xc ck ckb @Z@ ckoline vddc 0 clk_tx
+Xc ck ckb ck2 vddc @Z@ ckoline vddc 0 clk_tx
 Cw_ckol ckoline 0 {1f*cscale}
 Xpadco ckopad ckoline 0 pad
 Xchco ckopad fckin 0 channel
@@ -86,6 +86,11 @@ Xfar fdsrc fdpad fdref fcksrc fckpad fckin 0 far_end
 Bfd fdiff 0 V = v(fdpad) - v(fdref)    ; what the lane bench reads at the far data pad
 .ic v(xs.xd4.m)=0 v(xs.xd4.mi)={vdd} v(xs.xd4.sp)=0 v(xs.xd4.sn)={vdd}
 .ic v(xs.xd2.m)=0 v(xs.xd2.mi)={vdd} v(xs.xd2.sp)=0 v(xs.xd2.sn)={vdd}
+* the launcher's enable held high (its latches as after a high enable)
+.ic v(xc.xe1.x)=0 v(xc.e1)={vdd} v(xc.xe2.x)=0 v(xc.e2)={vdd} v(xc.xe3.x)=0 v(xc.e3)={vdd}
+.ic v(xc.xe4.x)=0 v(xc.e4)={vdd} v(xc.xe5.x)=0 v(xc.e5)={vdd} v(xc.xe6.x)=0 v(xc.e6)={vdd}
+.ic v(xc.xe7.x)=0 v(xc.e7)={vdd}
+.ic v(xc.gb)=0 v(xc.cg)={vdd} v(xc.lk)=0 v(xc.lkb)={vdd} v(xc.idl)=0 v(xc.d1)=0 v(xc.d2)={vdd} v(xc.d3)=0 v(xc.d4)={vdd} v(xc.d5)=0 v(xc.e7d)={vdd}
 .option noopiter
 
 .control

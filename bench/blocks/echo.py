@@ -247,7 +247,7 @@ EQ_SUBCKT = [
 
 def clocks():
     """The switch PLL's pair (15 ps 20-80 % edges, 100 ohm a phase) into ck8_buf on its own
-    supply, under the lane's whole load on ck8 as bare gates (120 fins a phase, within
+    supply, under the lane's whole load on ck8 as bare gates (125 fins a phase, within
     0.05 ps of the cells' own load in ck8_buf's delay) and the lane's 3 fF of wire; the
     circuit's clocked copies take ck8_buf's outputs through ideal followers, so that however
     many copies a circuit holds, the clock they see is the one the lane's load gives."""
@@ -256,7 +256,7 @@ def clocks():
             "Vpllb pllb 0 pulse({vdd} 0 0 25p 25p 37.5p 125p)",
             "Rpll pll pllin 100", "Rpllb pllb pllinb 100", "Vdk vdk 0 {vdd}",
             "xck8 pllin pllinb bk8 bk8b vdk 0 ck8_buf",
-            "xck8l bk8 bk8b vdk 0 ck8_gates fins=120",
+            "xck8l bk8 bk8b vdk 0 ck8_gates fins=125",
             "Cwk8 bk8 0 {3f*cscale}", "Cwk8b bk8b 0 {3f*cscale}",
             "Eck8 ck8 0 bk8 0 1", "Eck8b ck8b 0 bk8b 0 1"]
 

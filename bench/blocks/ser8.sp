@@ -5,7 +5,7 @@
 .include @ROOT@/bench/ck8_load.sp
 * the switch PLL's 8 GHz pair, 0..VDD with 15 ps 20-80 % edges (25 ps 0-100 %), each phase
 * behind 100 ohm, into ck8_buf on the bench supply; it drives ser8 and efir's first latches
-* here and the rest of the lane's load on ck8 as bare gates (clk_tx's 7 fins and efir's other
+* here and the rest of the lane's load on ck8 as bare gates (clk_tx's 12 fins and efir's other
 * 74 a phase; bench/ck8_load.sp) with the lane's 3 fF of wire. The PLL is low until its first
 * rise, through VDD/2 at 110 ps and at 110 ps + n*125 ps after, so that ck8 rises (about
 * 20 ps later) near 5 ps + n*125 ps from 130 ps, the instants the reads below are set from:
@@ -18,7 +18,7 @@ Bpllb pllb 0 V = {vdd} - v(pll)
 Rpll pll pllin 100
 Rpllb pllb pllinb 100
 xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
-xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+xck8l ck8 ck8b vddb 0 ck8_gates fins=86
 Cw_ck8 ck8 0 {3f*cscale}
 Cw_ck8b ck8b 0 {3f*cscale}
 vddb vddb 0 {vdd}     ; bench registers (not counted in the ser8 power)
@@ -210,7 +210,7 @@ circbyline Bpllb pllb 0 V = {vdd} - v(pll)
 circbyline Rpll pll pllin 100
 circbyline Rpllb pllb pllinb 100
 circbyline xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
-circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=86
 circbyline Cw_ck8 ck8 0 {3f*cscale}
 circbyline Cw_ck8b ck8b 0 {3f*cscale}
 circbyline vddb vddb 0 {vdd}
@@ -347,7 +347,7 @@ circbyline Bpllb pllb 0 V = {vdd} - v(pll)
 circbyline Rpll pll pllin 100
 circbyline Rpllb pllb pllinb 100
 circbyline xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
-circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=86
 circbyline Cw_ck8 ck8 0 {3f*cscale}
 circbyline Cw_ck8b ck8b 0 {3f*cscale}
 circbyline vddb vddb 0 {vdd}
@@ -484,7 +484,7 @@ circbyline Bpllb pllb 0 V = {vdd} - v(pll)
 circbyline Rpll pll pllin 100
 circbyline Rpllb pllb pllinb 100
 circbyline xck8 pllin pllinb ck8 ck8b vddb 0 ck8_buf
-circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=81
+circbyline xck8l ck8 ck8b vddb 0 ck8_gates fins=86
 circbyline Cw_ck8 ck8 0 {3f*cscale}
 circbyline Cw_ck8b ck8b 0 {3f*cscale}
 circbyline vddb vddb 0 {vdd}

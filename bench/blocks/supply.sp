@@ -65,7 +65,13 @@ Cpad line vssl {151f*cscale}
 Vmidd mid pks {vdd/2}
 Rline line mid 50
 * ---- forwarded clock: clk_tx into the same stand-in ----
-xclktx ck8 ck8b @Z@ ckline vddl vssl clk_tx
+* its enable high and its word clock held low (no ser8 here): the enable's flip-flop at rest,
+* its latches set as after a high enable
+xclktx ck8 ck8b vssl vddl @Z@ ckline vddl vssl clk_tx
+.ic v(xclktx.xe1.x)=0 v(xclktx.e1)={vdd} v(xclktx.xe2.x)=0 v(xclktx.e2)={vdd} v(xclktx.xe3.x)=0 v(xclktx.e3)={vdd}
+.ic v(xclktx.xe4.x)=0 v(xclktx.e4)={vdd} v(xclktx.xe5.x)=0 v(xclktx.e5)={vdd} v(xclktx.xe6.x)=0 v(xclktx.e6)={vdd}
+.ic v(xclktx.xe7.x)=0 v(xclktx.e7)={vdd}
+.ic v(xclktx.gb)=0 v(xclktx.cg)={vdd} v(xclktx.lk)=0 v(xclktx.lkb)={vdd} v(xclktx.idl)=0 v(xclktx.d1)=0 v(xclktx.d2)={vdd} v(xclktx.d3)=0 v(xclktx.d4)={vdd} v(xclktx.d5)=0 v(xclktx.e7d)={vdd}
 Cpadc ckline vssl {151f*cscale}
 Rclk ckline mid 50
 * ---- receive side: a stated load ----

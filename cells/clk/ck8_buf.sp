@@ -9,7 +9,7 @@ Nxan b a vss vss nmos_lvt nfin=2 l=20n        $ a -> b: 2 fins, as clk_buf's pai
 Nxap b a vdd vdd pmos_lvt nfin=2 l=20n        $ a -> b: 2 fins
 Nxbn a b vss vss nmos_lvt nfin=2 l=20n        $ b -> a: 2 fins
 Nxbp a b vdd vdd pmos_lvt nfin=2 l=20n        $ b -> a: 2 fins
-* outputs: each drives the lane's 120 gate fins a phase (ser8 33, clk_tx 7, efir 80) and 3 fF of wire
+* outputs: each drives the lane's 125 gate fins a phase (ser8 33, clk_tx 12, efir 80) and 3 fF of wire
 N2an ck8 a vss vss nmos_lvt nfin=18 l=20n     $ ck8 pull-down: 18 fins, the fall meets ck8b's rise (16: rises led falls, skew 0.95 ps at ss)
 N2ap ck8 a vdd vdd pmos_lvt nfin=16 l=20n     $ ck8 pull-up: 16 fins, 11 ps edge (10-90 %) at tt, 89 uW for both phases
 N2bn ck8b b vss vss nmos_lvt nfin=18 l=20n    $ ck8b pull-down: the ck8 driver's twin

@@ -42,8 +42,6 @@ def plusargs(case):
         args.append("+dead_clk_b=1")
     if s.get("dead_clock_a"):
         args.append("+dead_clk_a=1")
-    if s.get("free_fwd"):
-        args.append("+free_fwd=1")
     return args
 
 

@@ -4,7 +4,7 @@ module tb_kd;
 
   // ---- clocks, set per case by plusargs (ps)
   integer ph_clk_a, ph_clk_b, ph_tx_a, ph_tx_b, wire_ab, wire_ba, late_tx_a, late_tx_b;
-  integer dead_clk_a, dead_clk_b, free_fwd;
+  integer dead_clk_a, dead_clk_b;
   reg clk_a = 1'b0, clk_b = 1'b0, ck2tx_a = 1'b0, ck2tx_b = 1'b0;
   reg ck2rx_a = 1'b0, ck2rx_b = 1'b0;
   reg rst_a_n = 1'b0, rst_b_n = 1'b0;
@@ -20,7 +20,6 @@ module tb_kd;
     if (!$value$plusargs("late_tx_b=%d", late_tx_b)) late_tx_b = 0;
     if (!$value$plusargs("dead_clk_a=%d", dead_clk_a)) dead_clk_a = 0;
     if (!$value$plusargs("dead_clk_b=%d", dead_clk_b)) dead_clk_b = 0;
-    if (!$value$plusargs("free_fwd=%d", free_fwd))     free_fwd = 0;
   end
 
   initial begin
@@ -88,13 +87,18 @@ module tb_kd;
     .timeout_o (timeout_b)
   );
 
-  // ---- forwarded clocks: each end's ck2tx gated by its enable (changed while low), over its wire;
-  // with free_fwd, each runs from reset as cells/lane.sp builds it (clk_tx on ck8, no enable port)
-  reg gate_a = 1'b0, gate_b = 1'b0;
-  always @(negedge ck2tx_a) gate_a <= fwd_a && (dead_clk_a == 0);
-  always @(negedge ck2tx_b) gate_b <= fwd_b && (dead_clk_b == 0);
-  wire fclk_a = ck2tx_a & (free_fwd != 0 ? (dead_clk_a == 0) : gate_a);
-  wire fclk_b = ck2tx_b & (free_fwd != 0 ? (dead_clk_b == 0) : gate_b);
+  // ---- forwarded clocks, each over its wire, gated as clk_tx gates them: the enable is taken on
+  // ck2tx's fall, again on the rise after, and the wire stops or restarts a whole word clock at a
+  // time from the next fall (here: from the rise after it, the clock held low)
+  reg take_a = 1'b0, take_b = 1'b0, held_a = 1'b0, held_b = 1'b0, gate_a = 1'b0, gate_b = 1'b0;
+  always @(negedge ck2tx_a) take_a <= fwd_a && (dead_clk_a == 0);
+  always @(negedge ck2tx_b) take_b <= fwd_b && (dead_clk_b == 0);
+  always @(posedge ck2tx_a) held_a <= take_a;
+  always @(posedge ck2tx_b) held_b <= take_b;
+  always @(negedge ck2tx_a) gate_a <= held_a;
+  always @(negedge ck2tx_b) gate_b <= held_b;
+  wire fclk_a = ck2tx_a & gate_a;
+  wire fclk_b = ck2tx_b & gate_b;
   always @(fclk_a) ck2rx_b <= #(wire_ab) fclk_a;
   always @(fclk_b) ck2rx_a <= #(wire_ba) fclk_b;
 

@@ -9,8 +9,6 @@ reset_a_ns = 200
 reset_b_ns = 200
 reset_regs = true
 start_late_b_ns = 200
-# the lane's forwarded clock runs from reset: clk_tx has no enable
-free_fwd = true
 
 [setup.clocks]
 ph_clk_a = 0

@@ -249,7 +249,8 @@ kd_top's ports (SystemVerilog, _i/_o suffixes):
 clk_i (1 GHz core), rst_ni; a register port reg_addr_i[7:0], reg_wdata_i[31:0],
 reg_we_i, reg_rdata_o[31:0]; role_a_i (1: end A); transmit side ck2tx_i
 (2 GHz from ser8), tx_word_o[7:0] (d0 first, launched on ck2tx's rising
-edge), tx_idle_o, fwd_clk_en_o; receive side ck2rx_i (2 GHz, from the far
+edge), tx_idle_o, fwd_clk_en_o (a core-clock register, to the lane's fwden,
+which clk_tx takes on ck2tx's fall); receive side ck2rx_i (2 GHz, from the far
 clock), rx_word_i[7:0] (des8, d0 oldest); analog codes ec_o[5:0], ee_o[2:0],
 h1_o..h4_o[4:0] and g2_o, g3_o[3:0] (sign-magnitude), sa0_tl_o, sa0_th_o,
 sa1_tl_o, sa1_th_o[5:0], cal_o, dly_o[5:0]; status mode_o[1:0]

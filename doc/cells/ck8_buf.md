@@ -19,14 +19,15 @@ Circuit: two identical inverter pairs, in -> a -> ck8 and inb -> b -> ck8b, with
 cross-coupled inverter pair (2 fins) between a and b that pulls their crossings together.
 The inputs are complementary already (the PLL's pair), so no phase splitter is needed, unlike
 clk_buf. Input inverters 4 / 4 fins (fan-out about 4 into the output stage; 8 gate fins on the
-100 ohm source, under 0.1 ps of RC); outputs 16 P / 18 N fins into about 120 gate fins and
+100 ohm source, under 0.1 ps of RC); outputs 16 P / 18 N fins into about 130 gate fins and
 3 fF of wire a phase.
 
 The load, counted from the cells (bench/ck8_load.sp, ck8_lane_load): ser8 33 gate fins a
-phase (its first div2 10, three final latches 9, two final mux2 14), clk_tx 7 (an input
-inverter, 4 P + 3 N), efir 80 (eight delay-chain latches 24, eight tap mux2 copies 56): 120
-fins, about 6 fF of gates at 0.047 fF a fin (tt), and 1 fF of wire to each of the three
-blocks (Cw_ck8, Cw_ck8b in the lane cell).
+phase (its first div2 10, three final latches 9, two final mux2 14), clk_tx 12 (an input
+stage, 4 P + 3 N on ck8 and 5 P + 3 N on ck8b, its enable's latch, 3, and two 1-fin
+inverters, 2), efir 80 (eight delay-chain latches 24, eight tap mux2 copies 56): 125 fins,
+about 5.9 fF of gates at 0.047 fF a fin (tt), and 1 fF of wire to each of the three blocks (Cw_ck8, Cw_ck8b in the
+lane cell). The sizes below were chosen under the 120 fins before clk_tx had its enable.
 
 Sizes tried (the ck8buf deck under ck8_lane_load, by hand, 2026-12-20, tt / ss / ff):
 

@@ -10,8 +10,10 @@ Ports
   d0..d7        transmit word from the gearbox, captured on ck2tx (d0 sent first)
   pll pllb      the switch PLL's 8 GHz pair (a bench source behind 100 ohm a phase), into
                 the lane's ck8_buf, which drives ck8 and ck8b to ser8, clk_tx and efir
-  ck2tx         2 GHz word clock out of the serialiser
+  ck2tx         2 GHz word clock out of the serialiser (to the logic and to clk_tx's enable)
   idle          1: transmitter at mid-level (half the legs high, half low)
+  fwden         forwarded clock on (kd_top's fwd_clk_en_o, any phase to ck2tx); 0: the clock
+                wire at mid-level, from a word clock to the next
   ec0..ec5 ee0..ee2   echo-reference amplitude and edge codes
   h1_0..h4_4 g2_0..g3_3   echo FIR codes: data taps 1 to 4 (5 b sign-magnitude each),
                 edge taps 2 and 3 (4 b sign-magnitude each)
@@ -29,7 +31,8 @@ Wire loads (the architecture, §6 Benches), all x cscale: 1 fF on every net
 between blocks, 5 fF on the summing node (vref) and on each slicer input
 (x wlx, which the wireload bench sets to 2), 3 fF on each clock to the
 slicers, 3 fF on ck8 and on ck8b (a 1 fF wire to each of ser8, clk_tx and
-efir). Local nets inside the cells carry their own 0.15 fF.
+efir), 1 fF on fwden and on ck2tx's branch to clk_tx. Local nets inside the
+cells carry their own 0.15 fF.
 
 ## The loads wlx scales (the wireload bench)
 
