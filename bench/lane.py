@@ -82,7 +82,7 @@ PLL_EDGE, PLL_R = 25e-12, 100.0
 CK8_BUF_DLY = 20e-12
 T_FAR_MIN = 300e-12         # the far end launches no earlier (its clock's first edge)
 # ck2tx's falls, where clk_tx takes the forwarded clock's enable: 250 ps after its rises
-# (about 50 ps after ck8's, lane_deck), within about 15 ps at every corner
+# (about 50 ps after ck8's at tt, lane_deck; 30 ps later at ss)
 T_CK2_FALL = T_CK8 + CK8_BUF_DLY + 50e-12 + 2 * TCK
 # the lane deck's maximum internal step (1 ps output grid). Its sources set no
 # breakpoints (bpwl), so nearly every step is this long: at 1.7 ps line - vref,
@@ -1056,10 +1056,10 @@ def residual_figs(ln, w, own, t_end, mdl, codes, phase):
 def fwd_pause_figs(t, out, vdd, t_from, t_off, t_on, inp=None):
     """The forwarded clock's pause as the far end's clock receiver gives it (out: its
     output; inp: its input, the far pad less its mid-level), the enable low at the lane's
-    port from t_off to t_on: fwd_pause_cycles, the
-    ck8 cycles missing between its last rising edge before the pause and its first after
-    (from the regular period; a multiple of 4 keeps the far end's word clock on its
-    words: fwd_pause_off_word, the remainder); fwd_odd_edges, the intervals between its
+    port from t_off to t_on: fwd_pause_cycles, the ck8 cycles missing between its last
+    rising edge before the pause and its first after (from the regular period; a multiple
+    of 4 keeps the far end's word clock on its words: fwd_pause_off_word, the
+    remainder); fwd_odd_edges, the intervals between its
     edges, other than the pause, that are no clock half-period (under 0.75 or over 1.5 of
     it): a runt, or an edge passed while the wire should be still; fwd_stop_words and
     fwd_restart_words, from the enable's fall to the last edge before the pause and from

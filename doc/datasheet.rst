@@ -276,13 +276,21 @@ GDS (not committed).
 Plots
 =====
 
-- The package trace: doc/img/channel.png (its loss, its pulse against the FFT of S21).
+- The package trace: doc/img/channel.png (its |S21|, its pulse against the FFT of S21, and
+  the near end's step; bench/channel.py).
 - Eyes and margin scans at tt and ss: doc/img/eye_tt.png, eye_ss.png, margin_tt.png,
-  margin_ss.png (the slicer input, PRBS7 both ways on the RTL's codes).
-- The training trace: doc/img/training.png.
-- The logic's layout: doc/img/logic_layout.png.
+  margin_ss.png (the slicer input, PRBS7 both ways on the RTL's codes), drawn by
+  ``bench/lane.py plot`` from the lane runs of the clean-clone CI of 58183e5.
+- The training trace: doc/img/training.png (end A's codes, trims and the model's peak
+  through the bring-up at phase 4 at tt on tests/cases/model/figures_tt.json.gz, by
+  bench/training_plot.py on the RTL of 43e3405).
+- The logic's layout: doc/img/logic_layout.png (flow/plot_layout.py from the GDS of the
+  whole flow run f on 118c722, by hand).
 
-Each names its run in the README's plots paragraph.
+``make plots`` draws the first three kinds and ``make layout_plot`` the last. The
+training trace and the layout were not drawn again since clk_tx took the forwarded
+clock's enable: the trace's testbench gated each forwarded clock a word clock sooner than
+clk_tx does, and the logic is unchanged.
 
 Limits of the work
 ==================
@@ -310,5 +318,5 @@ Limits of the work
   case's injected bit now joins a run that the checker's run rule counts, which meets the
   row logic_prbs_injected; a listed miss on signoff/pending.
 - Every figure not yet met, and every part not built, is listed in signoff/pending, which
-  CI prints after every run; the README's results table marks them. Only SIGNOFF PASS from
+  CI prints after every run, and the README names them. Only SIGNOFF PASS from
   the machine's signoff command is signed off.

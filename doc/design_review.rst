@@ -44,7 +44,7 @@ signoff/pending with its reason.
      - calibration on transistors blows the CI budget
      - serious
      - training on the model by the RTL (R-5); each bench prints its bits and CPU
-     - ``lane``: 320 / 320 / 320 simulated bits, 3.07 / 3.03 / 3.21 CPU s a bit on 8 shared cores (the plan: 2; pending); the whole CI's cost in the README and signoff/pending (ci_cost)
+     - ``lane``: 342 / 342 / 342 simulated bits (the forwarded clock's pause added 22), 1.82 / 1.76 / 1.88 CPU s a bit in the clean-clone CI of 58183e5 on 8 cores (the plan: 2; 3.07 / 3.03 / 3.21 on 8 shared cores before); the whole CI's cost in signoff/pending (ci_cost)
    * - DR-6
      - two ends running one sequencer cannot coordinate
      - serious
@@ -149,12 +149,12 @@ signoff/pending with its reason.
      - offset calibration absorbs the echo amplitude error
      - serious
      - the slicer's inputs shorted during calibration (cal)
-     - ``logic`` case echo_away; ``lane`` (the clean-clone CI of 82691b8): amplitude residual on steady own bits −1.09 / 1.50 / 0.35 mV against the model's −2.55 / 2.34 / −0.07 mV at tt / ss / ff (one ec step 1.06 / 0.98 / 1.68 mV): **open** at tt (1.4 steps; pending echo_amplitude_model), within one step at ss and ff; within one step at every corner in the clean-clone CI of 77f8cd0 (−1.64 / −1.70 / 0.59 against −1.69 / −0.99 / 0.81 mV)
+     - ``logic`` case echo_away; ``lane`` (the clean-clone CI of 58183e5): amplitude residual on steady own bits 1.31 / −2.82 / 2.03 mV against the model's 1.15 / −2.30 / 1.52 mV at tt / ss / ff (one ec step 1.42 / 1.07 / 1.61 mV): within one step at every corner; 1.4 steps at tt in that of 82691b8
    * - R-12
      - segment superposition misplaces ec
      - serious
      - all 64 ec codes and every tap code measured as tables; the model interpolates
-     - ``blocks``: echo deck tables; ``lane``: the amplitude residual on steady own bits (no own edge's crossing within a UI either side, e685ff2; the failure note 'Lane: the amplitude residual read on the next own edge') within one ec step of the model's at every corner in the clean-clone CI of 77f8cd0 (0.05 / 0.56 / 0.13 steps); in that of 82691b8 1.37 / 0.86 / 0.25 steps (**open** at tt, where the training now ends with ec 22 and h1 15: pending echo_amplitude_model); on the decisions whose next own edge has begun, printed apart, 4.94 / 5.25 / 0.20 against −0.24 / 3.20 / 0.42 mV (the reference's edge timing, not the amplitude); 1.1 / 2.8 / 1.1 steps in the CI of 2bb9847 with the old window
+     - ``blocks``: echo deck tables; ``lane``: the amplitude residual on steady own bits (no own edge's crossing within a UI either side, e685ff2; the failure note 'Lane: the amplitude residual read on the next own edge') within one ec step of the model's at every corner in the clean-clone CI of 58183e5 (0.11 / 0.49 / 0.32 steps at tt / ss / ff), as in that of 77f8cd0; 1.37 steps at tt in that of 82691b8; on the decisions whose next own edge has begun, printed apart, −0.84 / 4.04 / −0.92 against −1.71 / 2.24 / −2.50 mV (the reference's edge timing, not the amplitude)
    * - R-13
      - status runs unframed; slots offset by more than a run
      - serious
@@ -174,7 +174,7 @@ signoff/pending with its reason.
      - the RTL's echo codes leave 5 to 7 mV on the model's own tables
      - serious
      - model.peak searches the model's tables for the least peak at a phase (with the rails' common mode, as the RTL's peak is judged); kd_echo_search goes on from its sign-sign LMS to a peak refinement (each slicer's th trim moved off its calibrated value as a threshold, a dead-zone LMS on the decisions beyond it, the last blocks' codes averaged) and judges ee's frame again at the LMS's codes; the lag search judges neighbouring lags in pairs; the range-end rule is judged where the LMS ends; the held h1 steps up while ee rests at its slow range end, and ee's frame is chosen by the sense its loop steps against; project row echo_gap
-     - ``lane`` (the clean-clone CI of 82691b8): echo_gap 1.49 / 3.16 / 1.94 mV at tt / ss / ff against 2 (**unmet** at ss; 2.54 / 1.24 / 4.01 in the clean-clone CI of 77f8cd0; pending after three recorded attempts: 4908ea5 and 1682319; 348572d and 46f686e; 4a47874 and 23c0f9f, the last giving 2.54 / 2.62 / 2.35 mV in the clean-clone CI of 2441262; 3.19 / 6.77 / 4.38 before the first); ``logic`` case echo_phases: worst 2.17 mV over 16 phases; ``units``: tests/model/test_peak.py
+     - ``lane`` (the clean-clone CI of 58183e5): echo_gap 1.97 / 1.92 / 2.99 mV at tt / ss / ff against 2 (**unmet** at ff; 1.49 / 3.16 / 1.94 in the clean-clone CI of 82691b8, 2.54 / 1.24 / 4.01 in that of 77f8cd0; pending after three recorded attempts: 4908ea5 and 1682319; 348572d and 46f686e; 4a47874 and 23c0f9f, the last giving 2.54 / 2.62 / 2.35 mV in the clean-clone CI of 2441262; 3.19 / 6.77 / 4.38 before the first); ``logic`` case echo_phases: worst 2.17 mV over 16 phases; ``units``: tests/model/test_peak.py
    * - R-17
      - the slicer's aperture, setup and hold come from an ideal clock and ideal inputs
      - medium
@@ -198,5 +198,5 @@ signoff/pending with its reason.
    * - clock enable
      - no lane port took fwd_clk_en_o: two ends on reset registers ended idle
      - serious
-     - clk_tx holds the wire at mid-level while fwden is low, whole word clocks at a time
-     - ``logic`` case reset_regs; ``lane`` rows fwd_clock_* at tt, ss and ff
+     - clk_tx idles the wire at mid-level while fwden is low
+     - ``logic`` case reset_regs; ``lane`` rows fwd_clock_*, met in the CI of 58183e5

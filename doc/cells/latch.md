@@ -3,7 +3,7 @@
 The cell `cells/common/latch.sp` (the architecture, §3 Blocks). Ports, in order: `d ck ckb q vdd vss`.
 
 latch: CMOS D-latch, transparent while ck=1 (ckb=0), holds while ck=0; q = d.
-Leaf of ser8 and des8 (the architecture, §3 Blocks).
+Leaf of ser8 and des8 (the architecture, §3 Blocks), of efir and of clk_tx's enable.
 Static C2MOS: a clocked inverter writes x = not d while ck=1, an inverter
 gives q = not x, and a clocked inverter from q keeps x while ck=0. The
 clock transistors sit next to x, so a change of d while the latch holds does

@@ -24,3 +24,12 @@
   held nearer the model's ec (so that h1 does not take the amplitude's share), then the lane
   at tt and the wireload bench again. Listed on signoff/pending (echo_amplitude_model,
   wireload_echo_range, lane:spec:echo_gap).
+- Again in the clean-clone CI of 58183e5 (2026-12-22), after clk_tx took the forwarded
+  clock's enable (the testbench's gate a word clock later, ck8 carrying 5 gate fins more
+  in the block decks): the training ends at phase 1 with ec 39 and h1 -3 at tt, phase 3 at
+  ss, phase 1 with ee at its range end at ff; the amplitude residual lies within one ec
+  step of the model's at every corner (echo_amplitude_model off signoff/pending), and
+  echo_gap reads 1.97 / 1.92 / 2.99 mV (unmet at ff, where it was met). A training on the
+  same figures with the testbench's gate as before gave other codes again (phase 0 at ss,
+  ec 10, h1 15, echo_gap 3.50 mV, by hand): the end points follow small changes of the
+  model's figures as much as the gate's latency.
