@@ -51,9 +51,9 @@ set core_out [get_ports {reg_rdata_o[*] mode_o[*] done_o cal_fail_o echo_fail_o 
 set_output_delay {*}$at_clk -max 300 $core_out
 set_output_delay {*}$at_clk -min 0   $core_out
 
-# clk_tx takes the forwarded clock's enable on ck2tx's fall, with any phase to clk: a
-# flip-flop there and three latches on ck8 give it about 150 ps to settle before the
-# clock wire stops or restarts at the next word clock. So it crosses from clk to ck2tx
+# clk_tx takes the forwarded clock's enable on ck2tx's fall, with any phase to clk, and
+# again on the rise after, which leaves the first flip-flop 250 ps to settle; the clock
+# wire stops or restarts from the ck2tx fall after that. So it crosses from clk to ck2tx
 # in the cell, asynchronously as the clock groups above have it, and takes no budget
 # from ck2tx. It leaves kd_seq's register with the core outputs' budget, which keeps
 # it one clean edge a change.

@@ -1,7 +1,7 @@
 .subckt clk_tx ck ckb ck2 en z0 z1 z2 z3 zb0 zb1 zb2 zb3 pad vdd vss
 Ngp cg gb vdd vdd pmos_lvt nfin=24 l=20n    ; 24 fins: the gate's header, on while the clock runs: with Ncp at 5 fins the pull-up is the 4-fin inverter's it replaced (next to cd, its drains put the clock 4.5 ps later)
 Ncp cd ckb cg vdd pmos_lvt nfin=5 l=20n     ; 5 fins: cd = not ckb, ahead of ser8's last mux2 into the same load by the lead the unterminated clock wire takes back (P/N 5/4 alone put the clock 3.1 ps early at ss in the lane)
-Ncn cd ckb vss vss nmos_lvt nfin=3 l=20n    ; 3 fins: as before the gate (4 put the clock 0.9 to 2.2 ps earlier and its duty under 50 %)
+Ncn cd ckb vss vss nmos_lvt nfin=3 l=20n    ; 3 fins: as before the gate (4 put the clock 1.2 to 2.2 ps earlier and its duty under 50 %)
 Ngn cd gb vss vss nmos_lvt nfin=1 l=20n     ; 1 fin: holds cd low while the gate is shut
 Ncbp cdb ck vdd vdd pmos_lvt nfin=4 l=20n   ; 4 fins: the complement, like doutb
 Ncbn cdb ck vss vss nmos_lvt nfin=3 l=20n   ; 3 fins: as Ncn
